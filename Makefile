@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# Makefile    build, benches and tests of thresh-strobe
+# ----------------------------------------------------------------------------
+
+PYTHON_BASE ?= python3
+VENV        := build/venv
+PY          := $(VENV)/bin/python
+SIGNOFF     ?= signoff
+CONFIG      := signoff/strobe_dll.toml
+RTL         := $(wildcard rtl/*.sv)
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+export TMPDIR   ?= /tmp
+
+.PHONY: all venv rtl sweeps unit test signoff loop-tt plots clean
+
+all: venv rtl
+
+# ---------------------------------------------------------------- python ----
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------- rtl ----
+
+rtl: build/rtl/dll_ctrl.vvp
+
+build/rtl/dll_ctrl.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s dll_ctrl_cosim $(RTL)
+
+# ---------------------------------------------------------------- sweeps ----
+
+sweeps: venv
+	$(PY) sweeps/run.py
+
+# ----------------------------------------------------------------- tests ----
+
+unit: all
+	$(PY) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+test: unit signoff
+
+loop-tt: all
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+plots: all
+	$(PY) doc/plots/make_plots.py
+
+clean:
+	rm -rf build

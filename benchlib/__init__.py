@@ -1,0 +1,12 @@
+# ----------------------------------------------------------------------------
+# benchlib    ngspice deck assembly and runs for the benches
+# ----------------------------------------------------------------------------
+"""Deck assembly, ngspice runs and figure output shared by every bench."""
+
+from benchlib.corner import Corner, corner_from_env, standalone_corner, CORNERS
+from benchlib.spice import Deck, SimulationError, run_deck, read_table, emit
+
+__all__ = [
+    "Corner", "corner_from_env", "standalone_corner", "CORNERS",
+    "Deck", "SimulationError", "run_deck", "read_table", "emit",
+]

@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------------
+# spice.py    deck text, ngspice runs, wrdata tables
+# ----------------------------------------------------------------------------
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from benchlib.corner import ROOT, LEAF_CELLS
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+
+# ngspice prints these for a deck it could not run as written
+FATAL = re.compile(
+    r"^(Error|ERROR)\b|error:|Fatal|could not find a valid modelname|unknown subckt|"
+    r"Unable to find definition|no such vector|simulation\(s\) aborted|"
+    r"Timestep too small|doAnalyses: |singular matrix",
+    re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Deck:
+    """One ngspice deck: corner header, kit cells, project cells, bench body."""
+
+    title: str
+    corner: object
+    body: str
+    control: str
+    hierarchy: list = field(default_factory=list)
+    options: str = "method=trap"
+
+    def text(self):
+        lines = [f"* {self.title}", f".include {self.corner.header}", f".include {STDCELLS}"]
+
+        # Leaf cells from signoff, or from spice/ outside it
+        if self.corner.netlist is not None:
+            lines.append(f".include {self.corner.netlist}")
+        else:
+            lines += [f".include {ROOT / 'spice' / (cell + '.spice')}" for cell in LEAF_CELLS
+                      if (ROOT / "spice" / f"{cell}.spice").exists()]
+        lines += [f".include {ROOT / 'spice' / (name + '.spice')}" for name in self.hierarchy]
+        lines.append(f".option {self.options}")
+        lines.append(self.body.rstrip())
+        lines.append(".control")
+        lines.append("set num_threads=1")
+        lines.append(self.control.rstrip())
+        lines.append(".endc")
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+
+def _environment():
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(PDK_ROOT)
+    env["PDK"] = "ihp-sg13g2"
+    env.setdefault("HOME", "/tmp")
+    return env
+
+
+def run_deck(deck, name, workdir=None, timeout=3600):
+    """Run a deck in batch mode. Returns the log text; raises on any failure."""
+    workdir = Path(workdir or deck.corner.workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, workdir / ".spiceinit")
+    path = workdir / f"{name}.sp"
+    path.write_text(deck.text())
+    log = workdir / f"{name}.log"
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=workdir, env=_environment(),
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    fatal = FATAL.search(result.stdout)
+    if fatal:
+        raise SimulationError(f"{name}: ngspice reported '{fatal.group(0)}', see {log}")
+    return result.stdout
+
+
+def measures(log_text, names):
+    """Values of .meas results; a measure that failed or is missing raises."""
+    values = {}
+    for name in names:
+        match = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise SimulationError(f"measure {name} found nothing")
+        values[name] = float(match.group(1))
+    return values
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file. Each vector is written as a (time, value) pair."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(columns)}")
+    table = {"time": data[:, 0]}
+    for index, column in enumerate(columns):
+        table[column] = data[:, 2 * index + 1]
+    return table
+
+
+def emit(name, value, digits=4):
+    """Print a figure as signoff reads it."""
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+    sys.stdout.flush()

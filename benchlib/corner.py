@@ -68,7 +68,7 @@ def standalone_corner(name, workdir):
     if name not in table:
         raise KeyError(f"corner {name} is not in {LIMITS.name}")
     entry = table[name]
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     process = entry["process"]
     res = entry.get("res", "typ")

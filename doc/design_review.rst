@@ -1,0 +1,169 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    findings against the plan and their cover
+.. ----------------------------------------------------------------------------
+
+============================
+1 Design review of the plan
+============================
+
+The plan was reviewed twice before design work. Each finding is a failing case
+worked through the plan, with its severity, the fix taken and the test or run
+that covers it now. A finding whose test does not exist yet is marked open, and
+the part it needs stands in signoff/pending.
+
+1.1 First review
+================
+
+The table below lists the findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Delay at code 0 at ss and 533 MHz exceeds the specification's 429 ps
+       with separate input and output buffers and a broadcast entry bus, so
+       the search ends at coarse 0 and the trim fails.
+     - serious
+     - No separate buffers. The previous output stage drives the entry bus,
+       and the fine pair is the copy's output stage. Target 390 ps at ss.
+     - line bench, ``line.delay_min_ps`` at ss (row copy_delay_min)
+   * - DR2
+     - Coarse step at ss exceeds 115 ps when a stage NAND2 is driven on its
+       slower pin or carries 1.5 fF of wire.
+     - serious
+     - Faster pin on both NAND2s of a stage, one NAND2 load per node, at most
+       0.5 fF of wire per node.
+     - line bench, ``line.coarse_step_max_ps`` at ss (row coarse_step_max)
+   * - DR3
+     - A detector clocked late through two inverters decides large leads by
+       comparator offset and gives 10 to 30 ps of master offset.
+     - serious
+     - Comparator clocked from EARLY of rx_ckb through a matched branch,
+       equal loads on MO and CK#.
+     - bbpd bench at tt, ss and ff (``bbpd.decisions_correct``,
+       ``bbpd.flip_skew_ps``)
+   * - DR4
+     - The master calibrates rising edges only, and an unpaired entry NAND2
+       and NMOS-switched fine units make the falling edge miss the quarter
+       error limit.
+     - serious
+     - Every inversion paired (tied NAND2), fine units on both nodes of the
+       fine pair, P/N ratio from the delay tables.
+     - line bench, rising and falling delay at every code and trim;
+       ``line.quarter_error_ps`` and ``loop.quarter_error_ps`` on both edges
+   * - DR5
+     - A slave register clocked by the strobe runs the first burst on the
+       reset code, and runt clocks from an idle strobe can stop copy S.
+     - serious
+     - dqs_en gates rx_dqs. The slave code changes only at an update edge
+       with rd_hold low, while copy S is idle.
+     - slave rollover bench; loop bench with read bursts and gaps; logic
+       test of rd_hold
+   * - DR6
+     - Code banks clocked at 533 MHz miss setup at the slow corner and draw
+       about 2 mW.
+     - serious
+     - No 533 MHz clock in dll_ctrl. Codes change on clk_upd.
+     - loop bench (no false vote after a code change); flow bench is open
+   * - DR7
+     - Clamped fine sums in the trim read a wrong coarse step, so a bad
+       setting can be kept without trim_fail.
+     - serious
+     - Split up or down by f, pinned searches give a bound only, trim_fail
+       when no reading lies within 16 ± 15 %.
+     - open (trim logic not built)
+   * - DR8
+     - Override released at coarse 9 at ss leaves the master on a harmonic.
+     - moderate
+     - Releasing override restarts acquisition. Skip acquisition is a test
+       mode.
+     - logic test of override release; harmonic case open until acquisition
+       exists
+   * - DR9
+     - A shared trim moves a frozen slave during reads.
+     - moderate
+     - Copy S has its own trim bits.
+     - logic test of freeze slave
+   * - DR10
+     - The transistor loop needs 300 to 400 points a cycle, so 450 cycles
+       take about an hour a corner.
+     - serious
+     - Run 28 update cycles, step the line-bench codes inside one transient,
+       use the two-run form where a corner exceeds 30 minutes.
+     - loop bench CPU time and points per cycle, recorded in the design notes
+   * - DR11
+     - Power with 533 MHz banks is about 3.6 mW.
+     - serious
+     - Removed with DR6 and budgeted again at about 1.9 mW.
+     - ``loop.analog_power_mw`` at tt; logic power open (flow bench)
+   * - DR12
+     - The quarter error budget summed over 20 ps.
+     - moderate
+     - Budget rebuilt at 19 ps, each term shown by its bench.
+     - line bench terms, ``line.quarter_error_ps``, ``loop.quarter_error_ps``
+
+1.2 Second review
+=================
+
+The second review read the plan against the specification without simulation.
+The table below lists its cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - Fine loads on OUT slow the edge into copy B but not into copy S, so
+       the slave is about 8 ps short at ss, and a line bench with one copy
+       cannot see it.
+     - serious
+     - Fine units hang on the fine line's input and middle nodes, and OUT is
+       left unloaded.
+     - line bench quarter error with copies A and B in series and copy S, at
+       low and high fine codes
+   * - R2.2
+     - A fine search ending at 19 moves to a coarse code already known to be
+       late, which corrupts the trim reading.
+     - serious
+     - Stay at c when the search ends at 19, take R above 19 and try the next
+       larger unit. A pinned f is never used in the R formula.
+     - open (trim logic not built)
+   * - R2.3
+     - Moving both copies together in the reference search can read R two
+       fine steps low and keep a setting outside 15 %.
+     - serious
+     - Search copy B alone with copy A held, accept readings of 15 to 17.
+     - open (trim logic not built)
+   * - R2.4
+     - With a code-0 delay of 425 ps at ss the 533 MHz lock sits near fine 6,
+       so no trim setting can be measured from a cold start.
+     - serious
+     - Measure upward at coarse 0, hold the ss code-0 delay low enough for
+       that, and run a 533 MHz cold start at every corner.
+     - open (trim logic not built); the ss code-0 delay is reported by the
+       line bench
+   * - R2.5
+     - Lock rises after eight update cycles while the loop is still slewing,
+       because a move needs three votes.
+     - serious
+     - The eight-cycle count restarts at every second successive move in
+       one direction.
+     - logic test of a two-coarse-step slew
+   * - R2.6
+     - rd_hold has no defined timing to clk_upd, so slave bits can split
+       across an update edge.
+     - serious
+     - rd_hold is captured in one flop on the falling edge of clk_upd, and
+       every slave bit is gated from that flop.
+     - logic test of rd_hold at all eight CK phases

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "strobe_dll.limits.toml"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
-LEAF_CELLS = ["ck_rx", "coarse_line", "fine_line", "bbpd", "div8", "out_buf"]
+LEAF_CELLS = ["ck_rx", "coarse_line", "fine_line", "bbpd", "div8", "out_buf", "bus_load"]
 
 
 @dataclass

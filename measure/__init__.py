@@ -1,3 +1,3 @@
 # ----------------------------------------------------------------------------
-# measure    edge, delay, settling and wander measurements
+# measure    edge, code, settling, wander and quarter-period measurements
 # ----------------------------------------------------------------------------

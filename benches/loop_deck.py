@@ -1,0 +1,245 @@
+# ----------------------------------------------------------------------------
+# loop_deck.py    closed-loop transistor deck with dll_ctrl in d_cosim
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from benchlib import Deck
+from benchlib.corner import ROOT
+
+VVP = ROOT / "build" / "rtl" / "dll_ctrl.vvp"
+
+# d_cosim port order: inputs then outputs, each vector MSB first
+INPUTS = (["clk_upd", "rst_n", "pd_late", "rd_hold"]
+          + [f"addr{bit}" for bit in range(2, -1, -1)]
+          + [f"wdata{bit}" for bit in range(15, -1, -1)]
+          + ["we"])
+OUTPUTS = ([f"sel_{copy}{bit}" for copy in "abs" for bit in range(15, -1, -1)]
+           + [f"fine_{copy}{bit}" for copy in "abs" for bit in range(19, -1, -1)]
+           + ["trim_m1", "trim_m0", "trim_s1", "trim_s0", "lock", "lol", "trim_fail"]
+           + [f"rdata{bit}" for bit in range(15, -1, -1)])
+
+# Register port
+ADDR_CONTROL = 3
+ADDR_OVERRIDE = 4
+CONTROL_RESTART = 1 << 3
+CONTROL_SKIP = 1 << 4
+
+# Stimulus timing, in update cycles of 8 CK periods
+RESET_RELEASE_NS = 2.0
+OVERRIDE_WINDOW = (2.5, 4.0)
+CONTROL_WINDOW = (4.0, 5.5)
+TRACK_START = 5.5
+
+EDGE_PS = 100.0          # source edges
+LOGIC_EDGE_PS = 50.0     # dll_ctrl output edges
+CLOCK_TO_OUT_PS = 200.0  # dll_ctrl clock-to-output
+
+
+@dataclass
+class Schedule:
+    period_ps: float
+    update_cycles: int
+    bursts: tuple        # update cycle at which each read burst starts
+    burst_length: int = 8
+
+    @property
+    def update_ps(self):
+        return 8 * self.period_ps
+
+    @property
+    def stop_ps(self):
+        return self.update_cycles * self.update_ps
+
+
+def override_word(coarse, fine, trim):
+    return (trim << 9) | (fine << 4) | coarse
+
+
+def _pwl(points):
+    """PWL text from (time ps, volts) pairs, time strictly increasing."""
+    return " ".join(f"{time:.1f}p {volts:.4g}" for time, volts in points)
+
+
+def _step_points(windows, vdd, edge=EDGE_PS):
+    """A logic level high inside each (start, stop) window in ps."""
+    points = [(0.0, 0.0)]
+    for start, stop in windows:
+        points += [(start, 0.0), (start + edge, vdd), (stop, vdd), (stop + edge, 0.0)]
+    return points
+
+
+def register_sources(code, vdd, schedule):
+    """PWL sources for the register writes that load the start code and skip acquisition."""
+    update = schedule.update_ps
+    override = (OVERRIDE_WINDOW[0] * update, OVERRIDE_WINDOW[1] * update)
+    control = (CONTROL_WINDOW[0] * update, CONTROL_WINDOW[1] * update)
+    words = {override: (ADDR_OVERRIDE, override_word(*code)),
+             control: (ADDR_CONTROL, CONTROL_SKIP | CONTROL_RESTART)}
+
+    lines = []
+    for bit in range(3):
+        windows = [window for window, (address, _) in words.items() if address >> bit & 1]
+        lines.append(f"Vaddr{bit} addr{bit} 0 pwl({_pwl(_step_points(windows, vdd))})")
+    for bit in range(16):
+        windows = [window for window, (_, word) in words.items() if word >> bit & 1]
+        lines.append(f"Vwdata{bit} wdata{bit} 0 pwl({_pwl(_step_points(windows, vdd))})")
+    lines.append(f"Vwe we 0 pwl({_pwl(_step_points([(override[0], control[1])], vdd))})")
+    return lines
+
+
+def strobe_sources(vdd, schedule):
+    """DQS pair, dqs_en and rd_hold for read bursts with gaps.
+
+    The strobe idles at the termination level between reads, so rx_dqs sees
+    no valid input unless dqs_en gates it.
+    """
+    period = schedule.period_ps
+    high, low, idle = 0.9, 0.3, 0.6
+    positive, negative = [(0.0, idle)], [(0.0, idle)]
+    gate, hold = [], []
+    for cycle in schedule.bursts:
+        start = cycle * schedule.update_ps + 0.25 * period
+
+        # Preamble, burst, postamble
+        preamble = start - period
+        positive += [(preamble, idle), (preamble + EDGE_PS, low)]
+        negative += [(preamble, idle), (preamble + EDGE_PS, high)]
+        level = low
+        for edge in range(schedule.burst_length):
+            time = start + edge * period / 2
+            level_next = high if level == low else low
+            positive += [(time, level), (time + EDGE_PS, level_next)]
+            negative += [(time, high + low - level), (time + EDGE_PS, high + low - level_next)]
+            level = level_next
+        end = start + schedule.burst_length * period / 2 + period / 2
+        positive += [(end, level), (end + EDGE_PS, idle)]
+        negative += [(end, high + low - level), (end + EDGE_PS, idle)]
+
+        gate.append((preamble - period / 2, end))
+        hold.append((start - schedule.update_ps - period, end + period))
+
+    stop = schedule.stop_ps
+    positive.append((stop, idle))
+    negative.append((stop, idle))
+    return [
+        f"Vdqs_src_p dqs_src_p 0 pwl({_pwl(positive)})",
+        f"Vdqs_src_n dqs_src_n 0 pwl({_pwl(negative)})",
+        f"Vgate gate_src 0 pwl({_pwl(_step_points(gate, vdd))})",
+        f"Vrd_hold rd_hold 0 pwl({_pwl(_step_points(hold, vdd))})",
+    ]
+
+
+def _nodes(names, prefix=""):
+    text, line = [], "+"
+    for name in names:
+        if len(line) + len(name) > 88:
+            text.append(line)
+            line = "+"
+        line += f" {prefix}{name}"
+    text.append(line)
+    return "\n".join(text)
+
+
+def body(corner, code, schedule):
+    """Deck body: supplies, sources, dll_analog, dll_ctrl and the bridges."""
+    vdd = corner.vdd
+    period = schedule.period_ps
+    half = period / 2 - EDGE_PS
+    analog_codes = [name for name in OUTPUTS if name.startswith(("sel_", "fine_", "trim_"))]
+    top_ports = ([f"sel_a{bit}" for bit in range(16)] + [f"fine_a{bit}" for bit in range(20)]
+                 + [f"sel_b{bit}" for bit in range(16)] + [f"fine_b{bit}" for bit in range(20)]
+                 + [f"sel_s{bit}" for bit in range(16)] + [f"fine_s{bit}" for bit in range(20)]
+                 + ["trim_m0", "trim_m1", "trim_s0", "trim_s1"])
+
+    # The supply node is not named vdd, because ngspice then passes the
+    # parameter vdd into dll_analog in its place.
+    lines = [
+        "* Supplies",
+        f"Vvdd vdd_core 0 {vdd}",
+        "Vvss vss 0 0",
+        "",
+        "* CK pair, 100 ps edges behind kit resistors",
+        f"Vck_src_p ck_src_p 0 pulse(0.3 0.9 500p {EDGE_PS}p {EDGE_PS}p {half:.1f}p {period:.1f}p)",
+        f"Vck_src_n ck_src_n 0 pulse(0.9 0.3 500p {EDGE_PS}p {EDGE_PS}p {half:.1f}p {period:.1f}p)",
+        "XRck_p ck_src_p ck_p vss rppd w=2.7u l=0.5u",
+        "XRck_n ck_src_n ck_n vss rppd w=2.7u l=0.5u",
+        "",
+        "* Strobe pair in read bursts",
+        *strobe_sources(vdd, schedule),
+        "XRdqs_p dqs_src_p dqs_p vss rppd w=2.7u l=0.5u",
+        "XRdqs_n dqs_src_n dqs_n vss rppd w=2.7u l=0.5u",
+        "Xgate dqs_en gate_src vdd_core vss sg13g2_buf_1",
+        "",
+        "* Reset and register writes",
+        f"Vrst_n rst_n 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {vdd})",
+        *register_sources(code, vdd, schedule),
+        "",
+        "* Analog top",
+        "Xdut ck_p ck_n dqs_p dqs_n dqs_en rst_n",
+        _nodes(top_ports),
+        "+ pd_late clk_upd dqs_dly vdd_core vss dll_analog",
+        "XCload dqs_dly vss cap_cmim w=11.5u l=16u",
+        "",
+        "* dll_ctrl",
+        "Adll_ctrl [",
+        _nodes(INPUTS, "d_"),
+        "+ ] [",
+        _nodes(OUTPUTS, "d_"),
+        "+ ] dll_ctrl",
+        f'.model dll_ctrl d_cosim simulation="ivlng" sim_args=["{VVP}"]',
+        f"+ delay={CLOCK_TO_OUT_PS:.0f}p queue_size=256",
+        "Ato_logic [",
+        _nodes(INPUTS),
+        "+ ] [",
+        _nodes(INPUTS, "d_"),
+        "+ ] to_logic",
+        f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+        "Ato_analog [",
+        _nodes(analog_codes + ["lock", "lol"], "d_"),
+        "+ ] [",
+        _nodes(analog_codes + ["lock", "lol"]),
+        "+ ] to_analog",
+        f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise={LOGIC_EDGE_PS:.0f}p t_fall={LOGIC_EDGE_PS:.0f}p",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+EDGE_NODES = ["xdut.ck", "xdut.ckb", "xdut.mo", "xdut.dqs_in", "xdut.dqs_delayed", "clk_upd", "pd_late", "lock"]
+
+
+def code_nodes():
+    return ([f"sel_a{bit}" for bit in range(16)] + [f"fine_a{bit}" for bit in range(20)]
+            + [f"sel_s{bit}" for bit in range(16)] + [f"fine_s{bit}" for bit in range(20)])
+
+
+def control(schedule, workdir):
+    """Transient, CPU record and the two data files."""
+    stop = schedule.stop_ps
+    edges = " ".join(f"v({node})" for node in EDGE_NODES)
+    codes = " ".join(f"v({node})" for node in code_nodes())
+    locked_from = 0.6 * stop
+    return "\n".join([
+        f"save {edges} {codes} i(vvdd)",
+        f"tran 200p {stop:.0f}p 0 10p",
+        "rusage totaltime",
+        "let points = length(time)",
+        "echo \"loop_points = $&points\"",
+        f"meas tran supply_current avg i(vvdd) from={locked_from:.0f}p to={stop:.0f}p",
+        f"wrdata {Path(workdir) / 'edges.txt'} {edges}",
+        "linearize",
+        f"wrdata {Path(workdir) / 'codes.txt'} {codes}",
+    ])
+
+
+def deck(corner, code, schedule, workdir, options="method=trap xtrtol=7 reltol=2e-3"):
+    return Deck(
+        title=f"closed loop at {corner.name}, {1e6 / schedule.period_ps:.0f} MHz",
+        corner=corner,
+        body=body(corner, code, schedule),
+        control=control(schedule, workdir),
+        hierarchy=["delay_copy", "dll_analog"],
+        options=options,
+    )

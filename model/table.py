@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# table.py    copy delay table from the line bench
+# ----------------------------------------------------------------------------
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+COARSE_CODES = 16
+FINE_CODES = 20
+FINE_ROW = 21
+TRIMS = ("00", "01", "10", "11")
+EDGES = ("rise", "fall")
+
+
+class TableError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Code:
+    coarse: int
+    fine: int
+    trim: int
+
+    def __post_init__(self):
+        if not (0 <= self.coarse < COARSE_CODES and 0 <= self.fine < FINE_CODES and 0 <= self.trim < 4):
+            raise TableError(f"code {self} is out of range")
+
+    @property
+    def trim_key(self):
+        return f"{self.trim:02b}"
+
+    @property
+    def position(self):
+        """Code in fine steps, taking one coarse step as 16 fine steps."""
+        return 16 * self.coarse + self.fine
+
+    @classmethod
+    def at_position(cls, position, trim):
+        """The code at a fine-step position, with its fine part kept off both ends."""
+        coarse = min(max((position - 2) // 16, 0), COARSE_CODES - 1)
+        return cls(coarse, position - 16 * coarse, trim)
+
+
+def _row(values, length, where):
+    row = np.asarray(values, dtype=float)
+    if row.shape != (length,):
+        raise TableError(f"{where} must hold {length} delays")
+    if not np.all(np.isfinite(row)) or np.any(row < 0):
+        raise TableError(f"{where} holds a negative or non-finite delay")
+    return row
+
+
+class CopyTable:
+    """Delay of one copy against its code, as copy_table() writes it (ps)."""
+
+    def __init__(self, data):
+        if not isinstance(data, dict):
+            raise TableError("a copy table is a mapping")
+        for key in ("corner", "coarse", "fine"):
+            if key not in data:
+                raise TableError(f"copy table has no {key!r} entry")
+        self.corner = str(data["corner"])
+        self.coarse = {}
+        self.fine = {}
+        self.fine_coarse = {}
+
+        # Coarse and fine rows of each trim; the reduced line bench runs two
+        # trims, so a missing trim fails only when a code asks for it.
+        if set(data["coarse"]) != set(data["fine"]) or not set(data["coarse"]) <= set(TRIMS):
+            raise TableError(f"coarse trims {sorted(data['coarse'])} and fine trims {sorted(data['fine'])} differ")
+        self.trims = tuple(trim for trim in TRIMS if trim in data["coarse"])
+        if not self.trims:
+            raise TableError("copy table holds no trim")
+        for trim in self.trims:
+            fine = data["fine"][trim]
+            if "coarse" not in fine:
+                raise TableError(f"fine entry of trim {trim} names no coarse code")
+            self.fine_coarse[trim] = int(fine["coarse"])
+            for edge in EDGES:
+                self.coarse[trim, edge] = _row(data["coarse"][trim].get(edge), COARSE_CODES, f"coarse {trim} {edge}")
+                self.fine[trim, edge] = _row(fine.get(edge), FINE_ROW, f"fine {trim} {edge}")
+
+    @property
+    def data(self):
+        """Plain mapping in the copy_table() format, ready for JSON."""
+        return {
+            "corner": self.corner,
+            "coarse": {trim: {edge: self.coarse[trim, edge].tolist() for edge in EDGES} for trim in self.trims},
+            "fine": {trim: {"coarse": self.fine_coarse[trim],
+                            **{edge: self.fine[trim, edge].tolist() for edge in EDGES}} for trim in self.trims},
+        }
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        try:
+            return cls(json.loads(path.read_text()))
+        except (OSError, json.JSONDecodeError) as error:
+            raise TableError(f"cannot read copy table {path}: {error}") from error
+
+    def delay(self, code, edge="rise"):
+        """delay(c, f, trim, edge) = coarse[c] + fine[f] - fine[0]"""
+        if edge not in EDGES:
+            raise TableError(f"edge must be rise or fall, not {edge!r}")
+        key = (code.trim_key, edge)
+        if code.trim_key not in self.trims:
+            raise TableError(f"copy table has no trim {code.trim_key}")
+        return float(self.coarse[key][code.coarse] + self.fine[key][code.fine] - self.fine[key][0])
+
+    def _rows(self, rows, trim, edge):
+        if f"{trim:02b}" not in self.trims:
+            raise TableError(f"copy table has no trim {trim:02b}")
+        return rows[f"{trim:02b}", edge]
+
+    def fine_step(self, trim, edge="rise"):
+        """Mean fine step over the 16 steps that make up one coarse step (ps)."""
+        row = self._rows(self.fine, trim, edge)
+        return float((row[17] - row[1]) / 16)
+
+    def coarse_step(self, trim, edge="rise"):
+        """Mean coarse step over the line (ps)."""
+        row = self._rows(self.coarse, trim, edge)
+        return float((row[-1] - row[0]) / (COARSE_CODES - 1))
+
+    def lock_code(self, half_period_ps, offset_ps=0.0, trim=1):
+        """Lowest code whose two-copy master delay reads late, where a tracking loop dithers."""
+        target = half_period_ps + offset_ps
+        last = 16 * (COARSE_CODES - 1) + FINE_CODES - 1
+        for position in range(last + 1):
+            code = Code.at_position(position, trim)
+            if 2 * self.delay(code) > target:
+                return code
+        raise TableError(f"no code reaches a master delay of {target:.1f} ps")
+
+    def nearest_trim(self):
+        """The trim whose 16 fine steps come nearest one coarse step, as the trim search keeps."""
+        present = [int(trim, 2) for trim in self.trims]
+        ratios = [16 * self.fine_step(trim) / self.coarse_step(trim) for trim in present]
+        return present[int(np.argmin(np.abs(np.asarray(ratios) - 1.0)))]
+
+
+def scaled_fine(data, factor):
+    """A copy of table data with every fine step scaled, for trims that cannot succeed."""
+    if not (np.isfinite(factor) and factor > 0):
+        raise TableError(f"scale factor must be positive, not {factor}")
+    result = CopyTable(data).data
+    for fine in result["fine"].values():
+        for edge in EDGES:
+            row = fine[edge]
+            fine[edge] = [row[0] + factor * (value - row[0]) for value in row]
+    return result

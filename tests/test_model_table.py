@@ -1,0 +1,173 @@
+# ----------------------------------------------------------------------------
+# test_model_table.py    copy delay table and codes
+# ----------------------------------------------------------------------------
+import copy
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.table import Code, CopyTable, TableError, scaled_fine
+
+CASE = Path(__file__).parent / "cases" / "copy_table_tt.json"
+
+
+@pytest.fixture
+def data():
+    return json.loads(CASE.read_text())
+
+
+# ------------------------------------------------------------------- delays --
+
+def test_delay_at_code_zero(data):
+    table = CopyTable(data)
+    assert table.delay(Code(0, 0, 1)) == pytest.approx(280.0)
+    assert table.delay(Code(0, 0, 1), "fall") == pytest.approx(283.0)
+
+
+def test_delay_adds_fine_over_fine_zero(data):
+    table = CopyTable(data)
+    assert table.delay(Code(2, 6, 1)) == pytest.approx(470.0)
+    assert table.delay(Code(5, 19, 3)) == pytest.approx(284.0 + 400.0 + 133.0)
+    assert table.delay(Code(5, 19, 3), "fall") == pytest.approx(287.0 + 400.0 + 585.3 - 447.0)
+
+
+def test_fine_row_is_taken_relative_to_its_own_zero(data):
+    data["fine"]["01"]["rise"] = [value + 100.0 for value in data["fine"]["01"]["rise"]]
+    assert CopyTable(data).delay(Code(2, 6, 1)) == pytest.approx(470.0)
+
+
+def test_steps(data):
+    table = CopyTable(data)
+    assert table.fine_step(1) == pytest.approx(5.0)
+    assert table.fine_step(0) == pytest.approx(4.0)
+    assert table.coarse_step(1) == pytest.approx(80.0)
+
+
+def test_lock_code_533(data):
+    # 2 x 470 ps is the first master delay over 938.1 ps
+    assert CopyTable(data).lock_code(1e6 / 533 / 2) == Code(2, 6, 1)
+
+
+def test_lock_code_moves_with_offset(data):
+    table = CopyTable(data)
+    assert table.lock_code(1e6 / 533 / 2, offset_ps=10.0) == Code(2, 7, 1)
+    assert table.lock_code(1e6 / 533 / 2, offset_ps=-10.0) == Code(2, 5, 1)
+
+
+def test_lock_code_out_of_range_fails(data):
+    with pytest.raises(TableError):
+        CopyTable(data).lock_code(5000.0)
+
+
+# -------------------------------------------------------------------- codes --
+
+def test_positions_round_trip():
+    for position in range(0, 16 * 15 + 20):
+        code = Code.at_position(position, 1)
+        assert code.position == position
+        assert code.fine <= 19
+
+
+def test_rollover_entries_share_a_position():
+    assert Code(3, 4, 1).position == Code(2, 20 - 1, 1).position + 1
+    assert Code(2, 15, 1).position == Code(3, 0, 1).position - 1
+
+
+@pytest.mark.parametrize("values", [(16, 0, 1), (0, 20, 1), (0, 0, 4), (-1, 0, 1)])
+def test_code_out_of_range_fails(values):
+    with pytest.raises(TableError):
+        Code(*values)
+
+
+# ---------------------------------------------------------------- bad input --
+
+def test_trim_missing_from_one_half_fails(data):
+    del data["coarse"]["10"]
+    with pytest.raises(TableError):
+        CopyTable(data)
+
+
+def test_reduced_table_fails_only_on_a_missing_trim(data):
+    for trim in ("00", "11"):
+        del data["coarse"][trim]
+        del data["fine"][trim]
+    table = CopyTable(data)
+    assert table.trims == ("01", "10")
+    assert table.delay(Code(2, 6, 1)) == pytest.approx(470.0)
+    assert table.nearest_trim() == 1
+    with pytest.raises(TableError):
+        table.delay(Code(2, 6, 3))
+    with pytest.raises(TableError):
+        table.fine_step(0)
+    with pytest.raises(TableError):
+        CopyTable({"corner": "tt", "coarse": {}, "fine": {}})
+    with pytest.raises(TableError):
+        CopyTable({"corner": "tt", "coarse": {"21": {}}, "fine": {"21": {}}})
+
+
+def test_short_row_fails(data):
+    data["fine"]["01"]["fall"] = data["fine"]["01"]["fall"][:20]
+    with pytest.raises(TableError):
+        CopyTable(data)
+
+
+def test_bad_values_fail(data):
+    broken = copy.deepcopy(data)
+    broken["coarse"]["01"]["rise"][3] = float("nan")
+    with pytest.raises(TableError):
+        CopyTable(broken)
+    broken = copy.deepcopy(data)
+    broken["coarse"]["01"]["rise"][3] = -1.0
+    with pytest.raises(TableError):
+        CopyTable(broken)
+    broken = copy.deepcopy(data)
+    del broken["fine"]["00"]["coarse"]
+    with pytest.raises(TableError):
+        CopyTable(broken)
+
+
+def test_bad_edge_fails(data):
+    with pytest.raises(TableError):
+        CopyTable(data).delay(Code(0, 0, 1), "both")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "table.json"
+    path.write_text('{"corner": "tt", "coarse": ')
+    with pytest.raises(TableError):
+        CopyTable.load(path)
+    with pytest.raises(TableError):
+        CopyTable.load(tmp_path / "missing.json")
+    with pytest.raises(TableError):
+        CopyTable([1, 2, 3])
+
+
+# ------------------------------------------------------------------ trims ----
+
+def test_nearest_trim(data):
+    assert CopyTable(data).nearest_trim() == 1
+
+
+def test_scaled_fine_steps(data):
+    table = CopyTable(scaled_fine(data, 2.0))
+    assert table.fine_step(1) == pytest.approx(10.0)
+    assert table.delay(Code(2, 0, 1)) == pytest.approx(440.0)
+    assert table.nearest_trim() == 0
+    ratios = [16 * table.fine_step(trim) / table.coarse_step(trim) for trim in range(4)]
+    assert all(abs(ratio - 1) > 0.15 for ratio in ratios)
+    assert CopyTable(data).fine_step(1) == pytest.approx(5.0)
+
+
+def test_scale_must_be_positive(data):
+    with pytest.raises(TableError):
+        scaled_fine(data, 0.0)
+
+
+def test_data_round_trip_from_arrays(data):
+    arrays = copy.deepcopy(data)
+    arrays["coarse"]["01"]["rise"] = np.array(arrays["coarse"]["01"]["rise"])
+    again = CopyTable(json.loads(json.dumps(CopyTable(arrays).data)))
+    assert again.delay(Code(2, 6, 1)) == pytest.approx(470.0)
+    assert again.delay(Code(7, 3, 2), "fall") == CopyTable(data).delay(Code(7, 3, 2), "fall")

@@ -18,15 +18,15 @@ from benches.loop_deck import EDGE_NODES, TRACK_START, Schedule, code_nodes, dec
 from measure.codes import logic_levels, positions
 from measure.edges import MeasurementError, crossings
 from measure.quarter import quarter_error
-from measure.settling import settle_cycles, settle_mismatch_pct
+from measure.settling import from_start, settle_cycles, settle_mismatch_pct
 from measure.wander import worst_wander_pp
 from model import loop as model_loop
-from model.table import CopyTable
+from model.table import CopyTable, TableError
 
 PERIOD_PS = 1e6 / 533
 START_STEPS = 4
-UPDATE_CYCLES = 30
-BURSTS = (9, 15, 21, 26)
+UPDATE_CYCLES = 29
+BURSTS = (8, 14, 20, 24, 27)
 SAMPLE_AFTER_EDGE_PS = 1000.0
 
 
@@ -65,7 +65,7 @@ def run_loop(corner, table, offset, workdir):
     return start, schedule, values, cpu
 
 
-def analyse(corner, schedule, workdir):
+def analyse(corner, schedule, start, workdir):
     edges = read_table(workdir / "edges.txt", EDGE_NODES)
     codes = read_table(workdir / "codes.txt", code_nodes())
     level = corner.vdd / 2
@@ -87,6 +87,11 @@ def analyse(corner, schedule, workdir):
     slave = positions(bits("sel_s", 16), bits("fine_s", 20))
     lock = logic_levels(time_ps, edges["lock"], instants, corner.vdd)
 
+    # Sample 0 is the first update edge that shows the start code, as in the model
+    tracked = from_start(master, start.position)
+    first = master.size - tracked.size
+    master, slave, lock, instants = tracked, slave[first:], lock[first:], instants[first:]
+
     # Lock reached and held to the end
     rises = np.nonzero(lock)[0]
     locked = bool(rises.size and lock[rises[0]:].all() and lock.size - rises[0] >= 2)
@@ -97,7 +102,9 @@ def analyse(corner, schedule, workdir):
     strobe = {direction: crossings(time_ps, edges["xdut.dqs_in"], level, direction) for direction in ("rise", "fall")}
     delayed = {direction: crossings(time_ps, edges["xdut.dqs_delayed"], level, direction) for direction in ("rise", "fall")}
     after = instants[lock_index] if locked else instants[-1] - 2 * schedule.update_ps
-    quarter = quarter_error(ck_rise, strobe["rise"], strobe["fall"], delayed["rise"], delayed["fall"], after=after)
+    before = time_ps[-1] - schedule.period_ps
+    quarter = quarter_error(ck_rise, strobe["rise"], strobe["fall"], delayed["rise"], delayed["fall"],
+                            after=after, before=before)
     wander = worst_wander_pp(quarter.rise_delay, np.ones(quarter.rise_delay.size, bool),
                              quarter.fall_delay, np.ones(quarter.fall_delay.size, bool))
 
@@ -135,7 +142,7 @@ def main():
             return 0
 
         start, schedule, values, cpu = run_loop(corner, table, offset, workdir)
-        result = analyse(corner, schedule, workdir)
+        result = analyse(corner, schedule, start, workdir)
 
         # Model from the same start code
         steps = len(result["master"]) + 4
@@ -146,7 +153,7 @@ def main():
                       cpu_s=cpu, points=values["loop_points"],
                       points_per_cycle=values["loop_points"] / (schedule.stop_ps / schedule.period_ps))
         (workdir / "loop_result.json").write_text(json.dumps(result, indent=1))
-    except (SimulationError, MeasurementError, model_loop.LoopError, RuntimeError) as error:
+    except (SimulationError, MeasurementError, TableError, model_loop.LoopError, RuntimeError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
 

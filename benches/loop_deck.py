@@ -29,9 +29,9 @@ CONTROL_SKIP = 1 << 4
 
 # Stimulus timing, in update cycles of 8 CK periods
 RESET_RELEASE_NS = 2.0
-OVERRIDE_WINDOW = (2.5, 4.0)
-CONTROL_WINDOW = (4.0, 5.5)
-TRACK_START = 5.5
+OVERRIDE_WINDOW = (1.5, 3.0)
+CONTROL_WINDOW = (3.0, 4.0)
+TRACK_START = 4.0
 
 EDGE_PS = 100.0          # source edges
 LOGIC_EDGE_PS = 50.0     # dll_ctrl output edges
@@ -119,7 +119,7 @@ def strobe_sources(vdd, schedule):
         negative += [(end, high + low - level), (end + EDGE_PS, idle)]
 
         gate.append((preamble - period / 2, end))
-        hold.append((start - schedule.update_ps - period, end + period))
+        hold.append((max(start - schedule.update_ps - period, EDGE_PS), end + period))
 
     stop = schedule.stop_ps
     positive.append((stop, idle))
@@ -154,6 +154,8 @@ def body(corner, code, schedule):
                  + [f"sel_s{bit}" for bit in range(16)] + [f"fine_s{bit}" for bit in range(20)]
                  + ["trim_m0", "trim_m1", "trim_s0", "trim_s1"])
 
+    # rst_n starts high and falls at 0.3 ns, because dll_ctrl resets on a
+    # falling edge and an initial low level gives none.
     # The supply node is not named vdd, because ngspice then passes the
     # parameter vdd into dll_analog in its place.
     lines = [
@@ -174,7 +176,7 @@ def body(corner, code, schedule):
         "Xgate dqs_en gate_src vdd_core vss sg13g2_buf_1",
         "",
         "* Reset and register writes",
-        f"Vrst_n rst_n 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {vdd})",
+        f"Vrst_n rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {vdd})",
         *register_sources(code, vdd, schedule),
         "",
         "* Analog top",
@@ -215,7 +217,7 @@ def code_nodes():
             + [f"sel_s{bit}" for bit in range(16)] + [f"fine_s{bit}" for bit in range(20)])
 
 
-def control(schedule, workdir):
+def control(schedule, workdir, max_step_ps=10):
     """Transient, CPU record and the two data files."""
     stop = schedule.stop_ps
     edges = " ".join(f"v({node})" for node in EDGE_NODES)
@@ -223,7 +225,7 @@ def control(schedule, workdir):
     locked_from = 0.6 * stop
     return "\n".join([
         f"save {edges} {codes} i(vvdd)",
-        f"tran 200p {stop:.0f}p 0 10p",
+        f"tran 200p {stop:.0f}p 0 {max_step_ps}p",
         "rusage totaltime",
         "let points = length(time)",
         "echo \"loop_points = $&points\"",
@@ -234,12 +236,12 @@ def control(schedule, workdir):
     ])
 
 
-def deck(corner, code, schedule, workdir, options="method=trap xtrtol=7 reltol=2e-3"):
+def deck(corner, code, schedule, workdir, options="method=trap xtrtol=7 reltol=2e-3", max_step_ps=10):
     return Deck(
         title=f"closed loop at {corner.name}, {1e6 / schedule.period_ps:.0f} MHz",
         corner=corner,
         body=body(corner, code, schedule),
-        control=control(schedule, workdir),
+        control=control(schedule, workdir, max_step_ps),
         hierarchy=["delay_copy", "dll_analog"],
         options=options,
     )

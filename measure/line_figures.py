@@ -141,3 +141,23 @@ def slave_error(master_rise, slave_rise, slave_fall):
         raise MeasurementError("master delay must be positive")
     half = master_rise / 2
     return {"rise": abs(float(slave_rise) - half), "fall": abs(float(slave_fall) - half)}
+
+
+# -------------------------------------------------------------- rollover ----
+
+def pulses(time, wave, level):
+    """High pulses of a wave as (rise, fall) rows; a wave that starts or ends high fails."""
+    rise = crossings(time, wave, level, "rise")
+    fall = crossings(time, wave, level, "fall")
+    if rise.size != fall.size or (rise.size and np.any(fall <= rise)):
+        raise MeasurementError("wave does not start and end low, or its edges do not alternate")
+    return np.stack([rise, fall], axis=1)
+
+
+def runt_count(expected, found, min_width):
+    """Missing or extra pulses, plus high or low times narrower than min_width."""
+    found = np.asarray(found, dtype=float).reshape(-1, 2)
+    highs = found[:, 1] - found[:, 0]
+    lows = found[1:, 0] - found[:-1, 1]
+    narrow = int(np.sum(highs < min_width) + np.sum(lows < min_width))
+    return abs(int(expected) - len(found)) + narrow

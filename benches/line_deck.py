@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------------------
+# line_deck.py    stimulus and deck text for the delay-line benches
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass
+
+from benchlib.corner import ROOT
+
+COARSE_CODES = 16
+FINE_UNITS   = 20
+TRIMS        = ("00", "01", "10", "11")
+
+SEL_LINES  = [f"SEL{k}" for k in range(COARSE_CODES)]
+FINE_LINES = [f"FINE{k}" for k in range(FINE_UNITS)]
+TRIM_LINES = ["TRIM0", "TRIM1"]
+CODE_LINES = SEL_LINES + FINE_LINES + TRIM_LINES
+
+EDGE_NS   = 0.1
+SETTLE_NS = 0.2
+WIDTH_NS  = 0.94
+RX_NS     = 0.4
+GUARD_NS  = 0.15
+
+# A unit node settles over about a nanosecond, so input pulses last half a
+# 533 MHz period as they do in the loop
+#
+# Code-0 delay and coarse step that size the slots, about 1.15 times the line
+# bench figures, so that every edge has left the copy before a code moves
+ESTIMATE_NS = {
+    "tt": (0.33, 0.082),
+    "ss": (0.47, 0.118),
+    "ff": (0.24, 0.063),
+}
+
+
+# ---------------------------------------------------------------- codes ----
+
+def code_levels(coarse, fine, trim):
+    """Logic level of every code line for one code of a copy; coarse None selects no entry."""
+    if coarse is not None and not 0 <= coarse < COARSE_CODES:
+        raise ValueError(f"coarse code {coarse} is out of range")
+    if not 0 <= fine <= FINE_UNITS:
+        raise ValueError(f"fine code {fine} is out of range")
+    if trim not in TRIMS:
+        raise ValueError(f"trim {trim!r} is not one of {TRIMS}")
+    levels = {line: int(k == coarse) for k, line in enumerate(SEL_LINES)}
+    levels.update({line: int(k < fine) for k, line in enumerate(FINE_LINES)})
+    # Trim keys read TRIM1 then TRIM0, so "01" sets TRIM0 alone
+    levels["TRIM1"] = int(trim[0])
+    levels["TRIM0"] = int(trim[1])
+    return levels
+
+
+@dataclass
+class Slot:
+    coarse: int
+    fine: int
+    start: float
+    rise: float
+    fall: float
+    end: float
+
+
+def schedule(codes, process, start=0.2, width=WIDTH_NS):
+    """One rising and one falling input edge per code, spaced so no edge is in flight at a change."""
+    base, step = ESTIMATE_NS[process]
+    slots = []
+    time = start
+    for coarse, fine in codes:
+        rise = time + SETTLE_NS
+        fall = rise + width
+        flight = RX_NS + base + step * (coarse + fine / 16)
+        slots.append(Slot(coarse, fine, time, rise, fall, fall + flight + GUARD_NS))
+        time = slots[-1].end
+    return slots
+
+
+# --------------------------------------------------------------- sources ----
+
+def _pwl(points):
+    text = " ".join(f"{time:.4f}n {value}" for time, value in points)
+    return f"PWL({text})"
+
+
+def _steps(times_levels, high):
+    """PWL points of a logic waveform that changes level at the given times with EDGE_NS edges."""
+    points = [(0.0, high if times_levels[0][1] else 0)]
+    level = times_levels[0][1]
+    for time, new in times_levels[1:]:
+        if new == level:
+            continue
+        points.append((time, high if level else 0))
+        points.append((time + EDGE_NS, high if new else 0))
+        level = new
+    return points
+
+
+def control_sources(slots, trim, prefix=""):
+    """PWL sources behind kit inverters for every code line of one copy."""
+    lines = []
+    for line in CODE_LINES:
+        levels = [(slot.start, 1 - code_levels(slot.coarse, slot.fine, trim)[line]) for slot in slots]
+        node = f"{prefix}{line}"
+        lines.append(f"V{node} {node}_n VSS {_pwl(_steps(levels, '{vdd}'))}")
+        lines.append(f"Xdrv{node} {node} {node}_n VDD VSS sg13g2_inv_1")
+    return "\n".join(lines)
+
+
+def clock_points(slots):
+    points = [(0.0, 0)]
+    for slot in slots:
+        points += [(slot.rise, 0), (slot.rise + EDGE_NS, 1), (slot.fall, 1), (slot.fall + EDGE_NS, 0)]
+    return points
+
+
+def receiver_in_use():
+    return (ROOT / "spice" / "ck_rx.spice").exists()
+
+
+def driver(name, out, points):
+    """A receiver output stage into node out, fed through a kit rppd from a 100 ps-edge source.
+
+    Until spice/ck_rx.spice exists, two kit inverters stand in for the receiver.
+    """
+    rppd = "rppd w=2u l=0.5u b=0"
+    if receiver_in_use():
+        high = [(time, f"{{0.6+0.3*{2 * level - 1}}}") for time, level in points]
+        low = [(time, f"{{0.6-0.3*{2 * level - 1}}}") for time, level in points]
+        return "\n".join([
+            f"V{name}p {name}_sp VSS {_pwl(high)}",
+            f"V{name}n {name}_sn VSS {_pwl(low)}",
+            f"XR{name}p {name}_sp {name}_p VSS {rppd}",
+            f"XR{name}n {name}_sn {name}_n VSS {rppd}",
+            f"X{name} {name}_p {name}_n VDD {out} {name}_early VDD VSS ck_rx",
+        ])
+    source = [(time, "{vdd}" if level else 0) for time, level in points]
+    return "\n".join([
+        f"V{name} {name}_s VSS {_pwl(source)}",
+        f"XR{name} {name}_s {name}_r VSS {rppd}",
+        f"X{name}a {name}_m {name}_r VDD VSS sg13g2_inv_1",
+        f"X{name}b {out} {name}_m VDD VSS sg13g2_inv_4",
+    ])
+
+
+def copy_instance(name, node_in, node_out, prefix=""):
+    pins = " ".join(f"{prefix}{line}" for line in CODE_LINES)
+    return f"X{name} {node_in} {pins} {node_out} VDD VSS delay_copy"
+
+
+def supplies():
+    return "VDD VDD 0 {vdd}\nVSS VSS 0 0"
+
+
+def transient(stop_ns, table, vectors):
+    """Transient with a 10 ps step ceiling, and a wrdata table of the given vectors."""
+    saved = " ".join(vectors)
+    return "\n".join([
+        f"save {saved}",
+        f"tran 1p {stop_ns:.3f}n 0 10p",
+        f"wrdata {table} {saved}",
+    ])

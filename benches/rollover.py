@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# rollover.py    slave code rollover with the strobe gate closed
+# ----------------------------------------------------------------------------
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benchlib import Deck, SimulationError, corner_from_env, emit, read_table, run_deck, standalone_corner
+from benches import line_deck
+from benches.line import hierarchy, run_codes
+from measure.edges import MeasurementError, crossings, delays
+from measure.line_figures import pulses, runt_count
+
+OLD_CODE   = (3, 19)
+NEW_CODE   = (4, 4)
+TRIM       = "01"
+PERIOD_NS  = 2.5
+CYCLES     = 4
+SWING      = 0.3
+RIPPLE     = 0.02
+
+# Gate and burst timing (ns)
+FIRST_BURST  = 1.0
+GATE_CLOSE   = 12.5
+CODE_CHANGE  = 14.0
+PREAMBLE     = 16.0
+GATE_OPEN    = 17.0
+SECOND_BURST = 19.0
+STOP         = 30.0
+
+
+# ---------------------------------------------------------------- deck ----
+
+def strobe_points():
+    """Differential strobe level over time: +1 high, -1 low, 0 idle at the trip point.
+
+    The idle spans carry a small triangle so that an open gate would turn
+    them into runt pulses.
+    """
+    points = [(0.0, -1.0)]
+    for start in (FIRST_BURST, SECOND_BURST):
+        for cycle in range(CYCLES):
+            rise = start + cycle * PERIOD_NS
+            fall = rise + PERIOD_NS / 2
+            points += [(rise, -1.0), (rise + line_deck.EDGE_NS, 1.0),
+                       (fall, 1.0), (fall + line_deck.EDGE_NS, -1.0)]
+        end = start + CYCLES * PERIOD_NS
+        if start == FIRST_BURST:
+            # Postamble, idle with ripple, then the preamble of the next burst
+            points.append((end + 0.5, -1.0))
+            time, sign = end + 1.0, 1.0
+            while time < PREAMBLE:
+                points.append((time, sign * RIPPLE / SWING))
+                time, sign = time + 0.4, -sign
+            points += [(PREAMBLE, 0.0), (PREAMBLE + line_deck.EDGE_NS, -1.0)]
+    points.append((STOP, -1.0))
+    return points
+
+
+def strobe_sources():
+    points = strobe_points()
+    positive = " ".join(f"{time:.4f}n {{0.6+{SWING}*({level:.4f})}}" for time, level in points)
+    negative = " ".join(f"{time:.4f}n {{0.6-{SWING}*({level:.4f})}}" for time, level in points)
+    gate = [(0.0, 0), (GATE_CLOSE, 0), (GATE_CLOSE + line_deck.EDGE_NS, "{vdd}"),
+            (GATE_OPEN, "{vdd}"), (GATE_OPEN + line_deck.EDGE_NS, 0)]
+    gate_text = " ".join(f"{time:.4f}n {level}" for time, level in gate)
+    rppd = "rppd w=2u l=0.5u b=0"
+    return "\n".join([
+        f"Vdqsp dqs_sp VSS PWL({positive})",
+        f"Vdqsn dqs_sn VSS PWL({negative})",
+        f"XRdqsp dqs_sp dqs_p VSS {rppd}",
+        f"XRdqsn dqs_sn dqs_n VSS {rppd}",
+        f"Vgate gate_n VSS PWL({gate_text})",
+        "Xgate dqs_en gate_n VDD VSS sg13g2_inv_1",
+        "Xrx_dqs dqs_p dqs_n dqs_en s_in s_early VDD VSS ck_rx",
+    ])
+
+
+def rollover_run(corner, workdir):
+    slots = [
+        line_deck.Slot(*OLD_CODE, 0.0, 0.0, 0.0, CODE_CHANGE),
+        line_deck.Slot(*NEW_CODE, CODE_CHANGE, 0.0, 0.0, STOP),
+    ]
+    body = "\n".join([
+        line_deck.supplies(),
+        line_deck.control_sources(slots, TRIM),
+        strobe_sources(),
+        line_deck.copy_instance("copy_s", "s_in", "s_out"),
+        "Xload_s s_out VDD VSS bus_load",
+    ])
+    table = "rollover.txt"
+    control = line_deck.transient(STOP, table, ["v(s_in)", "v(s_out)", "v(dqs_p)", "v(dqs_n)"])
+    deck = Deck("rollover bench, copy S behind rx_dqs", corner, body, control, hierarchy=hierarchy(corner))
+    run_deck(deck, "rollover", workdir)
+    return read_table(Path(workdir) / table, ["s_in", "s_out", "dqs_p", "dqs_n"])
+
+
+# ------------------------------------------------------------- measures ----
+
+def burst_delays(time, start, end, level, low, high):
+    """Rising and falling delays of every edge between low and high."""
+    result = {}
+    for direction in ("rise", "fall"):
+        begin = crossings(time, start, level, direction)
+        finish = crossings(time, end, level, direction)
+        begin = begin[(begin >= low) & (begin < high)]
+        if begin.size != CYCLES:
+            raise MeasurementError(f"{begin.size} {direction} strobe edges in the burst, expected {CYCLES}")
+        delay = delays(begin, finish)
+        if np.any(np.isnan(delay)):
+            raise MeasurementError(f"a {direction} strobe edge has no delayed edge")
+        result[direction] = delay
+    return result
+
+
+# ----------------------------------------------------------------- main ----
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="slave rollover bench")
+    parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
+    parser.add_argument("--workdir", default="build/work/rollover")
+    args = parser.parse_args(argv)
+    corner = standalone_corner(args.corner, Path(args.workdir) / args.corner) if args.corner else corner_from_env()
+    workdir = Path(corner.workdir)
+
+    try:
+        # Reference delays as the line bench measures them
+        coarse, fine = NEW_CODE
+        codes = [OLD_CODE, (coarse, fine - 1), NEW_CODE, (coarse, fine + 1)]
+        rise, fall = run_codes(corner, workdir, TRIM, codes, "rollover_reference")
+        reference = {"rise": rise[2], "fall": fall[2]}
+        before = {"rise": rise[0], "fall": fall[0]}
+        step = {"rise": (rise[3] - rise[1]) / 2, "fall": (fall[3] - fall[1]) / 2}
+        if min(step.values()) <= 0:
+            raise MeasurementError("fine step at the new code is not positive")
+
+        wave = rollover_run(corner, workdir)
+        time = wave["time"] * 1e12
+        level = corner.vdd / 2
+        found = pulses(time, wave["s_out"], level)
+        entering = pulses(time, wave["s_in"], level)
+        min_width = 0.4 * PERIOD_NS * 1e3 / 2
+        runts = runt_count(2 * CYCLES, found, min_width) + runt_count(2 * CYCLES, entering, min_width)
+        widths = np.concatenate([found[:, 1] - found[:, 0], found[1:, 0] - found[:-1, 1]])
+
+        first = burst_delays(time, wave["s_in"], wave["s_out"], level,
+                             FIRST_BURST * 1e3, GATE_CLOSE * 1e3)
+        second = burst_delays(time, wave["s_in"], wave["s_out"], level,
+                              SECOND_BURST * 1e3, STOP * 1e3)
+        error = max(np.max(np.abs(second[edge] - reference[edge])) for edge in ("rise", "fall"))
+        error_steps = max(np.max(np.abs(second[edge] - reference[edge])) / step[edge] for edge in ("rise", "fall"))
+        before_error = max(np.max(np.abs(first[edge] - before[edge])) for edge in ("rise", "fall"))
+    except (SimulationError, MeasurementError) as failure:
+        print(f"rollover bench failed: {failure}", file=sys.stderr)
+        return 1
+
+    emit("runt_pulses", runts)
+    emit("min_pulse_ps", float(np.min(widths)))
+    emit("delay_error_ps", float(error))
+    emit("delay_error_steps", float(error_steps))
+    emit("before_error_ps", float(before_error))
+    emit("fine_step_ps", float(min(step.values())))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

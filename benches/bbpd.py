@@ -3,12 +3,14 @@
 # ----------------------------------------------------------------------------
 import argparse
 import dataclasses
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from benchlib import Deck, SimulationError, corner_from_env, emit, read_table, run_deck, standalone_corner
 from measure.edges import MeasurementError, crossings
@@ -22,20 +24,19 @@ MIN_GAP_PS  = 900.0
 COARSE_PS   = tuple(np.arange(-40.0, 40.1, 5.0))
 FINE_STEP   = 0.5
 FINE_HALF   = 5.0
-FLIP_BAR_PS = 6.0
 LATENCY     = 1
 COLUMNS     = ["ck_p", "ck_n", "ckb", "mo", "pd_late", "supply"]
 
-# MO comes from a fine_line at mid-range code, fed by a kit NAND2 as the coarse
-# line's last stage feeds it, so MO has the edge of a copy output
+# MO comes from a fine_line at mid-range code, fed by the same kit NAND2 as the
+# coarse line's last stage, so MO has the edge of a copy output
 FINE_CODE = 10
 TRIM      = "01"
 
 
 def mo_driver():
     fine = " ".join("vdd" if k < FINE_CODE else "vss" for k in range(20))
-    trim = " ".join("vdd" if bit == "1" else "vss" for bit in TRIM)
-    return (f"XMON  mo_in_n mo_in vdd vdd vss sg13g2_nand2_1\n"
+    trim = " ".join("vdd" if bit == "1" else "vss" for bit in reversed(TRIM))
+    return (f"XMON  mo_in_n mo_in vdd vdd vss sg13g2_nand2_2\n"
             f"XMOF  mo_in_n {fine} {trim} mo vdd vss fine_line")
 
 
@@ -256,10 +257,10 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", help="corner outside signoff")
     args = parser.parse_args(argv)
 
-    try:
+    if "SIGNOFF_DIR" in os.environ:
         corner = corner_from_env()
-    except RuntimeError:
-        corner = standalone_corner(args.corner, (Path("build/work/rx") / f"bbpd_{args.corner}").resolve())
+    else:
+        corner = standalone_corner(args.corner, ROOT / "build" / "work" / "bbpd" / args.corner)
 
     report = {}
     try:

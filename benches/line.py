@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import json
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -14,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benchlib import Deck, SimulationError, corner_from_env, emit, read_table, run_deck, standalone_corner
+from benchlib.corner import LEAF_CELLS, ROOT
 from benches import line_deck
 from benches.line_deck import COARSE_CODES, TRIMS
 from measure import line_figures
@@ -25,6 +27,8 @@ PERIOD_NS    = 2.5
 BURST_CYCLES = 3
 QUARTER_FINE = (1, 19)
 
+LINE_CELLS = ["ck_rx", "coarse_line", "fine_line", "bus_load"]
+
 REDUCED_TRIMS  = ("01", "10")
 REDUCED_COARSE = (0, 1, 2, 3, 5, 7, 9, 11, 13, 15)
 REDUCED_FINE   = tuple(range(21))
@@ -32,9 +36,23 @@ REDUCED_FINE   = tuple(range(21))
 
 # ---------------------------------------------------------------- decks ----
 
+def _defined(corner):
+    """Subcircuits that the deck already gets from the signoff netlist or benchlib's leaf list."""
+    if corner.netlist is None:
+        return {cell for cell in LEAF_CELLS if (ROOT / "spice" / f"{cell}.spice").exists()}
+    text = Path(corner.netlist).read_text().lower()
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE))
+
+
 def hierarchy(corner):
-    # Outside signoff the leaf list of benchlib leaves out bus_load
-    return (["bus_load"] if corner.netlist is None else []) + ["delay_copy"]
+    """Cell files to include: the leaves that the deck lacks, then delay_copy.
+
+    Under signoff the netlist holds the bench's own cell alone, so the other
+    leaves come from spice/.
+    """
+    defined = _defined(corner)
+    return [cell for cell in LINE_CELLS
+            if cell not in defined and (ROOT / "spice" / f"{cell}.spice").exists()] + ["delay_copy"]
 
 
 def _ps(values):
@@ -193,7 +211,7 @@ def quarter_run(corner, workdir, trim, codes):
                         f"{path} {direction}: {begin.size} input and {finish.size} output edges "
                         f"at code {slot.coarse}/{slot.fine}, expected {BURST_CYCLES}")
                 delay = delays(begin, finish)
-                if np.any(np.isnan(delay)) or np.any(delay > PERIOD_NS * 1e3 / 2 + 300):
+                if np.any(np.isnan(delay)) or np.any(delay >= PERIOD_NS * 1e3):
                     raise MeasurementError(f"{path} {direction} edges do not pair at code {slot.coarse}/{slot.fine}")
                 # The first edge of a burst starts from a long idle level
                 figures[f"{path}_{direction}"] = float(np.mean(delay[1:]))

@@ -16,13 +16,14 @@ CODE_LINES = SEL_LINES + FINE_LINES + TRIM_LINES
 
 EDGE_NS   = 0.1
 SETTLE_NS = 0.2
-WIDTH_NS  = 0.94
 RX_NS     = 0.4
 GUARD_NS  = 0.15
 
-# A unit node settles over about a nanosecond, so input pulses last half a
-# 533 MHz period as they do in the loop
-#
+# Input pulses last half a 533 MHz period as in the loop. A fine unit node
+# takes about a nanosecond to settle, and 0.4 ns pulses moved the delay at
+# fine 20 by up to 90 ps at ss.
+WIDTH_NS  = 0.94
+
 # Code-0 delay and coarse step that size the slots, about 1.15 times the line
 # bench figures, so that every edge has left the copy before a code moves
 ESTIMATE_NS = {

@@ -25,8 +25,9 @@ from model.table import CopyTable, TableError
 
 PERIOD_PS = 1e6 / 533
 START_STEPS = 4
-UPDATE_CYCLES = 29
-BURSTS = (8, 14, 20, 24, 27)
+UPDATE_CYCLES = 28
+BURSTS = (8, 14, 20, 23, 26)
+MAX_STEP_PS = 15
 SAMPLE_AFTER_EDGE_PS = 1000.0
 
 
@@ -58,8 +59,8 @@ def run_loop(corner, table, offset, workdir):
     schedule = Schedule(period_ps=PERIOD_PS, update_cycles=UPDATE_CYCLES, bursts=BURSTS)
 
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = run_deck(deck(corner, (start.coarse, start.fine, start.trim), schedule, workdir), "loop",
-                   workdir, timeout=3 * 3600)
+    loop_deck = deck(corner, (start.coarse, start.fine, start.trim), schedule, workdir, max_step_ps=MAX_STEP_PS)
+    log = run_deck(loop_deck, "loop", workdir, timeout=3 * 3600)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
     values = measures(log, ["loop_points", "supply_current"])
     return start, schedule, values, cpu

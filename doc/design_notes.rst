@@ -32,7 +32,37 @@ give the sum, which matched an AC gate-admittance check within 0.1 %.
 nand2_1 input with 0.5 fF of wire is 129 ps at ss, over the specification's
 115 ps. The plan's budget had assumed 100 to 112 ps.
 
-1.2 Logic and co-simulation
+1.2 Receivers and detector
+==========================
+
+**Slow Bazes bias.** Taking the tail bias of ck_rx from one branch of the
+input pair let the bias swing from 0.36 to 0.8 V on every edge, and the
+amplifier output crossed mid-rail 118 ps after the input (ck_rx bench, tt,
+schematic). A replica branch whose inputs are split equally between INP and
+INN now holds the bias at the common-mode trip point, which gives 66 ps.
+
+**Latch hysteresis in bbpd.** NAND2 latch gates on the comparator outputs
+loaded them by the stored decision, so the flip point moved by +2.1 ps on an
+upward sweep and −1.9 ps on a downward one (bbpd bench, tt, schematic).
+Inverter buffers ahead of a NOR2 latch brought the hysteresis to 0.01 ps.
+
+**Edge-rate offset of the detector.** MO leaves a fine line with a slower edge
+than CK# leaves rx_ckb (49 ps against 36 ps, 20 to 80 %, tt). Fed straight to
+the comparator this gave −6.8 to −8.3 ps of offset, and the −5 ps case was
+decided wrong at tt. Moving the comparator clock by ±25 ps changed the flip by
+about 1 ps only, so the cause is the edge shape and not the clock timing. An
+input inverter on each of MO and CK# with its trip at 0.51 V brought the
+offset to −1.8 to −3.8 ps at fine code 10 (bbpd bench, tt, ss and ff,
+schematic). At ss and fine code 19 it is still −5.5 ps, close to the 6 ps bar
+of the design review.
+
+**div8 clocked on the wrong edge.** dll_analog drives div8 from rx_ck's EARLY
+node, which is CK inverted, so a divider built for CK would have clocked on
+CK# and put clk_upd edges on top of pd_late changes. div8 now has one inv_1 at
+its input, so its four-flop Johnson counter clocks on CK rising, and bbpd puts
+pd_late out on CK# rising, half a cycle away from the clk_upd edges.
+
+1.3 Logic and co-simulation
 ===========================
 
 **Reset test with no reset edge.** The first reset run counted 131 unknown

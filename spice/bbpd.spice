@@ -7,12 +7,13 @@
 * ----------------------------------------------------------------------------
 * Input sharpeners
 * ----------------------------------------------------------------------------
-* MO leaves a fine line with a slower edge than CK# leaves rx_ckb (45 against
-* 29 ps at tt). Fed straight to the comparator, which weighs the top of the
-* swing, that cost 7 to 8 ps of offset. Each input passes two equal inverters
-* first, so the comparator sees two edges of one shape, timed where each
-* input crosses the first stage's trip point.
-XCI1P ckb_n  CKB    VDD    VDD  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u     $ trip near 0.45 V, so MO is taken lower on its slower edge
+* MO leaves a fine line with a slower edge than CK# leaves rx_ckb (49 against
+* 36 ps from 20 to 80 % at tt). Fed straight to the comparator, which weighs
+* the top of the swing, such edges cost 7 to 8 ps of offset (bbpd bench, tt).
+* Each input passes two equal inverters first, so the comparator sees two
+* edges of one shape, timed where each input crosses the first stage's trip
+* point.
+XCI1P ckb_n  CKB    VDD    VDD  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u     $ trip 0.51 V at tt, so the slower MO edge is taken lower
 XCI1N ckb_n  CKB    VSS    VSS  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ pin near out_buf input (out_buf bench)
 XMI1P mo_n   MO     VDD    VDD  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u     $ matches XCI1P
 XMI1N mo_n   MO     VSS    VSS  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ matches XCI1N
@@ -55,10 +56,10 @@ CWO2  o2     VSS    {0.5f*wire}
 * presents a pin load that depends on the stored decision, and that favoured a
 * repeat of the last decision by about 2 ps (bbpd bench, tt). s1 rises when MO
 * is ahead of CK#, s2 when it is behind.
-XSI1  s1     o1     VDD    VSS  sg13g2_inv_1
-XSI2  s2     o2     VDD    VSS  sg13g2_inv_1
-XSL   late   s1     early  VDD  VSS  sg13g2_nor2_1
-XSE   early  s2     late   VDD  VSS  sg13g2_nor2_1
+XSI1  s1     o1     VDD    VSS  sg13g2_inv_1                             $ smallest kit inverter, state-free load on o1
+XSI2  s2     o2     VDD    VSS  sg13g2_inv_1                             $ as XSI1
+XSL   late   s1     early  VDD  VSS  sg13g2_nor2_1                       $ smallest kit NOR2
+XSE   early  s2     late   VDD  VSS  sg13g2_nor2_1                       $ as XSL
 
 * ----------------------------------------------------------------------------
 * Retiming
@@ -67,8 +68,8 @@ XSE   early  s2     late   VDD  VSS  sg13g2_nor2_1
 * the decision, so it never races the comparator. The second moves pd_late to
 * the rising edge of CK#, half a cycle away from the clk_upd edges. Both run
 * from the branch, which keeps their clock pins off MO and CKB.
-XCK1  clk_n  clk    VDD    VSS  sg13g2_inv_1
-XF1   held   held_n clk_n  late   VDD    VDD  VSS  sg13g2_dfrbp_1
-XF2   OUT    out_n  clk    held   VDD    VDD  VSS  sg13g2_dfrbp_1
+XCK1  clk_n  clk    VDD    VSS  sg13g2_inv_1                             $ smallest kit inverter
+XF1   held   held_n clk_n  late   VDD    VDD  VSS  sg13g2_dfrbp_1        $ smallest kit flop with reset
+XF2   OUT    out_n  clk    held   VDD    VDD  VSS  sg13g2_dfrbp_1        $ as XF1
 
 .ends bbpd

@@ -34,7 +34,7 @@ XNS   nsw    EN     VSS    VSS  sg13_lv_nmos w=24u l=0.13u ng=4 as=5.04p ad=5.04
 XPT   ptail  bias   VDD    VDD  sg13_lv_pmos w=24u l=0.13u ng=4 as=5.04p ad=5.04p ps=27.2u pd=27.2u     $ 2x XNT, pmos id/um 0.7x nmos (gmid_pmos_tt.csv)
 XNT   ntail  bias   nsw    VSS  sg13_lv_nmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ 2x XN2, tail never limits the edge
 XP1   ampb   INN    ptail  VDD  sg13_lv_pmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ 2x XN1 for a 0.6 V trip point
-XN1   ampb   INN    ntail  VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ 193 ps rise delay at 156 uA (ck_rx bench, tt)
+XN1   ampb   INN    ntail  VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ 208 ps rise delay at 160 uA (ck_rx bench, tt)
 XP2   amp    INP    ptail  VDD  sg13_lv_pmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ matches XP1
 XN2   amp    INP    ntail  VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ matches XN1
 

@@ -27,6 +27,13 @@ Xrx_ckb  CK_N  CK_P  VDD    ckb    ckb_early  VDD VSS ck_rx
 Xrx_dqs  DQS_P DQS_N DQS_EN dqs_in dqs_early  VDD VSS ck_rx
 Xdqs_early_load dqs_early_n dqs_early VDD VSS sg13g2_inv_1
 
+* rx_ckb also carries bbpd's CK# pin, so rx_ck and rx_dqs carry the same pin
+* as a dummy to hold CK to CK# skew and the copy A and S drives equal.
+XCKP  ck_pin_n   ck     VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ copy of bbpd XCI1P
+XCKN  ck_pin_n   ck     VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ copy of bbpd XCI1N
+XDQP  dqs_pin_n  dqs_in VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ copy of bbpd XCI1P
+XDQN  dqs_pin_n  dqs_in VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ copy of bbpd XCI1N
+
 * ----------------------------------------------------------------------------
 * Master copies A and B
 * ----------------------------------------------------------------------------

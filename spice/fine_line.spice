@@ -14,7 +14,7 @@
 * unit loads the rising node harder than the falling one.
 XN1   MID   IN     VSS   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=2     as=0.398p ad=0.398p ps=3.31u pd=3.31u       $ FO3 into XN2/XP2 with the MID units
 XP1   MID   IN     VDD   VDD  sg13_lv_pmos w=5u l=0.13u ng=2       as=1.33p ad=1.33p ps=8.56u pd=8.56u         $ 3.3x XN1, trip point of the IN units
-XN2   OUT   MID    VSS   VSS  sg13_lv_nmos w=3.9u l=0.13u ng=4     as=0.887p ad=0.887p ps=6.7u pd=6.7u         $ drives one entry bus, rise and fall within 5 ps at code 0 (line bench, tt and ss)
+XN2   OUT   MID    VSS   VSS  sg13_lv_nmos w=3.9u l=0.13u ng=4     as=0.887p ad=0.887p ps=6.7u pd=6.7u         $ one entry bus, code-0 rise and fall within 4 ps (line bench, tt, ss, ff)
 XP2   OUT   MID    VDD   VDD  sg13_lv_pmos w=12u l=0.13u ng=8      as=2.51p ad=2.51p ps=16.8u pd=16.8u         $ about 70 fF entry bus, 3x XN2 for a trip point near 0.55 V
 
 * ----------------------------------------------------------------------------
@@ -30,11 +30,11 @@ XP2   OUT   MID    VDD   VDD  sg13_lv_pmos w=12u l=0.13u ng=8      as=2.51p ad=2
 * inverted over the whole range the NMOS switch can pass. The trim capacitors
 * are the same device with the gate on TRIM0 or TRIM1, off with it low.
 XS0   IN    FINE0  x0    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1     as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ small drain on the node at fine 0
-XC0   x0    VDD    x0    VSS  sg13_lv_nmos w=0.5u l=0.4u ng=1      as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ 16 units near one coarse step at trim 00, tt (line bench)
-XTA0  x0    TRIM0  x0    VSS  sg13_lv_nmos w=0.3u l=0.35u ng=1     as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ adds about 11 % of a unit
+XC0   x0    VDD    x0    VSS  sg13_lv_nmos w=0.5u l=0.4u ng=1      as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ 16 units one coarse step at trim 10, ratio 1.01 to 1.06 (line bench)
+XTA0  x0    TRIM0  x0    VSS  sg13_lv_nmos w=0.3u l=0.35u ng=1     as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ 12 % of a unit per trim step (line bench, trim 01 against 00)
 XTB0  x0    TRIM1  x0    VSS  sg13_lv_nmos w=0.6u l=0.35u ng=1     as=0.204p ad=0.204p ps=1.88u pd=1.88u       $ twice XTA0
 XS1   MID   FINE1  x1    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1     as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as XS0
-XC1   x1    VDD    x1    VSS  sg13_lv_nmos w=0.365u l=0.4u ng=1    as=0.124p ad=0.124p ps=1.41u pd=1.41u       $ 0.73 of an IN unit, rise/fall drift under 1 ps over 20 units (line bench, tt and ss)
+XC1   x1    VDD    x1    VSS  sg13_lv_nmos w=0.365u l=0.4u ng=1    as=0.124p ad=0.124p ps=1.41u pd=1.41u       $ 0.73 of XC0, rise less fall within 8 ps at every fine code (line bench)
 XTA1  x1    TRIM0  x1    VSS  sg13_lv_nmos w=0.219u l=0.35u ng=1   as=0.0745p ad=0.0745p ps=1.12u pd=1.12u     $ as XTA0, scaled as XC1
 XTB1  x1    TRIM1  x1    VSS  sg13_lv_nmos w=0.438u l=0.35u ng=1   as=0.149p ad=0.149p ps=1.56u pd=1.56u       $ twice XTA1
 XS2   IN    FINE2  x2    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1     as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as XS0

@@ -10,9 +10,9 @@
 * An even count keeps DQS_DLY in the polarity of DQS. The loop calibrates the
 * rising edge of the copies, and an odd count would hand the capture flops the
 * uncalibrated falling edge of copy S in its place.
-XP1   n1     IN     VDD    VDD  sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.47p ad=0.47p ps=3.22u pd=3.22u       $ 2x inv_1, input equals bbpd MO pin (out_buf bench)
-XN1   n1     IN     VSS    VSS  sg13_lv_nmos w=1.48u l=0.13u ng=2 as=0.311p ad=0.311p ps=2.39u pd=2.39u     $ 2x inv_1 (cell_pins_tt.csv 6.7 fF)
-XP2   n2     n1     VDD    VDD  sg13_lv_pmos w=4.48u l=0.13u ng=4 as=0.941p ad=0.941p ps=5.69u pd=5.69u     $ fanout 2 per stage to the last
+XP1   n1     IN     VDD    VDD  sg13_lv_pmos w=2.8u l=0.13u ng=2 as=0.588p ad=0.588p ps=3.84u pd=3.84u     $ 2.5x inv_1, input equals bbpd MO pin (out_buf bench)
+XN1   n1     IN     VSS    VSS  sg13_lv_nmos w=1.85u l=0.13u ng=2 as=0.389p ad=0.389p ps=2.8u pd=2.8u       $ same ratio as the later stages
+XP2   n2     n1     VDD    VDD  sg13_lv_pmos w=4.48u l=0.13u ng=4 as=0.941p ad=0.941p ps=5.69u pd=5.69u     $ 4x inv_1, then 8x and 16x
 XN2   n2     n1     VSS    VSS  sg13_lv_nmos w=2.96u l=0.13u ng=4 as=0.622p ad=0.622p ps=4.02u pd=4.02u     $ same ratio
 XP3   n3     n2     VDD    VDD  sg13_lv_pmos w=8.96u l=0.13u ng=8 as=1.88p ad=1.88p ps=10.6u pd=10.6u       $ 8x inv_1
 XN3   n3     n2     VSS    VSS  sg13_lv_nmos w=5.92u l=0.13u ng=8 as=1.24p ad=1.24p ps=7.27u pd=7.27u       $ same ratio

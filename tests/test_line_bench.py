@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------------
+# test_line_bench.py    line bench figures from a copy table
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches.line import figures, quarter_codes, quarter_figures
+from measure.edges import MeasurementError
+
+UNITS = {"00": 4.2, "01": 4.6, "10": 5.0, "11": 5.5}
+
+
+def table(fall_offset=0.0, step=80.0):
+    coarse = 300.0 + step * np.arange(16)
+    result = {"corner": "tt", "coarse": {}, "fine": {}, "top": {}, "trim_leak": 0.3}
+    for trim, unit in UNITS.items():
+        fine = coarse[4] + unit * np.arange(21)
+        result["coarse"][trim] = {"rise": list(coarse), "fall": list(coarse + fall_offset)}
+        result["fine"][trim] = {"coarse": 4, "rise": list(fine), "fall": list(fine + fall_offset)}
+        top = coarse[-1] + unit * 19
+        result["top"][trim] = {"coarse": 15, "fine": 19, "rise": top, "fall": top + fall_offset}
+    return result
+
+
+def test_figures_known_answer():
+    values, chosen = figures(table())
+    assert chosen == "10"
+    assert values["trim_chosen"] == 2
+    assert values["delay_min_ps"] == pytest.approx(300.0)
+    assert values["delay_max_ps"] == pytest.approx(1500.0 + 4.2 * 19)
+    assert values["coarse_step_min_ps"] == pytest.approx(80.0)
+    assert values["coarse_step_max_ps"] == pytest.approx(80.0)
+    assert values["fine_range_ratio"] == pytest.approx(1.0)
+    assert values["fine_range_ratio_trim00"] == pytest.approx(16 * 4.2 / 80.0)
+    assert values["fine_dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert values["trim_leak_ps"] == pytest.approx(0.3)
+
+
+def test_figures_take_the_worse_edge_in_both_orders():
+    late_fall = figures(table(fall_offset=12.0))[0]
+    early_fall = figures(table(fall_offset=-12.0))[0]
+    assert late_fall["delay_min_ps"] == pytest.approx(312.0)
+    assert early_fall["delay_min_ps"] == pytest.approx(300.0)
+    assert late_fall["delay_max_ps"] == pytest.approx(1500.0 + 4.2 * 19)
+    assert early_fall["delay_max_ps"] == pytest.approx(1488.0 + 4.2 * 19)
+    assert late_fall["rise_fall_max_ps"] == pytest.approx(12.0)
+
+
+def test_figures_slow_coarse_step():
+    values = figures(table(step=160.0))[0]
+    assert values["coarse_step_max_ps"] == pytest.approx(160.0)
+    assert values["fine_range_ratio"] == pytest.approx(16 * 5.5 / 160.0)
+
+
+def test_figures_missing_trim_fails():
+    broken = table()
+    del broken["fine"]["11"]
+    with pytest.raises(KeyError):
+        figures(broken)
+
+
+def test_quarter_codes_at_a_quarter_period():
+    # Code 4 reaches 620 ps, and one 5 ps unit gives the 625 ps quarter period
+    assert quarter_codes(table(), "10") == [(4, 1), (4, 19)]
+
+
+def test_quarter_figures_use_the_master_rising_edge():
+    results = [{"master_rise": 1250.0, "master_fall": 1230.0, "slave_rise": 626.0, "slave_fall": 615.0}]
+    values = quarter_figures(results)
+    assert values["quarter_error_ps"] == pytest.approx(10.0)
+    assert values["quarter_error_rise_ps"] == pytest.approx(1.0)
+    assert values["quarter_error_same_edge_ps"] == pytest.approx(1.0)
+
+
+def test_quarter_figures_worst_over_codes_in_both_orders():
+    good = {"master_rise": 1250.0, "master_fall": 1250.0, "slave_rise": 625.0, "slave_fall": 625.0}
+    bad = {"master_rise": 1480.0, "master_fall": 1480.0, "slave_rise": 733.0, "slave_fall": 740.0}
+    assert quarter_figures([good, bad])["quarter_error_ps"] == pytest.approx(7.0)
+    assert quarter_figures([bad, good])["quarter_error_ps"] == pytest.approx(7.0)
+
+
+def test_quarter_figures_bad_master_fails():
+    with pytest.raises(MeasurementError):
+        quarter_figures([{"master_rise": 0.0, "master_fall": 0.0, "slave_rise": 1.0, "slave_fall": 1.0}])

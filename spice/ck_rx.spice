@@ -58,6 +58,6 @@ XN5   nst    EN     VSS    VSS  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p
 * Output stage
 * ----------------------------------------------------------------------------
 XP6   OUT    EARLY  VDD    VDD  sg13_lv_pmos w=12u l=0.13u ng=8 as=2.51p ad=2.51p ps=16.8u pd=16.8u     $ as XP2 of fine_line, so every copy input sees the same driver
-XN6   OUT    EARLY  VSS    VSS  sg13_lv_nmos w=2.8u l=0.13u ng=4 as=0.637p ad=0.637p ps=5.32u pd=5.32u   $ as XN2 of fine_line, entry bus 16 x 3.75 fF (cell_pins_tt.csv) plus wire
+XN6   OUT    EARLY  VSS    VSS  sg13_lv_nmos w=3.9u l=0.13u ng=4 as=0.887p ad=0.887p ps=6.7u pd=6.7u     $ as XN2 of fine_line, entry bus 16 x 3.75 fF (cell_pins_tt.csv) plus wire
 
 .ends ck_rx

@@ -24,9 +24,11 @@ from model import loop as model_loop
 from model.table import CopyTable, TableError
 
 PERIOD_PS = 1e6 / 533
-START_STEPS = 4
-UPDATE_CYCLES = 28
-BURSTS = (8, 14, 20, 23, 26)
+# The model's lock code is the upper code of the pair the loop dithers in, so
+# three codes above it starts the master four fine steps above the lower one.
+START_STEPS = 3
+UPDATE_CYCLES = 30
+BURSTS = (8, 14, 20, 24, 28)
 MAX_STEP_PS = 15
 SAMPLE_AFTER_EDGE_PS = 1000.0
 

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import Deck, SimulationError, corner_from_env, emit, read_table, run_deck, standalone_corner
+from benchlib import Deck, SimulationError, bench_corner, emit, read_table, run_deck
 from benchlib.corner import LEAF_CELLS, ROOT
 from benches import line_deck
 from benches.line_deck import COARSE_CODES, TRIMS
@@ -339,10 +339,7 @@ def main(argv=None):
     parser.add_argument("--workdir", default="build/work/line")
     args = parser.parse_args(argv)
 
-    if args.corner:
-        corner = standalone_corner(args.corner, Path(args.workdir) / args.corner)
-    else:
-        corner = corner_from_env()
+    corner = bench_corner(args.corner, args.workdir)
     workdir = Path(corner.workdir)
 
     try:

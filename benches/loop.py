@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import corner_from_env, emit, read_table, run_deck, standalone_corner
+from benchlib import bench_corner, emit, read_table, run_deck
 from benchlib.spice import SimulationError, measures
 from benches import bbpd, line
 from benches.loop_deck import EDGE_NODES, TRACK_START, Schedule, code_nodes, deck
@@ -130,10 +130,7 @@ def main():
     parser.add_argument("--corner", help="run outside signoff at this corner")
     arguments = parser.parse_args()
 
-    if arguments.corner:
-        corner = standalone_corner(arguments.corner, Path("build/work/loop") / arguments.corner)
-    else:
-        corner = corner_from_env()
+    corner = bench_corner(arguments.corner, "build/work/loop")
     workdir = Path(corner.workdir).resolve()
 
     try:

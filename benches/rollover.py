@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import Deck, SimulationError, corner_from_env, emit, read_table, run_deck, standalone_corner
+from benchlib import Deck, SimulationError, bench_corner, emit, read_table, run_deck
 from benches import line_deck
 from benches.line import hierarchy, run_codes
 from measure.edges import MeasurementError, crossings, delays
@@ -125,7 +125,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
     parser.add_argument("--workdir", default="build/work/rollover")
     args = parser.parse_args(argv)
-    corner = standalone_corner(args.corner, Path(args.workdir) / args.corner) if args.corner else corner_from_env()
+    corner = bench_corner(args.corner, args.workdir)
     workdir = Path(corner.workdir)
 
     try:

@@ -96,3 +96,10 @@ def standalone_corner(name, workdir):
         name=name, process=process, vdd=float(entry["vdd"]), temp=float(entry["temp"]),
         wire=float(wire), seed="", header=header, netlist=None, workdir=workdir,
     )
+
+
+def bench_corner(name, workdir):
+    """The named corner for a run by hand, else the one signoff set."""
+    if name:
+        return standalone_corner(name, Path(workdir) / name)
+    return corner_from_env()

@@ -41,17 +41,19 @@ class Deck:
     control: str
     hierarchy: list = field(default_factory=list)
     options: str = "method=trap"
+    project_cells: bool = True
 
     def text(self):
         lines = [f"* {self.title}", f".include {self.corner.header}", f".include {STDCELLS}"]
 
         # Leaf cells from signoff, or from spice/ outside it
-        if self.corner.netlist is not None:
-            lines.append(f".include {self.corner.netlist}")
-        else:
-            lines += [f".include {ROOT / 'spice' / (cell + '.spice')}" for cell in LEAF_CELLS
-                      if (ROOT / "spice" / f"{cell}.spice").exists()]
-        lines += [f".include {ROOT / 'spice' / (name + '.spice')}" for name in self.hierarchy]
+        if self.project_cells:
+            if self.corner.netlist is not None:
+                lines.append(f".include {self.corner.netlist}")
+            else:
+                lines += [f".include {ROOT / 'spice' / (cell + '.spice')}" for cell in LEAF_CELLS
+                          if (ROOT / "spice" / f"{cell}.spice").exists()]
+            lines += [f".include {ROOT / 'spice' / (name + '.spice')}" for name in self.hierarchy]
         lines.append(f".option {self.options}")
         lines.append(self.body.rstrip())
         lines.append(".control")

@@ -27,12 +27,52 @@ current.
 ``cgsol`` and ``cgdol``, about 0.6 fF/µm each at L = 0.13 µm. The gm/ID tables
 give the sum, which matched an AC gate-admittance check within 0.1 %.
 
-**Coarse step over the limit with nand2_1.** From the kit-cell delay tables
-(make sweeps, schematic), one rising and one falling nand2_1 stage driving a
-nand2_1 input with 0.5 fF of wire is 129 ps at ss, over the specification's
-115 ps. The plan's budget had assumed 100 to 112 ps.
+1.2 Delay line
+==============
 
-1.2 Receivers and detector
+**Coarse step over the limit with nand2_1.** A stage of two sg13g2_nand2_1
+stepped 121 ps at ss in a chain run and 129 to 132 ps from the cell tables,
+over the specification's 115 ps. The return path now uses sg13g2_nand2_2 on
+its faster pin (A), which gives 97.0 to 99.4 ps at ss and 51.3 to 52.7 ps at ff
+(line bench, schematic).
+
+**Fine unit with its gate on the node.** The first unit put the capacitor's
+gate on the loaded node and the switch on its channel side. The rise and fall
+delays then drifted apart from 8 to 46 ps over 20 units at tt. The unit is now
+an NMOS switch into a capacitor whose gate sits at VDD, so the channel stays
+inverted over the range the switch passes.
+
+**Memory of the unit nodes.** With 0.4 ns input pulses the delay at fine 20 at
+ss moved by up to 93 ps against 1.0 ns pulses, because the unit nodes had not
+settled. The line bench now uses pulses of half a 533 MHz period.
+
+**Receiver drive and the code-0 delay.** When ck_rx took a stronger output
+PMOS, the ss code-0 falling delay rose from 408 to 427 ps, close to the
+specification's 429 ps. The fine line's output NMOS went to 3.9 µm and the MID
+units to 0.73 of an IN unit, which gave 417.5 ps. ck_rx's output NMOS was then
+matched to 3.9 µm, so every copy input sees the same driver.
+
+**bus_load as one wide finger.** Written as one ng=16 device, bus_load put the
+bus edge 2 to 4.6 ps early against a real entry bus. Sixteen single-finger
+kit devices (m=16 on the kit device) land within 0.4 to 0.7 ps.
+
+**Trim bit order.** The first tt run of the line bench had TRIM0 and TRIM1
+swapped, so a trim key of 01 set TRIM1. The ratios over the four settings were
+not monotonic, which showed it. A trim key now reads TRIM1 then TRIM0, as the
+logic's trim value does, and a test covers the order.
+
+**Include order.** A deck that includes a cell and then a variant of the same
+subcircuit keeps the first definition in ngspice, so variant runs were
+silently the same circuit. Variants now take their own subcircuit names.
+
+**Uneven fine steps.** A unit loads mainly the rising edge of its own node, so
+rising-edge steps alternate between about 10.6 and 1.5 ps at ss (7.9 and 1.1
+ps at tt), and the stretch row on DNL is missed at 0.81 LSB. Splitting each
+unit over both nodes gave a DNL near 0.1 LSB in trial runs at the cost of 80
+transistors a copy, which the closed-loop run would pay three times. The
+alternating units are kept for now.
+
+1.3 Receivers and detector
 ==========================
 
 **Slow Bazes bias.** Taking the tail bias of ck_rx from one branch of the
@@ -62,7 +102,7 @@ CK# and put clk_upd edges on top of pd_late changes. div8 now has one inv_1 at
 its input, so its four-flop Johnson counter clocks on CK rising, and bbpd puts
 pd_late out on CK# rising, half a cycle away from the clk_upd edges.
 
-1.3 Logic and co-simulation
+1.4 Logic and co-simulation
 ===========================
 
 **Reset test with no reset edge.** The first reset run counted 131 unknown
@@ -75,3 +115,34 @@ missing. Every result now starts at -1 and is range-checked.
 
 **Time step under XSPICE.** Any XSPICE device makes ngspice lower ``trtol`` to
 1, which adds time points. The closed-loop deck sets ``xtrtol=7``.
+
+1.5 Closed loop
+===============
+
+**Supply node named vdd.** With a top-level node named vdd, ngspice passed the
+parameter vdd into dll_analog in its place, and the first loop deck stopped on
+an unknown subcircuit. The supply node of the loop deck is vdd_core.
+
+**No reset from an initial low level.** dll_ctrl resets on the falling edge of
+rst_n, and a bridge that starts low gives none, so the first loop deck ran
+with every code at zero. rst_n now starts high and falls at 0.3 ns.
+
+**Loop walking past the model's lock code.** The first whole transistor run at
+tt (29 update cycles, 10 ps maximum step) kept moving the master down past the
+model's lock code. The copy table it was fitted to had been measured with the
+trim bits swapped, so the loop ran a larger fine step than the model. The run
+gave no lock, and its figures are not used. The trim order was mended in the
+line bench (section 1.2).
+
+**Run length against the lock rule.** Started five moves from its dither pair,
+the loop makes its last move in one direction at update cycle 15, and lock is
+asserted eight cycles later, at 23 (model, tt). The loop bench starts four
+moves from the lower code of the dither pair, where lock is due at cycle 20,
+and runs 30 update cycles with about six of them taken by reset and the
+register writes.
+
+**CPU time.** The first whole run took 47.8 CPU minutes for 232 CK cycles at
+202 time points a cycle with a 10 ps maximum step. A 15 ps step moved the
+master delay at code 0 by 1.7 ps in 588 ps and cut the points by 30 %, so the
+loop bench uses 15 ps. The figures of the run at tt are recorded in the
+README, section 1.

@@ -63,8 +63,9 @@ The table below lists the findings of the first review.
      - serious
      - dqs_en gates rx_dqs. The slave code changes only at an update edge
        with rd_hold low, while copy S is idle.
-     - slave rollover bench; loop bench with read bursts and gaps; logic
-       test of rd_hold
+     - rollover bench (rows slave_rollover_runt and slave_rollover_delay);
+       loop bench with read bursts and gaps; logic case
+       rd_hold_at_every_ck_phase (row logic_tracking)
    * - DR6
      - Code banks clocked at 533 MHz miss setup at the slow corner and draw
        about 2 mW.
@@ -83,20 +84,21 @@ The table below lists the findings of the first review.
      - moderate
      - Releasing override restarts acquisition. Skip acquisition is a test
        mode.
-     - logic test of override release; harmonic case open until acquisition
-       exists
+     - logic case override_and_skip; the harmonic case is open until
+       acquisition exists
    * - DR9
      - A shared trim moves a frozen slave during reads.
      - moderate
      - Copy S has its own trim bits.
-     - logic test of freeze slave
+     - logic case freeze_slave_across_restart (row logic_tracking)
    * - DR10
      - The transistor loop needs 300 to 400 points a cycle, so 450 cycles
        take about an hour a corner.
      - serious
      - Run 28 update cycles, step the line-bench codes inside one transient,
        use the two-run form where a corner exceeds 30 minutes.
-     - loop bench CPU time and points per cycle, recorded in the design notes
+     - loop bench figures ``loop.cpu_minutes`` and ``loop.points_per_cycle``,
+       and the design notes on the closed loop
    * - DR11
      - Power with 533 MHz banks is about 3.6 mW.
      - serious
@@ -130,8 +132,8 @@ The table below lists its cases.
      - serious
      - Fine units hang on the fine line's input and middle nodes, and OUT is
        left unloaded.
-     - line bench quarter error with copies A and B in series and copy S, at
-       low and high fine codes
+     - line bench, ``line.quarter_error_ps`` with copies A and B in series and
+       copy S, at the lock code and at low and high fine codes
    * - R2.2
      - A fine search ending at 19 moves to a coarse code already known to be
        late, which corrupts the trim reading.
@@ -159,11 +161,13 @@ The table below lists its cases.
      - serious
      - The eight-cycle count restarts at every second successive move in
        one direction.
-     - logic test of a two-coarse-step slew
+     - logic cases slew_two_coarse_steps and slow_slew_keeps_lock_low (row
+       logic_tracking)
    * - R2.6
      - rd_hold has no defined timing to clk_upd, so slave bits can split
        across an update edge.
      - serious
      - rd_hold is captured in one flop on the falling edge of clk_upd, and
        every slave bit is gated from that flop.
-     - logic test of rd_hold at all eight CK phases
+     - logic case rd_hold_at_every_ck_phase (row logic_tracking) and the
+       planted fault slave_gate_raw_rd_hold

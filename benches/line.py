@@ -77,7 +77,8 @@ def run_codes(corner, workdir, trim, codes, name):
         line_deck.control_sources(slots, trim),
         line_deck.driver("rx", "copy_in", line_deck.clock_points(slots)),
         line_deck.copy_instance("copy", "copy_in", "copy_out"),
-        "Xload copy_out VDD VSS bus_load",
+        line_deck.pin_load("in", "copy_in"),
+        line_deck.copy_load("copy", "copy_out"),
     ])
     table = f"{name}.txt"
     control = line_deck.transient(slots[-1].end, table, ["v(copy_in)", "v(copy_out)"])
@@ -183,8 +184,11 @@ def quarter_run(corner, workdir, trim, codes):
         line_deck.copy_instance("copy_a", "a_in", "b_in"),
         line_deck.copy_instance("copy_b", "b_in", "b_out"),
         line_deck.copy_instance("copy_s", "s_in", "s_out"),
-        "Xload_b b_out VDD VSS bus_load",
-        "Xload_s s_out VDD VSS bus_load",
+        line_deck.pin_load("a_in", "a_in"),
+        line_deck.pin_load("s_in", "s_in"),
+        line_deck.pin_load("a", "b_in"),
+        line_deck.copy_load("b", "b_out"),
+        line_deck.copy_load("s", "s_out"),
     ])
     name = f"quarter_trim{trim}"
     table = f"{name}.txt"

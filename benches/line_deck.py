@@ -147,6 +147,19 @@ def copy_instance(name, node_in, node_out, prefix=""):
     return f"X{name} {node_in} {pins} {node_out} VDD VSS delay_copy"
 
 
+def pin_load(tag, node):
+    """A copy of bbpd's MO input inverter, the pin every copy output carries in dll_analog."""
+    return (f"XPINP_{tag} pin_{tag} {node} VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 "
+            f"as=0.272p ad=0.272p ps=2.28u pd=2.28u\n"
+            f"XPINN_{tag} pin_{tag} {node} VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 "
+            f"as=1.02p ad=1.02p ps=6.68u pd=6.68u")
+
+
+def copy_load(tag, node):
+    """The load of a copy output in dll_analog: one entry bus and one detector pin."""
+    return f"Xload_{tag} {node} VDD VSS bus_load\n" + pin_load(tag, node)
+
+
 def supplies():
     return "VDD VDD 0 {vdd}\nVSS VSS 0 0"
 

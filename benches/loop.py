@@ -27,8 +27,8 @@ PERIOD_PS = 1e6 / 533
 # The model's lock code is the upper code of the pair the loop dithers in, so
 # three codes above it starts the master four fine steps above the lower one.
 START_STEPS = 3
-UPDATE_CYCLES = 30
-BURSTS = (8, 14, 20, 24, 28)
+UPDATE_CYCLES = 33
+BURSTS = (8, 14, 20, 26, 31)
 MAX_STEP_PS = 15
 SAMPLE_AFTER_EDGE_PS = 1000.0
 
@@ -100,11 +100,12 @@ def analyse(corner, schedule, start, workdir):
     locked = bool(rises.size and lock[rises[0]:].all() and lock.size - rises[0] >= 2)
     lock_index = int(rises[0]) if rises.size else None
 
-    # Strobe edges while locked
+    # Strobe edges once the master has settled, whether or not lock is flagged yet
+    settled = settle_cycles(master, 1.0, tail=4)
     ck_rise = crossings(time_ps, edges["xdut.ck"], level, "rise")
     strobe = {direction: crossings(time_ps, edges["xdut.dqs_in"], level, direction) for direction in ("rise", "fall")}
     delayed = {direction: crossings(time_ps, edges["xdut.dqs_delayed"], level, direction) for direction in ("rise", "fall")}
-    after = instants[lock_index] if locked else instants[-1] - 2 * schedule.update_ps
+    after = instants[settled]
     before = time_ps[-1] - schedule.period_ps
     quarter = quarter_error(ck_rise, strobe["rise"], strobe["fall"], delayed["rise"], delayed["fall"],
                             after=after, before=before)
@@ -114,7 +115,7 @@ def analyse(corner, schedule, start, workdir):
     return {
         "master": master.tolist(), "slave": slave.tolist(), "lock": lock.astype(int).tolist(),
         "locked": locked, "lock_index": lock_index,
-        "settle_cycles": settle_cycles(master, 1.0, tail=4),
+        "settle_cycles": settled,
         "quarter_error_ps": quarter.worst, "quarter_rise_ps": quarter.rise_error, "quarter_fall_ps": quarter.fall_error,
         "wander_pp_ps": wander, "strobe_edges": int(quarter.rise_delay.size + quarter.fall_delay.size),
     }

@@ -26,7 +26,10 @@ RIPPLE     = 0.02
 
 # Gate and burst timing (ns)
 FIRST_BURST  = 1.0
-GATE_CLOSE   = 12.5
+# The gate closes in the postamble, while the strobe is still driven low: the
+# idle ripple that follows crosses the trip point, and a fast receiver at ff
+# passed it as a pulse when the gate closed at 12.5 ns.
+GATE_CLOSE   = 11.4
 CODE_CHANGE  = 14.0
 PREAMBLE     = 16.0
 GATE_OPEN    = 17.0
@@ -91,7 +94,8 @@ def rollover_run(corner, workdir):
         line_deck.control_sources(slots, TRIM),
         strobe_sources(),
         line_deck.copy_instance("copy_s", "s_in", "s_out"),
-        "Xload_s s_out VDD VSS bus_load",
+        line_deck.pin_load("s_in", "s_in"),
+        line_deck.copy_load("s", "s_out"),
     ])
     table = "rollover.txt"
     control = line_deck.transient(STOP, table, ["v(s_in)", "v(s_out)", "v(dqs_p)", "v(dqs_n)"])

@@ -50,6 +50,11 @@ Xcopy_b ab
 + FINE_B16 FINE_B17 FINE_B18 FINE_B19
 + TRIM_M0 TRIM_M1 mo VDD VSS delay_copy
 
+* Copies B and S carry bbpd's MO pin and out_buf's equal input, so copy A
+* carries a copy of that pin too and the three copies see the same load.
+XABP  ab_pin_n   ab     VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ copy of bbpd XMI1P
+XABN  ab_pin_n   ab     VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ copy of bbpd XMI1N
+
 * ----------------------------------------------------------------------------
 * Slave copy S
 * ----------------------------------------------------------------------------

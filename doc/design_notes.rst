@@ -141,8 +141,29 @@ moves from the lower code of the dither pair, where lock is due at cycle 20,
 and runs 30 update cycles with about six of them taken by reset and the
 register writes.
 
+**Copy loads not equal.** In the first whole sign-off run (30 update cycles,
+schematic) the master A+B at tt read 4.4 ps longer than twice the line
+bench's copy delay at the same code, and the loop settled one master fine step
+below the model's lock code at tt and two at ss and ff. Copy B carried bbpd's
+MO pin and copy S carried out_buf's equal input, on top of the entry-bus load,
+while copy A and the line bench's copy carried the entry bus alone. A copy of
+the pin now sits on copy A's output and on every copy input and output in the
+line and rollover benches, so the three copies and the bench copy see one load.
+Because the rising-edge fine steps alternate between about 2 and 16 ps, a
+master difference of a few picoseconds still moves the dither pair by a code,
+which is what the model agreement row is sensitive to.
+
+**Quarter error counted from the lock flag.** The same run at tt asserted lock
+at update cycle 23 from the start code, after the last read burst, so the loop
+bench found no strobe edge to measure and gave no figure. The strobe edges are
+now taken from the update cycle at which the master code has settled, and the
+run is 33 update cycles long, so bursts fall after lock too.
+
 **CPU time.** The first whole run took 47.8 CPU minutes for 232 CK cycles at
-202 time points a cycle with a 10 ps maximum step. A 15 ps step moved the
-master delay at code 0 by 1.7 ps in 588 ps and cut the points by 30 %, so the
-loop bench uses 15 ps. The figures of the run at tt are recorded in the
-README, section 1.
+202 time points a cycle with a 10 ps maximum step (tt, run by hand). A 15 ps
+step moved the master delay at code 0 by 1.7 ps in 588 ps and cut the points
+by 30 %, so the loop bench uses 15 ps. In the first sign-off run the loop took
+30.4 CPU minutes at ss and 31.5 at ff for 240 CK cycles at 140 points a cycle.
+That is over the 30 minutes after which the specification's two-run form may
+serve, and the two-run form is not built, so the transistor loop runs whole at
+every corner. The figures of the last run are in the table of results.

@@ -51,7 +51,7 @@ def lock_transient(result, model, out):
     axis.set_ylabel("master code (fine steps)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
-    axis.set_title("Lock transient at tt, 533 MHz, four master fine steps out", fontsize=9)
+    axis.set_title("Lock transient at tt, 533 MHz, schematic (loop bench) and model", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)

@@ -11,7 +11,41 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-RESULTS_TABLE
+Every figure below comes from the second whole sign-off run on a clean clone (`.ci/run`, 2026-12-20), on the schematic with estimated wire loads, except where a row names the model. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C).
+
+| Row (specification's limit) | Bench | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Copy delay at code 0 (≤ 429 ps) | line | 297.4 | 419.4 | 217.0 | met |
+| Copy delay at top code (≥ 665 ps) | line | 1430 | 2000 | 1057 | met |
+| Coarse step, min / max (38 to 115 ps) | line | 69.3 / 71.1 | 97.0 / 99.4 | 51.4 / 52.7 | met |
+| Trimmed fine range over a coarse step (0.85 to 1.15) | line | 0.949 | 1.027 | 0.961 | met |
+| Quarter error at the 400 MHz lock code (≤ 20 ps) | line | 9.9 | 14.0 | 5.7 | met |
+| Fine-line DNL (stretch, ≤ 0.5 LSB) | line | 0.79 | 0.79 | 0.81 | missed |
+| Transistor loop locks and holds lock, 533 MHz | loop | yes | yes | yes | met |
+| Quarter error in lock, 533 MHz (≤ 20 ps) | loop | 11.0 | 24.5 | 12.3 | missed at ss |
+| Slave wander in lock (≤ 35 ps p-p) | loop | 0.58 | 1.00 | 0.84 | met |
+| Model against transistors, settling (≤ 20 %) | loop and model | 0 | 0 | 40 | missed at ff |
+| Analog power in lock, 533 MHz (stretch) | loop | 1.04 mW | 0.81 mW | 1.39 mW | recorded |
+| Settling from two coarse steps (≤ 150 update cycles) | model | 96 | 96 | 96 | met |
+| Outputs unknown after reset | logic | 0 | | | met |
+| Slave mismatch, lock time, random jitter, logic bench and flow | | | | | not built |
+
+The project's own rows, from the same run or from `signoff sim` at each corner on the same circuit, are listed below.
+
+| Own row (bar) | Bench | tt | ss | ff |
+|---|---|---|---|---|
+| Failed dll_ctrl tracking cases (0) | logic | 0 | | |
+| Runt pulses after a slave rollover (0) | rollover | 0 | 0 | 0 |
+| Slave delay after a rollover (≤ 1 fine step) | rollover | 0.07 | 0.09 | 0.05 |
+| CK to CK# receiver skew (±3 ps) | ck_rx | 1.28 | 1.70 | 0.98 |
+| Detector decisions right at ±5 and ±800 ps (4) | bbpd | 4 | 4 | 4 |
+| Detector flip skew (±6 ps) | bbpd | −2.3 | −3.3 | −1.3 |
+
+The transistor loop starts four master fine steps above its dither pair, and its master code follows the model's code for code at tt and ss. It takes 35 CPU minutes a corner for 33 update cycles at 140 time points a CK cycle. Everything not met stands in signoff/pending with its reason.
+
+![Copy delay against code](doc/plots/copy_delay_tt.png)
+
+![Lock transient](doc/plots/lock_transient_tt.png)
 
 ## 2 Commands
 

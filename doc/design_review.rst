@@ -46,8 +46,8 @@ The table below lists the findings of the first review.
      - serious
      - Comparator clocked from EARLY of rx_ckb through a matched branch,
        equal loads on MO and CK#.
-     - bbpd bench at tt, ss and ff (``bbpd.decisions_correct``,
-       ``bbpd.flip_skew_ps``)
+     - bbpd bench at tt, ss and ff, rows detector_decisions
+       (``bbpd.decisions_correct``) and detector_flip (``bbpd.flip_skew_ps``)
    * - DR4
      - The master calibrates rising edges only, and an unpaired entry NAND2
        and NMOS-switched fine units make the falling edge miss the quarter
@@ -97,8 +97,9 @@ The table below lists the findings of the first review.
      - serious
      - Run 28 update cycles, step the line-bench codes inside one transient,
        use the two-run form where a corner exceeds 30 minutes.
-     - loop bench figures ``loop.cpu_minutes`` and ``loop.points_per_cycle``,
-       and the design notes on the closed loop
+     - loop bench figures ``loop.cpu_minutes`` and ``loop.points_per_cycle``
+       (about 35 CPU minutes and 140 points a CK cycle at every corner for 33
+       update cycles), and the design notes on the closed loop
    * - DR11
      - Power with 533 MHz banks is about 3.6 mW.
      - serious

@@ -138,7 +138,7 @@ line bench (section 1.2).
 the loop makes its last move in one direction at update cycle 15, and lock is
 asserted eight cycles later, at 23 (model, tt). The loop bench starts four
 moves from the lower code of the dither pair, where lock is due at cycle 20,
-and runs 30 update cycles with about six of them taken by reset and the
+and runs 33 update cycles with about six of them taken by reset and the
 register writes.
 
 **Copy loads not equal.** In the first whole sign-off run (30 update cycles,

@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 
-.PHONY: all venv rtl sweeps unit test signoff loop-tt plots clean
+.PHONY: all venv rtl sweeps unit test signoff loop-tt crossings plots clean
 
 all: venv rtl
 
@@ -51,6 +51,10 @@ test: unit signoff
 
 loop-tt: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# Block benches at the crossed corners, outside CI; figures go to doc/
+crossings: all
+	$(PY) benches/crossings/run.py
 
 plots: all
 	$(PY) doc/plots/make_plots.py

@@ -23,10 +23,11 @@ class Codes:
 class EdgeModel:
     """Master delay against CK# and the retimed bang-bang decision.
 
-    Every CK cycle the rising edge runs through copies A and B, and the
-    detector calls it late when d_A + d_B - T/2 exceeds its offset. The
-    decision is retimed on CK#, so dll_ctrl sees the decision of the cycle
-    before last at its update edge.
+    Every CK cycle the rising CK edge crosses copy A rising and copy B
+    falling, and the detector compares MO with the nearest CK# edge, so its
+    error wraps every period and a master near 3T/2 holds as one near T/2.
+    The decision is retimed on CK#, so dll_ctrl sees the decision of the
+    cycle before last at its update edge.
     """
 
     table: CopyTable
@@ -45,10 +46,13 @@ class EdgeModel:
         self.pending = [False] * (self.retime_cycles + 1)
 
     def master_ps(self, codes):
-        return self.table.delay(codes.a, "rise") + self.table.delay(codes.b, "rise")
+        """d_A(rise) + d_B(fall) + correction from the master path"""
+        return self.table.master_delay(codes.a, codes.b)
 
     def error_ps(self, codes):
-        return self.master_ps(codes) - self.period_ps / 2 - self.offset_ps
+        """Error against the nearest CK# edge, late when positive"""
+        half = self.period_ps / 2
+        return float((self.master_ps(codes) - half - self.offset_ps + half) % self.period_ps - half)
 
     def slave_ps(self, codes, edge):
         return self.table.delay(codes.s, edge)

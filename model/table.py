@@ -10,6 +10,7 @@ import numpy as np
 COARSE_CODES = 16
 FINE_CODES = 20
 FINE_ROW = 21
+TOP_POSITION = 16 * (COARSE_CODES - 1) + FINE_CODES - 1
 TRIMS = ("00", "01", "10", "11")
 EDGES = ("rise", "fall")
 
@@ -54,7 +55,13 @@ def _row(values, length, where):
 
 
 class CopyTable:
-    """Delay of one copy against its code, as copy_table() writes it (ps)."""
+    """Delay of one copy against its code, as copy_table() writes it (ps).
+
+    Rise and fall are keyed by the input edge of the copy. Each copy inverts,
+    so a master edge crosses copy A rising and copy B falling. An optional
+    "master" entry holds the master delay measured on the master path, both
+    copies at one position, and corrects the sum of the two copy delays.
+    """
 
     def __init__(self, data):
         if not isinstance(data, dict):
@@ -83,6 +90,29 @@ class CopyTable:
                 self.coarse[trim, edge] = _row(data["coarse"][trim].get(edge), COARSE_CODES, f"coarse {trim} {edge}")
                 self.fine[trim, edge] = _row(fine.get(edge), FINE_ROW, f"fine {trim} {edge}")
 
+        # Master path measurements
+        self.master = {}
+        self.correction = {}
+        master = data.get("master", {})
+        if not isinstance(master, dict):
+            raise TableError("the master entry is a mapping of trims")
+        for trim, entry in master.items():
+            if trim not in self.trims:
+                raise TableError(f"master entry of trim {trim!r}, which the copy table does not hold")
+            if not isinstance(entry, dict) or "positions" not in entry or "delay" not in entry:
+                raise TableError(f"master entry of trim {trim} needs positions and delay")
+            positions = np.asarray(entry["positions"], dtype=float)
+            if positions.ndim != 1 or positions.size < 1:
+                raise TableError(f"master entry of trim {trim} holds no position")
+            if not np.all(np.isfinite(positions)) or np.any(positions != np.round(positions)):
+                raise TableError(f"master positions of trim {trim} must be whole fine steps")
+            if positions.min() < 0 or positions.max() > TOP_POSITION or np.any(np.diff(positions) <= 0):
+                raise TableError(f"master positions of trim {trim} must rise within 0 to {TOP_POSITION}")
+            delay = _row(entry["delay"], positions.size, f"master delay of trim {trim}")
+            self.master[trim] = (positions, delay)
+            copies = [self.copy_sum(Code.at_position(int(position), int(trim, 2))) for position in positions]
+            self.correction[trim] = (positions, delay - np.asarray(copies))
+
     @property
     def data(self):
         """Plain mapping in the copy_table() format, ready for JSON."""
@@ -91,7 +121,8 @@ class CopyTable:
             "coarse": {trim: {edge: self.coarse[trim, edge].tolist() for edge in EDGES} for trim in self.trims},
             "fine": {trim: {"coarse": self.fine_coarse[trim],
                             **{edge: self.fine[trim, edge].tolist() for edge in EDGES}} for trim in self.trims},
-        }
+        } | ({"master": {trim: {"positions": [int(p) for p in positions], "delay": delay.tolist()}
+                          for trim, (positions, delay) in self.master.items()}} if self.master else {})
 
     @classmethod
     def load(cls, path):
@@ -110,6 +141,23 @@ class CopyTable:
             raise TableError(f"copy table has no trim {code.trim_key}")
         return float(self.coarse[key][code.coarse] + self.fine[key][code.fine] - self.fine[key][0])
 
+    def copy_sum(self, code_a, code_b=None):
+        """d_A(rise) + d_B(fall), the master delay from the copy rows alone."""
+        return self.delay(code_a, "rise") + self.delay(code_a if code_b is None else code_b, "fall")
+
+    def master_correction(self, code_a, code_b):
+        """Master path less the copy sum, at the mean position of A and B, held beyond the ends."""
+        if code_a.trim != code_b.trim:
+            raise TableError(f"master copies on trims {code_a.trim_key} and {code_b.trim_key}")
+        if code_a.trim_key not in self.correction:
+            return 0.0
+        positions, correction = self.correction[code_a.trim_key]
+        return float(np.interp((code_a.position + code_b.position) / 2, positions, correction))
+
+    def master_delay(self, code_a, code_b):
+        """Master delay d_A(rise) + d_B(fall) + correction (ps)."""
+        return self.copy_sum(code_a, code_b) + self.master_correction(code_a, code_b)
+
     def _rows(self, rows, trim, edge):
         if f"{trim:02b}" not in self.trims:
             raise TableError(f"copy table has no trim {trim:02b}")
@@ -126,19 +174,19 @@ class CopyTable:
         return float((row[-1] - row[0]) / (COARSE_CODES - 1))
 
     def lock_code(self, half_period_ps, offset_ps=0.0, trim=1):
-        """Lowest code whose two-copy master delay reads late, where a tracking loop dithers."""
+        """Lowest code whose master delay, both copies at it, reads late, where a tracking loop dithers."""
         target = half_period_ps + offset_ps
-        last = 16 * (COARSE_CODES - 1) + FINE_CODES - 1
-        for position in range(last + 1):
+        for position in range(TOP_POSITION + 1):
             code = Code.at_position(position, trim)
-            if 2 * self.delay(code) > target:
+            if self.master_delay(code, code) > target:
                 return code
         raise TableError(f"no code reaches a master delay of {target:.1f} ps")
 
     def nearest_trim(self):
-        """The trim whose 16 fine steps come nearest one coarse step, as the trim search keeps."""
+        """The trim whose 16 fine steps, both edges averaged, come nearest one coarse step."""
         present = [int(trim, 2) for trim in self.trims]
-        ratios = [16 * self.fine_step(trim) / self.coarse_step(trim) for trim in present]
+        ratios = [sum(16 * self.fine_step(trim, edge) / self.coarse_step(trim, edge) for edge in EDGES) / 2
+                  for trim in present]
         return present[int(np.argmin(np.abs(np.asarray(ratios) - 1.0)))]
 
 
@@ -146,7 +194,9 @@ def scaled_fine(data, factor):
     """A copy of table data with every fine step scaled, for trims that cannot succeed."""
     if not (np.isfinite(factor) and factor > 0):
         raise TableError(f"scale factor must be positive, not {factor}")
+    # A master path measurement belongs to the unscaled copies, so it is dropped
     result = CopyTable(data).data
+    result.pop("master", None)
     for fine in result["fine"].values():
         for edge in EDGES:
             row = fine[edge]

@@ -25,10 +25,17 @@ def same(code):
 
 # -------------------------------------------------------------- edge model --
 
-def test_master_is_both_copies(table):
+def test_master_is_a_rising_and_b_falling(table):
+    # Copy A on its rising input (470 ps), copy B on its falling input (523 ps)
     model = EdgeModel(table, 0.0, PERIOD)
-    assert model.master_ps(Codes(Code(2, 6, 1), Code(3, 0, 1), Code(0, 0, 1))) == pytest.approx(470.0 + 520.0)
-    assert model.error_ps(same(Code(2, 6, 1))) == pytest.approx(940.0 - PERIOD / 2)
+    assert model.master_ps(Codes(Code(2, 6, 1), Code(3, 0, 1), Code(0, 0, 1))) == pytest.approx(470.0 + 523.0)
+    assert model.master_ps(Codes(Code(3, 0, 1), Code(2, 6, 1), Code(0, 0, 1))) == pytest.approx(520.0 + 474.2)
+    assert model.error_ps(same(Code(2, 6, 1))) == pytest.approx(944.2 - PERIOD / 2)
+
+
+def test_slave_does_not_enter_the_master(table):
+    model = EdgeModel(table, 0.0, PERIOD)
+    assert model.master_ps(Codes(Code(2, 6, 1), Code(2, 6, 1), Code(9, 0, 3))) == pytest.approx(944.2)
 
 
 def test_late_and_early(table):
@@ -42,6 +49,32 @@ def test_offset_sign(table):
     model = EdgeModel(table, 10.0, PERIOD)
     assert model.update_cycle(same(Code(2, 6, 1)), same(Code(2, 6, 1))) is False
     assert model.update_cycle(same(Code(2, 8, 1)), same(Code(2, 8, 1))) is True
+
+
+# ------------------------------------------------------- detector wrap --
+
+@pytest.mark.parametrize("margin", [3.0, -3.0])
+def test_error_wraps_at_three_half_periods(table, margin):
+    # The master at 3T/2 + margin reads as at T/2 + margin, not a period late
+    period = 2 * (944.2 - margin) / 3
+    model = EdgeModel(table, 0.0, period)
+    assert model.error_ps(same(Code(2, 6, 1))) == pytest.approx(margin)
+    assert model.ck_cycle(same(Code(2, 6, 1))) is False
+    assert model.ck_cycle(same(Code(2, 6, 1))) is (margin > 0)
+
+
+def test_error_wraps_with_offset(table):
+    # 944.2 ps with a 4 ps offset at T = 600 ps: 944.2 - 300 - 4 is 40.2 past the CK# edge at 900
+    model = EdgeModel(table, 4.0, 600.0)
+    assert model.error_ps(same(Code(2, 6, 1))) == pytest.approx(40.2)
+    model = EdgeModel(table, 4.0, 620.0)
+    assert model.error_ps(same(Code(2, 6, 1))) == pytest.approx(944.2 - 930.0 - 4.0)
+
+
+def test_master_below_half_a_period_is_early(table):
+    # 2 x 280 ps at code 0 against T/2 of 1250 ps at 400 MHz
+    model = EdgeModel(table, 0.0, 2500.0)
+    assert model.error_ps(same(Code(0, 0, 1))) == pytest.approx(563.0 - 1250.0)
 
 
 def test_slave_edges(table):

@@ -112,9 +112,9 @@ def test_start_code_from_lock():
 
 
 def test_frequency_step(tmp_path):
-    # 533 to 500 MHz: 2 x 500 ps at position 44 is not late, so the dither moves to 44 and 45
+    # 533 to 500 MHz: 995.2 ps at position 43 is early and 1005.4 ps at 44 late
     trajectory = run(CASE, 0.0, PERIOD, LOCK, 80, period_steps={20: 2000.0}, workdir=tmp_path)
     assert set(trajectory.position[8:20]) <= {37, 38}
     assert trajectory.ck_period_ps[19] == pytest.approx(PERIOD)
     assert trajectory.ck_period_ps[20] == pytest.approx(2000.0)
-    assert set(trajectory.position[-12:]) == {44, 45}
+    assert set(trajectory.position[-12:]) == {43, 44}

@@ -171,3 +171,88 @@ def test_data_round_trip_from_arrays(data):
     again = CopyTable(json.loads(json.dumps(CopyTable(arrays).data)))
     assert again.delay(Code(2, 6, 1)) == pytest.approx(470.0)
     assert again.delay(Code(7, 3, 2), "fall") == CopyTable(data).delay(Code(7, 3, 2), "fall")
+
+
+# ------------------------------------------------------------- master path --
+
+def test_master_without_measurement_is_the_copy_sum(data):
+    table = CopyTable(data)
+    assert table.master_delay(Code(2, 6, 1), Code(2, 6, 1)) == pytest.approx(470.0 + 474.2)
+    assert table.master_correction(Code(2, 6, 1), Code(2, 6, 1)) == 0.0
+
+
+def with_master(data, trim="01", positions=(38, 42), delay=(950.2, 987.0)):
+    # Copy sums are 944.2 ps at position 38 and 985.0 ps at 42, so +6 and +2 ps
+    data["master"] = {trim: {"positions": list(positions), "delay": list(delay)}}
+    return data
+
+
+def test_master_correction_known_answer(data):
+    table = CopyTable(with_master(data))
+    assert table.master_delay(Code(2, 6, 1), Code(2, 6, 1)) == pytest.approx(950.2)
+    assert table.master_delay(Code(2, 10, 1), Code(2, 10, 1)) == pytest.approx(987.0)
+
+    # Halfway, at the mean position of A and B
+    assert table.master_correction(Code(2, 8, 1), Code(2, 8, 1)) == pytest.approx(4.0)
+    assert table.master_correction(Code(2, 9, 1), Code(2, 7, 1)) == pytest.approx(4.0)
+    assert table.master_correction(Code(2, 10, 1), Code(2, 7, 1)) == pytest.approx(3.5)
+    assert table.master_delay(Code(2, 8, 1), Code(2, 8, 1)) == pytest.approx(480.0 + 484.6 + 4.0)
+
+
+def test_master_correction_held_beyond_the_ends(data):
+    table = CopyTable(with_master(data))
+    assert table.master_correction(Code(0, 0, 1), Code(0, 0, 1)) == pytest.approx(6.0)
+    assert table.master_correction(Code(9, 3, 1), Code(9, 3, 1)) == pytest.approx(2.0)
+
+
+def test_master_correction_per_trim(data):
+    table = CopyTable(with_master(data))
+    assert table.master_correction(Code(2, 8, 2), Code(2, 8, 2)) == 0.0
+    with pytest.raises(TableError):
+        table.master_correction(Code(2, 8, 1), Code(2, 8, 2))
+
+
+def test_master_correction_moves_the_lock_code(data):
+    # +6 ps at 38 and above: 944.2 + 6 is past 948.1, 934.0 + 6 is not
+    assert CopyTable(data).lock_code(1e6 / 533 / 2, offset_ps=10.0) == Code(2, 7, 1)
+    table = CopyTable(with_master(data, positions=(30, 50), delay=(865.8 + 6.0, 1063.4 + 6.0)))
+    assert table.lock_code(1e6 / 533 / 2, offset_ps=10.0) == Code(2, 6, 1)
+
+
+def test_master_measurement_round_trips(data):
+    table = CopyTable(with_master(data))
+    again = CopyTable(json.loads(json.dumps(table.data)))
+    assert again.master_correction(Code(2, 8, 1), Code(2, 8, 1)) == pytest.approx(4.0)
+
+
+def test_scaled_fine_drops_the_master_measurement(data):
+    scaled = CopyTable(scaled_fine(with_master(data), 2.0))
+    assert scaled.master_correction(Code(2, 8, 1), Code(2, 8, 1)) == 0.0
+    assert scaled.fine_step(1) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("entry", [
+    {"positions": [38, 42], "delay": [950.2]},
+    {"positions": [42, 38], "delay": [950.2, 987.0]},
+    {"positions": [38, 38], "delay": [950.2, 987.0]},
+    {"positions": [38.5, 42], "delay": [950.2, 987.0]},
+    {"positions": [38, 400], "delay": [950.2, 987.0]},
+    {"positions": [38, 42], "delay": [950.2, float("nan")]},
+    {"positions": [], "delay": []},
+    {"positions": [38, 42]},
+    [950.2, 987.0],
+])
+def test_garbled_master_measurement_fails(data, entry):
+    data["master"] = {"01": entry}
+    with pytest.raises(TableError):
+        CopyTable(data)
+
+
+def test_master_measurement_of_an_absent_trim_fails(data):
+    for trim in ("00", "11"):
+        del data["coarse"][trim]
+        del data["fine"][trim]
+    with pytest.raises(TableError):
+        CopyTable(with_master(data, trim="11"))
+    with pytest.raises(TableError):
+        CopyTable(with_master(data, trim="1"))

@@ -112,7 +112,7 @@ let fall = -1
 meas tran clock  when v(clk_upd)=0.6 rise=1 td=119n
 meas tran select when v(sel_a5)=0.6 rise=1
 meas tran rise   trig v(sel_a5) val=0.12 rise=1 targ v(sel_a5) val=1.08 rise=1
-meas tran fall   trig v(sel_a0) val=1.08 fall=1 td=100n targ v(sel_a0) val=0.12 fall=1 td=100n
+meas tran fall   trig v(sel_a0) val=1.08 fall=1 td=85n targ v(sel_a0) val=0.12 fall=1 td=85n
 let clock_to_select = select - clock
 print clock_to_select rise fall
 
@@ -133,8 +133,8 @@ end
 foreach name before_a0 before_a5 after_a0 after_a4 after_a5 after_a6 after_f0 after_f10 after_f11 after_f19 after_t0 after_t1 after_s5 after_fs10
   let $name = -1
 end
-meas tran before_a0  find v(sel_a0)   at=100n
-meas tran before_a5  find v(sel_a5)   at=100n
+meas tran before_a0  find v(sel_a0)   at=80n
+meas tran before_a5  find v(sel_a5)   at=80n
 meas tran after_a0   find v(sel_a0)   at=150n
 meas tran after_a4   find v(sel_a4)   at=150n
 meas tran after_a5   find v(sel_a5)   at=150n

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// dll_ctrl.sv    DLL sequencer, vote filter and code registers
+// dll_ctrl.sv    DLL sequencer, trim search, vote filter and registers
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -29,16 +29,14 @@ module dll_ctrl (
     // Constants
     // ------------------------------------------------------------------------
 
-    // COARSE, FINE and TRIM are reserved for acquisition and trim, which are
-    // not built yet. For now START goes straight to the override code and
-    // then to TRACK, with or without skip acquisition.
     typedef enum logic [2:0] {
         START    = 3'd0,
         COARSE   = 3'd1,
         FINE     = 3'd2,
         TRIM     = 3'd3,
         TRACK    = 3'd4,
-        OVERRIDE = 3'd5
+        OVERRIDE = 3'd5,
+        RELOCK   = 3'd6
     } state_t;
 
     localparam logic [2:0] ADDR_STATUS   = 3'd0;
@@ -49,6 +47,7 @@ module dll_ctrl (
 
     localparam logic [3:0] COARSE_TOP      = 4'd15;
     localparam logic [4:0] FINE_TOP        = 5'd19;
+    localparam logic [5:0] SUM_TOP         = 6'd38;
     localparam logic [4:0] FINE_ENTRY_UP   = 5'd4;
     localparam logic [4:0] FINE_ENTRY_DOWN = 5'd15;
 
@@ -59,6 +58,15 @@ module dll_ctrl (
     localparam int         LOCK_CYCLES     = 8;
     localparam int         LOL_MOVES       = 8;
 
+    // Coarse step in fine steps that the trim aims at, and the accepted band
+    localparam logic signed [7:0] R_TARGET = 8'sd16;
+    localparam logic [5:0]        R_BAND   = 6'd1;
+
+    // Fine code of copy A one coarse step away, chosen so that copy B's
+    // search lands near fine 9 when R is 16
+    localparam logic [5:0] A_UP_OFFSET   = 6'd25;
+    localparam logic [5:0] A_DOWN_OFFSET = 6'd7;
+
     function automatic logic [19:0] thermometer(input logic [4:0] code);
         for (int k = 0; k < 20; k++)
             thermometer[k] = (k < code);
@@ -66,6 +74,24 @@ module dll_ctrl (
 
     function automatic logic [15:0] one_hot(input logic [3:0] code);
         one_hot = 16'b1 << code;
+    endfunction
+
+    function automatic logic [3:0] gallop(input logic [3:0] code);
+        case (code)
+            4'd0:    gallop = 4'd1;
+            4'd1:    gallop = 4'd2;
+            4'd2:    gallop = 4'd4;
+            4'd4:    gallop = 4'd8;
+            default: gallop = 4'd15;
+        endcase
+    endfunction
+
+    function automatic logic [5:0] distance(input logic signed [7:0] value);
+        logic signed [7:0] away;
+        away = value - R_TARGET;
+        if (away < 0)
+            away = -away;
+        distance = (away > 8'sd63) ? 6'd63 : away[5:0];
     endfunction
 
     // ------------------------------------------------------------------------
@@ -119,18 +145,52 @@ module dll_ctrl (
         end
 
     // ------------------------------------------------------------------------
-    // Sequencer and vote filter
+    // Sequencer state
     // ------------------------------------------------------------------------
 
-    state_t     state, state_next;
-    logic [3:0] coarse_m, coarse_next;
-    logic [4:0] fine_m, fine_next;
-    logic [1:0] trim_next;
-    logic [1:0] late_votes, early_votes;
-    logic [2:0] votes;
-    logic [1:0] late_next, early_next;
-    logic [2:0] votes_next;
+    state_t     state, state_n;
+    logic       vote_edge;                      // second edge of a trial
+    logic       phase, phase_n;
+
+    // Coarse search
+    logic [3:0] low, low_n, trial, trial_n;
+    logic [4:0] high, high_n;
+    logic       galloping, galloping_n;
+    logic [3:0] found, found_n;
+
+    // Binary search over fine codes or fine sums
+    logic [5:0] sar, sar_n;
+    logic [2:0] sar_bit, sar_bit_n;
+    logic [5:0] sar_trial, sar_result;
+    logic       sar_done;
+
+    // Trim search
+    logic       measure_b, measure_b_n;         // 0: master sum h, 1: copy B alone
+    logic [1:0] setting, setting_n;
+    logic [3:0] visited, visited_n;
+    logic       walk_up, walk_up_n, walk_first, walk_first_n, sweep, sweep_n;
+    logic [5:0] sum, sum_n;
+    logic       split_up, split_up_n;
+    logic [4:0] split_fine, split_fine_n;
+    logic       best_found, best_found_n, near_found, near_found_n;
+    logic [1:0] best_setting, best_setting_n, near_setting, near_setting_n;
+    logic [5:0] best_distance, best_distance_n, near_distance, near_distance_n;
+    logic       trim_fail_n;
+
+    // Master code
+    logic [3:0] coarse_a, coarse_b, coarse_a_n, coarse_b_n;
+    logic [4:0] fine_a_code, fine_b_code, fine_a_n, fine_b_n;
+    logic [1:0] trim_n;
+
+    // ------------------------------------------------------------------------
+    // Vote filter and tracking moves
+    // ------------------------------------------------------------------------
+
+    logic [1:0] late_votes, early_votes, late_next, early_next;
+    logic [2:0] votes, votes_next;
     logic       tracking, move, move_up, rollover, at_end;
+    logic [3:0] track_coarse;
+    logic [4:0] track_fine;
 
     assign tracking = (state == TRACK) && !override && !restart && !freeze_master;
 
@@ -142,68 +202,464 @@ module dll_ctrl (
         move_up    = (early_next == 2'd3);
     end
 
-    // Next master code, with rollover and range ends
+    // Both master copies move together, with rollover and range ends
     always_comb begin
-        coarse_next = coarse_m;
-        fine_next   = fine_m;
-        trim_next   = trim_m;
-        rollover    = 1'b0;
-        at_end      = 1'b0;
-
-        if (override || (state == START && !restart)) begin
-            coarse_next = override_coarse;
-            fine_next   = override_fine;
-            trim_next   = override_trim;
-        end else if (move && move_up) begin
-            if (fine_m < FINE_TOP)
-                fine_next = fine_m + 5'd1;
-            else if (coarse_m < COARSE_TOP) begin
-                coarse_next = coarse_m + 4'd1;
-                fine_next   = FINE_ENTRY_UP;
-                rollover    = 1'b1;
+        track_coarse = coarse_a;
+        track_fine   = fine_a_code;
+        rollover     = 1'b0;
+        at_end       = 1'b0;
+        if (move && move_up) begin
+            if (fine_a_code < FINE_TOP)
+                track_fine = fine_a_code + 5'd1;
+            else if (coarse_a < COARSE_TOP) begin
+                track_coarse = coarse_a + 4'd1;
+                track_fine   = FINE_ENTRY_UP;
+                rollover     = 1'b1;
             end
-            at_end = (coarse_next == COARSE_TOP) && (fine_next == FINE_TOP);
+            at_end = (track_coarse == COARSE_TOP) && (track_fine == FINE_TOP);
         end else if (move) begin
-            if (fine_m > 5'd0)
-                fine_next = fine_m - 5'd1;
-            else if (coarse_m > 4'd0) begin
-                coarse_next = coarse_m - 4'd1;
-                fine_next   = FINE_ENTRY_DOWN;
-                rollover    = 1'b1;
+            if (fine_a_code > 5'd0)
+                track_fine = fine_a_code - 5'd1;
+            else if (coarse_a > 4'd0) begin
+                track_coarse = coarse_a - 4'd1;
+                track_fine   = FINE_ENTRY_DOWN;
+                rollover     = 1'b1;
             end
-            at_end = (coarse_next == 4'd0) && (fine_next == 5'd0);
+            at_end = (track_coarse == 4'd0) && (track_fine == 5'd0);
         end
     end
 
+    // ------------------------------------------------------------------------
+    // Trim reading
+    // ------------------------------------------------------------------------
+
+    // R follows from a + x = h - R with copy A one coarse step up, or from
+    // a + x = h + R with copy A one step down. A search of copy B that ends
+    // at 0 or 19 bounds R from one side only, and a sum pinned at 38 bounds
+    // it from below. A bound on the far side of 16 tells nothing.
+    localparam logic [1:0] LARGE   = 2'd0;
+    localparam logic [1:0] SMALL   = 2'd1;
+    localparam logic [1:0] EQUAL   = 2'd2;
+    localparam logic [1:0] UNKNOWN = 2'd3;
+
+    logic              sum_pinned;
+    logic [5:0]        reading_sum;
+    logic [4:0]        reading_b;
+    logic signed [7:0] estimate, bound;
+    logic              is_reading;
+    logic [1:0]        side;
+    logic [5:0]        reading_distance;
+    logic              accepted;
+
     always_comb begin
-        state_next = state;
+        sum_pinned  = !measure_b;
+        reading_sum = sum_pinned ? SUM_TOP : sum;
+        reading_b   = sar_result[4:0];
+        is_reading  = 1'b0;
+        bound       = 8'sd0;
+        estimate    = 8'sd0;
+        side        = UNKNOWN;
+
+        if (sum_pinned) begin
+            estimate = 8'sd38;
+            side     = LARGE;
+        end else if (reading_b != 5'd0 && reading_b != FINE_TOP) begin
+            is_reading = 1'b1;
+            estimate   = split_up
+                       ? $signed({2'b0, reading_sum}) - $signed({3'b0, split_fine}) - $signed({3'b0, reading_b})
+                       : $signed({3'b0, split_fine}) + $signed({3'b0, reading_b}) - $signed({2'b0, reading_sum});
+            side       = (estimate > R_TARGET) ? LARGE : (estimate < R_TARGET) ? SMALL : EQUAL;
+        end else if (split_up == (reading_b == 5'd0)) begin
+            // Lower bound: R > h - a - 1 (up, B at 0) or R > a + 18 - h (down, B at 19)
+            bound    = split_up
+                     ? $signed({2'b0, reading_sum}) - $signed({3'b0, split_fine}) - 8'sd1
+                     : $signed({3'b0, split_fine}) + 8'sd18 - $signed({2'b0, reading_sum});
+            estimate = bound + 8'sd1;
+            side     = (bound >= R_TARGET) ? LARGE : UNKNOWN;
+        end else begin
+            // Upper bound: R < h - a - 18 (up, B at 19) or R < a + 1 - h (down, B at 0)
+            bound    = split_up
+                     ? $signed({2'b0, reading_sum}) - $signed({3'b0, split_fine}) - 8'sd18
+                     : $signed({3'b0, split_fine}) + 8'sd1 - $signed({2'b0, reading_sum});
+            estimate = bound - 8'sd1;
+            side     = (bound <= R_TARGET) ? SMALL : UNKNOWN;
+        end
+
+        reading_distance = distance(estimate);
+        accepted         = is_reading && reading_distance <= R_BAND;
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    // A trial above the top code is taken as late without being run
+    logic [5:0] sar_limit;
+    logic [3:0] low_vote;
+    logic [4:0] high_vote;
+
+    assign low_vote   = pd_late ? low : trial;
+    assign high_vote  = pd_late ? {1'b0, trial} : high;
+
+    assign vote_edge  = phase && !freeze_master;
+    assign sar_limit  = (state == TRIM && !measure_b) ? SUM_TOP : {1'b0, FINE_TOP};
+    assign sar_trial  = sar | (6'd1 << sar_bit);
+    assign sar_result = (!pd_late && sar_trial <= sar_limit) ? sar_trial : sar;
+    assign sar_done   = (sar_bit == 3'd0);
+
+    // End of one trim setting: keep the reading, then pick the next setting
+    logic       best_better, near_better, any_accepted;
+    logic [1:0] step_setting, lowest_open;
+    logic       step_open, walk_on, open_left, trim_done;
+    logic [3:0] visited_now;
+
+    always_comb begin
+        best_better  = accepted && (!best_found || reading_distance < best_distance
+                                    || (reading_distance == best_distance && setting < best_setting));
+        near_better  = !near_found || reading_distance < near_distance
+                       || (reading_distance == near_distance && setting < near_setting);
+        any_accepted = best_found || accepted;
+        visited_now  = visited | (4'b1 << setting);
+
+        // Walk toward R = 16 while the readings stay on one side
+        step_setting = walk_up ? setting + 2'd1 : setting - 2'd1;
+        if (walk_first)
+            step_setting = (side == SMALL || side == EQUAL) ? setting - 2'd1 : setting + 2'd1;
+        step_open = (walk_first ? ((side == SMALL || side == EQUAL) ? setting != 2'd0 : setting != 2'd3)
+                                : (walk_up ? setting != 2'd3 : setting != 2'd0))
+                    && !visited_now[step_setting];
+        if (walk_first)
+            walk_on = step_open;
+        else
+            walk_on = step_open && (side == UNKNOWN || (walk_up ? side == LARGE : side != LARGE));
+
+        // With nothing accepted at the end of the walk, the rest are swept
+        open_left   = (visited_now != 4'b1111);
+        lowest_open = !visited_now[0] ? 2'd0 : !visited_now[1] ? 2'd1 : !visited_now[2] ? 2'd2 : 2'd3;
+        trim_done   = sweep ? !open_left : !walk_on && (any_accepted || !open_left);
+    end
+
+    always_comb begin
+        state_n         = state;
+        phase_n         = phase;
+        low_n           = low;
+        high_n          = high;
+        trial_n         = trial;
+        galloping_n     = galloping;
+        found_n         = found;
+        sar_n           = sar;
+        sar_bit_n       = sar_bit;
+        measure_b_n     = measure_b;
+        setting_n       = setting;
+        visited_n       = visited;
+        walk_up_n       = walk_up;
+        walk_first_n    = walk_first;
+        sweep_n         = sweep;
+        sum_n           = sum;
+        split_up_n      = split_up;
+        split_fine_n    = split_fine;
+        best_found_n    = best_found;
+        best_setting_n  = best_setting;
+        best_distance_n = best_distance;
+        near_found_n    = near_found;
+        near_setting_n  = near_setting;
+        near_distance_n = near_distance;
+        trim_fail_n     = trim_fail;
+
+        if (vote_edge || state == START)
+            phase_n = 1'b0;
+        else if ((state == COARSE || state == FINE || state == TRIM || state == RELOCK) && !freeze_master)
+            phase_n = 1'b1;
+
         if (override)
-            state_next = OVERRIDE;
+            state_n = OVERRIDE;
         else if (restart || state == OVERRIDE)
-            state_next = START;
-        else if (state == START)
-            state_next = TRACK;
-        else if (state != TRACK)
-            state_next = START;
+            state_n = START;
+        else case (state)
+            START: begin
+                trim_fail_n = 1'b0;
+                if (skip_acq)
+                    state_n = TRACK;
+                else begin
+                    state_n     = COARSE;
+                    low_n       = 4'd0;
+                    high_n      = 5'd16;
+                    trial_n     = 4'd0;
+                    galloping_n = 1'b1;
+                end
+            end
+
+            // Galloping search from coarse 0, then bisection
+            COARSE: if (vote_edge) begin
+                low_n  = low_vote;
+                high_n = high_vote;
+                if (galloping && !pd_late && trial != COARSE_TOP)
+                    trial_n = gallop(trial);
+                else begin
+                    galloping_n = 1'b0;
+                    if (high_vote <= {1'b0, low_vote} + 5'd1) begin
+                        found_n   = low_vote;
+                        state_n   = FINE;
+                        sar_n     = 6'd0;
+                        sar_bit_n = 3'd4;
+                    end else
+                        trial_n = 4'(({1'b0, low_vote} + high_vote) >> 1);
+                end
+            end
+
+            // Fine code at the found coarse code, both copies, trim 01
+            FINE: if (vote_edge) begin
+                sar_n     = sar_result;
+                sar_bit_n = sar_bit - 3'd1;
+                if (sar_done) begin
+                    state_n         = TRIM;
+                    measure_b_n     = 1'b0;
+                    sar_n           = 6'd0;
+                    sar_bit_n       = 3'd5;
+                    best_found_n    = 1'b0;
+                    best_setting_n  = 2'd0;
+                    best_distance_n = 6'd63;
+                    sweep_n         = 1'b0;
+
+                    // A search ending at 19 puts R above 19 at trim 01
+                    if (sar_result[4:0] == FINE_TOP) begin
+                        setting_n       = 2'd2;
+                        visited_n       = 4'b0010;
+                        walk_up_n       = 1'b1;
+                        walk_first_n    = 1'b0;
+                        near_found_n    = 1'b1;
+                        near_setting_n  = 2'd1;
+                        near_distance_n = 6'd4;
+                    end else begin
+                        setting_n       = 2'd1;
+                        visited_n       = 4'b0000;
+                        walk_up_n       = 1'b0;
+                        walk_first_n    = 1'b1;
+                        near_found_n    = 1'b0;
+                        near_setting_n  = 2'd0;
+                        near_distance_n = 6'd63;
+                    end
+                end
+            end
+
+            TRIM: if (vote_edge) begin
+                sar_n     = sar_result;
+                sar_bit_n = sar_bit - 3'd1;
+
+                // Master sum found: split copy A one coarse step away
+                if (sar_done && !measure_b && sar_result != SUM_TOP) begin
+                    measure_b_n = 1'b1;
+                    sum_n       = sar_result;
+                    split_up_n  = found != COARSE_TOP && (found == 4'd0 || sar_result > 6'd19);
+                    if (split_up_n)
+                        split_fine_n = (sar_result > A_UP_OFFSET) ? 5'(sar_result - A_UP_OFFSET) : 5'd0;
+                    else
+                        split_fine_n = (sar_result + A_DOWN_OFFSET > 6'd19) ? FINE_TOP
+                                                                            : 5'(sar_result + A_DOWN_OFFSET);
+                    sar_n     = 6'd0;
+                    sar_bit_n = 3'd4;
+
+                // One setting measured
+                end else if (sar_done) begin
+                    visited_n = visited_now;
+                    if (best_better) begin
+                        best_found_n    = 1'b1;
+                        best_setting_n  = setting;
+                        best_distance_n = reading_distance;
+                    end
+                    if (near_better) begin
+                        near_found_n    = 1'b1;
+                        near_setting_n  = setting;
+                        near_distance_n = reading_distance;
+                    end
+                    if (walk_first)
+                        walk_up_n = !(side == SMALL || side == EQUAL);
+                    walk_first_n = 1'b0;
+
+                    if (trim_done) begin
+                        state_n     = RELOCK;
+                        trim_fail_n = !any_accepted;
+                        setting_n   = best_better ? setting
+                                    : best_found ? best_setting
+                                    : near_better ? setting : near_setting;
+                        sar_n       = 6'd0;
+                        sar_bit_n   = 3'd4;
+                    end else begin
+                        if (!sweep && walk_on)
+                            setting_n = step_setting;
+                        else begin
+                            sweep_n   = 1'b1;
+                            setting_n = lowest_open;
+                        end
+                        measure_b_n = 1'b0;
+                        sar_n       = 6'd0;
+                        sar_bit_n   = 3'd5;
+                    end
+                end
+            end
+
+            // Both copies at one fine code on the kept setting
+            RELOCK: if (vote_edge) begin
+                sar_n     = sar_result;
+                sar_bit_n = sar_bit - 3'd1;
+                if (sar_done)
+                    state_n = TRACK;
+            end
+
+            default: ;
+        endcase
+    end
+
+    // ------------------------------------------------------------------------
+    // Codes from the next state
+    // ------------------------------------------------------------------------
+
+    logic [5:0] trial_n_value;
+    logic [4:0] trial_fine;
+    logic [5:0] trial_sum;
+
+    always_comb begin
+        trial_n_value = sar_n | (6'd1 << sar_bit_n);
+        trial_fine    = (trial_n_value > {1'b0, FINE_TOP}) ? FINE_TOP : trial_n_value[4:0];
+        trial_sum     = (trial_n_value > SUM_TOP) ? SUM_TOP : trial_n_value;
+
+        coarse_a_n = coarse_a;
+        coarse_b_n = coarse_b;
+        fine_a_n   = fine_a_code;
+        fine_b_n   = fine_b_code;
+        trim_n     = trim_m;
+
+        case (state_n)
+            COARSE: begin
+                coarse_a_n = trial_n;
+                coarse_b_n = trial_n;
+                fine_a_n   = 5'd0;
+                fine_b_n   = 5'd0;
+                trim_n     = RESET_TRIM;
+            end
+            FINE: begin
+                coarse_a_n = found_n;
+                coarse_b_n = found_n;
+                fine_a_n   = trial_fine;
+                fine_b_n   = trial_fine;
+                trim_n     = RESET_TRIM;
+            end
+            TRIM: begin
+                coarse_b_n = found_n;
+                trim_n     = setting_n;
+                if (!measure_b_n) begin
+                    coarse_a_n = found_n;
+                    fine_a_n   = 5'((trial_sum + 6'd1) >> 1);
+                    fine_b_n   = 5'(trial_sum >> 1);
+                end else begin
+                    coarse_a_n = split_up_n ? found_n + 4'd1 : found_n - 4'd1;
+                    fine_a_n   = split_fine_n;
+                    fine_b_n   = trial_fine;
+                end
+            end
+            RELOCK: begin
+                coarse_a_n = found_n;
+                coarse_b_n = found_n;
+                fine_a_n   = trial_fine;
+                fine_b_n   = trial_fine;
+                trim_n     = setting_n;
+            end
+            TRACK: begin
+                if (state == START) begin
+                    coarse_a_n = override_coarse;
+                    fine_a_n   = override_fine;
+                    trim_n     = override_trim;
+                end else if (state == RELOCK) begin
+                    coarse_a_n = found;
+                    fine_a_n   = sar_result[4:0];
+                    trim_n     = setting;
+                end else begin
+                    coarse_a_n = track_coarse;
+                    fine_a_n   = track_fine;
+                end
+                coarse_b_n = coarse_a_n;
+                fine_b_n   = fine_a_n;
+            end
+            OVERRIDE: begin
+                coarse_a_n = override_coarse;
+                coarse_b_n = override_coarse;
+                fine_a_n   = override_fine;
+                fine_b_n   = override_fine;
+                trim_n     = override_trim;
+            end
+            default: ;
+        endcase
     end
 
     always_ff @(posedge clk_upd or negedge reset_n)
         if (!reset_n) begin
-            state       <= START;
+            state         <= START;
+            phase         <= 1'b0;
+            low           <= 4'd0;
+            high          <= 5'd16;
+            trial         <= 4'd0;
+            galloping     <= 1'b1;
+            found         <= 4'd0;
+            sar           <= 6'd0;
+            sar_bit       <= 3'd4;
+            measure_b     <= 1'b0;
+            setting       <= RESET_TRIM;
+            visited       <= 4'd0;
+            walk_up       <= 1'b0;
+            walk_first    <= 1'b1;
+            sweep         <= 1'b0;
+            sum           <= 6'd0;
+            split_up      <= 1'b0;
+            split_fine    <= 5'd0;
+            best_found    <= 1'b0;
+            best_setting  <= 2'd0;
+            best_distance <= 6'd63;
+            near_found    <= 1'b0;
+            near_setting  <= 2'd0;
+            near_distance <= 6'd63;
+            trim_fail     <= 1'b0;
+        end else begin
+            state         <= state_n;
+            phase         <= phase_n;
+            low           <= low_n;
+            high          <= high_n;
+            trial         <= trial_n;
+            galloping     <= galloping_n;
+            found         <= found_n;
+            sar           <= sar_n;
+            sar_bit       <= sar_bit_n;
+            measure_b     <= measure_b_n;
+            setting       <= setting_n;
+            visited       <= visited_n;
+            walk_up       <= walk_up_n;
+            walk_first    <= walk_first_n;
+            sweep         <= sweep_n;
+            sum           <= sum_n;
+            split_up      <= split_up_n;
+            split_fine    <= split_fine_n;
+            best_found    <= best_found_n;
+            best_setting  <= best_setting_n;
+            best_distance <= best_distance_n;
+            near_found    <= near_found_n;
+            near_setting  <= near_setting_n;
+            near_distance <= near_distance_n;
+            trim_fail     <= trim_fail_n;
+        end
+
+    // Vote counts run in tracking only
+    always_ff @(posedge clk_upd or negedge reset_n)
+        if (!reset_n) begin
+            late_votes  <= 2'd0;
+            early_votes <= 2'd0;
+            votes       <= 3'd0;
+        end else if (!tracking || move || votes_next == 3'd4) begin
             late_votes  <= 2'd0;
             early_votes <= 2'd0;
             votes       <= 3'd0;
         end else begin
-            state <= state_next;
-            if (!tracking || move || votes_next == 3'd4) begin
-                late_votes  <= 2'd0;
-                early_votes <= 2'd0;
-                votes       <= 3'd0;
-            end else begin
-                late_votes  <= late_next;
-                early_votes <= early_next;
-                votes       <= votes_next;
-            end
+            late_votes  <= late_next;
+            early_votes <= early_next;
+            votes       <= votes_next;
         end
 
     // ------------------------------------------------------------------------
@@ -242,12 +698,11 @@ module dll_ctrl (
             last_up    <= 1'b0;
             lock       <= 1'b0;
             lol        <= 1'b0;
-            trim_fail  <= 1'b0;
-        end else if (state_next != TRACK) begin
+        end else if (state_n != TRACK) begin
             lock_count <= 4'd0;
             run        <= 4'd0;
             lock       <= 1'b0;
-            if (state_next == START)
+            if (state_n == START)
                 lol <= 1'b0;
         end else begin
             lock_count <= lock_count_next;
@@ -267,21 +722,25 @@ module dll_ctrl (
 
     always_ff @(posedge clk_upd or negedge reset_n)
         if (!reset_n) begin
-            coarse_m <= RESET_COARSE;
-            fine_m   <= RESET_FINE;
-            trim_m   <= RESET_TRIM;
-            sel_a    <= one_hot(RESET_COARSE);
-            sel_b    <= one_hot(RESET_COARSE);
-            fine_a   <= thermometer(RESET_FINE);
-            fine_b   <= thermometer(RESET_FINE);
+            coarse_a    <= RESET_COARSE;
+            coarse_b    <= RESET_COARSE;
+            fine_a_code <= RESET_FINE;
+            fine_b_code <= RESET_FINE;
+            trim_m      <= RESET_TRIM;
+            sel_a       <= one_hot(RESET_COARSE);
+            sel_b       <= one_hot(RESET_COARSE);
+            fine_a      <= thermometer(RESET_FINE);
+            fine_b      <= thermometer(RESET_FINE);
         end else begin
-            coarse_m <= coarse_next;
-            fine_m   <= fine_next;
-            trim_m   <= trim_next;
-            sel_a    <= one_hot(coarse_next);
-            sel_b    <= one_hot(coarse_next);
-            fine_a   <= thermometer(fine_next);
-            fine_b   <= thermometer(fine_next);
+            coarse_a    <= coarse_a_n;
+            coarse_b    <= coarse_b_n;
+            fine_a_code <= fine_a_n;
+            fine_b_code <= fine_b_n;
+            trim_m      <= trim_n;
+            sel_a       <= one_hot(coarse_a_n);
+            sel_b       <= one_hot(coarse_b_n);
+            fine_a      <= thermometer(fine_a_n);
+            fine_b      <= thermometer(fine_b_n);
         end
 
     // ------------------------------------------------------------------------
@@ -292,7 +751,7 @@ module dll_ctrl (
     // edge, and every slave bit is enabled from that sample and its copy one
     // cycle older, so a late rd_hold either blocks all bits or none and the
     // code still lands half a cycle before the read.
-    logic       hold_now, hold_last, slave_load;
+    logic       hold_now, hold_last, slave_load, slave_follows;
     logic [3:0] coarse_s;
     logic [4:0] fine_s_code;
 
@@ -307,6 +766,10 @@ module dll_ctrl (
 
     assign slave_load = !hold_now && !hold_last && !freeze_slave;
 
+    // The slave keeps its code through acquisition and trim, whose trial
+    // codes are no delay to use
+    assign slave_follows = (state_n == TRACK) || (state_n == OVERRIDE);
+
     always_ff @(posedge clk_upd or negedge reset_n)
         if (!reset_n) begin
             coarse_s    <= RESET_COARSE;
@@ -314,12 +777,12 @@ module dll_ctrl (
             trim_s      <= RESET_TRIM;
             sel_s       <= one_hot(RESET_COARSE);
             fine_s      <= thermometer(RESET_FINE);
-        end else if (slave_load) begin
-            coarse_s    <= coarse_next;
-            fine_s_code <= fine_next;
-            trim_s      <= trim_next;
-            sel_s       <= one_hot(coarse_next);
-            fine_s      <= thermometer(fine_next);
+        end else if (slave_load && slave_follows) begin
+            coarse_s    <= coarse_a_n;
+            fine_s_code <= fine_a_n;
+            trim_s      <= trim_n;
+            sel_s       <= one_hot(coarse_a_n);
+            fine_s      <= thermometer(fine_a_n);
         end
 
     // ------------------------------------------------------------------------
@@ -332,7 +795,7 @@ module dll_ctrl (
         else
             case (reg_addr)
                 ADDR_STATUS:   reg_rdata <= {10'd0, state, trim_fail, lol, lock};
-                ADDR_MASTER:   reg_rdata <= {5'd0, trim_m, fine_m, coarse_m};
+                ADDR_MASTER:   reg_rdata <= {5'd0, trim_m, fine_a_code, coarse_a};
                 ADDR_SLAVE:    reg_rdata <= {5'd0, trim_s, fine_s_code, coarse_s};
                 ADDR_CONTROL:  reg_rdata <= {11'd0, skip_acq, 1'b0, override, freeze_slave, freeze_master};
                 ADDR_OVERRIDE: reg_rdata <= {5'd0, override_trim, override_fine, override_coarse};

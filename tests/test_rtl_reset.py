@@ -29,7 +29,7 @@ def test_clean_design(tmp_path):
 
 def test_flop_without_reset(tmp_path):
     # lol loses its reset, so lol and its STATUS bit stay unknown
-    source = variant(tmp_path, "            lol        <= 1'b0;\n            trim_fail", "            trim_fail")
+    source = variant(tmp_path, "            lol        <= 1'b0;\n        end else", "        end else")
     assert logic_reset.unknown_outputs([source], tmp_path / "run") == 2
 
 

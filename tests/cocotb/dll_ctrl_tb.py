@@ -21,7 +21,7 @@ OVERRIDE_ON   = 1 << 2
 RESTART       = 1 << 3
 SKIP_ACQ      = 1 << 4
 
-STATE_START, STATE_TRACK, STATE_OVERRIDE = 0, 4, 5
+STATE_START, STATE_COARSE, STATE_TRACK, STATE_OVERRIDE = 0, 1, 4, 5
 
 
 # ----------------------------------------------------------------------------
@@ -135,7 +135,10 @@ async def votes(dut, pattern):
 @cocotb.test()
 async def reset_code(dut):
     await start(dut)
-    assert master(dut) == (0, 0, 1)
+
+    # Acquisition runs from reset, and the slave keeps the reset code through it
+    assert (await read(dut, STATUS)) >> 3 & 7 == STATE_COARSE
+    assert master(dut)[1:] == (0, 1)
     assert slave(dut) == (0, 0, 1)
     assert (int(dut.lock.value), int(dut.lol.value), int(dut.trim_fail.value)) == (0, 0, 0)
 
@@ -264,8 +267,18 @@ async def override_and_skip(dut):
     assert master(dut) == (9, 19, 3)
     assert int(dut.lock.value) == 0
 
-    # Release reloads the override code through START, then tracking resumes
+    # Release restarts acquisition from coarse 0, fine 0 and trim 01
     await write(dut, CONTROL, 0)
+    await step(dut)
+    assert (await read(dut, STATUS)) >> 3 & 7 == STATE_START
+    assert master(dut) == (0, 0, 1)
+    assert (await read(dut, STATUS)) >> 3 & 7 == STATE_COARSE
+
+    # Release with skip acquisition reloads the override code, then tracks
+    await write(dut, CONTROL, OVERRIDE_ON | SKIP_ACQ)
+    await step(dut)
+    assert master(dut) == (9, 19, 3)
+    await write(dut, CONTROL, SKIP_ACQ)
     await step(dut)
     assert (await read(dut, STATUS)) >> 3 & 7 == STATE_START
     assert master(dut) == (9, 19, 3)

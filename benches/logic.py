@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# logic.py    dll_ctrl reset test and tracking cases
+# logic.py    dll_ctrl reset test, tracking cases and logic bench
 # ----------------------------------------------------------------------------
 import os
 import subprocess
@@ -14,12 +14,13 @@ from cocotb_tools.runner import get_results, get_runner
 
 from benches.logic_reset import unknown_outputs
 
-CASES = 10
+TRACKING_CASES = 10
+BENCH_CASES = 19
 
 
-def tracking_failures(workdir):
-    """Failed cases of the cocotb tracking bench; a run short of cases raises."""
-    build = workdir / "tracking"
+def cocotb_failures(workdir, module, expected, environment=None):
+    """Failed cases of one cocotb module; a run short of cases raises."""
+    build = workdir / module
     runner = get_runner("icarus")
     runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel="dll_ctrl",
                  build_dir=build, timescale=("1ns", "1ps"), always=True, log_file=build / "build.log")
@@ -28,16 +29,27 @@ def tracking_failures(workdir):
 
     # The runner exits when a case fails, so the count is read from its results file
     try:
-        runner.test(test_module="dll_ctrl_tb", hdl_toplevel="dll_ctrl", test_dir=ROOT / "tests" / "cocotb",
-                    build_dir=build, results_xml=str(results), seed=1, log_file=build / "test.log")
+        runner.test(test_module=module, hdl_toplevel="dll_ctrl", test_dir=ROOT / "tests" / "cocotb",
+                    build_dir=build, results_xml=str(results), seed=1, log_file=build / "test.log",
+                    extra_env=environment or {})
     except SystemExit:
         pass
     if not results.exists():
-        raise RuntimeError(f"the tracking bench wrote no results, see {build / 'test.log'}")
+        raise RuntimeError(f"{module} wrote no results, see {build / 'test.log'}")
     total, failed = get_results(results)
-    if total != CASES:
-        raise RuntimeError(f"{total} tracking cases ran, {CASES} expected")
+    if total != expected:
+        raise RuntimeError(f"{total} cases of {module} ran, {expected} expected")
     return failed
+
+
+def tracking_failures(workdir):
+    return cocotb_failures(workdir, "dll_ctrl_tb", TRACKING_CASES)
+
+
+def bench_failures(workdir):
+    trajectories = workdir / "trajectories"
+    trajectories.mkdir(parents=True, exist_ok=True)
+    return cocotb_failures(workdir, "logic_bench", BENCH_CASES, {"LOGIC_BENCH_DIR": str(trajectories)})
 
 
 def main():
@@ -45,12 +57,14 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     try:
         unknown = unknown_outputs(sorted((ROOT / "rtl").glob("*.sv")), workdir)
-        failed = tracking_failures(workdir)
+        tracking = tracking_failures(workdir)
+        failures = bench_failures(workdir)
     except (RuntimeError, subprocess.TimeoutExpired) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     print(f"unknown_outputs = {unknown}", flush=True)
-    print(f"tracking_failures = {failed}", flush=True)
+    print(f"tracking_failures = {tracking}", flush=True)
+    print(f"failures = {failures}", flush=True)
     return 0
 
 

@@ -44,11 +44,33 @@ def measure_blocks(corner, workdir):
     return CopyTable(table), offset
 
 
-def model_figures(table, offset, workdir):
+def model_figures(table, offset, workdir, corner=None):
+    """Model figures: settling, and with a corner the lock from reset and the cold start.
+
+    The trim needs all four settings, so trims that the block runs left out
+    are measured here on the line bench.
+    """
     worst, runs = model_loop.settle_from_two_coarse_steps(table, offset, workdir=workdir / "settle")
     for name, trajectory in runs.items():
         trajectory.save(workdir / f"model_settle_{name}.json")
-    return worst
+    figures = {"settle_cycles": worst}
+    if corner is None:
+        return figures
+
+    missing = tuple(trim for trim in ("00", "01", "10", "11") if trim not in table.trims)
+    if missing:
+        extra = line.copy_table(corner, workdir / "line_trims", reduced=True, trims=missing)
+        data = table.data
+        for part in ("coarse", "fine"):
+            data[part].update({trim: extra[part][trim] for trim in missing})
+        table = CopyTable(data)
+        (workdir / "copy_table_four_trims.json").write_text(json.dumps(table.data, indent=1))
+
+    figures["lock_time_us"], trajectory = model_loop.lock_time_us(table, offset, workdir=workdir / "lock")
+    trajectory.save(workdir / "model_lock_400.json")
+    figures["cold_start_533_trimmed"], trajectory = model_loop.cold_start(table, offset, workdir=workdir / "cold")
+    trajectory.save(workdir / "model_cold_start_533.json")
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -136,9 +158,10 @@ def main():
 
     try:
         table, offset = measure_blocks(corner, workdir)
-        settle_model = model_figures(table, offset, workdir)
+        model_rows = model_figures(table, offset, workdir, corner if arguments.mode == "model" else None)
         if arguments.mode == "model":
-            emit("settle_cycles", settle_model)
+            for name, value in model_rows.items():
+                emit(name, value)
             emit("detector_offset_ps", offset)
             return 0
 

@@ -131,6 +131,7 @@ def step_response(table, offset_ps, period_ps, steps, cycles, trim=None, **optio
 
 SETTLE_PERIOD_PS = 1e6 / 533
 LOCK_PERIOD_PS = 1e6 / 400
+COLD_START_PERIOD_PS = 1e6 / 533
 
 
 def settle_from_two_coarse_steps(table, offset_ps, cycles=200, workdir=None):
@@ -155,3 +156,14 @@ def lock_time_us(table, offset_ps, cycles=400, workdir=None):
     if lock is None:
         raise LoopError(f"no lock within {cycles} update cycles of reset")
     return lock * trajectory.update_ns / 1000, trajectory
+
+
+def cold_start(table, offset_ps, period_ps=COLD_START_PERIOD_PS, cycles=400, hold=24, workdir=None):
+    """Start from reset. Returns 1 when lock is reached and held over the last hold
+    update edges with trim_fail low, else 0, with the trajectory."""
+    if cycles <= hold:
+        raise LoopError("a cold start needs more update cycles than its hold window")
+    trajectory = run(table, offset_ps, period_ps, None, cycles, workdir=_fresh(workdir, "cold"))
+    held = bool(trajectory.lock[-hold:].all() and not trajectory.lol[-hold:].any())
+    trimmed = held and not trajectory.trim_fail[-1]
+    return int(trimmed), trajectory

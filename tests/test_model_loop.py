@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 import model.loop
-from model.loop import LoopError, lock_time_us, run, start_code_from_lock, step_response
-from model.table import Code
+from model.loop import LoopError, cold_start, lock_time_us, run, start_code_from_lock, step_response
+from model.table import Code, scaled_fine
 from model.tracking import Tracker
 
 CASE = Path(__file__).parent / "cases" / "copy_table_tt.json"
@@ -118,3 +118,34 @@ def test_frequency_step(tmp_path):
     assert trajectory.ck_period_ps[19] == pytest.approx(PERIOD)
     assert trajectory.ck_period_ps[20] == pytest.approx(2000.0)
     assert set(trajectory.position[-12:]) == {43, 44}
+
+
+# --------------------------------------------------------------- cold start --
+
+def test_cold_start_533(tmp_path):
+    trimmed, trajectory = cold_start(CASE, 0.0, workdir=tmp_path)
+    assert trimmed == 1
+    assert trajectory.trim_fail[-1] == 0
+    assert set(trajectory.position[-12:]) <= {37, 38}
+    assert trajectory.trim_m[-1] == 1
+
+
+def test_cold_start_with_failed_trim(tmp_path):
+    # Fine steps 1.5 times the typical ones leave no setting within 15 to 17
+    data = scaled_fine(json.loads(CASE.read_text()), 1.5)
+    trimmed, trajectory = cold_start(data, 0.0, workdir=tmp_path)
+    assert trimmed == 0
+    assert trajectory.trim_fail[-1] == 1
+    assert trajectory.lock[-1] == 1
+
+
+def test_cold_start_without_lock(tmp_path):
+    # Reset, acquisition and trim take more than 40 update cycles
+    trimmed, trajectory = cold_start(CASE, 0.0, cycles=40, workdir=tmp_path)
+    assert trimmed == 0
+    assert trajectory.lock[-1] == 0
+
+
+def test_cold_start_needs_a_hold_window(tmp_path):
+    with pytest.raises(LoopError):
+        cold_start(CASE, 0.0, cycles=20, workdir=tmp_path)

@@ -130,7 +130,7 @@ async def close_loop(dut, model, cycles, trajectory, rd_hold=None, start_code=No
                 late=_unsigned(dut.pd_late), lock=_unsigned(dut.lock), lol=_unsigned(dut.lol),
                 trim_fail=_unsigned(dut.trim_fail), master_ps=model.master_ps(now),
                 slave_rise_ps=model.slave_ps(now, "rise"), slave_fall_ps=model.slave_ps(now, "fall"),
-                ck_period_ps=model.period_ps,
+                ck_period_ps=model.period_ps, state=int(dut.state.value),
             )
 
         # Eight CK cycles to the next update edge

@@ -16,6 +16,9 @@ SERIES = (
     "master_ps", "slave_rise_ps", "slave_fall_ps", "ck_period_ps",
 )
 
+# Sequencer state from STATUS, kept where the run could read it
+OPTIONAL = ("state",)
+
 
 @dataclass
 class Trajectory:
@@ -27,10 +30,13 @@ class Trajectory:
     series: dict = field(default_factory=lambda: {name: [] for name in SERIES})
 
     def append(self, **values):
-        if set(values) != set(SERIES):
-            raise KeyError(f"a sample needs exactly {SERIES}")
+        extra = set(values) - set(SERIES)
+        if not set(SERIES) <= set(values) or not extra <= set(OPTIONAL):
+            raise KeyError(f"a sample needs exactly {SERIES}, and may add {OPTIONAL}")
+        if extra and len(self) and not extra <= set(self.series):
+            raise KeyError(f"{sorted(extra)} missing from the earlier samples")
         for name, value in values.items():
-            self.series[name].append(value)
+            self.series.setdefault(name, []).append(value)
 
     def __len__(self):
         return len(self.series["master_ps"])
@@ -71,7 +77,7 @@ class Trajectory:
         try:
             data = json.loads(Path(path).read_text())
             trajectory = cls(data["period_ps"], data["offset_ps"], data["corner"])
-            complete = set(data["series"]) == set(SERIES)
+            complete = set(SERIES) <= set(data["series"]) <= set(SERIES) | set(OPTIONAL)
         except (OSError, KeyError, TypeError, json.JSONDecodeError) as error:
             raise ValueError(f"cannot read a trajectory from {path}: {error}") from error
         if not complete:

@@ -57,3 +57,23 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("{")
     with pytest.raises(ValueError):
         Trajectory.load(path)
+
+
+def test_state_is_optional_and_kept(tmp_path):
+    trajectory = Trajectory(1876.2, 0.0, "tt")
+    trajectory.append(**{name: 0 for name in SERIES}, state=1)
+    trajectory.append(**{name: 0 for name in SERIES}, state=4)
+    trajectory.save(tmp_path / "run.json")
+    assert list(Trajectory.load(tmp_path / "run.json").state) == [1, 4]
+
+
+def test_unknown_series_fails():
+    with pytest.raises(KeyError):
+        Trajectory(1876.2, 0.0, "tt").append(**{name: 0 for name in SERIES}, phase=1)
+
+
+def test_state_missing_from_earlier_samples_fails():
+    trajectory = Trajectory(1876.2, 0.0, "tt")
+    trajectory.append(**{name: 0 for name in SERIES})
+    with pytest.raises(KeyError):
+        trajectory.append(**{name: 0 for name in SERIES}, state=1)

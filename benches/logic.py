@@ -15,7 +15,7 @@ from cocotb_tools.runner import get_results, get_runner
 from benches.logic_reset import unknown_outputs
 
 TRACKING_CASES = 10
-BENCH_CASES = 19
+BENCH_CASES = 20
 
 
 def cocotb_failures(workdir, module, expected, environment=None):

@@ -116,6 +116,46 @@ missing. Every result now starts at -1 and is range-checked.
 **Time step under XSPICE.** Any XSPICE device makes ngspice lower ``trtol`` to
 1, which adds time points. The closed-loop deck sets ``xtrtol=7``.
 
+**Smoke deck reading the reset code late.** The d_cosim smoke deck read the
+reset code at 100 ns and took the fall of ``sel_a0`` after 100 ns, which
+relied on the sequencer waiting at the reset code. With acquisition running
+from reset, the second coarse trial moved copy A to coarse 1 at 90 ns and the
+deck failed. It now reads the reset code at 80 ns, inside the first trial, and
+takes the fall of ``sel_a0`` from 85 ns.
+
+**Enum assigned from a conditional.** Icarus 13 refused an enum variable
+assigned from a conditional expression without a cast. The side of a trim
+reading is a two-bit code with named constants instead.
+
+**Latches on block-local variables.** Verilator's lint found latches on two
+variables declared inside a case item of the sequencer's ``always_comb``.
+They are continuous assignments now.
+
+**Slave code taken before the freeze.** The first run of the logic bench case
+freeze_slave_across_restart failed because the bench took the slave code
+before the CONTROL write, and the slave may still move at the edge that takes
+the write. The bench now takes the code at that edge.
+
+**Master of a rising and a falling transit.** With inverting copies the model's
+master is copy A's rising delay plus copy B's falling delay. On the typical
+test table the 500 MHz dither moved from positions 44 and 45 to 43 and 44,
+and the unit test that expected the old pair was corrected.
+
+**Trim readings between two integers.** The reading R = h - a - x is the
+floor or the ceiling of the true R, depending on the fraction of the lock sum
+h*. A setting with R of 17.5 therefore reads 17 at half of the lock
+positions and 18 at the other half (upward: 17 when the fraction of h* is
+0.5 or more; downward: when it is below 0.5). A part whose only setting near
+16 has R between 17 and 18 or between 14 and 15 can raise trim_fail. The
+setting spacing of at most 13 % leaves a setting with R from 15 to 17 on a
+legal part, and such a setting always reads 15 to 17. The logic bench runs
+the review's cases at lock positions where the 2f search misread them.
+
+**Two trims in the model bench.** The block runs of the model bench measure
+trims 01 and 10 only, while the trim walk tries 00 whenever trim 01 reads 16
+or less. The model bench now measures the missing trims on the line bench
+before the lock from reset and the cold start.
+
 1.5 Closed loop
 ===============
 

@@ -78,19 +78,24 @@ The table below lists the findings of the first review.
      - serious
      - Split up or down by f, pinned searches give a bound only, trim_fail
        when no reading lies within 16 ± 15 %.
-     - open (trim logic not built)
+     - logic bench cases trim_cannot_succeed (two tables), lock_below_coarse_code
+       (near the top of a coarse step) and lock_at_coarse_zero (row
+       logic_bench)
    * - DR8
      - Override released at coarse 9 at ss leaves the master on a harmonic.
      - moderate
      - Releasing override restarts acquisition. Skip acquisition is a test
        mode.
-     - logic case override_and_skip; the harmonic case is open until
-       acquisition exists
+     - logic bench case override_released_at_harmonic (row logic_bench),
+       which the planted fault override_release_skips_acquisition fails;
+       tracking case override_and_skip
    * - DR9
      - A shared trim moves a frozen slave during reads.
      - moderate
      - Copy S has its own trim bits.
-     - logic case freeze_slave_across_restart (row logic_tracking)
+     - logic bench case freeze_slave_across_restart, with a whole acquisition
+       and trim under the frozen slave (row logic_bench); tracking case of the
+       same name (row logic_tracking)
    * - DR10
      - The transistor loop needs 300 to 400 points a cycle, so 450 cycles
        take about an hour a corner.
@@ -141,21 +146,22 @@ The table below lists its cases.
      - serious
      - Stay at c when the search ends at 19, take R above 19 and try the next
        larger unit. A pinned f is never used in the R formula.
-     - open (trim logic not built)
+     - logic bench case fine_search_ends_at_top (row logic_bench)
    * - R2.3
      - Moving both copies together in the reference search can read R two
        fine steps low and keep a setting outside 15 %.
      - serious
      - Search copy B alone with copy A held, accept readings of 15 to 17.
-     - open (trim logic not built)
+     - logic bench cases trim_reading (row logic_bench)
    * - R2.4
      - With a code-0 delay of 425 ps at ss the 533 MHz lock sits near fine 6,
        so no trim setting can be measured from a cold start.
      - serious
      - Measure upward at coarse 0, hold the ss code-0 delay low enough for
        that, and run a 533 MHz cold start at every corner.
-     - open (trim logic not built); the ss code-0 delay is reported by the
-       line bench
+     - logic bench case lock_at_coarse_zero; model row cold_start_533
+       (``model.cold_start_533_trimmed``) at every corner; the ss code-0
+       delay is reported by the line bench
    * - R2.5
      - Lock rises after eight update cycles while the loop is still slewing,
        because a move needs three votes.
@@ -172,3 +178,69 @@ The table below lists its cases.
        every slave bit is gated from that flop.
      - logic case rd_hold_at_every_ck_phase (row logic_tracking) and the
        planted fault slave_gate_raw_rd_hold
+
+1.3 Review of the first loop
+============================
+
+The first closed loop on first-cut transistors was reviewed after it ran. The
+table below lists the finding that concerns the model's detector.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV6
+     - The model's detector error is the master delay less T/2 without a
+       wrap, so a master at 3T/2 reads late and walks down, where the
+       detector on silicon holds lock there. Harmonic cases then pass on any
+       logic.
+     - serious
+     - The model compares MO with the nearest CK# edge, so its error wraps
+       every period.
+     - logic bench case override_released_at_harmonic (row logic_bench),
+       which checks that the parked master reads as locked in the model;
+       planted fault override_release_skips_acquisition; model unit tests on
+       the wrap
+
+1.4 Review of the changed plan
+==============================
+
+The changed plan (inverting copies, split units, trim rules and model fit) was
+reviewed by working cases through by hand. The table below lists the findings
+on the trim logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC2
+     - With both copies at f, the lock 2f is uncertain by up to 2 steps, so
+       at tt a legal part with R of 17.5 reads 18, one with 15.2 reads 14,
+       and one with 13.5 can read 15 and pass.
+     - serious
+     - The lock is searched as a master sum h (copy A at ceil(h/2), B at
+       floor(h/2)), so R = h - a - x within one step. Readings of 15 to 17
+       are accepted and the one nearest 16 is kept, ties to the smaller unit.
+     - logic bench cases trim_reading with R of 17.5, 15.2 and 13.5 at lock
+       positions where the 2f search read 18, 14 and 15 (row logic_bench)
+   * - RC3
+     - Without the tied NAND2 the ss 533 MHz lock sits a few picoseconds
+       above code (1, 0). A fine search ending at 0 then gave only a bound at
+       every setting, and trim_fail rose.
+     - serious
+     - A fine search ending at 0 with c of 1 or more is a reading, measured
+       downward. At coarse 0 the measurement goes upward and needs the lock
+       nine fine steps above code 0.
+     - logic bench cases lock_above_coarse_code (lock 1 ps above a coarse
+       code) and lock_at_coarse_zero (row logic_bench); model row
+       cold_start_533 at every corner

@@ -313,6 +313,24 @@ async def lock_below_coarse_code(dut):
 
 
 @cocotb.test()
+async def fine_search_ends_at_top(dut):
+    # Fine steps 0.75 times the typical ones put R at 21.3 on trim 01, and a
+    # lock 150 ps above coarse 4 is past fine 19 there
+    table = CopyTable(scaled_fine(corner_table("tt").data, 0.75))
+    half = table.master_delay(Code(4, 0, 1), Code(4, 0, 1)) + 150.0
+    assert table.master_delay(Code(4, 19, 1), Code(4, 19, 1)) < half
+    loop = await locked_loop(dut, table, 2 * half, "fine_search_ends_at_top", cycles=300)
+    loop.save()
+
+    trim_trials = [sample["trim_m"] for sample in loop.samples if sample["state"] == STATE_TRIM]
+    assert trim_trials and trim_trials[0] == 2, f"{loop.name}: trim started on {trim_trials[:1]}, not 10"
+    assert not {0, 1} & set(trim_trials), f"{loop.name}: trims below 10 were searched"
+    assert not loop.samples[-1]["trim_fail"], f"{loop.name}: trim_fail raised"
+    loop.assert_locked_at_half_period()
+    kept_trim_checks(loop)
+
+
+@cocotb.test()
 async def lock_at_coarse_zero(dut):
     # Code 0 120 ps slower puts the 533 MHz lock at coarse 0, about 26 fine steps up
     table = shifted(corner_table("tt"), 120.0)

@@ -236,7 +236,7 @@ module dll_ctrl (
     // R follows from a + x = h - R with copy A one coarse step up, or from
     // a + x = h + R with copy A one step down. A search of copy B that ends
     // at 0 or 19 bounds R from one side only, and a sum pinned at 38 bounds
-    // it from below. A bound on the far side of 16 tells nothing.
+    // it from below. A bound that leaves 16 possible does not steer the walk.
     localparam logic [1:0] LARGE   = 2'd0;
     localparam logic [1:0] SMALL   = 2'd1;
     localparam logic [1:0] EQUAL   = 2'd2;
@@ -251,6 +251,7 @@ module dll_ctrl (
     logic [5:0]        reading_distance;
     logic              accepted;
 
+    // A setting ends in the sum search only when the sum is pinned at 38
     always_comb begin
         sum_pinned  = !measure_b;
         reading_sum = sum_pinned ? SUM_TOP : sum;

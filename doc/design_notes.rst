@@ -146,9 +146,10 @@ floor or the ceiling of the true R, depending on the fraction of the lock sum
 h*. A setting with R of 17.5 therefore reads 17 at half of the lock
 positions and 18 at the other half (upward: 17 when the fraction of h* is
 0.5 or more; downward: when it is below 0.5). A part whose only setting near
-16 has R between 17 and 18 or between 14 and 15 can raise trim_fail. The
-setting spacing of at most 13 % leaves a setting with R from 15 to 17 on a
-legal part, and such a setting always reads 15 to 17. The logic bench runs
+16 has R between 17 and 18 or between 14 and 15 can raise trim_fail.
+Settings spaced at most 13 % apart put one setting at R from 15 to 17
+whenever the four settings bracket 16, and such a setting always reads 15 to
+17. The logic bench runs
 the review's cases at lock positions where the 2f search misread them.
 
 **Two trims in the model bench.** The block runs of the model bench measure

@@ -26,6 +26,8 @@ TOP_FINE     = 20
 PERIOD_NS    = 2.5
 BURST_CYCLES = 3
 QUARTER_FINE = (1, 19)
+PERIOD_533_PS = 1e3 / 0.533
+OPPOSITE     = {"rise": "fall", "fall": "rise"}
 
 LINE_CELLS = ["ck_rx", "coarse_line", "fine_line", "bus_load"]
 
@@ -70,7 +72,7 @@ class Sweep:
 
 
 def run_codes(corner, workdir, trim, codes, name):
-    """One transient of one copy with the codes stepped, rising and falling delay at each code (ps)."""
+    """One transient of one copy with the codes stepped, delays keyed by the input edge at each code (ps)."""
     slots = line_deck.schedule(codes, corner.process)
     body = "\n".join([
         line_deck.supplies(),
@@ -87,7 +89,8 @@ def run_codes(corner, workdir, trim, codes, name):
 
     wave = read_table(Path(workdir) / table, ["in", "out"])
     windows = [(slot.start * 1e3, slot.end * 1e3) for slot in slots]
-    return line_figures.slot_delays(wave["time"] * 1e12, wave["in"], wave["out"], corner.vdd / 2, windows)
+    return line_figures.slot_delays(wave["time"] * 1e12, wave["in"], wave["out"], corner.vdd / 2, windows,
+                                    inverting=True)
 
 
 def run_trim(corner, workdir, trim, sweep):
@@ -204,10 +207,12 @@ def quarter_run(corner, workdir, trim, codes):
     for slot in slots:
         low, high = slot.rise * 1e3, slot.end * 1e3
         figures = {"coarse": slot.coarse, "fine": slot.fine}
-        for path, start, end in (("master", "a_in", "b_out"), ("slave", "s_in", "s_out")):
+        # Copies A and B in series keep the edge, and copy S inverts it
+        for path, start, end, inverting in (("master", "a_in", "b_out", False), ("slave", "s_in", "s_out", True)):
             for direction in ("rise", "fall"):
+                answer = OPPOSITE[direction] if inverting else direction
                 begin = crossings(time_ps, wave[start], level, direction)
-                finish = crossings(time_ps, wave[end], level, direction)
+                finish = crossings(time_ps, wave[end], level, answer)
                 begin = begin[(begin >= low) & (begin < high)]
                 finish = finish[(finish >= low) & (finish < high)]
                 if begin.size != BURST_CYCLES or finish.size != BURST_CYCLES:
@@ -224,9 +229,10 @@ def quarter_run(corner, workdir, trim, codes):
 
 
 def quarter_codes(table, trim):
+    """Lock code at 400 MHz and the fine ends, from the mean of a copy's two edges."""
     target = PERIOD_NS * 1e3 / 4
-    coarse = np.array(table["coarse"][trim]["rise"])
-    fine = np.array(table["fine"][trim]["rise"])
+    coarse = (np.array(table["coarse"][trim]["rise"]) + np.array(table["coarse"][trim]["fall"])) / 2
+    fine = (np.array(table["fine"][trim]["rise"]) + np.array(table["fine"][trim]["fall"])) / 2
     code, fine_code = line_figures.lock_code(coarse, fine, target)
     codes = [(code, fine_code)] + [(code, extra) for extra in QUARTER_FINE if extra != fine_code]
     return codes
@@ -284,19 +290,27 @@ def bus_check(corner, workdir):
 def figures(table):
     """Line-bench figures from a full copy table."""
     out = {}
-    steps, ratios = [], {}
+    steps, ratios, positions, differences = [], {}, {}, []
     for trim in TRIMS:
         coarse = table["coarse"][trim]
         fine = table["fine"][trim]
+        top = table["top"][trim]
         steps.append(line_figures.coarse_steps(coarse["rise"], coarse["fall"]))
         ratios[trim] = {
             edge: line_figures.fine_ratio(fine[edge], coarse[edge]) for edge in ("rise", "fall")
         }
+        mean_fine = (np.array(fine["rise"]) + np.array(fine["fall"])) / 2
+        mean_coarse = (np.array(coarse["rise"]) + np.array(coarse["fall"])) / 2
+        ratios[trim]["mean"] = line_figures.fine_ratio(mean_fine, mean_coarse)
+        positions[trim] = line_figures.lock_position(coarse["rise"], coarse["fall"], PERIOD_533_PS / 4)
+        differences += [line_figures.rise_fall_max(coarse["rise"], coarse["fall"]),
+                        line_figures.rise_fall_max(fine["rise"], fine["fall"]),
+                        abs(float(top["rise"]) - float(top["fall"]))]
     steps = np.concatenate(steps)
 
-    # The trim search measures rising edges
-    chosen = line_figures.pick_trim({trim: ratio["rise"] for trim, ratio in ratios.items()})
-    coarse = table["coarse"][chosen]
+    # The master carries one rising and one falling transit, so the trim
+    # search reads the mean of the two edges
+    chosen = line_figures.pick_trim({trim: ratio["mean"] for trim, ratio in ratios.items()})
     fine = table["fine"][chosen]
     ranges = [
         line_figures.range_figures(table["coarse"][trim]["rise"], table["coarse"][trim]["fall"],
@@ -304,8 +318,6 @@ def figures(table):
         for trim in TRIMS
     ]
     worst_ratio = max((ratios[chosen]["rise"], ratios[chosen]["fall"]), key=lambda ratio: abs(ratio - 1.0))
-    difference = [np.max(np.abs(np.array(coarse["rise"]) - np.array(coarse["fall"]))),
-                  np.max(np.abs(np.array(fine["rise"]) - np.array(fine["fall"])))]
 
     out["delay_min_ps"] = max(entry["delay_min"] for entry in ranges)
     out["delay_max_ps"] = min(entry["delay_max"] for entry in ranges)
@@ -313,25 +325,27 @@ def figures(table):
     out["coarse_step_max_ps"] = float(np.max(steps))
     out["fine_range_ratio"] = worst_ratio
     out["fine_dnl_lsb"] = max(line_figures.fine_dnl(fine[edge]) for edge in ("rise", "fall"))
+    out["fine_step_max_ps"] = max(line_figures.fine_step_max(fine[edge]) for edge in ("rise", "fall"))
     out["trim_chosen"] = int(chosen, 2)
     for trim in TRIMS:
-        out[f"fine_range_ratio_trim{trim}"] = ratios[trim]["rise"]
+        out[f"fine_range_ratio_trim{trim}"] = ratios[trim]["mean"]
+    out["fine_range_ratio_rise"] = ratios[chosen]["rise"]
     out["fine_range_ratio_fall"] = ratios[chosen]["fall"]
     out["fine_dnl_rise_lsb"] = line_figures.fine_dnl(fine["rise"])
     out["fine_dnl_fall_lsb"] = line_figures.fine_dnl(fine["fall"])
-    out["rise_fall_max_ps"] = float(max(difference))
+    out["rise_fall_max_ps"] = float(max(differences))
+    out["lock533_steps_min"] = min(positions.values())
     out["trim_leak_ps"] = float(table["trim_leak"])
     return out, chosen
 
 
 def quarter_figures(results):
-    out = {"quarter_error_ps": 0.0, "quarter_error_same_edge_ps": 0.0, "quarter_error_rise_ps": 0.0}
+    out = {"quarter_error_ps": 0.0, "quarter_error_rise_ps": 0.0, "quarter_error_fall_ps": 0.0}
     for entry in results:
         error = line_figures.slave_error(entry["master_rise"], entry["slave_rise"], entry["slave_fall"])
-        same = abs(entry["slave_fall"] - entry["master_fall"] / 2)
         out["quarter_error_ps"] = max(out["quarter_error_ps"], error["rise"], error["fall"])
         out["quarter_error_rise_ps"] = max(out["quarter_error_rise_ps"], error["rise"])
-        out["quarter_error_same_edge_ps"] = max(out["quarter_error_same_edge_ps"], error["rise"], same)
+        out["quarter_error_fall_ps"] = max(out["quarter_error_fall_ps"], error["fall"])
     return out
 
 

@@ -17,32 +17,36 @@ def _one(times, low, high, what):
     return float(inside[0])
 
 
-def slot_delays(time, node_in, node_out, level, windows):
-    """Rising and falling delay of one input pulse in each window.
+def slot_delays(time, node_in, node_out, level, windows, *, inverting):
+    """Delay of one input pulse in each window, keyed by the input edge.
 
     windows holds (start, end) pairs. Each window must contain exactly one
-    rising and one falling edge on both nodes, the input rising first, and
-    every output edge must follow its input edge. A missing, extra or
-    reordered edge raises, so a runt or a code change with an edge in
-    flight cannot pass as a delay.
+    rising and one falling edge on both nodes, the input rising first. An
+    inverting path answers the rising input with the falling output, so its
+    output pulse is a low one; a non-inverting path keeps the edge. A missing,
+    extra or reordered edge raises, so a runt, an output of the wrong
+    polarity or a code change with an edge in flight cannot pass as a delay.
     """
     edges = {
         (node, direction): crossings(time, wave, level, direction)
         for node, wave in (("in", node_in), ("out", node_out))
         for direction in ("rise", "fall")
     }
+    answer = {"rise": "fall", "fall": "rise"} if inverting else {"rise": "rise", "fall": "fall"}
     rise, fall = [], []
     for start, end in windows:
         in_rise = _one(edges["in", "rise"], start, end, "input rise")
         in_fall = _one(edges["in", "fall"], start, end, "input fall")
-        out_rise = _one(edges["out", "rise"], start, end, "output rise")
-        out_fall = _one(edges["out", "fall"], start, end, "output fall")
+        out_first = _one(edges["out", answer["rise"]], start, end, f"output {answer['rise']}")
+        out_second = _one(edges["out", answer["fall"]], start, end, f"output {answer['fall']}")
         if not in_rise < in_fall:
             raise MeasurementError(f"input falls before it rises in window {start:g}")
-        if out_rise <= in_rise or out_fall <= in_fall:
+        if not out_first < out_second:
+            raise MeasurementError(f"output pulse has the wrong polarity in window {start:g}")
+        if out_first <= in_rise or out_second <= in_fall:
             raise MeasurementError(f"output edge leads its input edge in window {start:g}")
-        rise.append(out_rise - in_rise)
-        fall.append(out_fall - in_fall)
+        rise.append(out_first - in_rise)
+        fall.append(out_second - in_fall)
     return np.array(rise), np.array(fall)
 
 
@@ -108,6 +112,34 @@ def fine_dnl(fine):
     if lsb <= 0:
         raise MeasurementError("fine delay does not grow with code")
     return float(np.max(np.abs(steps / lsb - 1.0)))
+
+
+def fine_step_max(fine):
+    """Largest single step of a fine sweep (ps)."""
+    fine = _series(fine, "fine delays")
+    return float(np.max(np.diff(fine)))
+
+
+def rise_fall_max(rise, fall):
+    """Largest |rising-input delay - falling-input delay| over matching codes (ps)."""
+    rise = _series(rise, "rising delays")
+    fall = _series(fall, "falling delays", rise.size)
+    return float(np.max(np.abs(rise - fall)))
+
+
+def lock_position(coarse_rise, coarse_fall, quarter):
+    """Lock above code 0, in fine steps of a sixteenth of the mean coarse step.
+
+    The loop sets the mean of a copy's rising and falling delay to the
+    quarter period, so the position counts from the mean code-0 delay.
+    """
+    coarse_rise = _series(coarse_rise, "coarse rise")
+    coarse_fall = _series(coarse_fall, "coarse fall", coarse_rise.size)
+    mean = (coarse_rise + coarse_fall) / 2
+    step = (mean[-1] - mean[0]) / (mean.size - 1)
+    if step <= 0:
+        raise MeasurementError("coarse delay does not grow with code")
+    return float((quarter - mean[0]) / (step / FINE_SPAN))
 
 
 def lock_code(coarse, fine, target, top_fine=19):

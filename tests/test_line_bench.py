@@ -33,6 +33,9 @@ def test_figures_known_answer():
     assert values["fine_range_ratio"] == pytest.approx(1.0)
     assert values["fine_range_ratio_trim00"] == pytest.approx(16 * 4.2 / 80.0)
     assert values["fine_dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert values["fine_step_max_ps"] == pytest.approx(5.0)
+    assert values["rise_fall_max_ps"] == pytest.approx(0.0)
+    assert values["lock533_steps_min"] == pytest.approx((1e3 / 0.533 / 4 - 300.0) / 5.0)
     assert values["trim_leak_ps"] == pytest.approx(0.3)
 
 
@@ -44,6 +47,28 @@ def test_figures_take_the_worse_edge_in_both_orders():
     assert late_fall["delay_max_ps"] == pytest.approx(1500.0 + 4.2 * 19)
     assert early_fall["delay_max_ps"] == pytest.approx(1488.0 + 4.2 * 19)
     assert late_fall["rise_fall_max_ps"] == pytest.approx(12.0)
+
+
+def test_figures_rise_fall_difference_at_any_trim():
+    # A fall 9 ps late at one fine code of trim 00 alone, which the search does not keep
+    skewed = table()
+    skewed["fine"]["00"]["fall"][7] += 9.0
+    values, chosen = figures(skewed)
+    assert chosen == "10"
+    assert values["rise_fall_max_ps"] == pytest.approx(9.0)
+    skewed["top"]["11"]["rise"] += 11.0
+    assert figures(skewed)[0]["rise_fall_max_ps"] == pytest.approx(11.0)
+
+
+def test_figures_fine_step_of_either_edge():
+    wide = table()
+    wide["fine"]["10"]["fall"] = list(np.array(wide["fine"]["10"]["fall"]) + 6.0 * (np.arange(21) >= 9))
+    assert figures(wide)[0]["fine_step_max_ps"] == pytest.approx(11.0)
+
+
+def test_figures_lock_position_from_the_mean_edge():
+    late = figures(table(fall_offset=20.0))[0]
+    assert late["lock533_steps_min"] == pytest.approx((1e3 / 0.533 / 4 - 310.0) / 5.0)
 
 
 def test_figures_slow_coarse_step():
@@ -69,7 +94,7 @@ def test_quarter_figures_use_the_master_rising_edge():
     values = quarter_figures(results)
     assert values["quarter_error_ps"] == pytest.approx(10.0)
     assert values["quarter_error_rise_ps"] == pytest.approx(1.0)
-    assert values["quarter_error_same_edge_ps"] == pytest.approx(1.0)
+    assert values["quarter_error_fall_ps"] == pytest.approx(10.0)
 
 
 def test_quarter_figures_worst_over_codes_in_both_orders():

@@ -6,8 +6,8 @@ import pytest
 
 from measure.edges import MeasurementError
 from measure.line_figures import (
-    coarse_steps, fine_dnl, fine_ratio, lock_code, pick_trim, pulses, range_figures, runt_count, slave_error,
-    slot_delays,
+    coarse_steps, fine_dnl, fine_ratio, fine_step_max, lock_code, lock_position, pick_trim, pulses, range_figures,
+    rise_fall_max, runt_count, slave_error, slot_delays,
 )
 
 LEVEL = 0.6
@@ -22,11 +22,18 @@ def pulse_wave(pulses, stop, step=1.0):
     return time, 1.2 * value
 
 
-def two_windows(out_rise=(300.0, 420.0), out_fall=(310.0, 400.0)):
+def two_windows(out_rise=(300.0, 420.0), out_fall=(310.0, 400.0), inverting=True):
+    """Two input pulses and the output that answers them after the given delays (ps).
+
+    out_rise and out_fall are the delays from the rising and the falling
+    input edge. An inverting output idles high and answers with a low pulse.
+    """
     pulses_in = [(100.0, 600.0), (1100.0, 1600.0)]
     pulses_out = [(100.0 + out_rise[0], 600.0 + out_fall[0]), (1100.0 + out_rise[1], 1600.0 + out_fall[1])]
     time, node_in = pulse_wave(pulses_in, 2400.0)
     _, node_out = pulse_wave(pulses_out, 2400.0)
+    if inverting:
+        node_out = 1.2 - node_out
     return time, node_in, node_out, [(0.0, 1000.0), (1000.0, 2400.0)]
 
 
@@ -34,37 +41,54 @@ def two_windows(out_rise=(300.0, 420.0), out_fall=(310.0, 400.0)):
 
 def test_slot_delays_known_answer():
     time, node_in, node_out, windows = two_windows()
-    rise, fall = slot_delays(time, node_in, node_out, LEVEL, windows)
+    rise, fall = slot_delays(time, node_in, node_out, LEVEL, windows, inverting=True)
     assert rise == pytest.approx([300.0, 420.0], abs=0.01)
     assert fall == pytest.approx([310.0, 400.0], abs=0.01)
 
 
-def test_slot_delays_do_not_swap_edges():
+def test_slot_delays_known_answer_non_inverting():
+    time, node_in, node_out, windows = two_windows(inverting=False)
+    rise, fall = slot_delays(time, node_in, node_out, LEVEL, windows, inverting=False)
+    assert rise == pytest.approx([300.0, 420.0], abs=0.01)
+    assert fall == pytest.approx([310.0, 400.0], abs=0.01)
+
+
+def test_slot_delays_keyed_by_input_edge():
+    # A late output rise belongs to the falling input of an inverting copy
     time, node_in, node_out, windows = two_windows(out_rise=(250.0, 250.0), out_fall=(330.0, 330.0))
-    rise, fall = slot_delays(time, node_in, node_out, LEVEL, windows)
-    assert np.all(rise < fall)
-    assert rise[0] == pytest.approx(250.0, abs=0.01)
+    rise, fall = slot_delays(time, node_in, node_out, LEVEL, windows, inverting=True)
+    assert rise == pytest.approx([250.0, 250.0], abs=0.01)
+    assert fall == pytest.approx([330.0, 330.0], abs=0.01)
+
+
+def test_slot_delays_wrong_polarity_fails():
+    time, node_in, node_out, windows = two_windows(inverting=False)
+    with pytest.raises(MeasurementError):
+        slot_delays(time, node_in, node_out, LEVEL, windows, inverting=True)
+    time, node_in, node_out, windows = two_windows(inverting=True)
+    with pytest.raises(MeasurementError):
+        slot_delays(time, node_in, node_out, LEVEL, windows, inverting=False)
 
 
 def test_slot_delays_edge_out_of_window_fails():
-    # The second output fall lands past the end of its window
+    # The second output rise lands past the end of its window
     time, node_in, node_out, windows = two_windows(out_fall=(310.0, 900.0))
     with pytest.raises(MeasurementError):
-        slot_delays(time, node_in, node_out, LEVEL, windows)
+        slot_delays(time, node_in, node_out, LEVEL, windows, inverting=True)
 
 
 def test_slot_delays_runt_fails():
     time, node_in, node_out, windows = two_windows()
     glitch = (time > 450.0) & (time < 470.0)
-    node_out = np.where(glitch, 0.0, node_out)
+    node_out = np.where(glitch, 1.2, node_out)
     with pytest.raises(MeasurementError):
-        slot_delays(time, node_in, node_out, LEVEL, windows)
+        slot_delays(time, node_in, node_out, LEVEL, windows, inverting=True)
 
 
 def test_slot_delays_missing_output_fails():
     time, node_in, _, windows = two_windows()
     with pytest.raises(MeasurementError):
-        slot_delays(time, node_in, np.zeros_like(time), LEVEL, windows)
+        slot_delays(time, node_in, np.full_like(time, 1.2), LEVEL, windows, inverting=True)
 
 
 def test_slot_delays_garbled_input_fails():
@@ -72,7 +96,7 @@ def test_slot_delays_garbled_input_fails():
     node_in = node_in.copy()
     node_in[10] = np.nan
     with pytest.raises(MeasurementError):
-        slot_delays(time, node_in, node_out, LEVEL, windows)
+        slot_delays(time, node_in, node_out, LEVEL, windows, inverting=True)
 
 
 # ---------------------------------------------------------------- coarse --
@@ -145,6 +169,50 @@ def test_dnl_single_wide_step():
 
 # ------------------------------------------------------------ lock code --
 
+def test_fine_step_max_known_answer():
+    assert fine_step_max([100.0, 103.0, 109.0, 112.0]) == pytest.approx(6.0)
+
+
+def test_fine_step_max_alternating_steps():
+    assert fine_step_max(100.0 + np.cumsum([0.0] + [10.6, 1.5] * 10)) == pytest.approx(10.6)
+
+
+def test_fine_step_max_garbled_fails():
+    with pytest.raises(MeasurementError):
+        fine_step_max([100.0, float("nan"), 110.0])
+    with pytest.raises(MeasurementError):
+        fine_step_max([100.0])
+
+
+def test_rise_fall_max_in_both_orders():
+    assert rise_fall_max([300.0, 400.0, 500.0], [305.0, 391.0, 502.0]) == pytest.approx(9.0)
+    assert rise_fall_max([305.0, 391.0, 502.0], [300.0, 400.0, 500.0]) == pytest.approx(9.0)
+
+
+def test_rise_fall_max_length_mismatch_fails():
+    with pytest.raises(MeasurementError):
+        rise_fall_max([300.0, 400.0, 500.0], [300.0, 400.0])
+
+
+def test_lock_position_known_answer():
+    # Mean code-0 delay 390 ps and a 96 ps coarse step (6 ps fine steps)
+    coarse = 388.0 + 96.0 * np.arange(16)
+    quarter = 1e3 / 0.533 / 4
+    position = lock_position(coarse, coarse + 4.0, quarter)
+    assert position == pytest.approx((quarter - 390.0) / 6.0)
+
+
+def test_lock_position_below_code_zero_is_negative():
+    coarse = 480.0 + 96.0 * np.arange(16)
+    assert lock_position(coarse, coarse, 469.0) < 0
+
+
+def test_lock_position_falling_coarse_fails():
+    coarse = 900.0 - 50.0 * np.arange(16)
+    with pytest.raises(MeasurementError):
+        lock_position(coarse, coarse, 469.0)
+
+
 def test_lock_code_known_answer():
     coarse = 300.0 + 80.0 * np.arange(16)
     fine = 700.0 + 5.0 * np.arange(21)
@@ -178,7 +246,7 @@ def test_slave_error_bad_master_fails():
 def test_slot_delays_swapped_nodes_fail():
     time, node_in, node_out, windows = two_windows()
     with pytest.raises(MeasurementError):
-        slot_delays(time, node_out, node_in, LEVEL, windows)
+        slot_delays(time, node_out, node_in, LEVEL, windows, inverting=True)
 
 
 # -------------------------------------------------------------- rollover --

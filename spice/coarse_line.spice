@@ -34,7 +34,7 @@ XE15  e15   IN     SEL15  VDD VSS sg13g2_nand2_1    $ as XE0
 * The return path takes pin A of both NAND2s of a stage. Pin B of XA carries
 * the entry edge once per pass, and pin B of XB is tied high.
 XA0   a0    r1     e0     VDD VSS sg13g2_nand2_2    $ FO1 on pin A, 110 ps step at ss against 132 ps for nand2_1 (cell_fit_ss.csv)
-XB0   r0    a0     VDD    VDD VSS sg13g2_nand2_2    $ as XA0
+XB0   OUT   a0     VDD    VDD VSS sg13g2_nand2_2    $ as XA0, drives fine_line IN
 XA1   a1    r2     e1     VDD VSS sg13g2_nand2_2    $ as XA0
 XB1   r1    a1     VDD    VDD VSS sg13g2_nand2_2    $ as XA0
 XA2   a2    r3     e2     VDD VSS sg13g2_nand2_2    $ as XA0
@@ -65,13 +65,6 @@ XA14  a14   r15    e14    VDD VSS sg13g2_nand2_2    $ as XA0
 XB14  r14   a14    VDD    VDD VSS sg13g2_nand2_2    $ as XA0
 XA15  a15   VDD    e15    VDD VSS sg13g2_nand2_2    $ as XA0, return pin tied high at the top
 XB15  r15   a15    VDD    VDD VSS sg13g2_nand2_2    $ as XA0
-
-* ----------------------------------------------------------------------------
-* Tied NAND2
-* ----------------------------------------------------------------------------
-* Pairs the stacked pull-down of the entry NAND2, so a rising and a falling
-* input edge each cross one NMOS stack on the fixed path.
-XT    OUT   r0     VDD    VDD VSS sg13g2_nand2_2    $ drives fine_line IN with its ten units, about 2x the entry load
 
 * ----------------------------------------------------------------------------
 * Wire
@@ -112,7 +105,7 @@ Cwa12     a12  VSS {0.5f*wire}
 Cwa13     a13  VSS {0.5f*wire}
 Cwa14     a14  VSS {0.5f*wire}
 Cwa15     a15  VSS {0.5f*wire}
-Cwr0      r0   VSS {0.5f*wire}
+Cwout     OUT  VSS {0.5f*wire}
 Cwr1      r1   VSS {0.5f*wire}
 Cwr2      r2   VSS {0.5f*wire}
 Cwr3      r3   VSS {0.5f*wire}
@@ -128,6 +121,5 @@ Cwr12     r12  VSS {0.5f*wire}
 Cwr13     r13  VSS {0.5f*wire}
 Cwr14     r14  VSS {0.5f*wire}
 Cwr15     r15  VSS {0.5f*wire}
-Cwout     OUT  VSS {0.5f*wire}
 
 .ends coarse_line

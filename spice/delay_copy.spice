@@ -2,6 +2,9 @@
 * delay_copy.spice    one delay copy, coarse line and fine line
 * ----------------------------------------------------------------------------
 
+* The coarse line inverts and the fine pair does not, so a copy inverts and
+* OUT idles high while IN is low.
+
 .subckt delay_copy IN
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9

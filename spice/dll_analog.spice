@@ -37,6 +37,8 @@ XDQN  dqs_pin_n  dqs_in VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p
 * ----------------------------------------------------------------------------
 * Master copies A and B
 * ----------------------------------------------------------------------------
+* Every copy inverts, so MO keeps the polarity of CK, and each CK edge crosses
+* one copy on its rising input and the other on its falling input.
 Xcopy_a ck
 + SEL_A0 SEL_A1 SEL_A2 SEL_A3 SEL_A4 SEL_A5 SEL_A6 SEL_A7 SEL_A8 SEL_A9 SEL_A10 SEL_A11
 + SEL_A12 SEL_A13 SEL_A14 SEL_A15 FINE_A0 FINE_A1 FINE_A2 FINE_A3 FINE_A4 FINE_A5
@@ -58,6 +60,7 @@ XABN  ab_pin_n   ab     VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p
 * ----------------------------------------------------------------------------
 * Slave copy S
 * ----------------------------------------------------------------------------
+* Copy S inverts and out_buf inverts again, so DQS_DLY follows DQS.
 Xcopy_s dqs_in
 + SEL_S0 SEL_S1 SEL_S2 SEL_S3 SEL_S4 SEL_S5 SEL_S6 SEL_S7 SEL_S8 SEL_S9 SEL_S10 SEL_S11
 + SEL_S12 SEL_S13 SEL_S14 SEL_S15 FINE_S0 FINE_S1 FINE_S2 FINE_S3 FINE_S4 FINE_S5

@@ -5,25 +5,20 @@
 .subckt out_buf IN OUT VDD VSS
 
 * ----------------------------------------------------------------------------
-* Four-stage taper
+* Three-stage taper
 * ----------------------------------------------------------------------------
-* An even count keeps DQS_DLY in the polarity of DQS. The loop calibrates the
-* rising edge of the copies, and an odd count would hand the capture flops the
-* uncalibrated falling edge of copy S in its place.
+* Copy S inverts, so an odd count here gives DQS_DLY the polarity of DQS.
 XP1   n1     IN     VDD    VDD  sg13_lv_pmos w=2.8u l=0.13u ng=2 as=0.588p ad=0.588p ps=3.84u pd=3.84u     $ 2.5x inv_1, input equals bbpd MO pin (out_buf bench)
 XN1   n1     IN     VSS    VSS  sg13_lv_nmos w=1.85u l=0.13u ng=2 as=0.389p ad=0.389p ps=2.8u pd=2.8u       $ same ratio as the later stages
-XP2   n2     n1     VDD    VDD  sg13_lv_pmos w=4.48u l=0.13u ng=4 as=0.941p ad=0.941p ps=5.69u pd=5.69u     $ 4x inv_1, then 8x and 16x
+XP2   n2     n1     VDD    VDD  sg13_lv_pmos w=4.48u l=0.13u ng=4 as=0.941p ad=0.941p ps=5.69u pd=5.69u     $ 4x inv_1
 XN2   n2     n1     VSS    VSS  sg13_lv_nmos w=2.96u l=0.13u ng=4 as=0.622p ad=0.622p ps=4.02u pd=4.02u     $ same ratio
-XP3   n3     n2     VDD    VDD  sg13_lv_pmos w=8.96u l=0.13u ng=8 as=1.88p ad=1.88p ps=10.6u pd=10.6u       $ 8x inv_1
-XN3   n3     n2     VSS    VSS  sg13_lv_nmos w=5.92u l=0.13u ng=8 as=1.24p ad=1.24p ps=7.27u pd=7.27u       $ same ratio
-XP4   OUT    n3     VDD    VDD  sg13_lv_pmos w=17.92u l=0.13u ng=16 as=3.76p ad=3.76p ps=20.5u pd=20.5u    $ 16x inv_1, 58 ps rise at 221 uA (out_buf bench, tt)
-XN4   OUT    n3     VSS    VSS  sg13_lv_nmos w=11.84u l=0.13u ng=16 as=2.49p ad=2.49p ps=13.8u pd=13.8u    $ same ratio
+XP3   OUT    n2     VDD    VDD  sg13_lv_pmos w=17.92u l=0.13u ng=16 as=3.76p ad=3.76p ps=20.5u pd=20.5u    $ 16x inv_1, fanout 4 of XP2 and about 4.5 into 200 fF
+XN3   OUT    n2     VSS    VSS  sg13_lv_nmos w=11.84u l=0.13u ng=16 as=2.49p ad=2.49p ps=13.8u pd=13.8u    $ same ratio
 
 * ----------------------------------------------------------------------------
 * Stage wires
 * ----------------------------------------------------------------------------
 CW1   n1     VSS    {0.5f*wire}
-CW2   n2     VSS    {1f*wire}
-CW3   n3     VSS    {2f*wire}
+CW2   n2     VSS    {2f*wire}
 
 .ends out_buf

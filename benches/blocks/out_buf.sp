@@ -55,8 +55,8 @@ run
 * ----------------------------------------------------------------------------
 meas tran t_in_rise   when v(buf_in)=v(mid)  rise=3
 meas tran t_in_fall   when v(buf_in)=v(mid)  fall=3
-meas tran t_out_rise  when v(dqs_dly)=v(mid) rise=3
 meas tran t_out_fall  when v(dqs_dly)=v(mid) fall=3
+meas tran t_out_rise  when v(dqs_dly)=v(mid) rise=3
 meas tran t_r20       when v(dqs_dly)=0.2*v(vdd_buf) rise=3
 meas tran t_r80       when v(dqs_dly)=0.8*v(vdd_buf) rise=3
 meas tran t_f80       when v(dqs_dly)=0.8*v(vdd_buf) fall=3
@@ -73,8 +73,10 @@ meas tran v_sup   avg   v(vdd_buf) from=4n to=5n
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-let delay_rise_ps = (t_out_rise - t_in_rise)*1e12
-let delay_fall_ps = (t_out_fall - t_in_fall)*1e12
+* out_buf inverts, so each delay is keyed by the input edge and ends on the
+* opposite output edge, which the third input edge of its kind produces.
+let delay_rise_ps = (t_out_fall - t_in_rise)*1e12
+let delay_fall_ps = (t_out_rise - t_in_fall)*1e12
 let slew_rise_ps  = (t_r80 - t_r20)*1e12
 let slew_fall_ps  = (t_f20 - t_f80)*1e12
 let current_ua    = -i_buf*1e6

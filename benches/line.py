@@ -355,13 +355,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="line bench")
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
     parser.add_argument("--workdir", default="build/work/line")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once for the trims, by hand only")
     args = parser.parse_args(argv)
 
     corner = bench_corner(args.corner, args.workdir)
     workdir = Path(corner.workdir)
 
     try:
-        table = copy_table(corner, workdir)
+        table = copy_table(corner, workdir, jobs=args.jobs)
         (workdir / "copy_table.json").write_text(json.dumps(table, indent=1))
         values, chosen = figures(table)
         codes = quarter_codes(table, chosen)

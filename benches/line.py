@@ -192,6 +192,9 @@ def quarter_run(corner, workdir, trim, codes):
         line_deck.pin_load("a", "b_in"),
         line_deck.copy_load("b", "b_out"),
         line_deck.copy_load("s", "s_out"),
+        # The ff operating point of three copies failed in gmin and source
+        # stepping, and the idle levels of the copy pins let it converge.
+        f".nodeset v(a_in)=0 v(b_in)={corner.vdd:g} v(b_out)=0 v(s_in)=0 v(s_out)={corner.vdd:g}",
     ])
     name = f"quarter_trim{trim}"
     table = f"{name}.txt"

@@ -35,22 +35,12 @@ TAIL = 24
 # Tables
 # ----------------------------------------------------------------------------
 
-# Stand-ins for the slow and fast tables until the line bench's fits land:
-# every delay of the typical table scaled, so R stays at 16 on trim 01.
-STAND_IN = {"ss": 1.4, "ff": 0.74}
+# Line-bench fits of each corner (schematic)
+TABLES = {"tt": "copy_table_tt_line.json", "ss": "copy_table_ss.json", "ff": "copy_table_ff.json"}
 
 
 def corner_table(corner):
-    path = CASES / f"copy_table_{corner}.json"
-    if not path.exists() and corner in STAND_IN:
-        data = CopyTable.load(CASES / "copy_table_tt.json").data
-        for rows in (data["coarse"], data["fine"]):
-            for trim in rows.values():
-                for edge in EDGES:
-                    trim[edge] = [STAND_IN[corner] * value for value in trim[edge]]
-        data["corner"] = f"{corner} stand-in"
-        return CopyTable(data)
-    return CopyTable.load(path)
+    return CopyTable.load(CASES / TABLES[corner])
 
 
 def uniform_table(steps, code_zero=280.0, coarse_step=80.0, corner="uniform"):
@@ -235,7 +225,8 @@ async def lock_from_reset(dut, corner, mhz):
 @cocotb.test()
 @cocotb.parametrize(factor=[1.5, 0.6])
 async def trim_cannot_succeed(dut, factor):
-    # Fine steps 1.5 or 0.6 times the typical ones put R at 13.3 to 7.6, or 33 to 19
+    # Fine steps 1.5 or 0.6 times the typical ones put every R at 11.3 or
+    # below, or at 21.7 or above
     table = CopyTable(scaled_fine(corner_table("tt").data, factor))
     loop = await locked_loop(dut, table, 2500.0, f"trim_cannot_succeed_{factor}", cycles=320)
     loop.save()
@@ -302,7 +293,7 @@ async def lock_above_coarse_code(dut):
 
 @cocotb.test()
 async def lock_below_coarse_code(dut):
-    # T/2 1 ps below both copies at coarse 5, fine 0: the sum search ends near 31
+    # T/2 1 ps below both copies at coarse 5, fine 0: the sum search ends near 30
     table = corner_table("tt")
     half = table.master_delay(Code(5, 0, 1), Code(5, 0, 1)) - 1.0
     loop = await locked_loop(dut, table, 2 * half, "lock_below_coarse_code")
@@ -314,11 +305,17 @@ async def lock_below_coarse_code(dut):
 
 @cocotb.test()
 async def fine_search_ends_at_top(dut):
-    # Fine steps 0.75 times the typical ones put R at 21.3 on trim 01, and a
-    # lock 150 ps above coarse 4 is past fine 19 there
-    table = CopyTable(scaled_fine(corner_table("tt").data, 0.75))
-    half = table.master_delay(Code(4, 0, 1), Code(4, 0, 1)) + 150.0
-    assert table.master_delay(Code(4, 19, 1), Code(4, 19, 1)) < half
+    # Fine steps scaled to put R at 19.5 on trim 01, so that trim 11 lands
+    # within 15 to 17, and T/2 between both copies at fine 19 and at the next
+    # coarse code, past the fine range of trim 01
+    typical = corner_table("tt")
+    factor = steps_per_coarse(typical, 1, 4) / 19.5
+    table = CopyTable(scaled_fine(typical.data, factor))
+    assert 15 <= steps_per_coarse(table, 3, 4) <= 17, "case table has no setting within 15 to 17"
+    top = table.master_delay(Code(4, 19, 1), Code(4, 19, 1))
+    above = table.master_delay(Code(5, 0, 1), Code(5, 0, 1))
+    half = (top + above) / 2
+    assert above - top > 2.0, f"case table leaves {above - top:.1f} ps above fine 19"
     loop = await locked_loop(dut, table, 2 * half, "fine_search_ends_at_top", cycles=300)
     loop.save()
 
@@ -332,11 +329,20 @@ async def fine_search_ends_at_top(dut):
 
 @cocotb.test()
 async def lock_at_coarse_zero(dut):
-    # Code 0 120 ps slower puts the 533 MHz lock at coarse 0, about 26 fine steps up
-    table = shifted(corner_table("tt"), 120.0)
-    loop = await locked_loop(dut, table, 1e6 / 533, "lock_at_coarse_zero")
+    # Code 0 made slower until the 533 MHz T/2 sits three quarters of the way
+    # from both copies at coarse 0 to both at coarse 1, about 1.5 R fine steps up
+    typical = corner_table("tt")
+    half = 1e6 / 533 / 2
+    bottom = typical.master_delay(Code(0, 0, 1), Code(0, 0, 1))
+    span = typical.master_delay(Code(1, 0, 1), Code(1, 0, 1)) - bottom
+    table = shifted(typical, (half - 0.75 * span - bottom) / 2)
+    assert table.master_delay(Code(1, 0, 1), Code(1, 0, 1)) > half > table.master_delay(Code(0, 0, 1), Code(0, 0, 1))
+    loop = await locked_loop(dut, table, 2 * half, "lock_at_coarse_zero")
     loop.save()
-    assert loop.samples[-1]["a"][0] <= 1, f"{loop.name}: lock at coarse {loop.samples[-1]['a'][0]}"
+
+    trim_trials = [sample for sample in loop.samples if sample["state"] == STATE_TRIM]
+    assert all(sample["b"][0] == 0 for sample in trim_trials), f"{loop.name}: trim away from coarse 0"
+    assert any(sample["a"][0] == 1 for sample in trim_trials), f"{loop.name}: no upward measurement"
     assert not loop.samples[-1]["trim_fail"], f"{loop.name}: trim_fail raised"
     loop.assert_locked_at_half_period()
     kept_trim_checks(loop)

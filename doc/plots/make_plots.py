@@ -97,7 +97,8 @@ def lock_transient_reset(table_path, out, cycles=120):
     flags.grid(alpha=0.3)
 
     table = json.loads(Path(table_path).read_text())
-    figure.suptitle(f"Lock from reset at 400 MHz, model on {Path(table_path).name} ({table['corner']})",
+    source = "schematic line bench" if "schematic" in table.get("generated_by", "") else "hand-written test table"
+    figure.suptitle(f"Lock from reset at 400 MHz, {table['corner']}, model on {Path(table_path).name} ({source})",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
@@ -110,7 +111,7 @@ def main(argv=None):
     parser.add_argument("--model-only", action="store_true", help="only the plots that a model run makes")
     args = parser.parse_args(argv)
 
-    lock_transient_reset(ROOT / "tests" / "cases" / "copy_table_tt.json", OUT / "lock_transient_reset_tt.png")
+    lock_transient_reset(ROOT / "tests" / "cases" / "copy_table_tt_line.json", OUT / "lock_transient_reset_tt.png")
     if args.model_only:
         return 0
 

@@ -152,10 +152,51 @@ whenever the four settings bracket 16, and such a setting always reads 15 to
 17. The logic bench runs
 the review's cases at lock positions where the 2f search misread them.
 
+**Case tables tied to the hand-written table.** Three logic bench cases
+first built their situation from the hand-written typical table (80 ps coarse
+step). On the line bench's tt table (about 71 ps) fine_search_ends_at_top put
+T/2 above coarse 5, and lock_at_coarse_zero locked at coarse 1, so neither
+case ran what it names. A second form of fine_search_ends_at_top (R of 21 on
+trim 01) left no setting within 15 to 17, so the sweep tried trim 00 as the
+rules require and the case failed on its own premise. Each case now derives
+its period or scaling from the table and asserts the premise: a lock past fine
+19 at coarse 4 with trim 11 at R from 15 to 17, and a lock at coarse 0 that
+the trim measures upward.
+
 **Two trims in the model bench.** The block runs of the model bench measure
 trims 01 and 10 only, while the trim walk tries 00 whenever trim 01 reads 16
 or less. The model bench now measures the missing trims on the line bench
 before the lock from reset and the cold start.
+
+**Lock from reset.** The sequencer spends two update cycles a trial, and
+the trim walk usually measures two settings of eleven trials each. The table
+below gives the model's lock from reset (detector offset 0, from the release
+of reset to lock) on the line bench's tables, against the plan's 92 update
+cycles (1.8 µs) at 400 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - 400 MHz (update cycles, µs)
+     - Kept trim
+     - 533 MHz cold start (update cycles)
+     - Kept trim
+   * - tt
+     - 88, 1.76
+     - 01
+     - 84
+     - 01
+   * - ss
+     - 84, 1.68
+     - 01
+     - 78 (lock at coarse 0)
+     - 01
+   * - ff
+     - 90, 1.80
+     - 00
+     - 88
+     - 00
 
 1.5 Closed loop
 ===============

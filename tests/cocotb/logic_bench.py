@@ -12,7 +12,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from model.cocotb_loop import read_codes, override_word, write_register
-from model.edge import CK_PER_UPDATE, Codes, EdgeModel
+from model.edge import CK_PER_UPDATE, EdgeModel
 from model.table import COARSE_CODES, EDGES, TOP_POSITION, Code, CopyTable, scaled_fine
 
 ROOT = Path(__file__).resolve().parent.parent.parent

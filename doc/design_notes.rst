@@ -65,12 +65,60 @@ logic's trim value does, and a test covers the order.
 subcircuit keeps the first definition in ngspice, so variant runs were
 silently the same circuit. Variants now take their own subcircuit names.
 
-**Uneven fine steps.** A unit loads mainly the rising edge of its own node, so
-rising-edge steps alternate between about 10.6 and 1.5 ps at ss (7.9 and 1.1
-ps at tt), and the stretch row on DNL is missed at 0.81 LSB. Splitting each
-unit over both nodes gave a DNL near 0.1 LSB in trial runs at the cost of 80
-transistors a copy, which the closed-loop run would pay three times. The
-alternating units are kept for now.
+**Falling strobe edge uncalibrated.** The first cut paired the entry NAND2
+with a tied NAND2, so a copy kept the edge, and the master calibrated rising
+transits only. The copy's rise and fall delays differed by up to 15 ps at ss,
+and the falling strobe edge of the transistor loop missed the quarter error at
+ss (24.5 ps against 20 ps). The tied NAND2 is gone, so every copy inverts and
+the master carries one rising and one falling transit. out_buf has three
+stages, so DQS_DLY keeps the polarity of DQS. The ss code-0 delay fell from
+419.4 to 380.2 ps, and the line bench quarter error at ss is 2.9 ps on the
+rising strobe and 0.9 ps on the falling one (line bench, ss, schematic).
+
+**Unpaired entry NAND2.** Without the tied NAND2 a rising copy input crosses
+two NMOS stacks (entry NAND2 and XB0) and a falling one crosses one. With the
+first-cut fine pair the copy's rising-input delay was 8.5 to 11.4 ps longer
+than its falling-input delay at code 0 (one-copy line bench transient at 16
+codes, trim 10, tt, ss and ff, schematic). XN1 went from 1.5 to 1.37 µm, so
+MID falls later on the falling input. Every 0.1 µm of XN1 moves the
+difference by about 7 ps at ss and 3.5 ps at ff, so one width cannot centre
+every corner. At 1.33 µm the difference reached −10.0 ps at ss (trim 11), and
+at 1.37 µm it lies between −6.0 and +7.9 ps over every code, trim and corner
+(line bench, tt, ss and ff, schematic). The ff figure, at fine 20 of trim 00,
+leaves 0.1 ps to the 8 ps of the own row copy_rise_fall.
+
+**Uneven fine steps.** A unit with an NMOS switch loads mainly the rising edge
+of its own node, so with whole units alternating between IN and MID the
+rising-edge steps alternated between about 10.6 and 1.5 ps at ss (7.9 and 1.1
+ps at tt), and the DNL was 0.79 to 0.81 LSB. Each FINE line now switches half
+a unit on IN and half on MID. The largest fine step at the kept trim is
+6.3 ps at ss, and the DNL 0.09 to 0.10 LSB at every corner (line bench,
+schematic). The split costs 80 transistors a copy (164 in the fine line
+against 84).
+
+**MID share of a split unit.** With the MID half at 0.73 of the IN half, the
+ratio of the alternating units, the copy's rise-fall difference grew from 9.8
+ps at fine 0 to 27.2 ps at fine 20 (ss, trim 10, one-copy transient), because
+load on MID skews the two edges through the slow MID edge into the wide output
+pair. MID halves of 1.0 and 1.3 (with XN1 at 1.2 and 1.1 µm and smaller
+units) made the growth 23 and 30 ps. At 0.40 the difference moves by no more
+than 6.9 ps over the fine codes of one trim at any corner, but it falls
+with load at ss and rises with load at ff, so no MID share flattens every
+corner.
+
+**Fine range of the split units.** Split units with the first-cut capacitor
+area gave a fine range of 1.27 coarse steps at trim 10 (ss, one-copy
+transient). The capacitor area per FINE line is now two thirds of the first
+cut. With TRIM1 devices twice the length of the TRIM0 devices, the trims then
+stood at 0.973, 1.076, 1.217 and 1.316 coarse steps at ff, so trims 01 and 10
+were 13.1 % apart, over the 13 % that the trim search allows (line bench, ff,
+schematic). The TRIM1 devices are now 0.36 µm long on IN and 0.2 µm on MID,
+which gives 0.888, 0.966, 1.047 and 1.12 at ss and 0.973, 1.076, 1.178
+and 1.277 at ff (line bench, schematic).
+
+**Operating point of the quarter deck at ff.** With three copies in one deck
+the ff operating point failed in gmin and source stepping, and the line bench
+stopped. A node set on the idle levels of the copy pins lets it converge.
 
 1.3 Receivers and detector
 ==========================

@@ -172,3 +172,74 @@ The table below lists its cases.
        every slave bit is gated from that flop.
      - logic case rd_hold_at_every_ck_phase (row logic_tracking) and the
        planted fault slave_gate_raw_rd_hold
+
+1.3 Review of the first loop
+============================
+
+The first loop on first-cut transistors was reviewed from its netlists,
+benches, logic, model and figures. The table below lists the findings on the
+delay copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - The master calibrates rising transits only, and a copy's rise and fall
+       delays differ by up to 15 ps at ss, so the loop's quarter error on the
+       falling strobe edge is 24.5 ps at ss.
+     - serious
+     - Every copy inverts (tied NAND2 removed), so the master carries one
+       rising and one falling transit and each slave edge errs by half the
+       copy's difference. out_buf has three stages.
+     - line bench at tt, ss and ff, rows quarter_error_line
+       (``line.quarter_error_ps``, both strobe edges) and copy_rise_fall;
+       quarter_error_loop on the loop bench
+   * - RV2
+     - A unit with an NMOS switch loads mainly the rising edge of its own
+       node, so rising-edge steps alternate between about 10.6 and 1.5 ps at
+       ss and the DNL is 0.8 LSB.
+     - serious
+     - Every FINE line switches half a unit on IN and half on MID.
+     - line bench at tt, ss and ff, rows fine_step_max
+       (``line.fine_step_max_ps``) and fine_dnl (stretch)
+
+1.4 Review of the changed plan
+==============================
+
+The changed plan was reviewed by working cases through it by hand. The table
+below lists the findings on the delay copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC1
+     - Without the tied NAND2 the entry NAND2's stacked pull-down on the
+       entry-bus edge is unpaired. A trial copy at ss gave a rise and fall
+       difference of 10.6 ps at code 0 and 18.4 ps at fine 19.
+     - serious
+     - XN1 of the fine pair narrowed to 1.37 µm, so MID falls later on the
+       falling input, and the MID half of a split unit sized at 0.40 of the
+       IN half. The difference is held to 8 ps by an own row.
+     - line bench at tt, ss and ff, row copy_rise_fall
+       (``line.rise_fall_max_ps``, every code at every trim)
+   * - RC3
+     - With the tied NAND2 gone the ss code-0 delay falls, and a 533 MHz lock
+       within a few picoseconds of coarse 1 gives only bounds to the trim.
+     - serious
+     - At coarse 0 the trim measures upward, which needs the lock at least
+       nine fine steps above code 0. The ss code-0 delay is held near 380 ps.
+     - line bench at tt, ss and ff, row lock_533_above_code0
+       (``line.lock533_steps_min``); the logic case and the 533 MHz cold
+       start belong to the logic and loop benches

@@ -73,9 +73,8 @@ ss (24.5 ps against 20 ps). The tied NAND2 is gone, so every copy inverts and
 the master carries one rising and one falling transit. out_buf has three
 stages, so DQS_DLY keeps the polarity of DQS. The ss code-0 delay fell from
 419.4 to 380.2 ps (line bench, ss, schematic). The line bench quarter error,
-worse strobe edge, is 2.9 ps at ss and 3.9 ps at ff (line bench, schematic).
-At tt it was 2.4 ps with TRIM1 devices 0.42 µm long, a change that leaves the
-kept trim 01 untouched apart from the off capacitance of the TRIM1 devices.
+worse strobe edge, is 2.4 ps at tt, 2.9 ps at ss and 3.9 ps at ff (line
+bench, schematic).
 
 **Unpaired entry NAND2.** Without the tied NAND2 a rising copy input crosses
 two NMOS stacks (entry NAND2 and XB0) and a falling one crosses one. With the

@@ -182,8 +182,8 @@ The table below lists its cases.
 1.3 Review of the first loop
 ============================
 
-The first closed loop on first-cut transistors was reviewed after it ran. The
-table below lists the finding that concerns the model's detector.
+The first loop on first-cut transistors was reviewed from its netlists,
+benches, logic, model and figures. The table below lists the findings.
 
 .. list-table::
    :header-rows: 1
@@ -194,6 +194,25 @@ table below lists the finding that concerns the model's detector.
      - Severity
      - Fix
      - Covered by
+   * - RV1
+     - The master calibrates rising transits only, and a copy's rise and fall
+       delays differ by up to 15 ps at ss, so the loop's quarter error on the
+       falling strobe edge is 24.5 ps at ss.
+     - serious
+     - Every copy inverts (tied NAND2 removed), so the master carries one
+       rising and one falling transit and each slave edge errs by half the
+       copy's difference. out_buf has three stages.
+     - line bench at tt, ss and ff, rows quarter_error_line
+       (``line.quarter_error_ps``, both strobe edges) and copy_rise_fall;
+       quarter_error_loop on the loop bench
+   * - RV2
+     - A unit with an NMOS switch loads mainly the rising edge of its own
+       node, so rising-edge steps alternate between about 10.6 and 1.5 ps at
+       ss and the DNL is 0.8 LSB.
+     - serious
+     - Every FINE line switches half a unit on IN and half on MID.
+     - line bench at tt, ss and ff, rows fine_step_max
+       (``line.fine_step_max_ps``) and fine_dnl (stretch)
    * - RV6
      - The model's detector error is the master delay less T/2 without a
        wrap, so a master at 3T/2 reads late and walks down, where the
@@ -211,8 +230,8 @@ table below lists the finding that concerns the model's detector.
 ==============================
 
 The changed plan (inverting copies, split units, trim rules and model fit) was
-reviewed by working cases through by hand. The table below lists the findings
-on the trim logic.
+reviewed by working cases through it by hand. The table below lists the
+findings.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +242,16 @@ on the trim logic.
      - Severity
      - Fix
      - Covered by
+   * - RC1
+     - Without the tied NAND2 the entry NAND2's stacked pull-down on the
+       entry-bus edge is unpaired. A trial copy at ss gave a rise and fall
+       difference of 10.6 ps at code 0 and 18.4 ps at fine 19.
+     - serious
+     - XN1 of the fine pair narrowed to 1.37 µm, so MID falls later on the
+       falling input, and the MID half of a split unit sized at 0.40 of the
+       IN half. The difference is held to 8 ps by an own row.
+     - line bench at tt, ss and ff, row copy_rise_fall
+       (``line.rise_fall_max_ps``, every code at every trim)
    * - RC2
      - With both copies at f, the lock 2f is uncertain by up to 2 steps, so
        at tt a legal part with R of 17.5 reads 18, one with 15.2 reads 14,
@@ -234,13 +263,15 @@ on the trim logic.
      - logic bench cases trim_reading with R of 17.5, 15.2 and 13.5 at lock
        positions where the 2f search read 18, 14 and 15 (row logic_bench)
    * - RC3
-     - Without the tied NAND2 the ss 533 MHz lock sits a few picoseconds
-       above code (1, 0). A fine search ending at 0 then gave only a bound at
-       every setting, and trim_fail rose.
+     - Without the tied NAND2 the ss code-0 delay falls, and the 533 MHz lock
+       sits a few picoseconds above code (1, 0). A fine search ending at 0
+       then gave only a bound at every setting, and trim_fail rose.
      - serious
      - A fine search ending at 0 with c of 1 or more is a reading, measured
        downward. At coarse 0 the measurement goes upward and needs the lock
-       nine fine steps above code 0.
-     - logic bench cases lock_above_coarse_code (lock 1 ps above a coarse
-       code) and lock_at_coarse_zero (row logic_bench); model row
-       cold_start_533 at every corner
+       at least nine fine steps above code 0, so the ss code-0 delay is held
+       near 380 ps.
+     - line bench at tt, ss and ff, row lock_533_above_code0
+       (``line.lock533_steps_min``); logic bench cases
+       lock_above_coarse_code and lock_at_coarse_zero (row logic_bench);
+       model row cold_start_533 at every corner

@@ -7,7 +7,6 @@ import re
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -25,21 +24,29 @@ def plan():
     return benches, corners
 
 
-def simulate(bench, corner, timeout_s):
-    """One signoff sim run; figures as text pairs, or the reason it failed."""
-    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner]
+def simulate(benches, corners, jobs, timeout_s):
+    """One signoff sim run over every bench and corner; figures as text pairs, or why there are none.
+
+    A single run, because parallel signoff sim runs of one bench share and empty one folder.
+    """
+    command = ["signoff", "sim", str(CONFIG), *benches, "--corner", ",".join(corners),
+               "-j", str(jobs), "--out", "build/signoff/crossings"]
     try:
         result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                 text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired:
-        return None, f"no result within {timeout_s} s"
+        return {(bench, corner): (None, f"no result within {timeout_s} s") for bench in benches for corner in corners}
+    (ROOT / "build" / "crossings.log").write_text(result.stdout)
+
+    found = {}
     for match in FIGURES.finditer(result.stdout):
-        if match.group(1) == bench and match.group(2) == corner:
-            pairs = [item.split("=", 1) for item in match.group(3).split(", ") if "=" in item]
-            if result.returncode == 0 and pairs:
-                return pairs, None
-    tail = [line for line in result.stdout.splitlines() if line.strip()][-3:]
-    return None, f"exit {result.returncode}: " + " | ".join(tail)
+        pairs = [item.split("=", 1) for item in match.group(3).split(", ") if "=" in item]
+        if pairs:
+            found[match.group(1), match.group(2)] = pairs
+    tail = " | ".join([line for line in result.stdout.splitlines() if line.strip()][-2:])
+    return {(bench, corner): (found[bench, corner], None) if (bench, corner) in found
+            else (None, f"no figures (signoff sim exit {result.returncode}, build/crossings.log: {tail})")
+            for bench in benches for corner in corners}
 
 
 def write(results, benches, corners, path):
@@ -66,17 +73,15 @@ def write(results, benches, corners, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block benches at the crossed corners")
     parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--timeout", type=int, default=3600)
+    parser.add_argument("--timeout", type=int, default=4 * 3600)
     parser.add_argument("--bench", action="append", help="only these benches")
     args = parser.parse_args(argv)
 
     benches, corners = plan()
     if args.bench:
         benches = [bench for bench in benches if bench in args.bench]
-    runs = [(bench, corner) for bench in benches for corner in corners]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        outcomes = pool.map(lambda run: simulate(*run, args.timeout), runs)
-        results = dict(zip(runs, outcomes))
+    results = simulate(benches, corners, args.jobs, args.timeout)
+    runs = list(results)
 
     write(results, benches, corners, ROOT / RESULT)
     failed = [run for run, (_, failure) in results.items() if failure]

@@ -13,24 +13,33 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benchlib import bench_corner, emit, read_table, run_deck
 from benchlib.spice import SimulationError, measures
-from benches import bbpd, line
-from benches.loop_deck import EDGE_NODES, TRACK_START, Schedule, code_nodes, deck
+from benches import bbpd, line, loop_fit
+from benches.loop_deck import EDGE_NODES, OPTIONS, TRACK_START, Schedule, code_nodes, deck
 from measure.codes import logic_levels, positions
 from measure.edges import MeasurementError, crossings
 from measure.quarter import quarter_error
 from measure.settling import from_start, settle_cycles, settle_mismatch_pct
 from measure.wander import worst_wander_pp
 from model import loop as model_loop
-from model.table import CopyTable, TableError
+from model.table import Code, CopyTable, TableError
 
 PERIOD_PS = 1e6 / 533
-# The model's lock code is the upper code of the pair the loop dithers in, so
-# three codes above it starts the master four fine steps above the lower one.
+
+# The lock code is the upper code of the pair the loop dithers in, so three
+# codes above it starts the master four fine steps above the lower one.
 START_STEPS = 3
-UPDATE_CYCLES = 33
-BURSTS = (8, 14, 20, 26, 31)
+
+# Reads overlap the settling and the lock count. The run ends on an unbroken
+# read, the strobe's worst case, over which the supply current is averaged.
+UPDATE_CYCLES = 27
+BURSTS = (13, 17, 20)
+READS_FROM = 23
+
 MAX_STEP_PS = 15
 SAMPLE_AFTER_EDGE_PS = 1000.0
+
+# Every copy inverts, so copy S's output falls on a rising strobe edge
+COPY_INVERTS = False
 
 
 # ----------------------------------------------------------------------------
@@ -55,17 +64,63 @@ def model_figures(table, offset, workdir):
 # Transistor loop
 # ----------------------------------------------------------------------------
 
-def run_loop(corner, table, offset, workdir):
-    trim = table.nearest_trim()
-    start = model_loop.start_code_from_lock(table, offset, PERIOD_PS, START_STEPS, trim)
-    schedule = Schedule(period_ps=PERIOD_PS, update_cycles=UPDATE_CYCLES, bursts=BURSTS)
+def _cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    loop_deck = deck(corner, (start.coarse, start.fine, start.trim), schedule, workdir, max_step_ps=MAX_STEP_PS)
+
+def fit_master(corner, table, offset, trim, workdir):
+    """Master path at the model's lock ± FIT_SPAN, then the table with it and the lock of the fit.
+
+    A lock at either end of the span moves the span once.
+    """
+    target = PERIOD_PS / 2 + offset
+    centre = table.lock_code(PERIOD_PS / 2, offset, trim).position
+    for attempt in range(2):
+        fit = loop_fit.fit_positions(centre)
+        delay, _ = loop_fit.master_path(corner, fit, trim, PERIOD_PS, workdir / f"master_path{attempt}")
+        fitted = CopyTable(loop_fit.with_master(table.data, trim, fit, delay))
+        lock = fitted.lock_code(PERIOD_PS / 2, offset, trim).position
+        inside = fit[0] < lock <= fit[-1] and delay[fit.index(lock)] > target >= delay[fit.index(lock) - 1]
+        if inside:
+            return fitted, lock, fit, delay
+        centre = lock
+    raise MeasurementError(f"the master-path fit found no lock inside positions {fit[0]} to {fit[-1]}")
+
+
+def find_lock(corner, centre, trim, workdir):
+    """The transistors' lock code from pd_late on the whole loop deck, moving the probe once if needed."""
+    for attempt in range(2):
+        try:
+            return loop_fit.probe(corner, centre, trim, PERIOD_PS, workdir / f"probe{attempt}")
+        except MeasurementError as error:
+            text = str(error)
+            if attempt or not ("reads late" in text):
+                raise
+            centre += -2 * loop_fit.PROBE_SPAN if text.startswith("every") else 2 * loop_fit.PROBE_SPAN
+    raise MeasurementError("the lock probe found no lock")
+
+
+def aligned_offset(table, offset, trim, lock):
+    """Detector offset of the model, moved only as far as needed to put its lock on the probe's.
+
+    The master-path fit leaves out the receivers and the skew of CK# at the
+    detector, which the probe on the whole deck includes.
+    """
+    below = table.master_delay(*(2 * [Code.at_position(lock - 1, trim)]))
+    above = table.master_delay(*(2 * [Code.at_position(lock, trim)]))
+    target = PERIOD_PS / 2 + offset
+    if below <= target < above:
+        return offset
+    return (below + above) / 2 - PERIOD_PS / 2
+
+
+def run_loop(corner, start, workdir):
+    schedule = Schedule(period_ps=PERIOD_PS, update_cycles=UPDATE_CYCLES, bursts=BURSTS, reads_from=READS_FROM)
+    loop_deck = deck(corner, (start.coarse, start.fine, start.trim), schedule, workdir,
+                     options=OPTIONS, max_step_ps=MAX_STEP_PS)
     log = run_deck(loop_deck, "loop", workdir, timeout=3 * 3600)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
     values = measures(log, ["loop_points", "supply_current"])
-    return start, schedule, values, cpu
+    return schedule, values
 
 
 def analyse(corner, schedule, start, workdir):
@@ -108,7 +163,7 @@ def analyse(corner, schedule, start, workdir):
     after = instants[settled]
     before = time_ps[-1] - schedule.period_ps
     quarter = quarter_error(ck_rise, strobe["rise"], strobe["fall"], delayed["rise"], delayed["fall"],
-                            after=after, before=before)
+                            after=after, before=before, inverting=COPY_INVERTS)
     wander = worst_wander_pp(quarter.rise_delay, np.ones(quarter.rise_delay.size, bool),
                              quarter.fall_delay, np.ones(quarter.fall_delay.size, bool))
 
@@ -142,17 +197,33 @@ def main():
             emit("detector_offset_ps", offset)
             return 0
 
-        start, schedule, values, cpu = run_loop(corner, table, offset, workdir)
+        began = _cpu()
+        trim = table.nearest_trim()
+        fitted, fit_lock, fit, fit_delay = fit_master(corner, table, offset, trim, workdir)
+        (workdir / "copy_table.json").write_text(json.dumps(fitted.data, indent=1))
+        fit_cpu = _cpu() - began
+
+        probed, shares, lock, _ = find_lock(corner, fit_lock, trim, workdir)
+        model_offset = aligned_offset(fitted, offset, trim, lock)
+        start = Code.at_position(lock + START_STEPS, trim)
+        probe_cpu = _cpu() - began - fit_cpu
+
+        schedule, values = run_loop(corner, start, workdir)
+        cpu = _cpu() - began
         result = analyse(corner, schedule, start, workdir)
 
         # Model from the same start code
         steps = len(result["master"]) + 4
-        trajectory = model_loop.run(table, offset, PERIOD_PS, start, steps, workdir=workdir / "model_step")
+        trajectory = model_loop.run(fitted, model_offset, PERIOD_PS, start, steps, workdir=workdir / "model_step")
         trajectory.save(workdir / "model_step.json")
         model_settle = trajectory.settle_cycles(1.0, tail=4)
         result.update(start=[start.coarse, start.fine, start.trim], model_settle_cycles=model_settle,
-                      cpu_s=cpu, points=values["loop_points"],
-                      points_per_cycle=values["loop_points"] / (schedule.stop_ps / schedule.period_ps))
+                      fit_positions=fit, fit_delay_ps=[float(value) for value in fit_delay], fit_lock=fit_lock,
+                      probe_positions=probed, probe_late=shares.tolist(), lock_code=lock,
+                      detector_offset_ps=offset, model_offset_ps=model_offset,
+                      cpu_s=cpu, fit_cpu_s=fit_cpu, probe_cpu_s=probe_cpu, points=values["loop_points"],
+                      points_per_cycle=values["loop_points"] / (schedule.stop_ps / schedule.period_ps),
+                      power_window_ps=list(schedule.power_window_ps))
         (workdir / "loop_result.json").write_text(json.dumps(result, indent=1))
     except (SimulationError, MeasurementError, TableError, model_loop.LoopError, RuntimeError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
@@ -166,6 +237,13 @@ def main():
     emit("analog_power_mw", abs(values["supply_current"]) * corner.vdd * 1e3)
     emit("cpu_minutes", cpu / 60)
     emit("points_per_cycle", result["points_per_cycle"])
+    emit("model_settle_cycles", model_settle)
+    emit("quarter_rise_ps", result["quarter_rise_ps"])
+    emit("quarter_fall_ps", result["quarter_fall_ps"])
+    emit("lock_position", result["lock_code"])
+    emit("fit_lock_position", result["fit_lock"])
+    emit("fit_cpu_minutes", result["fit_cpu_s"] / 60)
+    emit("probe_cpu_minutes", result["probe_cpu_s"] / 60)
     return 0
 
 

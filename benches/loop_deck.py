@@ -24,6 +24,7 @@ OUTPUTS = ([f"sel_{copy}{bit}" for copy in "abs" for bit in range(15, -1, -1)]
 # Register port
 ADDR_CONTROL = 3
 ADDR_OVERRIDE = 4
+CONTROL_OVERRIDE = 1 << 2
 CONTROL_RESTART = 1 << 3
 CONTROL_SKIP = 1 << 4
 
@@ -44,6 +45,7 @@ class Schedule:
     update_cycles: int
     bursts: tuple        # update cycle at which each read burst starts
     burst_length: int = 8
+    reads_from: float | None = None   # update cycle from which reads run unbroken to the end
 
     @property
     def update_ps(self):
@@ -52,6 +54,27 @@ class Schedule:
     @property
     def stop_ps(self):
         return self.update_cycles * self.update_ps
+
+    @property
+    def reads_start_ps(self):
+        """First strobe edge of a burst that starts at update cycle cycle."""
+        return None if self.reads_from is None else self.reads_from * self.update_ps + 0.25 * self.period_ps
+
+    @property
+    def reads_edges(self):
+        """Strobe edges of the unbroken read, whole CK cycles that end half a period before the stop."""
+        if self.reads_from is None:
+            return 0
+        cycles = int((self.stop_ps - self.reads_start_ps - self.period_ps / 2) // self.period_ps)
+        return 2 * cycles
+
+    @property
+    def power_window_ps(self):
+        """Whole CK cycles inside the unbroken read, from its second cycle to its last edge."""
+        if self.reads_from is None:
+            return None
+        start = self.reads_start_ps + self.period_ps
+        return start, self.reads_start_ps + self.reads_edges / 2 * self.period_ps
 
 
 def override_word(coarse, fine, trim):
@@ -71,27 +94,54 @@ def _step_points(windows, vdd, edge=EDGE_PS):
     return points
 
 
-def register_sources(code, vdd, schedule):
-    """PWL sources for the register writes that load the start code and skip acquisition."""
+def register_writes(code, schedule, override_steps=()):
+    """(window in ps, address, word) of each register write.
+
+    Without override steps the start code is loaded, then skip acquisition
+    with restart. With them the master is held by override, and each further
+    code is written one update cycle after the one before.
+    """
     update = schedule.update_ps
     override = (OVERRIDE_WINDOW[0] * update, OVERRIDE_WINDOW[1] * update)
     control = (CONTROL_WINDOW[0] * update, CONTROL_WINDOW[1] * update)
-    words = {override: (ADDR_OVERRIDE, override_word(*code)),
-             control: (ADDR_CONTROL, CONTROL_SKIP | CONTROL_RESTART)}
+    writes = [(override, ADDR_OVERRIDE, override_word(*code))]
+    if not override_steps:
+        writes.append((control, ADDR_CONTROL, CONTROL_SKIP | CONTROL_RESTART))
+        return writes
+    writes.append((control, ADDR_CONTROL, CONTROL_OVERRIDE))
+    for index, step in enumerate(override_steps):
+        start = (CONTROL_WINDOW[1] + index) * update
+        writes.append(((start, start + update), ADDR_OVERRIDE, override_word(*step)))
+    return writes
+
+
+def register_sources(code, vdd, schedule, override_steps=()):
+    """PWL sources for the register writes."""
+    writes = register_writes(code, schedule, override_steps)
+
+    # Back-to-back windows merge, so a bit that stays set has no glitch
+    def level(windows):
+        merged = []
+        for start, stop in sorted(windows):
+            if merged and start <= merged[-1][1]:
+                merged[-1] = (merged[-1][0], max(stop, merged[-1][1]))
+            else:
+                merged.append((start, stop))
+        return _pwl(_step_points(merged, vdd))
 
     lines = []
     for bit in range(3):
-        windows = [window for window, (address, _) in words.items() if address >> bit & 1]
-        lines.append(f"Vaddr{bit} addr{bit} 0 pwl({_pwl(_step_points(windows, vdd))})")
+        windows = [window for window, address, _ in writes if address >> bit & 1]
+        lines.append(f"Vaddr{bit} addr{bit} 0 pwl({level(windows)})")
     for bit in range(16):
-        windows = [window for window, (_, word) in words.items() if word >> bit & 1]
-        lines.append(f"Vwdata{bit} wdata{bit} 0 pwl({_pwl(_step_points(windows, vdd))})")
-    lines.append(f"Vwe we 0 pwl({_pwl(_step_points([(override[0], control[1])], vdd))})")
+        windows = [window for window, _, word in writes if word >> bit & 1]
+        lines.append(f"Vwdata{bit} wdata{bit} 0 pwl({level(windows)})")
+    lines.append(f"Vwe we 0 pwl({level([window for window, _, _ in writes])})")
     return lines
 
 
 def strobe_sources(vdd, schedule):
-    """DQS pair, dqs_en and rd_hold for read bursts with gaps.
+    """DQS pair, dqs_en and rd_hold for read bursts with gaps, and an unbroken read at the end.
 
     The strobe idles at the termination level between reads, so rx_dqs sees
     no valid input unless dqs_en gates it.
@@ -100,30 +150,31 @@ def strobe_sources(vdd, schedule):
     high, low, idle = 0.9, 0.3, 0.6
     positive, negative = [(0.0, idle)], [(0.0, idle)]
     gate, hold = [], []
-    for cycle in schedule.bursts:
-        start = cycle * schedule.update_ps + 0.25 * period
-
+    bursts = [(cycle * schedule.update_ps + 0.25 * period, schedule.burst_length) for cycle in schedule.bursts]
+    if schedule.reads_from is not None:
+        bursts.append((schedule.reads_start_ps, schedule.reads_edges))
+    for start, length in bursts:
         # Preamble, burst, postamble
         preamble = start - period
         positive += [(preamble, idle), (preamble + EDGE_PS, low)]
         negative += [(preamble, idle), (preamble + EDGE_PS, high)]
         level = low
-        for edge in range(schedule.burst_length):
+        for edge in range(length):
             time = start + edge * period / 2
             level_next = high if level == low else low
             positive += [(time, level), (time + EDGE_PS, level_next)]
             negative += [(time, high + low - level), (time + EDGE_PS, high + low - level_next)]
             level = level_next
-        end = start + schedule.burst_length * period / 2 + period / 2
-        positive += [(end, level), (end + EDGE_PS, idle)]
-        negative += [(end, high + low - level), (end + EDGE_PS, idle)]
-
-        gate.append((preamble - period / 2, end))
-        hold.append((max(start - schedule.update_ps - period, EDGE_PS), end + period))
+        end = start + length * period / 2 + period / 2
+        if end + EDGE_PS < schedule.stop_ps:
+            positive += [(end, level), (end + EDGE_PS, idle)]
+            negative += [(end, high + low - level), (end + EDGE_PS, idle)]
+        gate.append((preamble - period / 2, min(end, schedule.stop_ps - 2 * EDGE_PS)))
+        hold.append((max(start - schedule.update_ps - period, EDGE_PS), min(end + period, schedule.stop_ps - 2 * EDGE_PS)))
 
     stop = schedule.stop_ps
-    positive.append((stop, idle))
-    negative.append((stop, idle))
+    positive.append((stop, positive[-1][1]))
+    negative.append((stop, negative[-1][1]))
     return [
         f"Vdqs_src_p dqs_src_p 0 pwl({_pwl(positive)})",
         f"Vdqs_src_n dqs_src_n 0 pwl({_pwl(negative)})",
@@ -143,7 +194,7 @@ def _nodes(names, prefix=""):
     return "\n".join(text)
 
 
-def body(corner, code, schedule):
+def body(corner, code, schedule, override_steps=()):
     """Deck body: supplies, sources, dll_analog, dll_ctrl and the bridges."""
     vdd = corner.vdd
     period = schedule.period_ps
@@ -177,7 +228,7 @@ def body(corner, code, schedule):
         "",
         "* Reset and register writes",
         f"Vrst_n rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {vdd})",
-        *register_sources(code, vdd, schedule),
+        *register_sources(code, vdd, schedule, override_steps),
         "",
         "* Analog top",
         "Xdut ck_p ck_n dqs_p dqs_n dqs_en rst_n",
@@ -218,29 +269,36 @@ def code_nodes():
 
 
 def control(schedule, workdir, max_step_ps=10):
-    """Transient, CPU record and the two data files."""
+    """Transient, CPU record and the two data files.
+
+    Supply current is averaged over the unbroken read at the end, the
+    strobe's worst case, and over the last 40 % of a run without one.
+    """
     stop = schedule.stop_ps
     edges = " ".join(f"v({node})" for node in EDGE_NODES)
     codes = " ".join(f"v({node})" for node in code_nodes())
-    locked_from = 0.6 * stop
+    window = schedule.power_window_ps or (0.6 * stop, stop)
     return "\n".join([
         f"save {edges} {codes} i(vvdd)",
         f"tran 200p {stop:.0f}p 0 {max_step_ps}p",
         "rusage totaltime",
         "let points = length(time)",
         "echo \"loop_points = $&points\"",
-        f"meas tran supply_current avg i(vvdd) from={locked_from:.0f}p to={stop:.0f}p",
+        f"meas tran supply_current avg i(vvdd) from={window[0]:.0f}p to={window[1]:.0f}p",
         f"wrdata {Path(workdir) / 'edges.txt'} {edges}",
         "linearize",
         f"wrdata {Path(workdir) / 'codes.txt'} {codes}",
     ])
 
 
-def deck(corner, code, schedule, workdir, options="method=trap xtrtol=7 reltol=2e-3", max_step_ps=10):
+OPTIONS = "method=trap xtrtol=7 reltol=2e-3 klu"
+
+
+def deck(corner, code, schedule, workdir, options=OPTIONS, max_step_ps=10, override_steps=()):
     return Deck(
         title=f"closed loop at {corner.name}, {1e6 / schedule.period_ps:.0f} MHz",
         corner=corner,
-        body=body(corner, code, schedule),
+        body=body(corner, code, schedule, override_steps),
         control=control(schedule, workdir, max_step_ps),
         hierarchy=["delay_copy", "dll_analog"],
         options=options,

@@ -22,9 +22,16 @@ SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 FATAL = re.compile(
     r"^(Error|ERROR)\b|error:|Fatal|could not find a valid modelname|unknown subckt|"
     r"Unable to find definition|no such vector|simulation\(s\) aborted|"
-    r"Timestep too small|doAnalyses: |singular matrix",
+    r"Timestep too small|doAnalyses: ",
     re.MULTILINE,
 )
+
+# A singular matrix in the operating point is fatal unless gmin or source
+# stepping then completed and an analysis went on to write its data rows.
+# KLU prints it on the loop deck and recovers.
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+STEPPING = re.compile(r"(gmin|source) stepping (completed|failed)", re.IGNORECASE)
+DATA_ROWS = re.compile(r"^No\. of Data Rows : [1-9]", re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -90,10 +97,26 @@ def run_deck(deck, name, workdir=None, timeout=3600):
     log.write_text(result.stdout)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    fatal = FATAL.search(result.stdout)
+    fatal = fatal_message(result.stdout)
     if fatal:
-        raise SimulationError(f"{name}: ngspice reported '{fatal.group(0)}', see {log}")
+        raise SimulationError(f"{name}: ngspice reported '{fatal}', see {log}")
     return result.stdout
+
+
+def fatal_message(log_text):
+    """The first message in a log that shows the deck did not run as written, else None."""
+    fatal = FATAL.search(log_text)
+    if fatal:
+        return fatal.group(0)
+    for singular in SINGULAR.finditer(log_text):
+        steps = list(STEPPING.finditer(log_text, singular.end()))
+        if not steps:
+            return "singular matrix with no gmin or source stepping after it"
+        if steps[-1].group(2).lower() == "failed":
+            return f"singular matrix, then {steps[-1].group(0)}"
+        if not DATA_ROWS.search(log_text, steps[-1].end()):
+            return "singular matrix, and no analysis went on after the stepping"
+    return None
 
 
 def measures(log_text, names):

@@ -48,3 +48,39 @@ def fine_codes(fine):
 def positions(select, fine):
     """Code in fine steps, 16 to a coarse step, as the model's trajectory gives it."""
     return 16 * coarse_codes(select) + fine_codes(fine)
+
+
+def late_fraction(time, value, windows, vdd, samples=8, margin=0.2):
+    """Share of samples in each (low, high) window at which a logic node is high."""
+    shares = []
+    for low, high in windows:
+        if not low < high:
+            raise MeasurementError(f"window {low:g} to {high:g} is empty")
+        instants = np.linspace(low, high, samples)
+        shares.append(float(np.mean(logic_levels(time, value, instants, vdd, margin))))
+    return np.array(shares)
+
+
+def lowest_late(positions, late):
+    """Lowest position that reads late with every position above it late too and the one below early.
+
+    positions must rise in steps of one. A reading that stays early or late
+    over the whole span, or that turns back, raises, because the lock code
+    then lies outside the span or the detector reads noise.
+    """
+    positions = np.asarray(positions)
+    late = np.asarray(late)
+    if positions.ndim != 1 or positions.shape != late.shape or positions.size < 2:
+        raise MeasurementError("positions and readings must be equal 1-D arrays of two or more")
+    if late.dtype != bool:
+        raise MeasurementError("readings must be boolean")
+    if np.any(np.diff(positions) != 1):
+        raise MeasurementError("positions must rise in steps of one")
+    if late.all():
+        raise MeasurementError(f"every position from {positions[0]} reads late")
+    if not late.any():
+        raise MeasurementError(f"no position up to {positions[-1]} reads late")
+    first = int(np.argmax(late))
+    if not late[first:].all():
+        raise MeasurementError(f"readings turn back above position {positions[first]}")
+    return int(positions[first])

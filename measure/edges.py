@@ -48,3 +48,25 @@ def delays(start_times, end_times):
     result = np.full(start_times.shape, np.nan)
     result[valid] = end_times[position[valid]] - start_times[valid]
     return result
+
+
+def window_delays(start_times, end_times, windows, limit, least=2):
+    """Mean delay from the start edges inside each (low, high) window to the first end edge after each.
+
+    A window with fewer than least start edges, an unpaired edge, or a delay
+    that is not positive or reaches limit raises.
+    """
+    start_times = np.asarray(start_times, dtype=float)
+    end_times = np.asarray(end_times, dtype=float)
+    result = []
+    for low, high in windows:
+        inside = start_times[(start_times >= low) & (start_times < high)]
+        if inside.size < least:
+            raise MeasurementError(f"{inside.size} start edges between {low:g} and {high:g}, expected {least} or more")
+        delay = delays(inside, end_times)
+        if np.any(np.isnan(delay)):
+            raise MeasurementError(f"a start edge between {low:g} and {high:g} has no end edge")
+        if np.any(delay <= 0) or np.any(delay >= limit):
+            raise MeasurementError(f"a delay between {low:g} and {high:g} lies outside 0 to {limit:g}")
+        result.append(float(delay.mean()))
+    return np.array(result)

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure.codes import coarse_codes, fine_codes, logic_levels, positions
+from measure.codes import coarse_codes, fine_codes, logic_levels, positions, late_fraction, lowest_late
 from measure.edges import MeasurementError
 
 
@@ -61,3 +61,37 @@ def test_bad_words_fail():
         fine_codes(broken[None, :])
     with pytest.raises(MeasurementError):
         fine_codes(np.ones((2, 21), dtype=bool))
+
+
+# --------------------------------------------------------- lock probe ----
+
+def test_late_fraction_known_answer():
+    time = np.array([0.0, 99.0, 100.0, 150.0, 151.0, 300.0])
+    value = np.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.0])
+    shares = late_fraction(time, value, [(0.0, 90.0), (105.0, 145.0), (100.5, 199.5)], 1.2, samples=4)
+    assert shares == pytest.approx([0.0, 1.0, 0.5])
+
+
+def test_late_fraction_fails_on_empty_window():
+    with pytest.raises(MeasurementError):
+        late_fraction(np.array([0.0, 1.0]), np.array([0.0, 0.0]), [(0.5, 0.5)], 1.2)
+
+
+def test_lowest_late_known_answer():
+    assert lowest_late([10, 11, 12, 13, 14], np.array([False, False, True, True, True])) == 12
+    assert lowest_late([10, 11, 12, 13, 14], np.array([False, False, False, False, True])) == 14
+    assert lowest_late([10, 11, 12, 13, 14], np.array([False, True, True, True, True])) == 11
+
+
+def test_lowest_late_fails_outside_the_span_or_on_noise():
+    positions = [10, 11, 12, 13, 14]
+    with pytest.raises(MeasurementError):
+        lowest_late(positions, np.ones(5, bool))
+    with pytest.raises(MeasurementError):
+        lowest_late(positions, np.zeros(5, bool))
+    with pytest.raises(MeasurementError):
+        lowest_late(positions, np.array([False, True, False, True, True]))
+    with pytest.raises(MeasurementError):
+        lowest_late([10, 12, 13], np.array([False, True, True]))
+    with pytest.raises(MeasurementError):
+        lowest_late(positions, np.array([0, 0, 1, 1, 1]))

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure.edges import MeasurementError, crossings, delays
+from measure.edges import MeasurementError, crossings, delays, window_delays
 
 
 def ramp_wave():
@@ -100,3 +100,29 @@ def test_missing_edges_fail():
         delays([1.0], [])
     with pytest.raises(MeasurementError):
         delays([5.0], [1.0])
+
+
+# ------------------------------------------------------------ windows ----
+
+def test_window_delays_known_answer():
+    start = np.array([0.0, 100.0, 200.0, 300.0, 400.0, 500.0])
+    end = start + np.array([40.0, 40.0, 40.0, 55.0, 57.0, 59.0])
+    result = window_delays(start, end, [(0.0, 250.0), (300.0, 550.0)], limit=90.0)
+    assert result == pytest.approx([40.0, 57.0])
+
+
+def test_window_delays_keep_window_order():
+    start = np.array([0.0, 100.0, 300.0, 400.0])
+    end = start + np.array([10.0, 10.0, 30.0, 30.0])
+    assert window_delays(start, end, [(250.0, 450.0), (0.0, 150.0)], limit=90.0) == pytest.approx([30.0, 10.0])
+
+
+def test_window_delays_fail_on_bad_edges():
+    start = np.array([0.0, 100.0, 200.0])
+    with pytest.raises(MeasurementError):
+        window_delays(start, start + 40.0, [(0.0, 150.0), (150.0, 250.0)], limit=90.0)
+    with pytest.raises(MeasurementError):
+        window_delays(start, start[:2] + 40.0, [(0.0, 250.0)], limit=90.0)
+    # An end edge missing makes the next one pair, a delay past the limit
+    with pytest.raises(MeasurementError):
+        window_delays(start, np.delete(start + 40.0, 1), [(0.0, 250.0)], limit=90.0)

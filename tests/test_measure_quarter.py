@@ -68,6 +68,24 @@ def test_inverting_output():
     assert result.fall_error == pytest.approx(2.0)
 
 
+def test_inverting_flag_on_a_non_inverting_output_fails():
+    # An inverting copy measured on the same edge, or the reverse, is half a period out
+    rise, fall, delayed_rise, delayed_fall = strobe(PERIOD / 4, PERIOD / 4)
+    with pytest.raises(MeasurementError):
+        quarter_error(CK_RISE, rise, fall, delayed_rise, delayed_fall, inverting=True)
+    with pytest.raises(MeasurementError):
+        quarter_error(CK_RISE, rise, fall, delayed_fall, delayed_rise, inverting=False)
+
+
+def test_inverting_edges_not_swapped_between_rise_and_fall():
+    # A rising strobe edge must take its error from the falling delayed edge
+    rise, fall, delayed_rise, delayed_fall = strobe(PERIOD / 4 - 11.0, PERIOD / 4 + 4.0)
+    result = quarter_error(CK_RISE, rise, fall, delayed_fall, delayed_rise, inverting=True)
+    assert result.rise_error == pytest.approx(11.0)
+    assert result.fall_error == pytest.approx(4.0)
+    assert result.rise_delay == pytest.approx(np.full(8, PERIOD / 4 - 11.0))
+
+
 def test_edges_before_after_are_ignored():
     rise, fall, delayed_rise, delayed_fall = strobe(PERIOD / 4, PERIOD / 4)
     delayed_rise = delayed_rise.copy()

@@ -1,0 +1,180 @@
+# ----------------------------------------------------------------------------
+# loop_fit.py    master-path fit and lock probe for the loop bench
+# ----------------------------------------------------------------------------
+import json
+from pathlib import Path
+
+import numpy as np
+
+from benchlib import Deck, read_table, run_deck
+from benchlib.spice import SimulationError
+from benches import line_deck
+from benches.line import hierarchy
+from benches.loop_deck import EDGE_NODES, Schedule, code_nodes, deck
+from measure.codes import late_fraction, logic_levels, lowest_late, positions as code_positions
+from measure.edges import MeasurementError, crossings, window_delays
+from model.table import COARSE_CODES, FINE_CODES, Code
+
+TOP_POSITION = 16 * (COARSE_CODES - 1) + FINE_CODES - 1
+
+# Loop deck options, used for the fit too
+OPTIONS     = "method=trap xtrtol=7 reltol=2e-3 klu"
+MAX_STEP_PS = 15
+
+# Master-path fit
+FIT_SPAN    = 6       # positions each side of the model's lock
+CODE_CYCLES = 5       # CK cycles at each code
+SKIP_CYCLES = 2       # cycles after a code change that are left out
+
+# Lock probe
+PROBE_SPAN  = 2
+PROBE_READS = 4       # CK cycles of pd_late read at the end of each probe code
+
+
+def fit_positions(lock_position, span=FIT_SPAN):
+    low = max(lock_position - span, 0)
+    high = min(lock_position + span, TOP_POSITION)
+    return list(range(low, high + 1))
+
+
+# ----------------------------------------------------------------------------
+# Master path
+# ----------------------------------------------------------------------------
+
+def _clock_points(start_ns, period_ns, cycles):
+    points = [(0.0, 0)]
+    for cycle in range(cycles):
+        rise = start_ns + cycle * period_ns
+        points += [(rise, 0), (rise + line_deck.EDGE_NS, 1),
+                   (rise + period_ns / 2, 1), (rise + period_ns / 2 + line_deck.EDGE_NS, 0)]
+    return points
+
+
+def master_path_deck(corner, codes, trim_key, period_ps, workdir):
+    """Copies A and B at one code, stepped every CODE_CYCLES, loaded as in dll_analog.
+
+    Codes change a quarter period before a CK rise, when no rising edge is in
+    flight through the pair. Returns the deck and the measuring window of
+    each code in ps.
+    """
+    period_ns = period_ps / 1e3
+    first_rise = 2.0
+    changes = [first_rise - period_ns / 4 + index * CODE_CYCLES * period_ns for index in range(len(codes))]
+    stop = changes[-1] + CODE_CYCLES * period_ns + period_ns
+    slots = [line_deck.Slot(coarse, fine, change, 0.0, 0.0, 0.0) for (coarse, fine), change in zip(codes, changes)]
+    slots[0].start = 0.0
+    cycles = len(codes) * CODE_CYCLES + 1
+
+    # Both copies take one set of code lines; every EARLY node of dll_analog
+    # carries an inv_1 input, and so does the driver's here.
+    body = "\n".join([
+        line_deck.supplies(),
+        line_deck.control_sources(slots, trim_key),
+        line_deck.driver("rxck", "a_in", _clock_points(first_rise, period_ns, cycles)),
+        "Xearly_load rxck_early_n rxck_early VDD VSS sg13g2_inv_1",
+        line_deck.copy_instance("copy_a", "a_in", "ab"),
+        line_deck.copy_instance("copy_b", "ab", "mo"),
+        line_deck.pin_load("a_in", "a_in"),
+        line_deck.pin_load("ab", "ab"),
+        line_deck.copy_load("mo", "mo"),
+    ])
+    table = Path(workdir) / "master_path.txt"
+    control = "\n".join([
+        "save v(a_in) v(mo)",
+        f"tran 1p {stop:.3f}n 0 {MAX_STEP_PS}p",
+        "rusage totaltime",
+        f"wrdata {table} v(a_in) v(mo)",
+    ])
+    windows = [((change + SKIP_CYCLES * period_ns) * 1e3, (change + (CODE_CYCLES - 1) * period_ns) * 1e3)
+               for change in changes]
+    return Deck(f"master path, copies A and B at {1e6 / period_ps:.0f} MHz", corner, body, control,
+                hierarchy=hierarchy(corner), options=OPTIONS), windows
+
+
+def master_path(corner, positions, trim, period_ps, workdir):
+    """Rising CK at copy A's input to rising MO at each position, both copies at one code (ps)."""
+    workdir = Path(workdir)
+    codes = [(code.coarse, code.fine) for code in (Code.at_position(position, trim) for position in positions)]
+    master_deck, windows = master_path_deck(corner, codes, f"{trim:02b}", period_ps, workdir)
+    log = run_deck(master_deck, "master_path", workdir)
+    wave = read_table(workdir / "master_path.txt", ["a_in", "mo"])
+    time = wave["time"] * 1e12
+    level = corner.vdd / 2
+    delay = window_delays(crossings(time, wave["a_in"], level, "rise"), crossings(time, wave["mo"], level, "rise"),
+                          windows, limit=period_ps)
+    return delay, log
+
+
+def fit_lock(positions, delay, target_ps):
+    """Lowest fitted position whose master delay exceeds the target, with one below it that does not."""
+    late = np.asarray(delay) > target_ps
+    return lowest_late(positions, late)
+
+
+def with_master(table_data, trim, positions, delay):
+    """Copy table data with the master-path fit under its trim key."""
+    data = json.loads(json.dumps(table_data))
+    data.setdefault("master", {})[f"{trim:02b}"] = {
+        "positions": [int(position) for position in positions],
+        "delay": [round(float(value), 2) for value in delay],
+    }
+    return data
+
+
+# ----------------------------------------------------------------------------
+# Lock probe on the whole loop deck
+# ----------------------------------------------------------------------------
+
+# The reset synchroniser takes two update edges, so the first code is
+# written at the third, override is set at the fourth, and the master holds
+# code k from update edge PROBE_FIRST + k.
+PROBE_FIRST = 4
+
+
+def probe_schedule(period_ps, count):
+    """No reads; the run ends one update cycle after the last code is taken, less a little."""
+    return Schedule(period_ps=period_ps, update_cycles=PROBE_FIRST + count + 0.65, bursts=())
+
+
+def probe(corner, centre, trim, period_ps, workdir):
+    """pd_late at centre ± PROBE_SPAN with the master held by override, one code an update cycle.
+
+    Returns the positions, their late shares and the lowest position that reads late.
+    """
+    workdir = Path(workdir)
+    positions = list(range(centre - PROBE_SPAN, centre + PROBE_SPAN + 1))
+    codes = [Code.at_position(position, trim) for position in positions]
+    schedule = probe_schedule(period_ps, len(codes))
+    words = [(code.coarse, code.fine, code.trim) for code in codes]
+    probe_deck = deck(corner, words[0], schedule, workdir, options=OPTIONS, max_step_ps=MAX_STEP_PS,
+                      override_steps=words[1:])
+    log = run_deck(probe_deck, "probe", workdir, timeout=2 * 3600)
+
+    edges = read_table(workdir / "edges.txt", EDGE_NODES)
+    codes_table = read_table(workdir / "codes.txt", code_nodes())
+    time = edges["time"] * 1e12
+    level = corner.vdd / 2
+    update = crossings(time, edges["clk_upd"], level, "rise")
+
+    # pd_late is read over the last PROBE_READS CK cycles of each code
+    windows = []
+    for index in range(len(codes)):
+        edge = PROBE_FIRST + index
+        if edge >= update.size:
+            raise MeasurementError(f"the probe run has no update edge {edge}")
+        end = update[edge] + 8 * period_ps - period_ps / 4
+        if end > time[-1]:
+            raise MeasurementError(f"the probe run ends before the reads of position {positions[index]}")
+        windows.append((end - PROBE_READS * period_ps, end))
+
+    code_time = codes_table["time"] * 1e12
+    instants = np.array([low for low, _ in windows])
+    bits = lambda prefix, count: np.column_stack(
+        [logic_levels(code_time, codes_table[f"{prefix}{bit}"], instants, corner.vdd) for bit in range(count)])
+    held = code_positions(bits("sel_a", 16), bits("fine_a", 20))
+    if list(held) != positions:
+        raise MeasurementError(f"the probe held master positions {list(held)}, expected {positions}")
+
+    shares = late_fraction(time, edges["pd_late"], windows, corner.vdd)
+    lock = lowest_late(positions, shares > 0.5)
+    return positions, shares, lock, log

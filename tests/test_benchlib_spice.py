@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------------
+# test_benchlib_spice.py    ngspice log filter
+# ----------------------------------------------------------------------------
+from benchlib.spice import fatal_message
+
+HEAD = """
+Circuit: * closed loop at tt, 533 MHz
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using KLU as Direct Linear Solver
+"""
+
+SINGULAR = """
+Warning: singular matrix:  check node xdut.xcopy_s.xfine.n3
+"""
+
+GMIN_DONE = """
+Note: Starting dynamic gmin stepping
+Trying gmin =   1.0000E-03 Note: One successful gmin step
+Trying gmin =   1.0000E-12 Note: One successful gmin step
+Note: Dynamic gmin stepping completed
+"""
+
+GMIN_FAILED = """
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+"""
+
+SOURCE_DONE = """
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+"""
+
+ROWS = """
+Initial Transient Solution
+--------------------------
+
+No. of Data Rows : 19832
+loop_points = 19832
+"""
+
+
+def test_clean_log_passes():
+    assert fatal_message(HEAD + ROWS) is None
+
+
+def test_recovered_singular_matrix_passes():
+    assert fatal_message(HEAD + SINGULAR + GMIN_DONE + ROWS) is None
+    assert fatal_message(HEAD + SINGULAR + SOURCE_DONE + ROWS) is None
+
+
+def test_failed_stepping_is_fatal():
+    assert "failed" in fatal_message(HEAD + SINGULAR + GMIN_FAILED)
+    assert "failed" in fatal_message(HEAD + SINGULAR + GMIN_FAILED + ROWS)
+
+
+def test_singular_matrix_alone_is_fatal():
+    assert fatal_message(HEAD + SINGULAR) is not None
+    assert fatal_message(HEAD + SINGULAR + ROWS) is not None
+
+
+def test_stepping_without_analysis_is_fatal():
+    assert fatal_message(HEAD + SINGULAR + GMIN_DONE) is not None
+    assert fatal_message(HEAD + SINGULAR + GMIN_DONE + "\nNo. of Data Rows : 0\n") is not None
+
+
+def test_second_singular_matrix_is_judged_too():
+    log = HEAD + SINGULAR + GMIN_DONE + ROWS + SINGULAR + GMIN_FAILED
+    assert fatal_message(log) is not None
+    # Rows from the first analysis do not cover a later singular matrix
+    assert fatal_message(HEAD + ROWS + SINGULAR) is not None
+
+
+def test_other_fatal_messages_still_fail():
+    assert "aborted" in fatal_message(HEAD + "\ntran simulation(s) aborted\n")
+    assert fatal_message(HEAD + "\nError: unknown subckt: xdut\n") is not None
+    assert fatal_message(HEAD + SINGULAR + GMIN_DONE + "\ndoAnalyses: TRAN:  Timestep too small\n") is not None

@@ -21,6 +21,9 @@ OUTPUTS = ([f"sel_{copy}{bit}" for copy in "abs" for bit in range(15, -1, -1)]
            + ["trim_m1", "trim_m0", "trim_s1", "trim_s0", "lock", "lol", "trim_fail"]
            + [f"rdata{bit}" for bit in range(15, -1, -1)])
 
+# Every copy inverts, so copy S's output falls on a rising strobe edge
+COPY_INVERTS = False
+
 # Register port
 ADDR_CONTROL = 3
 ADDR_OVERRIDE = 4

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benchlib import Deck, SimulationError, bench_corner, emit, read_table, run_deck
 from benches import line_deck
 from benches.line import hierarchy, run_codes
+from benches.loop_deck import COPY_INVERTS
 from measure.edges import MeasurementError, crossings, delays
 from measure.line_figures import pulses, runt_count
 
@@ -36,8 +37,28 @@ GATE_OPEN    = 17.0
 SECOND_BURST = 19.0
 STOP         = 30.0
 
+# Burst after a long idle, in its own deck. The step ceiling is 1 ns, and a
+# pacing source puts a time point every 10 ps around the bursts, so that the
+# edges are timed as in the line bench and the idle span stays short.
+IDLE_NS      = 3000.0
+IDLE_OPEN    = GATE_CLOSE + IDLE_NS
+IDLE_BURST   = IDLE_OPEN + 2.0
+IDLE_STOP    = IDLE_BURST + CYCLES * PERIOD_NS + 2.0
+PACE_PS      = 10.0
+OPPOSITE     = {"rise": "fall", "fall": "rise"}
+
 
 # ---------------------------------------------------------------- deck ----
+
+def burst_points(start):
+    points = []
+    for cycle in range(CYCLES):
+        rise = start + cycle * PERIOD_NS
+        fall = rise + PERIOD_NS / 2
+        points += [(rise, -1.0), (rise + line_deck.EDGE_NS, 1.0),
+                   (fall, 1.0), (fall + line_deck.EDGE_NS, -1.0)]
+    return points
+
 
 def strobe_points():
     """Differential strobe level over time: +1 high, -1 low, 0 idle at the trip point.
@@ -45,43 +66,69 @@ def strobe_points():
     The idle spans carry a small triangle so that an open gate would turn
     them into runt pulses.
     """
-    points = [(0.0, -1.0)]
-    for start in (FIRST_BURST, SECOND_BURST):
-        for cycle in range(CYCLES):
-            rise = start + cycle * PERIOD_NS
-            fall = rise + PERIOD_NS / 2
-            points += [(rise, -1.0), (rise + line_deck.EDGE_NS, 1.0),
-                       (fall, 1.0), (fall + line_deck.EDGE_NS, -1.0)]
-        end = start + CYCLES * PERIOD_NS
-        if start == FIRST_BURST:
-            # Postamble, idle with ripple, then the preamble of the next burst
-            points.append((end + 0.5, -1.0))
-            time, sign = end + 1.0, 1.0
-            while time < PREAMBLE:
-                points.append((time, sign * RIPPLE / SWING))
-                time, sign = time + 0.4, -sign
-            points += [(PREAMBLE, 0.0), (PREAMBLE + line_deck.EDGE_NS, -1.0)]
+    points = [(0.0, -1.0)] + burst_points(FIRST_BURST)
+
+    # Postamble, idle with ripple, then the preamble of the next burst
+    end = FIRST_BURST + CYCLES * PERIOD_NS
+    points.append((end + 0.5, -1.0))
+    time, sign = end + 1.0, 1.0
+    while time < PREAMBLE:
+        points.append((time, sign * RIPPLE / SWING))
+        time, sign = time + 0.4, -sign
+    points += [(PREAMBLE, 0.0), (PREAMBLE + line_deck.EDGE_NS, -1.0)]
+    points += burst_points(SECOND_BURST)
     points.append((STOP, -1.0))
     return points
 
 
-def strobe_sources():
-    points = strobe_points()
-    positive = " ".join(f"{time:.4f}n {{0.6+{SWING}*({level:.4f})}}" for time, level in points)
-    negative = " ".join(f"{time:.4f}n {{0.6-{SWING}*({level:.4f})}}" for time, level in points)
-    gate = [(0.0, 0), (GATE_CLOSE, 0), (GATE_CLOSE + line_deck.EDGE_NS, "{vdd}"),
-            (GATE_OPEN, "{vdd}"), (GATE_OPEN + line_deck.EDGE_NS, 0)]
+def idle_points():
+    """A burst, the gate closed for IDLE_NS with the strobe at its idle level, then a burst."""
+    end = FIRST_BURST + CYCLES * PERIOD_NS
+    preamble = IDLE_BURST - PERIOD_NS
+    return ([(0.0, -1.0)] + burst_points(FIRST_BURST)
+            + [(end + 0.5, -1.0), (end + 1.0, 0.0), (preamble, 0.0), (preamble + line_deck.EDGE_NS, -1.0)]
+            + burst_points(IDLE_BURST) + [(IDLE_STOP, -1.0)])
+
+
+def _continued(prefix, items, width=90):
+    """A source line broken into continuation lines."""
+    lines, line = [], prefix
+    for item in items:
+        if len(line) + len(item) > width:
+            lines.append(line)
+            line = "+"
+        line += " " + item
+    lines.append(line + ")")
+    return "\n".join(lines)
+
+
+def strobe_sources(points, gate_close, gate_open):
+    positive = [f"{time:.4f}n {{0.6+{SWING}*({level:.4f})}}" for time, level in points]
+    negative = [f"{time:.4f}n {{0.6-{SWING}*({level:.4f})}}" for time, level in points]
+    gate = [(0.0, 0), (gate_close, 0), (gate_close + line_deck.EDGE_NS, "{vdd}"),
+            (gate_open, "{vdd}"), (gate_open + line_deck.EDGE_NS, 0)]
     gate_text = " ".join(f"{time:.4f}n {level}" for time, level in gate)
     rppd = "rppd w=2u l=0.5u b=0"
     return "\n".join([
-        f"Vdqsp dqs_sp VSS PWL({positive})",
-        f"Vdqsn dqs_sn VSS PWL({negative})",
+        _continued("Vdqsp dqs_sp VSS PWL(", positive),
+        _continued("Vdqsn dqs_sn VSS PWL(", negative),
         f"XRdqsp dqs_sp dqs_p VSS {rppd}",
         f"XRdqsn dqs_sn dqs_n VSS {rppd}",
         f"Vgate gate_n VSS PWL({gate_text})",
         "Xgate dqs_en gate_n VDD VSS sg13g2_inv_1",
         "Xrx_dqs dqs_p dqs_n dqs_en s_in s_early VDD VSS ck_rx",
     ])
+
+
+def pace_source(windows):
+    """Breakpoints every PACE_PS inside each (start, stop) window in ns, on a resistor alone."""
+    items = ["0n 0"]
+    level = 0
+    for start, stop in windows:
+        for time in np.arange(start, stop, PACE_PS / 1e3):
+            level = 1 - level
+            items.append(f"{time:.4f}n {level}m")
+    return _continued("Vpace pace VSS PWL(", items) + "\nRpace pace VSS 1meg"
 
 
 def rollover_run(corner, workdir):
@@ -92,7 +139,7 @@ def rollover_run(corner, workdir):
     body = "\n".join([
         line_deck.supplies(),
         line_deck.control_sources(slots, TRIM),
-        strobe_sources(),
+        strobe_sources(strobe_points(), GATE_CLOSE, GATE_OPEN),
         line_deck.copy_instance("copy_s", "s_in", "s_out"),
         line_deck.pin_load("s_in", "s_in"),
         line_deck.copy_load("s", "s_out"),
@@ -104,22 +151,61 @@ def rollover_run(corner, workdir):
     return read_table(Path(workdir) / table, ["s_in", "s_out", "dqs_p", "dqs_n"])
 
 
+def idle_run(corner, workdir):
+    """Copy S at the new code, a burst, IDLE_NS with the gate closed, and a burst."""
+    slots = [line_deck.Slot(*NEW_CODE, 0.0, 0.0, 0.0, IDLE_STOP)]
+    active = [(0.0, GATE_CLOSE + 1.0), (IDLE_OPEN - 1.0, IDLE_STOP)]
+    body = "\n".join([
+        line_deck.supplies(),
+        line_deck.control_sources(slots, TRIM),
+        strobe_sources(idle_points(), GATE_CLOSE, IDLE_OPEN),
+        pace_source(active),
+        line_deck.copy_instance("copy_s", "s_in", "s_out"),
+        line_deck.pin_load("s_in", "s_in"),
+        line_deck.copy_load("s", "s_out"),
+    ])
+    table = "idle.txt"
+    control = "\n".join([
+        "save v(s_in) v(s_out)",
+        f"tran 1n {IDLE_STOP:.3f}n 0 1n",
+        f"wrdata {table} v(s_in) v(s_out)",
+    ])
+    deck = Deck("rollover bench, copy S after a long idle", corner, body, control, hierarchy=hierarchy(corner))
+    run_deck(deck, "idle", workdir)
+    return read_table(Path(workdir) / table, ["s_in", "s_out"])
+
+
 # ------------------------------------------------------------- measures ----
 
-def burst_delays(time, start, end, level, low, high):
-    """Rising and falling delays of every edge between low and high."""
+def burst_delays(time, start, end, level, low, high, inverting=COPY_INVERTS):
+    """Delay of every strobe edge between low and high, keyed by the input edge."""
     result = {}
     for direction in ("rise", "fall"):
+        answer = OPPOSITE[direction] if inverting else direction
         begin = crossings(time, start, level, direction)
-        finish = crossings(time, end, level, direction)
+        finish = crossings(time, end, level, answer)
         begin = begin[(begin >= low) & (begin < high)]
         if begin.size != CYCLES:
             raise MeasurementError(f"{begin.size} {direction} strobe edges in the burst, expected {CYCLES}")
         delay = delays(begin, finish)
         if np.any(np.isnan(delay)):
             raise MeasurementError(f"a {direction} strobe edge has no delayed edge")
+        if np.any(delay > PERIOD_NS * 1e3 / 2):
+            raise MeasurementError(f"a {direction} strobe edge pairs with an edge over half a period later")
         result[direction] = delay
     return result
+
+
+def first_edge_steps(burst, step):
+    """Largest distance of a burst's first edge from the mean of its later edges, in fine steps."""
+    worst = 0.0
+    for edge, delay in burst.items():
+        if delay.size < 3:
+            raise MeasurementError(f"a burst needs three or more {edge} edges")
+        if not step[edge] > 0:
+            raise MeasurementError(f"fine step of the {edge} edge is not positive")
+        worst = max(worst, abs(delay[0] - delay[1:].mean()) / step[edge])
+    return float(worst)
 
 
 # ----------------------------------------------------------------- main ----
@@ -146,7 +232,10 @@ def main(argv=None):
         wave = rollover_run(corner, workdir)
         time = wave["time"] * 1e12
         level = corner.vdd / 2
-        found = pulses(time, wave["s_out"], level)
+
+        # An inverting copy answers each strobe pulse with a low pulse
+        output = corner.vdd - wave["s_out"] if COPY_INVERTS else wave["s_out"]
+        found = pulses(time, output, level)
         entering = pulses(time, wave["s_in"], level)
         min_width = 0.4 * PERIOD_NS * 1e3 / 2
         runts = runt_count(2 * CYCLES, found, min_width) + runt_count(2 * CYCLES, entering, min_width)
@@ -159,6 +248,13 @@ def main(argv=None):
         error = max(np.max(np.abs(second[edge] - reference[edge])) for edge in ("rise", "fall"))
         error_steps = max(np.max(np.abs(second[edge] - reference[edge])) / step[edge] for edge in ("rise", "fall"))
         before_error = max(np.max(np.abs(first[edge] - before[edge])) for edge in ("rise", "fall"))
+
+        idle = idle_run(corner, workdir)
+        idle_time = idle["time"] * 1e12
+        after_idle = burst_delays(idle_time, idle["s_in"], idle["s_out"], level, IDLE_BURST * 1e3 - 500.0,
+                                  IDLE_STOP * 1e3)
+        idle_steps = first_edge_steps(after_idle, step)
+        idle_first = max(abs(after_idle[edge][0] - after_idle[edge][1:].mean()) for edge in ("rise", "fall"))
     except (SimulationError, MeasurementError) as failure:
         print(f"rollover bench failed: {failure}", file=sys.stderr)
         return 1
@@ -169,6 +265,8 @@ def main(argv=None):
     emit("delay_error_steps", float(error_steps))
     emit("before_error_ps", float(before_error))
     emit("fine_step_ps", float(min(step.values())))
+    emit("idle_first_edge_steps", idle_steps)
+    emit("idle_first_edge_ps", float(idle_first))
     return 0
 
 

@@ -38,13 +38,13 @@ SECOND_BURST = 19.0
 STOP         = 30.0
 
 # Burst after a long idle, in its own deck. The step ceiling is 1 ns, and a
-# pacing source puts a time point every 10 ps around the bursts, so that the
-# edges are timed as in the line bench and the idle span stays short.
+# pacing source puts a breakpoint every 25 ps around the bursts, which holds
+# the step there under 10 ps as in the line bench, so the idle span stays short.
 IDLE_NS      = 3000.0
 IDLE_OPEN    = GATE_CLOSE + IDLE_NS
 IDLE_BURST   = IDLE_OPEN + 2.0
 IDLE_STOP    = IDLE_BURST + CYCLES * PERIOD_NS + 2.0
-PACE_PS      = 10.0
+PACE_PS      = 25.0
 OPPOSITE     = {"rise": "fall", "fall": "rise"}
 
 

@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# test_loop_deck.py    register writes and read schedule of the loop deck
+# ----------------------------------------------------------------------------
+import re
+
+import pytest
+
+from benches.loop_deck import (ADDR_CONTROL, ADDR_OVERRIDE, CONTROL_OVERRIDE, CONTROL_RESTART, CONTROL_SKIP,
+                               Schedule, override_word, register_sources, register_writes, strobe_sources)
+
+PERIOD = 1e6 / 533
+
+
+def times(line):
+    return [float(value) for value in re.findall(r"([0-9.]+)p ", line)]
+
+
+def test_start_code_then_skip_and_restart():
+    schedule = Schedule(period_ps=PERIOD, update_cycles=27, bursts=())
+    writes = register_writes((4, 8, 1), schedule)
+    assert [(address, word) for _, address, word in writes] == [
+        (ADDR_OVERRIDE, override_word(4, 8, 1)), (ADDR_CONTROL, CONTROL_SKIP | CONTROL_RESTART)]
+    assert override_word(4, 8, 1) == (1 << 9) | (8 << 4) | 4
+
+
+def test_override_steps_follow_one_an_update_cycle():
+    schedule = Schedule(period_ps=PERIOD, update_cycles=10, bursts=())
+    writes = register_writes((4, 8, 1), schedule, [(4, 9, 1), (4, 10, 1)])
+    assert [(address, word) for _, address, word in writes] == [
+        (ADDR_OVERRIDE, override_word(4, 8, 1)), (ADDR_CONTROL, CONTROL_OVERRIDE),
+        (ADDR_OVERRIDE, override_word(4, 9, 1)), (ADDR_OVERRIDE, override_word(4, 10, 1))]
+    starts = [window[0] / schedule.update_ps for window, _, _ in writes]
+    assert starts == pytest.approx([1.5, 3.0, 4.0, 5.0])
+
+
+def test_sources_rise_in_time():
+    schedule = Schedule(period_ps=PERIOD, update_cycles=27, bursts=(13, 17, 20), reads_from=23)
+    lines = register_sources((4, 8, 1), 1.2, schedule, [(4, 9, 1)]) + strobe_sources(1.2, schedule)
+    for line in lines:
+        points = times(line)
+        assert all(later > earlier for earlier, later in zip(points, points[1:])), line[:40]
+
+
+def test_power_window_lies_in_the_unbroken_read():
+    schedule = Schedule(period_ps=PERIOD, update_cycles=27, bursts=(13,), reads_from=23)
+    start, stop = schedule.power_window_ps
+    assert start > schedule.reads_start_ps
+    assert stop <= schedule.stop_ps - PERIOD / 2
+    assert (stop - start) / PERIOD == pytest.approx(round((stop - start) / PERIOD))
+    assert (stop - start) / PERIOD >= 25
+    assert schedule.reads_edges % 2 == 0
+    assert Schedule(period_ps=PERIOD, update_cycles=27, bursts=(13,)).power_window_ps is None

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benchlib import bench_corner, emit, read_table, run_deck
 from benchlib.spice import SimulationError, measures
 from benches import bbpd, line, loop_fit
-from benches.loop_deck import COPY_INVERTS, EDGE_NODES, OPTIONS, TRACK_START, Schedule, code_nodes, deck
+from benches.loop_deck import COPY_INVERTS, EDGE_NODES, MAX_STEP_PS, OPTIONS, TRACK_START, Schedule, code_nodes, deck
 from measure.codes import logic_levels, positions
 from measure.edges import MeasurementError, crossings
 from measure.quarter import quarter_error
@@ -35,7 +35,6 @@ UPDATE_CYCLES = 27
 BURSTS = (13, 17, 20)
 READS_FROM = 23
 
-MAX_STEP_PS = 15
 SAMPLE_AFTER_EDGE_PS = 1000.0
 
 # ----------------------------------------------------------------------------

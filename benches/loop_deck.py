@@ -294,7 +294,9 @@ def control(schedule, workdir, max_step_ps=10):
     ])
 
 
+# Loop deck options and step ceiling, which the master-path fit shares
 OPTIONS = "method=trap xtrtol=7 reltol=2e-3 klu"
+MAX_STEP_PS = 15
 
 
 def deck(corner, code, schedule, workdir, options=OPTIONS, max_step_ps=10, override_steps=()):

@@ -10,21 +10,17 @@ from benchlib import Deck, read_table, run_deck
 from benchlib.spice import SimulationError
 from benches import line_deck
 from benches.line import hierarchy
-from benches.loop_deck import EDGE_NODES, Schedule, code_nodes, deck
+from benches.loop_deck import EDGE_NODES, MAX_STEP_PS, OPTIONS, Schedule, code_nodes, deck
 from measure.codes import late_fraction, logic_levels, lowest_late, positions as code_positions
 from measure.edges import MeasurementError, crossings, window_delays
 from model.table import COARSE_CODES, FINE_CODES, Code
 
 TOP_POSITION = 16 * (COARSE_CODES - 1) + FINE_CODES - 1
 
-# Loop deck options, used for the fit too
-OPTIONS     = "method=trap xtrtol=7 reltol=2e-3 klu"
-MAX_STEP_PS = 15
-
 # Master-path fit
-FIT_SPAN    = 6       # positions each side of the model's lock
-CODE_CYCLES = 5       # CK cycles at each code
-SKIP_CYCLES = 2       # cycles after a code change that are left out
+FIT_SPAN    = 4       # positions each side of the model's lock
+CODE_CYCLES = 4       # CK cycles at each code
+SKIP_CYCLES = 1       # cycles after a code change that are left out
 
 # Lock probe
 PROBE_SPAN  = 2

@@ -243,7 +243,7 @@ def main():
                       points_per_cycle=values["loop_points"] / (schedule.stop_ps / schedule.period_ps),
                       power_window_ps=list(schedule.power_window_ps))
         (workdir / "loop_result.json").write_text(json.dumps(result, indent=1))
-    except (SimulationError, MeasurementError, TableError, model_loop.LoopError, RuntimeError) as error:
+    except (SimulationError, MeasurementError, TableError, model_loop.LoopError, RuntimeError, ValueError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
 

@@ -207,3 +207,60 @@ by 30 %, so the loop bench uses 15 ps. In the first sign-off run the loop took
 That is over the 30 minutes after which the specification's two-run form may
 serve, and the two-run form is not built, so the transistor loop runs whole at
 every corner. The figures of the last run are in the table of results.
+
+**Singular matrix under KLU.** With ``.option klu`` the operating point of the
+loop deck prints a singular matrix at a flop's clock node and at one fine
+switch, then completes dynamic gmin stepping, and the transient runs on. The
+log filter of the benches treated the phrase as fatal. A singular matrix now
+fails a run only when gmin or source stepping failed after it, or when no
+analysis wrote data rows after the stepping, and the unit tests hold both
+cases.
+
+**Master delay from the copy rows.** The model's master delay was the sum of
+two copy delays from the line bench, which runs one copy at a 10 ps step. The
+loop runs copies A and B in series with their own pins and loads at a 15 ps
+step. The loop bench now measures the master on that path (rx_ck's output
+stage, copy A with its pin, copy B with the entry bus and bbpd's MO pin), at
+the loop deck's options and step and at the model's lock code ± 4, with both
+copies at one code. The result is stored under ``master`` in the copy table
+and corrects the model's sum. On the first-cut copies at tt the correction was
+10 to 19 ps, and the model's lock moved from position 40 to 39 (loop bench
+by hand, schematic).
+
+**Lock code from the whole deck.** A fit of copies A and B leaves out the
+receivers and the CK# path into the detector. Before the long run, a short run
+of the whole loop deck holds the master by override at the fit's lock ± 2, one
+code an update cycle, and reads pd_late over the last four CK cycles of each.
+The lowest code that reads late is the transistors' lock. The model's
+detector offset is moved only if the model's lock differs from it, and both
+start three codes above it, four moves from the lower code of the dither pair.
+At tt on the first-cut copies the probe read late from position 39, as the fit
+did, and the transistor loop and the model both settled in 9 update cycles
+from position 42 (loop bench by hand, schematic).
+
+**Run length and CPU time.** Read bursts now start at update cycles 13, 17
+and 20, inside the settling and the lock count, and the strobe reads without a
+break from cycle 23 to the end, so 27 update cycles serve in place of 33. With
+KLU, the first-cut loop deck at tt took 27.7 CPU minutes for 216 CK cycles at
+141 points a cycle, the probe 11.0 and the master-path fit 5.3 (13 codes of 5
+cycles, since cut to 9 codes of 4), about 41 minutes in all with the shorter
+fit (loop bench by hand, schematic). A 25 ps step cut the loop run to 20.1
+minutes at 92 points a cycle, but it lengthened the master by 8 ps and raised
+the quarter error from 6.7 to 10.0 ps, so the step stays at 15 ps. The loop
+run alone is near 30 minutes, and the probe, which the two-run form would
+also need to start one code off lock, costs another 11, so neither form comes
+under 30 CPU minutes a corner with the probe counted. The single run is kept at
+every corner.
+
+**Power at an unstated activity.** ``loop.analog_power_mw`` averaged the last
+40 % of the run, which held some reads and some idle time. It is now averaged
+over whole CK cycles of the unbroken read at the end of the run (29 cycles,
+the strobe toggling every half period with dqs_en open), the strobe's worst
+case. The first-cut copies drew 1.65 mW at tt (loop bench by hand, schematic).
+
+**Time step around a burst after a long idle.** The rollover bench's burst
+after 3 µs of idle runs with a 1 ns step ceiling and a pacing source that
+places breakpoints around the bursts. Breakpoints every 10 ps held the step
+near 1.6 ps, because ngspice cuts the step to a tenth of the breakpoint
+spacing, and the run took several minutes. A 25 ps spacing holds the step
+under 10 ps, as in the line bench.

@@ -183,7 +183,7 @@ The table below lists its cases.
 ============================
 
 The first closed loop on first-cut transistors was reviewed after it ran. The
-table below lists the finding that concerns the model's detector.
+table below lists its findings on the model and the loop bench.
 
 .. list-table::
    :header-rows: 1
@@ -206,13 +206,49 @@ table below lists the finding that concerns the model's detector.
        which checks that the parked master reads as locked in the model;
        planted fault override_release_skips_acquisition; model unit tests on
        the wrap
+   * - RV3
+     - The model's table comes from one copy at a 10 ps step, while the loop
+       runs copies A and B in series at a 15 ps step with other options. At
+       ff the loop settled two fine steps below the model and took 15 update
+       cycles against 9.
+     - serious
+     - The loop bench measures the master on the master path with the loop
+       deck's options and step, at the model's lock ± 4, and the model adds
+       the difference to its copy sum.
+     - loop bench at tt, ss and ff, row model_agreement
+       (``loop.settle_mismatch_pct``); the fit is kept under ``master`` in
+       the copy table of each run
+   * - RV4
+     - The whole loop takes about 35 CPU minutes a corner, over the 30 after
+       which the two-run form serves.
+     - moderate
+     - KLU, reads inside the settling and the lock count, and 27 update
+       cycles in place of 33. The step stays at 15 ps, since 25 ps moved the
+       master by 8 ps.
+     - ``loop.cpu_minutes`` at tt, ss and ff, which counts the fit, the
+       probe and the loop run; still over 30 minutes, see the design notes
+   * - RV5
+     - loop.analog_power_mw averages a window with some reads and some idle
+       time.
+     - moderate
+     - The run ends on an unbroken read, the strobe's worst case, and the
+       supply current is averaged over whole CK cycles of that read alone.
+     - loop bench at tt, row power_analog (``loop.analog_power_mw``)
+   * - RV7
+     - After a long idle the half-unit capacitors of copy S may creep, so the
+       first edge of a burst may differ from the rest.
+     - moderate
+     - A burst after 3 µs with the strobe gate closed; its first edge must
+       lie within one fine step of the later edges of the burst.
+     - rollover bench at tt, ss and ff, own row slave_idle_first_edge
+       (``rollover.idle_first_edge_steps``)
 
 1.4 Review of the changed plan
 ==============================
 
 The changed plan (inverting copies, split units, trim rules and model fit) was
 reviewed by working cases through by hand. The table below lists the findings
-on the trim logic.
+on the trim logic and the loop bench.
 
 .. list-table::
    :header-rows: 1
@@ -244,3 +280,24 @@ on the trim logic.
      - logic bench cases lock_above_coarse_code (lock 1 ps above a coarse
        code) and lock_at_coarse_zero (row logic_bench); model row
        cold_start_533 at every corner
+   * - RC4
+     - About 36 CPU minutes a corner with KLU and split units for 33 update
+       cycles, and a fallback of ten CK cycles cannot show a correction
+       through a three-vote filter.
+     - moderate
+     - Bursts overlap the settling and the lock count, so 27 update cycles
+       serve. The fallback, where needed, runs ten update cycles started one
+       code off lock.
+     - ``loop.cpu_minutes`` at tt, ss and ff; the fallback is not built,
+       because with the probe counted it would not come under 30 minutes
+       either
+   * - RC5
+     - One code of disagreement between model and transistors moves the
+       settling by 25 %, and a fit of copies A and B misses the receiver
+       skew.
+     - moderate
+     - A short run of the whole loop deck holds the master by override at
+       the fit's lock ± 2 and reads pd_late. Model and transistors both start
+       from the lowest code that reads late, four moves from the dither pair.
+     - loop bench at tt, ss and ff (``loop.lock_position`` against
+       ``loop.fit_lock_position``), row model_agreement

@@ -37,9 +37,13 @@ GATE_OPEN    = 17.0
 SECOND_BURST = 19.0
 STOP         = 30.0
 
-# Burst after a long idle, in its own deck. The step ceiling is 1 ns, and a
+# Bursts after a long idle, in their own deck at the top fine code, where the
+# most unit capacitors hang on copy S. The first burst starts from the
+# operating point, the state after an idle of any length, and the second
+# follows 3 us with the gate closed. The step ceiling is 1 ns, and a
 # pacing source puts a breakpoint every 25 ps around the bursts, which holds
 # the step there under 10 ps as in the line bench, so the idle span stays short.
+IDLE_CODE    = OLD_CODE
 IDLE_NS      = 3000.0
 IDLE_OPEN    = GATE_CLOSE + IDLE_NS
 IDLE_BURST   = IDLE_OPEN + 2.0
@@ -152,8 +156,8 @@ def rollover_run(corner, workdir):
 
 
 def idle_run(corner, workdir):
-    """Copy S at the new code, a burst, IDLE_NS with the gate closed, and a burst."""
-    slots = [line_deck.Slot(*NEW_CODE, 0.0, 0.0, 0.0, IDLE_STOP)]
+    """Copy S at IDLE_CODE, a burst, IDLE_NS with the gate closed, and a burst."""
+    slots = [line_deck.Slot(*IDLE_CODE, 0.0, 0.0, 0.0, IDLE_STOP)]
     active = [(0.0, GATE_CLOSE + 1.0), (IDLE_OPEN - 1.0, IDLE_STOP)]
     body = "\n".join([
         line_deck.supplies(),
@@ -221,13 +225,15 @@ def main(argv=None):
     try:
         # Reference delays as the line bench measures them
         coarse, fine = NEW_CODE
-        codes = [OLD_CODE, (coarse, fine - 1), NEW_CODE, (coarse, fine + 1)]
+        idle_coarse, idle_fine = IDLE_CODE
+        codes = [OLD_CODE, (coarse, fine - 1), NEW_CODE, (coarse, fine + 1), (idle_coarse, idle_fine - 2)]
         rise, fall = run_codes(corner, workdir, TRIM, codes, "rollover_reference")
         reference = {"rise": rise[2], "fall": fall[2]}
         before = {"rise": rise[0], "fall": fall[0]}
         step = {"rise": (rise[3] - rise[1]) / 2, "fall": (fall[3] - fall[1]) / 2}
-        if min(step.values()) <= 0:
-            raise MeasurementError("fine step at the new code is not positive")
+        idle_step = {"rise": (rise[0] - rise[4]) / 2, "fall": (fall[0] - fall[4]) / 2}
+        if min(step.values()) <= 0 or min(idle_step.values()) <= 0:
+            raise MeasurementError("a fine step from the line bench is not positive")
 
         wave = rollover_run(corner, workdir)
         time = wave["time"] * 1e12
@@ -251,10 +257,11 @@ def main(argv=None):
 
         idle = idle_run(corner, workdir)
         idle_time = idle["time"] * 1e12
+        from_op = burst_delays(idle_time, idle["s_in"], idle["s_out"], level, FIRST_BURST * 1e3, GATE_CLOSE * 1e3)
         after_idle = burst_delays(idle_time, idle["s_in"], idle["s_out"], level, IDLE_BURST * 1e3 - 500.0,
                                   IDLE_STOP * 1e3)
-        idle_steps = first_edge_steps(after_idle, step)
-        idle_first = max(abs(after_idle[edge][0] - after_idle[edge][1:].mean()) for edge in ("rise", "fall"))
+        idle_steps = first_edge_steps(after_idle, idle_step)
+        op_steps = first_edge_steps(from_op, idle_step)
     except (SimulationError, MeasurementError) as failure:
         print(f"rollover bench failed: {failure}", file=sys.stderr)
         return 1
@@ -265,8 +272,10 @@ def main(argv=None):
     emit("delay_error_steps", float(error_steps))
     emit("before_error_ps", float(before_error))
     emit("fine_step_ps", float(min(step.values())))
-    emit("idle_first_edge_steps", idle_steps)
-    emit("idle_first_edge_ps", float(idle_first))
+    emit("idle_first_edge_steps", max(idle_steps, op_steps))
+    emit("idle_3us_first_edge_steps", idle_steps)
+    emit("idle_op_first_edge_steps", op_steps)
+    emit("idle_fine_step_ps", float(min(idle_step.values())))
     return 0
 
 

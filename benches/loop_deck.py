@@ -22,7 +22,7 @@ OUTPUTS = ([f"sel_{copy}{bit}" for copy in "abs" for bit in range(15, -1, -1)]
            + [f"rdata{bit}" for bit in range(15, -1, -1)])
 
 # Every copy inverts, so copy S's output falls on a rising strobe edge
-COPY_INVERTS = False
+COPY_INVERTS = True
 
 # Register port
 ADDR_CONTROL = 3

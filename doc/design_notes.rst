@@ -264,3 +264,20 @@ places breakpoints around the bursts. Breakpoints every 10 ps held the step
 near 1.6 ps, because ngspice cuts the step to a tenth of the breakpoint
 spacing, and the run took several minutes. A 25 ps spacing holds the step
 under 10 ps, as in the line bench.
+
+**First strobe edge after a long idle.** While the strobe gate is closed,
+copy S's input sits low and its fine line's IN node high. The unit nodes
+behind the NMOS switches then creep from VDD − Vth toward VDD, and the first
+falling IN edge of the next burst has more charge to move. At fine 4 the first
+edge after 3 µs of idle was 2.3 ps late, well inside a fine step, but at fine
+19 the first rising-input delay after 3 µs was 18 ps longer than the later
+edges of the burst (583.6 against 565.6 ps), and 23.6 ps longer from the
+operating point, which stands for an idle of any length. The falling input
+edge moved by less than 0.3 ps (rollover bench by hand at tt, inverting
+copies with split units before the TRIM1 change, schematic). The idle bursts
+of the rollover bench therefore run at fine 19, and the row takes the worse of
+the burst after 3 µs and the burst from the operating point. The same effect
+shows in the line bench, which measures each code after about 1 ns of idle: at
+coarse 3 its rising delay rose by 16 ps a step from fine 17 to 19. The fix
+belongs in the fine unit, which must hold its node at one level whether the
+copy runs or idles.

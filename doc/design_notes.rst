@@ -281,3 +281,16 @@ shows in the line bench, which measures each code after about 1 ns of idle: at
 coarse 3 its rising delay rose by 16 ps a step from fine 17 to 19. The fix
 belongs in the fine unit, which must hold its node at one level whether the
 copy runs or idles.
+
+**Loop after the review.** With inverting copies, split units, the master-path
+fit and the probe, the sign-off loop bench (``signoff sim`` at tt, ss and ff,
+27 update cycles, schematic) locked at every corner. The probe's lock equalled
+the fit's (positions 45, 15 and 83), and model and transistors both settled in
+9 update cycles (0 %, against 40 % at ff before). The quarter error was 6.0,
+12.0 and 4.0 ps at tt, ss and ff (24.5 ps at ss before), the wander 7.7, 16.4
+and 0.7 ps, and the power in continuous reads 1.62, 1.31 and 2.06 mW. The
+worst quarter error and wander come from the first rising strobe edge of each
+burst, which at ss was 10 to 12 ps late against 4.3 ps early for the later
+edges, after gaps of only two to three update cycles. That is the effect of
+the note above. CPU time was 45.2, 44.3 and 46.8 minutes, of which the fit
+took 3.4 to 3.8 and the probe 9.9 to 10.6, at 141 points a CK cycle.

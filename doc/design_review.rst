@@ -216,8 +216,8 @@ table below lists its findings on the model and the loop bench.
        deck's options and step, at the model's lock ± 4, and the model adds
        the difference to its copy sum.
      - loop bench at tt, ss and ff, row model_agreement
-       (``loop.settle_mismatch_pct``); the fit is kept under ``master`` in
-       the copy table of each run
+       (``loop.settle_mismatch_pct``, 0 % at every corner); the fit is kept
+       under ``master`` in the copy table of each run
    * - RV4
      - The whole loop takes about 35 CPU minutes a corner, over the 30 after
        which the two-run form serves.
@@ -225,15 +225,17 @@ table below lists its findings on the model and the loop bench.
      - KLU, reads inside the settling and the lock count, and 27 update
        cycles in place of 33. The step stays at 15 ps, since 25 ps moved the
        master by 8 ps.
-     - ``loop.cpu_minutes`` at tt, ss and ff, which counts the fit, the
-       probe and the loop run; still over 30 minutes, see the design notes
+     - ``loop.cpu_minutes`` at tt, ss and ff (45.2, 44.3 and 46.8), which
+       counts the fit, the probe and the loop run; still over 30 minutes, see
+       the design notes
    * - RV5
      - loop.analog_power_mw averages a window with some reads and some idle
        time.
      - moderate
      - The run ends on an unbroken read, the strobe's worst case, and the
        supply current is averaged over whole CK cycles of that read alone.
-     - loop bench at tt, row power_analog (``loop.analog_power_mw``)
+     - loop bench at tt, row power_analog (``loop.analog_power_mw``, 1.62 mW
+       at tt, 1.31 to 2.06 mW over the corners)
    * - RV7
      - After a long idle the half-unit capacitors of copy S may creep, so the
        first edge of a burst may differ from the rest.
@@ -288,9 +290,9 @@ on the trim logic and the loop bench.
      - Bursts overlap the settling and the lock count, so 27 update cycles
        serve. The fallback, where needed, runs ten update cycles started one
        code off lock.
-     - ``loop.cpu_minutes`` at tt, ss and ff; the fallback is not built,
-       because with the probe counted it would not come under 30 minutes
-       either
+     - ``loop.cpu_minutes`` at tt, ss and ff, 27 update cycles with lock at
+       update 20 from the start code; the fallback is not built, because with
+       the probe counted it would not come under 30 minutes either
    * - RC5
      - One code of disagreement between model and transistors moves the
        settling by 25 %, and a fit of copies A and B misses the receiver
@@ -299,5 +301,5 @@ on the trim logic and the loop bench.
      - A short run of the whole loop deck holds the master by override at
        the fit's lock ± 2 and reads pd_late. Model and transistors both start
        from the lowest code that reads late, four moves from the dither pair.
-     - loop bench at tt, ss and ff (``loop.lock_position`` against
-       ``loop.fit_lock_position``), row model_agreement
+     - loop bench at tt, ss and ff (``loop.lock_position`` equal to
+       ``loop.fit_lock_position`` at every corner), row model_agreement

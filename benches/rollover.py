@@ -169,8 +169,10 @@ def idle_run(corner, workdir):
         line_deck.copy_load("s", "s_out"),
     ])
     table = "idle.txt"
+    # Six digits would round the times after 3 us to a picosecond
     control = "\n".join([
         "save v(s_in) v(s_out)",
+        "set numdgt=12",
         f"tran 1n {IDLE_STOP:.3f}n 0 1n",
         f"wrdata {table} v(s_in) v(s_out)",
     ])

@@ -294,3 +294,14 @@ burst, which at ss was 10 to 12 ps late against 4.3 ps early for the later
 edges, after gaps of only two to three update cycles. That is the effect of
 the note above. CPU time was 45.2, 44.3 and 46.8 minutes, of which the fit
 took 3.4 to 3.8 and the probe 9.9 to 10.6, at 141 points a CK cycle.
+
+**Idle row missed.** The sign-off rollover bench (``signoff sim`` at tt, ss
+and ff, schematic) puts the first edge after idle at 1.44, 1.57 and 1.31 fine
+steps from the operating point and 1.10, 1.23 and 1.07 steps after 3 µs,
+against a limit of one step. The step is the line bench's rising step at fine
+19, which the same effect stretches (16.4 ps at tt against 4.7 ps for the
+falling edge), so the error counted in falling steps is near five. The runt
+and rollover delay rows are met (0 pulses, 0.16 to 0.21 steps). The first
+idle deck at tt stopped on repeated time points, because six digits in its
+data file round the times after 3 µs to a picosecond; it now writes twelve,
+and the three corners were run again with the same figures.

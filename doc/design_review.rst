@@ -240,10 +240,12 @@ table below lists its findings on the model and the loop bench.
      - After a long idle the half-unit capacitors of copy S may creep, so the
        first edge of a burst may differ from the rest.
      - moderate
-     - A burst after 3 µs with the strobe gate closed; its first edge must
-       lie within one fine step of the later edges of the burst.
+     - Bursts at fine 19 after 3 µs with the strobe gate closed and from
+       the operating point; the first edge must lie within one fine step of
+       the later edges of the burst.
      - rollover bench at tt, ss and ff, own row slave_idle_first_edge
-       (``rollover.idle_first_edge_steps``)
+       (``rollover.idle_first_edge_steps``), missed at 1.44, 1.57 and 1.31
+       steps; open, the fine unit must be changed (design notes)
 
 1.4 Review of the changed plan
 ==============================

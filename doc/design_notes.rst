@@ -298,3 +298,101 @@ by 30 %, so the loop bench uses 15 ps. In the first sign-off run the loop took
 That is over the 30 minutes after which the specification's two-run form may
 serve, and the two-run form is not built, so the transistor loop runs whole at
 every corner. The figures of the last run are in the table of results.
+
+**Singular matrix under KLU.** With ``.option klu`` the operating point of the
+loop deck prints a singular matrix at a flop's clock node and at one fine
+switch, then completes dynamic gmin stepping, and the transient runs on. The
+log filter of the benches treated the phrase as fatal. A singular matrix now
+fails a run only when gmin or source stepping failed after it, or when no
+analysis wrote data rows after the stepping, and the unit tests hold both
+cases.
+
+**Master delay from the copy rows.** The model's master delay was the sum of
+two copy delays from the line bench, which runs one copy at a 10 ps step. The
+loop runs copies A and B in series with their own pins and loads at a 15 ps
+step. The loop bench now measures the master on that path (rx_ck's output
+stage, copy A with its pin, copy B with the entry bus and bbpd's MO pin), at
+the loop deck's options and step and at the model's lock code ± 4, with both
+copies at one code. The result is stored under ``master`` in the copy table
+and corrects the model's sum. On the first-cut copies at tt the correction was
+10 to 19 ps, and the model's lock moved from position 40 to 39 (loop bench
+by hand, schematic).
+
+**Lock code from the whole deck.** A fit of copies A and B leaves out the
+receivers and the CK# path into the detector. Before the long run, a short run
+of the whole loop deck holds the master by override at the fit's lock ± 2, one
+code an update cycle, and reads pd_late over the last four CK cycles of each.
+The lowest code that reads late is the transistors' lock. The model's
+detector offset is moved only if the model's lock differs from it, and both
+start three codes above it, four moves from the lower code of the dither pair.
+At tt on the first-cut copies the probe read late from position 39, as the fit
+did, and the transistor loop and the model both settled in 9 update cycles
+from position 42 (loop bench by hand, schematic).
+
+**Run length and CPU time.** Read bursts now start at update cycles 13, 17
+and 20, inside the settling and the lock count, and the strobe reads without a
+break from cycle 23 to the end, so 27 update cycles serve in place of 33. With
+KLU, the first-cut loop deck at tt took 27.7 CPU minutes for 216 CK cycles at
+141 points a cycle, the probe 11.0 and the master-path fit 5.3 (13 codes of 5
+cycles, since cut to 9 codes of 4), about 41 minutes in all with the shorter
+fit (loop bench by hand, schematic). A 25 ps step cut the loop run to 20.1
+minutes at 92 points a cycle, but it lengthened the master by 8 ps and raised
+the quarter error from 6.7 to 10.0 ps, so the step stays at 15 ps. The loop
+run alone is near 30 minutes, and the probe, which the two-run form would
+also need to start one code off lock, costs another 11, so neither form comes
+under 30 CPU minutes a corner with the probe counted. The single run is kept at
+every corner.
+
+**Power at an unstated activity.** ``loop.analog_power_mw`` averaged the last
+40 % of the run, which held some reads and some idle time. It is now averaged
+over whole CK cycles of the unbroken read at the end of the run (29 cycles,
+the strobe toggling every half period with dqs_en open), the strobe's worst
+case. The first-cut copies drew 1.65 mW at tt (loop bench by hand, schematic).
+
+**Time step around a burst after a long idle.** The rollover bench's burst
+after 3 µs of idle runs with a 1 ns step ceiling and a pacing source that
+places breakpoints around the bursts. Breakpoints every 10 ps held the step
+near 1.6 ps, because ngspice cuts the step to a tenth of the breakpoint
+spacing, and the run took several minutes. A 25 ps spacing holds the step
+under 10 ps, as in the line bench.
+
+**First strobe edge after a long idle.** While the strobe gate is closed,
+copy S's input sits low and its fine line's IN node high. The unit nodes
+behind the NMOS switches then creep from VDD − Vth toward VDD, and the first
+falling IN edge of the next burst has more charge to move. At fine 4 the first
+edge after 3 µs of idle was 2.3 ps late, well inside a fine step, but at fine
+19 the first rising-input delay after 3 µs was 18 ps longer than the later
+edges of the burst (583.6 against 565.6 ps), and 23.6 ps longer from the
+operating point, which stands for an idle of any length. The falling input
+edge moved by less than 0.3 ps (rollover bench by hand at tt, inverting
+copies with split units before the TRIM1 change, schematic). The idle bursts
+of the rollover bench therefore run at fine 19, and the row takes the worse of
+the burst after 3 µs and the burst from the operating point. The same effect
+shows in the line bench, which measures each code after about 1 ns of idle: at
+coarse 3 its rising delay rose by 16 ps a step from fine 17 to 19. The fix
+belongs in the fine unit, which must hold its node at one level whether the
+copy runs or idles.
+
+**Loop after the review.** With inverting copies, split units, the master-path
+fit and the probe, the sign-off loop bench (``signoff sim`` at tt, ss and ff,
+27 update cycles, schematic) locked at every corner. The probe's lock equalled
+the fit's (positions 45, 15 and 83), and model and transistors both settled in
+9 update cycles (0 %, against 40 % at ff before). The quarter error was 6.0,
+12.0 and 4.0 ps at tt, ss and ff (24.5 ps at ss before), the wander 7.7, 16.4
+and 0.7 ps, and the power in continuous reads 1.62, 1.31 and 2.06 mW. The
+worst quarter error and wander come from the first rising strobe edge of each
+burst, which at ss was 10 to 12 ps late against 4.3 ps early for the later
+edges, after gaps of only two to three update cycles. That is the effect of
+the note above. CPU time was 45.2, 44.3 and 46.8 minutes, of which the fit
+took 3.4 to 3.8 and the probe 9.9 to 10.6, at 141 points a CK cycle.
+
+**Idle row missed.** The sign-off rollover bench (``signoff sim`` at tt, ss
+and ff, schematic) puts the first edge after idle at 1.44, 1.57 and 1.31 fine
+steps from the operating point and 1.10, 1.23 and 1.07 steps after 3 µs,
+against a limit of one step. The step is the line bench's rising step at fine
+19, which the same effect stretches (16.4 ps at tt against 4.7 ps for the
+falling edge), so the error counted in falling steps is near five. The runt
+and rollover delay rows are met (0 pulses, 0.16 to 0.21 steps). The first
+idle deck at tt stopped on repeated time points, because six digits in its
+data file round the times after 3 µs to a picosecond; it now writes twelve,
+and the three corners were run again with the same figures.

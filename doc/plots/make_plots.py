@@ -13,45 +13,33 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-RUNS = ROOT / "build" / "signoff" / "strobe_dll" / "spec"
 OUT = Path(__file__).resolve().parent
 
 
-def tuning_curve(table, out):
-    figure, (coarse_axis, fine_axis) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
-    for trim, rows in sorted(table["coarse"].items()):
-        coarse_axis.plot(range(16), rows["rise"], marker="o", markersize=3, label=f"trim {trim}")
-    coarse_axis.set_xlabel("coarse code (fine 0)")
-    coarse_axis.set_ylabel("copy delay, rising (ps)")
-    coarse_axis.grid(alpha=0.3)
-    coarse_axis.legend(fontsize=7)
+CASES = ROOT / "tests" / "cases"
+CORNER_TABLES = {"tt": "copy_table_tt_line.json", "ss": "copy_table_ss.json", "ff": "copy_table_ff.json"}
+COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
 
-    for trim, rows in sorted(table["fine"].items()):
-        fine_axis.plot(range(len(rows["rise"])), rows["rise"], marker=".", label=f"trim {trim}, rise")
-        fine_axis.plot(range(len(rows["fall"])), rows["fall"], linestyle="--", label=f"trim {trim}, fall")
-    fine_axis.set_xlabel(f"fine code (coarse {next(iter(table['fine'].values()))['coarse']})")
+
+def tuning_curves(tables, out, trim="01"):
+    """Copy delay against coarse and fine code at each corner, both input edges."""
+    figure, (coarse_axis, fine_axis) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=90)
+    for corner, table in tables.items():
+        for edge, style in (("rise", "-"), ("fall", "--")):
+            coarse = table["coarse"][trim][edge]
+            fine = table["fine"][trim][edge]
+            coarse_axis.plot(range(len(coarse)), coarse, style, color=COLOURS[corner], label=f"{corner}, {edge}")
+            fine_axis.plot(range(len(fine)), fine, style, color=COLOURS[corner], label=f"{corner}, {edge}")
+    coarse_axis.set_xlabel("coarse code (fine 0)")
+    coarse_axis.set_ylabel("copy delay (ps)")
+    coarse_axis.grid(alpha=0.3)
+    coarse_axis.legend(fontsize=6)
+    fine_coarse = next(iter(tables.values()))["fine"][trim]["coarse"]
+    fine_axis.set_xlabel(f"fine code (coarse {fine_coarse})")
     fine_axis.set_ylabel("copy delay (ps)")
     fine_axis.grid(alpha=0.3)
-    fine_axis.legend(fontsize=6)
-    figure.suptitle(f"Copy delay against code, {table['corner']}, schematic (line bench)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
-
-
-def lock_transient(result, model, out):
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    transistor = np.asarray(result["master"])
-    axis.step(range(transistor.size), transistor, where="post", label="transistor loop, master code")
-    axis.step(range(len(model)), model, where="post", linestyle="--", label="model, master code")
-    lock = np.asarray(result["lock"])
-    if lock.any():
-        axis.axvline(int(np.argmax(lock)), color="grey", linestyle=":", label="lock asserted")
-    axis.set_xlabel("update cycle from the start code")
-    axis.set_ylabel("master code (fine steps)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    axis.set_title("Lock transient at tt, 533 MHz, schematic (loop bench) and model", fontsize=9)
+    figure.suptitle(f"Copy delay against code, trim {trim}, rising and falling input, schematic (line bench)",
+                    fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
@@ -106,27 +94,10 @@ def lock_transient_reset(table_path, out, cycles=120):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the plots from a sign-off run.")
-    parser.add_argument("--runs", type=Path, default=RUNS)
-    parser.add_argument("--model-only", action="store_true", help="only the plots that a model run makes")
-    args = parser.parse_args(argv)
-
-    lock_transient_reset(ROOT / "tests" / "cases" / "copy_table_tt_line.json", OUT / "lock_transient_reset_tt.png")
-    if args.model_only:
-        return 0
-
-    line = args.runs / "line" / "tt" / "copy_table.json"
-    loop = args.runs / "loop" / "tt" / "loop_result.json"
-    model = args.runs / "loop" / "tt" / "model_step.json"
-    for path in (line, loop, model):
-        if not path.exists():
-            print(f"make_plots: {path} is missing; run the sign-off first", file=sys.stderr)
-            return 1
-
-    tuning_curve(json.loads(line.read_text()), OUT / "copy_delay_tt.png")
-    trajectory = json.loads(model.read_text())
-    positions = 16 * np.asarray(trajectory["series"]["coarse_a"]) + np.asarray(trajectory["series"]["fine_a"])
-    lock_transient(json.loads(loop.read_text()), positions, OUT / "lock_transient_tt.png")
+    argparse.ArgumentParser(description="Draw the tuning curves and the lock transient from reset.").parse_args(argv)
+    tables = {corner: json.loads((CASES / name).read_text()) for corner, name in CORNER_TABLES.items()}
+    tuning_curves(tables, OUT / "copy_delay_corners.png")
+    lock_transient_reset(CASES / CORNER_TABLES["tt"], OUT / "lock_transient_reset_tt.png")
     return 0
 
 

@@ -1,6 +1,6 @@
 # thresh-strobe
 
-thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-class controller PHY in IHP SG13G2 (sg13_lv devices, 1.2 V ± 5 %, −40 to 105 °C). It takes the differential controller clock CK at 400 to 533 MHz and delays the incoming strobe by a quarter period (625 to 469 ps). Two identical delay copies in series are locked by a bang-bang loop to half a period against CK#, and a third copy at the same code gives the quarter period, so the intrinsic delay of a copy cancels. Each copy is an entry-point line of 16 NAND2-pair coarse stages from kit standard cells, followed by a fine line of 20 thermometer-coded MOS-capacitor loads with two trim bits. The logic (dll_ctrl) runs on CK/8.
+thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-class controller PHY in IHP SG13G2 (sg13_lv devices, 1.2 V ± 5 %, −40 to 105 °C). It takes the differential controller clock CK at 400 to 533 MHz and delays the incoming strobe by a quarter period (625 to 469 ps). Two identical delay copies in series are locked by a bang-bang loop to half a period against CK#, and a third copy at the same code gives the quarter period, so the intrinsic delay of a copy cancels. Each copy inverts, so a master edge crosses one copy on its rising input and the other on its falling input, and the loop sets the mean of the two to a quarter period. Each copy is an entry-point line of 16 NAND2-pair coarse stages from kit standard cells, followed by a fine line of 20 thermometer-coded units, each split into a MOS-capacitor load on the fine pair's input and one on its middle node, with two trim bits. The logic (dll_ctrl) runs on CK/8. From reset it searches the coarse code, then the fine code, trims the fine range to one coarse step and tracks with a 4-vote majority filter.
 
 ```
  CK_P,CK_N ──► rx_ck ──CK──┬──► copy A ──► copy B ──MO──► bbpd ◄──CKB,CKS── rx_ckb ◄── CK_N,CK_P (swapped)
@@ -11,41 +11,47 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-Every figure below comes from the second whole sign-off run on a clean clone (`.ci/run`, 2026-12-20), on the schematic with estimated wire loads, except where a row names the model. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C).
+The figures below come from runs of the benches with `signoff sim` at each corner on the schematic with estimated wire loads, on the circuits and logic of this version, except where a row names the model. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). The line-bench figures were run by hand (`benches/line.py --corner X`), the loop and rollover figures by `signoff sim` on the same circuits, and the model figures are from the model run on the line bench's copy tables.
 
 | Row (specification's limit) | Bench | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Copy delay at code 0 (≤ 429 ps) | line | 297.4 | 419.4 | 217.0 | met |
-| Copy delay at top code (≥ 665 ps) | line | 1430 | 2000 | 1057 | met |
-| Coarse step, min / max (38 to 115 ps) | line | 69.3 / 71.1 | 97.0 / 99.4 | 51.4 / 52.7 | met |
-| Trimmed fine range over a coarse step (0.85 to 1.15) | line | 0.949 | 1.027 | 0.961 | met |
-| Quarter error at the 400 MHz lock code (≤ 20 ps) | line | 9.9 | 14.0 | 5.7 | met |
-| Fine-line DNL (stretch, ≤ 0.5 LSB) | line | 0.79 | 0.79 | 0.81 | missed |
+| Copy delay at code 0 (≤ 429 ps) | line | 268.2 | 380.2 | 196.8 | met |
+| Copy delay at top code (≥ 665 ps) | line | 1410 | 1971 | 1038 | met |
+| Coarse step, min / max (38 to 115 ps) | line | 69.3 / 71.1 | 97.0 / 99.4 | 51.3 / 52.7 | met |
+| Trimmed fine range over a coarse step (0.85 to 1.15) | line | 1.056 | 0.951 | 0.955 | met |
+| Quarter error at the 400 MHz lock code, rise / fall (≤ 20 ps) | line | 2.39 / 0.83 | 2.89 / 0.92 | 2.94 / 3.92 | met |
+| Fine-line DNL (stretch, ≤ 0.5 LSB) | line | 0.094 | 0.097 | 0.100 | met |
 | Transistor loop locks and holds lock, 533 MHz | loop | yes | yes | yes | met |
-| Quarter error in lock, 533 MHz (≤ 20 ps) | loop | 11.0 | 24.5 | 12.3 | missed at ss |
-| Slave wander in lock (≤ 35 ps p-p) | loop | 0.58 | 1.00 | 0.84 | met |
-| Model against transistors, settling (≤ 20 %) | loop and model | 0 | 0 | 40 | missed at ff |
-| Analog power in lock, 533 MHz (stretch) | loop | 1.04 mW | 0.81 mW | 1.39 mW | recorded |
-| Settling from two coarse steps (≤ 150 update cycles) | model | 96 | 96 | 96 | met |
+| Quarter error in lock, 533 MHz, rise / fall (≤ 20 ps) | loop | 6.03 / 2.30 | 12.04 / 2.21 | 4.03 / 0.84 | met |
+| Slave wander in lock (≤ 35 ps p-p) | loop | 7.68 | 16.39 | 0.69 | met |
+| Model against transistors, settling (≤ 20 %) | loop and model | 0 | 0 | 0 | met |
+| Analog power in continuous reads, 533 MHz (stretch) | loop | 1.62 mW | 1.31 mW | 2.06 mW | recorded |
+| Lock from reset with trim, 400 MHz (≤ 4 µs) | model | 1.76 | 1.68 | 1.80 | met |
 | Outputs unknown after reset | logic | 0 | | | met |
-| Slave mismatch, lock time, random jitter, logic bench and flow | | | | | not built |
+| Failed logic-bench cases, failing trim included | logic | 0 | | | met |
+| Slave mismatch, random jitter, flow, power total | | | | | not built |
 
-The project's own rows, from the same run or from `signoff sim` at each corner on the same circuit, are listed below.
+The project's own rows, from the same runs, are listed below.
 
 | Own row (bar) | Bench | tt | ss | ff |
 |---|---|---|---|---|
+| Copy rise-fall difference, every code and trim (≤ 8 ps) | line | 5.20 | 6.01 | 7.92 |
+| Largest fine step at the kept trim (≤ 7.3 ps) | line | 4.78 | 6.30 | 3.46 |
+| 533 MHz lock above code 0, least over trims (≥ 9 fine steps) | line | 45.6 | 14.6 | 84.0 |
+| Cold start at 533 MHz locks with the trim accepted (1) | model | 1 | 1 | 1 |
 | Failed dll_ctrl tracking cases (0) | logic | 0 | | |
 | Runt pulses after a slave rollover (0) | rollover | 0 | 0 | 0 |
-| Slave delay after a rollover (≤ 1 fine step) | rollover | 0.07 | 0.09 | 0.05 |
+| Slave delay after a rollover (≤ 1 fine step) | rollover | 0.19 | 0.21 | 0.16 |
+| First slave edge after 3 µs of idle (≤ 1 fine step) | rollover | 1.44 | 1.57 | 1.31 |
 | CK to CK# receiver skew (±3 ps) | ck_rx | 1.28 | 1.70 | 0.98 |
 | Detector decisions right at ±5 and ±800 ps (4) | bbpd | 4 | 4 | 4 |
-| Detector flip skew (±6 ps) | bbpd | −2.3 | −3.3 | −1.3 |
+| Detector flip skew (±6 ps) | bbpd | −2.30 | −3.82 | −1.77 |
 
-The transistor loop starts four master fine steps above its dither pair, and its master code follows the model's code for code at tt and ss. It takes 35 CPU minutes a corner for 33 update cycles at 140 time points a CK cycle. Everything not met stands in signoff/pending with its reason.
+The first slave edge after a long idle is missed at every corner, because the NMOS-switched unit nodes on the fine pair's input creep toward VDD while copy S idles; it stands in signoff/pending. The transistor loop starts four master fine steps from the lock code that a short probe of the whole loop deck finds, runs 27 update cycles and takes 44 to 47 CPU minutes a corner, including the master-path fit and the probe. Everything not met stands in signoff/pending with its reason.
 
-![Copy delay against code](doc/plots/copy_delay_tt.png)
+![Copy delay against code](doc/plots/copy_delay_corners.png)
 
-![Lock transient](doc/plots/lock_transient_tt.png)
+![Lock from reset](doc/plots/lock_transient_reset_tt.png)
 
 ## 2 Commands
 
@@ -57,7 +63,7 @@ The tests are the unit tests followed by the whole sign-off run:
 
     make test
 
-`make sweeps` renews the device tables in sweeps/tables, and `make plots` redraws the plots in doc/plots from the last sign-off run.
+`make sweeps` renews the device tables in sweeps/tables, and `make plots` redraws the plots in doc/plots from the copy tables in tests/cases and a model run. `make crossings` runs each block's shortest bench at the crossed corners (outside CI) and writes the figures to doc/crossings_figures.rst.
 
 ## 3 Tools
 

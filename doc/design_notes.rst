@@ -121,6 +121,31 @@ and 1.277 at ff (line bench, schematic).
 the ff operating point failed in gmin and source stepping, and the line bench
 stopped. A node set on the idle levels of the copy pins lets it converge.
 
+**Restoring the IN unit nodes.** The first edge after a long idle was late
+by 1.44, 1.57 and 1.31 fine steps at tt, ss and ff (rollover bench, row
+slave_idle_first_edge, schematic), because the IN unit nodes creep from
+VDD − Vth to VDD while copy S idles. A minimum PMOS from VDD to each IN node
+with its gate on MID (XRI) holds the node at VDD whenever IN is high. Alone,
+it brought the idle figure to 0.032 steps at ss, but it acts as a keeper on
+IN through the switch until MID rises. The rising-input fine step then grew
+from 5.1 to 5.8 ps to between 7.4 and 13.9 ps, and the copy's rise-fall
+difference reached 107 ps at fine 20 (line bench, ss, trim 00, schematic).
+A PMOS from VDD to each MID node with its gate on IN (XRM) pulls MID up as
+soon as IN starts to fall and ends that fight early. The MID nodes pass 0
+fully and copy S idles with MID low, so XRM is not needed against the idle.
+With both at minimum size the rise-fall difference still grew from 1.4 to
+14.0 ps over the fine codes at ss (trim 00) and reached 10.0 ps at ff. A
+longer XRI loads MID and made it worse (16.6 ps at 0.25 µm, 22.2 ps at 0.4
+µm, ss, trim 00). XRM at 0.3 µm flattens trim 00 at ss (4.5 to −0.7 ps),
+but the difference falls to −14.1 ps at trim 11 and rises to 11.7 ps at ff
+(trim 00). The fixed gate load of the 40 devices on IN and MID also raised
+the ss code-0 delay from 380.2 to 423.6 ps, which leaves the 533 MHz lock
+7.96 steps from code 0 against 14.55 before (line bench, ss, schematic). With
+that circuit the idle row read 0.065 and 0.034 steps at ss and ff, but the
+rollover delay row missed at 1.17 and 1.20 steps (rollover bench, schematic).
+The restore is therefore not kept, and the unit needs a restore that neither
+fights IN nor loads IN and MID at every code.
+
 1.3 Receivers and detector
 ==========================
 

@@ -421,3 +421,52 @@ and rollover delay rows are met (0 pulses, 0.16 to 0.21 steps). The first
 idle deck at tt stopped on repeated time points, because six digits in its
 data file round the times after 3 µs to a picosecond; it now writes twelve,
 and the three corners were run again with the same figures.
+
+1.6 Crossed corners
+===================
+
+Each block's shortest bench was run once at four crossed corners with
+``make crossings`` (``signoff sim`` of benches/crossings/crossings.toml,
+schematic, the circuits of this version): ss at −40 °C and 1.14 V with slow
+passives (ss_cold), ff at 105 °C and 1.14 V with fast passives (ff_hot_low),
+ss at 105 °C and 1.14 V with fast passives (ss_fast_passives), and ff at
+−40 °C and 1.26 V with slow passives (ff_slow_passives). The figures are in
+doc/crossings_figures.rst, which the target writes. They were read against the
+specification's rows and the own rows as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - Bench
+     - Corner
+     - Reading
+   * - line
+     - ff_hot_low
+     - The copy's rise-fall difference is 16.85 ps against the own row's
+       8 ps. The fine pair's XN1 was centred at 1.37 µm on the three sign-off
+       corners, where the difference spans 5.2 to 7.9 ps, and the cause at this
+       corner was not analysed further. Every other line figure holds (code 0 251.3 ps,
+       coarse step 65.2 to 66.7 ps, ratio 1.043, quarter error 8.79 ps).
+   * - line
+     - ff_slow_passives
+     - The rise-fall difference is 8.01 ps, 0.01 ps over the own row. Every
+       other line figure holds.
+   * - line
+     - ss_fast_passives
+     - Every figure holds (code 0 372.0 ps, coarse step 96.1 to 98.5 ps, ratio
+       0.958, rise-fall 6.15 ps, 533 MHz lock 15.97 steps above code 0).
+   * - line
+     - ss_cold
+     - The run stopped at its 45-minute limit while the machine carried the
+       sign-off run and other benches. The limit of the crossing bench was
+       raised to 90 minutes and the corner run again alone.
+   * - ck_rx, div8, out_buf, bbpd
+     - all four
+     - Every figure holds: receiver skew 0.97 to 1.73 ps, division by 8 with
+       a duty of 49.8 to 49.9 %, four right detector decisions with the flip at
+       −4.37 to −1.27 ps.
+
+The copy's rise-fall difference at the fast crossings stands in
+signoff/pending as the crossing case of the own row copy_rise_fall, because
+one XN1 width cannot centre it at every corner (section 1.2).

@@ -459,8 +459,10 @@ specification's rows and the own rows as listed below.
    * - line
      - ss_cold
      - The run stopped at its 45-minute limit while the machine carried the
-       sign-off run and other benches. The limit of the crossing bench was
-       raised to 90 minutes and the corner run again alone.
+       sign-off run and other benches, so this corner has no line figure. The
+       limit of the crossing bench was raised to 90 minutes, and a second run
+       of this corner was stopped unfinished to free the machine for the
+       sign-off run, so the case stands in signoff/pending.
    * - ck_rx, div8, out_buf, bbpd
      - all four
      - Every figure holds: receiver skew 0.97 to 1.73 ps, division by 8 with
@@ -470,3 +472,11 @@ specification's rows and the own rows as listed below.
 The copy's rise-fall difference at the fast crossings stands in
 signoff/pending as the crossing case of the own row copy_rise_fall, because
 one XN1 width cannot centre it at every corner (section 1.2).
+
+**Bench time limits under load.** In a whole sign-off run on a clean clone
+that shared the machine with the crossings and a circuit trial (a load of
+about 15 on 8 cores), the line bench at tt and ff and the model bench at tt
+and ss stopped at their 45 and 40-minute limits. The model bench now measures
+all four trims, and the line bench runs its decks one after another under
+signoff. Their limits were raised to 90 and 80 minutes, and the sign-off run
+was started again on an otherwise idle machine.

@@ -11,7 +11,7 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-The figures below come from runs of the benches with `signoff sim` at each corner on the schematic with estimated wire loads, on the circuits and logic of this version, except where a row names the model. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). The line-bench figures were run by hand (`benches/line.py --corner X`), the loop and rollover figures by `signoff sim` on the same circuits, and the model figures are from the model run on the line bench's copy tables.
+The figures below come from the whole sign-off run on a clean clone (`.ci/run` on 2026-12-21, on the commit before this table, with the same circuits, logic and benches), on the schematic with estimated wire loads, except where a row names the model. The loop rows come from `signoff sim` runs of the loop bench at each corner on the same circuits and logic (2026-12-21), because the loop benches of that whole run had not finished when the table was written. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C).
 
 | Row (specification's limit) | Bench | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -26,12 +26,13 @@ The figures below come from runs of the benches with `signoff sim` at each corne
 | Slave wander in lock (≤ 35 ps p-p) | loop | 7.68 | 16.39 | 0.69 | met |
 | Model against transistors, settling (≤ 20 %) | loop and model | 0 | 0 | 0 | met |
 | Analog power in continuous reads, 533 MHz (stretch) | loop | 1.62 mW | 1.31 mW | 2.06 mW | recorded |
+| Settling from two coarse steps (≤ 150 update cycles) | model | 96 | 96 | 96 | met |
 | Lock from reset with trim, 400 MHz (≤ 4 µs) | model | 1.76 | 1.68 | 1.80 | met |
 | Outputs unknown after reset | logic | 0 | | | met |
 | Failed logic-bench cases, failing trim included | logic | 0 | | | met |
 | Slave mismatch, random jitter, flow, power total | | | | | not built |
 
-The project's own rows, from the same runs, are listed below.
+The project's own rows, from the same whole run, are listed below.
 
 | Own row (bar) | Bench | tt | ss | ff |
 |---|---|---|---|---|
@@ -47,7 +48,7 @@ The project's own rows, from the same runs, are listed below.
 | Detector decisions right at ±5 and ±800 ps (4) | bbpd | 4 | 4 | 4 |
 | Detector flip skew (±6 ps) | bbpd | −2.30 | −3.82 | −1.77 |
 
-The first slave edge after a long idle is missed at every corner, because the NMOS-switched unit nodes on the fine pair's input creep toward VDD while copy S idles; it stands in signoff/pending. The transistor loop starts four master fine steps from the lock code that a short probe of the whole loop deck finds, runs 27 update cycles and takes 44 to 47 CPU minutes a corner, including the master-path fit and the probe. Everything not met stands in signoff/pending with its reason.
+The first slave edge after a long idle is missed at every corner, because the NMOS-switched unit nodes on the fine pair's input creep toward VDD while copy S idles; it stands in signoff/pending. The transistor loop starts four master fine steps from the lock code that a short probe of the whole loop deck finds, runs 27 update cycles and takes 44 to 47 CPU minutes a corner, including the master-path fit and the probe. At the crossed corners (`make crossings`, run once outside CI) the copy's rise-fall difference misses its own row at ff with 1.14 V and 105 °C (16.85 ps), and the line bench at ss and −40 °C gave no figure; both are listed. Everything not met stands in signoff/pending with its reason.
 
 ![Copy delay against code](doc/plots/copy_delay_corners.png)
 

@@ -5,6 +5,7 @@ import argparse
 import json
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,18 +42,30 @@ SAMPLE_AFTER_EDGE_PS = 1000.0
 # Blocks and model
 # ----------------------------------------------------------------------------
 
-def measure_blocks(corner, workdir):
-    table = line.copy_table(corner, workdir / "line", reduced=True)
+def measure_blocks(corner, workdir, all_trims=False):
+    """Copy table, detector offset and, with all_trims, the trims the reduced table leaves out.
+
+    The three block runs are independent, so they go side by side, two
+    ngspice processes for each table and one for the detector chain.
+    """
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        table = pool.submit(line.copy_table, corner, workdir / "line", reduced=True, jobs=2)
+        offset = pool.submit(bbpd.detector_offset, corner, workdir / "bbpd")
+        extra = None
+        if all_trims:
+            missing = tuple(trim for trim in line.TRIMS if trim not in line.REDUCED_TRIMS)
+            extra = pool.submit(line.copy_table, corner, workdir / "line_trims", reduced=True, trims=missing, jobs=2)
+        table, offset = table.result(), offset.result()
+        extra = extra.result() if extra else None
     (workdir / "copy_table.json").write_text(json.dumps(table, indent=1))
-    offset = bbpd.detector_offset(corner, workdir / "bbpd")
-    return CopyTable(table), offset
+    return CopyTable(table), offset, extra
 
 
-def model_figures(table, offset, workdir, corner=None):
+def model_figures(table, offset, workdir, corner=None, extra=None):
     """Model figures: settling, and with a corner the lock from reset and the cold start.
 
-    The trim needs all four settings, so trims that the block runs left out
-    are measured here on the line bench.
+    The trim needs all four settings. Trims missing from the table come from
+    extra, a table of them already measured, or else from the line bench here.
     """
     worst, runs = model_loop.settle_from_two_coarse_steps(table, offset, workdir=workdir / "settle")
     for name, trajectory in runs.items():
@@ -63,7 +76,8 @@ def model_figures(table, offset, workdir, corner=None):
 
     missing = tuple(trim for trim in ("00", "01", "10", "11") if trim not in table.trims)
     if missing:
-        extra = line.copy_table(corner, workdir / "line_trims", reduced=True, trims=missing)
+        if extra is None or any(trim not in extra["fine"] for trim in missing):
+            extra = line.copy_table(corner, workdir / "line_trims", reduced=True, trims=missing)
         data = table.data
         for part in ("coarse", "fine"):
             data[part].update({trim: extra[part][trim] for trim in missing})
@@ -207,8 +221,9 @@ def main():
     workdir = Path(corner.workdir).resolve()
 
     try:
-        table, offset = measure_blocks(corner, workdir)
-        model_rows = model_figures(table, offset, workdir, corner if arguments.mode == "model" else None)
+        model_mode = arguments.mode == "model"
+        table, offset, extra = measure_blocks(corner, workdir, all_trims=model_mode)
+        model_rows = model_figures(table, offset, workdir, corner if model_mode else None, extra)
         if arguments.mode == "model":
             for name, value in model_rows.items():
                 emit(name, value)

@@ -13,9 +13,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 
-.PHONY: all venv rtl sweeps unit test signoff loop-tt crossings plots clean
+.PHONY: all venv rtl layout layout-plot sweeps unit test signoff loop-tt crossings plots clean
 
-all: venv rtl
+all: venv rtl layout
 
 # ---------------------------------------------------------------- python ----
 
@@ -33,6 +33,13 @@ rtl: build/rtl/dll_ctrl.vvp
 build/rtl/dll_ctrl.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s dll_ctrl_cosim $(RTL)
+
+# ---------------------------------------------------------------- layout ----
+
+layout: build/gds/fine_line.gds
+
+build/gds/fine_line.gds: layout/fine_line.py $(VENV)/.done
+	$(PY) layout/fine_line.py -o $@
 
 # ---------------------------------------------------------------- sweeps ----
 

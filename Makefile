@@ -41,6 +41,13 @@ layout: build/gds/fine_line.gds
 build/gds/fine_line.gds: layout/fine_line.py $(VENV)/.done
 	$(PY) layout/fine_line.py -o $@
 
+# Needs klayout on the path; the PNG is committed
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+		-rd gds=build/gds/fine_line.gds \
+		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+		-rd png=doc/plots/fine_line_layout.png -r layout/plot_layout.py
+
 # ---------------------------------------------------------------- sweeps ----
 
 sweeps: venv

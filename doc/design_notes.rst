@@ -7,8 +7,9 @@
 =================
 
 Each note is a failure met while the blocks and benches were built, with its
-cause and the fix taken. Figures name the run that gave them. All of them are
-schematic figures, because no block is drawn yet.
+cause and the fix taken. Figures name the run that gave them. Sections 1.1 to
+1.6 give schematic figures. Section 1.7 covers the drawn fine line, whose
+figures come from its extracted layout.
 
 1.1 Device sweeps
 =================
@@ -480,3 +481,146 @@ and ss stopped at their 45 and 40-minute limits. The model bench now measures
 all four trims, and the line bench runs its decks one after another under
 signoff. Their limits were raised to 90 and 80 minutes, and the sign-off run
 was started again on an otherwise idle machine.
+
+1.7 Drawn fine line
+===================
+
+The fine line is drawn by layout/fine_line.py with gdstk, and ``make layout``
+writes build/gds/fine_line.gds. Every device is drawn as rectangles on the
+kit's layers, with the rule values of the kit's KLayout deck, on the 5 nm grid.
+
+**Floorplan.** The 20 load units stand side by side on a 1.30 µm pitch. Each
+unit is a column with its IN half above a substrate tie row on VSS and its MID
+half mirrored below it. A half is one vertical Activ strip with four gates in
+series, which are XTB (TRIM1), XTA (TRIM0), XC (VDD) and XS (FINEk) from the
+tie row outward, and the bus contact at the outer end. The channels are 0.15
+and 0.205 µm wide, so the Activ widens to a 0.30 µm square at every contact,
+as the kit's PCell draws a narrow device. A minimum-width Metal1 riser joins
+the four inner contacts and forms the unit node. Each bused gate has its poly
+contact on the unit's right side, with Via1 onto a Metal2 bus that runs
+straight along the row at the height of that gate. FINEk is a Metal1 line on
+the unit's left that joins the two switch gates. IN and MID are 0.2 µm Metal2
+buses at the outer ends of the strips, so every unit sees the same wiring.
+Right of the units, four Metal1 straps join the two halves' TRIM1, TRIM0 and
+VDD buses and take VSS from the tie row to the rail of the inverter pair. The
+inverter pair sits at the right end with the fingers of the schematic (XN1 and
+XP1 two, XN2 four, XP2 eight). Each inverter has one gate bar between its NMOS
+and PMOS, and the pair shares an NWell with an N+ tie rail on VDD and a
+substrate tie rail on VSS.
+
+The dimensions of the drawn block are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Item
+     - Value
+   * - Cell outline
+     - 35.72 × 7.325 µm
+   * - Unit pitch
+     - 1.30 µm
+   * - IN and MID buses (Metal2)
+     - 0.20 µm wide, 28.7 µm (IN, with a 5.5 µm drop to XN1 and XP1) and 29.5 µm (MID)
+   * - Gate buses (Metal2), six
+     - 0.20 µm wide
+   * - Unit node riser and FINE lines (Metal1)
+     - 0.16 µm wide
+   * - Straps (Metal1)
+     - 0.30 µm wide
+
+Every port is labelled on metal in the top cell, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Port
+     - Layer
+     - Place
+   * - IN
+     - Metal2
+     - left end of the IN bus
+   * - FINE0 to FINE19
+     - Metal1
+     - upper end of each unit's FINE line
+   * - TRIM0, TRIM1
+     - Metal1
+     - their straps
+   * - OUT
+     - Metal2
+     - over the drains of XN2 and XP2
+   * - VDD, VSS
+     - Metal1
+     - right end of the inverter pair's tie rails
+
+**Schematic for LVS.** The wire-load capacitors Cw_in, Cw_mid and Cw_out were
+removed from spice/fine_line.spice, because an ideal capacitor fails LVS and
+the extraction now carries the wiring. The 0.206 µm widths of XCI, XTAI and
+XTBI are off the 5 nm grid and became 0.205 µm, with as, ad, ps and pd
+recomputed for the same 0.34 µm diffusion. This is 0.5 % less width, within
+the 1 % that LVS allows, and no other device changed.
+
+**Checks and figures.** The figures below come from ``signoff run
+signoff/fine_line.toml`` with ``--only drc``, ``--only lvs`` and ``--only
+pex``, then ``signoff extract``, on 2026-12-21 with the layout script of
+commit 2a95f48 (extracted layout, capacitance only). The net totals are the
+sums of every extracted capacitor on the net, from ``layout/net_caps.py``. The
+estimates are the wire loads that the schematic carried at wire = 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Extracted
+     - Estimate
+   * - DRC errors (kit deck, antenna and density rules not run)
+     - 0
+     -
+   * - LVS (Magic and netgen)
+     - match, 190 devices
+     -
+   * - fine_line.area_um2
+     - 261.65 µm²
+     -
+   * - fine_line.wiring_fF (all nets)
+     - 91.1 fF
+     -
+   * - IN
+     - 5.53 fF
+     - 3 fF
+   * - MID
+     - 7.04 fF
+     - 3 fF
+   * - OUT
+     - 1.98 fF
+     - 0.5 fF
+
+IN and MID carry about twice the estimate. IN has 2.13 fF to VSS and 1.98 fF
+to VDD, and the rest goes to the FINE lines, the unit nodes and MID. MID also
+carries the gate bars and fingers of XN2 and XP2 and the drain lines of XN1
+and XP1. OUT has 1.28 fF to VDD, where its Metal2 crosses the source lines of
+XP2 and its drain lines run beside them, and 0.47 fF to VSS. No bench was run
+on the extracted netlist in this work.
+
+**Contacts on the gates of the inverter pair.** The first DRC run found 58
+Cnt.j errors (contact on gate poly over Activ) and 4 Act.c errors in the
+inverter pair. The finger pitch had been written as the contact and its two
+gate spacings, 0.38 µm, without the gate length, so the source and drain
+contacts landed on the gates. The pitch is now the gate length plus the
+contact and both spacings, 0.51 µm, and DRC is clean.
+
+**Trim pins off their metal.** The same run found two Pin.e errors, because
+the TRIM0 and TRIM1 pin shapes were drawn just above the top of their
+straps. The pins now lie on the straps.
+
+**FINE lines across IN.** In the first extraction (same checks, layout before
+commit 2a95f48) the FINE lines ran to the top edge of the block, across the
+IN bus, and IN carried 7.44 fF, of which 2.6 fF went to the twenty FINE lines.
+The FINE lines now end at the IN switch gate, which brought IN to 5.53 fF.
+Moving the IN and MID buses 0.4 µm further out, with a longer Metal1 riser to
+each bus contact, was also tried (Magic extraction of that variant) and gave
+IN 5.42 fF. The change was not kept for 0.1 fF.
+
+LVS matched at its first run.

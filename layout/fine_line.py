@@ -54,7 +54,7 @@ PAD = CONT_SIZE + 2 * CONT_IN_ACTIV
 # ----------------------------------------------------------------------------
 
 UNITS      = 20
-UNIT_PITCH = 1300
+UNIT_PITCH = 1650
 
 # Gates from the tie row outward as (net, length, width); the bus pad comes
 # last. These are XTB, XTA, XC and XS of a unit in spice/fine_line.spice.
@@ -63,8 +63,12 @@ IN_HALF  = [("TRIM1", 360, 205), ("TRIM0", 210, 205), ("VDD", 400, 205),
 MID_HALF = [("TRIM1", 200, 150), ("TRIM0", 130, 150), ("VDD", 220, 150),
             ("FINE", 130, 150)]
 
+# The FINE line and the gate contacts stand 0.3 and 0.1 um further from the
+# unit node riser than the rules need, because every fF on a unit node adds
+# to the fine step (0.87 fF per node at the rule spacings, 0.51 fF here).
+FINE_X      = -300     # FINE line, left edge
 STRIP_X     = 300      # strip Activ, left edge
-GATE_CONT_X = 800      # contact of a bused gate, left edge
+GATE_CONT_X = 900      # contact of a bused gate, left edge
 TIE_LOW, TIE_HIGH = -PAD // 2, PAD // 2
 
 # ----------------------------------------------------------------------------
@@ -72,7 +76,9 @@ TIE_LOW, TIE_HIGH = -PAD // 2, PAD // 2
 # ----------------------------------------------------------------------------
 
 STRAP_WIDTH = 300
-STRAP_X = {"VSS": 26000, "TRIM1": 26600, "TRIM0": 27200, "VDD": 27800}
+ARRAY_END = (UNITS - 1) * UNIT_PITCH + GATE_CONT_X + CONT_SIZE + 75
+STRAP_X = {net: ARRAY_END + 265 + 600 * index
+           for index, net in enumerate(("VSS", "TRIM1", "TRIM0", "VDD"))}
 
 # ----------------------------------------------------------------------------
 # Inverter pair
@@ -80,7 +86,7 @@ STRAP_X = {"VSS": 26000, "TRIM1": 26600, "TRIM0": 27200, "VDD": 27800}
 
 # (fingers, finger width) of XN1, XP1, XN2 and XP2
 INVERTERS = [((2, 685), (2, 2500)), ((4, 975), (8, 1500))]
-INVERTER_X  = [29000, 30800]
+INVERTER_X  = [STRAP_X["VDD"] + 1200, STRAP_X["VDD"] + 3000]
 GATE_LENGTH = 130
 FINGER_PITCH = GATE_LENGTH + 2 * CONT_TO_GATE + CONT_SIZE
 N_BOTTOM    = -3050
@@ -170,10 +176,11 @@ def draw_half(drawing, x, pads, rows):
     for net, _, width, low, high in rows:
         centre = (low + high) // 2
         if net == "FINE":
-            drawing.rect(GATPOLY, x - CONT_IN_POLY, centre - PAD // 2,
-                         x + CONT_SIZE + CONT_IN_POLY, centre + PAD // 2)
-            drawing.rect(GATPOLY, x, low, left + width + POLY_ENDCAP, high)
-            drawing.cont(x, centre - CONT_SIZE // 2)
+            fine = x + FINE_X
+            drawing.rect(GATPOLY, fine - CONT_IN_POLY, centre - PAD // 2,
+                         fine + CONT_SIZE + CONT_IN_POLY, centre + PAD // 2)
+            drawing.rect(GATPOLY, fine, low, left + width + POLY_ENDCAP, high)
+            drawing.cont(fine, centre - CONT_SIZE // 2)
             continue
         pad_left = x + GATE_CONT_X - CONT_IN_POLY
         tall = max(high - low, PAD)
@@ -203,19 +210,20 @@ def draw_units(drawing):
 
         # FINE joins the two switch gates. It stops short of the IN bus,
         # because twenty crossings added 2.6 fF to IN.
-        drawing.rect(METAL1, x, fine_low, x + CONT_SIZE, fine_high)
-        drawing.pin(METAL1_PIN, f"FINE{index}", x, fine_high - 300, x + CONT_SIZE, fine_high)
+        fine = x + FINE_X
+        drawing.rect(METAL1, fine, fine_low, fine + CONT_SIZE, fine_high)
+        drawing.pin(METAL1_PIN, f"FINE{index}", fine, fine_high - 300, fine + CONT_SIZE, fine_high)
 
         # substrate tie contacts and their via to VSS
         drawing.cont(x + 400, -CONT_SIZE // 2)
-        drawing.cont(x + 780, -CONT_SIZE // 2)
-        drawing.rect(METAL1, x + 345, -145, x + 1000, 145)
+        drawing.cont(x + GATE_CONT_X - 20, -CONT_SIZE // 2)
+        drawing.rect(METAL1, x + 345, -145, x + GATE_CONT_X + 200, 145)
         drawing.via(x + 620, 0)
 
     # substrate tie row
-    right = (UNITS - 1) * UNIT_PITCH + 1100
-    drawing.rect(ACTIV, -200, TIE_LOW, right, TIE_HIGH)
-    drawing.rect(PSD, -200 - PSD_OVER_TAP, TIE_LOW - PSD_OVER_TAP,
+    right = (UNITS - 1) * UNIT_PITCH + GATE_CONT_X + 300
+    drawing.rect(ACTIV, FINE_X - 200, TIE_LOW, right, TIE_HIGH)
+    drawing.rect(PSD, FINE_X - 200 - PSD_OVER_TAP, TIE_LOW - PSD_OVER_TAP,
                  right + PSD_OVER_TAP, TIE_HIGH + PSD_OVER_TAP)
 
 

@@ -489,7 +489,7 @@ The fine line is drawn by layout/fine_line.py with gdstk, and ``make layout``
 writes build/gds/fine_line.gds. Every device is drawn as rectangles on the
 kit's layers, with the rule values of the kit's KLayout deck, on the 5 nm grid.
 
-**Floorplan.** The 20 load units stand side by side on a 1.30 µm pitch. Each
+**Floorplan.** The 20 load units stand side by side on a 1.65 µm pitch. Each
 unit is a column with its IN half above a substrate tie row on VSS and its MID
 half mirrored below it. A half is one vertical Activ strip with four gates in
 series, which are XTB (TRIM1), XTA (TRIM0), XC (VDD) and XS (FINEk) from the
@@ -499,7 +499,9 @@ as the kit's PCell draws a narrow device. A minimum-width Metal1 riser joins
 the four inner contacts and forms the unit node. Each bused gate has its poly
 contact on the unit's right side, with Via1 onto a Metal2 bus that runs
 straight along the row at the height of that gate. FINEk is a Metal1 line on
-the unit's left that joins the two switch gates. IN and MID are 0.2 µm Metal2
+the unit's left that joins the two switch gates. The FINE line and the gate
+contacts keep 0.51 and 0.30 µm from the riser, which is more than the rules
+need, to keep the unit nodes light. IN and MID are 0.2 µm Metal2
 buses at the outer ends of the strips, so every unit sees the same wiring.
 Right of the units, four Metal1 straps join the two halves' TRIM1, TRIM0 and
 VDD buses and take VSS from the tie row to the rail of the inverter pair. The
@@ -517,11 +519,11 @@ The dimensions of the drawn block are listed below.
    * - Item
      - Value
    * - Cell outline
-     - 35.72 × 7.325 µm
+     - 42.77 × 7.325 µm
    * - Unit pitch
-     - 1.30 µm
+     - 1.65 µm
    * - IN and MID buses (Metal2)
-     - 0.20 µm wide, 28.7 µm (IN, with a 5.5 µm drop to XN1 and XP1) and 29.5 µm (MID)
+     - 0.20 µm wide, 35.4 µm (IN, with a 5.5 µm drop to XN1 and XP1) and 36.3 µm (MID)
    * - Gate buses (Metal2), six
      - 0.20 µm wide
    * - Unit node riser and FINE lines (Metal1)
@@ -564,7 +566,7 @@ the 1 % that LVS allows, and no other device changed.
 **Checks and figures.** The figures below come from ``signoff run
 signoff/fine_line.toml`` with ``--only drc``, ``--only lvs`` and ``--only
 pex``, then ``signoff extract``, on 2026-12-21 with the layout script of
-commit 2a95f48 (extracted layout, capacitance only). The net totals are the
+commit 48e7dea (extracted layout, capacitance only). The net totals are the
 sums of every extracted capacitor on the net, from ``layout/net_caps.py``. The
 estimates are the wire loads that the schematic carried at wire = 1.
 
@@ -582,27 +584,36 @@ estimates are the wire loads that the schematic carried at wire = 1.
      - match, 190 devices
      -
    * - fine_line.area_um2
-     - 261.65 µm²
+     - 313.29 µm²
      -
    * - fine_line.wiring_fF (all nets)
-     - 91.1 fF
+     - 86.7 fF
      -
    * - IN
-     - 5.53 fF
+     - 6.05 fF
      - 3 fF
    * - MID
-     - 7.04 fF
+     - 7.60 fF
      - 3 fF
    * - OUT
      - 1.98 fF
      - 0.5 fF
+   * - Each IN unit node (i0 to i19)
+     - 0.48 to 0.51 fF
+     - none
+   * - Each MID unit node (m0 to m19)
+     - 0.42 to 0.45 fF
+     - none
 
-IN and MID carry about twice the estimate. IN has 2.13 fF to VSS and 1.98 fF
+IN and MID carry about twice the estimate. IN has 2.49 fF to VSS and 2.35 fF
 to VDD, and the rest goes to the FINE lines, the unit nodes and MID. MID also
 carries the gate bars and fingers of XN2 and XP2 and the drain lines of XN1
 and XP1. OUT has 1.28 fF to VDD, where its Metal2 crosses the source lines of
-XP2 and its drain lines run beside them, and 0.47 fF to VSS. No bench was run
-on the extracted netlist in this work.
+XP2 and its drain lines run beside them, and 0.47 fF to VSS. The unit nodes
+had no estimate, and their wiring adds to the capacitance that each fine code
+switches. The end units (0 and 19) are up to 6 % lighter than the others,
+because they have a neighbour on one side only. No bench was run on the
+extracted netlist in this work.
 
 **Contacts on the gates of the inverter pair.** The first DRC run found 58
 Cnt.j errors (contact on gate poly over Activ) and 4 Act.c errors in the
@@ -622,5 +633,18 @@ The FINE lines now end at the IN switch gate, which brought IN to 5.53 fF.
 Moving the IN and MID buses 0.4 µm further out, with a longer Metal1 riser to
 each bus contact, was also tried (Magic extraction of that variant) and gave
 IN 5.42 fF. The change was not kept for 0.1 fF.
+
+**Heavy unit nodes.** With the FINE line and the gate contacts at the rule
+spacings (1.30 µm pitch, commit 2a95f48), each IN unit node carried 0.87 fF
+and each MID unit node 0.76 fF, of which 0.46 and 0.39 fF went to the unit's
+own FINE line 0.21 µm away. The FINE line was moved 0.3 µm and the gate
+contacts 0.1 µm further out, which brought the nodes to 0.51 and 0.45 fF at
+1.65 µm pitch, and IN from 5.53 to 6.05 fF for the longer bus (Magic
+extraction of variants, then the checks above). Two other variants were
+extracted. Moving the FINE line alone (1.55 µm pitch) gave 0.59 and 0.53 fF
+with IN at 5.84 fF, and moving the FINE line 0.3 µm and the gate contacts
+0.2 µm (1.75 µm pitch) gave
+0.48 and 0.42 fF with IN at 6.25 fF. The 1.65 µm pitch was kept, because past
+it each 0.2 fF more on IN and MID buys less than 0.04 fF on a unit node.
 
 LVS matched at its first run.

@@ -76,25 +76,25 @@ TIE_LOW, TIE_HIGH = -PAD // 2, PAD // 2
 # ----------------------------------------------------------------------------
 
 STRAP_WIDTH = 300
-ARRAY_END = (UNITS - 1) * UNIT_PITCH + GATE_CONT_X + CONT_SIZE + 75
-STRAP_X = {net: ARRAY_END + 265 + 600 * index
-           for index, net in enumerate(("VSS", "TRIM1", "TRIM0", "VDD"))}
+ARRAY_END   = (UNITS - 1) * UNIT_PITCH + GATE_CONT_X + CONT_SIZE + 75
+STRAP_X     = {net: ARRAY_END + 265 + 600 * index
+               for index, net in enumerate(("VSS", "TRIM1", "TRIM0", "VDD"))}
 
 # ----------------------------------------------------------------------------
 # Inverter pair
 # ----------------------------------------------------------------------------
 
 # (fingers, finger width) of XN1, XP1, XN2 and XP2
-INVERTERS = [((2, 685), (2, 2500)), ((4, 975), (8, 1500))]
-INVERTER_X  = [STRAP_X["VDD"] + 1200, STRAP_X["VDD"] + 3000]
-GATE_LENGTH = 130
+INVERTERS    = [((2, 685), (2, 2500)), ((4, 975), (8, 1500))]
+INVERTER_X   = [STRAP_X["VDD"] + 1200, STRAP_X["VDD"] + 3000]
+GATE_LENGTH  = 130
 FINGER_PITCH = GATE_LENGTH + 2 * CONT_TO_GATE + CONT_SIZE
-N_BOTTOM    = -3050
-P_BOTTOM    = -1450
-BAR         = (-2005, -1705)
-N_TAP       = (-3700, -3400)
-P_TAP       = (1450, 1750)
-OUT_Y       = -700
+N_BOTTOM     = -3050
+P_BOTTOM     = -1450
+BAR          = (-2005, -1705)
+N_TAP        = (-3700, -3400)
+P_TAP        = (1450, 1750)
+OUT_Y        = -700
 
 
 class Drawing:
@@ -238,7 +238,6 @@ def bus(drawing, x0, x1, yc, width=200):
 
 
 def draw_buses(drawing):
-    last = (UNITS - 1) * UNIT_PITCH
     first_gate_via = GATE_CONT_X + CONT_SIZE // 2
     reach = VIA_SIZE // 2 + ENDCAP
 

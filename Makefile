@@ -7,6 +7,7 @@ VENV        := build/venv
 PY          := $(VENV)/bin/python
 SIGNOFF     ?= signoff
 CONFIG      := signoff/strobe_dll.toml
+DRAWN       := signoff/fine_line.toml
 RTL         := $(wildcard rtl/*.sv)
 
 export PDK_ROOT ?= /opt/pdk
@@ -58,8 +59,15 @@ sweeps: venv
 unit: all
 	$(PY) -m pytest -q tests
 
+# The drawn fine line's run is short, so it goes beside the long one; its
+# report follows, and either verdict's exit status fails the target.
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p build
+	$(SIGNOFF) run $(DRAWN) > build/signoff_fine_line.log 2>&1 & drawn=$$!; \
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	wait $$drawn; drawn_status=$$?; \
+	echo; cat build/signoff_fine_line.log; \
+	[ $$status -eq 0 ] && [ $$drawn_status -eq 0 ]
 
 test: unit signoff
 

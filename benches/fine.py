@@ -39,7 +39,7 @@ def run_trim(corner, workdir, trim):
     name = f"fine_trim{trim}"
     table = f"{name}.txt"
     control = line_deck.transient(slots[-1].end, table, ["v(bus)", "v(out)"])
-    deck = Deck(f"fine bench, fine line behind two kit-cell stages, trim {trim}", corner, body, control,
+    deck = Deck(f"fine bench, fine line behind kit-cell coarse stages, trim {trim}", corner, body, control,
                 hierarchy=fine_deck.hierarchy(corner), options=OPTIONS)
     run_deck(deck, name, workdir)
 

@@ -480,3 +480,85 @@ and ss stopped at their 45 and 40-minute limits. The model bench now measures
 all four trims, and the line bench runs its decks one after another under
 signoff. Their limits were raised to 90 and 80 minutes, and the sign-off run
 was started again on an otherwise idle machine.
+
+1.7 Fine bench
+==============
+
+The fine bench (benches/fine.py) holds the fine line alone to the rows of its
+own configuration, signoff/fine_line.toml, so that the same bench runs on the
+schematic and, once the layout key is set, on the extracted line. It takes
+fine_line from the sign-off netlist and builds everything around it from kit
+cells and the project's receiver:
+
+* ck_rx's output stage, fed through kit rppd resistors from 100 ps-edge
+  sources, drives an entry bus of 16 sg13g2_nand2_1 gates with the coarse
+  line's wire estimate and a copy of the detector pin.
+* Entries 0 and 1 feed coarse stages 0 and 1, each a pair of sg13g2_nand2_2
+  as in the coarse line, and an idle stage 2 drives the return pin of stage 1.
+  Stage 0 drives fine_line IN.
+* fine_line OUT carries the next copy's entry bus (bus_load) and the detector
+  pin, the load of a copy output in dll_analog.
+
+Each trim runs as one transient, two at a time. Every code gets one rising and
+one falling input pulse of 0.94 ns: a first pulse from the operating point
+that is not used, coarse 1, then fine 0 to 20 at coarse 0. The coarse step of
+each input edge is the delay at coarse 1 less the delay at coarse 0, fine 0,
+from neighbouring slots. The range ratio of an edge is sixteen fine steps over
+that step. The trim is kept on the mean of the two edges, as the master's trim
+search reads it, and ``fine.range_ratio`` is the edge further from 1 at that
+trim. ``fine.dnl_lsb`` is the worse edge's DNL over the fine sweep at the kept
+trim, as in the line bench.
+
+The table below gives the figures of ``signoff sim signoff/fine_line.toml fine``
+at each corner on the schematic, with its estimated wire loads, before the
+layout was merged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``fine.range_ratio`` (worse edge, kept trim)
+     - 1.056
+     - 1.067
+     - 0.954
+   * - Kept trim
+     - 01
+     - 10
+     - 00
+   * - Ratio of the mean edge, trims 00, 01, 10, 11
+     - 0.940, 1.033, 1.126, 1.215
+     - 0.882, 0.959, 1.038, 1.111
+     - 0.969, 1.072, 1.173, 1.271
+   * - Coarse step, rising / falling input (ps)
+     - 70.65 / 71.03
+     - 98.79 / 99.32
+     - 52.38 / 52.60
+   * - ``fine.dnl_lsb``
+     - 0.084
+     - 0.111
+     - 0.097
+
+The line bench gives 1.056, 0.951 and 0.955 on the same schematic. At tt and
+ff the two benches keep the same trim and agree within 0.001. At ss they
+keep different trims, because trims 01 and 10 lie almost equally far from 1
+and the fine bench reads every trim 0.8 % lower (0.959 and 1.038 against
+0.966 and 1.047). The coarse steps agree within 0.15 ps and the falling-input
+fine ranges within 0.1 ps. The rising-input range is 1.5 to 1.9 ps shorter
+(92.56 against 94.09 ps at trim 01), because the line bench sweeps the fine
+codes at coarse 4, where each slot is four coarse steps longer. The IN unit
+nodes then creep further toward VDD while IN sits high before the next
+rising input, which is the effect behind the idle row in section 1.5. With
+the idle before each pulse stretched by 4 × 118 ps, the fine bench gives
+94.18 ps at trim 01 (ss, run by hand, schematic). Both readings hold the
+row, and the kept trim at ss sits on a near tie between two settings.
+
+**Return pin tied high.** The first form of the bench had two stages and
+tied the return pin of stage 1 to VDD. Its falling-input coarse step was
+69.24 ps against 71.03 ps in the line bench (tt, run by hand, schematic), and
+the range ratio read 1.083 against 1.056. In the line the return pin is held
+by the idle stage above, and the falling edge of stage 1 couples into it
+through the gate-drain capacitance. An idle third stage now drives it, and the
+falling step is 71.03 ps.

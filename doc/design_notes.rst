@@ -481,7 +481,7 @@ all four trims, and the line bench runs its decks one after another under
 signoff. Their limits were raised to 90 and 80 minutes, and the sign-off run
 was started again on an otherwise idle machine.
 
-1.7 Fine bench
+1.8 Fine bench
 ==============
 
 The fine bench (benches/fine.py) holds the fine line alone to the rows of its
@@ -554,6 +554,73 @@ rising input, which is the effect behind the idle row in section 1.5. With
 the idle before each pulse stretched by 4 × 118 ps, the fine bench gives
 94.18 ps at trim 01 (ss, run by hand, schematic). Both readings hold the
 row, and the kept trim at ss sits on a near tie between two settings.
+
+The table below gives the same figures on the extracted fine line
+(``signoff sim`` at each corner with the layout of tag layout-ready,
+capacitance only). The row fine_range_ratio_drawn is missed at tt and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``fine.range_ratio`` (worse edge, kept trim)
+     - 1.203
+     - 1.136
+     - 1.256
+   * - Kept trim
+     - 00
+     - 00
+     - 00
+   * - Ratio of the mean edge, trims 00, 01, 10, 11
+     - 1.201, 1.270, 1.355, 1.421
+     - 1.133, 1.188, 1.258, 1.309
+     - 1.220, 1.298, 1.391, 1.465
+   * - Coarse step, rising / falling input (ps)
+     - 70.64 / 71.01
+     - 98.78 / 99.32
+     - 52.36 / 52.59
+   * - ``fine.dnl_lsb``
+     - 0.144
+     - 0.151
+     - 0.167
+
+**Extracted fine range too long.** Every trim of the extracted line lies
+near or above the schematic's trim 11 at tt, and the lowest setting the trim
+search can keep reads 1.20. The coarse step and the code-0 delay (269.9 ps
+at tt against 268.5 ps) hardly move, so the whole shift is in the sixteen
+fine steps. The
+schematic after the layout merge, without its wire-load capacitors and with
+the 0.205 µm capacitor widths, gives 0.937, 1.027, 1.118 and 1.206 at tt
+(``signoff sim --schematic``), within 0.006 of the schematic before, so the
+shift comes from the extracted capacitance. Each unit node carries about
+0.84 fF of wiring (i5: 0.46 fF to FINE5, 0.08 to 0.09 fF to each of TRIM0,
+TRIM1 and VDD, the rest to VSS, FINE6 and IN) and each MID unit node about
+0.73 fF, 32.4 fF over the forty nodes, and all of it switches with the unit.
+The unit nodes also carry 37 % (IN) and 70 % (MID) more diffusion than the
+schematic gives them. Runs of the bench on edited copies of the extracted
+netlist separate the parts (tt unless named, run by hand, extracted):
+
+* With the 78 capacitors between the FINE lines and the unit nodes removed
+  (19.25 fF), the trims read 1.038, 1.111, 1.200 and 1.269, and the row
+  reads 1.050 at trim 00. The same netlist at ff reads 1.049 to 1.305, and
+  the row 1.066 at trim 00.
+* With every wiring capacitor on a unit node removed, they read 0.968, 1.042,
+  1.135 and 1.205, close to the schematic. The rest of the extraction
+  (diffusion, and the wiring of IN, MID and OUT) accounts for the remaining
+  0.03.
+
+The mend belongs in the layout. Each FINE line is a Metal1 line 0.21 µm from
+the Metal1 risers of its unit's two nodes, over the whole height of the unit.
+The first edit bounds what a FINE line moved away from the risers (to a
+higher metal, or to the far side of the riser) can give, and it would still
+leave trim 00 as the only setting near 1 at tt and ff. Shorter risers, and less
+Metal2 bus crossing them, take off part of the rest. Shrinking XCI and XCM to absorb the wiring
+would move the MID share of the unit, which sets the copy's rise-fall
+difference (section 1.2), and XCM at 0.15 × 0.22 µm has little area left
+to give.
 
 **Return pin tied high.** The first form of the bench had two stages and
 tied the return pin of stage 1 to VDD. Its falling-input coarse step was

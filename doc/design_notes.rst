@@ -648,3 +648,152 @@ with IN at 5.84 fF, and moving the FINE line 0.3 µm and the gate contacts
 it each 0.2 fF more on IN and MID buys less than 0.04 fF on a unit node.
 
 LVS matched at its first run.
+
+1.8 Fine bench
+==============
+
+The fine bench (benches/fine.py) holds the fine line alone to the rows of its
+own configuration, signoff/fine_line.toml, so that the same bench runs on the
+schematic and, once the layout key is set, on the extracted line. It takes
+fine_line from the sign-off netlist and builds everything around it from kit
+cells and the project's receiver:
+
+* ck_rx's output stage, fed through kit rppd resistors from 100 ps-edge
+  sources, drives an entry bus of 16 sg13g2_nand2_1 gates with the coarse
+  line's wire estimate and a copy of the detector pin.
+* Entries 0 and 1 feed coarse stages 0 and 1, each a pair of sg13g2_nand2_2
+  as in the coarse line, and an idle stage 2 drives the return pin of stage 1.
+  Stage 0 drives fine_line IN.
+* fine_line OUT carries the next copy's entry bus (bus_load) and the detector
+  pin, the load of a copy output in dll_analog.
+
+Each trim runs as one transient, two at a time. Every code gets one rising and
+one falling input pulse of 0.94 ns: a first pulse from the operating point
+that is not used, coarse 1, then fine 0 to 20 at coarse 0. The coarse step of
+each input edge is the delay at coarse 1 less the delay at coarse 0, fine 0,
+from neighbouring slots. The range ratio of an edge is sixteen fine steps over
+that step. The trim is kept on the mean of the two edges, as the master's trim
+search reads it, and ``fine.range_ratio`` is the edge further from 1 at that
+trim. ``fine.dnl_lsb`` is the worse edge's DNL over the fine sweep at the kept
+trim, as in the line bench.
+
+The table below gives the figures of ``signoff sim signoff/fine_line.toml fine``
+at each corner on the schematic, with its estimated wire loads, before the
+layout was merged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``fine.range_ratio`` (worse edge, kept trim)
+     - 1.056
+     - 1.067
+     - 0.954
+   * - Kept trim
+     - 01
+     - 10
+     - 00
+   * - Ratio of the mean edge, trims 00, 01, 10, 11
+     - 0.940, 1.033, 1.126, 1.215
+     - 0.882, 0.959, 1.038, 1.111
+     - 0.969, 1.072, 1.173, 1.271
+   * - Coarse step, rising / falling input (ps)
+     - 70.65 / 71.03
+     - 98.79 / 99.32
+     - 52.38 / 52.60
+   * - ``fine.dnl_lsb``
+     - 0.084
+     - 0.111
+     - 0.097
+
+The line bench gives 1.056, 0.951 and 0.955 on the same schematic. At tt and
+ff the two benches keep the same trim and agree within 0.001. At ss they
+keep different trims, because trims 01 and 10 lie almost equally far from 1
+and the fine bench reads every trim 0.8 % lower (0.959 and 1.038 against
+0.966 and 1.047). The coarse steps agree within 0.15 ps and the falling-input
+fine ranges within 0.1 ps. The rising-input range is 1.5 to 1.9 ps shorter
+(92.56 against 94.09 ps at trim 01), because the line bench sweeps the fine
+codes at coarse 4, where each slot is four coarse steps longer. The IN unit
+nodes then creep further toward VDD while IN sits high before the next
+rising input, which is the effect behind the idle row in section 1.5. With
+the idle before each pulse stretched by 4 × 118 ps, the fine bench gives
+94.18 ps at trim 01 (ss, run by hand, schematic). Both readings hold the
+row, and the kept trim at ss sits on a near tie between two settings.
+
+The table below gives the same figures on the extracted fine line
+(``signoff sim`` at each corner with the layout of tag layout-ready,
+capacitance only). The row fine_range_ratio_drawn is missed at tt and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``fine.range_ratio`` (worse edge, kept trim)
+     - 1.203
+     - 1.136
+     - 1.256
+   * - Kept trim
+     - 00
+     - 00
+     - 00
+   * - Ratio of the mean edge, trims 00, 01, 10, 11
+     - 1.201, 1.270, 1.355, 1.421
+     - 1.133, 1.188, 1.258, 1.309
+     - 1.220, 1.298, 1.391, 1.465
+   * - Coarse step, rising / falling input (ps)
+     - 70.64 / 71.01
+     - 98.78 / 99.32
+     - 52.36 / 52.59
+   * - ``fine.dnl_lsb``
+     - 0.144
+     - 0.151
+     - 0.167
+
+**Extracted fine range too long.** Every trim of the extracted line lies
+near or above the schematic's trim 11 at tt, and the lowest setting the trim
+search can keep reads 1.20. The coarse step and the code-0 delay (269.9 ps
+at tt against 268.5 ps) hardly move, so the whole shift is in the sixteen
+fine steps. The
+schematic after the layout merge, without its wire-load capacitors and with
+the 0.205 µm capacitor widths, gives 0.937, 1.027, 1.118 and 1.206 at tt
+(``signoff sim --schematic``), within 0.006 of the schematic before, so the
+shift comes from the extracted capacitance. Each unit node carries about
+0.84 fF of wiring (i5: 0.46 fF to FINE5, 0.08 to 0.09 fF to each of TRIM0,
+TRIM1 and VDD, the rest to VSS, FINE6 and IN) and each MID unit node about
+0.73 fF, 32.4 fF over the forty nodes, and all of it switches with the unit.
+The unit nodes also carry 37 % (IN) and 70 % (MID) more diffusion than the
+schematic gives them. Runs of the bench on edited copies of the extracted
+netlist separate the parts (tt unless named, run by hand, extracted):
+
+* With the 78 capacitors between the FINE lines and the unit nodes removed
+  (19.25 fF), the trims read 1.038, 1.111, 1.200 and 1.269, and the row
+  reads 1.050 at trim 00. The same netlist at ff reads 1.049 to 1.305, and
+  the row 1.066 at trim 00.
+* With every wiring capacitor on a unit node removed, they read 0.968, 1.042,
+  1.135 and 1.205, close to the schematic. The rest of the extraction
+  (diffusion, and the wiring of IN, MID and OUT) accounts for the remaining
+  0.03.
+
+The mend belongs in the layout. Each FINE line is a Metal1 line 0.21 µm from
+the Metal1 risers of its unit's two nodes, over the whole height of the unit.
+The first edit bounds what a FINE line moved away from the risers (to a
+higher metal, or to the far side of the riser) can give, and it would still
+leave trim 00 as the only setting near 1 at tt and ff. Shorter risers, and less
+Metal2 bus crossing them, take off part of the rest. Shrinking XCI and XCM to absorb the wiring
+would move the MID share of the unit, which sets the copy's rise-fall
+difference (section 1.2), and XCM at 0.15 × 0.22 µm has little area left
+to give.
+
+**Return pin tied high.** The first form of the bench had two stages and
+tied the return pin of stage 1 to VDD. Its falling-input coarse step was
+69.24 ps against 71.03 ps in the line bench (tt, run by hand, schematic), and
+the range ratio read 1.083 against 1.056. In the line the return pin is held
+by the idle stage above, and the falling edge of stage 1 couples into it
+through the gate-drain capacitance. An idle third stage now drives it, and the
+falling step is 71.03 ps.

@@ -58,9 +58,9 @@ UNIT_PITCH = 1650
 
 # Gates from the tie row outward as (net, length, width); the bus pad comes
 # last. These are XTB, XTA, XC and XS of a unit in spice/fine_line.spice.
-IN_HALF  = [("TRIM1", 360, 205), ("TRIM0", 210, 205), ("VDD", 400, 205),
+IN_HALF  = [("TRIM1", 360, 205), ("TRIM0", 210, 205), ("VDD", 240, 205),
             ("FINE", 130, 150)]
-MID_HALF = [("TRIM1", 200, 150), ("TRIM0", 130, 150), ("VDD", 220, 150),
+MID_HALF = [("TRIM1", 200, 150), ("TRIM0", 130, 150), ("VDD", 130, 150),
             ("FINE", 130, 150)]
 
 # The FINE line and the gate contacts stand 0.3 and 0.1 um further from the

@@ -724,9 +724,9 @@ the idle before each pulse stretched by 4 × 118 ps, the fine bench gives
 94.18 ps at trim 01 (ss, run by hand, schematic). Both readings hold the
 row, and the kept trim at ss sits on a near tie between two settings.
 
-The table below gives the same figures on the extracted fine line
-(``signoff sim`` at each corner with the layout of tag layout-ready,
-capacitance only). The row fine_range_ratio_drawn is missed at tt and ff.
+The table below gives the same figures on the extracted fine line, from
+``signoff sim`` at each corner with the layout of commit 556bd13 (1.65 µm unit
+pitch, capacitance only). Both rows are met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -736,60 +736,74 @@ capacitance only). The row fine_range_ratio_drawn is missed at tt and ff.
      - ss
      - ff
    * - ``fine.range_ratio`` (worse edge, kept trim)
-     - 1.203
-     - 1.136
-     - 1.256
+     - 1.101
+     - 1.042
+     - 1.131
    * - Kept trim
      - 00
      - 00
      - 00
    * - Ratio of the mean edge, trims 00, 01, 10, 11
-     - 1.201, 1.270, 1.355, 1.421
-     - 1.133, 1.188, 1.258, 1.309
-     - 1.220, 1.298, 1.391, 1.465
+     - 1.094, 1.166, 1.254, 1.322
+     - 1.037, 1.095, 1.169, 1.222
+     - 1.108, 1.188, 1.285, 1.360
    * - Coarse step, rising / falling input (ps)
-     - 70.64 / 71.01
-     - 98.78 / 99.32
-     - 52.36 / 52.59
+     - 70.63 / 70.99
+     - 98.79 / 99.32
+     - 52.32 / 52.53
    * - ``fine.dnl_lsb``
-     - 0.144
-     - 0.151
-     - 0.167
+     - 0.115
+     - 0.134
+     - 0.131
 
-**Extracted fine range too long.** Every trim of the extracted line lies
-near or above the schematic's trim 11 at tt, and the lowest setting the trim
-search can keep reads 1.20. The coarse step and the code-0 delay (269.9 ps
-at tt against 268.5 ps) hardly move, so the whole shift is in the sixteen
-fine steps. The
+**Extracted fine range too long.** On the first drawn line (commit 2406ab7,
+1.30 µm unit pitch) the bench read 1.203, 1.136 and 1.256 at tt, ss and ff
+(``signoff sim``, extracted), so the row was missed at tt and ff. Every trim
+lay near or above the schematic's trim 11, and the lowest setting read 1.20
+at tt. The coarse step and the code-0 delay (269.9 ps at tt against 268.5 ps)
+hardly moved, so the whole shift was in the sixteen fine steps. The
 schematic after the layout merge, without its wire-load capacitors and with
 the 0.205 µm capacitor widths, gives 0.937, 1.027, 1.118 and 1.206 at tt
 (``signoff sim --schematic``), within 0.006 of the schematic before, so the
-shift comes from the extracted capacitance. Each unit node carries about
+shift came from the extracted capacitance. Each IN unit node carried about
 0.84 fF of wiring (i5: 0.46 fF to FINE5, 0.08 to 0.09 fF to each of TRIM0,
 TRIM1 and VDD, the rest to VSS, FINE6 and IN) and each MID unit node about
 0.73 fF, 32.4 fF over the forty nodes, and all of it switches with the unit.
-The unit nodes also carry 37 % (IN) and 70 % (MID) more diffusion than the
-schematic gives them. Runs of the bench on edited copies of the extracted
-netlist separate the parts (tt unless named, run by hand, extracted):
+Runs of the bench on edited copies of that extracted netlist separated the
+parts (tt unless named, run by hand, extracted):
 
 * With the 78 capacitors between the FINE lines and the unit nodes removed
   (19.25 fF), the trims read 1.038, 1.111, 1.200 and 1.269, and the row
-  reads 1.050 at trim 00. The same netlist at ff reads 1.049 to 1.305, and
-  the row 1.066 at trim 00.
+  1.050 at trim 00. At ff the same netlist read 1.049 to 1.305, and the row
+  1.066.
 * With every wiring capacitor on a unit node removed, they read 0.968, 1.042,
   1.135 and 1.205, close to the schematic. The rest of the extraction
   (diffusion, and the wiring of IN, MID and OUT) accounts for the remaining
   0.03.
+* With the wiring kept and XCI and XCM shortened to 0.7 of their length
+  (0.28 and 0.15 µm), the row read 1.124 at tt and 1.166 at ff.
 
-The mend belongs in the layout. Each FINE line is a Metal1 line 0.21 µm from
-the Metal1 risers of its unit's two nodes, over the whole height of the unit.
-The first edit bounds what a FINE line moved away from the risers (to a
-higher metal, or to the far side of the riser) can give, and it would still
-leave trim 00 as the only setting near 1 at tt and ff. Shorter risers, and less
-Metal2 bus crossing them, take off part of the rest. Shrinking XCI and XCM to absorb the wiring
-would move the MID share of the unit, which sets the copy's rise-fall
-difference (section 1.2), and XCM at 0.15 × 0.22 µm has little area left
-to give.
+The FINE lines ran in Metal1 0.21 µm from the unit node risers. The layout
+now places them 0.3 µm further out and the gate contacts 0.1 µm further out
+(section 1.7), which brought the unit nodes to about 0.50 and 0.44 fF and the
+row to 1.101, 1.042 and 1.131 (table above).
+
+**Trim settings outside the accepted band.** The row is met, but on the
+extracted line every setting at tt and ff lies above 1, and the kept trim 00
+stands at the low end of the range with no setting on the other side. The
+trim search accepts a reading R of 15 to 17 fine steps a coarse step, that
+is a mean ratio of 0.94 to 1.07. Trim 00 gives R = 16 / 1.094 = 14.6 at tt
+and 16 / 1.108 = 14.4 at ff, which reads 14 or 15 depending on the lock
+position (section 1.4), so the cold start can end with trim_fail at those
+corners. No model or loop run has used the extracted line yet, so this is
+not a measured figure. The four settings bracket 16 again if every setting
+falls by about 12 %. With XCI at 0.22 µm and XCM at 0.13 µm long in a copy
+of the extracted netlist, the trims read 0.961, 1.037, 1.131 and 1.202 at tt
+(row 1.041 at trim 01), 0.925, 0.987, 1.066 and 1.123 at ss (row 0.984 at
+trim 01), and 0.962, 1.047, 1.150 and 1.229 at ff (row 0.933 at trim 00),
+run by hand. That change also moves the MID share of the unit,
+which sets the copy's rise-fall difference (section 1.2), so the line bench
+must run on the extracted line before it is taken.
 
 **Return pin tied high.** The first form of the bench had two stages and
 tied the return pin of stage 1 to VDD. Its falling-input coarse step was

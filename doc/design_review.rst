@@ -214,7 +214,7 @@ benches, logic, model and figures. The table below lists the findings.
      - line bench at tt, ss and ff, rows fine_step_max
        (``line.fine_step_max_ps``) and fine_dnl (stretch); fine bench on the
        extracted fine line at tt, ss and ff, row fine_dnl_drawn
-       (``fine.dnl_lsb``, stretch), 0.14 to 0.17 LSB
+       (``fine.dnl_lsb``, stretch), 0.115 to 0.134 LSB
    * - RV3
      - The model's table comes from one copy at a 10 ps step, while the loop
        runs copies A and B in series at a 15 ps step with other options. At

@@ -14,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 
-.PHONY: all venv rtl layout layout-plot sweeps unit test signoff loop-tt crossings plots clean
+.PHONY: all venv rtl layout layout-plot sweeps unit test signoff loop-tt crossings crossings-drawn plots clean
 
 all: venv rtl layout
 
@@ -77,6 +77,10 @@ loop-tt: all
 # Block benches at the crossed corners, outside CI; figures go to doc/
 crossings: all
 	$(PY) benches/crossings/run.py
+
+# Fine bench of the drawn fine line at the same corners, on its extraction
+crossings-drawn: all
+	$(PY) benches/crossings/run.py --drawn
 
 plots: all
 	$(PY) doc/plots/make_plots.py

@@ -58,7 +58,7 @@ UNIT_PITCH = 1650
 
 # Gates from the tie row outward as (net, length, width); the bus pad comes
 # last. These are XTB, XTA, XC and XS of a unit in spice/fine_line.spice.
-IN_HALF  = [("TRIM1", 360, 205), ("TRIM0", 210, 205), ("VDD", 240, 205),
+IN_HALF  = [("TRIM1", 360, 205), ("TRIM0", 210, 205), ("VDD", 280, 205),
             ("FINE", 130, 150)]
 MID_HALF = [("TRIM1", 200, 150), ("TRIM0", 130, 150), ("VDD", 130, 150),
             ("FINE", 130, 150)]

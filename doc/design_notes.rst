@@ -613,8 +613,8 @@ and XP1. OUT has 1.28 fF to VDD, where its Metal2 crosses the source lines of
 XP2 and its drain lines run beside them, and 0.47 fF to VSS. The unit nodes
 had no estimate, and their wiring adds to the capacitance that each fine code
 switches. The end units (0 and 19) are up to 6 % lighter than the others,
-because they have a neighbour on one side only. No bench was run on the
-extracted netlist in this work.
+because they have a neighbour on one side only. The benches on the
+extracted netlist are in sections 1.8 and 1.9.
 
 **Contacts on the gates of the inverter pair.** The first DRC run found 58
 Cnt.j errors (contact on gate poly over Activ) and 4 Act.c errors in the
@@ -812,3 +812,63 @@ the range ratio read 1.083 against 1.056. In the line the return pin is held
 by the idle stage above, and the falling edge of stage 1 couples into it
 through the gate-drain capacitance. An idle third stage now drives it, and the
 falling step is 71.03 ps.
+
+1.9 Copies on the drawn fine line
+=================================
+
+Every bench of the DLL simulates the extracted fine line in all three copies,
+and the wire-load capacitors of the fine line's schematic are gone. The
+capacitor lengths and the copy's rise-fall difference were settled on the
+extracted line as below.
+
+**Capacitor lengths.** On the 1.65 µm layout with the schematic's units (XCI
+0.40 µm, XCM 0.22 µm) every trim read above 1 at tt and ff (section 1.8).
+XCI at 0.31 µm and XCM at 0.17 µm gave 1.019 to 1.253 over the trims at tt,
+and XCI at 0.24 µm with XCM at the minimum 0.13 µm gave 0.958, 1.034, 1.128
+and 1.199 (``signoff sim`` of the fine bench at tt, ss and ff, extracted).
+XCM cannot go shorter, and the MID unit node carries about 0.45 fF of wiring
+beside it, so the MID half is now heavier against the IN half than the 0.4
+of the schematic.
+
+**Rise-fall difference on the drawn line.** With XCI at 0.24 µm the copy's
+rise-fall difference reached 10.44 ps at ff (trim 00, fine 20), against the
+8 ps of the own row copy_rise_fall and 7.92 ps on the schematic, and 6.04 ps
+at ss and 3.76 ps at tt (line bench, extracted). The rising-input delay grows
+faster with the fine code than the falling one, because MID units load the
+MID edge that the rising input drives and the MID half is now heavier. Three
+changes were run on the line bench at ss and ff (extracted), as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Change
+     - ss, min / max (ps)
+     - ff, min / max (ps)
+     - Range ratio tt / ss / ff
+   * - XCI 0.24 µm, XCM 0.13 µm, XN1 1.37 µm
+     - −3.3 / 6.04
+     - 4.4 / 10.44
+     - 0.956 / 0.988 / 0.934
+   * - XCI 0.28 µm (more IN load), XN1 1.37 µm
+     - −4.32 / 4.53
+     - 3.78 / 9.84
+     - 0.984 / 1.018 / 0.969
+   * - XCI 0.28 µm, XN1 1.40 µm
+     - −1.82 / 7.2
+     - 4.82 / 11.17
+     - not run / 1.015 / 0.965
+
+The range ratios of the first row come from the line bench, those of the
+others from the fine bench at tt and the line bench at ss and ff. Every 0.01 µm
+of XN1 moves the whole difference by about 0.86 ps at ss and 0.39 ps at ff,
+so the ff maximum of the second row needs XN1 about 0.047 µm narrower, which
+takes the ss minimum to about −8.3 ps. Dropping XCM (the MID half with no
+capacitor of its own) turns the tilt the other way. The fine bench then read
+a rising-input range of 0.915 and a falling one of 1.014 at tt, and 0.935 and
+1.057 at ss (extracted), about 12 ps apart over sixteen steps at ss, so it was
+not run on the line bench. The second row is kept. The own row stands missed
+at ff with 9.84 ps and is listed in signoff/pending. The mend is less wiring
+on the MID unit nodes in the layout, so that the MID half can return to about
+0.4 of the IN half.
+

@@ -1,0 +1,199 @@
+# ----------------------------------------------------------------------------
+# test_match_bench.py    match bench code search and slave figure
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches.match import (CHANGE_LEAD_NS, CYCLES, PERIOD_NS, SEARCH_COARSE, SEARCH_FINE, code_delays, lock_choice,
+                           predict_code, slave_minus_master, triplet_plan)
+from benches.line_deck import TRIMS
+from measure.edges import MeasurementError
+
+LEVEL = 0.6
+PERIOD = PERIOD_NS * 1e3
+
+
+# ------------------------------------------------------------- waveforms ----
+
+def square(time, edges, start_high=False):
+    """A 0 to 1.2 V wave that toggles at the given times with 20 ps ramps."""
+    wave = np.full(time.shape, 1.2 if start_high else 0.0)
+    level = start_high
+    for edge in edges:
+        ramp = np.clip((time - edge + 10.0) / 20.0, 0.0, 1.0)
+        wave = wave + (-1.2 if level else 1.2) * ramp
+        level = not level
+    return wave
+
+
+def waves(master_rise, master_fall, slave_rise, slave_fall, cycles=4, drop=()):
+    """CK into A and S, MO keeping its edges, and s_out inverted, at 400 MHz."""
+    time = np.arange(0.0, (cycles + 1) * PERIOD, 1.0)
+    rises = 500.0 + PERIOD * np.arange(cycles)
+    falls = rises + PERIOD / 2
+    clock = np.sort(np.concatenate([rises, falls]))
+    mo = np.sort(np.concatenate([rises + master_rise, falls + master_fall]))
+    strobe = np.sort(np.concatenate([rises + slave_rise, falls + slave_fall]))
+    strobe = np.array([edge for edge in strobe if not any(abs(edge - gone) < 1 for gone in drop)])
+    wave = {"a_in": square(time, clock), "b_out": square(time, mo), "s_in": square(time, clock),
+            "s_out": square(time, strobe, start_high=True)}
+    return time, wave, rises
+
+
+def windows(rises, per_window=2):
+    return [(rises[index] - 100.0, rises[index + per_window - 1] + PERIOD - 100.0)
+            for index in range(0, len(rises), per_window)]
+
+
+# ---------------------------------------------------------- code_delays ----
+
+def test_code_delays_known_answer():
+    time, wave, rises = waves(1250.0, 1290.0, 633.0, 620.0)
+    results = code_delays(time, wave, LEVEL, windows(rises), 2)
+    assert len(results) == 2
+    for entry in results:
+        assert entry["master_rise"] == pytest.approx(1250.0, abs=0.05)
+        assert entry["slave_rise"] == pytest.approx(633.0, abs=0.05)
+        assert entry["slave_fall"] == pytest.approx(620.0, abs=0.05)
+
+
+def test_code_delays_slave_edges_follow_the_input_edge():
+    time, wave, rises = waves(1250.0, 1250.0, 700.0, 600.0)
+    entry = code_delays(time, wave, LEVEL, windows(rises), 2)[0]
+    assert entry["slave_rise"] == pytest.approx(700.0, abs=0.05)
+    assert entry["slave_fall"] == pytest.approx(600.0, abs=0.05)
+
+
+def test_code_delays_missing_output_edge_fails():
+    time, wave, rises = waves(1250.0, 1250.0, 630.0, 630.0, drop=[rises_at(3) + PERIOD / 2 + 630.0])
+    with pytest.raises(MeasurementError):
+        code_delays(time, wave, LEVEL, windows(rises), 2)
+
+
+def rises_at(cycle):
+    return 500.0 + PERIOD * cycle
+
+
+def test_code_delays_wrong_edge_count_fails():
+    time, wave, rises = waves(1250.0, 1250.0, 630.0, 630.0)
+    with pytest.raises(MeasurementError):
+        code_delays(time, wave, LEVEL, windows(rises), 3)
+
+
+def test_code_delays_missing_node_fails():
+    time, wave, rises = waves(1250.0, 1250.0, 630.0, 630.0)
+    del wave["s_out"]
+    with pytest.raises(MeasurementError):
+        code_delays(time, wave, LEVEL, windows(rises), 2)
+
+
+def test_code_delays_garbled_wave_fails():
+    time, wave, rises = waves(1250.0, 1250.0, 630.0, 630.0)
+    wave["b_out"][100] = np.nan
+    with pytest.raises(MeasurementError):
+        code_delays(time, wave, LEVEL, windows(rises), 2)
+
+
+# --------------------------------------------------- slave_minus_master ----
+
+def test_slave_minus_master_known_answer():
+    error = slave_minus_master(1250.0, 633.0, 620.0)
+    assert error["rise"] == pytest.approx(8.0)
+    assert error["fall"] == pytest.approx(-5.0)
+    assert error["worst"] == pytest.approx(8.0)
+
+
+def test_slave_minus_master_worst_keeps_its_sign_in_both_orders():
+    assert slave_minus_master(1250.0, 616.0, 629.0)["worst"] == pytest.approx(-9.0)
+    assert slave_minus_master(1250.0, 629.0, 616.0)["worst"] == pytest.approx(-9.0)
+    assert slave_minus_master(1250.0, 634.0, 621.0)["worst"] == pytest.approx(9.0)
+    assert slave_minus_master(1250.0, 621.0, 634.0)["worst"] == pytest.approx(9.0)
+
+
+def test_slave_minus_master_bad_input_fails():
+    with pytest.raises(MeasurementError):
+        slave_minus_master(0.0, 625.0, 625.0)
+    with pytest.raises(MeasurementError):
+        slave_minus_master(1250.0, np.nan, 625.0)
+
+
+# ----------------------------------------------------------- lock_choice ----
+
+def test_lock_choice_nearest():
+    assert lock_choice([1240.0, 1249.0, 1258.0], 1250.0) == 1
+    assert lock_choice([1244.0, 1253.0, 1262.0], 1250.0) == 1
+    assert lock_choice([1246.0, 1255.0, 1264.0], 1250.0) == 0
+
+
+def test_lock_choice_end_within_half_a_step():
+    assert lock_choice([1228.0, 1237.0, 1246.0], 1250.0) == 2
+    assert lock_choice([1254.0, 1263.0, 1272.0], 1250.0) == 0
+
+
+def test_lock_choice_beyond_the_codes_fails():
+    with pytest.raises(MeasurementError):
+        lock_choice([1220.0, 1229.0, 1238.0], 1250.0)
+    with pytest.raises(MeasurementError):
+        lock_choice([1262.0, 1271.0, 1280.0], 1250.0)
+
+
+def test_lock_choice_bad_input_fails():
+    with pytest.raises(MeasurementError):
+        lock_choice([1260.0, 1250.0, 1240.0], 1250.0)
+    with pytest.raises(MeasurementError):
+        lock_choice([1250.0], 1250.0)
+    with pytest.raises(MeasurementError):
+        lock_choice([1240.0, np.nan, 1260.0], 1250.0)
+
+
+# ---------------------------------------------------------- predict_code ----
+
+def searched(base=300.0, step=70.0, units=None):
+    """Search delays of a copy whose code-0 delay is base, with 16 units of trim 10 a coarse step at 70 ps."""
+    units = units or {"00": 3.6, "01": 4.0, "10": 4.375, "11": 5.0}
+    high, low = SEARCH_COARSE
+    result = {(low, 0, TRIMS[0]): base + step * low, (high, 0, TRIMS[0]): base + step * high}
+    for trim, unit in units.items():
+        result[(low, SEARCH_FINE, trim)] = base + step * low + SEARCH_FINE * unit
+    return result
+
+
+def test_predict_code_known_answer():
+    # Coarse 4 gives 580 ps, and 10 units of 4.375 ps at trim 10 come nearest 625 ps
+    assert predict_code(searched(), 625.0) == (4, 10, "10")
+
+
+def test_predict_code_trim_nearest_one_coarse_step():
+    # At a 90 ps step the widest trim, 80 ps over 16 units, comes nearest
+    assert predict_code(searched(step=90.0), 660.0 + 10.0) == (4, 2, "11")
+    assert predict_code(searched(step=56.0), 524.0 + 21.0) == (4, 6, "00")
+
+
+def test_predict_code_keeps_the_fine_code_in_range():
+    # Coarse 5 starts at 650 ps, below fine 2, so fine 16 at coarse 4 is taken
+    assert predict_code(searched(), 652.0) == (4, 16, "10")
+    # At a 90 ps step, coarse 3 reaches 655 ps at fine 17 and coarse 4 starts
+    # at 670 ps from fine 2
+    assert predict_code(searched(step=90.0), 659.0) == (3, 17, "11")
+
+
+def test_predict_code_missing_or_bad_search_fails():
+    broken = searched()
+    del broken[(SEARCH_COARSE[1], SEARCH_FINE, "11")]
+    with pytest.raises(MeasurementError):
+        predict_code(broken, 625.0)
+    with pytest.raises(MeasurementError):
+        predict_code(searched(step=-10.0), 625.0)
+    with pytest.raises(MeasurementError):
+        predict_code(searched(), 100.0)
+
+
+# ---------------------------------------------------------- triplet_plan ----
+
+def test_triplet_plan_skips_the_first_edge_of_each_code():
+    changes, measured, stop = triplet_plan([(4, 8, "01"), (4, 9, "01")], start=0.2)
+    assert changes[0][0] == 0.0
+    assert changes[1][0] == pytest.approx(0.2 + CYCLES * PERIOD_NS - CHANGE_LEAD_NS)
+    assert measured[1][0] == pytest.approx(0.2 + (CYCLES + 1) * PERIOD_NS)
+    assert len(measured[0]) == CYCLES - 1
+    assert stop == pytest.approx(0.2 + 2 * CYCLES * PERIOD_NS)

@@ -26,10 +26,14 @@ def square(time, edges, start_high=False):
     return wave
 
 
+def rises_at(cycle):
+    return 500.0 + PERIOD * cycle
+
+
 def waves(master_rise, master_fall, slave_rise, slave_fall, cycles=4, drop=()):
     """CK into A and S, MO keeping its edges, and s_out inverted, at 400 MHz."""
     time = np.arange(0.0, (cycles + 1) * PERIOD, 1.0)
-    rises = 500.0 + PERIOD * np.arange(cycles)
+    rises = rises_at(np.arange(cycles))
     falls = rises + PERIOD / 2
     clock = np.sort(np.concatenate([rises, falls]))
     mo = np.sort(np.concatenate([rises + master_rise, falls + master_fall]))
@@ -68,10 +72,6 @@ def test_code_delays_missing_output_edge_fails():
     time, wave, rises = waves(1250.0, 1250.0, 630.0, 630.0, drop=[rises_at(3) + PERIOD / 2 + 630.0])
     with pytest.raises(MeasurementError):
         code_delays(time, wave, LEVEL, windows(rises), 2)
-
-
-def rises_at(cycle):
-    return 500.0 + PERIOD * cycle
 
 
 def test_code_delays_wrong_edge_count_fails():

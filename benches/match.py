@@ -194,9 +194,9 @@ def triplet_plan(codes, start=0.2):
     return changes, measured, stop
 
 
-def triplet_run(corner, workdir, coarse, fine, trim):
+def triplet_run(corner, workdir, coarse, fine, trim, offsets=(-1, 0, 1)):
     """Copies A and B in series and copy S at fine-1, fine and fine+1, clocked at 400 MHz."""
-    codes = [(coarse, fine + offset, trim) for offset in (-1, 0, 1)]
+    codes = [(coarse, fine + offset, trim) for offset in offsets]
     changes, measured, stop = triplet_plan(codes)
     clock = clock_points(0.2, len(codes) * CYCLES)
     vdd = f"{corner.vdd:g}"

@@ -37,6 +37,11 @@ FINE_LOW, FINE_HIGH = 2, FINE_UNITS - 3
 # before the CK edge that opens it
 CHANGE_LEAD_NS = 0.3
 
+# Three-copy runs at most, the first one at the searched code. Mismatch
+# between the search copy and the master put the lock more than one and a
+# half fine steps past the searched code in 4 of 30 samples.
+TRIPLET_RUNS = 3
+
 MATCH_CELLS = ["ck_rx", "coarse_line", "fine_line", "bus_load", "bbpd", "out_buf"]
 
 # 200 fF on DQS_DLY, as in the out_buf bench
@@ -194,7 +199,7 @@ def triplet_plan(codes, start=0.2):
     return changes, measured, stop
 
 
-def triplet_run(corner, workdir, coarse, fine, trim, offsets=(-1, 0, 1)):
+def triplet_run(corner, workdir, coarse, fine, trim, offsets=(-1, 0, 1), name="match_triplet"):
     """Copies A and B in series and copy S at fine-1, fine and fine+1, clocked at 400 MHz."""
     codes = [(coarse, fine + offset, trim) for offset in offsets]
     changes, measured, stop = triplet_plan(codes)
@@ -225,7 +230,6 @@ def triplet_run(corner, workdir, coarse, fine, trim, offsets=(-1, 0, 1)):
         # line bench needed
         f".nodeset v(a_in)=0 v(b_in)={vdd} v(b_out)=0 v(s_in)=0 v(s_out)={vdd}",
     ])
-    name = "match_triplet"
     table = f"{name}.txt"
     vectors = ["v(a_in)", "v(b_out)", "v(s_in)", "v(s_out)"]
     control = line_deck.transient(stop, table, vectors)
@@ -286,6 +290,10 @@ def code_delays(time, wave, level, windows, count):
     return results
 
 
+class LockBeyond(MeasurementError):
+    pass
+
+
 def lock_choice(masters, target):
     """Index of the master delay nearest target.
 
@@ -302,9 +310,32 @@ def lock_choice(masters, target):
     index = int(np.argmin(np.abs(masters - target)))
     half = steps.mean() / 2
     if target < masters[0] - half or target > masters[-1] + half:
-        raise MeasurementError(f"lock at {target:g} ps lies beyond the measured master delays "
+        raise LockBeyond(f"lock at {target:g} ps lies beyond the measured master delays "
                                f"{masters[0]:.1f} to {masters[-1]:.1f} ps")
     return index
+
+
+def next_code(results, target):
+    """Code to centre the next three-copy run on, from the master delays of the last one.
+
+    The fine code moves by the master steps still missing. Past FINE_LOW or
+    FINE_HIGH it moves 16 codes the other way on the next coarse code, which
+    the trim makes one coarse step.
+    """
+    masters = np.array([entry["master_rise"] for entry in results], dtype=float)
+    step = float(np.mean(np.diff(masters)))
+    if not np.isfinite(step) or step <= 0:
+        raise MeasurementError("master delay does not grow with the code")
+    centre = results[len(results) // 2]
+    coarse = centre["coarse"]
+    fine = centre["fine"] + int(round((target - masters[len(results) // 2]) / step))
+    if fine > FINE_HIGH:
+        coarse, fine = coarse + 1, fine - FINE_SPAN
+    elif fine < FINE_LOW:
+        coarse, fine = coarse - 1, fine + FINE_SPAN
+    if not (0 <= coarse < line_deck.COARSE_CODES and FINE_LOW <= fine <= FINE_HIGH):
+        raise MeasurementError(f"the lock code lies past the code range ({coarse}/{fine})")
+    return coarse, fine, centre["trim"]
 
 
 def slave_minus_master(master_rise, slave_rise, slave_fall):
@@ -336,11 +367,22 @@ def main(argv=None):
     try:
         searched = search_run(corner, workdir)
         coarse, fine, trim = predict_code(searched, TARGET_PS / 2)
-        results = triplet_run(corner, workdir, coarse, fine, trim)
-        (workdir / "match.json").write_text(json.dumps(
-            {"search": {f"{c}/{f}/{t}": value for (c, f, t), value in searched.items()},
-             "codes": results}, indent=1))
-        chosen = results[lock_choice([entry["master_rise"] for entry in results], TARGET_PS)]
+        runs = []
+        for attempt in range(TRIPLET_RUNS):
+            name = "match_triplet" if attempt == 0 else f"match_triplet_{attempt + 1}"
+            results = triplet_run(corner, workdir, coarse, fine, trim, name=name)
+            runs.append(results)
+            try:
+                chosen = results[lock_choice([entry["master_rise"] for entry in results], TARGET_PS)]
+                break
+            except LockBeyond:
+                if attempt == TRIPLET_RUNS - 1:
+                    raise
+                coarse, fine, trim = next_code(results, TARGET_PS)
+            finally:
+                (workdir / "match.json").write_text(json.dumps(
+                    {"search": {f"{c}/{f}/{t}": value for (c, f, t), value in searched.items()},
+                     "runs": runs}, indent=1))
         error = slave_minus_master(chosen["master_rise"], chosen["slave_rise"], chosen["slave_fall"])
         values = {
             "slave_minus_master_ps": error["worst"],
@@ -350,6 +392,7 @@ def main(argv=None):
             "lock_coarse": chosen["coarse"],
             "lock_fine": chosen["fine"],
             "trim": int(chosen["trim"], 2),
+            "triplet_runs": len(runs),
         }
     except (SimulationError, MeasurementError, ValueError, KeyError) as error:
         print(f"match bench failed: {error}", file=sys.stderr)

@@ -480,3 +480,44 @@ and ss stopped at their 45 and 40-minute limits. The model bench now measures
 all four trims, and the line bench runs its decks one after another under
 signoff. Their limits were raised to 90 and 80 minutes, and the sign-off run
 was started again on an otherwise idle machine.
+
+1.7 Match bench
+===============
+
+The match bench holds copy S against the master at the code that the loop
+keeps at 400 MHz. Copies A and B in series and copy S are delay_copy
+instances in one deck. Each input is a receiver output stage fed through a
+kit resistor, as in the line bench. Copy A drives the entry bus of copy B and
+a copy of the detector pin, copy B drives a dummy entry bus and bbpd held in
+precharge, and copy S drives a dummy entry bus and out_buf into 200 fF. The
+figure ``match.slave_minus_master_ps`` is the slave delay less half the
+master delay, taken on the strobe edge where it is larger, with its sign.
+The master delay is copy A rising plus copy B falling, the edge that the
+detector holds to half a period.
+
+The bench finds the code in two decks. One copy first runs coarse codes 9 and
+1 at fine 0 and fine 16 at every trim. The trim is the one whose 16 fine steps
+come nearest one coarse step, and the code is the one whose predicted copy
+delay comes nearest 625 ps with the fine code between 2 and 17. The three
+copies then run that fine code and its two neighbours for two 400 MHz cycles
+each, and the second cycle is measured. The figure is taken at the code whose
+master delay is nearest 1250 ps, and the bench fails when 1250 ps lies more
+than half a step beyond the three codes. With samples = 30, signoff runs both
+decks of a sample with the PDK's mismatch sections, so each sample finds its
+own lock code.
+
+**Step ceiling.** A three-copy run with a 50 ps step ceiling put the master
+70 ps late at the same code and scattered single cycles by 2 ps, against a
+10 ps ceiling (tt, code 4/16, trim 01, schematic). The bench keeps the 10 ps
+ceiling of the line bench. With KLU in place of the default solver, the first
+4 ns of the line bench's three-copy deck took 23.7 s of CPU against 129 s, so
+both decks use KLU.
+
+**First edges after a code change.** In the search deck the rising edge of
+the first pulse after a fine or trim change came out 1.3 to 8.5 ps late (tt,
+schematic), while a coarse change moved it by 0.3 ps at most. Each fine code
+of the search therefore gets a second pulse, and only that one is measured.
+In the three-copy deck the first cycle after a fine change was 0.55 ps off
+and later cycles agreed within 0.01 ps. A change 0.5 ns before the next CK
+edge moved the last slave falling edge of the code before by 0.16 ps, so the
+code changes 0.3 ns before the edge.

@@ -501,10 +501,11 @@ come nearest one coarse step, and the code is the one whose predicted copy
 delay comes nearest 625 ps with the fine code between 2 and 17. The three
 copies then run that fine code and its two neighbours for two 400 MHz cycles
 each, and the second cycle is measured. The figure is taken at the code whose
-master delay is nearest 1250 ps, and the bench fails when 1250 ps lies more
-than half a step beyond the three codes. With samples = 30, signoff runs both
-decks of a sample with the PDK's mismatch sections, so each sample finds its
-own lock code.
+master delay is nearest 1250 ps. When 1250 ps lies more than half a step
+beyond the three codes, the three copies run again around the code that their
+master delays point to, and the bench fails after three such runs. With
+samples = 30, signoff runs every deck of a sample with the PDK's mismatch
+sections and one seed, so each sample finds its own lock code.
 
 **Step ceiling.** A three-copy run with a 50 ps step ceiling put the master
 70 ps late at the same code and scattered single cycles by 2 ps, against a
@@ -521,3 +522,47 @@ In the three-copy deck the first cycle after a fine change was 0.55 ps off
 and later cycles agreed within 0.01 ps. A change 0.5 ns before the next CK
 edge moved the last slave falling edge of the code before by 0.16 ps, so the
 code changes 0.3 ns before the edge.
+
+**Lock past the searched codes.** In the first 30-sample run (``signoff sim``
+of the match bench, tt, schematic) 4 samples stopped, because 1250 ps lay 5.9
+to 11.8 ps past the last of the three codes. The search copy carries its own
+mismatch, so the code it predicts can miss the master's lock by two or three
+fine steps. The three copies now run again around the code that their master
+delays point to. The 26 samples that ran gave a mean of −3.0 ps and a sigma of
+7.9 ps.
+
+The figures of the match bench are listed below. Every one is a schematic
+figure at tt, with the fine line as schematic, since it was not yet swapped
+for its extraction in this worktree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 30 24
+
+   * - Run
+     - Figure
+     - Value
+   * - ``benches/match.py --corner tt``, no mismatch
+     - slave less half the master, rise / fall
+     - −2.21 / −0.06 ps
+   * - same run
+     - lock code, master delay
+     - 4/16, trim 01, 1249.2 ps
+   * - ``signoff sim``, 30 samples with mismatch
+     - mean, sigma
+     - −2.52 / 7.61 ps
+   * - same run
+     - mean ± 3 sigma, against ±25 ps
+     - −25.34 to 20.30 ps, missed
+   * - same run
+     - CPU time a sample
+     - 1.9 to 2.6 minutes
+
+The nominal figure is the systematic part of the quarter error at the 400 MHz
+lock code, with copy S into out_buf and copy B into bbpd. The 30-sample run
+misses the specification's row slave_mismatch by 0.34 ps on its low side.
+Four samples needed a second three-copy run, and two of them kept trim 00
+in place of 01. The rising and falling strobe edges alone have a sigma of
+5.87 and 6.13 ps. The CPU time is 1.9 minutes a sample on a lightly loaded
+machine (two samples) and 2.6 minutes in the 30-sample run with the machine
+shared.

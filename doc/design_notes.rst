@@ -566,3 +566,12 @@ in place of 01. The rising and falling strobe edges alone have a sigma of
 5.87 and 6.13 ps. The CPU time is 1.9 minutes a sample on a lightly loaded
 machine (two samples) and 2.6 minutes in the 30-sample run with the machine
 shared.
+
+Runs with mismatch in one block alone (``benches/match_blocks.py``, seeds 1
+and 2 at code 4/16, trim 01, tt, schematic) reproduce samples 1 and 2 with
+every block on (−6.78 and 2.20 ps). The coarse line with its kit cells moved
+the figure by −5.4 and +5.3 ps from nominal, the fine line by +4.2 and
+−2.3 ps, and the receivers and the loads by 0.6 ps at most. In seed 1 the
+blocks do not add up on the falling edge (−1.0 ps against −6.7 ps with every
+block on), so two seeds only show that both lines count and the receivers and
+loads do not.

@@ -569,9 +569,9 @@ shared.
 
 Runs with mismatch in one block alone (``benches/match_blocks.py``, seeds 1
 and 2 at code 4/16, trim 01, tt, schematic) reproduce samples 1 and 2 with
-every block on (−6.78 and 2.20 ps). The coarse line with its kit cells moved
-the figure by −5.4 and +5.3 ps from nominal, the fine line by +4.2 and
-−2.3 ps, and the receivers and the loads by 0.6 ps at most. In seed 1 the
+every block on (−6.78 and 2.20 ps). Against −2.21 ps without mismatch, the
+coarse line with its kit cells gave −5.37 and 5.30 ps, the fine line 4.16 and
+−2.29 ps, and the receivers and the loads moved each edge by 0.6 ps at most. In seed 1 the
 blocks do not add up on the falling edge (−1.0 ps against −6.7 ps with every
 block on), so two seeds only show that both lines count and the receivers and
 loads do not.

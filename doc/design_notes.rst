@@ -9,8 +9,9 @@
 Each note is a failure met while the blocks and benches were built, with its
 cause and the fix taken. Figures name the run that gave them. Sections 1.1 to
 1.6 give schematic figures. Section 1.7 covers the drawn fine line, whose
-figures come from its extracted layout, and section 1.8 the fine bench on the
-schematic and on the extracted line.
+figures come from its extracted layout, section 1.8 the fine bench on the
+schematic and on the extracted line, section 1.9 the copies on the extracted
+line and section 1.10 the match bench.
 
 1.1 Device sweeps
 =================
@@ -872,3 +873,97 @@ at ff with 9.84 ps and is listed in signoff/pending. The mend is less wiring
 on the MID unit nodes in the layout, so that the MID half can return to about
 0.4 of the IN half.
 
+1.10 Match bench
+================
+
+The match bench holds copy S against the master at the code that the loop
+keeps at 400 MHz. Copies A and B in series and copy S are delay_copy
+instances in one deck. Each input is a receiver output stage fed through a
+kit resistor, as in the line bench. Copy A drives the entry bus of copy B and
+a copy of the detector pin, copy B drives a dummy entry bus and bbpd held in
+precharge, and copy S drives a dummy entry bus and out_buf into 200 fF. The
+figure ``match.slave_minus_master_ps`` is the slave delay less half the
+master delay, taken on the strobe edge where it is larger, with its sign.
+The master delay is copy A rising plus copy B falling, the edge that the
+detector holds to half a period.
+
+The bench finds the code in two decks. One copy first runs coarse codes 9 and
+1 at fine 0 and fine 16 at every trim. The trim is the one whose 16 fine steps
+come nearest one coarse step, and the code is the one whose predicted copy
+delay comes nearest 625 ps with the fine code between 2 and 17. The three
+copies then run that fine code and its two neighbours for two 400 MHz cycles
+each, and the second cycle is measured. The figure is taken at the code whose
+master delay is nearest 1250 ps. When 1250 ps lies more than half a step
+beyond the three codes, the three copies run again around the code that their
+master delays point to, and the bench fails after three such runs. With
+samples = 30, signoff runs every deck of a sample with the PDK's mismatch
+sections and one seed, so each sample finds its own lock code.
+
+**Step ceiling.** A three-copy run with a 50 ps step ceiling put the master
+70 ps late at the same code and scattered single cycles by 2 ps, against a
+10 ps ceiling (tt, code 4/16, trim 01, schematic). The bench keeps the 10 ps
+ceiling of the line bench. With KLU in place of the default solver, the first
+4 ns of the line bench's three-copy deck took 23.7 s of CPU against 129 s, so
+both decks use KLU.
+
+**First edges after a code change.** In the search deck the rising edge of
+the first pulse after a fine or trim change came out 1.3 to 8.5 ps late (tt,
+schematic), while a coarse change moved it by 0.3 ps at most. Each fine code
+of the search therefore gets a second pulse, and only that one is measured.
+In the three-copy deck the first cycle after a fine change was 0.55 ps off
+and later cycles agreed within 0.01 ps. A change 0.5 ns before the next CK
+edge moved the last slave falling edge of the code before by 0.16 ps, so the
+code changes 0.3 ns before the edge.
+
+**Lock past the searched codes.** In the first 30-sample run (``signoff sim``
+of the match bench, tt, schematic) 4 samples stopped, because 1250 ps lay 5.9
+to 11.8 ps past the last of the three codes. The search copy carries its own
+mismatch, so the code it predicts can miss the master's lock by two or three
+fine steps. The three copies now run again around the code that their master
+delays point to. The 26 samples that ran gave a mean of −3.0 ps and a sigma of
+7.9 ps.
+
+The figures of the match bench are listed below. Every one is a schematic
+figure at tt, with the fine line as schematic, since it was not yet swapped
+for its extraction in this worktree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 30 24
+
+   * - Run
+     - Figure
+     - Value
+   * - ``benches/match.py --corner tt``, no mismatch
+     - slave less half the master, rise / fall
+     - −2.21 / −0.06 ps
+   * - same run
+     - lock code, master delay
+     - 4/16, trim 01, 1249.2 ps
+   * - ``signoff sim``, 30 samples with mismatch
+     - mean, sigma
+     - −2.52 / 7.61 ps
+   * - same run
+     - mean ± 3 sigma, against ±25 ps
+     - −25.34 to 20.30 ps, missed
+   * - same run
+     - CPU time a sample
+     - 1.9 to 2.6 minutes
+
+The nominal figure is the systematic part of the quarter error at the 400 MHz
+lock code, with copy S into out_buf and copy B into bbpd. The 30-sample run
+misses the specification's row slave_mismatch by 0.34 ps on its low side.
+Four samples needed a second three-copy run, and two of them kept trim 00
+in place of 01. The rising and falling strobe edges alone have a sigma of
+5.87 and 6.13 ps. The CPU time is 1.9 minutes a sample on a lightly loaded
+machine (two samples) and 2.6 minutes in the 30-sample run with the machine
+shared.
+
+Runs with mismatch in one block alone (``benches/match_blocks.py``, seeds 1
+and 2 at code 4/16, trim 01, tt, schematic) reproduce samples 1 and 2 with
+every block on (−6.78 and 2.20 ps). Against −2.21 ps without mismatch, the
+coarse line with its kit cells gave −5.37 and 5.30 ps, the fine line 4.16 and
+−2.29 ps, and the receivers and the loads moved each edge by 0.6 ps at most. In seed 1 the
+blocks do not add up on the falling edge (−1.0 ps against −6.7 ps with every
+block on), so two seeds only show that both lines count and the receivers and
+loads do not.

@@ -237,7 +237,7 @@ def body(corner, code, schedule, override_steps=()):
         "Xdut ck_p ck_n dqs_p dqs_n dqs_en rst_n",
         _nodes(top_ports),
         "+ pd_late clk_upd dqs_dly vdd_core vss dll_analog",
-        "XCload dqs_dly vss cap_cmim w=11.5u l=16u",
+        "XCload dqs_dly vss cap_cmim w=11.5u l=11.5u",
         "",
         "* dll_ctrl",
         "Adll_ctrl [",

@@ -338,3 +338,55 @@ findings.
        from the lowest code that reads late, four moves from the dither pair.
      - loop bench at tt, ss and ff (``loop.lock_position`` equal to
        ``loop.fit_lock_position`` at every corner), row model_agreement
+
+1.5 Cover on the drawn fine line
+================================
+
+The fine line is drawn, checked and extracted, and every bench of the DLL now
+simulates its extraction in all three copies. The table below names the runs
+that cover each finding that the drawn line touches. Each run is a bench of
+the whole sign-off run (``signoff run``) of the configuration named, at tt,
+ss and ff unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - No.
+     - What the drawn line changes
+     - Covered by
+   * - DR2
+     - The fine line's wire loads now come from the extraction, and the
+       coarse step is measured into the drawn line.
+     - strobe_dll, line bench (rows coarse_step_min and coarse_step_max);
+       fine_line, fine bench (``fine.coarse_step_rise_ps`` and
+       ``fine.coarse_step_fall_ps``, printed)
+   * - R2.1
+     - OUT stays unloaded in the layout, with 1.98 fF of drawn wiring.
+     - strobe_dll, line bench (row quarter_error_line) and loop bench (row
+       quarter_error_loop), both on the extracted line
+   * - R2.4 and RC3
+     - The drawn wiring on IN, MID and OUT raises the code-0 delay.
+     - strobe_dll, line bench (rows copy_delay_min and
+       lock_533_above_code0) and model bench (row cold_start_533); the fault
+       fine_output_nmos_width is planted in the schematic and the layout
+       script alike
+   * - RV2
+     - The unit node wiring switches with each code, so the extracted line
+       needed shorter capacitors (design notes, section 1.9).
+     - fine_line, fine bench (rows fine_range_ratio_drawn and fine_dnl_drawn);
+       strobe_dll, line bench (rows fine_range_ratio, fine_step_max and
+       fine_dnl)
+   * - RC1
+     - The MID unit nodes carry about 0.45 fF of wiring, so the MID half
+       outweighs 0.4 of the IN half and the rising-input delay grows faster
+       with the fine code.
+     - strobe_dll, line bench (row copy_rise_fall), missed at ff and listed
+       in signoff/pending with three trials
+   * - RV7
+     - The IN unit nodes of the drawn line idle as in the schematic.
+     - strobe_dll, rollover bench (row slave_idle_first_edge), listed in
+       signoff/pending
+   * - None
+     - A unit node drawn onto its bus must not pass the checks.
+     - fine_line, lvs with the planted fault unit_riser_on_bus_pad

@@ -873,6 +873,15 @@ at ff with 9.84 ps and is listed in signoff/pending. The mend is less wiring
 on the MID unit nodes in the layout, so that the MID half can return to about
 0.4 of the IN half.
 
+**Crossed corners of the drawn line.** The fine bench ran once at the crossed
+corners on the extraction (``make crossings-drawn``, outside CI), with the
+figures in doc/crossings_fine_line.rst. The kept range ratio is 0.976 at ss
+and −40 °C, 1.080 at ff, 105 °C and 1.14 V, 1.021 at ss with fast passives and
+0.969 at ff with slow passives, within 0.85 to 1.15 at each, and the DNL is at
+most 0.18 LSB. At ff, 105 °C and 1.14 V trim 00 reads 1.043, so the search's
+reading of 15.3 fine steps a coarse step still lies inside its 15 to 17. The
+line bench was not run again at the crossed corners on the extracted line.
+
 1.10 Match bench
 ================
 

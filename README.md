@@ -1,6 +1,6 @@
 # thresh-strobe
 
-thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-class controller PHY in IHP SG13G2 (sg13_lv devices, 1.2 V ± 5 %, −40 to 105 °C). It takes the differential controller clock CK at 400 to 533 MHz and delays the incoming strobe by a quarter period (625 to 469 ps). Two identical delay copies in series are locked by a bang-bang loop to half a period against CK#, and a third copy at the same code gives the quarter period, so the intrinsic delay of a copy cancels. Each copy inverts, so a master edge crosses one copy on its rising input and the other on its falling input, and the loop sets the mean of the two to a quarter period. Each copy is an entry-point line of 16 NAND2-pair coarse stages from kit standard cells, followed by a fine line of 20 thermometer-coded units, each split into a MOS-capacitor load on the fine pair's input and one on its middle node, with two trim bits. The logic (dll_ctrl) runs on CK/8. From reset it searches the coarse code, then the fine code, trims the fine range to one coarse step and tracks with a 4-vote majority filter.
+thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-class controller PHY in IHP SG13G2 (sg13_lv devices, 1.2 V ± 5 %, −40 to 105 °C). It takes the differential controller clock CK at 400 to 533 MHz and delays the incoming strobe by a quarter period (625 to 469 ps). Two identical delay copies in series are locked by a bang-bang loop to half a period against CK#, and a third copy at the same code gives the quarter period, so the intrinsic delay of a copy cancels. Each copy inverts, so a master edge crosses one copy on its rising input and the other on its falling input, and the loop sets the mean of the two to a quarter period. Each copy is an entry-point line of 16 NAND2-pair coarse stages from kit standard cells, followed by a fine line of 20 thermometer-coded units, each split into a MOS-capacitor load on the fine pair's input and one on its middle node, with two trim bits. The fine line is drawn (layout/fine_line.py), passes the kit's DRC and LVS, and its capacitance-only extraction stands in all three copies in every bench. The logic (dll_ctrl) runs on CK/8. From reset it searches the coarse code, then the fine code, trims the fine range to one coarse step and tracks with a 4-vote majority filter.
 
 ```
  CK_P,CK_N ──► rx_ck ──CK──┬──► copy A ──► copy B ──MO──► bbpd ◄──CKB,CKS── rx_ckb ◄── CK_N,CK_P (swapped)
@@ -64,7 +64,7 @@ The tests are the unit tests followed by the whole sign-off run:
 
     make test
 
-`make sweeps` renews the device tables in sweeps/tables, and `make plots` redraws the plots in doc/plots from the copy tables in tests/cases and a model run. `make crossings` runs each block's shortest bench at the crossed corners (outside CI) and writes the figures to doc/crossings_figures.rst.
+`make sweeps` renews the device tables in sweeps/tables, and `make plots` redraws the plots in doc/plots from the copy tables in tests/cases and a model run. `make layout` writes the fine line's GDS to build/gds, and `make layout-plot` draws its picture in doc/plots. `make crossings` runs each block's shortest bench at the crossed corners (outside CI) and writes the figures to doc/crossings_figures.rst, and `make crossings-drawn` does the same for the fine bench on the extracted fine line (doc/crossings_fine_line.rst).
 
 ## 3 Tools
 
@@ -75,16 +75,19 @@ The project needs the tools below. `.ci/run` installs the Python packages into b
 | ngspice 45 with d_cosim | every bench, and the closed loop with dll_ctrl |
 | Icarus Verilog 13 | dll_ctrl under d_cosim, cocotb and the reset test |
 | cocotb 2, numpy, scipy, matplotlib | the loop model, measurements and plots |
-| IHP SG13G2 PDK under $PDK_ROOT | device models and standard cells |
+| gdstk | the fine line's layout script |
+| IHP SG13G2 PDK under $PDK_ROOT | device models, standard cells and the KLayout DRC deck |
+| Magic, Netgen and KLayout | extraction, LVS and DRC of the drawn fine line, run by signoff |
 | signoff | the project's sign-off command |
 
-`signoff run signoff/strobe_dll.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+`signoff run signoff/strobe_dll.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. `signoff run signoff/fine_line.toml` checks the drawn fine line (DRC, LVS, extraction) and holds its fine bench to the specification's rows for the drawn line. `make test` runs both. Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 ## 4 Layout of the repository
 
 | Folder | Content |
 |--------|---------|
 | spice/ | one subcircuit per block, and the hierarchy files delay_copy and dll_analog |
+| layout/ | the fine line's layout script and its plot |
 | rtl/ | dll_ctrl and its d_cosim top |
 | benches/ | bench scripts and decks |
 | benchlib/ | deck assembly and ngspice runs |

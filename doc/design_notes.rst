@@ -425,6 +425,12 @@ idle deck at tt stopped on repeated time points, because six digits in its
 data file round the times after 3 µs to a picosecond; it now writes twelve,
 and the three corners were run again with the same figures.
 
+**DQS_DLY load in the loop deck.** The loop deck loaded DQS_DLY with a
+cap_cmim of 11.5 × 16 µm, about 280 fF, while the out_buf bench and the
+specification's pad-predriver load use 11.5 × 11.5 µm, about 200 fF. The
+loop deck now uses the same 11.5 × 11.5 µm device. The loop figures before
+this change, the analog power among them, were taken with the heavier load.
+
 1.6 Crossed corners
 ===================
 

@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 import os
 import re
-import shutil
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -79,11 +79,26 @@ def _environment():
     return env
 
 
+def place_spiceinit(workdir):
+    """Put the kit's .spiceinit in workdir, whole at every instant.
+
+    Decks run side by side in one folder. A plain copy there once let an
+    ngspice start read a half-written file, load no device models and stop.
+    """
+    target = Path(workdir) / ".spiceinit"
+    text = SPICEINIT.read_bytes()
+    if target.exists() and target.read_bytes() == text:
+        return
+    partial = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_bytes(text)
+    os.replace(partial, target)
+
+
 def run_deck(deck, name, workdir=None, timeout=3600):
     """Run a deck in batch mode. Returns the log text; raises on any failure."""
     workdir = Path(workdir or deck.corner.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, workdir / ".spiceinit")
+    place_spiceinit(workdir)
     path = workdir / f"{name}.sp"
     path.write_text(deck.text())
     log = workdir / f"{name}.log"

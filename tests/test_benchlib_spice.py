@@ -82,3 +82,24 @@ def test_other_fatal_messages_still_fail():
     assert "aborted" in fatal_message(HEAD + "\ntran simulation(s) aborted\n")
     assert fatal_message(HEAD + "\nError: unknown subckt: xdut\n") is not None
     assert fatal_message(HEAD + SINGULAR + GMIN_DONE + "\ndoAnalyses: TRAN:  Timestep too small\n") is not None
+
+
+def test_spiceinit_placed_whole_and_kept(tmp_path):
+    from benchlib.spice import SPICEINIT, place_spiceinit
+    place_spiceinit(tmp_path)
+    assert (tmp_path / ".spiceinit").read_bytes() == SPICEINIT.read_bytes()
+
+    # a cut-off copy is replaced, and no partial file is left behind
+    (tmp_path / ".spiceinit").write_bytes(SPICEINIT.read_bytes()[:40])
+    place_spiceinit(tmp_path)
+    assert (tmp_path / ".spiceinit").read_bytes() == SPICEINIT.read_bytes()
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
+
+
+def test_spiceinit_in_threads(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    from benchlib.spice import SPICEINIT, place_spiceinit
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        list(pool.map(lambda _: place_spiceinit(tmp_path), range(32)))
+    assert (tmp_path / ".spiceinit").read_bytes() == SPICEINIT.read_bytes()
+    assert len(list(tmp_path.iterdir())) == 1

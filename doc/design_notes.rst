@@ -431,6 +431,14 @@ specification's pad-predriver load use 11.5 × 11.5 µm, about 200 fF. The
 loop deck now uses the same 11.5 × 11.5 µm device. The loop figures before
 this change, the analog power among them, were taken with the heavier load.
 
+**Half-written .spiceinit.** After the model and loop benches began to run
+their block simulations side by side, the model bench at ss in a whole
+sign-off run stopped with "Unknown model type psp103va": two decks started in
+one folder, and one ngspice read the kit's .spiceinit while the other thread
+was still copying it, so no device models were loaded. The file is now written
+under another name and renamed into place, and left alone when it is already
+whole.
+
 1.6 Crossed corners
 ===================
 

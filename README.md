@@ -11,44 +11,46 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-The figures below come from the whole sign-off run on a clean clone (`.ci/run` on 2026-12-21, on the commit before this table, with the same circuits, logic and benches), on the schematic with estimated wire loads, except where a row names the model. The loop rows come from `signoff sim` runs of the loop bench at each corner on the same circuits and logic (2026-12-21), because the loop benches of that whole run had not finished when the table was written. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C).
+The figures below come from the whole sign-off run on a clean clone (`.ci/run` on 2026-12-21, with an empty HOME, on the commit before the README was brought up to date, with the same circuits, layout, logic and benches). The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model or from the RTL. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). The drawn fine line passes the kit's DRC and LVS in the same run (SIGNOFF PASS for signoff/fine_line.toml), with an area of 308 µm².
 
-| Row (specification's limit) | Bench | tt | ss | ff | Status |
+| Row (specification's limit) | Bench | Source | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| Copy delay at code 0 (≤ 429 ps) | line | extracted | 272.6 | 387.7 | 199.5 | met |
+| Copy delay at top code (≥ 665 ps) | line | extracted | 1418 | 1985 | 1041 | met |
+| Coarse step, min / max (38 to 115 ps) | line | extracted | 69.33 / 71.12 | 97.03 / 99.42 | 51.39 / 52.66 | met |
+| Trimmed fine range over a coarse step, copy (0.85 to 1.15) | line | extracted | 0.9911 | 1.018 | 0.9693 | met |
+| Trimmed fine range over a kit-cell stage's step, drawn line (0.85 to 1.15) | fine | extracted | 0.9838 | 1.018 | 0.9699 | met |
+| Quarter error at the 400 MHz lock code, rise / fall (≤ 20 ps) | line | extracted | 0.5863 / 1.759 | 2.26 / 1.497 | 3.48 / 4.749 | met |
+| Fine-line DNL, copy (stretch, ≤ 0.5 LSB) | line | extracted | 0.09817 | 0.1557 | 0.1094 | met |
+| Fine-line DNL, drawn line (stretch, ≤ 0.5 LSB) | fine | extracted | 0.09158 | 0.1408 | 0.1045 | met |
+| Slave less half the master, 30 mismatch samples, mean ± 3 sigma (±25 ps) | match | extracted | -19.40 to 19.95 | | | met |
+| Transistor loop locks and holds lock, 533 MHz | loop | extracted | ? | ? | ? | |
+| Quarter error in lock, 533 MHz, rise / fall (≤ 20 ps) | loop | extracted | ? / ? | ? / ? | ? / ? | |
+| Slave wander in lock (≤ 35 ps p-p) | loop | extracted | ? | ? | ? | |
+| Model against transistors, settling (≤ 20 %) | loop and model | extracted and model | ? | ? | ? | |
+| Analog power in continuous reads, 533 MHz (goal with logic ≤ 3 mW) | loop | extracted | ? | ? | ? mW | recorded |
+| Settling from two coarse steps (≤ 150 update cycles) | model | model | 96 | ? | 96 | met |
+| Lock from reset with trim, 400 MHz (≤ 4 µs) | model | model | 1.76 | ? | 1.8 | met |
+| Outputs unknown after reset | logic | RTL | 0 | | | met |
+| Failed logic-bench cases, failing trim included | logic | RTL | 0 | | | met |
+
+| Own row (bar) | Bench | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| Copy delay at code 0 (≤ 429 ps) | line | 268.2 | 380.2 | 196.8 | met |
-| Copy delay at top code (≥ 665 ps) | line | 1410 | 1971 | 1038 | met |
-| Coarse step, min / max (38 to 115 ps) | line | 69.3 / 71.1 | 97.0 / 99.4 | 51.3 / 52.7 | met |
-| Trimmed fine range over a coarse step (0.85 to 1.15) | line | 1.056 | 0.951 | 0.955 | met |
-| Quarter error at the 400 MHz lock code, rise / fall (≤ 20 ps) | line | 2.39 / 0.83 | 2.89 / 0.92 | 2.94 / 3.92 | met |
-| Fine-line DNL (stretch, ≤ 0.5 LSB) | line | 0.094 | 0.097 | 0.100 | met |
-| Transistor loop locks and holds lock, 533 MHz | loop | yes | yes | yes | met |
-| Quarter error in lock, 533 MHz, rise / fall (≤ 20 ps) | loop | 6.03 / 2.30 | 12.04 / 2.21 | 4.03 / 0.84 | met |
-| Slave wander in lock (≤ 35 ps p-p) | loop | 7.68 | 16.39 | 0.69 | met |
-| Model against transistors, settling (≤ 20 %) | loop and model | 0 | 0 | 0 | met |
-| Analog power in continuous reads, 533 MHz (stretch) | loop | 1.62 mW | 1.31 mW | 2.06 mW | recorded |
-| Settling from two coarse steps (≤ 150 update cycles) | model | 96 | 96 | 96 | met |
-| Lock from reset with trim, 400 MHz (≤ 4 µs) | model | 1.76 | 1.68 | 1.80 | met |
-| Outputs unknown after reset | logic | 0 | | | met |
-| Failed logic-bench cases, failing trim included | logic | 0 | | | met |
-| Slave mismatch, random jitter, flow, power total | | | | | not built |
+| Copy rise-fall difference, every code and trim (≤ 8 ps) | line | extracted | 3 | 4.53 | 9.84 |
+| Largest fine step at the kept trim (≤ 7.3 ps) | line | extracted | 4.74 | 6.88 | 3.65 |
+| 533 MHz lock above code 0, least over trims (≥ 9 fine steps) | line | extracted | 44.68 | 13.38 | 83.23 |
+| Cold start at 533 MHz locks with the trim accepted (1) | model | model | 1 | ? | 1 |
+| Failed dll_ctrl tracking cases (0) | logic | RTL | 0 | | |
+| Runt pulses after a slave rollover (0) | rollover | extracted | 0 | 0 | 0 |
+| Slave delay after a rollover (≤ 1 fine step) | rollover | extracted | 0.1814 | 0.2045 | 0.1576 |
+| First slave edge after 3 µs of idle (≤ 1 fine step) | rollover | extracted | 1.536 | 1.637 | 1.407 |
+| CK to CK# receiver skew (±3 ps) | ck_rx | schematic | 1.276 | 1.703 | 0.98 |
+| Detector decisions right at ±5 and ±800 ps (4) | bbpd | extracted | 4 | 4 | 4 |
+| Detector flip skew (±6 ps) | bbpd | extracted | -2.285 | -3.81 | -1.753 |
 
-The project's own rows, from the same whole run, are listed below.
+The copy's rise-fall difference misses its own row at ff on the extracted fine line, because the drawn wiring on the MID unit nodes makes the MID half of a unit heavier than the schematic's, and the first slave edge after a long idle is missed at every corner; both stand in signoff/pending with their attempts. The transistor loop starts four master fine steps from the lock code that a short probe of the whole loop deck finds, and runs 27 update cycles. At the crossed corners (`make crossings`, schematic, and `make crossings-drawn`, extracted, each run once outside CI) the fine range of the drawn line holds at every crossing, and the schematic copy's rise-fall difference misses at ff with 1.14 V and 105 °C. Everything not met stands in signoff/pending with its reason.
 
-| Own row (bar) | Bench | tt | ss | ff |
-|---|---|---|---|---|
-| Copy rise-fall difference, every code and trim (≤ 8 ps) | line | 5.20 | 6.01 | 7.92 |
-| Largest fine step at the kept trim (≤ 7.3 ps) | line | 4.78 | 6.30 | 3.46 |
-| 533 MHz lock above code 0, least over trims (≥ 9 fine steps) | line | 45.6 | 14.6 | 84.0 |
-| Cold start at 533 MHz locks with the trim accepted (1) | model | 1 | 1 | 1 |
-| Failed dll_ctrl tracking cases (0) | logic | 0 | | |
-| Runt pulses after a slave rollover (0) | rollover | 0 | 0 | 0 |
-| Slave delay after a rollover (≤ 1 fine step) | rollover | 0.19 | 0.21 | 0.16 |
-| First slave edge after 3 µs of idle (≤ 1 fine step) | rollover | 1.44 | 1.57 | 1.31 |
-| CK to CK# receiver skew (±3 ps) | ck_rx | 1.28 | 1.70 | 0.98 |
-| Detector decisions right at ±5 and ±800 ps (4) | bbpd | 4 | 4 | 4 |
-| Detector flip skew (±6 ps) | bbpd | −2.30 | −3.82 | −1.77 |
-
-The first slave edge after a long idle is missed at every corner, because the NMOS-switched unit nodes on the fine pair's input creep toward VDD while copy S idles; it stands in signoff/pending. The transistor loop starts four master fine steps from the lock code that a short probe of the whole loop deck finds, runs 27 update cycles and takes 44 to 47 CPU minutes a corner, including the master-path fit and the probe. At the crossed corners (`make crossings`, run once outside CI) the copy's rise-fall difference misses its own row at ff with 1.14 V and 105 °C (16.85 ps), and the line bench at ss and −40 °C gave no figure; both are listed. Everything not met stands in signoff/pending with its reason.
+![Drawn fine line](doc/plots/fine_line_layout.png)
 
 ![Copy delay against code](doc/plots/copy_delay_corners.png)
 

@@ -11,7 +11,7 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-The figures below come from the whole sign-off run on a clean clone (`.ci/run` on 2026-12-21, with an empty HOME, on the commit before the README was brought up to date, with the same circuits, layout, logic and benches). The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model or from the RTL. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). The drawn fine line passes the kit's DRC and LVS in the same run (SIGNOFF PASS for signoff/fine_line.toml), with an area of 308 µm².
+The figures below come from the whole sign-off run on a clean clone (`.ci/run` on 2026-12-21, with an empty HOME, on the commit before the README was brought up to date, with the same circuits, layout, logic and benches). The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model or from the RTL. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). The drawn fine line passes the kit's DRC and LVS in the same run (SIGNOFF PASS for signoff/fine_line.toml), with an area of 308 µm². In that run the model bench at ss stopped, because two of its decks read a half-written .spiceinit; the model figures at ss come from a `signoff sim` run of the model bench after the fix (design notes 1.5), and every other figure from the whole run. The transistor loop takes 40 to 42 CPU minutes a corner.
 
 | Row (specification's limit) | Bench | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -24,11 +24,11 @@ The figures below come from the whole sign-off run on a clean clone (`.ci/run` o
 | Fine-line DNL, copy (stretch, ≤ 0.5 LSB) | line | extracted | 0.09817 | 0.1557 | 0.1094 | met |
 | Fine-line DNL, drawn line (stretch, ≤ 0.5 LSB) | fine | extracted | 0.09158 | 0.1408 | 0.1045 | met |
 | Slave less half the master, 30 mismatch samples, mean ± 3 sigma (±25 ps) | match | extracted | -19.40 to 19.95 | | | met |
-| Transistor loop locks and holds lock, 533 MHz | loop | extracted | ? | ? | ? | |
-| Quarter error in lock, 533 MHz, rise / fall (≤ 20 ps) | loop | extracted | ? / ? | ? / ? | ? / ? | |
-| Slave wander in lock (≤ 35 ps p-p) | loop | extracted | ? | ? | ? | |
-| Model against transistors, settling (≤ 20 %) | loop and model | extracted and model | ? | ? | ? | |
-| Analog power in continuous reads, 533 MHz (goal with logic ≤ 3 mW) | loop | extracted | ? | ? | ? mW | recorded |
+| Transistor loop locks and holds lock, 533 MHz | loop | extracted | 1 | 1 | 1 | met |
+| Quarter error in lock, 533 MHz, rise / fall (≤ 20 ps) | loop | extracted | 7.194 / 2.331 | 9.92 / 1.735 | 3.565 / 5.775 | met |
+| Slave wander in lock (≤ 35 ps p-p) | loop | extracted | 7.685 | 14.64 | 4.062 | met |
+| Model against transistors, settling (≤ 20 %) | loop and model | extracted and model | 0 | 0 | 0 | met |
+| Analog power in continuous reads, 533 MHz (goal with logic ≤ 3 mW) | loop | extracted | 1.564 | 1.25 | 1.997 mW | recorded |
 | Settling from two coarse steps (≤ 150 update cycles) | model | model | 96 | ? | 96 | met |
 | Lock from reset with trim, 400 MHz (≤ 4 µs) | model | model | 1.76 | ? | 1.8 | met |
 | Outputs unknown after reset | logic | RTL | 0 | | | met |

@@ -29,8 +29,8 @@ The figures below come from the whole sign-off run on a clean clone (`.ci/run` o
 | Slave wander in lock (≤ 35 ps p-p) | loop | extracted | 7.685 | 14.64 | 4.062 | met |
 | Model against transistors, settling (≤ 20 %) | loop and model | extracted and model | 0 | 0 | 0 | met |
 | Analog power in continuous reads, 533 MHz (goal with logic ≤ 3 mW) | loop | extracted | 1.564 | 1.25 | 1.997 mW | recorded |
-| Settling from two coarse steps (≤ 150 update cycles) | model | model | 96 | ? | 96 | met |
-| Lock from reset with trim, 400 MHz (≤ 4 µs) | model | model | 1.76 | ? | 1.8 | met |
+| Settling from two coarse steps (≤ 150 update cycles) | model | model | 96 | 96 | 96 | met |
+| Lock from reset with trim, 400 MHz (≤ 4 µs) | model | model | 1.76 | 1.68 | 1.8 | met |
 | Outputs unknown after reset | logic | RTL | 0 | | | met |
 | Failed logic-bench cases, failing trim included | logic | RTL | 0 | | | met |
 
@@ -39,7 +39,7 @@ The figures below come from the whole sign-off run on a clean clone (`.ci/run` o
 | Copy rise-fall difference, every code and trim (≤ 8 ps) | line | extracted | 3 | 4.53 | 9.84 |
 | Largest fine step at the kept trim (≤ 7.3 ps) | line | extracted | 4.74 | 6.88 | 3.65 |
 | 533 MHz lock above code 0, least over trims (≥ 9 fine steps) | line | extracted | 44.68 | 13.38 | 83.23 |
-| Cold start at 533 MHz locks with the trim accepted (1) | model | model | 1 | ? | 1 |
+| Cold start at 533 MHz locks with the trim accepted (1) | model | model | 1 | 1 | 1 |
 | Failed dll_ctrl tracking cases (0) | logic | RTL | 0 | | |
 | Runt pulses after a slave rollover (0) | rollover | extracted | 0 | 0 | 0 |
 | Slave delay after a rollover (≤ 1 fine step) | rollover | extracted | 0.1814 | 0.2045 | 0.1576 |

@@ -14,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 
-.PHONY: all venv rtl layout layout-plot sweeps unit test signoff loop-tt crossings crossings-drawn plots clean
+.PHONY: all venv rtl layout layout-plot sweeps unit test signoff loop-tt crossings crossings-drawn plots datasheet clean
 
 all: venv rtl layout
 
@@ -84,6 +84,16 @@ crossings-drawn: all
 
 plots: all
 	$(PY) doc/plots/make_plots.py
+
+# Datasheet row tables from a whole sign-off run, which must be named:
+# make datasheet RUN="whole .ci/run of commit abc1234" [SIGNOFF_BUILD=...]
+SIGNOFF_BUILD ?= build/signoff
+
+datasheet: venv
+	@[ -n "$(RUN)" ] || { echo 'name the run: make datasheet RUN="..."' >&2; exit 1; }
+	$(PY) doc/datasheet_rows.py --run "$(RUN)" \
+		--strobe-values $(SIGNOFF_BUILD)/strobe_dll/spec/values.csv \
+		--fine-values $(SIGNOFF_BUILD)/fine_line/spec/values.csv
 
 clean:
 	rm -rf build

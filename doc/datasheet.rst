@@ -1,0 +1,801 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst    thresh-strobe master-slave DLL datasheet
+.. ----------------------------------------------------------------------------
+
+=======================
+thresh-strobe datasheet
+=======================
+
+1 Design
+========
+
+thresh-strobe is a master-slave digital DLL for the DQS strobe path of a
+DDR3-class controller PHY in IHP SG13G2, built from sg13_lv devices. It takes
+the differential controller clock CK and delays the incoming strobe by a
+quarter period, which it holds over process, supply and temperature.
+
+Three identical delay copies carry the delay. Copies A and B in series form the
+master, which a bang-bang loop locks so that its delay equals half a period,
+measured against CK#. Copy S, the slave, takes the same code and therefore
+gives a quarter period, and the intrinsic delay of a copy cancels because it is
+present in every copy. Each copy inverts, so a master edge crosses one copy on
+its rising input and the other on its falling input. The loop thus sets the
+mean of a copy's rising and falling delay to a quarter period, and each strobe
+edge of the slave errs by half the copy's rise-fall difference, with opposite
+signs on the two edges.
+
+A copy is an entry-point coarse line of 16 NAND2-pair stages built from kit
+standard cells, followed by a fine line. The fine line is the copy's output
+inverter pair with 20 thermometer-coded load units. Each unit is split into a
+switched sg13_lv_nmos capacitor on the pair's input node and one on its middle
+node, so that rising and falling steps stay equal, and two trim bits set the
+unit size. The fine line is drawn, and its capacitance-only extraction stands
+in all three copies. Two matched differential-to-CMOS receivers give CK and CK#
+(rx_ckb has its inputs swapped), and a third receives the strobe while DQS_EN
+is high. A StrongARM detector with a kit retiming flop compares the master
+output MO with CK#. A divide-by-8 of kit static flops gives the update clock,
+and a tapered three-stage inverter buffer drives the 200 fF pad-predriver load.
+The logic, dll_ctrl, runs on the update clock only.
+
+The signal flow is shown below.
+
+::
+
+    CK_P,CK_N ──► rx_ck ──CK──┬──► copy A ──► copy B ──MO──► bbpd ◄──CKB── rx_ckb ◄── CK_N,CK_P
+                              └──► div8 ──clk_upd──► dll_ctrl ◄──pd_late── bbpd
+    DQS_P,DQS_N ──► rx_dqs (DQS_EN) ──► copy S ──► out_buf ──► DQS_DLY (200 fF)
+    dll_ctrl ──► codes of copies A and B (master) and copy S (slave, while rd_hold is low)
+
+The main design parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Parameter
+     - Value
+   * - CK frequency
+     - 400 to 533 MHz
+   * - Strobe delay (quarter period)
+     - 625 to 469 ps
+   * - Supply, temperature
+     - 1.2 V ± 5 %, −40 to 105 °C
+   * - Coarse stages per copy
+     - 16, one-hot entry
+   * - Fine units per copy
+     - 20, thermometer code, 16 units trimmed to one coarse step
+   * - Trim bits
+     - 2 for copies A and B, 2 for copy S
+   * - Update clock
+     - CK/8, 20 ns at 400 MHz and 15 ns at 533 MHz
+   * - Tracking filter
+     - one fine step after 3 votes of one sign within 4
+   * - Drawn fine line
+     - 308 µm², 164 devices in LVS (layout, whole .ci/run of commit e929aae)
+
+2 Ports
+=======
+
+2.1 Analog top
+--------------
+
+The analog top, dll_analog, holds the receivers, the three copies, the
+detector, the divider, the output buffer and the dummy entry-bus loads that
+make the three copies see equal loads. Its ports are listed below. Code inputs
+are driven by dll_ctrl from update-clock registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 8 16 40
+
+   * - Port
+     - Direction
+     - Width
+     - Domain
+     - Description
+   * - CK_P, CK_N
+     - in
+     - 1 each
+     - CK
+     - differential controller clock
+   * - DQS_P, DQS_N
+     - in
+     - 1 each
+     - strobe
+     - differential strobe from the DRAM
+   * - DQS_EN
+     - in
+     - 1
+     - controller
+     - read gate, enables rx_dqs; low holds copy S's input low
+   * - RST_N
+     - in
+     - 1
+     - asynchronous
+     - reset of the divide-by-8, active low
+   * - SEL_A0 to SEL_A15
+     - in
+     - 16
+     - clk_upd
+     - one-hot coarse entry of copy A
+   * - FINE_A0 to FINE_A19
+     - in
+     - 20
+     - clk_upd
+     - thermometer fine code of copy A
+   * - SEL_B0 to SEL_B15, FINE_B0 to FINE_B19
+     - in
+     - 16, 20
+     - clk_upd
+     - coarse entry and fine code of copy B
+   * - SEL_S0 to SEL_S15, FINE_S0 to FINE_S19
+     - in
+     - 16, 20
+     - clk_upd
+     - coarse entry and fine code of copy S
+   * - TRIM_M0, TRIM_M1
+     - in
+     - 2
+     - clk_upd
+     - fine-range trim of copies A and B
+   * - TRIM_S0, TRIM_S1
+     - in
+     - 2
+     - clk_upd
+     - fine-range trim of copy S
+   * - PD_LATE
+     - out
+     - 1
+     - CK#
+     - retimed detector decision, high when the master delay is too long
+   * - CLK_UPD
+     - out
+     - 1
+     - CK/8
+     - update clock
+   * - DQS_DLY
+     - out
+     - 1
+     - strobe
+     - delayed strobe, same polarity as DQS, into 200 fF
+   * - VDD, VSS
+     - supply
+     - 1 each
+     -
+     - 1.2 V core supply and ground
+
+2.2 Logic
+---------
+
+dll_ctrl is a SystemVerilog module clocked by clk_upd. Its outputs connect bit
+for bit to the code inputs of dll_analog (sel_a[k] to SEL_Ak, trim_m[1] to
+TRIM_M1), CLK_UPD drives clk_upd and PD_LATE drives pd_late. rst_n is shared
+with RST_N. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 8 16 40
+
+   * - Port
+     - Direction
+     - Width
+     - Domain
+     - Description
+   * - clk_upd
+     - in
+     - 1
+     - CK/8
+     - update clock from the divider
+   * - rst_n
+     - in
+     - 1
+     - asynchronous
+     - reset, active low, released after two rising edges of clk_upd
+   * - pd_late
+     - in
+     - 1
+     - clk_upd
+     - detector decision, sampled at the rising edge of clk_upd
+   * - rd_hold
+     - in
+     - 1
+     - asynchronous
+     - from the controller, high from one update cycle before a read until
+       its end; sampled on the falling edge of clk_upd
+   * - sel_a, sel_b, sel_s
+     - out
+     - 16 each
+     - clk_upd
+     - one-hot coarse entry of copies A, B and S
+   * - fine_a, fine_b, fine_s
+     - out
+     - 20 each
+     - clk_upd
+     - thermometer fine codes (code n sets bits 0 to n−1)
+   * - trim_m, trim_s
+     - out
+     - 2 each
+     - clk_upd
+     - trim of the master copies and of the slave
+   * - lock
+     - out
+     - 1
+     - clk_upd
+     - loop locked
+   * - lol
+     - out
+     - 1
+     - clk_upd
+     - loss of lock
+   * - trim_fail
+     - out
+     - 1
+     - clk_upd
+     - no trim setting gave an accepted reading
+   * - reg_addr
+     - in
+     - 3
+     - clk_upd
+     - register address
+   * - reg_wdata
+     - in
+     - 16
+     - clk_upd
+     - write data
+   * - reg_we
+     - in
+     - 1
+     - clk_upd
+     - write enable, taken at the rising edge of clk_upd
+   * - reg_rdata
+     - out
+     - 16
+     - clk_upd
+     - read data of the register addressed at the previous rising edge
+
+3 Registers
+===========
+
+The register block is written at a rising edge of clk_upd with reg_we high,
+and reg_rdata returns the addressed register one update cycle later. A write
+replaces every field of the register. Addresses 5 to 7 read 0 and ignore
+writes. The registers are listed below, with their reset values in
+hexadecimal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 12 54
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Content
+   * - 0
+     - STATUS
+     - R
+     - 0x0000
+     - lock, lol, trim_fail and sequencer state
+   * - 1
+     - MASTER
+     - R
+     - 0x0200
+     - code of copy A (coarse, fine, trim)
+   * - 2
+     - SLAVE
+     - R
+     - 0x0200
+     - code of copy S (coarse, fine, trim)
+   * - 3
+     - CONTROL
+     - R/W
+     - 0x0000
+     - freeze, override, restart and test mode
+   * - 4
+     - OVERRIDE
+     - R/W
+     - 0x0200
+     - master code used in override and as the start of test mode
+
+The fields of STATUS are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 68
+
+   * - Bits
+     - Field
+     - Meaning
+   * - 0
+     - lock
+     - loop locked
+   * - 1
+     - lol
+     - loss of lock
+   * - 2
+     - trim_fail
+     - trim found no accepted setting
+   * - 5:3
+     - state
+     - 0 start, 1 coarse search, 2 fine search, 3 trim, 4 tracking,
+       5 override, 6 relock
+   * - 15:6
+     -
+     - read as 0
+
+MASTER, SLAVE and OVERRIDE share one code layout, listed below. MASTER reads
+copy A, which differs from copy B during the trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 68
+
+   * - Bits
+     - Field
+     - Meaning
+   * - 3:0
+     - coarse
+     - coarse entry, 0 to 15
+   * - 8:4
+     - fine
+     - fine code, 0 to 19; a larger value written to OVERRIDE is stored as 19
+   * - 10:9
+     - trim
+     - trim setting, 00 for the smallest unit to 11 for the largest
+   * - 15:11
+     -
+     - read as 0
+
+The fields of CONTROL are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 68
+
+   * - Bits
+     - Field
+     - Meaning
+   * - 0
+     - freeze_master
+     - holds the master code and stops the sequencer
+   * - 1
+     - freeze_slave
+     - holds the slave code
+   * - 2
+     - override
+     - sets copies A and B to the OVERRIDE code
+   * - 3
+     - restart
+     - writing 1 restarts acquisition; reads as 0
+   * - 4
+     - skip_acq
+     - test mode, tracking starts from the OVERRIDE code without acquisition
+       or trim
+   * - 15:5
+     -
+     - read as 0
+
+4 Operating modes
+=================
+
+4.1 Reset
+---------
+
+rst_n low resets dll_ctrl and the divider at once. Every copy then stands at
+coarse 0, fine 0 and trim 01, the registers take their reset values, and lock,
+lol and trim_fail are low. The release is synchronised to clk_upd through two
+flops, and the sequencer then starts acquisition. Test mode is off after reset,
+so a reset always leads to a full acquisition.
+
+4.2 Acquisition
+---------------
+
+The coarse search runs with fine 0 and trim 01 on both master copies. It starts
+at coarse 0, which is always early, doubles the code (1, 2, 4, 8, 15) until the
+detector reports late, and then bisects between the last early and the first
+late code. Each trial takes two update cycles and one detector vote. Because
+the intrinsic delay of a copy is positive, the delay at code 2c is less than
+twice the delay at code c, so no trial reaches a full period and the search
+cannot settle on a harmonic. A five-bit binary search of the fine code at the
+coarse code found then gives the lock fine code. The slave keeps its code
+throughout acquisition and trim.
+
+4.3 Trim
+--------
+
+The trim measures the coarse step R in fine steps at each setting it visits
+and aims at R = 16. At each setting the lock is searched as a master sum h of
+copy fine steps, with copy A at fine ceil(h/2) and copy B at floor(h/2). Copy A
+then moves one coarse step down when h ≤ 19 and the coarse code is at least 1,
+or when the coarse code is 15, and up otherwise. Copy B alone is then searched
+against it. R follows from the
+two searches within one fine step. Readings of 15 to 17 are accepted, which
+holds the fine range within ±12.5 % of a coarse step. A search of copy B that
+ends at 0 or 19 gives only a bound on R, which steers the next setting.
+
+The walk starts at trim 01 and moves toward R = 16. When the fine search of
+acquisition ended at 19, the coarse step exceeds 19 fine steps at trim 01 and
+the walk starts at trim 10. If the walk ends without an accepted reading, the
+settings not yet visited are measured in turn. The accepted reading nearest 16
+is kept, and of two equally near the smaller unit. If no setting is accepted,
+trim_fail is raised and the loop tracks with the setting nearest 16. A relock
+search at one fine code on the kept setting then starts tracking.
+
+4.4 Tracking
+------------
+
+In tracking, both master copies move together by one fine step when three
+votes of one sign have been counted since the last move. After four votes
+without such a majority the count restarts. Fine codes 0, 1, 18 and 19 overlap
+the neighbouring coarse codes, which gives rollover its hysteresis. Moving up
+from fine 19 gives coarse +1 and fine 4, and moving down from fine 0 gives
+coarse −1 and fine 15, so a dither at a boundary never rolls over twice.
+
+lock is raised after eight update cycles in tracking without a rollover. The
+count restarts at every second successive move in one direction, because a
+steady slew moves only every third cycle. lol is raised, and lock cleared,
+after eight successive moves in one direction or when the code reaches coarse 0
+and fine 0 or coarse 15 and fine 19. lol is cleared when lock rises again or
+when acquisition restarts.
+
+The slave takes the master's new code at an update edge in tracking or
+override, when rd_hold was low at the two preceding falling edges of clk_upd
+and freeze_slave is low. rd_hold is captured in one flop, so a late rd_hold
+blocks every slave bit or none. DQS_EN holds copy S's input low outside reads,
+so a slave change, a rollover included, is glitch-free.
+
+4.5 Freeze
+----------
+
+freeze_master holds the master code. In tracking it stops the votes, and in
+acquisition or trim it halts the sequencer at its current trial. freeze_slave
+holds the slave code in every state. Either is left by writing 0 to its bit,
+and the loop then carries on from where it stopped.
+
+4.6 Override
+------------
+
+Setting override puts the sequencer in its override state, in which copies A
+and B take the OVERRIDE code at the next update edge and follow later writes
+to it. The slave follows under the rules of section 4.4. lock is low in
+override. Clearing override restarts acquisition, so a master parked on a
+harmonic cannot be kept. Override takes priority over restart.
+
+4.7 Restart
+-----------
+
+Writing 1 to restart sends the sequencer back to its start state for one
+update cycle, clears lol and trim_fail, and starts a new acquisition. The bit
+clears itself.
+
+4.8 Test mode
+-------------
+
+With skip_acq set, the start state leads straight to tracking from the
+OVERRIDE code, without acquisition, trim or the harmonic guard. It takes
+effect at the next restart or release of override. The benches use it to start
+the loop near lock. Because it bypasses the harmonic guard, it is meant for test
+only.
+
+5 Performance
+=============
+
+The corners of every bench are listed below. The ss and ff corners also take
+the kit's slow and fast passives, and the schematic wire loads are scaled by
+the wire parameter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 18 30
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Passives, wire
+   * - tt
+     - typical
+     - 1.20 V
+     - 25 °C
+     - typical, 1.0
+   * - ss
+     - slow
+     - 1.14 V
+     - 105 °C
+     - slow (wcs), 1.1
+   * - ff
+     - fast
+     - 1.26 V
+     - −40 °C
+     - fast (bcs), 0.9
+
+Every row of the specification and every row that the project adds is listed
+in the tables below, with its source. In every bench that contains a copy, the
+fine line is the extraction of its drawn layout, in all three copies, and the
+other blocks are schematics with junction areas and estimated wire loads. The
+receiver bench is schematic alone. Rows of the
+model bench come from the edge-by-edge loop model, fitted at each corner to the
+line and detector benches. Rows of the logic come from RTL runs, and those of
+the flow bench from the routed netlist. The margin is the least distance to the
+limit over the corners, in the row's unit, and is negative where the row is
+missed.
+
+.. include:: datasheet_rows.rst
+
+5.8 Further figures
+-------------------
+
+In the whole .ci/run of commit e929aae the model bench stopped at ss, because
+two of its decks read a half-written .spiceinit, so the run recorded no value
+for settle_cycles, lock_time and cold_start_533. The cause and the fix are
+given in the design notes, section 1.5 (Closed loop). The figures of these rows are listed below,
+at tt and ff from the model bench in that run and at ss from a ``signoff sim``
+run of the model bench after the fix. All of them are model figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - ``settle_cycles`` (update cycles)
+     - ≤ 150
+     - 96
+     - 96
+     - 96
+   * - ``lock_time`` at 400 MHz (µs)
+     - ≤ 4
+     - 1.76
+     - 1.68
+     - 1.8
+   * - ``cold_start_533`` locked with trim_fail low
+     - ≥ 1
+     - 1
+     - 1
+     - 1
+
+The quarter error rows take the worse strobe edge. The split by edge is listed
+below, from the same whole run on the extracted fine line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, rising / falling strobe edge (ps)
+     - tt
+     - ss
+     - ff
+   * - Quarter error at the 400 MHz lock code (line bench)
+     - 0.5863 / 1.759
+     - 2.26 / 1.497
+     - 3.48 / 4.749
+   * - Quarter error in lock at 533 MHz (loop bench)
+     - 7.194 / 2.331
+     - 9.92 / 1.735
+     - 3.565 / 5.775
+
+The transistor loop runs with every analog block as transistors and dll_ctrl
+in ngspice's d_cosim. It starts four master fine steps from the lock code that
+a short probe of the whole loop deck finds, and runs 27 update cycles. The
+drawn fine line passes the kit's DRC and LVS in the same run.
+
+Each block's shortest bench also ran once at four crossed corners, outside
+the sign-off run. On the schematic (``make crossings``) every figure of the
+receivers, the divider, the buffer and the detector holds, and the line bench
+holds every row except the copy's rise-fall difference. That reads 16.85 ps at
+ff, 105 °C and 1.14 V and 8.01 ps at ff with slow passives, against 8 ps. The
+line bench at ss and −40 °C gave no figure. On the extracted fine line
+(``make crossings-drawn``) the fine bench keeps its range ratio within 0.85 to
+1.15 at every crossing (0.969 to 1.080) with a DNL of at most 0.18 LSB.
+
+6 Power
+=======
+
+The power budget at tt and 533 MHz is 3 mW for the analog blocks and the
+logic together. The budget by block, from the plan's estimates in the
+thresh-strobe architecture, section 5 (Budgets), is listed below against the
+measured figures.
+The analog figure is the supply power of dll_analog in lock, averaged over an
+unbroken read with the strobe toggling every half period, which is the
+strobe's worst case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Block
+     - Budget
+     - Measured
+   * - Three receivers
+     - 0.54 mW
+     - in the analog total
+   * - Three copies with their entry buses
+     - 0.50 mW
+     - in the analog total
+   * - Dummy entry-bus loads
+     - 0.15 mW
+     - in the analog total
+   * - bbpd and div8
+     - 0.10 mW
+     - in the analog total
+   * - out_buf into 200 fF
+     - 0.22 mW
+     - in the analog total
+   * - Analog total
+     - 1.51 mW
+     - 1.564 mW (loop bench, tt, extracted fine line, whole .ci/run of
+       commit e929aae)
+   * - dll_ctrl, about 120 flops on clk_upd
+     - 0.40 mW
+     - from the flow bench
+   * - Total (limit 3 mW)
+     - 1.91 mW
+     - from the flow bench
+
+The same run gave 1.25 mW at ss and 1.997 mW at ff for the analog blocks. The
+total is the goal power_total_mw of the sign-off configuration, the sum of the
+rows power_analog and power_logic. The flow bench, which gives the logic's
+power from the routed netlist, is not part of this version, so the total is
+not yet measured.
+
+7 Jitter
+========
+
+Random jitter of the slave output is stated as an estimate, because ngspice
+has no periodic noise analysis and its devices are silent in transient. The
+jitter of a noiseless transient is therefore not given as random jitter. The
+estimate is a static phase-noise summation along the path that the code
+enables. The .noise density of each cell at its bias points is divided by its
+simulated slew squared, the uncorrelated cells are summed, and the result is
+integrated from 10 kHz to 266 MHz at ss and 533 MHz.
+
+The budget and the estimate are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Item
+     - Value
+     - Source
+   * - Limit
+     - 4 ps rms
+     - specification
+   * - Budget, mostly rx_dqs and the loaded fine node
+     - 2 ps rms
+     - plan estimate (thresh-strobe architecture, section 5)
+   * - Estimate
+     - from the jitter bench
+     - jitter bench, ss
+
+The estimate by cell comes from the same bench. The jitter bench is not part
+of this version (section 8), so no estimate is given here.
+
+8 Unmet rows and open items
+===========================
+
+The rows below are unmet, or have no figure, in the whole .ci/run of commit
+e929aae. Each stands on the pending list, so no release can be cut while it
+does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 10 48
+
+   * - Row
+     - Best figure
+     - Limit
+     - Status
+   * - ``copy_rise_fall``
+     - 9.84 ps at ff (fine 20, trim 00), line bench, extracted fine line
+     - ≤ 8 ps
+     - Unmet. The MID unit nodes carry about 0.45 fF of drawn wiring, so the
+       MID half of a unit outweighs the schematic's 0.4 of the IN half. Three
+       attempts gave 10.44 ps (XCI 0.24 µm, XCM 0.13 µm), 9.84 ps (XCI
+       0.28 µm, kept) and 11.17 ps (XCI 0.28 µm, XN1 1.40 µm) at ff. The mend
+       is less wiring on the MID unit nodes.
+   * - ``slave_idle_first_edge``
+     - 1.41 fine steps at ff (1.54 at tt, 1.64 at ss), rollover bench,
+       extracted fine line
+     - ≤ 1 fine step
+     - Unmet. The IN unit nodes behind the NMOS switches creep toward VDD
+       while copy S idles. Three attempts were made. Idling at fine 19 and
+       taking the worse of two idle bursts changed nothing. A restore PMOS on
+       each IN unit node brought the idle figure to 0.03 steps at ss, but the
+       copy's rise-fall difference reached 107 ps. Restore PMOS devices on the
+       IN and MID unit nodes gave 0.03 to 0.09 steps, but a rise-fall
+       difference of 11.7 to 17.8 ps, an ss code-0 delay of 423.6 ps and a
+       rollover delay of 1.17 to 1.20 steps, so neither restore is kept.
+   * - ``random_jitter``
+     - none
+     - ≤ 4 ps
+     - No figure. The jitter bench is not built.
+   * - ``logic_setup_slack``, ``logic_hold_slack``, ``logic_route``
+     - none
+     - ≥ 0 ns, ≥ 0 ns, 0
+     - No figure. The logic has not been through the stock OpenROAD flow.
+   * - ``power_logic`` and the goal power_total_mw
+     - none
+     - total ≤ 3 mW
+     - No figure, since the flow bench is not built.
+   * - ``supply_wander`` (stretch)
+     - none
+     - ≤ 30 ps
+     - No figure. The supply-ripple bench is not built.
+
+Other items stand open as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Item
+     - Status
+   * - Loop CPU time
+     - The loop bench takes 40 to 42 CPU minutes a corner on the extracted
+       fine line, over the 30-minute target. The two-run form is not built,
+       because with the lock probe it would not come under 30 minutes either.
+   * - Faults
+     - The second circuit fault is not written.
+   * - Rise-fall at the crossings
+     - The copy's rise-fall difference misses 8 ps at ff, 105 °C and 1.14 V
+       (16.85 ps) and at ff with slow passives (8.01 ps), line bench on the
+       schematic. It was not run again on the extracted line, where the
+       nominal ff corner already misses.
+   * - Line bench at ss and −40 °C
+     - No figure. Its one run stopped at the bench's time limit under machine
+       load.
+
+9 Plots
+=======
+
+The copy delay against the coarse and fine code at trim 01 is shown below for
+both input edges at tt, ss and ff. It comes from the line bench on the
+schematic (circuits of commit f97dcbc), before the fine line was drawn.
+
+.. image:: plots/copy_delay_corners.png
+
+The lock from reset at 400 MHz is shown below. It is a model run on the tt copy
+table of the same line bench run, and it shows the coarse search, the fine
+search, the trim walk over two settings, the relock and tracking, with lock
+after 88 update cycles.
+
+.. image:: plots/lock_transient_reset_tt.png
+
+The drawn fine line is shown below, with its 20 load units on a 1.65 µm pitch
+and the inverter pair at the right end.
+
+.. image:: plots/fine_line_layout.png
+
+The random jitter estimate by cell at ss is shown below, from the jitter
+bench.
+
+.. image:: plots/jitter_by_source.png
+
+10 Sign-off
+===========
+
+The project is signed off by two runs of the ``signoff`` command. ``signoff run
+signoff/strobe_dll.toml`` runs every bench at tt, ss and ff, with the 30-sample
+mismatch run of the match bench at tt, and holds each figure to the
+specification's rows and the project's own rows. ``signoff run
+signoff/fine_line.toml`` checks the drawn fine line (DRC, LVS and extraction)
+and holds its fine bench to the rows of the drawn line. ``make test`` runs the
+unit tests and then both. Each configuration also reruns rows with its planted
+faults, which must fail.
+
+Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
+that everything that failed stands on the pending list, and no release is cut
+while a binding row does.
+
+In the whole .ci/run of commit e929aae, signoff/fine_line.toml gave SIGNOFF
+PASS. signoff/strobe_dll.toml gave SIGNOFF FAIL, because the model bench
+stopped at ss (section 5) and, for the same reason, the planted fault
+fine_output_nmos_width could not be judged against cold_start_533. No release
+run has been made yet.
+
+``make datasheet RUN="..."`` writes the tables of section 5 from the
+values of a whole sign-off run in build/signoff, and the run must be named.

@@ -513,12 +513,11 @@ Every row of the specification and every row that the project adds is listed
 in the tables below, with its source. In every bench that contains a copy, the
 fine line is the extraction of its drawn layout, in all three copies, and the
 other blocks are schematics with junction areas and estimated wire loads. The
-receiver bench is schematic alone. Rows of the
-model bench come from the edge-by-edge loop model, fitted at each corner to the
-line and detector benches. Rows of the logic come from RTL runs, and those of
-the flow bench from the routed netlist. The margin is the least distance to the
-limit over the corners, in the row's unit, and is negative where the row is
-missed.
+receiver bench is schematic alone. Rows of the model bench come from the
+edge-by-edge loop model, fitted at each corner to the line and detector
+benches. Rows of the logic come from RTL runs, and those of the flow bench from
+the routed netlist. The margin is the least distance to the limit over the
+corners, in the row's unit, and is negative where the row is missed.
 
 .. include:: datasheet_rows.rst
 
@@ -528,31 +527,28 @@ missed.
 In the whole .ci/run of commit e929aae the model bench stopped at ss, because
 two of its decks read a half-written .spiceinit, so the run recorded no value
 for settle_cycles, lock_time and cold_start_533. The cause and the fix are
-given in the design notes, section 1.5 (Closed loop). The figures of these rows are listed below,
-at tt and ff from the model bench in that run and at ss from a ``signoff sim``
-run of the model bench after the fix. All of them are model figures.
+given in the design notes, section 1.5 (Closed loop). The figures of these rows
+are listed below, at tt and ff from the model bench in that run and at ss from
+a ``signoff sim`` run of the model bench after the fix. All of them are model
+figures, and every one meets its row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 46 18 18 18
 
    * - Row
-     - Limit
      - tt
      - ss
      - ff
    * - ``settle_cycles`` (update cycles)
-     - ≤ 150
      - 96
      - 96
      - 96
    * - ``lock_time`` at 400 MHz (µs)
-     - ≤ 4
      - 1.76
      - 1.68
      - 1.8
-   * - ``cold_start_533`` locked with trim_fail low
-     - ≥ 1
+   * - ``cold_start_533`` (locked with trim_fail low)
      - 1
      - 1
      - 1
@@ -594,12 +590,11 @@ line bench at ss and −40 °C gave no figure. On the extracted fine line
 6 Power
 =======
 
-The power budget at tt and 533 MHz is 3 mW for the analog blocks and the
-logic together. The budget by block, from the plan's estimates in the
-thresh-strobe architecture, section 5 (Budgets), is listed below against the
-measured figures.
-The analog figure is the supply power of dll_analog in lock, averaged over an
-unbroken read with the strobe toggling every half period, which is the
+The power limit at tt and 533 MHz is 3 mW for the analog blocks and the logic
+together. The budget by block, from the plan's estimates in the thresh-strobe
+architecture, section 5 (Budgets), is listed below against the measured
+figures. The analog figure is the supply power of dll_analog in lock, averaged
+over an unbroken read with the strobe toggling every half period, which is the
 strobe's worst case.
 
 .. list-table::
@@ -631,7 +626,7 @@ strobe's worst case.
    * - dll_ctrl, about 120 flops on clk_upd
      - 0.40 mW
      - from the flow bench
-   * - Total (limit 3 mW)
+   * - Total
      - 1.91 mW
      - from the flow bench
 
@@ -652,7 +647,8 @@ enables. The .noise density of each cell at its bias points is divided by its
 simulated slew squared, the uncorrelated cells are summed, and the result is
 integrated from 10 kHz to 266 MHz at ss and 533 MHz.
 
-The budget and the estimate are listed below.
+The budget, half the specification's limit, and the estimate are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -661,9 +657,6 @@ The budget and the estimate are listed below.
    * - Item
      - Value
      - Source
-   * - Limit
-     - 4 ps rms
-     - specification
    * - Budget, mostly rx_dqs and the loaded fine node
      - 2 ps rms
      - plan estimate (thresh-strobe architecture, section 5)
@@ -765,8 +758,12 @@ after 88 update cycles.
 
 .. image:: plots/lock_transient_reset_tt.png
 
-The drawn fine line is shown below, with its 20 load units on a 1.65 µm pitch
-and the inverter pair at the right end.
+The drawn fine line is shown below, as drawn by the layout script of commit
+48e7dea (``make layout-plot``). Its 20 load units stand on a 1.65 µm pitch,
+with the IN halves above the substrate tie row, the MID halves below it and the
+inverter pair at the right end. The unit capacitors were shortened after that
+commit (design notes, section 1.9), so the picture shows longer capacitor
+gates than the layout of the sign-off run.
 
 .. image:: plots/fine_line_layout.png
 
@@ -793,9 +790,9 @@ while a binding row does.
 
 In the whole .ci/run of commit e929aae, signoff/fine_line.toml gave SIGNOFF
 PASS. signoff/strobe_dll.toml gave SIGNOFF FAIL, because the model bench
-stopped at ss (section 5) and, for the same reason, the planted fault
+stopped at ss (section 5.8) and, for the same reason, the planted fault
 fine_output_nmos_width could not be judged against cold_start_533. No release
 run has been made yet.
 
-``make datasheet RUN="..."`` writes the tables of section 5 from the
-values of a whole sign-off run in build/signoff, and the run must be named.
+``make datasheet RUN="..."`` writes the tables of section 5 from the values of
+a whole sign-off run in build/signoff, and the run must be named.

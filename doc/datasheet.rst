@@ -381,9 +381,9 @@ The fields of CONTROL are listed below.
 4.1 Reset
 ---------
 
-rst_n low resets dll_ctrl and the divider at once. Every copy then stands at
-coarse 0, fine 0 and trim 01, the registers take their reset values, and lock,
-lol and trim_fail are low. The release is synchronised to clk_upd through two
+rst_n low resets dll_ctrl at once, and RST_N resets the divider. Every copy
+then stands at coarse 0, fine 0 and trim 01, the registers take their reset
+values, and lock, lol and trim_fail are low. The release is synchronised to clk_upd through two
 flops, and the sequencer then starts acquisition. Test mode is off after reset,
 so a reset always leads to a full acquisition.
 
@@ -408,10 +408,10 @@ and aims at R = 16. At each setting the lock is searched as a master sum h of
 copy fine steps, with copy A at fine ceil(h/2) and copy B at floor(h/2). Copy A
 then moves one coarse step down when h ≤ 19 and the coarse code is at least 1,
 or when the coarse code is 15, and up otherwise. Copy B alone is then searched
-against it. R follows from the
-two searches within one fine step. Readings of 15 to 17 are accepted, which
-holds the fine range within ±12.5 % of a coarse step. A search of copy B that
-ends at 0 or 19 gives only a bound on R, which steers the next setting.
+against it. R follows from the two searches within one fine step. Readings of
+15 to 17 are accepted, which holds the fine range within ±12.5 % of a coarse
+step. A search of copy B that ends at 0 or 19 gives only a bound on R, which
+steers the next setting.
 
 The walk starts at trim 01 and moves toward R = 16. When the fine search of
 acquisition ended at 19, the coarse step exceeds 19 fine steps at trim 01 and

@@ -490,6 +490,62 @@ The copy's rise-fall difference at the fast crossings stands in
 signoff/pending as the crossing case of the own row copy_rise_fall, because
 one XN1 width cannot centre it at every corner (section 1.2).
 
+**Line bench on the extracted fine line.** After the fine line was drawn, the
+crossing configuration gained the fine line's layout key, so its line bench
+simulates the extraction in every copy, as the sign-off configuration does. At
+ss_cold the operating point of the decks with the upper trim bit set did not
+converge (gmin and source stepping failed, run of 11:06 UTC on 2026-12-21), so
+the crossing configuration now sets a 1 pS shunt on every node
+(``rshunt=1e12``). At ff_hot_low, which converged either way, the shunt moved
+no figure by more than 0.01 ps or 0.01 LSB. The figures of these runs
+(``signoff sim`` of the line bench at each crossed corner, extracted fine line,
+shunt set) are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 14 12 12
+
+   * - Corner
+     - Code 0 (ps)
+     - Range ratio
+     - Rise-fall (ps)
+     - Quarter error (ps)
+     - Fine step (ps)
+     - 533 MHz lock (steps)
+   * - ss_cold
+     - 376.0
+     - 0.971
+     - 6.17
+     - 2.56
+     - 6.28
+     - 15.54
+   * - ff_hot_low
+     - 255.4
+     - 1.093
+     - 19.86
+     - 10.22
+     - 5.08
+     - 52.85
+   * - ss_fast_passives
+     - 383.7
+     - 1.021
+     - 4.81
+     - 1.92
+     - 6.87
+     - 14.13
+   * - ff_slow_passives
+     - 201.5
+     - 0.969
+     - 9.31
+     - 4.73
+     - 3.61
+     - 81.96
+
+Every row holds at ss_cold, so the slow and cold crossing now has its line
+figures. The copy's rise-fall difference misses the own row's 8 ps at both
+fast crossings, by more than on the schematic (19.86 against 16.85 ps at
+ff_hot_low), for the reason given in section 1.9.
+
 **Bench time limits under load.** In a whole sign-off run on a clean clone
 that shared the machine with the crossings and a circuit trial (a load of
 about 15 on 8 cores), the line bench at tt and ff and the model bench at tt

@@ -1,0 +1,99 @@
+// ----------------------------------------------------------------------------
+// activity_tb.sv    routed dll_ctrl dithering in lock, for power
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module activity_tb;
+
+    localparam real UPDATE_NS   = 15.0;
+    localparam int  LOCK_CYCLES = 1000;
+
+    // Lock lies between fine 9 and 10 at coarse 5
+    localparam int  LOCK_INDEX  = 16 * 5 + 9;
+
+    localparam logic [2:0] CONTROL  = 3'd3;
+    localparam logic [2:0] OVERRIDE = 3'd4;
+
+    localparam logic [15:0] FREEZE_MASTER = 16'h0001;
+    localparam logic [15:0] RESTART       = 16'h0008;
+    localparam logic [15:0] SKIP_ACQ      = 16'h0010;
+
+    logic        clk_upd = 1'b0;
+    logic        rst_n   = 1'b0;
+    logic        pd_late = 1'b0;
+    logic        rd_hold = 1'b0;
+    logic [2:0]  reg_addr  = 3'd0;
+    logic [15:0] reg_wdata = 16'd0;
+    logic        reg_we    = 1'b0;
+
+    wire  [15:0] sel_a, sel_b, sel_s;
+    wire  [19:0] fine_a, fine_b, fine_s;
+    wire  [1:0]  trim_m, trim_s;
+    wire         lock, lol, trim_fail;
+    wire  [15:0] reg_rdata;
+
+    dll_ctrl dut (.*);
+
+    always #(UPDATE_NS / 2) clk_upd = ~clk_upd;
+
+    // ------------------------------------------------------------------------
+    // Master delay in fine steps, 16 to a coarse step
+    // ------------------------------------------------------------------------
+
+    function automatic int delay_index(input logic [15:0] sel, input logic [19:0] fine);
+        int coarse, steps;
+        coarse = 0;
+        steps  = 0;
+        for (int k = 0; k < 16; k++)
+            if (sel[k])
+                coarse = k;
+        for (int k = 0; k < 20; k++)
+            steps += fine[k];
+        return 16 * coarse + steps;
+    endfunction
+
+    task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+        @(negedge clk_upd);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        @(negedge clk_upd);
+        reg_we    = 1'b0;
+        reg_addr  = 3'd0;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Stimulus
+    // ------------------------------------------------------------------------
+
+    initial begin
+        repeat (3) @(negedge clk_upd);
+        rst_n = 1'b1;
+        repeat (4) @(negedge clk_upd);
+
+        // Track from two fine steps above lock, as the skip-acquisition test mode allows
+        write_register(OVERRIDE, 16'(5 | 11 << 4 | 1 << 9));
+        write_register(CONTROL, SKIP_ACQ | FREEZE_MASTER | RESTART);
+        repeat (2) @(negedge clk_upd);
+        write_register(CONTROL, SKIP_ACQ);
+
+        // The VCD covers lock alone. rd_hold stays low, so the slave follows
+        // every master move, the busiest case in lock.
+        $dumpfile(`VCD_FILE);
+        $dumpvars(0, dut);
+        repeat (LOCK_CYCLES) begin
+            @(negedge clk_upd);
+            pd_late = delay_index(sel_a, fine_a) > LOCK_INDEX;
+        end
+        $dumpflush;
+        if (lock !== 1'b1 || lol !== 1'b0)
+            $fatal(1, "dll_ctrl not in lock at the end of the activity run");
+        $display("activity run ended in lock");
+        $finish;
+    end
+
+`ifdef SDF_FILE
+    initial $sdf_annotate(`SDF_FILE, dut);
+`endif
+
+endmodule

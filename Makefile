@@ -14,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 
-.PHONY: all venv rtl layout layout-plot sweeps unit test signoff loop-tt crossings crossings-drawn plots clean
+.PHONY: all venv rtl layout layout-plot sweeps unit test signoff loop-tt crossings crossings-drawn plots flow clean
 
 all: venv rtl layout
 
@@ -84,6 +84,10 @@ crossings-drawn: all
 
 plots: all
 	$(PY) doc/plots/make_plots.py
+
+# Stock OpenROAD flow of dll_ctrl into build/flow; the flow bench runs its own
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ cause and the fix taken. Figures name the run that gave them. Sections 1.1 to
 1.6 give schematic figures. Section 1.7 covers the drawn fine line, whose
 figures come from its extracted layout, section 1.8 the fine bench on the
 schematic and on the extracted line, section 1.9 the copies on the extracted
-line and section 1.10 the match bench.
+line, section 1.10 the match bench and section 1.11 the routed logic.
 
 1.1 Device sweeps
 =================
@@ -990,3 +990,100 @@ coarse line with its kit cells gave −5.37 and 5.30 ps, the fine line 4.16 and
 blocks do not add up on the falling edge (−1.0 ps against −6.7 ps with every
 block on), so two seeds only show that both lines count and the receivers and
 loads do not.
+
+1.11 Logic flow
+===============
+
+dll_ctrl goes through the kit's stock OpenROAD flow (``flow/run.sh``, platform
+ihp-sg13g2), read by the flow's slang front end. The flow repairs at the slow
+and fast Liberty corners together, with a hold margin of 0.1 ns. The flow
+bench then times the routed netlist with its extracted parasitics at each
+corner alone, with the 5 % derate of the SDC, and takes power at typical.
+Synthesis gives 257 flops and 2345 cells (32,460 µm²), about twice the 120
+flops of the plan, because every code leaves the logic from its own one-hot
+or thermometer register. The die is 300 µm square and the core sits 20 µm
+inside it (68 rows).
+
+The SDC takes clk_upd at 15.0 ns, CK/8 at 533 MHz. A code change must settle
+at the copies within one CK period of the update edge, so the code outputs
+have 1.875 ns from the clock port. pd_late leaves the retiming flop of bbpd on
+CK#, half a CK period from the clk_upd edges, and near lock it can move in any
+CK cycle. It is therefore taken to arrive 0.84 ns before the capture edge at
+the latest. rd_hold has no phase to clk_upd and keeps a 1.5 ns bound to its
+one flop. rst_n is asynchronous and is released through the synchroniser.
+
+**pd_late into the state logic.** dll_ctrl uses pd_late straight in the vote
+count, the searches and the code arithmetic, which is about 5.4 ns of logic at
+the slow corner. Against the 0.84 ns that the detector leaves, the 226
+endpoints of that cone miss setup by up to 4.65 ns at slow and 1.56 ns at fast.
+Flops that take pd_late inside that window can disagree on one decision, so
+the miss is a fault of the logic and is not constrained away. Sampling pd_late
+once, in one flop, before any logic uses it (on the falling edge of clk_upd,
+as rd_hold is) would leave 7.5 ns for the cone, whose register-to-register
+paths have 5.67 ns of slack at slow. That changes the logic's behaviour and
+is not done here. Every other path is met (table below).
+
+**Timing repair of an unfixable cone.** With every violating endpoint
+repaired (the flow's default), the floorplan stage alone ran about 4 minutes
+and the pd_late cone stayed at −4.72 ns. TNS_END_PERCENT = 5 and no last-gasp
+pass brought the whole flow to about 15 minutes with the same slack.
+
+**Clock tree power.** Left to itself, the tree builder put sg13g2_buf_16 on
+clusters of eight flops. The tree then drew 0.745 of 1.816 mW (41 %) in the
+first routed run (``flow/run.sh`` with TNS_END_PERCENT = 5 and the bench's
+timing and power scripts on its results). With CTS_BUF_LIST limited to sg13g2_buf_2 and sg13g2_buf_4
+it draws 0.311 mW, and the logic 1.374 mW. The leaf clusters keep
+CTS_CLUSTER_SIZE = 8, the kit's fanout limit, and the root
+CTS_BUF_DISTANCE = 100 µm.
+
+**Congestion in the incremental reroute.** After the repair that follows
+global routing, the incremental reroute stopped with GRT-0116 although the
+first global route used 36 % of Metal2 and had no overflow. That repair can
+gain nothing on the pd_late cone and found no hold violation, so it is skipped
+(SKIP_INCREMENTAL_REPAIR = 1).
+
+Routing uses tracks on the cell grid (0.48 µm in x, 0.42 µm in y, Metal1 to
+Metal5) and a layer adjustment of 0.3. The detailed router starts near 1000
+violations and ends at none after five passes, which takes about 8 of the
+10.5 minutes that the flow runs. Fill uses sg13g2_fill_1 and sg13g2_fill_2
+only.
+
+The table below gives the figures of the flow bench (``signoff sim
+signoff/strobe_dll.toml flow``, routed netlist with its extraction).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack, pd_late to the fine_s register
+     - −4.649 ns
+     - −1.559 ns
+   * - Worst hold slack
+     - 0.375 ns
+     - 0.127 ns
+   * - Worst register-to-register setup slack
+     - 5.67 ns
+     - 6.62 ns
+   * - Worst code output against one CK period (trim_m[1])
+     - 0.002 ns
+     - 0.98 ns
+
+The same run routed with no detailed-route violation and no antenna violation.
+Its logic power is 1.374 mW at typical (sequential 0.971 mW, clock tree
+0.311 mW, combinational 0.092 mW), so with the loop bench's 1.564 mW of analog
+power the total is 2.94 mW against the specification's 3 mW. Most of the
+logic power is the internal clock power of the 257 flops, which draw it on
+every update edge whether their data moves or not.
+
+The activity comes from a gate-level Icarus run of the routed netlist with
+the kit's cell models and the typical delays of the extraction (SDF), so
+glitches count. The run starts tracking two fine steps above lock through
+the skip-acquisition test mode, and a lock pattern then drives pd_late late
+whenever the master code lies above fine 9 at coarse 5. For 1000 update
+cycles (15 µs) the master dithers by one fine step every third cycle, as the
+vote filter allows at most, and rd_hold stays low, so the slave follows every
+move. It is the busiest pattern that the vote filter allows in lock. Every pin of the netlist takes its
+activity from that run.

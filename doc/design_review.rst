@@ -71,7 +71,10 @@ The table below lists the findings of the first review.
        about 2 mW.
      - serious
      - No 533 MHz clock in dll_ctrl. Codes change on clk_upd.
-     - loop bench (no false vote after a code change); flow bench is open
+     - loop bench (no false vote after a code change); flow bench rows
+       logic_setup_slack and logic_hold_slack at slow and fast, where setup
+       misses on the pd_late inputs (design notes, logic flow) and every
+       register-to-register path is met
    * - DR7
      - Clamped fine sums in the trim read a wrong coarse step, so a bad
        setting can be kept without trim_fail.
@@ -109,7 +112,9 @@ The table below lists the findings of the first review.
      - Power with 533 MHz banks is about 3.6 mW.
      - serious
      - Removed with DR6 and budgeted again at about 1.9 mW.
-     - ``loop.analog_power_mw`` at tt; logic power open (flow bench)
+     - ``loop.analog_power_mw`` at tt and ``flow.logic_power_mw`` (routed
+       netlist, typical, activity of a gate-level run in lock), goal
+       power_total_mw
    * - DR12
      - The quarter error budget summed over 20 ps.
      - moderate

@@ -9,6 +9,8 @@ read_db      $results/6_final.odb
 read_sdc     $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 read_spef    $results/6_final.spef
+report_parasitic_annotation
+check_setup -verbose
 
 # Worst paths, for the record
 report_checks -path_delay max -group_path_count 5 -fields {slew cap fanout}

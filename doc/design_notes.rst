@@ -1080,10 +1080,10 @@ every update edge whether their data moves or not.
 
 The activity comes from a gate-level Icarus run of the routed netlist with
 the kit's cell models and the typical delays of the extraction (SDF), so
-glitches count. The run starts tracking two fine steps above lock through
-the skip-acquisition test mode, and a lock pattern then drives pd_late late
+glitches count. The run starts tracking at coarse 5, fine 11 through the
+skip-acquisition test mode, and a lock pattern then drives pd_late late
 whenever the master code lies above fine 9 at coarse 5. For 1000 update
-cycles (15 µs) the master dithers by one fine step every third cycle, as the
-vote filter allows at most, and rd_hold stays low, so the slave follows every
-move. It is the busiest pattern that the vote filter allows in lock. Every pin of the netlist takes its
-activity from that run.
+cycles (15 µs) the master dithers by one fine step every third cycle, the
+fastest that the vote filter allows, and rd_hold stays low, so the slave
+follows every move. Every pin of the netlist takes its activity from that
+run.

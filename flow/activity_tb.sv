@@ -71,7 +71,7 @@ module activity_tb;
         rst_n = 1'b1;
         repeat (4) @(negedge clk_upd);
 
-        // Track from two fine steps above lock, as the skip-acquisition test mode allows
+        // Skip acquisition and track from fine 11, just above lock
         write_register(OVERRIDE, 16'(5 | 11 << 4 | 1 << 9));
         write_register(CONTROL, SKIP_ACQ | FREEZE_MASTER | RESTART);
         repeat (2) @(negedge clk_upd);

@@ -1045,7 +1045,8 @@ gain nothing on the pd_late cone and found no hold violation, so it is skipped
 Routing uses tracks on the cell grid (0.48 µm in x, 0.42 µm in y, Metal1 to
 Metal5) and a layer adjustment of 0.3. The detailed router starts near 1000
 violations and ends at none after five passes, which takes about 8 of the
-10.5 minutes that the flow runs. Fill uses sg13g2_fill_1 and sg13g2_fill_2
+10.5 minutes that the whole flow ran in the first bench run (14.3 minutes in
+the second, on a loaded machine). Fill uses sg13g2_fill_1 and sg13g2_fill_2
 only.
 
 The table below gives the figures of the flow bench (``signoff sim
@@ -1072,6 +1073,8 @@ signoff/strobe_dll.toml flow``, routed netlist with its extraction).
      - 0.98 ns
 
 The same run routed with no detailed-route violation and no antenna violation.
+A second run of the bench gave the same database at every stage and the same
+figures.
 Its logic power is 1.374 mW at typical (sequential 0.971 mW, clock tree
 0.311 mW, combinational 0.092 mW), so with the loop bench's 1.564 mW of analog
 power the total is 2.94 mW against the specification's 3 mW. Most of the

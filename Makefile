@@ -14,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 
-.PHONY: all venv rtl layout layout-plot sweeps unit test signoff loop-tt crossings crossings-drawn plots datasheet clean
+.PHONY: all venv rtl layout layout-plot sweeps unit test signoff loop-tt crossings crossings-drawn plots datasheet flow clean
 
 all: venv rtl layout
 
@@ -94,6 +94,10 @@ datasheet: venv
 	$(PY) doc/datasheet_rows.py --run "$(RUN)" \
 		--strobe-values $(SIGNOFF_BUILD)/strobe_dll/spec/values.csv \
 		--fine-values $(SIGNOFF_BUILD)/fine_line/spec/values.csv
+
+# Stock OpenROAD flow of dll_ctrl into build/flow; the flow bench runs its own
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build

@@ -1,0 +1,233 @@
+# ----------------------------------------------------------------------------
+# test_jitter_bench.py    jitter summation, edge choice and noise parsing
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import jitter_deck
+from benches.jitter import STAGE_LIMIT_PS, switching_instants
+from measure.edges import MeasurementError
+from measure.jitter import (band_integral, edge_rms, generator_totals, read_noise_spectrum, split_generator,
+                            timing_variance, worst_edge)
+
+GRID = np.logspace(4, 11, 71)
+
+
+# ---------------------------------------------------------- integration ----
+
+def test_flat_density_integrates_over_the_band():
+    density = np.full(GRID.shape, 3e-16)
+    assert band_integral(GRID, density, 1e4, 266e6) == pytest.approx(3e-16 * (266e6 - 1e4), rel=1e-9)
+
+
+def test_flicker_density_integrates_to_a_logarithm():
+    density = 2e-9 / GRID
+    assert band_integral(GRID, density, 1e4, 266e6) == pytest.approx(2e-9 * np.log(266e6 / 1e4), rel=1e-9)
+
+
+def test_band_edges_between_grid_points():
+    density = np.full(GRID.shape, 1.0)
+    assert band_integral(GRID, density, 1.5e6, 2.5e8) == pytest.approx(2.5e8 - 1.5e6, rel=1e-9)
+
+
+def test_single_pole_density():
+    corner = 1e8
+    density = 1.0 / (1 + (GRID / corner) ** 2)
+    exact = corner * (np.arctan(1e11 / corner) - np.arctan(1e4 / corner))
+    assert band_integral(GRID, density, 1e4, 1e11) == pytest.approx(exact, rel=0.01)
+
+
+def test_timing_variance_divides_by_slew_squared():
+    volts = np.full(GRID.shape, 1e-8)
+    slew = 2e10
+    expected = 1e-16 * (266e6 - 1e4) / slew ** 2
+    assert timing_variance(GRID, volts, slew, 1e4, 266e6) == pytest.approx(expected, rel=1e-9)
+    assert timing_variance(GRID, volts, -slew, 1e4, 266e6) == pytest.approx(expected, rel=1e-9)
+
+
+def test_band_outside_the_grid_fails():
+    with pytest.raises(MeasurementError):
+        band_integral(GRID, np.ones(GRID.shape), 1e3, 266e6)
+    with pytest.raises(MeasurementError):
+        band_integral(GRID, np.ones(GRID.shape), 1e4, 1e12)
+
+
+def test_bad_density_fails():
+    density = np.ones(GRID.shape)
+    density[5] = np.nan
+    with pytest.raises(MeasurementError):
+        band_integral(GRID, density, 1e4, 266e6)
+    with pytest.raises(MeasurementError):
+        band_integral(GRID, np.zeros(GRID.shape), 1e4, 266e6)
+    with pytest.raises(MeasurementError):
+        timing_variance(GRID, np.ones(GRID.shape), 0.0, 1e4, 266e6)
+
+
+# ------------------------------------------------------------ summation ----
+
+def test_uncorrelated_cells_add_in_power():
+    assert edge_rms([9e-26, 16e-26]) == pytest.approx(5e-13)
+
+
+def test_summation_rejects_bad_variances():
+    with pytest.raises(MeasurementError):
+        edge_rms([])
+    with pytest.raises(MeasurementError):
+        edge_rms([1e-26, -1e-26])
+
+
+@pytest.mark.parametrize("rise, fall, edge", [(1.3, 0.9, "rise"), (0.9, 1.3, "fall")])
+def test_worse_edge_in_both_orders(rise, fall, edge):
+    assert worst_edge({"rise": rise, "fall": fall}) == (edge, max(rise, fall))
+
+
+def test_worse_edge_needs_both_edges():
+    with pytest.raises(MeasurementError):
+        worst_edge({"rise": 1.0})
+    with pytest.raises(MeasurementError):
+        worst_edge({"rise": 1.0, "fall": float("nan")})
+
+
+# ------------------------------------------------------------- ngspice ----
+
+def write_spectrum(path, freq, density):
+    path.write_text("".join(f" {f:.8e}  {d:.8e}\n" for f, d in zip(freq, density)))
+    return path
+
+
+def test_spectrum_is_read(tmp_path):
+    path = write_spectrum(tmp_path / "noise.txt", GRID, 1e-8 * np.ones(GRID.shape))
+    freq, density = read_noise_spectrum(path, 1e4, 2e10)
+    assert freq.size == GRID.size and density[0] == pytest.approx(1e-8)
+
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_noise_spectrum(tmp_path / "absent.txt", 1e4, 2e10)
+
+
+def test_garbled_spectrum_fails(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" 1e4 2e-8\n 1e5 nonsense\n")
+    with pytest.raises(MeasurementError):
+        read_noise_spectrum(path, 1e4, 1e5)
+
+
+def test_short_or_empty_spectrum_fails(tmp_path):
+    path = write_spectrum(tmp_path / "noise.txt", GRID[:30], 1e-8 * np.ones(30))
+    with pytest.raises(MeasurementError):
+        read_noise_spectrum(path, 1e4, 2e10)
+    (tmp_path / "empty.txt").write_text("\n")
+    with pytest.raises(MeasurementError):
+        read_noise_spectrum(tmp_path / "empty.txt", 1e4, 2e10)
+
+
+LOG = """
+onoise_total = 5.000000e-04
+onoise_total_n.xfine.xn1.nsg13_lv_nmos = 3.000000e-04
+onoise_total_n.xfine.xn1.nsg13_lv_nmos_flicker = 0.000000e+00
+onoise_total_n.xfine.xn1.nsg13_lv_nmos_flicker = 1.800000e-04
+onoise_total_n.xfine.xn1.nsg13_lv_nmos_idid = 2.400000e-04
+onoise_total_n.xrx.xp2.nsg13_lv_pmos = 4.000000e-04
+onoise_total_n.xrx.xp2.nsg13_lv_pmos_idid = 4.000000e-04
+"""
+
+
+def test_generators_without_device_totals():
+    total, generators = generator_totals(LOG)
+    assert total == pytest.approx(5e-4)
+    assert set(generators) == {"n.xfine.xn1.nsg13_lv_nmos_flicker", "n.xfine.xn1.nsg13_lv_nmos_idid",
+                               "n.xrx.xp2.nsg13_lv_pmos_idid"}
+    assert generators["n.xfine.xn1.nsg13_lv_nmos_flicker"] == pytest.approx(1.8e-4)
+
+
+def test_generators_that_miss_the_total_fail():
+    with pytest.raises(MeasurementError):
+        generator_totals(LOG.replace("onoise_total = 5.000000e-04", "onoise_total = 1.000000e-03"))
+
+
+def test_log_without_totals_fails():
+    with pytest.raises(MeasurementError):
+        generator_totals("No. of Data Rows : 71\n")
+    with pytest.raises(MeasurementError):
+        generator_totals(LOG.replace("4.000000e-04\nonoise_total_n.xrx.xp2.nsg13_lv_pmos_idid", "nan\nx"))
+
+
+def test_generator_split():
+    assert split_generator("n.xfine.xn1.nsg13_lv_nmos_flicker") == ("xfine", "flicker")
+    assert split_generator("n.xcoarse.xa0.xn0.nsg13_lv_nmos_idid") == ("xcoarse", "thermal and shot")
+    assert split_generator("r1_1overf") == ("r1_1overf", "flicker")
+
+
+# ------------------------------------------------------------- instants ----
+
+def ramp_wave(edges, time):
+    """0 to 1.2 V waves, each stage toggling at its own time with a 40 ps ramp from the given level."""
+    wave = {"time": time * 1e-12}
+    for node, (start_high, cross) in edges.items():
+        ramp = np.clip((time - cross + 20.0) / 40.0, 0.0, 1.0)
+        wave[node] = 1.2 * (1 - ramp) if start_high else 1.2 * ramp
+    return wave
+
+
+def test_instants_alternate_and_give_slew():
+    stages = [jitter_deck.Stage(node, "ck_rx") for node in "abcd"]
+    time = np.arange(0.0, 1000.0, 0.5)
+    wave = ramp_wave({"a": (True, 200.0), "b": (False, 260.0), "c": (True, 330.0), "d": (False, 420.0)}, time)
+    instants = switching_instants(wave, stages, 100.0, rising=True, vdd=1.2)
+    assert [entry["time_ps"] for entry in instants] == pytest.approx([200.0, 260.0, 330.0, 420.0], abs=0.01)
+    assert instants[0]["slew_v_per_s"] == pytest.approx(1.2 / 40e-12, rel=1e-3)
+    assert [entry["direction"] for entry in instants] == ["fall", "rise", "fall", "rise"]
+
+
+def test_instants_fail_when_the_output_loses_polarity():
+    stages = [jitter_deck.Stage(node, "ck_rx") for node in "abc"]
+    time = np.arange(0.0, 1000.0, 0.5)
+    wave = ramp_wave({"a": (True, 200.0), "b": (False, 260.0), "c": (True, 330.0)}, time)
+    with pytest.raises(MeasurementError):
+        switching_instants(wave, stages, 100.0, rising=True, vdd=1.2)
+
+
+def test_instants_fail_on_a_missing_or_late_edge():
+    stages = [jitter_deck.Stage("a", "ck_rx"), jitter_deck.Stage("b", "ck_rx")]
+    time = np.arange(0.0, 2000.0, 0.5)
+    wave = ramp_wave({"a": (True, 200.0), "b": (True, 260.0)}, time)
+    with pytest.raises(MeasurementError):
+        switching_instants(wave, stages, 100.0, rising=True, vdd=1.2)
+    wave = ramp_wave({"a": (True, 200.0), "b": (False, 200.0 + STAGE_LIMIT_PS + 50.0)}, time)
+    with pytest.raises(MeasurementError):
+        switching_instants(wave, stages, 100.0, rising=True, vdd=1.2)
+
+
+# --------------------------------------------------------------- probes ----
+
+CELL = """* a cell
+.subckt inv2 A Y VDD VSS
++ K=1
+XP1 n1 A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN1 n1 A VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP2 Y n1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN2 Y n1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends inv2
+"""
+
+
+def test_probe_brings_out_an_internal_node():
+    text = jitter_deck.probe_subckt(CELL, "inv2", ["n1"])
+    assert text.splitlines()[0] == ".subckt inv2_probe A Y VDD VSS n1 K=1"
+    assert text.rstrip().endswith(".ends inv2_probe")
+    assert "XN2 Y n1 VSS VSS" in text
+
+
+def test_probe_of_an_absent_node_fails():
+    with pytest.raises(ValueError):
+        jitter_deck.probe_subckt(CELL, "inv2", ["mid"])
+    with pytest.raises(ValueError):
+        jitter_deck.probe_subckt(CELL, "inv3", ["n1"])
+
+
+def test_path_at_coarse_two():
+    nodes = [stage.node for stage in jitter_deck.path_stages(2)]
+    assert nodes[3:10] == ["s_in", "c_e2", "c_a2", "c_r2", "c_a1", "c_r1", "c_a0"]
+    assert nodes[-4:] == ["s_out", "b_n1", "b_n2", "dqs_dly"]
+    assert len(nodes) % 2 == 0

@@ -83,16 +83,15 @@ def path_deck(corner, probe, code, levels=None):
     return body
 
 
-def switching_instants(wave, stages, start_ps, rising, vdd):
-    """Mid-rail crossing and 40 to 60 % slew of each stage output after a strobe edge at start_ps.
+def crossing_chain(wave, stages, start_ps, direction, vdd):
+    """Mid-rail crossing and 40 to 60 % slew of each stage output after start_ps.
 
-    Every stage inverts, so the crossings alternate in direction, each
-    following the one before within STAGE_LIMIT_PS.
+    Every stage inverts, so the crossings alternate in direction from the
+    given first one, each following the one before within STAGE_LIMIT_PS.
     """
     time = wave["time"] * 1e12
     instants = []
     previous = start_ps
-    direction = "fall" if rising else "rise"
     for stage in stages:
         values = wave[stage.node]
         found = [edge for edge in crossings(time, values, vdd / 2, direction) if edge > previous]
@@ -110,6 +109,12 @@ def switching_instants(wave, stages, start_ps, rising, vdd):
                          "time_ps": float(cross), "slew_v_per_s": float(slew)})
         previous = cross
         direction = "rise" if direction == "fall" else "fall"
+    return instants
+
+
+def switching_instants(wave, stages, start_ps, rising, vdd):
+    """Switching instants of the slave path after a strobe edge; DQS_DLY must keep its polarity."""
+    instants = crossing_chain(wave, stages, start_ps, "fall" if rising else "rise", vdd)
     if instants[-1]["direction"] != ("rise" if rising else "fall"):
         raise MeasurementError("DQS_DLY does not keep the polarity of the strobe")
     return instants
@@ -168,30 +173,34 @@ def breakdown(results):
 # ---------------------------------------------------------------- plot ----
 
 def plot(summary_path, png_path):
-    """Bar chart of each cell's variance at the worse strobe edge, split into flicker and the rest."""
+    """Each cell's jitter variance at the worse strobe edge, flicker apart from the rest, on a log scale."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     summary = json.loads(Path(summary_path).read_text())
     edge = summary["worst_edge"]
-    parts = summary["edges"][edge]["by_cell"]
-    cells = sorted({key.split("|")[0] for key in parts},
-                   key=lambda cell: -sum(value for key, value in parts.items() if key.startswith(cell + "|")))
-    cells = [cell for cell in cells
-             if sum(value for key, value in parts.items() if key.startswith(cell + "|")) > 1e-6]
+    parts = {key: value * 1e6 for key, value in summary["edges"][edge]["by_cell"].items()}
     kinds = ["thermal and shot", "flicker"]
+    totals = {}
+    for key, value in parts.items():
+        cell = key.split("|")[0]
+        totals[cell] = totals.get(cell, 0.0) + value
+    cells = [cell for cell in sorted(totals, key=totals.get) if totals[cell] >= 1.0]
+
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
-    bottom = np.zeros(len(cells))
-    for kind, colour in zip(kinds, ("tab:blue", "tab:orange")):
-        values = np.array([parts.get(f"{cell}|{kind}", 0.0) for cell in cells]) * 1e6
-        axes.bar(cells, values, bottom=bottom, label=kind, color=colour)
-        bottom += values
-    axes.set_ylabel("jitter variance (fs$^2$)")
-    axes.set_title(f"Slave path jitter by cell, {edge} strobe edge, {summary['corner']}: "
-                   f"{summary['rj_rms_ps'] * 1e3:.0f} fs rms (estimate)")
-    axes.legend()
-    plt.setp(axes.get_xticklabels(), rotation=30, ha="right")
+    position = np.arange(len(cells))
+    for offset, kind, colour in zip((-0.2, 0.2), kinds, ("tab:blue", "tab:orange")):
+        values = [max(parts.get(f"{cell}|{kind}", 0.0), 1e-3) for cell in cells]
+        axes.barh(position + offset, values, height=0.4, label=kind, color=colour)
+    axes.set_yticks(position, cells)
+    axes.set_xscale("log")
+    axes.set_xlim(left=1.0)
+    axes.set_xlabel("edge time variance (fs$^2$)")
+    name = {"rise": "rising", "fall": "falling"}[edge]
+    axes.set_title(f"Slave path jitter by cell, {name} strobe edge at {summary['corner']}: "
+                   f"{summary['rj_rms_ps']:.2f} ps rms (estimate)")
+    axes.legend(loc="lower right")
     figure.tight_layout()
     figure.savefig(png_path)
 

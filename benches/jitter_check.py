@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# jitter_check.py    summation against seeded transient noise
+# ----------------------------------------------------------------------------
+import argparse
+import json
+import sys
+import warnings
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benchlib import Deck, SimulationError, bench_corner, read_table, run_deck
+from benches import jitter_deck
+from benches.jitter import FOLD_HIGH_HZ, BAND_LOW_HZ, OPTIONS, crossing_chain
+from measure import jitter
+from measure.edges import MeasurementError, crossings, delays
+
+# out_buf's first two stages carry the noise. The third is silent, so its
+# output edges show the timing noise of the two.
+NOISY = [jitter_deck.Stage("b_n1", "out_buf"), jitter_deck.Stage("b_n2", "out_buf")]
+STAGES = NOISY + [jitter_deck.Stage("dqs_dly", "out_buf")]
+NODES = ["src", "drv_m", "s_out", "b_n1", "b_n2", "dqs_dly"]
+
+CYCLES = 200
+SKIP_CYCLES = 3
+SAMPLE_PS = 1.0
+WHITE_AT_HZ = 1e8
+FIRST_EDGE_NS = 0.5
+
+
+def strobe_points(cycles):
+    points = [(0.0, 0)]
+    for cycle in range(cycles):
+        rise = FIRST_EDGE_NS + cycle * jitter_deck.PERIOD_NS
+        fall = rise + jitter_deck.PERIOD_NS / 2
+        points += [(rise, 0), (rise + 0.1, 1), (fall, 1), (fall + 0.1, 0)]
+    return points
+
+
+def body(probe, source, extra=""):
+    """A 100 ps-edge source through rppd and two kit inverters into the entry bus, out_buf and 200 fF."""
+    return "\n".join([
+        f".include {probe}",
+        "VDD VDD 0 {vdd}\nVSS VSS 0 0",
+        f"Vsrc src_v VSS {source}",
+        f"XRsrc src_v src VSS {jitter_deck.RPPD}",
+        "Xdrv1 drv_m src VDD VSS sg13g2_inv_1",
+        "Xdrv2 s_out drv_m VDD VSS sg13g2_inv_4",
+        "Xload_s s_out VDD VSS bus_load",
+        "Xbuf s_out dqs_dly VDD VSS b_n1 b_n2 out_buf_probe",
+        f"XCload dqs_dly VSS {jitter_deck.STROBE_LOAD}",
+        extra,
+    ])
+
+
+def pwl(cycles):
+    return "PWL(" + " ".join(f"{time:.4f}n {'{vdd}' if level else 0}" for time, level in strobe_points(cycles)) + ")"
+
+
+# ---------------------------------------------------------- transients ----
+
+def transient(corner, workdir, probe, cycles, sigmas, name):
+    sources = "\n".join(f"Inoise_{node} VSS {node} DC 0 TRRANDOM(2 {SAMPLE_PS:g}p 0 {sigma:.6g} 0)"
+                        for node, sigma in sigmas.items())
+    table = f"{name}.txt"
+    stop = FIRST_EDGE_NS + cycles * jitter_deck.PERIOD_NS
+    control = "\n".join([
+        "save v(src) v(dqs_dly)",
+        f"tran 0.5p {stop:.4f}n 0 {SAMPLE_PS:g}p",
+        f"wrdata {table} v(src) v(dqs_dly)",
+    ])
+    deck = Deck(f"jitter check, {name}", corner, body(probe, pwl(cycles), sources), control,
+                hierarchy=[], options=OPTIONS)
+    run_deck(deck, name, workdir, timeout=7200)
+    return read_table(Path(workdir) / table, ["src", "dqs_dly"])
+
+
+def edge_spread(wave, vdd):
+    """rms spread (s) of the source-to-DQS_DLY delay on each source edge, first cycles left out."""
+    time = wave["time"] * 1e12
+    out = {}
+    start = (FIRST_EDGE_NS + SKIP_CYCLES * jitter_deck.PERIOD_NS) * 1e3
+    for edge, answer in (("rise", "fall"), ("fall", "rise")):
+        begin = crossings(time, wave["src"], vdd / 2, edge)
+        begin = begin[begin > start]
+        delay = delays(begin, crossings(time, wave["dqs_dly"], vdd / 2, answer))
+        delay = delay[np.isfinite(delay)]
+        if delay.size < 20:
+            raise MeasurementError(f"{delay.size} {edge} edges measured, 20 or more needed")
+        out[edge] = {"rms_s": float(np.std(delay, ddof=1) * 1e-12), "edges": int(delay.size),
+                     "mean_ps": float(delay.mean())}
+    return out
+
+
+# --------------------------------------------------------------- noise ----
+
+def read_columns(path):
+    """wrdata table with vector names and one frequency column."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds no noise table")
+    names = lines[0].split()
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names):
+        raise MeasurementError(f"{path}: {data.shape[1]} columns against {len(names)} names")
+    return names, data
+
+
+def white_density(names, data):
+    """Frequency and output noise density (V/rtHz) of the generators that are not flicker."""
+    powers = {}
+    for name, column in zip(names, data.T):
+        if name.startswith("onoise_") and name != "onoise_spectrum":
+            powers[name] = powers.get(name, 0.0) + column ** 2
+    prefixes = {name[:index] for name in powers for index in range(len(name)) if name[index] == "_"}
+    white = sum(power for name, power in powers.items()
+                if name not in prefixes and not jitter.FLICKER.search(name))
+    total = data[:, names.index("onoise_spectrum")] ** 2
+    everything = sum(power for name, power in powers.items() if name not in prefixes)
+    if np.max(np.abs(everything / total - 1)) > 0.02:
+        raise MeasurementError("generator densities do not add up to the output density")
+    return data[:, 0], np.sqrt(white)
+
+
+def noise_and_impedance(corner, workdir, probe, edge, instant, levels):
+    """White output density and impedance of one node, held at its switching instant."""
+    node = instant["node"]
+    holds = jitter_deck.hold_sources({key: value for key, value in levels.items() if key != "src"},
+                                     free={node})
+    source = f"DC {levels['src']:.6g}"
+    freq = f"dec {jitter_deck.NOISE_POINTS_PER_DECADE} {jitter_deck.NOISE_START_HZ:g} {jitter_deck.NOISE_STOP_HZ:g}"
+
+    name = f"check_noise_{edge}_{node}"
+    control = "\n".join([f"noise v({node}) Vsrc {freq} 1", "setplot noise1", "set wr_vecnames",
+                         "set wr_singlescale", f"wrdata {name}.txt all"])
+    run_deck(Deck(f"jitter check, noise of {node}", corner, body(probe, source + " AC 1", holds), control,
+                  hierarchy=[], options=OPTIONS), name, workdir)
+    freq_noise, white = white_density(*read_columns(Path(workdir) / f"{name}.txt"))
+
+    zname = f"check_impedance_{edge}_{node}"
+    control = "\n".join([f"ac {freq}", f"let zmag = mag(v({node}))", f"wrdata {zname}.txt zmag"])
+    probe_source = f"Iprobe VSS {node} DC 0 AC 1"
+    run_deck(Deck(f"jitter check, impedance of {node}", corner, body(probe, source, holds + "\n" + probe_source),
+                  control, hierarchy=[], options=OPTIONS), zname, workdir)
+    impedance = read_table(Path(workdir) / f"{zname}.txt", ["zmag"])
+    if impedance["zmag"].size != freq_noise.size or not np.allclose(impedance["time"], freq_noise, rtol=1e-6):
+        raise MeasurementError(f"{node}: impedance and noise grids differ")
+    return freq_noise, white, impedance["zmag"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="jitter check on out_buf with seeded noise currents, by hand")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--workdir", default="build/work/jitter_check")
+    args = parser.parse_args(argv)
+
+    corner = bench_corner(args.corner, args.workdir)
+    workdir = Path(corner.workdir)
+    probe = jitter_deck.write_probe_cells(corner, workdir / "probe_cells.spice")
+
+    # Bias instants from a short noiseless run
+    name = "check_nodes"
+    stop = FIRST_EDGE_NS + 4 * jitter_deck.PERIOD_NS
+    saved = " ".join(f"v({node})" for node in NODES)
+    control = f"save {saved}\ntran 0.5p {stop:.4f}n 0 {SAMPLE_PS:g}p\nwrdata {name}.txt {saved}"
+    run_deck(Deck("jitter check, node levels", corner, body(probe, pwl(4)), control, hierarchy=[], options=OPTIONS),
+             name, workdir)
+    nodes = read_table(workdir / f"{name}.txt", NODES)
+
+    # White density and impedance of each noisy node at both source edges.
+    # Two kit inverters drive out_buf, so b_n1 answers a rising source edge
+    # with a falling edge.
+    found = {}
+    for edge in ("rise", "fall"):
+        start = (FIRST_EDGE_NS + 2 * jitter_deck.PERIOD_NS) * 1e3 + (0 if edge == "rise" else jitter_deck.PERIOD_NS * 1e3 / 2)
+        instants = crossing_chain(nodes, STAGES, start, "fall" if edge == "rise" else "rise", corner.vdd)
+        for instant in instants[:len(NOISY)]:
+            levels = jitter_deck.levels_at(nodes, instant["time_ps"], NODES)
+            freq, white, impedance = noise_and_impedance(corner, workdir, probe, edge, instant, levels)
+            current = float(np.interp(np.log10(WHITE_AT_HZ), np.log10(freq), white / impedance))
+            found[edge, instant["node"]] = (instant, freq, white, impedance, current)
+
+    # One seeded current source a node, at the rms of its two instants'
+    # white noise current
+    currents = {stage.node: float(np.sqrt(np.mean([found[edge, stage.node][4] ** 2 for edge in ("rise", "fall")])))
+                for stage in NOISY}
+    sigma = {node: current / np.sqrt(2 * SAMPLE_PS * 1e-12) for node, current in currents.items()}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        noisy, quiet = pool.map(lambda task: transient(corner, workdir, probe, CYCLES, *task),
+                                [(sigma, "check_noisy"), ({}, "check_quiet")])
+    spread_noisy = edge_spread(noisy, corner.vdd)
+    spread_quiet = edge_spread(quiet, corner.vdd)
+
+    summary = {"corner": corner.name, "sigma_a": sigma, "current_a_per_rthz": currents, "edges": {}}
+    for edge in ("rise", "fall"):
+        injected, white, stages = 0.0, 0.0, []
+        for stage in NOISY:
+            instant, freq, density, impedance, current = found[edge, stage.node]
+            slew = instant["slew_v_per_s"]
+            part = jitter.timing_variance(freq, currents[stage.node] * impedance, slew, BAND_LOW_HZ, FOLD_HIGH_HZ)
+            own = jitter.timing_variance(freq, density, slew, BAND_LOW_HZ, FOLD_HIGH_HZ)
+            injected += part
+            white += own
+            stages.append(instant | {"current_a_per_rthz": current, "injected_fs": np.sqrt(part) * 1e15,
+                                     "white_fs": np.sqrt(own) * 1e15})
+        measured = np.sqrt(max(spread_noisy[edge]["rms_s"] ** 2 - spread_quiet[edge]["rms_s"] ** 2, 0.0))
+        summary["edges"][edge] = {
+            "summation_fs": np.sqrt(injected) * 1e15, "white_summation_fs": np.sqrt(white) * 1e15,
+            "transient_fs": measured * 1e15, "transient_raw_fs": spread_noisy[edge]["rms_s"] * 1e15,
+            "noiseless_fs": spread_quiet[edge]["rms_s"] * 1e15, "edges": spread_noisy[edge]["edges"],
+            "ratio": float(np.sqrt(injected) / measured) if measured > 0 else float("inf"), "stages": stages,
+        }
+    (workdir / "check.json").write_text(json.dumps(summary, indent=1))
+    for edge, entry in summary["edges"].items():
+        print(f"{edge}: summation {entry['summation_fs']:.1f} fs (white .noise {entry['white_summation_fs']:.1f} fs), "
+              f"transient {entry['transient_fs']:.1f} fs over {entry['edges']} edges "
+              f"(noiseless {entry['noiseless_fs']:.2f} fs), ratio {entry['ratio']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasurementError, ValueError) as error:
+        print(f"jitter check failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -28,8 +28,20 @@ NODES = ["src", "drv_m", "s_out", "b_n1", "b_n2", "dqs_dly"]
 CYCLES = 200
 SKIP_CYCLES = 3
 SAMPLE_PS = 1.0
+
+# The noise samples set breakpoints every picosecond. A 1 ps step ceiling on
+# top of them stopped the noiseless run at a source edge with a time step too
+# small, so the ceiling is 2 ps.
+STEP_PS = 2.0
 WHITE_AT_HZ = 1e8
-FIRST_EDGE_NS = 0.5
+# Source edges sit 0.3 ps off the 1 ps grid of the noise samples
+FIRST_EDGE_NS = 0.5003
+
+
+def increasing(wave):
+    """The table without repeated time points, which ngspice writes at some breakpoints."""
+    keep = np.concatenate([[True], np.diff(wave["time"]) > 0])
+    return {key: values[keep] for key, values in wave.items()}
 
 
 def strobe_points(cycles):
@@ -70,13 +82,13 @@ def transient(corner, workdir, probe, cycles, sigmas, name):
     stop = FIRST_EDGE_NS + cycles * jitter_deck.PERIOD_NS
     control = "\n".join([
         "save v(src) v(dqs_dly)",
-        f"tran 0.5p {stop:.4f}n 0 {SAMPLE_PS:g}p",
+        f"tran 1p {stop:.4f}n 0 {STEP_PS:g}p",
         f"wrdata {table} v(src) v(dqs_dly)",
     ])
     deck = Deck(f"jitter check, {name}", corner, body(probe, pwl(cycles), sources), control,
                 hierarchy=[], options=OPTIONS)
     run_deck(deck, name, workdir, timeout=7200)
-    return read_table(Path(workdir) / table, ["src", "dqs_dly"])
+    return increasing(read_table(Path(workdir) / table, ["src", "dqs_dly"]))
 
 
 def edge_spread(wave, vdd):
@@ -98,18 +110,24 @@ def edge_spread(wave, vdd):
 
 # --------------------------------------------------------------- noise ----
 
-def read_columns(path):
-    """wrdata table with vector names and one frequency column."""
-    lines = Path(path).read_text().splitlines()
-    if len(lines) < 3:
-        raise MeasurementError(f"{path} holds no noise table")
-    names = lines[0].split()
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore")
-        data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[1] != len(names):
-        raise MeasurementError(f"{path}: {data.shape[1]} columns against {len(names)} names")
-    return names, data
+def read_raw(path):
+    """Vector names and values of an ngspice ASCII raw file of one real plot."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + index].split()[1] for index in range(count)]
+        values = lines.index("Values:") + 1
+        numbers = [float(line.split()[-1]) for line in lines[values:] if line.strip()]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasurementError(f"{path} is not a readable raw file") from error
+    if len(numbers) != count * points or points < 2:
+        raise MeasurementError(f"{path}: {len(numbers)} values for {count} vectors of {points} points")
+    return names, np.array(numbers).reshape(points, count)
 
 
 def white_density(names, data):
@@ -137,11 +155,11 @@ def noise_and_impedance(corner, workdir, probe, edge, instant, levels):
     freq = f"dec {jitter_deck.NOISE_POINTS_PER_DECADE} {jitter_deck.NOISE_START_HZ:g} {jitter_deck.NOISE_STOP_HZ:g}"
 
     name = f"check_noise_{edge}_{node}"
-    control = "\n".join([f"noise v({node}) Vsrc {freq} 1", "setplot noise1", "set wr_vecnames",
-                         "set wr_singlescale", f"wrdata {name}.txt all"])
+    control = "\n".join([f"noise v({node}) Vsrc {freq} 1", "setplot noise1", "set filetype=ascii",
+                         f"write {name}.raw"])
     run_deck(Deck(f"jitter check, noise of {node}", corner, body(probe, source + " AC 1", holds), control,
                   hierarchy=[], options=OPTIONS), name, workdir)
-    freq_noise, white = white_density(*read_columns(Path(workdir) / f"{name}.txt"))
+    freq_noise, white = white_density(*read_raw(Path(workdir) / f"{name}.raw"))
 
     zname = f"check_impedance_{edge}_{node}"
     control = "\n".join([f"ac {freq}", f"let zmag = mag(v({node}))", f"wrdata {zname}.txt zmag"])
@@ -168,10 +186,10 @@ def main(argv=None):
     name = "check_nodes"
     stop = FIRST_EDGE_NS + 4 * jitter_deck.PERIOD_NS
     saved = " ".join(f"v({node})" for node in NODES)
-    control = f"save {saved}\ntran 0.5p {stop:.4f}n 0 {SAMPLE_PS:g}p\nwrdata {name}.txt {saved}"
+    control = f"save {saved}\ntran 1p {stop:.4f}n 0 {STEP_PS:g}p\nwrdata {name}.txt {saved}"
     run_deck(Deck("jitter check, node levels", corner, body(probe, pwl(4)), control, hierarchy=[], options=OPTIONS),
              name, workdir)
-    nodes = read_table(workdir / f"{name}.txt", NODES)
+    nodes = increasing(read_table(workdir / f"{name}.txt", NODES))
 
     # White density and impedance of each noisy node at both source edges.
     # Two kit inverters drive out_buf, so b_n1 answers a rising source edge

@@ -11,7 +11,7 @@ cause and the fix taken. Figures name the run that gave them. Sections 1.1 to
 1.6 give schematic figures. Section 1.7 covers the drawn fine line, whose
 figures come from its extracted layout, section 1.8 the fine bench on the
 schematic and on the extracted line, section 1.9 the copies on the extracted
-line and section 1.10 the match bench.
+line, section 1.10 the match bench and section 1.11 the jitter estimate.
 
 1.1 Device sweeps
 =================
@@ -990,3 +990,168 @@ coarse line with its kit cells gave −5.37 and 5.30 ps, the fine line 4.16 and
 blocks do not add up on the falling edge (−1.0 ps against −6.7 ps with every
 block on), so two seeds only show that both lines count and the receivers and
 loads do not.
+
+1.11 Jitter estimate
+====================
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the random jitter of the slave output is an estimate by static
+phase-noise summation, after the method of "On the Design Automation of RF
+Circuits for Mobile Cellular Transceivers" (section 5.1, with section 2.3.2).
+The jitter bench (``benches/jitter.py``) runs the enabled slave path at the
+533 MHz lock code. The strobe reaches rx_dqs through a kit rppd with 100 ps
+edges, rx_dqs carries its EARLY dummy and the detector pin copy, copy S is
+wired as delay_copy wires it, and its output drives a dummy entry bus and
+out_buf into 200 fF. The bench finds the code as the match bench does, with
+the master target at half the 1.875 ns period (937.5 ps) in place of 1250 ps.
+The three-copy runs of that search are still clocked at 400 MHz.
+
+One transient with a continuous 533 MHz strobe gives the mid-rail crossing of
+every switching node of the path in its third period, for the rising and the
+falling strobe edge, and the node's slew from 40 to 60 % of the supply. The
+internal nodes of rx_dqs, the coarse line, the fine line and out_buf are
+brought out through renamed copies of the cells with extra ports, taken from
+the netlist that signoff hands the bench, so the extracted fine line is kept.
+Every copy must name the node on one of its devices, or the bench stops.
+
+For each node and edge an ngspice ``.noise`` run (without KLU, which the
+bench refuses) gives the output noise density S_v(f) from 10 kHz to 100 GHz.
+The whole path is held at the node voltages of the switching instant. Every
+switching node is held by a DC source, and the node under analysis by a
+source through 1 GH, which pins its bias and leaves it free from 10 kHz up.
+The other half of the receiver's amplifier (``ampb``) is held the same way.
+The held input and the held next node keep the noise of other cells out, so
+each run holds the noise of the devices on its own node with the gate load of
+its fan-out, and the cells add as uncorrelated sources. The time-variance
+density is S_v(f) over the slew squared. It is integrated from 10 kHz to
+266 MHz, and from 266 MHz to 20 GHz, because each strobe edge samples the
+noise once a period and the noise above half the strobe rate folds into the
+band (section 5.1.3 of the same reference). At 20 GHz the node power densities
+lie more than two decades under their value at 266 MHz. The figure
+``jitter.rj_rms_ps`` is the rms of the worse strobe edge with the folded part
+included, and ``jitter.rj_band_only_ps`` leaves it out. PSP flicker noise is
+included, and the generators of every run are grouped by cell and by kind
+(flicker against thermal and shot noise).
+
+The held bias treats the node as if it stayed at the switching instant, so
+the noise of the whole node time constant counts, while a real edge
+integrates device noise only over its transition. The estimate therefore
+leans high, the more so for flicker noise and for slow, high-impedance nodes.
+
+The figures of ``signoff sim signoff/strobe_dll.toml jitter`` at each corner
+are listed below. rx_dqs, coarse_line, bus_load, bbpd and out_buf are
+schematic, and the fine line is its extraction. The CPU time counts the code
+search and every deck of the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Lock code of copy S (coarse/fine, trim)
+     - 2/13, 00
+     - 0/13, 01
+     - 5/3, 00
+   * - Rising strobe edge, rms (ps)
+     - 1.309
+     - 2.450
+     - 0.481
+   * - Falling strobe edge, rms (ps)
+     - 0.913
+     - 1.842
+     - 0.763
+   * - ``rj_rms_ps``, worse edge, against 4 ps
+     - 1.309
+     - 2.450
+     - 0.763
+   * - ``rj_band_only_ps``, no folded part
+     - 1.206
+     - 2.319
+     - 0.672
+   * - rx_dqs share of the variance, worse edge
+     - 93 %
+     - 96 %
+     - 91 %
+   * - Flicker share of the variance, worse edge
+     - 41 %
+     - 41 %
+     - 41 %
+   * - CPU time (minutes)
+     - 5.4
+     - 4.0
+     - 6.1
+
+The row random_jitter is met at every corner with the estimate. The receiver's
+amplifier node ``amp`` alone gives 2.38 ps of the 2.45 ps at ss, on a slew of
+5.5 V/ns, and every other node of the path together gives 0.59 ps. At that
+node the replica bias branch gives most of the output noise, through the
+shared bias node and the tails, and the input pair almost none. Of the noise
+power at ``amp`` over the analysis range, XRPT gives 49 %, XRNT 20 %, the
+tail XNT 18 % and XRP2 7 % (tt run above, rising edge). The coarse line, the
+fine line and out_buf each stay under 0.4 ps. The breakdown at ss is drawn in
+``doc/plots/jitter_by_source.png``, written by ``benches/jitter.py --plot``
+from the bench's JSON of the ss run above, which is kept beside it.
+
+.. image:: plots/jitter_by_source.png
+
+**Check against a transient with noise.** ``benches/jitter_check.py``, run by
+hand, holds the method against a transient with seeded noise on out_buf's
+first two stages. A kit inv_1 and inv_4 drive out_buf with its entry bus and
+200 fF from a 100 ps-edge source through rppd. For b_n1 and b_n2 at both
+source edges a ``.noise`` run at the held instant gives the density of the
+generators other than flicker, and an AC run the node impedance. Their ratio
+at 100 MHz is the node's white noise current, which is flat within 1 % from
+10 kHz to 10 GHz. A TRRANDOM current source on each node carries that
+current (the rms over the two edges) as Gaussian samples every 1 ps, with
+ngspice's fixed seed of the corner header. The rms spread of the
+source-to-DQS_DLY delay over 196 edges of each kind, less that of the same
+run without noise, is set against the summation of the same currents through
+the same impedances. Flicker noise is left out of both, because TRRANDOM
+gives white noise only.
+
+The figures of ``build/venv/bin/python benches/jitter_check.py --corner tt``
+(schematic out_buf and bus_load, 200 source cycles) are listed below. The
+white noise current is 5.1 pA/√Hz on b_n1 and 7.2 pA/√Hz on b_n2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Rising source edge
+     - Falling source edge
+   * - Summation of the injected currents (fs)
+     - 86.4
+     - 81.1
+   * - Summation of the white ``.noise`` densities (fs)
+     - 83.4
+     - 83.7
+   * - Transient with noise, rms (fs)
+     - 87.0
+     - 85.1
+   * - Transient without noise, rms (fs)
+     - 17.1
+     - 13.5
+   * - Transient, noise alone (fs)
+     - 85.3
+     - 84.0
+   * - Summation over transient
+     - 1.01
+     - 0.97
+
+With 197 edges of each kind the transient rms carries about 5 % of
+statistical error, so the summation agrees with the transient for white
+noise on these two stages. The spread of the run without noise comes from
+its 2 ps step ceiling and is taken out in quadrature. The check says nothing
+of flicker noise, which gives about 40 % of the bench's variance at every
+corner, and it covers stages with fast edges, not the receiver's amplifier
+node, where the held bias is least like the edge.
+
+**Time step of the check.** The noiseless run with a 1 ps step ceiling
+stopped at a source edge with a time step too small (8 ns, tt), and moving
+the edge by 0.3 ps moved the stop to the next edge. A 2 ps ceiling runs
+through, and the noise samples still set breakpoints every picosecond in the
+run with noise. The source edges sit 0.3 ps off that grid.

@@ -7,6 +7,7 @@ import json
 import sys
 import warnings
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,16 +15,44 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benchlib import Deck, SimulationError, bench_corner, read_table, run_deck
-from benches import jitter_deck
+from benches import jitter_deck, line_deck
 from benches.jitter import FOLD_HIGH_HZ, BAND_LOW_HZ, OPTIONS, crossing_chain
 from measure import jitter
 from measure.edges import MeasurementError, crossings, delays
 
-# out_buf's first two stages carry the noise. The third is silent, so its
-# output edges show the timing noise of the two.
-NOISY = [jitter_deck.Stage("b_n1", "out_buf"), jitter_deck.Stage("b_n2", "out_buf")]
-STAGES = NOISY + [jitter_deck.Stage("dqs_dly", "out_buf")]
-NODES = ["src", "drv_m", "s_out", "b_n1", "b_n2", "dqs_dly"]
+
+@dataclass(frozen=True)
+class CheckPath:
+    noisy: tuple          # stages that carry a noise current
+    stages: tuple         # noisy stages, then silent ones up to the measured node
+    nodes: tuple          # saved nodes, sources first
+    sources: tuple        # source-side nodes, whose levels set the DC sources
+    companions: tuple     # nodes held for DC alone in every noise run
+    inverts: bool         # whether the measured node answers a rising source with a falling edge
+
+
+# out_buf's first two stages carry the noise, and its third stage's output
+# edges show their timing noise. Two kit inverters drive out_buf, so b_n1
+# answers a rising source edge with a falling edge.
+OUT_BUF = CheckPath(
+    noisy=(jitter_deck.Stage("b_n1", "out_buf"), jitter_deck.Stage("b_n2", "out_buf")),
+    stages=(jitter_deck.Stage("b_n1", "out_buf"), jitter_deck.Stage("b_n2", "out_buf"),
+            jitter_deck.Stage("dqs_dly", "out_buf")),
+    nodes=("src", "drv_m", "s_out", "b_n1", "b_n2", "dqs_dly"),
+    sources=("src",), companions=(), inverts=True,
+)
+
+# The receiver's amplifier node carries the noise, and the receiver output
+# shows it
+RECEIVER = CheckPath(
+    noisy=(jitter_deck.Stage("rx_amp", "ck_rx"),),
+    stages=(jitter_deck.Stage("rx_amp", "ck_rx"), jitter_deck.Stage("rx_x", "ck_rx"),
+            jitter_deck.Stage("rx_early", "ck_rx"), jitter_deck.Stage("s_in", "ck_rx")),
+    nodes=("src", "src_n", "rx_amp", "rx_ampb", "rx_x", "rx_early", "s_in"),
+    sources=("src", "src_n"), companions=("rx_ampb",), inverts=False,
+)
+
+PATHS = {"out_buf": OUT_BUF, "receiver": RECEIVER}
 
 CYCLES = 200
 SKIP_CYCLES = 3
@@ -53,53 +82,72 @@ def strobe_points(cycles):
     return points
 
 
-def body(probe, source, extra=""):
-    """A 100 ps-edge source through rppd and two kit inverters into the entry bus, out_buf and 200 fF."""
-    return "\n".join([
-        f".include {probe}",
-        "VDD VDD 0 {vdd}\nVSS VSS 0 0",
-        f"Vsrc src_v VSS {source}",
-        f"XRsrc src_v src VSS {jitter_deck.RPPD}",
-        "Xdrv1 drv_m src VDD VSS sg13g2_inv_1",
-        "Xdrv2 s_out drv_m VDD VSS sg13g2_inv_4",
-        "Xload_s s_out VDD VSS bus_load",
-        "Xbuf s_out dqs_dly VDD VSS b_n1 b_n2 out_buf_probe",
-        f"XCload dqs_dly VSS {jitter_deck.STROBE_LOAD}",
-        extra,
-    ])
+def body(path, probe, cycles=None, levels=None, extra=""):
+    """The check path from its source: a PWL strobe for cycles periods, or DC at the given levels.
 
-
-def pwl(cycles):
-    return "PWL(" + " ".join(f"{time:.4f}n {'{vdd}' if level else 0}" for time, level in strobe_points(cycles)) + ")"
+    The out_buf path runs a 100 ps-edge source through rppd and two kit
+    inverters into the entry bus, out_buf and 200 fF. The receiver path runs
+    the differential strobe through rppd into rx_dqs, with its EARLY dummy, the
+    detector pin copy and an entry bus on its output.
+    """
+    lines = [f".include {probe}", "VDD VDD 0 {vdd}\nVSS VSS 0 0"]
+    for index, node in enumerate(path.sources):
+        if levels is None:
+            sign = "+" if index == 0 else "-"
+            if path is OUT_BUF:
+                values = [(time, "{vdd}" if level else 0) for time, level in strobe_points(cycles)]
+            else:
+                values = [(time, f"{{0.6{sign}0.3*{2 * level - 1}}}") for time, level in strobe_points(cycles)]
+            source = "PWL(" + " ".join(f"{time:.4f}n {value}" for time, value in values) + ")"
+        else:
+            source = f"DC {levels[node]:.6g}" + (" AC 1" if index == 0 else "")
+        lines += [f"V{node} {node}_v VSS {source}", f"XR{node} {node}_v {node} VSS {jitter_deck.RPPD}"]
+    if path is OUT_BUF:
+        lines += [
+            "Xdrv1 drv_m src VDD VSS sg13g2_inv_1",
+            "Xdrv2 s_out drv_m VDD VSS sg13g2_inv_4",
+            "Xload_s s_out VDD VSS bus_load",
+            "Xbuf s_out dqs_dly VDD VSS b_n1 b_n2 out_buf_probe",
+            f"XCload dqs_dly VSS {jitter_deck.STROBE_LOAD}",
+        ]
+    else:
+        lines += [
+            "Xrx src src_n VDD s_in rx_early VDD VSS rx_amp rx_ampb rx_x ck_rx_probe",
+            "Xrx_early_load rx_early_n rx_early VDD VSS sg13g2_inv_1",
+            line_deck.pin_load("in", "s_in"),
+            "Xload_s s_in VDD VSS bus_load",
+        ]
+    return "\n".join(lines + [extra])
 
 
 # ---------------------------------------------------------- transients ----
 
-def transient(corner, workdir, probe, cycles, sigmas, name):
+def transient(path, corner, workdir, probe, cycles, sigmas, name):
     sources = "\n".join(f"Inoise_{node} VSS {node} DC 0 TRRANDOM(2 {SAMPLE_PS:g}p 0 {sigma:.6g} 0)"
                         for node, sigma in sigmas.items())
     table = f"{name}.txt"
     stop = FIRST_EDGE_NS + cycles * jitter_deck.PERIOD_NS
+    end = path.stages[-1].node
     control = "\n".join([
-        "save v(src) v(dqs_dly)",
+        f"save v(src) v({end})",
         f"tran 1p {stop:.4f}n 0 {STEP_PS:g}p",
-        f"wrdata {table} v(src) v(dqs_dly)",
+        f"wrdata {table} v(src) v({end})",
     ])
-    deck = Deck(f"jitter check, {name}", corner, body(probe, pwl(cycles), sources), control,
+    deck = Deck(f"jitter check, {name}", corner, body(path, probe, cycles, extra=sources), control,
                 hierarchy=[], options=OPTIONS)
     run_deck(deck, name, workdir, timeout=7200)
-    return increasing(read_table(Path(workdir) / table, ["src", "dqs_dly"]))
+    return increasing(read_table(Path(workdir) / table, ["src", "end"]))
 
 
-def edge_spread(wave, vdd):
-    """rms spread (s) of the source-to-DQS_DLY delay on each source edge, first cycles left out."""
+def edge_spread(wave, vdd, inverts):
+    """rms spread (s) of the source-to-output delay on each source edge, first cycles left out."""
     time = wave["time"] * 1e12
     out = {}
     start = (FIRST_EDGE_NS + SKIP_CYCLES * jitter_deck.PERIOD_NS) * 1e3
-    for edge, answer in (("rise", "fall"), ("fall", "rise")):
+    for edge, answer in (("rise", "fall"), ("fall", "rise")) if inverts else (("rise", "rise"), ("fall", "fall")):
         begin = crossings(time, wave["src"], vdd / 2, edge)
         begin = begin[begin > start]
-        delay = delays(begin, crossings(time, wave["dqs_dly"], vdd / 2, answer))
+        delay = delays(begin, crossings(time, wave["end"], vdd / 2, answer))
         delay = delay[np.isfinite(delay)]
         if delay.size < 20:
             raise MeasurementError(f"{delay.size} {edge} edges measured, 20 or more needed")
@@ -146,26 +194,27 @@ def white_density(names, data):
     return data[:, 0], np.sqrt(white)
 
 
-def noise_and_impedance(corner, workdir, probe, edge, instant, levels):
+def noise_and_impedance(path, corner, workdir, probe, edge, instant, levels):
     """White output density and impedance of one node, held at its switching instant."""
     node = instant["node"]
-    holds = jitter_deck.hold_sources({key: value for key, value in levels.items() if key != "src"},
-                                     free={node})
-    source = f"DC {levels['src']:.6g}"
+    holds = jitter_deck.hold_sources({key: value for key, value in levels.items() if key not in path.sources},
+                                     free={node, *path.companions})
     freq = f"dec {jitter_deck.NOISE_POINTS_PER_DECADE} {jitter_deck.NOISE_START_HZ:g} {jitter_deck.NOISE_STOP_HZ:g}"
 
     name = f"check_noise_{edge}_{node}"
     control = "\n".join([f"noise v({node}) Vsrc {freq} 1", "setplot noise1", "set filetype=ascii",
                          f"write {name}.raw"])
-    run_deck(Deck(f"jitter check, noise of {node}", corner, body(probe, source + " AC 1", holds), control,
+    run_deck(Deck(f"jitter check, noise of {node}", corner, body(path, probe, levels=levels, extra=holds), control,
                   hierarchy=[], options=OPTIONS), name, workdir)
     freq_noise, white = white_density(*read_raw(Path(workdir) / f"{name}.raw"))
 
     zname = f"check_impedance_{edge}_{node}"
     control = "\n".join([f"ac {freq}", f"let zmag = mag(v({node}))", f"wrdata {zname}.txt zmag"])
     probe_source = f"Iprobe VSS {node} DC 0 AC 1"
-    run_deck(Deck(f"jitter check, impedance of {node}", corner, body(probe, source, holds + "\n" + probe_source),
-                  control, hierarchy=[], options=OPTIONS), zname, workdir)
+    quiet = {key: value for key, value in levels.items()}
+    text = body(path, probe, levels=quiet, extra=holds + "\n" + probe_source).replace(" AC 1\n", "\n", 1)
+    run_deck(Deck(f"jitter check, impedance of {node}", corner, text, control, hierarchy=[], options=OPTIONS),
+             zname, workdir)
     impedance = read_table(Path(workdir) / f"{zname}.txt", ["zmag"])
     if impedance["zmag"].size != freq_noise.size or not np.allclose(impedance["time"], freq_noise, rtol=1e-6):
         raise MeasurementError(f"{node}: impedance and noise grids differ")
@@ -173,52 +222,52 @@ def noise_and_impedance(corner, workdir, probe, edge, instant, levels):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="jitter check on out_buf with seeded noise currents, by hand")
+    parser = argparse.ArgumentParser(description="jitter check with seeded noise currents on a short path, by hand")
+    parser.add_argument("path", choices=sorted(PATHS))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--workdir", default="build/work/jitter_check")
     args = parser.parse_args(argv)
 
-    corner = bench_corner(args.corner, args.workdir)
+    path = PATHS[args.path]
+    corner = bench_corner(args.corner, Path(args.workdir) / args.path)
     workdir = Path(corner.workdir)
     probe = jitter_deck.write_probe_cells(corner, workdir / "probe_cells.spice")
 
     # Bias instants from a short noiseless run
     name = "check_nodes"
     stop = FIRST_EDGE_NS + 4 * jitter_deck.PERIOD_NS
-    saved = " ".join(f"v({node})" for node in NODES)
+    saved = " ".join(f"v({node})" for node in path.nodes)
     control = f"save {saved}\ntran 1p {stop:.4f}n 0 {STEP_PS:g}p\nwrdata {name}.txt {saved}"
-    run_deck(Deck("jitter check, node levels", corner, body(probe, pwl(4)), control, hierarchy=[], options=OPTIONS),
+    run_deck(Deck("jitter check, node levels", corner, body(path, probe, 4), control, hierarchy=[], options=OPTIONS),
              name, workdir)
-    nodes = increasing(read_table(workdir / f"{name}.txt", NODES))
+    nodes = increasing(read_table(workdir / f"{name}.txt", list(path.nodes)))
 
-    # White density and impedance of each noisy node at both source edges.
-    # Two kit inverters drive out_buf, so b_n1 answers a rising source edge
-    # with a falling edge.
+    # White density and impedance of each noisy node at both source edges
     found = {}
     for edge in ("rise", "fall"):
         start = (FIRST_EDGE_NS + 2 * jitter_deck.PERIOD_NS) * 1e3 + (0 if edge == "rise" else jitter_deck.PERIOD_NS * 1e3 / 2)
-        instants = crossing_chain(nodes, STAGES, start, "fall" if edge == "rise" else "rise", corner.vdd)
-        for instant in instants[:len(NOISY)]:
-            levels = jitter_deck.levels_at(nodes, instant["time_ps"], NODES)
-            freq, white, impedance = noise_and_impedance(corner, workdir, probe, edge, instant, levels)
+        instants = crossing_chain(nodes, path.stages, start, "fall" if edge == "rise" else "rise", corner.vdd)
+        for instant in instants[:len(path.noisy)]:
+            levels = jitter_deck.levels_at(nodes, instant["time_ps"], path.nodes)
+            freq, white, impedance = noise_and_impedance(path, corner, workdir, probe, edge, instant, levels)
             current = float(np.interp(np.log10(WHITE_AT_HZ), np.log10(freq), white / impedance))
             found[edge, instant["node"]] = (instant, freq, white, impedance, current)
 
     # One seeded current source a node, at the rms of its two instants'
     # white noise current
     currents = {stage.node: float(np.sqrt(np.mean([found[edge, stage.node][4] ** 2 for edge in ("rise", "fall")])))
-                for stage in NOISY}
+                for stage in path.noisy}
     sigma = {node: current / np.sqrt(2 * SAMPLE_PS * 1e-12) for node, current in currents.items()}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        noisy, quiet = pool.map(lambda task: transient(corner, workdir, probe, CYCLES, *task),
+        noisy, quiet = pool.map(lambda task: transient(path, corner, workdir, probe, CYCLES, *task),
                                 [(sigma, "check_noisy"), ({}, "check_quiet")])
-    spread_noisy = edge_spread(noisy, corner.vdd)
-    spread_quiet = edge_spread(quiet, corner.vdd)
+    spread_noisy = edge_spread(noisy, corner.vdd, path.inverts)
+    spread_quiet = edge_spread(quiet, corner.vdd, path.inverts)
 
-    summary = {"corner": corner.name, "sigma_a": sigma, "current_a_per_rthz": currents, "edges": {}}
+    summary = {"corner": corner.name, "path": args.path, "sigma_a": sigma, "current_a_per_rthz": currents, "edges": {}}
     for edge in ("rise", "fall"):
         injected, white, stages = 0.0, 0.0, []
-        for stage in NOISY:
+        for stage in path.noisy:
             instant, freq, density, impedance, current = found[edge, stage.node]
             slew = instant["slew_v_per_s"]
             part = jitter.timing_variance(freq, currents[stage.node] * impedance, slew, BAND_LOW_HZ, FOLD_HIGH_HZ)

@@ -1019,6 +1019,8 @@ bench refuses) gives the output noise density S_v(f) from 10 kHz to 100 GHz.
 The whole path is held at the node voltages of the switching instant. Every
 switching node is held by a DC source, and the node under analysis by a
 source through 1 GH, which pins its bias and leaves it free from 10 kHz up.
+With 1 TH in its place the noise of ``amp`` came out the same to seven
+digits (tt, rising edge).
 The other half of the receiver's amplifier (``ampb``) is held the same way.
 The held input and the held next node keep the noise of other cells out, so
 each run holds the noise of the devices on its own node with the gate load of
@@ -1098,57 +1100,72 @@ from the bench's JSON of the ss run above, which is kept beside it.
 .. image:: plots/jitter_by_source.png
 
 **Check against a transient with noise.** ``benches/jitter_check.py``, run by
-hand, holds the method against a transient with seeded noise on out_buf's
-first two stages. A kit inv_1 and inv_4 drive out_buf with its entry bus and
-200 fF from a 100 ps-edge source through rppd. For b_n1 and b_n2 at both
-source edges a ``.noise`` run at the held instant gives the density of the
-generators other than flicker, and an AC run the node impedance. Their ratio
-at 100 MHz is the node's white noise current, which is flat within 1 % from
-10 kHz to 10 GHz. A TRRANDOM current source on each node carries that
-current (the rms over the two edges) as Gaussian samples every 1 ps, with
-ngspice's fixed seed of the corner header. The rms spread of the
-source-to-DQS_DLY delay over 196 edges of each kind, less that of the same
-run without noise, is set against the summation of the same currents through
-the same impedances. Flicker noise is left out of both, because TRRANDOM
-gives white noise only.
+hand, holds the method against a transient with seeded noise on two short
+paths. On the out_buf path a kit inv_1 and inv_4 drive out_buf with its entry
+bus and 200 fF from a 100 ps-edge source through rppd, and b_n1 and b_n2
+carry the noise. On the receiver path the differential strobe drives rx_dqs
+through rppd, with its EARLY dummy, the detector pin copy and an entry bus on
+its output, and the amplifier node ``amp`` carries the noise. For each noisy
+node at both source edges a ``.noise`` run at the held instant gives the
+density of the generators other than flicker, and an AC run the node
+impedance. Their ratio at 100 MHz is the node's white noise current. A
+TRRANDOM current source on the node carries that current (the rms over the
+two edges) as Gaussian samples every 1 ps, with the fixed seed of the corner
+header. The rms spread of the source-to-output delay over 197 edges of each
+kind, less that of the same run without noise, is set against the summation
+of the same current through the same impedance. Flicker noise is left out of
+both, because TRRANDOM gives white noise only.
 
-The figures of ``build/venv/bin/python benches/jitter_check.py --corner tt``
-(schematic out_buf and bus_load, 200 source cycles) are listed below. The
-white noise current is 5.1 pA/√Hz on b_n1 and 7.2 pA/√Hz on b_n2.
+The figures of ``benches/jitter_check.py out_buf --corner tt`` and
+``benches/jitter_check.py receiver --corner tt`` (schematic, 200 source
+cycles each) are listed below. The white noise current is 5.1 pA/√Hz on b_n1,
+7.2 pA/√Hz on b_n2 and 11.4 pA/√Hz on ``amp``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 15 15 15 15
 
    * - Figure
-     - Rising source edge
-     - Falling source edge
-   * - Summation of the injected currents (fs)
+     - out_buf, rising
+     - out_buf, falling
+     - receiver, rising
+     - receiver, falling
+   * - Summation of the injected current (fs)
      - 86.4
      - 81.1
-   * - Summation of the white ``.noise`` densities (fs)
+     - 1002
+     - 663
+   * - Summation of the white ``.noise`` density (fs)
      - 83.4
      - 83.7
+     - 959
+     - 645
    * - Transient with noise, rms (fs)
      - 87.0
      - 85.1
+     - 356.1
+     - 277.4
    * - Transient without noise, rms (fs)
      - 17.1
      - 13.5
-   * - Transient, noise alone (fs)
-     - 85.3
-     - 84.0
-   * - Summation over transient
+     - 5.4
+     - 6.5
+   * - Summation over transient, noise alone
      - 1.01
      - 0.97
+     - 2.81
+     - 2.39
 
 With 197 edges of each kind the transient rms carries about 5 % of
-statistical error, so the summation agrees with the transient for white
-noise on these two stages. The spread of the run without noise comes from
-its 2 ps step ceiling and is taken out in quadrature. The check says nothing
-of flicker noise, which gives about 40 % of the bench's variance at every
-corner, and it covers stages with fast edges, not the receiver's amplifier
-node, where the held bias is least like the edge.
+statistical error. On out_buf's fast stages the summation agrees with the
+transient. At the receiver's amplifier node it reads 2.4 to 2.8 times the
+transient. That node has 67 kΩ and a pole near 130 MHz at the held instant,
+while a real edge crosses it in about 100 ps, so the held bias counts noise
+that the edge never integrates. The bench's figure is therefore high by about
+that factor for the white part of the node that dominates it, and the check
+says nothing of flicker noise, which gives about 40 % of the bench's variance
+at every corner. The spread of the runs without noise comes from their 2 ps
+step ceiling and is taken out in quadrature.
 
 **Time step of the check.** The noiseless run with a 1 ps step ceiling
 stopped at a source edge with a time step too small (8 ns, tt), and moving

@@ -6,6 +6,7 @@ import pytest
 
 from benches import jitter_deck
 from benches.jitter import STAGE_LIMIT_PS, switching_instants
+from benches.jitter_check import edge_spread, read_raw, white_density
 from measure.edges import MeasurementError
 from measure.jitter import (band_integral, edge_rms, generator_totals, read_noise_spectrum, split_generator,
                             timing_variance, worst_edge)
@@ -231,3 +232,79 @@ def test_path_at_coarse_two():
     assert nodes[3:10] == ["s_in", "c_e2", "c_a2", "c_r2", "c_a1", "c_r1", "c_a0"]
     assert nodes[-4:] == ["s_out", "b_n1", "b_n2", "dqs_dly"]
     assert len(nodes) % 2 == 0
+
+
+# ---------------------------------------------------------------- check ----
+
+RAW = """Title: * check
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_n.xbuf.xn1.nsg13_lv_nmos\tvoltage-density
+\t2\tonoise_n.xbuf.xn1.nsg13_lv_nmos_flicker\tvoltage-density
+\t3\tonoise_n.xbuf.xn1.nsg13_lv_nmos_idid\tvoltage-density
+\t4\tonoise_r1\tvoltage-density
+\t5\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1e4
+\t5e-8
+\t4e-8
+\t3e-8
+\t0
+\t5e-8
+ 1\t1e5
+\t5e-9
+\t3e-9
+\t4e-9
+\t0
+\t5e-9
+"""
+
+
+def test_white_density_leaves_out_flicker_and_device_totals(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    freq, white = white_density(*read_raw(path))
+    assert freq == pytest.approx([1e4, 1e5])
+    assert white == pytest.approx([3e-8, 4e-9])
+
+
+def test_garbled_or_short_raw_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW.replace("\t4e-9\n", "\tjunk\n"))
+    with pytest.raises(MeasurementError):
+        read_raw(path)
+    path.write_text(RAW.rsplit("\t", 1)[0])
+    with pytest.raises(MeasurementError):
+        read_raw(path)
+    with pytest.raises(MeasurementError):
+        read_raw(tmp_path / "absent.raw")
+
+
+def test_white_density_that_misses_the_total_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW.replace("\t5e-9\n", "\t9e-9\n"))
+    with pytest.raises(MeasurementError):
+        white_density(*read_raw(path))
+
+
+def test_edge_spread_finds_a_known_jitter():
+    rng = np.random.default_rng(3)
+    period = 1875.0
+    starts = 500.3 + period * np.arange(60)
+    time = np.arange(0.0, starts[-1] + period, 0.25)
+    source = np.zeros(time.shape)
+    output = np.zeros(time.shape)
+    rise_delay = 300.0 + rng.normal(0.0, 2.0, starts.size)
+    fall_delay = 320.0 + rng.normal(0.0, 0.5, starts.size)
+    for start, rise, fall in zip(starts, rise_delay, fall_delay):
+        source += np.clip((time - start) / 100.0, 0, 1) - np.clip((time - start - period / 2) / 100.0, 0, 1)
+        output += np.clip((time - start - rise) / 20.0, 0, 1) - np.clip((time - start - period / 2 - fall) / 20.0, 0, 1)
+    wave = {"time": time * 1e-12, "src": 1.2 * source, "end": 1.2 * output}
+    spread = edge_spread(wave, 1.2, inverts=False)
+    assert spread["rise"]["rms_s"] == pytest.approx(np.std(rise_delay[3:], ddof=1) * 1e-12, rel=0.05)
+    assert spread["fall"]["rms_s"] == pytest.approx(np.std(fall_delay[3:], ddof=1) * 1e-12, rel=0.05)
+    assert spread["rise"]["rms_s"] > 2 * spread["fall"]["rms_s"]

@@ -82,7 +82,7 @@ def strobe_points(cycles):
     return points
 
 
-def body(path, probe, cycles=None, levels=None, extra=""):
+def body(path, probe, cycles=None, levels=None, extra="", ac_input=True):
     """The check path from its source: a PWL strobe for cycles periods, or DC at the given levels.
 
     The out_buf path runs a 100 ps-edge source through rppd and two kit
@@ -100,7 +100,7 @@ def body(path, probe, cycles=None, levels=None, extra=""):
                 values = [(time, f"{{0.6{sign}0.3*{2 * level - 1}}}") for time, level in strobe_points(cycles)]
             source = "PWL(" + " ".join(f"{time:.4f}n {value}" for time, value in values) + ")"
         else:
-            source = f"DC {levels[node]:.6g}" + (" AC 1" if index == 0 else "")
+            source = f"DC {levels[node]:.6g}" + (" AC 1" if index == 0 and ac_input else "")
         lines += [f"V{node} {node}_v VSS {source}", f"XR{node} {node}_v {node} VSS {jitter_deck.RPPD}"]
     if path is OUT_BUF:
         lines += [
@@ -211,8 +211,7 @@ def noise_and_impedance(path, corner, workdir, probe, edge, instant, levels):
     zname = f"check_impedance_{edge}_{node}"
     control = "\n".join([f"ac {freq}", f"let zmag = mag(v({node}))", f"wrdata {zname}.txt zmag"])
     probe_source = f"Iprobe VSS {node} DC 0 AC 1"
-    quiet = {key: value for key, value in levels.items()}
-    text = body(path, probe, levels=quiet, extra=holds + "\n" + probe_source).replace(" AC 1\n", "\n", 1)
+    text = body(path, probe, levels=levels, extra=holds + "\n" + probe_source, ac_input=False)
     run_deck(Deck(f"jitter check, impedance of {node}", corner, text, control, hierarchy=[], options=OPTIONS),
              zname, workdir)
     impedance = read_table(Path(workdir) / f"{zname}.txt", ["zmag"])

@@ -19,9 +19,9 @@ from benches.jitter_deck import COMPANIONS, SOURCES
 from measure import jitter
 from measure.edges import MeasurementError, crossings
 
-# ngspice's devices are silent in transient, so the figure is an estimate:
-# each cell's .noise density at the bias of its switching instant over its
-# slew squared, summed over the cells of the path and integrated.
+# ngspice's devices are silent in transient, so the figure is an estimate.
+# Each cell's .noise density at the bias of its switching instant is divided
+# by its slew squared, summed over the cells of the path and integrated.
 
 TARGET_PS    = jitter_deck.PERIOD_NS * 1e3 / 2
 BAND_LOW_HZ  = 1e4

@@ -1040,10 +1040,11 @@ the noise of the whole node time constant counts, while a real edge
 integrates device noise only over its transition. The estimate therefore
 leans high, the more so for flicker noise and for slow, high-impedance nodes.
 
-The figures of ``signoff sim signoff/strobe_dll.toml jitter`` at each corner
-are listed below. rx_dqs, coarse_line, bus_load, bbpd and out_buf are
-schematic, and the fine line is its extraction. The CPU time counts the code
-search and every deck of the bench.
+The figures of ``signoff sim signoff/strobe_dll.toml jitter --corner
+ss,tt,ff`` on the bench as committed are listed below. rx_dqs, coarse_line,
+bus_load, bbpd and out_buf are schematic, and the fine line is its
+extraction. An earlier run of the same bench gave the same figures. The CPU
+time counts the code search and every deck of the bench.
 
 .. list-table::
    :header-rows: 1
@@ -1082,9 +1083,9 @@ search and every deck of the bench.
      - 41 %
      - 41 %
    * - CPU time (minutes)
-     - 5.4
-     - 4.0
-     - 6.1
+     - 5.3
+     - 4.4
+     - 5.2
 
 The row random_jitter is met at every corner with the estimate. The receiver's
 amplifier node ``amp`` alone gives 2.38 ps of the 2.45 ps at ss, on a slew of

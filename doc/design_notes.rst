@@ -11,7 +11,8 @@ cause and the fix taken. Figures name the run that gave them. Sections 1.1 to
 1.6 give schematic figures. Section 1.7 covers the drawn fine line, whose
 figures come from its extracted layout, section 1.8 the fine bench on the
 schematic and on the extracted line, section 1.9 the copies on the extracted
-line, section 1.10 the match bench and section 1.11 the routed logic.
+line, section 1.10 the match bench, section 1.11 the routed logic and section
+1.12 the jitter estimate.
 
 1.1 Device sweeps
 =================
@@ -1146,3 +1147,186 @@ cycles (15 µs) the master dithers by one fine step every third cycle, the
 fastest that the vote filter allows, and rd_hold stays low, so the slave
 follows every move. Every pin of the netlist takes its activity from that
 run.
+
+1.12 Jitter estimate
+====================
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the random jitter of the slave output is an estimate by static
+phase-noise summation, after the method of "On the Design Automation of RF
+Circuits for Mobile Cellular Transceivers" (section 5.1, with section 2.3.2).
+The jitter bench (``benches/jitter.py``) runs the enabled slave path at the
+533 MHz lock code. The strobe reaches rx_dqs through a kit rppd with 100 ps
+edges, rx_dqs carries its EARLY dummy and the detector pin copy, copy S is
+wired as delay_copy wires it, and its output drives a dummy entry bus and
+out_buf into 200 fF. The bench finds the code as the match bench does, with
+the master target at half the 1.875 ns period (937.5 ps) in place of 1250 ps.
+The three-copy runs of that search are still clocked at 400 MHz.
+
+One transient with a continuous 533 MHz strobe gives the mid-rail crossing of
+every switching node of the path in its third period, for the rising and the
+falling strobe edge, and the node's slew from 40 to 60 % of the supply. The
+internal nodes of rx_dqs, the coarse line, the fine line and out_buf are
+brought out through renamed copies of the cells with extra ports, taken from
+the netlist that signoff hands the bench, so the extracted fine line is kept.
+Every copy must name the node on one of its devices, or the bench stops.
+
+For each node and edge an ngspice ``.noise`` run (without KLU, which the
+bench refuses) gives the output noise density S_v(f) from 10 kHz to 100 GHz.
+The whole path is held at the node voltages of the switching instant. Every
+switching node is held by a DC source, and the node under analysis by a
+source through 1 GH, which pins its bias and leaves it free from 10 kHz up.
+With 1 TH in its place the noise of ``amp`` came out the same to seven
+digits (tt, rising edge).
+The other half of the receiver's amplifier (``ampb``) is held the same way.
+The held input and the held next node keep the noise of other cells out, so
+each run holds the noise of the devices on its own node with the gate load of
+its fan-out, and the cells add as uncorrelated sources. The time-variance
+density is S_v(f) over the slew squared. It is integrated from 10 kHz to
+266 MHz, and from 266 MHz to 20 GHz, because each strobe edge samples the
+noise once a period and the noise above half the strobe rate folds into the
+band (section 5.1.3 of the same reference). At 20 GHz the node power densities
+lie more than two decades under their value at 266 MHz. The figure
+``jitter.rj_rms_ps`` is the rms of the worse strobe edge with the folded part
+included, and ``jitter.rj_band_only_ps`` leaves it out. PSP flicker noise is
+included, and the generators of every run are grouped by cell and by kind
+(flicker against thermal and shot noise).
+
+The held bias treats the node as if it stayed at the switching instant, so
+the noise of the whole node time constant counts, while a real edge
+integrates device noise only over its transition. The estimate therefore
+leans high, the more so for flicker noise and for slow, high-impedance nodes.
+
+The figures of ``signoff sim signoff/strobe_dll.toml jitter --corner
+ss,tt,ff`` on the bench as committed are listed below. rx_dqs, coarse_line,
+bus_load, bbpd and out_buf are schematic, and the fine line is its
+extraction. An earlier run of the same bench gave the same figures. The CPU
+time counts the code search and every deck of the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Lock code of copy S (coarse/fine, trim)
+     - 2/13, 00
+     - 0/13, 01
+     - 5/3, 00
+   * - Rising strobe edge, rms (ps)
+     - 1.309
+     - 2.450
+     - 0.481
+   * - Falling strobe edge, rms (ps)
+     - 0.913
+     - 1.842
+     - 0.763
+   * - ``rj_rms_ps``, worse edge, against 4 ps
+     - 1.309
+     - 2.450
+     - 0.763
+   * - ``rj_band_only_ps``, no folded part
+     - 1.206
+     - 2.319
+     - 0.672
+   * - rx_dqs share of the variance, worse edge
+     - 93 %
+     - 96 %
+     - 91 %
+   * - Flicker share of the variance, worse edge
+     - 41 %
+     - 41 %
+     - 41 %
+   * - CPU time (minutes)
+     - 5.3
+     - 4.4
+     - 5.2
+
+The row random_jitter is met at every corner with the estimate. The receiver's
+amplifier node ``amp`` alone gives 2.38 ps of the 2.45 ps at ss, on a slew of
+5.5 V/ns, and every other node of the path together gives 0.59 ps. At that
+node the replica bias branch gives most of the output noise, through the
+shared bias node and the tails, and the input pair almost none. Of the noise
+power at ``amp`` over the analysis range, XRPT gives 49 %, XRNT 20 %, the
+tail XNT 18 % and XRP2 7 % (tt run above, rising edge). The coarse line, the
+fine line and out_buf each stay under 0.4 ps. The breakdown at ss is drawn in
+``doc/plots/jitter_by_source.png``, written by ``benches/jitter.py --plot``
+from the bench's JSON of the ss run above, which is kept beside it.
+
+.. image:: plots/jitter_by_source.png
+
+**Check against a transient with noise.** ``benches/jitter_check.py``, run by
+hand, holds the method against a transient with seeded noise on two short
+paths. On the out_buf path a kit inv_1 and inv_4 drive out_buf with its entry
+bus and 200 fF from a 100 ps-edge source through rppd, and b_n1 and b_n2
+carry the noise. On the receiver path the differential strobe drives rx_dqs
+through rppd, with its EARLY dummy, the detector pin copy and an entry bus on
+its output, and the amplifier node ``amp`` carries the noise. For each noisy
+node at both source edges a ``.noise`` run at the held instant gives the
+density of the generators other than flicker, and an AC run the node
+impedance. Their ratio at 100 MHz is the node's white noise current. A
+TRRANDOM current source on the node carries that current (the rms over the
+two edges) as Gaussian samples every 1 ps, with the fixed seed of the corner
+header. The rms spread of the source-to-output delay over 197 edges of each
+kind, less that of the same run without noise, is set against the summation
+of the same current through the same impedance. Flicker noise is left out of
+both, because TRRANDOM gives white noise only.
+
+The figures of ``benches/jitter_check.py out_buf --corner tt`` and
+``benches/jitter_check.py receiver --corner tt`` (schematic, 200 source
+cycles each) are listed below. The white noise current is 5.1 pA/√Hz on b_n1,
+7.2 pA/√Hz on b_n2 and 11.4 pA/√Hz on ``amp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - out_buf, rising
+     - out_buf, falling
+     - receiver, rising
+     - receiver, falling
+   * - Summation of the injected current (fs)
+     - 86.4
+     - 81.1
+     - 1002
+     - 663
+   * - Summation of the white ``.noise`` density (fs)
+     - 83.4
+     - 83.7
+     - 959
+     - 645
+   * - Transient with noise, rms (fs)
+     - 87.0
+     - 85.1
+     - 356.1
+     - 277.4
+   * - Transient without noise, rms (fs)
+     - 17.1
+     - 13.5
+     - 5.4
+     - 6.5
+   * - Summation over transient, noise alone
+     - 1.01
+     - 0.97
+     - 2.81
+     - 2.39
+
+With 197 edges of each kind the transient rms carries about 5 % of
+statistical error. On out_buf's fast stages the summation agrees with the
+transient. At the receiver's amplifier node it reads 2.4 to 2.8 times the
+transient. That node has 67 kΩ and a pole near 130 MHz at the held instant,
+while a real edge crosses it in about 100 ps, so the held bias counts noise
+that the edge never integrates. The bench's figure is therefore high by about
+that factor for the white part of the node that dominates it, and the check
+says nothing of flicker noise, which gives about 40 % of the bench's variance
+at every corner. The spread of the runs without noise comes from their 2 ps
+step ceiling and is taken out in quadrature.
+
+**Time step of the check.** The noiseless run with a 1 ps step ceiling
+stopped at a source edge with a time step too small (8 ns, tt), and moving
+the edge by 0.3 ps moved the stop to the next edge. A 2 ps ceiling runs
+through, and the noise samples still set breakpoints every picosecond in the
+run with noise. The source edges sit 0.3 ps off that grid.

@@ -647,25 +647,53 @@ enables. The .noise density of each cell at its bias points is divided by its
 simulated slew squared, the uncorrelated cells are summed, and the result is
 integrated from 10 kHz to 266 MHz at ss and 533 MHz.
 
-The budget, half the specification's limit, and the estimate are listed
-below.
+The .noise runs hold the whole path at the node voltages of each switching
+instant, and the folded noise from 266 MHz to 20 GHz is added, because each
+strobe edge samples the noise once a period (On the Design Automation of RF
+Circuits for Mobile Cellular Transceivers, section 5.1). Flicker noise is
+included. The budget and the estimate are listed below. The estimate comes
+from ``signoff sim`` runs of the jitter bench at tt, ss and ff, with the fine
+line extracted and the other blocks schematic (design notes, section 1.12).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 40 15 15 15 15
 
    * - Item
-     - Value
-     - Source
-   * - Budget, mostly rx_dqs and the loaded fine node
-     - 2 ps rms
-     - plan estimate (thresh-strobe architecture, section 5)
-   * - Estimate
-     - from the jitter bench
-     - jitter bench, ss
+     - Budget
+     - tt
+     - ss
+     - ff
+   * - Slave output, worse strobe edge, folded noise included (ps rms)
+     - 2
+     - 1.309
+     - 2.450
+     - 0.763
+   * - Slave output, 10 kHz to 266 MHz only (ps rms)
+     -
+     - 1.206
+     - 2.319
+     - 0.672
+   * - rx_dqs share of the variance
+     -
+     - 93 %
+     - 96 %
+     - 91 %
+   * - Flicker share of the variance
+     -
+     - 41 %
+     - 41 %
+     - 41 %
 
-The estimate by cell comes from the same bench. The jitter bench is not part
-of this version (section 8), so no estimate is given here.
+The estimate meets the specification's 4 ps at every corner but exceeds the
+plan's 2 ps budget at ss. The receiver's amplifier node gives 2.38 ps of the
+2.45 ps at ss, mostly from the devices of the replica bias branch and the
+tail, and the coarse line, the fine line and out_buf each stay under 0.4 ps.
+A transient with seeded white noise currents on two short paths (tt,
+schematic) agreed with the summation within 3 % on out_buf's stages, and read
+2.4 to 2.8 times lower than the summation at the receiver's amplifier node,
+so the estimate leans high where it is largest. The breakdown by cell and
+source at ss is drawn in section 9.
 
 8 Unmet rows and open items
 ===========================
@@ -758,17 +786,15 @@ after 88 update cycles.
 
 .. image:: plots/lock_transient_reset_tt.png
 
-The drawn fine line is shown below, as drawn by the layout script of commit
-48e7dea (``make layout-plot``). Its 20 load units stand on a 1.65 µm pitch,
-with the IN halves above the substrate tie row, the MID halves below it and the
-inverter pair at the right end. The unit capacitors were shortened after that
-commit (design notes, section 1.9), so the picture shows longer capacitor
-gates than the layout of the sign-off run.
+The drawn fine line is shown below, drawn by ``make layout-plot`` from the
+layout of this version. Its 20 load units stand on a 1.65 µm pitch, with the
+IN halves above the substrate tie row, the MID halves below it and the
+inverter pair at the right end.
 
 .. image:: plots/fine_line_layout.png
 
-The random jitter estimate by cell at ss is shown below, from the jitter
-bench.
+The random jitter estimate at ss is shown below by cell and noise source,
+from the ss run of the jitter bench in section 7.
 
 .. image:: plots/jitter_by_source.png
 

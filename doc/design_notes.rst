@@ -990,3 +990,107 @@ coarse line with its kit cells gave −5.37 and 5.30 ps, the fine line 4.16 and
 blocks do not add up on the falling edge (−1.0 ps against −6.7 ps with every
 block on), so two seeds only show that both lines count and the receivers and
 loads do not.
+
+1.11 Supply ripple
+==================
+
+The supply bench holds the slave path to the specification's stretch row on
+supply-induced wander. Its deck contains rx_dqs with its gate open, copy S
+with its dummy entry bus, and out_buf into a 200 fF kit MIM capacitor. The
+strobe is a differential 533 MHz pair in continuous reads, with 100 ps edges
+through kit rppd resistors and referenced to the clean ground. rx_dqs, copy S
+and out_buf each have a supply node of their own, and each node carries the
+corner's supply plus a 25 mV sine at 10 MHz. The master is not simulated,
+because the loop moves the slave code far slower than 10 MHz, so the slave
+code holds still through the ripple. The code lines of copy S are tied to the
+rails of its supply.
+
+The bench finds the 533 MHz lock code itself. A short deck on a clean supply
+runs the code search of the match bench on one copy, and the code is the one
+whose predicted mean copy delay comes nearest 468.75 ps, a quarter of the
+period. The clean run of the slave path then gives the copy delay at that
+code, and ``supply.copy_minus_target_ps`` is its mean less 468.75 ps.
+
+The slave delay is taken from the crossing of the strobe pair at the rx_dqs
+pins to the crossing of DQS_DLY at half its own supply, on each strobe edge.
+Edges are measured over 107 strobe periods (200.6 ns, two whole ripple
+periods) after 20.4 ns of start-up, and every edge of the source must be
+found. ``supply.wander_pp_ps`` is the larger of the peak-to-peak delays of the
+rising and falling edges. The same deck on a clean supply gives the reference
+delay and the wander of the measurement itself.
+
+The figures of the supply bench are listed below. They come from ``signoff
+sim`` of the supply bench, at tt alone and at ss and ff in one run, with
+ck_rx, the coarse line, bus_load and out_buf as schematics and the fine line
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Lock code of copy S (coarse / fine, trim)
+     - 2/13, 00
+     - 0/13, 01
+     - 5/3, 00
+   * - Copy S mean delay less 468.75 ps, clean supply
+     - 0.27 ps
+     - −2.63 ps
+     - −0.80 ps
+   * - Slave delay, rising / falling edge, clean supply
+     - 830.9 / 809.2 ps
+     - 988.1 / 960.5 ps
+     - 724.6 / 703.4 ps
+   * - Wander, clean supply
+     - 0.027 ps
+     - 0.043 ps
+     - 0.018 ps
+   * - Wander with ripple, rising / falling edge
+     - 81.78 / 76.66 ps
+     - 109.3 / 105.9 ps
+     - 58.17 / 57.42 ps
+   * - Copy S wander with ripple, worse edge
+     - 41.13 ps
+     - 45.00 ps
+     - 36.47 ps
+   * - CPU time, search and both runs
+     - 11.8 min
+     - 11.6 min
+     - 12.7 min
+
+**Block sensitivity.** Runs with the supply of one block rippled and the
+others clean (``benches/supply.py --blocks`` by hand, with the cell netlist of
+the ``signoff sim`` run, so with the extracted fine line) are listed below.
+The same runs repeat the clean and fully rippled figures of ``signoff sim``
+exactly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Supply rippled
+     - Wander at tt
+   * - rx_dqs alone
+     - 34.53 ps
+   * - copy S alone
+     - 44.13 ps
+   * - out_buf alone
+     - 11.90 ps
+   * - all three
+     - 81.78 ps
+
+Copy S carries the largest share and rx_dqs the next. The shares do not
+simply add, since the three together come to 90.6 ps against 81.8 ps with all
+three rippled at tt.
+
+**Stretch row missed.** The wander is 58 to 109 ps against the row's 30 ps at
+every corner. The delay follows the supply quasi-statically. A straight-line
+fit of the rising-edge delay against the supply at each edge gives −1.63 ps/mV
+at tt, −2.18 ps/mV at ss and −1.16 ps/mV at ff, with 0.8 to 1.5 ps rms left
+over, and −0.73 to −0.90 ps/mV for copy S within the same runs. Copy S with
+its own supply rippled alone wanders 44.1 ps at tt, more than the row allows
+for the whole path, so no change to rx_dqs or out_buf alone can meet it. No
+circuit was changed for this row.

@@ -1062,35 +1062,43 @@ extracted.
      - 12.7 min
 
 **Block sensitivity.** Runs with the supply of one block rippled and the
-others clean (``benches/supply.py --blocks`` by hand, with the cell netlist of
-the ``signoff sim`` run, so with the extracted fine line) are listed below.
-The same runs repeat the clean and fully rippled figures of ``signoff sim``
-exactly.
+others clean (``benches/supply.py --blocks`` by hand at tt and ss, with the
+cell netlist of the ``signoff sim`` run, so with the extracted fine line) are
+listed below. The same runs repeat the clean and fully rippled figures of
+``signoff sim`` exactly. They took 29.2 CPU minutes at tt and 26.3 at ss. ff
+was not run this way.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 52 24 24
 
    * - Supply rippled
      - Wander at tt
+     - Wander at ss
    * - rx_dqs alone
      - 34.53 ps
+     - 54.11 ps
    * - copy S alone
      - 44.13 ps
+     - 49.73 ps
    * - out_buf alone
      - 11.90 ps
+     - 18.95 ps
    * - all three
      - 81.78 ps
+     - 109.3 ps
 
-Copy S carries the largest share and rx_dqs the next. The shares do not
-simply add, since the three together come to 90.6 ps against 81.8 ps with all
-three rippled at tt.
+Copy S carries the largest share at tt and rx_dqs at ss, and out_buf the
+smallest at both. The shares do not simply add, since the three together come
+to 90.6 ps at tt and 122.8 ps at ss against 81.8 and 109.3 ps with all three
+rippled.
 
 **Stretch row missed.** The wander is 58 to 109 ps against the row's 30 ps at
 every corner. The delay follows the supply quasi-statically. A straight-line
-fit of the rising-edge delay against the supply at each edge gives −1.63 ps/mV
-at tt, −2.18 ps/mV at ss and −1.16 ps/mV at ff, with 0.8 to 1.5 ps rms left
-over, and −0.73 to −0.90 ps/mV for copy S within the same runs. Copy S with
-its own supply rippled alone wanders 44.1 ps at tt, more than the row allows
-for the whole path, so no change to rx_dqs or out_buf alone can meet it. No
-circuit was changed for this row.
+fit of the rising-edge delay against the supply at each edge, made outside the
+bench on the delays of the ``signoff sim`` runs, gives −1.63 ps/mV at tt,
+−2.18 ps/mV at ss and −1.16 ps/mV at ff with 0.8 to 1.5 ps rms left over, and
+−0.73 to −0.90 ps/mV for copy S within the same runs. Copy S and rx_dqs, each
+with its own supply rippled alone, wander 34.5 to 54.1 ps at tt and ss. Each is
+more than the row allows for the whole path, so no change to one block alone
+can meet it. No circuit was changed for this row.

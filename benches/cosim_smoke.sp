@@ -78,10 +78,11 @@ aout [
 *-----------------------------------------------------------------------------
 * clk_upd at 533 MHz / 8. Writes: OVERRIDE = coarse 5, fine 11, trim 2 at
 * the 75 ns edge, then CONTROL = skip acquisition and restart at 90 ns.
-* pd_late alternates so the vote filter never finds a majority.
+* pd_late alternates so the vote filter never finds a majority. It changes a
+* quarter period after the rising edge, clear of the falling edge that samples it.
 vclk     clk_upd 0 pulse(0 1.2 0 100p 100p 7.4n 15n)
 vrst     rst_n   0 pwl(0 0 20n 0 20.1n 1.2)
-vlate    pd_late 0 pulse(0 1.2 7.5n 100p 100p 14.9n 30n)
+vlate    pd_late 0 pulse(0 1.2 3.75n 100p 100p 14.9n 30n)
 vzero    vzero   0 0
 vwe      we      0 pwl(0 0 67.5n 0 67.6n 1.2 97.5n 1.2 97.6n 0)
 vaddr2   addr2   0 pwl(0 0 67.5n 0 67.6n 1.2 82.5n 1.2 82.6n 0)

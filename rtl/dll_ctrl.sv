@@ -110,6 +110,23 @@ module dll_ctrl (
     assign reset_n = reset_pipe[1];
 
     // ------------------------------------------------------------------------
+    // Detector sample
+    // ------------------------------------------------------------------------
+
+    // pd_late can change in any CK cycle, down to half a CK period before an
+    // update edge. It is sampled once, on the falling edge, so the whole state
+    // logic acts on one decision and has half an update cycle to settle. That
+    // decision is about three CK cycles after the last code change, past the
+    // one CK cycle in which a landing code can disturb the detector.
+    logic late_sample;
+
+    always_ff @(negedge clk_upd or negedge reset_n)
+        if (!reset_n)
+            late_sample <= 1'b0;
+        else
+            late_sample <= pd_late;
+
+    // ------------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------------
 
@@ -195,8 +212,8 @@ module dll_ctrl (
     assign tracking = (state == TRACK) && !override && !restart && !freeze_master;
 
     always_comb begin
-        late_next  = late_votes + {1'b0, pd_late};
-        early_next = early_votes + {1'b0, !pd_late};
+        late_next  = late_votes + {1'b0, late_sample};
+        early_next = early_votes + {1'b0, !late_sample};
         votes_next = votes + 3'd1;
         move       = tracking && (late_next == 2'd3 || early_next == 2'd3);
         move_up    = (early_next == 2'd3);
@@ -299,13 +316,13 @@ module dll_ctrl (
     logic [3:0] low_vote;
     logic [4:0] high_vote;
 
-    assign low_vote   = pd_late ? low : trial;
-    assign high_vote  = pd_late ? {1'b0, trial} : high;
+    assign low_vote   = late_sample ? low : trial;
+    assign high_vote  = late_sample ? {1'b0, trial} : high;
 
     assign vote_edge  = phase && !freeze_master;
     assign sar_limit  = (state == TRIM && !measure_b) ? SUM_TOP : {1'b0, FINE_TOP};
     assign sar_trial  = sar | (6'd1 << sar_bit);
-    assign sar_result = (!pd_late && sar_trial <= sar_limit) ? sar_trial : sar;
+    assign sar_result = (!late_sample && sar_trial <= sar_limit) ? sar_trial : sar;
     assign sar_done   = (sar_bit == 3'd0);
 
     // End of one trim setting: keep the reading, then pick the next setting
@@ -394,7 +411,7 @@ module dll_ctrl (
             COARSE: if (vote_edge) begin
                 low_n  = low_vote;
                 high_n = high_vote;
-                if (galloping && !pd_late && trial != COARSE_TOP)
+                if (galloping && !late_sample && trial != COARSE_TOP)
                     trial_n = gallop(trial);
                 else begin
                     galloping_n = 1'b0;

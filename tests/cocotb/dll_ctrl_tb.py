@@ -80,10 +80,14 @@ async def start(dut):
 
 
 async def step(dut, late=None):
-    """One update cycle: drive at the falling edge, look just after the rising edge."""
-    await FallingEdge(dut.clk_upd)
+    """One update cycle: drive a quarter period after the rising edge, look just after the next one."""
+
+    # dll_ctrl samples pd_late on the falling edge, so it is driven well clear of it
     if late is not None:
+        assert int(dut.clk_upd.value) == 1, "pd_late must be driven in the high half of clk_upd"
+        await Timer(UPDATE_PS // 4, unit="ps")
         dut.pd_late.value = int(late)
+    await FallingEdge(dut.clk_upd)
     await RisingEdge(dut.clk_upd)
     await Timer(1, unit="ps")
 

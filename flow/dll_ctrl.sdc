@@ -39,11 +39,12 @@ set_load 0.010 [all_outputs]
 # ----------------------------------------------------------------------------
 
 # pd_late leaves bbpd's retiming flop on CK#, half a CK period from the
-# clk_upd edges, and every CK cycle near lock can move it. The last move
-# before a capture edge is taken as half a CK period early, less 0.1 ns for
+# clk_upd edges, and every CK cycle near lock can move it. It is taken by one
+# flop on the falling edge of clk_upd, so it is timed to that edge. The last
+# move before the edge is taken as half a CK period early, less 0.1 ns for
 # the difference between the two flops' clock branches.
-set_input_delay -clock clk_upd -max [expr {$upd_period - $ck_period / 2 + 0.1}] [get_ports pd_late]
-set_input_delay -clock clk_upd -min [expr {$ck_period / 2 - 0.1}] [get_ports pd_late]
+set_input_delay -clock clk_upd -clock_fall -max [expr {$upd_period - $ck_period / 2 + 0.1}] [get_ports pd_late]
+set_input_delay -clock clk_upd -clock_fall -min [expr {$ck_period / 2 - 0.1}] [get_ports pd_late]
 
 # Register port from controller flops on clk_upd
 set_input_delay -clock clk_upd -max 6.0 $reg_inputs

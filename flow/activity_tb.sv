@@ -81,9 +81,11 @@ module activity_tb;
         // every master move, the busiest case in lock.
         $dumpfile(`VCD_FILE);
         $dumpvars(0, dut);
+        // pd_late changes a quarter period after the rising edge, clear of
+        // the falling edge that samples it
         repeat (LOCK_CYCLES) begin
-            @(negedge clk_upd);
-            pd_late = delay_index(sel_a, fine_a) > LOCK_INDEX;
+            @(posedge clk_upd);
+            #(UPDATE_NS / 4) pd_late = delay_index(sel_a, fine_a) > LOCK_INDEX;
         end
         $dumpflush;
         if (lock !== 1'b1 || lol !== 1'b0)

@@ -1055,7 +1055,7 @@ ihp-sg13g2), read by the flow's slang front end. The flow repairs at the slow
 and fast Liberty corners together, with a hold margin of 0.1 ns. The flow
 bench then times the routed netlist with its extracted parasitics at each
 corner alone, with the 5 % derate of the SDC, and takes power at typical.
-Synthesis gives 257 flops and 2345 cells (32,460 µm²), about twice the 120
+Synthesis gives 258 flops and 2290 cells (32,014 µm²), about twice the 120
 flops of the plan, because every code leaves the logic from its own one-hot
 or thermometer register. The die is 300 µm square and the core sits 20 µm
 inside it (68 rows).
@@ -1064,20 +1064,34 @@ The SDC takes clk_upd at 15.0 ns, CK/8 at 533 MHz. A code change must settle
 at the copies within one CK period of the update edge, so the code outputs
 have 1.875 ns from the clock port. pd_late leaves the retiming flop of bbpd on
 CK#, half a CK period from the clk_upd edges, and near lock it can move in any
-CK cycle. It is therefore taken to arrive 0.84 ns before the capture edge at
-the latest. rd_hold has no phase to clk_upd and keeps a 1.5 ns bound to its
-one flop. rst_n is asynchronous and is released through the synchroniser.
+CK cycle. It is therefore taken to arrive 0.84 ns before its capture edge, the
+falling edge of clk_upd, at the latest. rd_hold has no phase to clk_upd and
+keeps a 1.5 ns bound to its one flop. rst_n is asynchronous and is released
+through the synchroniser.
 
-**pd_late into the state logic.** dll_ctrl uses pd_late straight in the vote
-count, the searches and the code arithmetic, which is about 5.4 ns of logic at
-the slow corner. Against the 0.84 ns that the detector leaves, the 226
-endpoints of that cone miss setup by up to 4.65 ns at slow and 1.56 ns at fast.
-Flops that take pd_late inside that window can disagree on one decision, so
-the miss is a fault of the logic and is not constrained away. Sampling pd_late
-once, in one flop, before any logic uses it (on the falling edge of clk_upd,
-as rd_hold is) would leave 7.5 ns for the cone, whose register-to-register
-paths have 5.67 ns of slack at slow. That changes the logic's behaviour and
-is not done here. Every other path is met (table below).
+**pd_late into the state logic.** dll_ctrl first used pd_late straight in the
+vote count, the searches and the code arithmetic, which is about 5.4 ns of
+logic at the slow corner. Against the 0.84 ns that the detector leaves, the 226
+endpoints of that cone missed setup by up to 4.65 ns at slow and 1.56 ns at
+fast (first flow bench run). Flops that take pd_late inside that window can
+disagree on one decision, so the miss was a fault of the logic and was not
+constrained away. pd_late is now sampled once, in one flop on the falling edge
+of clk_upd, as rd_hold is, and the state logic uses only that flop. The cone
+then has half an update cycle from the falling edge to the rising edge, and
+the flop alone keeps the 0.84 ns window. In the flow bench run on the changed
+logic (``signoff sim signoff/strobe_dll.toml flow``, routed netlist with its
+extraction) the cone from that flop meets setup by 0.33 ns at slow and 4.41 ns
+at fast, and every path is met (table below).
+
+The decision used at an update edge is now the one sampled half an update
+cycle earlier, about three CK cycles after the last code change in place of
+about seven. A new code lands within one CK cycle of its update edge, so the
+sampled decision still follows the disturbed cycle and a code change gives no
+false vote. The testbenches that drove pd_late at the falling edge (the
+dll_ctrl cocotb cases, the d_cosim smoke deck and the flow's activity run) now
+drive it a quarter period after the rising edge, as the loop model and the
+logic bench already did. The logic bench gives the same trajectories, edge for
+edge, before and after the change.
 
 **Timing repair of an unfixable cone.** With every violating endpoint
 repaired (the flow's default), the floorplan stage alone ran about 4 minutes
@@ -1106,7 +1120,8 @@ the second, on a loaded machine). Fill uses sg13g2_fill_1 and sg13g2_fill_2
 only.
 
 The table below gives the figures of the flow bench (``signoff sim
-signoff/strobe_dll.toml flow``, routed netlist with its extraction).
+signoff/strobe_dll.toml flow``, routed netlist with its extraction) on the
+logic with the sampled pd_late.
 
 .. list-table::
    :header-rows: 1
@@ -1115,33 +1130,35 @@ signoff/strobe_dll.toml flow``, routed netlist with its extraction).
    * - Figure
      - Slow
      - Fast
-   * - Worst setup slack, pd_late to the fine_s register
-     - −4.649 ns
-     - −1.559 ns
+   * - Worst setup slack
+     - 0.093 ns (code output trim_m[0])
+     - 0.795 ns (pd_late to its sampling flop)
    * - Worst hold slack
-     - 0.375 ns
-     - 0.127 ns
-   * - Worst register-to-register setup slack
-     - 5.67 ns
-     - 6.62 ns
-   * - Worst code output against one CK period (trim_m[1])
-     - 0.002 ns
-     - 0.98 ns
+     - 0.197 ns
+     - 0.124 ns
+   * - Worst setup slack from the pd_late sample (sel_s register)
+     - 0.33 ns
+     - 4.41 ns
+   * - Worst code output against one CK period (trim_m[0])
+     - 0.09 ns
+     - 1.02 ns
 
 The same run routed with no detailed-route violation and no antenna violation.
-A second run of the bench gave the same database at every stage and the same
-figures.
-Its logic power is 1.374 mW at typical (sequential 0.971 mW, clock tree
-0.311 mW, combinational 0.092 mW), so with the loop bench's 1.564 mW of analog
-power the total is 2.94 mW against the specification's 3 mW. Most of the
-logic power is the internal clock power of the 257 flops, which draw it on
-every update edge whether their data moves or not.
+On the first logic a second run of the bench gave the same database at every
+stage and the same figures. The run on the changed logic was made once.
+Its logic power is 1.391 mW at typical (sequential 0.983 mW, clock tree
+0.298 mW, combinational 0.110 mW), so with the loop bench's 1.564 mW of analog
+power the total is 2.96 mW against the specification's 3 mW. Most of the
+logic power is the internal clock power of the 258 flops, which draw it on
+every update edge whether their data moves or not. The first run, before
+pd_late was sampled, gave 1.374 mW with 257 flops.
 
 The activity comes from a gate-level Icarus run of the routed netlist with
 the kit's cell models and the typical delays of the extraction (SDF), so
 glitches count. The run starts tracking at coarse 5, fine 11 through the
-skip-acquisition test mode, and a lock pattern then drives pd_late late
-whenever the master code lies above fine 9 at coarse 5. For 1000 update
+skip-acquisition test mode, and a lock pattern then drives pd_late late,
+a quarter period after each rising edge, whenever the master code lies above
+fine 9 at coarse 5. For 1000 update
 cycles (15 µs) the master dithers by one fine step every third cycle, the
 fastest that the vote filter allows, and rd_hold stays low, so the slave
 follows every move. Every pin of the netlist takes its activity from that

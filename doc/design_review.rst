@@ -272,6 +272,18 @@ benches, logic, model and figures. The table below lists the findings.
      - rollover bench at tt, ss and ff, own row slave_idle_first_edge
        (``rollover.idle_first_edge_steps``), missed at 1.44, 1.57 and 1.31
        steps; open, the fine unit must be changed (design notes)
+   * - RV8
+     - pd_late changes half a CK period before every clk_upd edge and fed
+       about 5.4 ns of state logic, so flops of that cone could take
+       different values of one decision. Setup missed by 4.65 ns at slow and
+       1.56 ns at fast in the routed logic.
+     - serious
+     - pd_late is sampled in one flop on the falling edge of clk_upd, and
+       the state logic uses only that flop. The SDC times pd_late to that
+       edge with the same 0.84 ns window.
+     - flow bench, rows logic_setup_slack and logic_hold_slack (setup
+       0.093 ns at slow and 0.795 ns at fast, hold 0.197 and 0.124 ns);
+       logic bench and tracking cases (rows logic_bench and logic_tracking)
 
 1.4 Review of the changed plan
 ==============================

@@ -1121,7 +1121,8 @@ only.
 
 The table below gives the figures of the flow bench (``signoff sim
 signoff/strobe_dll.toml flow``, routed netlist with its extraction) on the
-logic with the sampled pd_late.
+logic with the sampled pd_late. The pd_late row comes from the bench's timing
+script on the same database, limited to paths from pd_late.
 
 .. list-table::
    :header-rows: 1
@@ -1136,6 +1137,9 @@ logic with the sampled pd_late.
    * - Worst hold slack
      - 0.197 ns
      - 0.124 ns
+   * - Setup and hold slack, pd_late to its sampling flop
+     - 0.99 and 0.20 ns
+     - 0.80 and 0.54 ns
    * - Worst setup slack from the pd_late sample (sel_s register)
      - 0.33 ns
      - 4.41 ns

@@ -66,7 +66,7 @@ The tests are the unit tests followed by the whole sign-off run:
 
     make test
 
-`make sweeps` renews the device tables in sweeps/tables, and `make plots` redraws the plots in doc/plots from the copy tables in tests/cases and a model run. `make layout` writes the fine line's GDS to build/gds, and `make layout-plot` draws its picture in doc/plots. `make crossings` runs each block's shortest bench at the crossed corners (outside CI) and writes the figures to doc/crossings_figures.rst, and `make crossings-drawn` does the same for the fine bench on the extracted fine line (doc/crossings_fine_line.rst).
+`make flow` runs the kit's stock OpenROAD flow on dll_ctrl into build/flow (the flow bench of the sign-off run runs its own copy). `make datasheet RUN="..."` writes the row tables of doc/datasheet.rst from the values of a whole sign-off run, which must be named. `benches/jitter_check.py out_buf --corner tt` and `benches/jitter_check.py receiver --corner tt` hold the jitter estimate against a transient with seeded noise, by hand. `make sweeps` renews the device tables in sweeps/tables, and `make plots` redraws the plots in doc/plots from the copy tables in tests/cases and a model run. `make layout` writes the fine line's GDS to build/gds, and `make layout-plot` draws its picture in doc/plots. `make crossings` runs each block's shortest bench at the crossed corners (outside CI) and writes the figures to doc/crossings_figures.rst, and `make crossings-drawn` does the same for the fine bench on the extracted fine line (doc/crossings_fine_line.rst).
 
 ## 3 Tools
 
@@ -78,6 +78,7 @@ The project needs the tools below. `.ci/run` installs the Python packages into b
 | Icarus Verilog 13 | dll_ctrl under d_cosim, cocotb and the reset test |
 | cocotb 2, numpy, scipy, matplotlib | the loop model, measurements and plots |
 | gdstk | the fine line's layout script |
+| OpenROAD and Yosys (with read_slang), OpenROAD-flow-scripts in $FLOW_HOME | dll_ctrl through the kit's stock flow, its slack and its power |
 | IHP SG13G2 PDK under $PDK_ROOT | device models, standard cells and the KLayout DRC deck |
 | Magic, Netgen and KLayout | extraction, LVS and DRC of the drawn fine line, run by signoff |
 | signoff | the project's sign-off command |
@@ -91,6 +92,7 @@ The project needs the tools below. `.ci/run` installs the Python packages into b
 | spice/ | one subcircuit per block, and the hierarchy files delay_copy and dll_analog |
 | layout/ | the fine line's layout script and its plot |
 | rtl/ | dll_ctrl and its d_cosim top |
+| flow/ | the stock-flow script of dll_ctrl, its constraints and its timing, power and activity scripts |
 | benches/ | bench scripts and decks |
 | benchlib/ | deck assembly and ngspice runs |
 | model/ | the edge-by-edge loop model, which runs dll_ctrl under cocotb |
@@ -98,4 +100,4 @@ The project needs the tools below. `.ci/run` installs the Python packages into b
 | sweeps/ | device sweeps and their tables |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | tests/ | unit tests, test cases and cocotb tests |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes and plots |

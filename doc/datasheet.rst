@@ -623,18 +623,22 @@ strobe's worst case.
      - 1.51 mW
      - 1.564 mW (loop bench, tt, extracted fine line, whole .ci/run of
        commit e929aae)
-   * - dll_ctrl, about 120 flops on clk_upd
+   * - dll_ctrl, about 120 flops on clk_upd in the plan, 258 after synthesis
      - 0.40 mW
-     - from the flow bench
+     - 1.391 mW (flow bench, routed netlist, activity of a gate-level run in
+       lock with the master moving every third update cycle)
    * - Total
      - 1.91 mW
-     - from the flow bench
+     - 2.955 mW, against the specification's 3 mW
 
-The same run gave 1.25 mW at ss and 1.997 mW at ff for the analog blocks. The
-total is the goal power_total_mw of the sign-off configuration, the sum of the
-rows power_analog and power_logic. The flow bench, which gives the logic's
-power from the routed netlist, is not part of this version, so the total is
-not yet measured.
+The same loop bench run gave 1.25 mW at ss and 1.997 mW at ff for the analog
+blocks. The total is the goal power_total_mw of the sign-off configuration,
+the sum of the rows power_analog and power_logic. The logic draws over three
+times its budget, because synthesis gives about twice the plan's flop count
+and every flop takes its internal clock power on each update edge whether its
+data moves or not (sequential 0.983 mW, clock tree 0.298 mW, combinational
+0.110 mW). The flow figures come from ``signoff sim`` of the flow bench on the
+logic of this version (design notes, section 1.11).
 
 7 Jitter
 ========
@@ -698,9 +702,8 @@ source at ss is drawn in section 9.
 8 Unmet rows and open items
 ===========================
 
-The rows below are unmet, or have no figure, in the whole .ci/run of commit
-e929aae. Each stands on the pending list, so no release can be cut while it
-does.
+The rows below are unmet. Each binding one stands on the pending list with
+its attempts, so no release can be cut while it does.
 
 .. list-table::
    :header-rows: 1
@@ -711,41 +714,34 @@ does.
      - Limit
      - Status
    * - ``copy_rise_fall``
-     - 9.84 ps at ff (fine 20, trim 00), line bench, extracted fine line
+     - 9.84 ps at ff (fine 20, trim 00), line bench, extracted fine line,
+       whole .ci/run of commit e929aae
      - ≤ 8 ps
      - Unmet. The MID unit nodes carry about 0.45 fF of drawn wiring, so the
        MID half of a unit outweighs the schematic's 0.4 of the IN half. Three
        attempts gave 10.44 ps (XCI 0.24 µm, XCM 0.13 µm), 9.84 ps (XCI
-       0.28 µm, kept) and 11.17 ps (XCI 0.28 µm, XN1 1.40 µm) at ff. The mend
-       is less wiring on the MID unit nodes.
+       0.28 µm, kept) and 11.17 ps (XCI 0.28 µm, XN1 1.40 µm) at ff (design
+       notes, section 1.9).
    * - ``slave_idle_first_edge``
      - 1.41 fine steps at ff (1.54 at tt, 1.64 at ss), rollover bench,
-       extracted fine line
+       extracted fine line, same run
      - ≤ 1 fine step
      - Unmet. The IN unit nodes behind the NMOS switches creep toward VDD
-       while copy S idles. Three attempts were made. Idling at fine 19 and
-       taking the worse of two idle bursts changed nothing. A restore PMOS on
-       each IN unit node brought the idle figure to 0.03 steps at ss, but the
-       copy's rise-fall difference reached 107 ps. Restore PMOS devices on the
-       IN and MID unit nodes gave 0.03 to 0.09 steps, but a rise-fall
-       difference of 11.7 to 17.8 ps, an ss code-0 delay of 423.6 ps and a
-       rollover delay of 1.17 to 1.20 steps, so neither restore is kept.
-   * - ``random_jitter``
-     - none
-     - ≤ 4 ps
-     - No figure. The jitter bench is not built.
-   * - ``logic_setup_slack``, ``logic_hold_slack``, ``logic_route``
-     - none
-     - ≥ 0 ns, ≥ 0 ns, 0
-     - No figure. The logic has not been through the stock OpenROAD flow.
-   * - ``power_logic`` and the goal power_total_mw
-     - none
-     - total ≤ 3 mW
-     - No figure, since the flow bench is not built.
+       while copy S idles. Idling at fine 19 and taking the worse of two idle
+       bursts changed nothing. A restore PMOS on each IN unit node brought
+       the idle figure to 0.03 steps at ss, but the copy's rise-fall
+       difference reached 107 ps. Restore PMOS devices on the IN and MID unit
+       nodes gave 0.03 to 0.09 steps, but a rise-fall difference of 11.7 to
+       17.8 ps, an ss code-0 delay of 423.6 ps and a rollover delay of 1.17 to
+       1.20 steps, so neither restore is kept.
    * - ``supply_wander`` (stretch)
-     - none
+     - 58.17 ps at ff (81.78 at tt, 109.3 at ss), supply bench, extracted
+       fine line, ``signoff sim`` runs
      - ≤ 30 ps
-     - No figure. The supply-ripple bench is not built.
+     - Unmet. The slave path's delay follows the supply at about −1.2 to
+       −2.2 ps/mV. Rippled alone, rx_dqs wanders 34.5 to 54.1 ps and copy S
+       44.1 to 49.7 ps at tt and ss, so no change to one block alone can meet
+       the row (design notes, section 1.13). No circuit was changed for it.
 
 Other items stand open as listed below.
 
@@ -759,16 +755,11 @@ Other items stand open as listed below.
      - The loop bench takes 40 to 42 CPU minutes a corner on the extracted
        fine line, over the 30-minute target. The two-run form is not built,
        because with the lock probe it would not come under 30 minutes either.
-   * - Faults
-     - The second circuit fault is not written.
    * - Rise-fall at the crossings
      - The copy's rise-fall difference misses 8 ps at ff, 105 °C and 1.14 V
-       (16.85 ps) and at ff with slow passives (8.01 ps), line bench on the
-       schematic. It was not run again on the extracted line, where the
-       nominal ff corner already misses.
-   * - Line bench at ss and −40 °C
-     - No figure. Its one run stopped at the bench's time limit under machine
-       load.
+       (19.86 ps) and at ff, −40 °C with slow passives (9.31 ps), line bench
+       on the extracted fine line (design notes, section 1.6). Every other
+       line row holds at the four crossings, ss at −40 °C included.
 
 9 Plots
 =======

@@ -1091,7 +1091,9 @@ false vote. The testbenches that drove pd_late at the falling edge (the
 dll_ctrl cocotb cases, the d_cosim smoke deck and the flow's activity run) now
 drive it a quarter period after the rising edge, as the loop model and the
 logic bench already did. The logic bench gives the same trajectories, edge for
-edge, before and after the change.
+edge, before and after the change. The model bench at tt, on the extracted fine
+line, gives the same settling (96 update cycles), lock time from reset
+(1.76 µs) and cold start (1) as before.
 
 **Timing repair of an unfixable cone.** With every violating endpoint
 repaired (the flow's default), the floorplan stage alone ran about 4 minutes

@@ -21,8 +21,10 @@ METAL1_TXT = (8, 25)
 METAL2     = (10, 0)
 METAL2_PIN = (10, 2)
 METAL2_TXT = (10, 25)
+METAL3     = (30, 0)
 PSD        = (14, 0)
 VIA1       = (19, 0)
+VIA2       = (29, 0)
 NWELL      = (31, 0)
 
 # ----------------------------------------------------------------------------
@@ -37,7 +39,8 @@ CONT_TO_GATE  = 110    # Cnt.f
 ACTIV_SPACE   = 210    # Act.b
 POLY_TO_ACTIV = 70     # Gat.d
 POLY_ENDCAP   = 180    # Gat.c
-VIA_SIZE      = 190    # V1.a
+VIA_SIZE      = 190    # V1.a, V2.a
+METAL2_SPACE  = 210    # M2.b
 ENDCAP        = 50     # M1.c1, V1.c1, M2.c1
 NWELL_OVER_P  = 310    # NW.c
 NWELL_OVER_NT = 240    # NW.e
@@ -71,6 +74,16 @@ STRIP_X     = 300      # strip Activ, left edge
 GATE_CONT_X = 900      # contact of a bused gate, left edge
 TIE_LOW, TIE_HIGH = -PAD // 2, PAD // 2
 
+# Across the MID half the FINE line drops to Metal2 and the gate buses rise
+# to Metal3, because the Metal1 FINE line beside the riser loaded a MID unit
+# node whose own capacitor is already at the minimum. The Metal2 landing
+# pads of the MID gate vias are tall, so that they meet M2.d and still keep
+# M2.b from the next unit's FINE line.
+FINE_WIDE      = 210              # Metal1 under a FINE via
+MID_LANDING_X  = (715, 1120)      # left and right edge in the unit
+MID_LANDING_H  = 360
+STRAP_LANDING  = 500              # Metal2 under the MID buses' Via2 at a strap
+
 # ----------------------------------------------------------------------------
 # Straps joining the two halves' buses, right of the units
 # ----------------------------------------------------------------------------
@@ -85,7 +98,7 @@ STRAP_X     = {net: ARRAY_END + 265 + 600 * index
 # ----------------------------------------------------------------------------
 
 # (fingers, finger width) of XN1, XP1, XN2 and XP2
-INVERTERS    = [((2, 685), (2, 2500)), ((4, 975), (8, 1500))]
+INVERTERS    = [((2, 670), (2, 2500)), ((4, 975), (8, 1500))]
 INVERTER_X   = [STRAP_X["VDD"] + 1200, STRAP_X["VDD"] + 3000]
 GATE_LENGTH  = 130
 FINGER_PITCH = GATE_LENGTH + 2 * CONT_TO_GATE + CONT_SIZE
@@ -116,6 +129,10 @@ class Drawing:
     def via(self, xc, yc):
         half = VIA_SIZE // 2
         self.rect(VIA1, xc - half, yc - half, xc + half, yc + half)
+
+    def via2(self, xc, yc):
+        half = VIA_SIZE // 2
+        self.rect(VIA2, xc - half, yc - half, xc + half, yc + half)
 
     def pin(self, layer, name, x0, y0, x1, y1):
         text = METAL1_TXT if layer == METAL1_PIN else METAL2_TXT
@@ -161,7 +178,7 @@ def gate_centre(rows, net):
 # Units
 # ----------------------------------------------------------------------------
 
-def draw_half(drawing, x, pads, rows):
+def draw_half(drawing, x, pads, rows, stacked=False):
     left = x + STRIP_X
     cont_x = left + CONT_IN_ACTIV
 
@@ -188,6 +205,10 @@ def draw_half(drawing, x, pads, rows):
         drawing.rect(GATPOLY, pad_left, centre - tall // 2, pad_left + PAD, centre + tall // 2)
         drawing.cont(x + GATE_CONT_X, centre - CONT_SIZE // 2)
         drawing.rect(METAL1, pad_left - 5, centre - 155, pad_left + PAD + 5, centre + 155)
+        if stacked:
+            drawing.rect(METAL2, x + MID_LANDING_X[0], centre - MID_LANDING_H // 2,
+                         x + MID_LANDING_X[1], centre + MID_LANDING_H // 2)
+            drawing.via2(x + GATE_CONT_X + CONT_SIZE // 2, centre)
         drawing.via(x + GATE_CONT_X + CONT_SIZE // 2, centre)
 
     # unit node riser over the inner pads
@@ -203,15 +224,28 @@ def draw_half(drawing, x, pads, rows):
 def draw_units(drawing):
     fine_low = gate_centre(MID_ROWS, "FINE") - CONT_SIZE // 2 - ENDCAP
     fine_high = gate_centre(IN_ROWS, "FINE") + CONT_SIZE // 2 + ENDCAP
+
+    # FINE vias clear of the MID and VSS Metal2 buses
+    reach = VIA_SIZE // 2 + ENDCAP
+    via_low = MID_PADS[-1] + 100 + METAL2_SPACE + reach
+    via_high = -100 - METAL2_SPACE - reach
     for index in range(UNITS):
         x = index * UNIT_PITCH
         draw_half(drawing, x, IN_PADS, IN_ROWS)
-        draw_half(drawing, x, MID_PADS, MID_ROWS)
+        draw_half(drawing, x, MID_PADS, MID_ROWS, stacked=True)
 
         # FINE joins the two switch gates. It stops short of the IN bus,
-        # because twenty crossings added 2.6 fF to IN.
+        # because twenty crossings added 2.6 fF to IN, and runs in Metal2
+        # between its two vias.
         fine = x + FINE_X
-        drawing.rect(METAL1, fine, fine_low, fine + CONT_SIZE, fine_high)
+        fine_centre = fine + CONT_SIZE // 2
+        wide = (fine_centre - FINE_WIDE // 2, fine_centre + FINE_WIDE // 2)
+        drawing.rect(METAL1, wide[0], fine_low, wide[1], via_low + reach)
+        drawing.rect(METAL1, wide[0], via_high - reach, wide[1], via_high + reach)
+        drawing.rect(METAL1, fine, via_high, fine + CONT_SIZE, fine_high)
+        for yc in (via_low, via_high):
+            drawing.via(fine_centre, yc)
+        drawing.rect(METAL2, fine_centre - 100, via_low - reach, fine_centre + 100, via_high + reach)
         drawing.pin(METAL1_PIN, f"FINE{index}", fine, fine_high - 300, fine + CONT_SIZE, fine_high)
 
         # substrate tie contacts and their via to VSS
@@ -231,10 +265,10 @@ def draw_units(drawing):
 # Buses and straps
 # ----------------------------------------------------------------------------
 
-def bus(drawing, x0, x1, yc, width=200):
-    """Metal2 bus between two via centres."""
+def bus(drawing, x0, x1, yc, width=200, layer=METAL2):
+    """Metal2 or Metal3 bus between two via centres."""
     reach = VIA_SIZE // 2 + ENDCAP
-    drawing.rect(METAL2, x0 - reach, yc - width // 2, x1 + reach, yc + width // 2)
+    drawing.rect(layer, x0 - reach, yc - width // 2, x1 + reach, yc + width // 2)
 
 
 def draw_buses(drawing):
@@ -244,8 +278,12 @@ def draw_buses(drawing):
     for net in ("TRIM1", "TRIM0", "VDD"):
         strap_centre = STRAP_X[net] + STRAP_WIDTH // 2
         centres = [gate_centre(IN_ROWS, net), gate_centre(MID_ROWS, net)]
+        bus(drawing, first_gate_via, strap_centre, centres[0])
+        bus(drawing, first_gate_via, strap_centre, centres[1], layer=METAL3)
+        drawing.rect(METAL2, strap_centre - STRAP_LANDING // 2, centres[1] - reach,
+                     strap_centre + STRAP_LANDING // 2, centres[1] + reach)
+        drawing.via2(strap_centre, centres[1])
         for yc in centres:
-            bus(drawing, first_gate_via, strap_centre, yc)
             drawing.via(strap_centre, yc)
         drawing.rect(METAL1, STRAP_X[net], min(centres) - reach - 5,
                      STRAP_X[net] + STRAP_WIDTH, max(centres) + reach + 5)

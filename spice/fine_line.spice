@@ -13,7 +13,7 @@
 * XN1 is narrow so that MID falls late by about the time the entry NAND2's
 * NMOS stack adds to the rising copy input. 0.1 um of XN1 moves the copy's
 * rise-fall difference by about 7 ps at ss and 3 ps at ff.
-XN1   MID   IN     VSS   VSS  sg13_lv_nmos w=1.37u l=0.13u ng=2    as=0.364p ad=0.364p ps=3.02u pd=3.02u                        $ rise-fall difference of the copy within 8 ps at tt, ss, ff (line bench)
+XN1   MID   IN     VSS   VSS  sg13_lv_nmos w=1.34u l=0.13u ng=2    as=0.356p ad=0.356p ps=2.96u pd=2.96u                        $ rise-fall difference of the copy within 8 ps at tt, ss, ff (line bench)
 XP1   MID   IN     VDD   VDD  sg13_lv_pmos w=5u l=0.13u ng=2       as=1.33p ad=1.33p ps=8.56u pd=8.56u                          $ FO3 into XN2/XP2 with the MID units
 XN2   OUT   MID    VSS   VSS  sg13_lv_nmos w=3.9u l=0.13u ng=4     as=0.887p ad=0.887p ps=6.7u pd=6.7u                          $ one entry bus, matched by ck_rx XN6
 XP2   OUT   MID    VDD   VDD  sg13_lv_pmos w=12u l=0.13u ng=8      as=2.51p ad=2.51p ps=16.8u pd=16.8u                          $ about 70 fF entry bus, 3x XN2 for a trip point near 0.55 V

@@ -897,8 +897,8 @@ extracted line as below.
 XCI at 0.31 µm and XCM at 0.17 µm gave 1.019 to 1.253 over the trims at tt,
 and XCI at 0.24 µm with XCM at the minimum 0.13 µm gave 0.958, 1.034, 1.128
 and 1.199 (``signoff sim`` of the fine bench at tt, ss and ff, extracted).
-XCM cannot go shorter, and the MID unit node carries about 0.45 fF of wiring
-beside it, so the MID half is now heavier against the IN half than the 0.4
+XCM cannot go shorter, and the MID unit node carried about 0.44 fF of wiring
+beside it, so the MID half became heavier against the IN half than the 0.4
 of the schematic.
 
 **Rise-fall difference on the drawn line.** With XCI at 0.24 µm the copy's
@@ -906,8 +906,9 @@ rise-fall difference reached 10.44 ps at ff (trim 00, fine 20), against the
 8 ps of the own row copy_rise_fall and 7.92 ps on the schematic, and 6.04 ps
 at ss and 3.76 ps at tt (line bench, extracted). The rising-input delay grows
 faster with the fine code than the falling one, because MID units load the
-MID edge that the rising input drives and the MID half is now heavier. Three
-changes were run on the line bench at ss and ff (extracted), as listed below.
+MID edge that the rising input drives and the MID half is now heavier. The
+changes below were run on the line bench at ss and ff (extracted), and the
+last row is kept.
 
 .. list-table::
    :header-rows: 1
@@ -929,6 +930,14 @@ changes were run on the line bench at ss and ff (extracted), as listed below.
      - −1.82 / 7.2
      - 4.82 / 11.17
      - not run / 1.015 / 0.965
+   * - XCI 0.28 µm, lighter MID unit nodes, XN1 1.33 µm
+     - −8.61 / −0.12
+     - 2.22 / 7.31
+     - not run / 1.022 / 0.972
+   * - XCI 0.28 µm, lighter MID unit nodes, XN1 1.34 µm
+     - −7.71 / 0.68
+     - 2.60 / 7.78
+     - 0.971 / 1.020 / 0.970
 
 The range ratios of the first row come from the line bench, those of the
 others from the fine bench at tt and the line bench at ss and ff. Every 0.01 µm
@@ -938,10 +947,63 @@ takes the ss minimum to about −8.3 ps. Dropping XCM (the MID half with no
 capacitor of its own) turns the tilt the other way. The fine bench then read
 a rising-input range of 0.915 and a falling one of 1.014 at tt, and 0.935 and
 1.057 at ss (extracted), about 12 ps apart over sixteen steps at ss, so it was
-not run on the line bench. The second row is kept. The own row stands missed
-at ff with 9.84 ps and is listed in signoff/pending. The mend is less wiring
-on the MID unit nodes in the layout, so that the MID half can return to about
-0.4 of the IN half.
+not run on the line bench. The second row left the own row missed at ff with
+9.84 ps, and the mend left was less wiring on the MID unit nodes.
+
+**Lighter MID unit nodes.** In the extraction of the layout of commit
+6513700 each MID unit node carried 0.41 to 0.44 fF of wiring. Of the 0.435 fF
+on m5, 0.13 fF went to its own FINE line and 0.04 fF to the next unit's, and
+0.17 fF to TRIM0, TRIM1 and VDD, where the Metal1 riser crosses the gates and
+the Metal2 buses cross the riser. The layout now takes the FINE line down to
+Metal2 between two vias across the MID half, and the MID half's TRIM1, TRIM0
+and VDD buses up to Metal3, with a Via2 over each gate's Via1. The IN half,
+the pitch and the ports are unchanged. The net totals of the two extractions
+(``signoff run signoff/fine_line.toml --only pex``, summed by
+``layout/net_caps.py``) are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Net
+     - Before (fF)
+     - After (fF)
+   * - Each MID unit node (m0 to m19)
+     - 0.408 to 0.435
+     - 0.378 to 0.403
+   * - Each IN unit node (i0 to i19)
+     - 0.462 to 0.493
+     - 0.462 to 0.496
+   * - IN
+     - 6.17
+     - 6.20
+   * - MID
+     - 7.71
+     - 7.87
+   * - All wiring of the block
+     - 86.8
+     - 94.3
+
+On m5 the own FINE line now takes 0.045 fF, but the coupling to TRIM0, TRIM1,
+VDD and VSS rose by 0.04 fF, and 0.015 fF now goes to each neighbouring MID
+node, because the FINE line no longer stands between them. A Metal2 riser
+over the MID pads with the buses in Metal3 was extracted first and gave
+0.78 fF on m5, because Metal2 couples more strongly to the landing pads and
+buses around it, so the riser stays in Metal1.
+
+With XN1 unchanged at 1.37 µm the line bench was not run. At 1.33 µm (fourth
+row) the spread over the codes fell from 8.85 to 8.49 ps at ss and from 6.06
+to 5.09 ps at ff against the second row, and the ss minimum went below
+−8 ps. Part of that fall comes from the narrower XN1, since 0.03 µm more of
+it widened the spread by 0.2 to 0.3 ps (third row). At 1.34 µm (last row) the difference lies within ±8 ps at ss and ff
+with about 0.3 ps to spare, and every other line row holds at both corners,
+with the delay at code 0 at 387.9 ps, the delay at the top code at least
+1042 ps, the coarse steps from 51.38 to 99.42 ps, the quarter error at most
+4.34 ps, the largest fine step 6.78 ps and the 533 MHz lock at least 13.16
+fine steps (``signoff sim signoff/strobe_dll.toml line --corner ss,ff``,
+extracted fine line, other blocks schematic). This 0.01 µm of XN1 moved the
+difference by 0.8 to 0.9 ps at ss and 0.4 to 0.5 ps at ff. The line bench
+was not run at tt on this layout.
 
 **Crossed corners of the drawn line.** The fine bench ran once at the crossed
 corners on the extraction (``make crossings-drawn``, outside CI), with the

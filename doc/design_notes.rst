@@ -1003,8 +1003,14 @@ with the delay at code 0 at 387.9 ps, the delay at the top code at least
 4.34 ps, the largest fine step 6.78 ps and the 533 MHz lock at least 13.16
 fine steps (``signoff sim signoff/strobe_dll.toml line --corner ss,ff``,
 extracted fine line, other blocks schematic). This 0.01 µm of XN1 moved the
-difference by 0.8 to 0.9 ps at ss and 0.4 to 0.5 ps at ff. The line bench
-was not run at tt on this layout.
+difference by 0.8 to 0.9 ps at ss and 0.4 to 0.5 ps at ff. At tt the same
+layout gives a rise-fall difference of 5.97 ps, a range ratio of 0.980, a
+quarter error of 1.95 ps, a largest fine step of 4.66 ps and a 533 MHz lock
+44.48 fine steps above code 0, with every line row met (``signoff sim
+signoff/strobe_dll.toml line --corner tt``, extracted fine line). The drawn
+line passes DRC and LVS, and its fine bench gives a kept range ratio of 0.971,
+1.020 and 0.971 and a DNL of at most 0.133 LSB at tt, ss and ff (``signoff run
+signoff/fine_line.toml``, SIGNOFF PASS).
 
 **Crossed corners of the drawn line.** The fine bench ran once at the crossed
 corners on the extraction (``make crossings-drawn``, outside CI), with the

@@ -1532,4 +1532,120 @@ bench on the delays of the ``signoff sim`` runs, gives −1.63 ps/mV at tt,
 −0.73 to −0.90 ps/mV for copy S within the same runs. Copy S and rx_dqs, each
 with its own supply rippled alone, wander 34.5 to 54.1 ps at tt and ss. Each is
 more than the row allows for the whole path, so no change to one block alone
-can meet it. No circuit was changed for this row.
+can meet it.
+
+**Filter and regulator sizing.** At the slopes above, the row allows 18.4 mV of
+ripple at the blocks at tt and 13.8 mV at ss, so the 50 mV on VDD must fall by
+a factor of 2.7 at tt and 3.6 at ss when rx_dqs, copy S and out_buf are all
+treated. With out_buf left on VDD its own 19 ps at ss leaves about 11 ps for
+rx_dqs and copy S, which give 104 ps between them, and they then need a factor
+near 9. A first-order RC filter gives a factor of 3.6 at 10 MHz with its pole
+at 2.9 MHz (55 ns) and 9 with its pole at 1.1 MHz (142 ns). Copies A and B set
+the code of copy S, so they and the clock receivers must carry the same filter
+as copy S and rx_dqs. Its DC drop then slows every copy alike and the master
+relocks, but at ss the delay at code 0 (387.9 ps against 429 ps) and the 533
+MHz lock position (13.16 fine steps against 9, section 1.9) leave about 26 ps.
+At about 0.9 ps/mV for a copy this holds the drop to roughly 25 mV at 1.14 V.
+The capacitance follows from C = τI/ΔV. rx_dqs and copy S draw 172 and 146 µA
+at tt on a clean supply (supply deck run by hand, schematic), so a 55 ns filter
+with 15 mV of drop needs 1.2 nF for the slave path. That is about 90,000 µm² of
+sg13_lv_nmos gate at 13 fF/µm² (AC analysis by hand, tt, 1.18 V), against 308
+µm² for the drawn fine line, and the master side needs as much again. A
+regulator must reject at least 11 dB at 10 MHz within the same 25 mV of
+dropout. An NMOS source follower loses a gate-source voltage of about 0.4 V,
+and a PMOS regulator with an error amplifier needs a loop bandwidth well above
+10 MHz and more than 100 mV of headroom, so neither fits at 1.14 V.
+
+**Supply treatment trials.** Three circuits were tried on the supply bench,
+with the extracted fine line and the other blocks as schematics. Each filter is
+a kit rsil resistor in series with the supply pin of one block and a MOS
+decoupling capacitor at the pin, made of 10 µm by 2 µm sg13_lv_nmos gates (256
+fF and 20 µm² each, kit multiplier). The bench searches the lock code on a
+clean, unfiltered copy, so ``supply.copy_minus_target_ps`` shows the filter's
+DC drop on copy S. Copies A and B would carry the same filter, so the loop
+would take that offset up in the code. Each filtered node is given an initial
+condition at its DC level, from the block's average current, plus the start of
+its steady response to the 10 MHz sine. The filter's time constant is longer
+than the bench's 20.4 ns of start-up, and a decaying start term otherwise
+enters the window. Started at the DC level alone, trials 1 and 2 read 38.72 and
+23.16 ps at tt (folders supply_a1_start and supply_a2_start). The trials are
+listed below, each from ``signoff sim signoff/strobe_dll.toml supply --corner
+tt`` with the run folder named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 42 12 18 18
+
+   * - Trial
+     - Change
+     - Wander
+     - Delay, rise / fall, clean supply
+     - Copy S less 468.75 ps
+   * - none
+     - Product circuit (table above)
+     - 81.78 ps
+     - 830.9 / 809.2 ps
+     - 0.27 ps
+   * - 1 (supply_a1)
+     - rx_dqs and copy S each behind 100 Ω (rsil, 2 µm by 27.4 µm) with
+       403 pF (1575 gates, 31,500 µm²), pole 4.0 MHz. out_buf on VDD.
+       18.4 mV peak-to-peak at the filtered pins, drop 17.7 and 16.4 mV.
+     - 33.72 ps
+     - 854.8 / 835.2 ps
+     - 14.63 ps
+   * - 2 (supply_a2)
+     - As trial 1 with 805 pF (3150 gates) on each, pole 2.0 MHz, and
+       out_buf behind 33 Ω (rsil, 4 µm by 17.7 µm) with 1.61 nF (6300
+       gates), pole 3.0 MHz. 252,000 µm² of capacitor in all. 9.8 and
+       14.4 mV peak-to-peak at the pins, drop 18.9, 17.5 and 8.1 mV.
+     - 18.40 ps
+     - 858.5 / 838.1 ps
+     - 15.62 ps
+   * - 3 (supply_a3)
+     - rx_dqs, copy S and out_buf each on an NMOS source follower
+       (100 µm by 0.13 µm) whose gate sits on VDD through 130 kΩ (rhigh)
+       with 40 pF, and 100 pF at each output. The outputs settled at 0.76 V
+       (rx_dqs) and 0.81 V, rx_dqs stopped switching, and the bench ended
+       with no output edge.
+     - none
+     - none
+     - none
+   * - 3b (supply_a3b)
+     - Copy S alone on the follower of trial 3, rx_dqs and out_buf filtered
+       as in trial 2. Copy S ran at 0.72 V with a delay of 1375 ps, and the
+       path took 1739 ps (clean table read by hand), so the bench ended
+       with an edge that had no output edge inside one period.
+     - none
+     - none
+     - none
+
+Trial 2 was also run at ss and ff (``--corner ss`` and ``--corner ff``, folders
+supply_a2_ss and supply_a2_ff). It gives 19.04 ps at ss and 18.48 ps at ff,
+with clean delays of 1027 / 1003 ps and 745.3 / 725.5 ps, copy S 14.63 and
+13.40 ps from the quarter period, and 0.04 and 0.31 ps of clean-supply wander.
+Runs with the first estimate of the block currents at ss and ff read 21.70 and
+17.90 ps, with 6.63 and 3.36 ps of clean-supply drift (folders
+supply_a2_ss_start and supply_a2_ff_start). The filtered pins of rx_dqs and
+copy S carry 7.3 mV peak-to-peak at ss and 13.3 mV at ff, and at ss they sit
+20.4 and 17.4 mV below VDD (out_buf 10.0 mV). The line bench was run by hand at
+ss with VDD at 1.1225 V, which is copy S's pin in that run, and the extracted
+fine line (``benches/line.py`` with the signoff cell netlist, other blocks
+schematic). The filter itself was not in that deck. The bench gives a code-0
+delay of 402.0 ps, coarse steps of 100.5 to 103.1 ps, a fine range ratio of
+0.992, a largest fine step of 6.97 ps, a rise-fall difference of 7.31 ps, a
+quarter error of 4.12 ps and a 533 MHz lock 10.52 fine steps above code 0, so
+every line row holds, against 387.9 ps and 13.16 steps on VDD.
+
+**Trial 2 not kept.** It meets the row at the three corners on the supply
+bench, but only with 0.25 mm² of decoupling for the slave path, and copies A
+and B and the two clock receivers would need about 0.25 mm² more. The gate
+leakage of that capacitance is about 0.19 nA/µm² at tt (operating point by
+hand) and 0.87 nA/µm² at ss (from the settling of the filter nodes in
+supply_a2_ss_start), so the slave filters alone draw about 48 µA at tt and 0.22
+mA at ss. The loop, model, match, jitter and rollover benches were not run with
+the filters, and the master copies were not simulated behind theirs. The
+product circuit therefore stays without a filter, and the row stays unmet at
+81.78 ps at tt, 109.3 ps at ss and 58.17 ps at ff. Trial 1, with a quarter of
+that area, leaves out_buf on VDD and misses the row at tt. The followers of
+trial 3 lose about 0.4 V of headroom, which stops rx_dqs and triples the delay
+of a copy.

@@ -1549,7 +1549,7 @@ At about 0.9 ps/mV for a copy this holds the drop to roughly 25 mV at 1.14 V.
 The capacitance follows from C = τI/ΔV. rx_dqs and copy S draw 172 and 146 µA
 at tt on a clean supply (supply deck run by hand, schematic), so a 55 ns filter
 with 15 mV of drop needs 1.2 nF for the slave path. That is about 90,000 µm² of
-sg13_lv_nmos gate at 13 fF/µm² (AC analysis by hand, tt, 1.18 V), against 308
+sg13_lv_nmos gate at 13 fF/µm² (AC analysis run outside signoff, tt, 1.18 V), against 308
 µm² for the drawn fine line, and the master side needs as much again. A
 regulator must reject at least 11 dB at 10 MHz within the same 25 mV of
 dropout. An NMOS source follower loses a gate-source voltage of about 0.4 V,
@@ -1613,7 +1613,7 @@ tt`` with the run folder named.
    * - 3b (supply_a3b)
      - Copy S alone on the follower of trial 3, rx_dqs and out_buf filtered
        as in trial 2. Copy S ran at 0.72 V with a delay of 1375 ps, and the
-       path took 1739 ps (clean table read by hand), so the bench ended
+       path took 1739 ps (read from the clean-supply table), so the bench ended
        with an edge that had no output edge inside one period.
      - none
      - none

@@ -8,11 +8,12 @@
 
 Each note is a failure met while the blocks and benches were built, with its
 cause and the fix taken. Figures name the run that gave them. Sections 1.1 to
-1.6 give schematic figures. Section 1.7 covers the drawn fine line, whose
-figures come from its extracted layout, section 1.8 the fine bench on the
-schematic and on the extracted line, section 1.9 the copies on the extracted
-line, section 1.10 the match bench, section 1.11 the routed logic, section
-1.12 the jitter estimate and section 1.13 the supply ripple.
+1.5 give schematic figures, and section 1.6 the crossed corners on the
+schematic and on the extracted line. Section 1.7 covers the drawn fine line,
+whose figures come from its extracted layout, section 1.8 the fine bench on
+the schematic and on the extracted line, section 1.9 the copies on the
+extracted line, section 1.10 the match bench, section 1.11 the routed logic,
+section 1.12 the jitter estimate and section 1.13 the supply ripple.
 
 1.1 Device sweeps
 =================
@@ -487,9 +488,10 @@ specification's rows and the own rows as listed below.
        a duty of 49.8 to 49.9 %, four right detector decisions with the flip at
        −4.37 to −1.27 ps.
 
-The copy's rise-fall difference at the fast crossings stands in
+The copy's rise-fall difference at the crossed corners stands in
 signoff/pending as the crossing case of the own row copy_rise_fall, because
-one XN1 width cannot centre it at every corner (section 1.2).
+one fine pair cannot centre it at every corner (section 1.2, and the
+extracted line below).
 
 **Line bench on the extracted fine line.** After the fine line was drawn, the
 crossing configuration gained the fine line's layout key, so its line bench
@@ -498,9 +500,14 @@ ss_cold the operating point of the decks with the upper trim bit set did not
 converge (gmin and source stepping failed, run of 11:06 UTC on 2026-12-21), so
 the crossing configuration now sets a 1 pS shunt on every node
 (``rshunt=1e12``). At ff_hot_low, which converged either way, the shunt moved
-no figure by more than 0.01 ps or 0.01 LSB. The figures of these runs
-(``signoff sim`` of the line bench at each crossed corner, extracted fine line,
-shunt set) are listed below.
+no figure by more than 0.01 ps or 0.01 LSB.
+
+The figures below come from the layout kept in section 1.9 (lighter MID unit
+nodes, XN1 at 1.34 µm), extracted, with the shunt set (``signoff sim
+benches/crossings/crossings.toml line --corner
+ss_cold,ff_hot_low,ss_fast_passives,ff_slow_passives -j 2``). The earlier
+layout (XN1 at 1.37 µm, heavier MID unit nodes) had given a rise-fall
+difference of 6.17, 19.86, 4.81 and 9.31 ps at the same four corners.
 
 .. list-table::
    :header-rows: 1
@@ -514,38 +521,191 @@ shunt set) are listed below.
      - Fine step (ps)
      - 533 MHz lock (steps)
    * - ss_cold
-     - 376.0
-     - 0.971
-     - 6.17
-     - 2.56
-     - 6.28
-     - 15.54
+     - 376.3
+     - 0.961
+     - 8.56
+     - 4.46
+     - 6.20
+     - 15.31
    * - ff_hot_low
-     - 255.4
-     - 1.093
-     - 19.86
-     - 10.22
-     - 5.08
-     - 52.85
+     - 255.5
+     - 1.078
+     - 17.06
+     - 8.79
+     - 5.01
+     - 52.66
    * - ss_fast_passives
-     - 383.7
-     - 1.021
-     - 4.81
-     - 1.92
-     - 6.87
-     - 14.13
+     - 383.9
+     - 1.023
+     - 7.99
+     - 4.00
+     - 6.78
+     - 13.91
    * - ff_slow_passives
      - 201.5
      - 0.969
-     - 9.31
-     - 4.73
-     - 3.61
-     - 81.96
+     - 7.28
+     - 3.72
+     - 3.56
+     - 81.77
 
-Every row holds at ss_cold, so the slow and cold crossing now has its line
-figures. The copy's rise-fall difference misses the own row's 8 ps at both
-fast crossings, by more than on the schematic (19.86 against 16.85 ps at
-ff_hot_low), for the reason given in section 1.9.
+Every row other than the copy's rise-fall difference holds at the four
+corners. The difference misses the own row's 8 ps at ff_hot_low by 9.06 ps,
+with the rising-input delay the later one at every code and trim (7.44 to
+17.06 ps). It now also misses at ss_cold by 0.56 ps, with the falling-input
+delay the later one (−8.56 to −0.15 ps). There the difference falls by about
+0.6 ps with every coarse stage, to −8.55 ps at coarse 14 and fine 0. The kept
+layout's XN1 is 0.03 µm narrower than the earlier one's, which moves every
+code down (by 0.8 to 0.9 ps per 0.01 µm at ss, section 1.9). ss_fast_passives
+holds with 0.01 ps to spare (−7.99 to 0.63 ps) and ff_slow_passives with 0.72
+ps (2.85 to 7.28 ps).
+
+**Cause of the difference at ff_hot_low.** At ff_hot_low the difference is
+10.2 ps at code 0 at every trim, falls to 7.4 ps at coarse 14 and rises over
+the fine codes, to 16.73 ps at fine 20 and 17.06 ps at the top code, both at
+trim 00. Over the fine codes of trim 00 the rising-input step grows from 3.80
+to 5.01 ps while the falling-input step stays between 3.93 and 4.32 ps. A
+probe deck splits the delay at code 0 into its stages as listed below. It is
+the line bench's one-copy deck with tap, MID and OUT saved, run by hand on the
+extraction of the run above, and it reproduces the bench's code-0 delays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Stage at code 0
+     - ss, rise / fall (ps)
+     - ff_hot_low, rise / fall (ps)
+     - Difference ss / ff_hot_low (ps)
+   * - Coarse line (copy input to tap)
+     - 233.40 / 213.13
+     - 158.05 / 137.21
+     - 20.27 / 20.84
+   * - First inverter (tap to MID)
+     - 76.28 / 100.99
+     - 46.15 / 64.80
+     - −24.71 / −18.65
+   * - Second inverter (MID to OUT)
+     - 78.20 / 73.09
+     - 51.28 / 43.26
+     - 5.11 / 8.02
+   * - Copy
+     - 387.88 / 387.20
+     - 255.48 / 245.28
+     - 0.68 / 10.20
+
+The coarse line's rising input crosses one NMOS stack more than its falling
+input, and that excess is set by the supply rather than by the process. It is
+about 20 ps at 1.14 V at ss, ss_cold and ff_hot_low (19.6 to 20.8 ps) and
+about 14 ps at 1.20 and 1.26 V (13.7 to 14.5 ps at tt, ff and
+ff_slow_passives, same probe). The narrow XN1 corrects it by slowing MID's
+falling edge, and that correction scales with the fine pair's own delay. The
+pair gives −19.6 ps at ss but only −10.6 ps at ff_hot_low, where it is 38 %
+faster, so at code 0 the rising input is 10.2 ps late at ff_hot_low against
+0.68 ps at ss. The fine codes add the tilt of the MID units (section 1.2),
+which rises with load at fast process.
+
+The probe gave the change of the code-0 difference at ss and at ff_hot_low for
+each lever of the fine pair, as listed below. Every lever moves ff_hot_low by
+0.57 to 0.76 of what it moves ss, in the same direction, because each acts
+through MOS delays that are 0.6 to 0.7 times as long at ff_hot_low. To take
+the 9.06 ps off ff_hot_low, every lever therefore takes at least 11.9 ps off
+ss, where the kept layout reads −7.71 ps and leaves 0.29 ps above −8 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Change (probe, code 0)
+     - ss (ps)
+     - ff_hot_low (ps)
+     - Ratio
+   * - XN1 from 1.34 to 1.50 µm
+     - +11.46
+     - +6.91
+     - 0.60
+   * - XN1 at 0.16 µm length and 1.65 µm
+     - +21.24
+     - +12.05
+     - 0.57
+   * - XN1 as two series devices of 1.34 µm on each finger
+     - +22.10
+     - +12.80
+     - 0.58
+   * - XP1 from 5 to 4 µm
+     - +14.30
+     - +8.99
+     - 0.63
+   * - XP2 from 12 to 10 µm
+     - −5.67
+     - −4.19
+     - 0.74
+   * - XN2 from 3.9 to 4.5 µm
+     - −7.89
+     - −5.26
+     - 0.67
+   * - XN1 at 2 µm with a kit rppd of about 1 kΩ in its source
+     - −42.47
+     - −32.09
+     - 0.76
+
+The series stack was tried because it would track the NMOS stacks of the
+coarse line, and the rppd because a kit resistor barely moves with the MOS
+corner. Neither leaves the line of the plain width change, because the
+slowed MID edge also slows the second inverter, which scales with the MOS
+corner. No change of the fine pair's sizes can therefore meet the own row at
+ff_hot_low and at ss together.
+
+**Attempts at ff_hot_low.** Two changes of the fine units and the fine pair
+were drawn, passed DRC and LVS (``signoff run signoff/fine_line.toml --only
+drc,lvs``), and ran on the line bench at ff_hot_low (``signoff sim
+benches/crossings/crossings.toml line --corner ff_hot_low``) and at the
+nominal ss and ff (``signoff sim signoff/strobe_dll.toml line --corner
+ss,ff``), all on the extracted line. The fine bench and tt were not run for
+either, because both missed at ss. The rise-fall difference of each run is
+listed below as its least and greatest value over every code and trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Change
+     - ff_hot_low (ps)
+     - ss (ps)
+     - ff (ps)
+   * - Kept layout, XN1 1.34 µm
+     - 7.44 / 17.06
+     - −7.71 / 0.68
+     - 2.60 / 7.78
+   * - No MID capacitor XCM, XN1 1.34 µm
+     - 5.85 / 11.94
+     - −12.93 / 1.13
+     - 0.36 / 5.54
+   * - No MID capacitor XCM, XN1 1.24 µm
+     - −0.20 / 5.51
+     - −22.96 / −7.20
+     - −4.69 / 1.74
+
+The first row repeats section 1.9 at ss and ff. Without XCM the MID half
+carries only its switch, trim devices and wiring, so the rising-input fine
+step grows less with the code at fast process. ff_hot_low falls to 11.94 ps,
+set now by coarse 0 and 1 at fine 0 (10.47 ps) and by the top codes of trim 00
+(11.36 ps at fine 20, 11.94 ps at the top code), and ff to 5.54 ps. At ss the
+difference then falls with load, to −12.93 ps. With XN1 at 1.24 µm as well
+the whole band moves down, and the own row is met at ff_hot_low (5.51 ps) and
+at ff, but ss reaches −22.96 ps and its quarter error 12.53 ps (7.57 ps with
+XCM dropped and XN1 unchanged). Every other line row held in both changes at
+all three corners, with a range ratio of 0.926 to 1.058, a largest fine step
+of at most 6.40 ps and a 533 MHz lock at least 12.84 fine steps above code 0.
+Neither change is kept, and the fine line stays as in section 1.9.
+
+Dropping XCM moved the extremes of ff_hot_low and ss by about the same amount
+(5.12 and 5.22 ps), and the narrower XN1 then moved ff_hot_low by 0.64 of the
+ss change (6.43 against 10.03 ps). Taking ss back above −8 ps with a wider XN1
+would therefore return about 3.2 ps at ff_hot_low, which leaves about 15 ps
+there with both levers together (an estimate from these runs, not run). The
+crossing case can be met only by giving up the nominal ss row, and it stays
+listed as unmet.
 
 **Bench time limits under load.** In a whole sign-off run on a clean clone
 that shared the machine with the crossings and a circuit trial (a load of
@@ -1019,7 +1179,7 @@ and −40 °C, 1.080 at ff, 105 °C and 1.14 V, 1.021 at ss with fast passives a
 0.969 at ff with slow passives, within 0.85 to 1.15 at each, and the DNL is at
 most 0.18 LSB. At ff, 105 °C and 1.14 V trim 00 reads 1.043, so the search's
 reading of 15.3 fine steps a coarse step still lies inside its 15 to 17. The
-line bench was not run again at the crossed corners on the extracted line.
+line bench at the crossed corners on this layout is in section 1.6.
 
 1.10 Match bench
 ================

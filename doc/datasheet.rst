@@ -71,7 +71,7 @@ The main design parameters are listed below.
    * - Tracking filter
      - one fine step after 3 votes of one sign within 4
    * - Drawn fine line
-     - 308 µm², 164 devices in LVS (layout, whole .ci/run of commit e929aae)
+     - 308 µm², 164 devices in LVS (layout, whole .ci/run of commit cb918ec)
 
 2 Ports
 =======
@@ -524,35 +524,6 @@ corners, in the row's unit, and is negative where the row is missed.
 5.8 Further figures
 -------------------
 
-In the whole .ci/run of commit e929aae the model bench stopped at ss, because
-two of its decks read a half-written .spiceinit, so the run recorded no value
-for settle_cycles, lock_time and cold_start_533. The cause and the fix are
-given in the design notes, section 1.5 (Closed loop). The figures of these rows
-are listed below, at tt and ff from the model bench in that run and at ss from
-a ``signoff sim`` run of the model bench after the fix. All of them are model
-figures, and every one meets its row.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Row
-     - tt
-     - ss
-     - ff
-   * - ``settle_cycles`` (update cycles)
-     - 96
-     - 96
-     - 96
-   * - ``lock_time`` at 400 MHz (µs)
-     - 1.76
-     - 1.68
-     - 1.8
-   * - ``cold_start_533`` (locked with trim_fail low)
-     - 1
-     - 1
-     - 1
-
 The quarter error rows take the worse strobe edge. The split by edge is listed
 below, from the same whole run on the extracted fine line.
 
@@ -565,27 +536,32 @@ below, from the same whole run on the extracted fine line.
      - ss
      - ff
    * - Quarter error at the 400 MHz lock code (line bench)
-     - 0.5863 / 1.759
-     - 2.26 / 1.497
-     - 3.48 / 4.749
+     - 1.947 / 0.335
+     - 4.344 / 1.048
+     - 2.485 / 3.729
    * - Quarter error in lock at 533 MHz (loop bench)
-     - 7.194 / 2.331
-     - 9.92 / 1.735
-     - 3.565 / 5.775
+     - 6.621 / 4.097
+     - 9.056 / 2.351
+     - 3.583 / 4.546
 
 The transistor loop runs with every analog block as transistors and dll_ctrl
 in ngspice's d_cosim. It starts four master fine steps from the lock code that
-a short probe of the whole loop deck finds, and runs 27 update cycles. The
-drawn fine line passes the kit's DRC and LVS in the same run.
+a short probe of the whole loop deck finds, and runs 27 update cycles. It took
+32.3, 32.3 and 35.1 CPU minutes at tt, ss and ff in that run, the fit and the
+probe included. The drawn fine line passes the kit's DRC and LVS in the same
+run.
 
 Each block's shortest bench also ran once at four crossed corners, outside
 the sign-off run. On the schematic (``make crossings``) every figure of the
 receivers, the divider, the buffer and the detector holds, and the line bench
 holds every row except the copy's rise-fall difference. That reads 16.85 ps at
-ff, 105 °C and 1.14 V and 8.01 ps at ff with slow passives, against 8 ps. The
-line bench at ss and −40 °C gave no figure. On the extracted fine line
-(``make crossings-drawn``) the fine bench keeps its range ratio within 0.85 to
-1.15 at every crossing (0.969 to 1.080) with a DNL of at most 0.18 LSB.
+ff, 105 °C and 1.14 V and 8.01 ps at ff with slow passives, against 8 ps. On
+the extracted fine line (``make crossings-drawn``) the fine bench keeps its
+range ratio within 0.85 to 1.15 at every crossing (0.969 to 1.080) with a DNL
+of at most 0.18 LSB. The line bench on the extracted fine line of this version
+(``signoff sim`` of benches/crossings/crossings.toml) holds every row at the
+four crossings except the copy's rise-fall difference, which reads 17.06 ps at
+ff, 105 °C and 1.14 V and 8.56 ps at ss and −40 °C (section 8).
 
 6 Power
 =======
@@ -622,7 +598,7 @@ strobe's worst case.
    * - Analog total
      - 1.51 mW
      - 1.564 mW (loop bench, tt, extracted fine line, whole .ci/run of
-       commit e929aae)
+       commit cb918ec)
    * - dll_ctrl, about 120 flops on clk_upd in the plan, 258 after synthesis
      - 0.40 mW
      - 1.391 mW (flow bench, routed netlist, activity of a gate-level run in
@@ -631,14 +607,14 @@ strobe's worst case.
      - 1.91 mW
      - 2.955 mW, against the specification's 3 mW
 
-The same loop bench run gave 1.25 mW at ss and 1.997 mW at ff for the analog
+The same loop bench run gave 1.249 mW at ss and 1.995 mW at ff for the analog
 blocks. The total is the goal power_total_mw of the sign-off configuration,
 the sum of the rows power_analog and power_logic. The logic draws over three
 times its budget, because synthesis gives about twice the plan's flop count
 and every flop takes its internal clock power on each update edge whether its
 data moves or not (sequential 0.983 mW, clock tree 0.298 mW, combinational
-0.110 mW). The flow figures come from ``signoff sim`` of the flow bench on the
-logic of this version (design notes, section 1.11).
+0.110 mW). The flow figures come from the flow bench of the same whole run,
+and the margin to the 3 mW limit is 45 µW (design notes, section 1.11).
 
 7 Jitter
 ========
@@ -656,8 +632,9 @@ instant, and the folded noise from 266 MHz to 20 GHz is added, because each
 strobe edge samples the noise once a period (On the Design Automation of RF
 Circuits for Mobile Cellular Transceivers, section 5.1). Flicker noise is
 included. The budget and the estimate are listed below. The estimate comes
-from ``signoff sim`` runs of the jitter bench at tt, ss and ff, with the fine
-line extracted and the other blocks schematic (design notes, section 1.12).
+from the jitter bench at tt, ss and ff in the whole .ci/run of commit cb918ec,
+with the fine line extracted and the other blocks schematic (design notes,
+section 1.12).
 
 .. list-table::
    :header-rows: 1
@@ -703,7 +680,8 @@ source at ss is drawn in section 9.
 ===========================
 
 The rows below are unmet. Each binding one stands on the pending list with
-its attempts, so no release can be cut while it does.
+its attempts, so no release can be cut while it does. The figures come from
+the whole .ci/run of commit cb918ec on the extracted fine line unless named.
 
 .. list-table::
    :header-rows: 1
@@ -713,18 +691,8 @@ its attempts, so no release can be cut while it does.
      - Best figure
      - Limit
      - Status
-   * - ``copy_rise_fall``
-     - 9.84 ps at ff (fine 20, trim 00), line bench, extracted fine line,
-       whole .ci/run of commit e929aae
-     - ≤ 8 ps
-     - Unmet. The MID unit nodes carry about 0.45 fF of drawn wiring, so the
-       MID half of a unit outweighs the schematic's 0.4 of the IN half. Three
-       attempts gave 10.44 ps (XCI 0.24 µm, XCM 0.13 µm), 9.84 ps (XCI
-       0.28 µm, kept) and 11.17 ps (XCI 0.28 µm, XN1 1.40 µm) at ff (design
-       notes, section 1.9).
    * - ``slave_idle_first_edge``
-     - 1.41 fine steps at ff (1.54 at tt, 1.64 at ss), rollover bench,
-       extracted fine line, same run
+     - 1.412 fine steps at ff (1.53 at tt, 1.638 at ss), rollover bench
      - ≤ 1 fine step
      - Unmet. The IN unit nodes behind the NMOS switches creep toward VDD
        while copy S idles. Idling at fine 19 and taking the worse of two idle
@@ -735,13 +703,16 @@ its attempts, so no release can be cut while it does.
        17.8 ps, an ss code-0 delay of 423.6 ps and a rollover delay of 1.17 to
        1.20 steps, so neither restore is kept.
    * - ``supply_wander`` (stretch)
-     - 58.17 ps at ff (81.78 at tt, 109.3 at ss), supply bench, extracted
-       fine line, ``signoff sim`` runs
+     - 58.17 ps at ff (81.75 at tt, 109.3 at ss), supply bench
      - ≤ 30 ps
-     - Unmet. The slave path's delay follows the supply at about −1.2 to
-       −2.2 ps/mV. Rippled alone, rx_dqs wanders 34.5 to 54.1 ps and copy S
-       44.1 to 49.7 ps at tt and ss, so no change to one block alone can meet
-       the row (design notes, section 1.13). No circuit was changed for it.
+     - Unmet. The slave path's delay follows the supply at about −1.6 ps/mV
+       at tt and −2.2 ps/mV at ss. An RC filter of 100 Ω and 403 pF on
+       rx_dqs and copy S gave 33.72 ps at tt. Filters of 805 pF on each and
+       1.61 nF on out_buf gave 18.40, 19.04 and 18.48 ps at tt, ss and ff,
+       but need 0.25 mm² of capacitor for the slave path and as much again
+       for the master side, so they are not kept. NMOS source-follower
+       supplies left 0.72 to 0.81 V for the blocks and gave no figure
+       (``signoff sim`` runs of the supply bench, design notes, section 1.13).
 
 Other items stand open as listed below.
 
@@ -752,14 +723,19 @@ Other items stand open as listed below.
    * - Item
      - Status
    * - Loop CPU time
-     - The loop bench takes 40 to 42 CPU minutes a corner on the extracted
-       fine line, over the 30-minute target. The two-run form is not built,
-       because with the lock probe it would not come under 30 minutes either.
+     - The loop bench takes 32.3 to 35.1 CPU minutes a corner, the fit and the
+       lock probe included, over the 30 minutes after which the
+       specification's two-run form serves. The two-run form is not built.
    * - Rise-fall at the crossings
      - The copy's rise-fall difference misses 8 ps at ff, 105 °C and 1.14 V
-       (19.86 ps) and at ff, −40 °C with slow passives (9.31 ps), line bench
-       on the extracted fine line (design notes, section 1.6). Every other
-       line row holds at the four crossings, ss at −40 °C included.
+       (17.06 ps) and at ss, −40 °C (8.56 ps), line bench on the extracted
+       fine line of this version (``signoff sim`` of
+       benches/crossings/crossings.toml). The coarse line's extra NMOS stack
+       on the rising input costs about 20 ps at 1.14 V at any process, while
+       the narrow XN1 that corrects it scales with the fine pair's delay.
+       Dropping the MID unit capacitor gave 11.94 ps at the hot crossing but
+       −12.93 ps at ss, and with XN1 at 1.24 µm 5.51 ps but −22.96 ps at ss,
+       so neither is kept (design notes, section 1.6).
 
 9 Plots
 =======

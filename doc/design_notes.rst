@@ -481,7 +481,8 @@ specification's rows and the own rows as listed below.
        sign-off run and other benches, so this corner has no line figure. The
        limit of the crossing bench was raised to 90 minutes, and a second run
        of this corner was stopped unfinished to free the machine for the
-       sign-off run, so the case stands in signoff/pending.
+       sign-off run. The corner's line figures come from the extracted
+       line's runs below.
    * - ck_rx, div8, out_buf, bbpd
      - all four
      - Every figure holds: receiver skew 0.97 to 1.73 ps, division by 8 with

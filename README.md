@@ -11,44 +11,55 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-The figures below come from the whole sign-off run on a clean clone (`.ci/run` on 2026-12-21, with an empty HOME, on the commit before the README was brought up to date, with the same circuits, layout, logic and benches). The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model or from the RTL. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). The drawn fine line passes the kit's DRC and LVS in the same run (SIGNOFF PASS for signoff/fine_line.toml), with an area of 308 µm². In that run the model bench at ss stopped, because two of its decks read a half-written .spiceinit; the model figures at ss come from a `signoff sim` run of the model bench after the fix (design notes 1.5), and every other figure from the whole run. The transistor loop takes 40 to 42 CPU minutes a corner.
+The figures below come from the whole sign-off run on a clean clone (`.ci/run` of commit cb918ec on 2026-12-21, with an empty HOME; later commits change only documents and the pending list). The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model, from the RTL or from the routed netlist. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). In that run signoff/strobe_dll.toml ended with SIGNOFF OPEN (30 of 31 spec items passed, slave_idle_first_edge open on the pending list, goals and all four planted faults passed), and signoff/fine_line.toml ended with SIGNOFF PASS (DRC and LVS clean, area 308 µm², its planted layout fault caught). The run took 92 minutes on 8 cores.
 
 | Row (specification's limit) | Bench | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| Copy delay at code 0 (≤ 429 ps) | line | extracted | 272.6 | 387.7 | 199.5 | met |
-| Copy delay at top code (≥ 665 ps) | line | extracted | 1418 | 1985 | 1041 | met |
-| Coarse step, min / max (38 to 115 ps) | line | extracted | 69.33 / 71.12 | 97.03 / 99.42 | 51.39 / 52.66 | met |
-| Trimmed fine range over a coarse step, copy (0.85 to 1.15) | line | extracted | 0.9911 | 1.018 | 0.9693 | met |
-| Trimmed fine range over a kit-cell stage's step, drawn line (0.85 to 1.15) | fine | extracted | 0.9838 | 1.018 | 0.9699 | met |
-| Quarter error at the 400 MHz lock code, rise / fall (≤ 20 ps) | line | extracted | 0.5863 / 1.759 | 2.26 / 1.497 | 3.48 / 4.749 | met |
-| Fine-line DNL, copy (stretch, ≤ 0.5 LSB) | line | extracted | 0.09817 | 0.1557 | 0.1094 | met |
-| Fine-line DNL, drawn line (stretch, ≤ 0.5 LSB) | fine | extracted | 0.09158 | 0.1408 | 0.1045 | met |
-| Slave less half the master, 30 mismatch samples, mean ± 3 sigma (±25 ps) | match | extracted | -19.40 to 19.95 | | | met |
+| Copy delay at code 0 (≤ 429 ps) | line | extracted | 272.7 | 387.9 | 199.6 | met |
+| Copy delay at top code (≥ 665 ps) | line | extracted | 1418 | 1987 | 1042 | met |
+| Coarse step, min / max (38 to 115 ps) | line | extracted | 69.32 / 71.1 | 97.0 / 99.42 | 51.38 / 52.64 | met |
+| Trimmed fine range over a coarse step, copy (0.85 to 1.15) | line | extracted | 0.9796 | 1.02 | 0.97 | met |
+| Trimmed fine range over a kit-cell stage's step, drawn line (0.85 to 1.15) | fine | extracted | 0.9708 | 1.02 | 0.9706 | met |
+| Quarter error at the 400 MHz lock code, rise / fall (≤ 20 ps) | line | extracted | 1.947 / 0.335 | 4.344 / 1.048 | 2.485 / 3.729 | met |
+| Fine-line DNL, copy (stretch, ≤ 0.5 LSB) | line | extracted | 0.09495 | 0.148 | 0.1061 | met |
+| Fine-line DNL, drawn line (stretch, ≤ 0.5 LSB) | fine | extracted | 0.08882 | 0.133 | 0.1016 | met |
+| Slave less half the master, 30 mismatch samples, mean ± 3 sigma (±25 ps) | match | extracted | −19.42 to 19.64 | | | met |
 | Transistor loop locks and holds lock, 533 MHz | loop | extracted | 1 | 1 | 1 | met |
-| Quarter error in lock, 533 MHz, rise / fall (≤ 20 ps) | loop | extracted | 7.194 / 2.331 | 9.92 / 1.735 | 3.565 / 5.775 | met |
-| Slave wander in lock (≤ 35 ps p-p) | loop | extracted | 7.685 | 14.64 | 4.062 | met |
+| Quarter error in lock, 533 MHz, rise / fall (≤ 20 ps) | loop | extracted | 6.621 / 4.097 | 9.056 / 2.351 | 3.583 / 4.546 | met |
+| Slave wander in lock (≤ 35 ps p-p) | loop | extracted | 7.651 | 14.57 | 4.033 | met |
 | Model against transistors, settling (≤ 20 %) | loop and model | extracted and model | 0 | 0 | 0 | met |
-| Analog power in continuous reads, 533 MHz (goal with logic ≤ 3 mW) | loop | extracted | 1.564 | 1.25 | 1.997 mW | recorded |
 | Settling from two coarse steps (≤ 150 update cycles) | model | model | 96 | 96 | 96 | met |
 | Lock from reset with trim, 400 MHz (≤ 4 µs) | model | model | 1.76 | 1.68 | 1.8 | met |
+| Random jitter of the slave output, estimate, 533 MHz (≤ 4 ps rms at ss) | jitter | extracted | 1.309 | 2.45 | 0.7628 | met |
+| Supply-induced wander, 50 mV at 10 MHz (stretch, ≤ 30 ps p-p) | supply | extracted | 81.75 | 109.3 | 58.17 | missed |
 | Outputs unknown after reset | logic | RTL | 0 | | | met |
 | Failed logic-bench cases, failing trim included | logic | RTL | 0 | | | met |
+| Setup slack, slow corner with 5 % derate (≥ 0 ns) | flow | routed netlist | 0.093 | | | met |
+| Hold slack, fast corner with 5 % derate (≥ 0 ns) | flow | routed netlist | 0.1235 | | | met |
+| Route violations (0) | flow | routed netlist | 0 | | | met |
+| Analog power in continuous reads, 533 MHz | loop | extracted | 1.564 | 1.249 | 1.995 mW | recorded |
+| Logic power in lock, 533 MHz | flow | routed netlist | 1.391 mW | | | recorded |
+| Analog plus logic power (≤ 3 mW) | loop and flow | extracted and routed netlist | 2.955 mW | | | met |
 
 | Own row (bar) | Bench | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| Copy rise-fall difference, every code and trim (≤ 8 ps) | line | extracted | 3 | 4.53 | 9.84 |
-| Largest fine step at the kept trim (≤ 7.3 ps) | line | extracted | 4.74 | 6.88 | 3.65 |
-| 533 MHz lock above code 0, least over trims (≥ 9 fine steps) | line | extracted | 44.68 | 13.38 | 83.23 |
+| Copy rise-fall difference, every code and trim (≤ 8 ps) | line | extracted | 5.97 | 7.71 | 7.78 |
+| Largest fine step at the kept trim (≤ 7.3 ps) | line | extracted | 4.66 | 6.78 | 3.59 |
+| 533 MHz lock above code 0, least over trims (≥ 9 fine steps) | line | extracted | 44.48 | 13.16 | 83.04 |
 | Cold start at 533 MHz locks with the trim accepted (1) | model | model | 1 | 1 | 1 |
 | Failed dll_ctrl tracking cases (0) | logic | RTL | 0 | | |
 | Runt pulses after a slave rollover (0) | rollover | extracted | 0 | 0 | 0 |
-| Slave delay after a rollover (≤ 1 fine step) | rollover | extracted | 0.1814 | 0.2045 | 0.1576 |
-| First slave edge after 3 µs of idle (≤ 1 fine step) | rollover | extracted | 1.536 | 1.637 | 1.407 |
+| Slave delay after a rollover (≤ 1 fine step) | rollover | extracted | 0.1832 | 0.2064 | 0.159 |
+| First slave edge after 3 µs of idle (≤ 1 fine step) | rollover | extracted | 1.53 | 1.638 | 1.412 |
 | CK to CK# receiver skew (±3 ps) | ck_rx | schematic | 1.276 | 1.703 | 0.98 |
 | Detector decisions right at ±5 and ±800 ps (4) | bbpd | extracted | 4 | 4 | 4 |
-| Detector flip skew (±6 ps) | bbpd | extracted | -2.285 | -3.81 | -1.753 |
+| Detector flip skew (±6 ps) | bbpd | extracted | −2.524 | −4.324 | −1.73 |
 
-The copy's rise-fall difference misses its own row at ff on the extracted fine line, because the drawn wiring on the MID unit nodes makes the MID half of a unit heavier than the schematic's, and the first slave edge after a long idle is missed at every corner; both stand in signoff/pending with their attempts. The transistor loop starts four master fine steps from the lock code that a short probe of the whole loop deck finds, and runs 27 update cycles. At the crossed corners (`make crossings`, schematic, and `make crossings-drawn`, extracted, each run once outside CI) the fine range of the drawn line holds at every crossing, and the schematic copy's rise-fall difference misses at ff with 1.14 V and 105 °C. Everything not met stands in signoff/pending with its reason.
+The four planted faults of signoff/strobe_dll.toml were each caught in that run by the row they aim at. The slave gated by the raw rd_hold failed logic_tracking, the override release that skips acquisition failed logic_bench, the fine pair's output NMOS at 0.9 µm failed cold_start_533 at ss, and the detector's MO sharpener NMOS at 1 µm failed detector_flip with −20.78 ps at ss. The fault of signoff/fine_line.toml (a unit riser on a bus pad) failed LVS.
+
+The first slave edge after a long idle is missed at every corner, the supply wander (a stretch row) is missed at every corner, the copy's rise-fall difference misses its own row at two crossed corners, and the loop bench takes 32 to 35 CPU minutes a corner, over the 30 minutes after which the specification's two-run form is to serve; each stands in signoff/pending with its attempts. The jitter figure is an estimate by static phase-noise summation, and the logic figures come from the kit's stock OpenROAD flow (design notes, sections 1.11 and 1.12).
+
+Release runs (`signoff run --release`, in a clean clone of commit fcf21db, which has the same circuits as cb918ec): signoff/fine_line.toml gave SIGNOFF PASS. RELEASE_STROBE
 
 ![Drawn fine line](doc/plots/fine_line_layout.png)
 

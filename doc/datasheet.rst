@@ -781,11 +781,18 @@ Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
 that everything that failed stands on the pending list, and no release is cut
 while a binding row does.
 
-In the whole .ci/run of commit e929aae, signoff/fine_line.toml gave SIGNOFF
-PASS. signoff/strobe_dll.toml gave SIGNOFF FAIL, because the model bench
-stopped at ss (section 5.8) and, for the same reason, the planted fault
-fine_output_nmos_width could not be judged against cold_start_533. No release
-run has been made yet.
+In the whole .ci/run of commit cb918ec on 2026-12-21 (a clean clone with an
+empty HOME), signoff/fine_line.toml gave SIGNOFF PASS. signoff/strobe_dll.toml
+gave SIGNOFF OPEN, with 30 of its 31 spec items passed and
+slave_idle_first_edge open on the pending list, the goal power_total_mw met at
+2.955 mW, and each of its four planted faults failed by the row it aims at.
+The stretch row supply_wander is missed and stands on the pending list.
+
+The release bars were run once on each configuration (``signoff run
+--release``, in a clean clone with the locked limits beside it).
+signoff/fine_line.toml gave SIGNOFF PASS on commit cb918ec. The release run
+of signoff/strobe_dll.toml on commit fcf21db, which has the same circuits, had
+not finished when this section was written.
 
 ``make datasheet RUN="..."`` writes the tables of section 5 from the values of
 a whole sign-off run in build/signoff, and the run must be named.

@@ -790,9 +790,12 @@ The stretch row supply_wander is missed and stands on the pending list.
 
 The release bars were run once on each configuration (``signoff run
 --release``, in a clean clone with the locked limits beside it).
-signoff/fine_line.toml gave SIGNOFF PASS on commit cb918ec. The release run
-of signoff/strobe_dll.toml on commit fcf21db, which has the same circuits, had
-not finished when this section was written.
+signoff/fine_line.toml gave SIGNOFF PASS on commit cb918ec.
+signoff/strobe_dll.toml gave SIGNOFF FAIL on commit fcf21db, which has the
+same circuits. Under the release bars an open row counts as failed, and
+slave_idle_first_edge (1.638 fine steps at ss against 1) is open. The other 30
+spec items, the goal power_total_mw (2.955 mW) and the four planted faults
+passed. No release is cut.
 
 ``make datasheet RUN="..."`` writes the tables of section 5 from the values of
 a whole sign-off run in build/signoff, and the run must be named.

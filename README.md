@@ -59,7 +59,7 @@ The four planted faults of signoff/strobe_dll.toml were each caught in that run 
 
 The first slave edge after a long idle is missed at every corner, the supply wander (a stretch row) is missed at every corner, the copy's rise-fall difference misses its own row at two crossed corners, and the loop bench takes 32 to 35 CPU minutes a corner, over the 30 minutes after which the specification's two-run form is to serve; each stands in signoff/pending with its attempts. The jitter figure is an estimate by static phase-noise summation, and the logic figures come from the kit's stock OpenROAD flow (design notes, sections 1.11 and 1.12).
 
-Release runs (`signoff run --release`, each in a clean clone with ../shared beside it): signoff/fine_line.toml gave SIGNOFF PASS on commit cb918ec. The release run of signoff/strobe_dll.toml on commit fcf21db (the same circuits) had not finished when this was written.
+Release runs (`signoff run --release`, each in a clean clone with ../shared beside it): signoff/fine_line.toml gave SIGNOFF PASS on commit cb918ec. signoff/strobe_dll.toml on commit fcf21db (the same circuits) gave SIGNOFF FAIL: under the release bars an open row counts as failed, and slave_idle_first_edge (1.638 fine steps at ss against 1) is open; the other 30 spec items, the goal power_total_mw (2.955 mW) and the four planted faults passed. No release is cut.
 
 ![Drawn fine line](doc/plots/fine_line_layout.png)
 

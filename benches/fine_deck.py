@@ -1,10 +1,7 @@
 # ----------------------------------------------------------------------------
 # fine_deck.py    kit-cell coarse stages and loads for the fine bench
 # ----------------------------------------------------------------------------
-import re
-from pathlib import Path
-
-from benchlib.corner import LEAF_CELLS, ROOT
+from benchlib import missing_cells
 from benches.line_deck import COARSE_CODES, FINE_UNITS
 
 # Codes 0 and 1 are stepped. A third, idle stage drives the return pin of
@@ -26,12 +23,7 @@ SUPPORT_CELLS = ["ck_rx", "bus_load"]
 
 def hierarchy(corner):
     """Support cells that neither the signoff netlist nor benchlib's leaf list brings."""
-    if corner.netlist is None:
-        present = {cell for cell in LEAF_CELLS if (ROOT / "spice" / f"{cell}.spice").exists()}
-    else:
-        text = Path(corner.netlist).read_text().lower()
-        present = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE))
-    return [cell for cell in SUPPORT_CELLS if cell not in present]
+    return missing_cells(corner, SUPPORT_CELLS)
 
 
 # ---------------------------------------------------------------- stages ----

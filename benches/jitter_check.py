@@ -74,12 +74,7 @@ def increasing(wave):
 
 
 def strobe_points(cycles):
-    points = [(0.0, 0)]
-    for cycle in range(cycles):
-        rise = FIRST_EDGE_NS + cycle * jitter_deck.PERIOD_NS
-        fall = rise + jitter_deck.PERIOD_NS / 2
-        points += [(rise, 0), (rise + 0.1, 1), (fall, 1), (fall + 0.1, 0)]
-    return points
+    return line_deck.square_points(FIRST_EDGE_NS, jitter_deck.PERIOD_NS, cycles)
 
 
 def body(path, probe, cycles=None, levels=None, extra="", ac_input=True):

@@ -141,16 +141,6 @@ SOURCES = ["dqs_sp", "dqs_sn"]
 
 # -------------------------------------------------------------- stimulus ----
 
-def strobe_points():
-    """Strobe levels for CYCLES continuous 533 MHz periods, first rising edge at FIRST_EDGE_NS."""
-    points = [(0.0, 0)]
-    for cycle in range(CYCLES):
-        rise = FIRST_EDGE_NS + cycle * PERIOD_NS
-        fall = rise + PERIOD_NS / 2
-        points += [(rise, 0), (rise + line_deck.EDGE_NS, 1), (fall, 1), (fall + line_deck.EDGE_NS, 0)]
-    return points
-
-
 def measured_edges_ns():
     """Start of the measured rising and falling strobe edges (ns)."""
     rise = FIRST_EDGE_NS + MEASURED_CYCLE * PERIOD_NS
@@ -168,7 +158,7 @@ def _pwl(points):
 def strobe_sources(levels=None):
     """The differential strobe source through rppd: PWL, or DC at the given side levels (V)."""
     if levels is None:
-        points = strobe_points()
+        points = line_deck.square_points(FIRST_EDGE_NS, PERIOD_NS, CYCLES)
         high = _pwl([(time, f"{{0.6+0.3*{2 * level - 1}}}") for time, level in points])
         low = _pwl([(time, f"{{0.6-0.3*{2 * level - 1}}}") for time, level in points])
     else:

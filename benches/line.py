@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 import argparse
 import json
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -14,8 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import Deck, SimulationError, bench_corner, emit, read_table, run_deck
-from benchlib.corner import LEAF_CELLS, ROOT
+from benchlib import Deck, SimulationError, bench_corner, emit, missing_cells, read_table, run_deck
 from benches import line_deck
 from benches.line_deck import COARSE_CODES, TRIMS
 from measure import line_figures
@@ -38,23 +36,13 @@ REDUCED_FINE   = tuple(range(21))
 
 # ---------------------------------------------------------------- decks ----
 
-def _defined(corner):
-    """Subcircuits that the deck already gets from the signoff netlist or benchlib's leaf list."""
-    if corner.netlist is None:
-        return {cell for cell in LEAF_CELLS if (ROOT / "spice" / f"{cell}.spice").exists()}
-    text = Path(corner.netlist).read_text().lower()
-    return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE))
-
-
 def hierarchy(corner):
     """Cell files to include: the leaves that the deck lacks, then delay_copy.
 
     Under signoff the netlist holds the bench's own cell alone, so the other
     leaves come from spice/.
     """
-    defined = _defined(corner)
-    return [cell for cell in LINE_CELLS
-            if cell not in defined and (ROOT / "spice" / f"{cell}.spice").exists()] + ["delay_copy"]
+    return missing_cells(corner, LINE_CELLS) + ["delay_copy"]
 
 
 def _ps(values):

@@ -113,6 +113,16 @@ def clock_points(slots):
     return points
 
 
+def square_points(first_rise, period_ns, cycles):
+    """Levels of a square wave of cycles periods, first rising edge at first_rise (ns)."""
+    points = [(0.0, 0)]
+    for cycle in range(cycles):
+        rise = first_rise + cycle * period_ns
+        fall = rise + period_ns / 2
+        points += [(rise, 0), (rise + EDGE_NS, 1), (fall, 1), (fall + EDGE_NS, 0)]
+    return points
+
+
 def receiver_in_use():
     return (ROOT / "spice" / "ck_rx.spice").exists()
 

@@ -37,15 +37,6 @@ def fit_positions(lock_position, span=FIT_SPAN):
 # Master path
 # ----------------------------------------------------------------------------
 
-def _clock_points(start_ns, period_ns, cycles):
-    points = [(0.0, 0)]
-    for cycle in range(cycles):
-        rise = start_ns + cycle * period_ns
-        points += [(rise, 0), (rise + line_deck.EDGE_NS, 1),
-                   (rise + period_ns / 2, 1), (rise + period_ns / 2 + line_deck.EDGE_NS, 0)]
-    return points
-
-
 def master_path_deck(corner, codes, trim_key, period_ps, workdir):
     """Copies A and B at one code, stepped every CODE_CYCLES, loaded as in dll_analog.
 
@@ -66,7 +57,7 @@ def master_path_deck(corner, codes, trim_key, period_ps, workdir):
     body = "\n".join([
         line_deck.supplies(),
         line_deck.control_sources(slots, trim_key),
-        line_deck.driver("rxck", "a_in", _clock_points(first_rise, period_ns, cycles)),
+        line_deck.driver("rxck", "a_in", line_deck.square_points(first_rise, period_ns, cycles)),
         "Xearly_load rxck_early_n rxck_early VDD VSS sg13g2_inv_1",
         line_deck.copy_instance("copy_a", "a_in", "ab"),
         line_deck.copy_instance("copy_b", "ab", "mo"),

@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -12,8 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import Deck, SimulationError, bench_corner, emit, read_table, run_deck
-from benchlib.corner import LEAF_CELLS, ROOT
+from benchlib import Deck, SimulationError, bench_corner, emit, missing_cells, read_table, run_deck
 from benches import line_deck
 from benches.line_deck import CODE_LINES, FINE_UNITS, TRIMS
 from measure.edges import MeasurementError, crossings, delays
@@ -56,13 +54,7 @@ def hierarchy(corner):
     Under signoff the netlist holds the bench's cells, and an extracted
     fine line there must not be shadowed by its schematic.
     """
-    if corner.netlist is None:
-        defined = {cell for cell in LEAF_CELLS if (ROOT / "spice" / f"{cell}.spice").exists()}
-    else:
-        text = Path(corner.netlist).read_text().lower()
-        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE))
-    return [cell for cell in MATCH_CELLS
-            if cell not in defined and (ROOT / "spice" / f"{cell}.spice").exists()] + ["delay_copy"]
+    return missing_cells(corner, MATCH_CELLS) + ["delay_copy"]
 
 
 def code_sources(changes, prefix=""):
@@ -82,15 +74,6 @@ def code_sources(changes, prefix=""):
         lines.append(f"V{node} {node}_n VSS PWL({text})")
         lines.append(f"Xdrv{node} {node} {node}_n VDD VSS sg13g2_inv_1")
     return "\n".join(lines)
-
-
-def clock_points(start, cycles):
-    points = [(0.0, 0)]
-    for cycle in range(cycles):
-        rise = start + cycle * PERIOD_NS
-        fall = rise + PERIOD_NS / 2
-        points += [(rise, 0), (rise + line_deck.EDGE_NS, 1), (fall, 1), (fall + line_deck.EDGE_NS, 0)]
-    return points
 
 
 # --------------------------------------------------------------- search ----
@@ -203,7 +186,7 @@ def triplet_run(corner, workdir, coarse, fine, trim, offsets=(-1, 0, 1), name="m
     """Copies A and B in series and copy S at fine-1, fine and fine+1, clocked at 400 MHz."""
     codes = [(coarse, fine + offset, trim) for offset in offsets]
     changes, measured, stop = triplet_plan(codes)
-    clock = clock_points(0.2, len(codes) * CYCLES)
+    clock = line_deck.square_points(0.2, PERIOD_NS, len(codes) * CYCLES)
     vdd = f"{corner.vdd:g}"
     body = "\n".join([
         line_deck.supplies(),

@@ -2,10 +2,8 @@
 # supply_deck.py    slave path deck on a rippled supply
 # ----------------------------------------------------------------------------
 import math
-import re
-from pathlib import Path
 
-from benchlib.corner import LEAF_CELLS, ROOT
+from benchlib import missing_cells
 from benches import line_deck
 from benches.line_deck import CODE_LINES
 
@@ -52,13 +50,7 @@ def hierarchy(corner):
     An extracted fine line in the signoff netlist must not be shadowed by
     its schematic.
     """
-    if corner.netlist is None:
-        defined = {cell for cell in LEAF_CELLS if (ROOT / "spice" / f"{cell}.spice").exists()}
-    else:
-        text = Path(corner.netlist).read_text().lower()
-        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE))
-    return [cell for cell in SUPPLY_CELLS
-            if cell not in defined and (ROOT / "spice" / f"{cell}.spice").exists()] + ["delay_copy"]
+    return missing_cells(corner, SUPPLY_CELLS) + ["delay_copy"]
 
 
 # -------------------------------------------------------------- sources ----

@@ -38,6 +38,24 @@ class SimulationError(RuntimeError):
     pass
 
 
+def defined_cells(corner):
+    """Subcircuits a deck already gets, from the signoff netlist or from spice/ outside it."""
+    if corner.netlist is None:
+        return {cell for cell in LEAF_CELLS if (ROOT / "spice" / f"{cell}.spice").exists()}
+    text = Path(corner.netlist).read_text().lower()
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE))
+
+
+def missing_cells(corner, cells):
+    """Cells of a bench that the deck lacks and spice/ holds, in their given order.
+
+    Under signoff the netlist holds the bench's cells, and an extracted fine
+    line there must not be shadowed by its schematic.
+    """
+    defined = defined_cells(corner)
+    return [cell for cell in cells if cell not in defined and (ROOT / "spice" / f"{cell}.spice").exists()]
+
+
 @dataclass
 class Deck:
     """One ngspice deck: corner header, kit cells, project cells, bench body."""

@@ -395,11 +395,15 @@ ss and ff unless a corner is named.
        strobe_dll, line bench (rows fine_range_ratio, fine_step_max and
        fine_dnl)
    * - RC1
-     - The MID unit nodes carry about 0.45 fF of wiring, so the MID half
-       outweighs 0.4 of the IN half and the rising-input delay grows faster
-       with the fine code.
-     - strobe_dll, line bench (row copy_rise_fall), missed at ff and listed
-       in signoff/pending with three trials
+     - The MID unit nodes carried about 0.45 fF of wiring, so the MID half
+       outweighed 0.4 of the IN half and the rising-input delay grew faster
+       with the fine code. FINE now runs in Metal2 and the MID half's gate
+       buses in Metal3, which leaves 0.378 to 0.403 fF on each MID unit
+       node, and XN1 is 1.34 µm (design notes, section 1.9).
+     - strobe_dll, line bench (row copy_rise_fall), met at 5.97, 7.71 and
+       7.78 ps at tt, ss and ff in the whole .ci/run of commit cb918ec; at
+       the crossed corners it is missed and listed in signoff/pending as
+       crossing_rise_fall
    * - RV7
      - The IN unit nodes of the drawn line idle as in the schematic.
      - strobe_dll, rollover bench (row slave_idle_first_edge), listed in

@@ -51,7 +51,7 @@ XNXB  xb     ampb   VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p
 * ----------------------------------------------------------------------------
 XP4   EARLY  x      VDD    VDD  sg13_lv_pmos w=5u l=0.13u ng=2 as=1.05p ad=1.05p ps=6.26u pd=6.26u      $ as XP1 of fine_line, the driver of the copy output pair
 XP5   EARLY  EN     VDD    VDD  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ holds EARLY high, OUT low
-XN4   EARLY  x      nst    VSS  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ 2x stack near XN1 of fine_line (1.37 um)
+XN4   EARLY  x      nst    VSS  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ 2x stack near XN1 of fine_line (1.34 um)
 XN5   nst    EN     VSS    VSS  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ equal to XN4
 
 * ----------------------------------------------------------------------------

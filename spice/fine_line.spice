@@ -36,7 +36,7 @@ XCI0   i0    VDD    i0    VSS  sg13_lv_nmos w=0.205u l=0.28u ng=1        as=0.06
 XTAI0  i0    TRIM0  i0    VSS  sg13_lv_nmos w=0.205u l=0.21u ng=1       as=0.0697p ad=0.0697p ps=1.09u pd=1.09u                 $ about 12 % of the half unit per trim step, width as XCI0
 XTBI0  i0    TRIM1  i0    VSS  sg13_lv_nmos w=0.205u l=0.36u ng=1       as=0.0697p ad=0.0697p ps=1.09u pd=1.09u                 $ twice the step of XTAI0, so the four trims step about 10 % apart (line bench)
 XSM0   MID   FINE0  m0    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1        as=0.051p ad=0.051p ps=0.98u pd=0.98u                   $ as XSI0
-XCM0   m0    VDD    m0    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1        as=0.051p ad=0.051p ps=0.98u pd=0.98u                   $ minimum length, because the MID unit node already carries about 0.45 fF of wiring (extracted)
+XCM0   m0    VDD    m0    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1        as=0.051p ad=0.051p ps=0.98u pd=0.98u                   $ minimum length, because the MID unit node already carries about 0.4 fF of wiring (extracted)
 XTAM0  m0    TRIM0  m0    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1        as=0.051p ad=0.051p ps=0.98u pd=0.98u                   $ as XTAI0 at minimum length, about 12 % of the MID half
 XTBM0  m0    TRIM1  m0    VSS  sg13_lv_nmos w=0.15u l=0.2u ng=1        as=0.051p ad=0.051p ps=0.98u pd=0.98u                   $ as XTBI0, scaled as XCM0
 XSI1   IN    FINE1  i1    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1        as=0.051p ad=0.051p ps=0.98u pd=0.98u                   $ as XSI0

@@ -787,6 +787,9 @@ gave SIGNOFF OPEN, with 30 of its 31 spec items passed and
 slave_idle_first_edge open on the pending list, the goal power_total_mw met at
 2.955 mW, and each of its four planted faults failed by the row it aims at.
 The stretch row supply_wander is missed and stands on the pending list.
+A second whole .ci/run on a clean clone of commit c353e92, after two bench
+helpers were moved into shared code, gave the same verdicts and the same
+figure for every row.
 
 The release bars were run once on each configuration (``signoff run
 --release``, in a clean clone with the locked limits beside it).

@@ -11,7 +11,7 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-The figures below come from the whole sign-off run on a clean clone (`.ci/run` of commit cb918ec on 2026-12-21, with an empty HOME). Later commits change documents, the pending list and SPICE comments, and move two helpers that several benches had copied (the cells a deck lacks and a square-wave source) into shared code whose output was compared equal for every caller. They were checked by the unit tests and `signoff run signoff/fine_line.toml` (SIGNOFF PASS), not by a second whole run. The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model, from the RTL or from the routed netlist. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). In that run signoff/strobe_dll.toml ended with SIGNOFF OPEN (30 of 31 spec items passed, slave_idle_first_edge open on the pending list, goals and all four planted faults passed), and signoff/fine_line.toml ended with SIGNOFF PASS (DRC and LVS clean, area 308 µm², its planted layout fault caught). The run took 92 minutes on 8 cores.
+The figures below come from the whole sign-off run on a clean clone (`.ci/run` of commit cb918ec on 2026-12-21, with an empty HOME). Later commits change documents, the pending list and SPICE comments, and move two helpers that several benches had copied (the cells a deck lacks and a square-wave source) into shared code whose output was compared equal for every caller. A second whole `.ci/run` on a clean clone of commit c353e92, which holds them, exited 0 in 68 minutes with the same verdicts and every row figure equal to the first run's. The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model, from the RTL or from the routed netlist. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). In that run signoff/strobe_dll.toml ended with SIGNOFF OPEN (30 of 31 spec items passed, slave_idle_first_edge open on the pending list, goals and all four planted faults passed), and signoff/fine_line.toml ended with SIGNOFF PASS (DRC and LVS clean, area 308 µm², its planted layout fault caught). The run took 92 minutes on 8 cores.
 
 | Row (specification's limit) | Bench | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|

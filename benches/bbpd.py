@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benchlib import Deck, SimulationError, corner_from_env, emit, read_table, run_deck, standalone_corner
+from benchlib import Deck, SimulationError, corner_from_env, cpu_minutes, emit, read_table, run_deck, standalone_corner
 from measure.edges import MeasurementError, crossings
 
 PERIOD_PS   = 1876.0
@@ -273,6 +273,7 @@ def main(argv=None):
     emit("flip_worst_ps", report["flip_worst_ps"])
     emit("hysteresis_ps", report["flip_up_ps"] - report["flip_down_ps"])
     emit("current_ua", report["current_ua"])
+    emit("cpu_minutes", cpu_minutes())
     return 0
 
 

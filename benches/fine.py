@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import Deck, SimulationError, bench_corner, emit, read_table, run_deck
+from benchlib import Deck, SimulationError, bench_corner, cpu_minutes, emit, read_table, run_deck
 from benches import fine_deck, line_deck
 from benches.line_deck import TRIMS
 from measure import line_figures
@@ -122,6 +122,7 @@ def main(argv=None):
 
     for name, value in values.items():
         emit(name, value)
+    emit("cpu_minutes", cpu_minutes())
     return 0
 
 

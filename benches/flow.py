@@ -11,6 +11,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
+sys.path.insert(0, str(ROOT))
+
+from benchlib import cpu_minutes  # noqa: E402
 
 CORNERS = ("slow", "fast")
 LIBERTY = {
@@ -257,6 +260,7 @@ def main():
     print(f"hold_slack_ns = {worst_of(hold):.4f}", flush=True)
     print(f"route_violations = {violations}", flush=True)
     print(f"logic_power_mw = {power_mw:.4f}", flush=True)
+    print(f"cpu_minutes = {cpu_minutes():.4g}", flush=True)
     return 0
 
 

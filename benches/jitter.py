@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 import argparse
 import json
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import Deck, SimulationError, bench_corner, emit, read_table, run_deck
+from benchlib import Deck, SimulationError, bench_corner, cpu_minutes, emit, read_table, run_deck
 from benches import jitter_deck, match
 from benches.jitter_deck import COMPANIONS, SOURCES
 from measure import jitter
@@ -272,7 +271,6 @@ def main(argv=None):
     largest = max(cells, key=cells.get)
     flicker = sum(value for key, value in worst["by_cell"].items() if key.endswith("|flicker"))
     total = sum(worst["by_cell"].values())
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     emit("rj_rms_ps", summary["rj_rms_ps"])
     emit("rj_rise_ps", summary["edges"]["rise"]["rms_ps"])
@@ -282,7 +280,7 @@ def main(argv=None):
     emit("flicker_share", flicker / total)
     emit("lock_coarse", summary["code"]["coarse"])
     emit("lock_fine", summary["code"]["fine"])
-    emit("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+    emit("cpu_minutes", cpu_minutes())
     print(f"largest contributor at the {summary['worst_edge']} edge: {largest}", flush=True)
     return 0
 

@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import Deck, SimulationError, bench_corner, emit, missing_cells, read_table, run_deck
+from benchlib import Deck, SimulationError, bench_corner, cpu_minutes, emit, missing_cells, read_table, run_deck
 from benches import line_deck
 from benches.line_deck import COARSE_CODES, TRIMS
 from measure import line_figures
@@ -370,6 +370,7 @@ def main(argv=None):
 
     for name, value in values.items():
         emit(name, value)
+    emit("cpu_minutes", cpu_minutes())
     return 0
 
 

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from cocotb_tools.runner import get_results, get_runner
 
 from benches.logic_reset import unknown_outputs
+from benchlib import cpu_minutes
 
 TRACKING_CASES = 10
 BENCH_CASES = 20
@@ -65,6 +66,7 @@ def main():
     print(f"unknown_outputs = {unknown}", flush=True)
     print(f"tracking_failures = {tracking}", flush=True)
     print(f"failures = {failures}", flush=True)
+    print(f"cpu_minutes = {cpu_minutes():.4g}", flush=True)
     return 0
 
 

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import Deck, SimulationError, bench_corner, emit, read_table, run_deck
+from benchlib import Deck, SimulationError, bench_corner, cpu_minutes, emit, read_table, run_deck
 from benches import line_deck
 from benches.line import hierarchy, run_codes
 from benches.loop_deck import COPY_INVERTS
@@ -278,6 +278,7 @@ def main(argv=None):
     emit("idle_3us_first_edge_steps", idle_steps)
     emit("idle_op_first_edge_steps", op_steps)
     emit("idle_fine_step_ps", float(min(idle_step.values())))
+    emit("cpu_minutes", cpu_minutes())
     return 0
 
 

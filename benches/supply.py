@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 import argparse
 import json
-import resource
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import Deck, SimulationError, bench_corner, emit, read_table, run_deck
+from benchlib import Deck, SimulationError, bench_corner, cpu_minutes, emit, read_table, run_deck
 from benches import supply_deck
 from benches.match import predict_code, search_run
 from benches.supply_deck import (COLUMNS, EDGE_NS, FIRST_EDGE_NS, GROUPS, OPTIONS, PERIOD_NS, SETTLE_NS,
@@ -108,11 +107,6 @@ def ripple_run(corner, workdir, code, rippled, name):
     low = SETTLE_NS * 1e3
     high = low + WINDOW_NS * 1e3
     return slave_delays(wave["time"] * 1e12, wave, low, high, source_edges(low, high))
-
-
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main(argv=None):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -183,3 +184,10 @@ def emit(name, value, digits=4):
         raise SimulationError(f"figure {name} has no finite value")
     print(f"{name} = {value:.{digits}g}", flush=True)
     sys.stdout.flush()
+
+
+def cpu_minutes():
+    """User and system CPU of this bench and every simulator it ran, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60

@@ -103,3 +103,15 @@ def test_spiceinit_in_threads(tmp_path):
         list(pool.map(lambda _: place_spiceinit(tmp_path), range(32)))
     assert (tmp_path / ".spiceinit").read_bytes() == SPICEINIT.read_bytes()
     assert len(list(tmp_path.iterdir())) == 1
+
+
+def test_cpu_minutes_counts_finished_children():
+    import subprocess
+    import sys
+    from benchlib.spice import cpu_minutes
+    before = cpu_minutes()
+    assert before >= 0
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    after = cpu_minutes()
+    # a busy child of about a tenth of a second shows up, and nothing runs backwards
+    assert 0.05 / 60 < after - before < 5.0

@@ -110,6 +110,9 @@ echo off_current_ua = $&off_current_ua
 echo off_out_mv     = $&off_out_mv
 echo foot_drop_mv   = $&foot_drop_mv
 echo wake_error_ps  = $&wake_error_ps
+
+* CPU of this run
+shell sh $ROOT/benches/blocks/cpu_minutes.sh
 .endc
 
 .end

@@ -89,6 +89,9 @@ echo ck_to_out_ps  = $&ck_to_out_ps
 echo first_edge_ck = $&first_edge_ck
 echo current_ua    = $&current_ua
 echo reset_out_mv  = $&reset_out_mv
+
+* CPU of this run
+shell sh $ROOT/benches/blocks/cpu_minutes.sh
 .endc
 
 .end

@@ -91,6 +91,9 @@ echo current_ua    = $&current_ua
 echo cin_ff        = $&cin_ff
 echo cin_mo_ff     = $&cin_mo_ff
 echo cin_diff_ff   = $&cin_diff_ff
+
+* CPU of this run
+shell sh $ROOT/benches/blocks/cpu_minutes.sh
 .endc
 
 .end

@@ -3,10 +3,10 @@
 # ----------------------------------------------------------------------------
 """Deck assembly, ngspice runs and figure output shared by every bench."""
 
-from benchlib.corner import Corner, bench_corner, corner_from_env, standalone_corner, CORNERS
+from benchlib.corner import Corner, bench_corner, corner_from_env, parallel_runs, standalone_corner, CORNERS
 from benchlib.spice import Deck, SimulationError, cpu_minutes, run_deck, read_table, emit, missing_cells
 
 __all__ = [
-    "Corner", "bench_corner", "corner_from_env", "standalone_corner", "CORNERS",
+    "Corner", "bench_corner", "corner_from_env", "parallel_runs", "standalone_corner", "CORNERS",
     "Deck", "SimulationError", "cpu_minutes", "run_deck", "read_table", "emit", "missing_cells",
 ]

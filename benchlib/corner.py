@@ -98,6 +98,18 @@ def standalone_corner(name, workdir):
     )
 
 
+def parallel_runs():
+    """ngspice runs a bench may start at once.
+
+    signoff gives each command bench one core and counts none of the runs
+    that a bench starts itself, so under signoff a bench runs its decks one
+    at a time. By hand it may use every core of its affinity.
+    """
+    if os.environ.get("SIGNOFF_DIR"):
+        return 1
+    return max(len(os.sched_getaffinity(0)), 1)
+
+
 def bench_corner(name, workdir):
     """The named corner for a run by hand, else the one signoff set."""
     if name:

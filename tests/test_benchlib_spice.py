@@ -115,3 +115,12 @@ def test_cpu_minutes_counts_finished_children():
     after = cpu_minutes()
     # a busy child of about a tenth of a second shows up, and nothing runs backwards
     assert 0.05 / 60 < after - before < 5.0
+
+
+def test_parallel_runs_one_under_signoff(monkeypatch, tmp_path):
+    import os
+    from benchlib import parallel_runs
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert parallel_runs() == 1
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert parallel_runs() == len(os.sched_getaffinity(0))

@@ -2,8 +2,8 @@
 # loop.py    model and closed-loop transistor benches
 # ----------------------------------------------------------------------------
 import argparse
+import dataclasses
 import json
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,11 +12,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import bench_corner, emit, read_table, run_deck
+from benchlib import bench_corner, cpu_minutes, emit, parallel_runs, read_table, run_deck
 from benchlib.spice import SimulationError, measures
 from benches import bbpd, line, loop_fit
 from benches.loop_deck import COPY_INVERTS, EDGE_NODES, MAX_STEP_PS, OPTIONS, TRACK_START, Schedule, code_nodes, deck
-from measure.codes import logic_levels, positions
+from measure.codes import logic_levels, lowest_late, positions
 from measure.edges import MeasurementError, crossings
 from measure.quarter import quarter_error
 from measure.settling import from_start, settle_cycles, settle_mismatch_pct
@@ -29,6 +29,9 @@ PERIOD_PS = 1e6 / 533
 # The lock code is the upper code of the pair the loop dithers in, so three
 # codes above it starts the master four fine steps above the lower one.
 START_STEPS = 3
+
+# Pairs beyond the first that the lock probe may read
+PROBE_MOVES = 2
 
 # Reads overlap the settling and the lock count. The run ends on an unbroken
 # read, the strobe's worst case, over which the supply current is averaged.
@@ -95,8 +98,44 @@ def model_figures(table, offset, workdir, corner=None, extra=None):
 # Transistor loop
 # ----------------------------------------------------------------------------
 
-def _cpu():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+# Detector flip sweep of the loop mode, a little wider than the detector row
+FLIP_SKEWS_PS = tuple(np.arange(-9.0, 9.1, 1.0))
+
+
+def loop_blocks(corner, workdir):
+    """Copy table and detector offset at this corner, for the trim, the fit centre and the model near lock.
+
+    Under signoff the runs go one at a time; by hand the detector runs
+    beside the two line runs.
+    """
+    jobs = parallel_runs()
+    if jobs >= 3:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            table = pool.submit(line.copy_table, corner, workdir / "line", reduced=True, jobs=2)
+            offset = pool.submit(flip_skew_near_zero, corner, workdir / "bbpd")
+            table, offset = table.result(), offset.result()
+    else:
+        table = line.copy_table(corner, workdir / "line", reduced=True, jobs=1)
+        offset = flip_skew_near_zero(corner, workdir / "bbpd")
+    (workdir / "copy_table.json").write_text(json.dumps(table, indent=1))
+    return CopyTable(table), offset
+
+
+def flip_skew_near_zero(corner, workdir):
+    """Detector flip skew from one sweep up through FLIP_SKEWS_PS, else from the detector bench's search.
+
+    The loop needs the flip to well under a fine step, and the detector row
+    holds it within 6 ps of zero, so one calibration and one short sweep do.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    local = dataclasses.replace(corner, workdir=workdir.resolve())
+    ckb_offset, mo_delay = bbpd.calibrate(local)
+    skews, late, _ = bbpd.sweep(local, FLIP_SKEWS_PS, "flip", ckb_offset, mo_delay)
+    try:
+        return float(bbpd.flip_skew(skews, late))
+    except MeasurementError:
+        return float(bbpd.detector_offset(corner, workdir / "search"))
 
 
 def fit_master(corner, table, offset, trim, workdir):
@@ -119,16 +158,27 @@ def fit_master(corner, table, offset, trim, workdir):
 
 
 def find_lock(corner, centre, trim, workdir):
-    """The transistors' lock code from pd_late on the whole loop deck, moving the probe once if needed."""
-    for attempt in range(2):
-        try:
-            return loop_fit.probe(corner, centre, trim, PERIOD_PS, workdir / f"probe{attempt}")
-        except MeasurementError as error:
-            text = str(error)
-            if attempt or not ("reads late" in text):
-                raise
-            centre += -2 * loop_fit.PROBE_SPAN if text.startswith("every") else 2 * loop_fit.PROBE_SPAN
-    raise MeasurementError("the lock probe found no lock")
+    """The transistors' lock code from pd_late on the whole loop deck.
+
+    The fit's lock and the position below it tell the two locks apart. Only
+    when both read alike does the probe move on to the next pair beyond them.
+    """
+    readings = {}
+    positions = loop_fit.probe_positions(centre)
+    for attempt in range(PROBE_MOVES + 1):
+        if positions[0] < 0 or positions[-1] > loop_fit.TOP_POSITION:
+            break
+        shares, _ = loop_fit.probe(corner, positions, trim, PERIOD_PS, workdir / f"probe{attempt}")
+        readings.update(zip(positions, shares))
+        read = sorted(readings)
+        late = np.array([readings[position] > 0.5 for position in read])
+        if late.all():
+            positions = [read[0] - 2, read[0] - 1]
+        elif not late.any():
+            positions = [read[-1] + 1, read[-1] + 2]
+        else:
+            return read, np.array([readings[position] for position in read]), lowest_late(read, late)
+    raise MeasurementError(f"the lock probe found no lock from position {min(readings)} to {max(readings)}")
 
 
 def aligned_offset(table, offset, trim, lock):
@@ -207,6 +257,66 @@ def analyse(corner, schedule, start, workdir):
     }
 
 
+def loop_bench(corner, workdir):
+    """Figures of the loop mode; every CPU figure is user and system time, simulator runs included."""
+    # Blocks, master-path fit and lock probe
+    mark = cpu_minutes()
+    table, offset = loop_blocks(corner, workdir)
+    parts = {"blocks": cpu_minutes() - mark}
+
+    mark = cpu_minutes()
+    trim = table.nearest_trim()
+    fitted, fit_lock, fit, fit_delay = fit_master(corner, table, offset, trim, workdir)
+    (workdir / "copy_table.json").write_text(json.dumps(fitted.data, indent=1))
+    parts["fit"] = cpu_minutes() - mark
+
+    mark = cpu_minutes()
+    probed, shares, lock = find_lock(corner, fit_lock, trim, workdir)
+    model_offset = aligned_offset(fitted, offset, trim, lock)
+    start = Code.at_position(lock + START_STEPS, trim)
+    parts["probe"] = cpu_minutes() - mark
+
+    # Transistor run, then the model from the same start code
+    mark = cpu_minutes()
+    schedule, values = run_loop(corner, start, workdir)
+    result = analyse(corner, schedule, start, workdir)
+    parts["run"] = cpu_minutes() - mark
+
+    mark = cpu_minutes()
+    steps = len(result["master"]) + 4
+    trajectory = model_loop.run(fitted, model_offset, PERIOD_PS, start, steps, workdir=workdir / "model_step")
+    trajectory.save(workdir / "model_step.json")
+    model_settle = trajectory.settle_cycles(1.0, tail=4)
+    parts["model"] = cpu_minutes() - mark
+
+    result.update(start=[start.coarse, start.fine, start.trim], model_settle_cycles=model_settle,
+                  fit_positions=fit, fit_delay_ps=[float(value) for value in fit_delay], fit_lock=fit_lock,
+                  probe_positions=probed, probe_late=shares.tolist(), lock_code=lock,
+                  detector_offset_ps=offset, model_offset_ps=model_offset,
+                  cpu_minutes=cpu_minutes(), part_cpu_minutes=parts, points=values["loop_points"],
+                  points_per_cycle=values["loop_points"] / (schedule.stop_ps / schedule.period_ps),
+                  power_window_ps=list(schedule.power_window_ps))
+    result["analog_power_mw"] = abs(values["supply_current"]) * corner.vdd * 1e3
+    (workdir / "loop_result.json").write_text(json.dumps(result, indent=1))
+
+    emit("locked", 1 if result["locked"] else 0)
+    emit("settle_cycles", result["settle_cycles"])
+    emit("settle_mismatch_pct", settle_mismatch_pct(model_settle, result["settle_cycles"]))
+    emit("quarter_error_ps", result["quarter_error_ps"])
+    emit("wander_pp_ps", result["wander_pp_ps"])
+    emit("analog_power_mw", result["analog_power_mw"])
+    emit("cpu_minutes", cpu_minutes())
+    emit("points_per_cycle", result["points_per_cycle"])
+    emit("model_settle_cycles", model_settle)
+    emit("quarter_rise_ps", result["quarter_rise_ps"])
+    emit("quarter_fall_ps", result["quarter_fall_ps"])
+    emit("lock_position", result["lock_code"])
+    emit("fit_lock_position", result["fit_lock"])
+    for part, minutes in parts.items():
+        emit(f"{part}_cpu_minutes", minutes)
+    return 0
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -221,6 +331,9 @@ def main():
     workdir = Path(corner.workdir).resolve()
 
     try:
+        if arguments.mode == "loop":
+            return loop_bench(corner, workdir)
+
         model_mode = arguments.mode == "model"
         table, offset, extra = measure_blocks(corner, workdir, all_trims=model_mode)
         model_rows = model_figures(table, offset, workdir, corner if model_mode else None, extra)
@@ -229,55 +342,9 @@ def main():
                 emit(name, value)
             emit("detector_offset_ps", offset)
             return 0
-
-        began = _cpu()
-        trim = table.nearest_trim()
-        fitted, fit_lock, fit, fit_delay = fit_master(corner, table, offset, trim, workdir)
-        (workdir / "copy_table.json").write_text(json.dumps(fitted.data, indent=1))
-        fit_cpu = _cpu() - began
-
-        probed, shares, lock, _ = find_lock(corner, fit_lock, trim, workdir)
-        model_offset = aligned_offset(fitted, offset, trim, lock)
-        start = Code.at_position(lock + START_STEPS, trim)
-        probe_cpu = _cpu() - began - fit_cpu
-
-        schedule, values = run_loop(corner, start, workdir)
-        cpu = _cpu() - began
-        result = analyse(corner, schedule, start, workdir)
-
-        # Model from the same start code
-        steps = len(result["master"]) + 4
-        trajectory = model_loop.run(fitted, model_offset, PERIOD_PS, start, steps, workdir=workdir / "model_step")
-        trajectory.save(workdir / "model_step.json")
-        model_settle = trajectory.settle_cycles(1.0, tail=4)
-        result.update(start=[start.coarse, start.fine, start.trim], model_settle_cycles=model_settle,
-                      fit_positions=fit, fit_delay_ps=[float(value) for value in fit_delay], fit_lock=fit_lock,
-                      probe_positions=probed, probe_late=shares.tolist(), lock_code=lock,
-                      detector_offset_ps=offset, model_offset_ps=model_offset,
-                      cpu_s=cpu, fit_cpu_s=fit_cpu, probe_cpu_s=probe_cpu, points=values["loop_points"],
-                      points_per_cycle=values["loop_points"] / (schedule.stop_ps / schedule.period_ps),
-                      power_window_ps=list(schedule.power_window_ps))
-        (workdir / "loop_result.json").write_text(json.dumps(result, indent=1))
     except (SimulationError, MeasurementError, TableError, model_loop.LoopError, RuntimeError, ValueError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
-
-    emit("locked", 1 if result["locked"] else 0)
-    emit("settle_cycles", result["settle_cycles"])
-    emit("settle_mismatch_pct", settle_mismatch_pct(model_settle, result["settle_cycles"]))
-    emit("quarter_error_ps", result["quarter_error_ps"])
-    emit("wander_pp_ps", result["wander_pp_ps"])
-    emit("analog_power_mw", abs(values["supply_current"]) * corner.vdd * 1e3)
-    emit("cpu_minutes", cpu / 60)
-    emit("points_per_cycle", result["points_per_cycle"])
-    emit("model_settle_cycles", model_settle)
-    emit("quarter_rise_ps", result["quarter_rise_ps"])
-    emit("quarter_fall_ps", result["quarter_fall_ps"])
-    emit("lock_position", result["lock_code"])
-    emit("fit_lock_position", result["fit_lock"])
-    emit("fit_cpu_minutes", result["fit_cpu_s"] / 60)
-    emit("probe_cpu_minutes", result["probe_cpu_s"] / 60)
-    return 0
 
 
 if __name__ == "__main__":

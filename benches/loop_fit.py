@@ -18,19 +18,25 @@ from model.table import COARSE_CODES, FINE_CODES, Code
 TOP_POSITION = 16 * (COARSE_CODES - 1) + FINE_CODES - 1
 
 # Master-path fit
-FIT_SPAN    = 4       # positions each side of the model's lock
+FIT_BELOW   = 2       # positions below the model's lock
+FIT_ABOVE   = 4       # positions above it, past the start three above
 CODE_CYCLES = 4       # CK cycles at each code
 SKIP_CYCLES = 1       # cycles after a code change that are left out
 
 # Lock probe
-PROBE_SPAN  = 2
 PROBE_READS = 4       # CK cycles of pd_late read at the end of each probe code
 
 
-def fit_positions(lock_position, span=FIT_SPAN):
-    low = max(lock_position - span, 0)
-    high = min(lock_position + span, TOP_POSITION)
+def fit_positions(lock_position, below=FIT_BELOW, above=FIT_ABOVE):
+    low = max(lock_position - below, 0)
+    high = min(lock_position + above, TOP_POSITION)
     return list(range(low, high + 1))
+
+
+def probe_positions(lock_position):
+    """The lock and the position below it, the two that tell one lock from its neighbours."""
+    low = min(max(lock_position - 1, 0), TOP_POSITION - 1)
+    return [low, low + 1]
 
 
 # ----------------------------------------------------------------------------
@@ -118,18 +124,23 @@ def with_master(table_data, trim, positions, delay):
 PROBE_FIRST = 4
 
 
+# The run stops just past the last reads, which end a quarter CK period
+# before the next update edge.
+PROBE_TAIL = 0.65
+
+
 def probe_schedule(period_ps, count):
-    """No reads; the run ends one update cycle after the last code is taken, less a little."""
-    return Schedule(period_ps=period_ps, update_cycles=PROBE_FIRST + count + 0.65, bursts=())
+    """No reads; the run ends one update cycle after the last code is taken."""
+    return Schedule(period_ps=period_ps, update_cycles=PROBE_FIRST + count + PROBE_TAIL, bursts=())
 
 
-def probe(corner, centre, trim, period_ps, workdir):
-    """pd_late at centre ± PROBE_SPAN with the master held by override, one code an update cycle.
+def probe(corner, positions, trim, period_ps, workdir):
+    """pd_late at each position with the master held by override, one code an update cycle.
 
-    Returns the positions, their late shares and the lowest position that reads late.
+    Returns the late share of each position and the deck's log.
     """
     workdir = Path(workdir)
-    positions = list(range(centre - PROBE_SPAN, centre + PROBE_SPAN + 1))
+    positions = list(positions)
     codes = [Code.at_position(position, trim) for position in positions]
     schedule = probe_schedule(period_ps, len(codes))
     words = [(code.coarse, code.fine, code.trim) for code in codes]
@@ -163,5 +174,4 @@ def probe(corner, centre, trim, period_ps, workdir):
         raise MeasurementError(f"the probe held master positions {list(held)}, expected {positions}")
 
     shares = late_fraction(time, edges["pd_late"], windows, corner.vdd)
-    lock = lowest_late(positions, shares > 0.5)
-    return positions, shares, lock, log
+    return shares, log

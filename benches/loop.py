@@ -15,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benchlib import bench_corner, cpu_minutes, emit, parallel_runs, read_table, run_deck
 from benchlib.spice import SimulationError, measures
 from benches import bbpd, line, loop_fit
-from benches.loop_deck import COPY_INVERTS, EDGE_NODES, MAX_STEP_PS, OPTIONS, TRACK_START, Schedule, code_nodes, deck
+from benches.loop_deck import (COPY_INVERTS, EDGE_NODES, MAX_STEP_PS, OPTIONS, Schedule, code_nodes, deck,
+                               tracking_start)
 from measure.codes import logic_levels, lowest_late, positions
 from measure.edges import MeasurementError, crossings
 from measure.quarter import quarter_error
@@ -30,14 +31,15 @@ PERIOD_PS = 1e6 / 533
 # codes above it starts the master four fine steps above the lower one.
 START_STEPS = 3
 
-# Pairs beyond the first that the lock probe may read
+# Runs after the first that a lock probe reading off the fit's lock may take
 PROBE_MOVES = 2
 
-# Reads overlap the settling and the lock count. The run ends on an unbroken
-# read, the strobe's worst case, over which the supply current is averaged.
-UPDATE_CYCLES = 27
-BURSTS = (13, 17, 20)
-READS_FROM = 23
+# Update cycles from the first edge of tracking. Reads overlap the settling
+# and the lock count. The run ends on an unbroken read, the strobe's worst
+# case, over which the supply current is averaged.
+RUN_CYCLES = 22
+BURSTS = (8, 12, 15)
+READS_FROM = 18
 
 SAMPLE_AFTER_EDGE_PS = 1000.0
 
@@ -157,28 +159,58 @@ def fit_master(corner, table, offset, trim, workdir):
     raise MeasurementError(f"the master-path fit found no lock inside positions {fit[0]} to {fit[-1]}")
 
 
-def find_lock(corner, centre, trim, workdir):
-    """The transistors' lock code from pd_late on the whole loop deck.
+def probe_and_run(corner, fit_lock, trim, workdir):
+    """Lock probe and closed-loop run in one deck, repeated from a moved start if the probe disagrees.
 
-    The fit's lock and the position below it tell the two locks apart. Only
-    when both read alike does the probe move on to the next pair beyond them.
+    The deck holds the master by override at the fit's lock and the position
+    below it, which tell the two locks apart, then loads the start code three
+    positions above the lock and tracks. Only when the reads put the lock
+    elsewhere does a further deck run, probing and starting one position on.
+    The CPU of a deck is split between probe and run by its time points
+    before and after the first edge of tracking; a deck that is run again
+    counts to the probe whole.
     """
     readings = {}
-    positions = loop_fit.probe_positions(centre)
+    guess = fit_lock
+    cpu = {"probe": 0.0, "run": 0.0}
     for attempt in range(PROBE_MOVES + 1):
-        if positions[0] < 0 or positions[-1] > loop_fit.TOP_POSITION:
+        positions = loop_fit.probe_positions(guess)
+        start = Code.at_position(positions[-1] + START_STEPS, trim)
+        if positions[0] < 0 or start.position > loop_fit.TOP_POSITION:
             break
-        shares, _ = loop_fit.probe(corner, positions, trim, PERIOD_PS, workdir / f"probe{attempt}")
+        rundir = workdir if attempt == 0 else workdir / f"run{attempt}"
+        mark = cpu_minutes()
+        schedule, values = run_loop(corner, [Code.at_position(position, trim) for position in positions], start,
+                                    rundir)
+        minutes = cpu_minutes() - mark
+        shares = loop_fit.probe_reads(corner, positions, PERIOD_PS, rundir)
         readings.update(zip(positions, shares))
+
         read = sorted(readings)
         late = np.array([readings[position] > 0.5 for position in read])
         if late.all():
-            positions = [read[0] - 2, read[0] - 1]
+            guess = read[0]
         elif not late.any():
-            positions = [read[-1] + 1, read[-1] + 2]
+            guess = read[-1] + 1
         else:
-            return read, np.array([readings[position] for position in read]), lowest_late(read, late)
+            guess = lowest_late(read, late)
+        if guess != positions[-1]:
+            cpu["probe"] += minutes
+            continue
+
+        before = probe_share(rundir, schedule)
+        cpu["probe"] += before * minutes
+        cpu["run"] += (1 - before) * minutes
+        return read, np.array([readings[position] for position in read]), guess, start, schedule, values, rundir, cpu
     raise MeasurementError(f"the lock probe found no lock from position {min(readings)} to {max(readings)}")
+
+
+def probe_share(workdir, schedule):
+    """Share of a loop deck's time points before its first edge of tracking."""
+    time_ps = np.loadtxt(Path(workdir) / "edges.txt", usecols=0, ndmin=1) * 1e12
+    if time_ps.size < 2:
+        raise MeasurementError(f"{Path(workdir) / 'edges.txt'} holds no transient")
+    return np.count_nonzero(time_ps < schedule.track_start * schedule.update_ps) / time_ps.size
 
 
 def aligned_offset(table, offset, trim, lock):
@@ -195,10 +227,15 @@ def aligned_offset(table, offset, trim, lock):
     return (below + above) / 2 - PERIOD_PS / 2
 
 
-def run_loop(corner, start, workdir):
-    schedule = Schedule(period_ps=PERIOD_PS, update_cycles=UPDATE_CYCLES, bursts=BURSTS, reads_from=READS_FROM)
-    loop_deck = deck(corner, (start.coarse, start.fine, start.trim), schedule, workdir,
-                     options=OPTIONS, max_step_ps=MAX_STEP_PS)
+def run_loop(corner, probe_codes, start, workdir):
+    """Whole loop deck: the probe codes one an update cycle under override, then tracking from start."""
+    words = [(code.coarse, code.fine, code.trim) for code in probe_codes]
+    first = tracking_start(words[1:])
+    schedule = Schedule(period_ps=PERIOD_PS, update_cycles=first + RUN_CYCLES,
+                        bursts=tuple(first + cycle for cycle in BURSTS), reads_from=first + READS_FROM,
+                        track_start=first)
+    loop_deck = deck(corner, words[0], schedule, workdir, options=OPTIONS, max_step_ps=MAX_STEP_PS,
+                     override_steps=words[1:], start=(start.coarse, start.fine, start.trim))
     log = run_deck(loop_deck, "loop", workdir, timeout=3 * 3600)
     values = measures(log, ["loop_points", "supply_current"])
     return schedule, values
@@ -212,7 +249,7 @@ def analyse(corner, schedule, start, workdir):
 
     # Update edges from the start of tracking
     update = crossings(time_ps, edges["clk_upd"], level, "rise")
-    update = update[update > TRACK_START * schedule.update_ps]
+    update = update[update > schedule.track_start * schedule.update_ps]
     if update.size < 10:
         raise MeasurementError(f"only {update.size} update edges after the start of tracking")
     instants = update + SAMPLE_AFTER_EDGE_PS
@@ -270,17 +307,11 @@ def loop_bench(corner, workdir):
     (workdir / "copy_table.json").write_text(json.dumps(fitted.data, indent=1))
     parts["fit"] = cpu_minutes() - mark
 
-    mark = cpu_minutes()
-    probed, shares, lock = find_lock(corner, fit_lock, trim, workdir)
+    # Lock probe and transistor run, then the model from the same start code
+    probed, shares, lock, start, schedule, values, rundir, deck_cpu = probe_and_run(corner, fit_lock, trim, workdir)
+    parts.update(deck_cpu)
     model_offset = aligned_offset(fitted, offset, trim, lock)
-    start = Code.at_position(lock + START_STEPS, trim)
-    parts["probe"] = cpu_minutes() - mark
-
-    # Transistor run, then the model from the same start code
-    mark = cpu_minutes()
-    schedule, values = run_loop(corner, start, workdir)
-    result = analyse(corner, schedule, start, workdir)
-    parts["run"] = cpu_minutes() - mark
+    result = analyse(corner, schedule, start, rundir)
 
     mark = cpu_minutes()
     steps = len(result["master"]) + 4

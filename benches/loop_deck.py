@@ -49,6 +49,7 @@ class Schedule:
     bursts: tuple        # update cycle at which each read burst starts
     burst_length: int = 8
     reads_from: float | None = None   # update cycle from which reads run unbroken to the end
+    track_start: float = TRACK_START  # update cycle after which the first update edge tracks
 
     @property
     def update_ps(self):
@@ -97,12 +98,14 @@ def _step_points(windows, vdd, edge=EDGE_PS):
     return points
 
 
-def register_writes(code, schedule, override_steps=()):
+def register_writes(code, schedule, override_steps=(), start=None):
     """(window in ps, address, word) of each register write.
 
     Without override steps the start code is loaded, then skip acquisition
     with restart. With them the master is held by override, and each further
-    code is written one update cycle after the one before.
+    code is written one update cycle after the one before. A start code
+    after them is written in the next update cycle, and override is then
+    cleared with skip acquisition, so the loop tracks from that code.
     """
     update = schedule.update_ps
     override = (OVERRIDE_WINDOW[0] * update, OVERRIDE_WINDOW[1] * update)
@@ -113,14 +116,27 @@ def register_writes(code, schedule, override_steps=()):
         return writes
     writes.append((control, ADDR_CONTROL, CONTROL_OVERRIDE))
     for index, step in enumerate(override_steps):
-        start = (CONTROL_WINDOW[1] + index) * update
-        writes.append(((start, start + update), ADDR_OVERRIDE, override_word(*step)))
+        begin = (CONTROL_WINDOW[1] + index) * update
+        writes.append(((begin, begin + update), ADDR_OVERRIDE, override_word(*step)))
+    if start is not None:
+        begin = (CONTROL_WINDOW[1] + len(override_steps)) * update
+        writes.append(((begin, begin + update), ADDR_OVERRIDE, override_word(*start)))
+        writes.append(((begin + update, begin + 2 * update), ADDR_CONTROL, CONTROL_SKIP | CONTROL_RESTART))
     return writes
 
 
-def register_sources(code, vdd, schedule, override_steps=()):
+def tracking_start(override_steps):
+    """Update cycle after which the first update edge loads the start code, for a deck that probes first.
+
+    The skip write is taken at the update edge inside its window, override
+    clears at the next, and tracking loads the start code at the one after.
+    """
+    return CONTROL_WINDOW[1] + len(override_steps) + 3
+
+
+def register_sources(code, vdd, schedule, override_steps=(), start=None):
     """PWL sources for the register writes."""
-    writes = register_writes(code, schedule, override_steps)
+    writes = register_writes(code, schedule, override_steps, start)
 
     # Back-to-back windows merge, so a bit that stays set has no glitch
     def level(windows):
@@ -197,7 +213,7 @@ def _nodes(names, prefix=""):
     return "\n".join(text)
 
 
-def body(corner, code, schedule, override_steps=()):
+def body(corner, code, schedule, override_steps=(), start=None):
     """Deck body: supplies, sources, dll_analog, dll_ctrl and the bridges."""
     vdd = corner.vdd
     period = schedule.period_ps
@@ -231,7 +247,7 @@ def body(corner, code, schedule, override_steps=()):
         "",
         "* Reset and register writes",
         f"Vrst_n rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {vdd})",
-        *register_sources(code, vdd, schedule, override_steps),
+        *register_sources(code, vdd, schedule, override_steps, start),
         "",
         "* Analog top",
         "Xdut ck_p ck_n dqs_p dqs_n dqs_en rst_n",
@@ -299,11 +315,11 @@ OPTIONS = "method=trap xtrtol=7 reltol=2e-3 klu"
 MAX_STEP_PS = 15
 
 
-def deck(corner, code, schedule, workdir, options=OPTIONS, max_step_ps=10, override_steps=()):
+def deck(corner, code, schedule, workdir, options=OPTIONS, max_step_ps=10, override_steps=(), start=None):
     return Deck(
         title=f"closed loop at {corner.name}, {1e6 / schedule.period_ps:.0f} MHz",
         corner=corner,
-        body=body(corner, code, schedule, override_steps),
+        body=body(corner, code, schedule, override_steps, start),
         control=control(schedule, workdir, max_step_ps),
         hierarchy=["delay_copy", "dll_analog"],
         options=options,

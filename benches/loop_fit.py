@@ -10,7 +10,7 @@ from benchlib import Deck, read_table, run_deck
 from benchlib.spice import SimulationError
 from benches import line_deck
 from benches.line import hierarchy
-from benches.loop_deck import EDGE_NODES, MAX_STEP_PS, OPTIONS, Schedule, code_nodes, deck
+from benches.loop_deck import EDGE_NODES, MAX_STEP_PS, OPTIONS, code_nodes
 from measure.codes import late_fraction, logic_levels, lowest_late, positions as code_positions
 from measure.edges import MeasurementError, crossings, window_delays
 from model.table import COARSE_CODES, FINE_CODES, Code
@@ -124,30 +124,9 @@ def with_master(table_data, trim, positions, delay):
 PROBE_FIRST = 4
 
 
-# The run stops just past the last reads, which end a quarter CK period
-# before the next update edge.
-PROBE_TAIL = 0.65
-
-
-def probe_schedule(period_ps, count):
-    """No reads; the run ends one update cycle after the last code is taken."""
-    return Schedule(period_ps=period_ps, update_cycles=PROBE_FIRST + count + PROBE_TAIL, bursts=())
-
-
-def probe(corner, positions, trim, period_ps, workdir):
-    """pd_late at each position with the master held by override, one code an update cycle.
-
-    Returns the late share of each position and the deck's log.
-    """
+def probe_reads(corner, positions, period_ps, workdir):
+    """Late share of pd_late at each position, held by override one an update cycle from update edge PROBE_FIRST."""
     workdir = Path(workdir)
-    positions = list(positions)
-    codes = [Code.at_position(position, trim) for position in positions]
-    schedule = probe_schedule(period_ps, len(codes))
-    words = [(code.coarse, code.fine, code.trim) for code in codes]
-    probe_deck = deck(corner, words[0], schedule, workdir, options=OPTIONS, max_step_ps=MAX_STEP_PS,
-                      override_steps=words[1:])
-    log = run_deck(probe_deck, "probe", workdir, timeout=2 * 3600)
-
     edges = read_table(workdir / "edges.txt", EDGE_NODES)
     codes_table = read_table(workdir / "codes.txt", code_nodes())
     time = edges["time"] * 1e12
@@ -156,13 +135,13 @@ def probe(corner, positions, trim, period_ps, workdir):
 
     # pd_late is read over the last PROBE_READS CK cycles of each code
     windows = []
-    for index in range(len(codes)):
+    for index, position in enumerate(positions):
         edge = PROBE_FIRST + index
         if edge >= update.size:
             raise MeasurementError(f"the probe run has no update edge {edge}")
         end = update[edge] + 8 * period_ps - period_ps / 4
         if end > time[-1]:
-            raise MeasurementError(f"the probe run ends before the reads of position {positions[index]}")
+            raise MeasurementError(f"the probe run ends before the reads of position {position}")
         windows.append((end - PROBE_READS * period_ps, end))
 
     code_time = codes_table["time"] * 1e12
@@ -170,8 +149,6 @@ def probe(corner, positions, trim, period_ps, workdir):
     bits = lambda prefix, count: np.column_stack(
         [logic_levels(code_time, codes_table[f"{prefix}{bit}"], instants, corner.vdd) for bit in range(count)])
     held = code_positions(bits("sel_a", 16), bits("fine_a", 20))
-    if list(held) != positions:
-        raise MeasurementError(f"the probe held master positions {list(held)}, expected {positions}")
-
-    shares = late_fraction(time, edges["pd_late"], windows, corner.vdd)
-    return shares, log
+    if list(held) != list(positions):
+        raise MeasurementError(f"the probe held master positions {list(held)}, expected {list(positions)}")
+    return late_fraction(time, edges["pd_late"], windows, corner.vdd)

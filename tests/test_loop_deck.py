@@ -6,7 +6,8 @@ import re
 import pytest
 
 from benches.loop_deck import (ADDR_CONTROL, ADDR_OVERRIDE, CONTROL_OVERRIDE, CONTROL_RESTART, CONTROL_SKIP,
-                               Schedule, override_word, register_sources, register_writes, strobe_sources)
+                               Schedule, override_word, register_sources, register_writes, strobe_sources,
+                               tracking_start)
 
 PERIOD = 1e6 / 533
 
@@ -50,3 +51,25 @@ def test_power_window_lies_in_the_unbroken_read():
     assert (stop - start) / PERIOD >= 25
     assert schedule.reads_edges % 2 == 0
     assert Schedule(period_ps=PERIOD, update_cycles=27, bursts=(13,)).power_window_ps is None
+
+
+def test_probe_codes_then_start_and_tracking():
+    schedule = Schedule(period_ps=PERIOD, update_cycles=30, bursts=())
+    writes = register_writes((4, 8, 1), schedule, [(4, 9, 1)], start=(4, 12, 1))
+    assert [(address, word) for _, address, word in writes] == [
+        (ADDR_OVERRIDE, override_word(4, 8, 1)), (ADDR_CONTROL, CONTROL_OVERRIDE),
+        (ADDR_OVERRIDE, override_word(4, 9, 1)), (ADDR_OVERRIDE, override_word(4, 12, 1)),
+        (ADDR_CONTROL, CONTROL_SKIP | CONTROL_RESTART)]
+    starts = [window[0] / schedule.update_ps for window, _, _ in writes]
+    assert starts == pytest.approx([1.5, 3.0, 4.0, 5.0, 6.0])
+
+    # Skip taken at the edge in 6 to 7, override clear at the next, start code tracked at the one after
+    assert tracking_start([(4, 9, 1)]) == 8.0
+    assert tracking_start([(4, 9, 1), (4, 10, 1)]) == 9.0
+
+
+def test_probe_and_start_sources_rise_in_time():
+    schedule = Schedule(period_ps=PERIOD, update_cycles=30, bursts=(16, 20, 23), reads_from=26, track_start=8)
+    for line in register_sources((4, 8, 1), 1.2, schedule, [(4, 9, 1)], (4, 12, 1)):
+        points = times(line)
+        assert all(later > earlier for earlier, later in zip(points, points[1:])), line[:40]

@@ -10,19 +10,31 @@ from benches import bbpd, loop, loop_fit
 from measure.edges import MeasurementError
 
 
-def detector(lock, calls):
-    """A probe whose transistors lock at lock, recording the positions it is asked for."""
-    def probe(corner, positions, trim, period_ps, workdir):
-        calls.append(list(positions))
-        return np.array([0.9 if position >= lock else 0.1 for position in positions]), ""
-    return probe
+class Run:
+    """Loop decks whose transistors lock at lock, recording the probe codes and start of each."""
+
+    def __init__(self, lock):
+        self.lock = lock
+        self.decks = []
+
+    def run_loop(self, corner, probe_codes, start, workdir):
+        self.decks.append(([code.position for code in probe_codes], start.position))
+        return "schedule", {"deck": len(self.decks)}
+
+    def probe_reads(self, corner, positions, period_ps, workdir):
+        return np.array([0.9 if position >= self.lock else 0.1 for position in positions])
 
 
 @pytest.fixture
-def calls(monkeypatch):
-    made = []
-    monkeypatch.setattr(loop, "PROBE_MOVES", 2)
-    return made
+def deck_runs(monkeypatch):
+    def make(lock, reads=None):
+        run = Run(lock)
+        monkeypatch.setattr(loop, "run_loop", run.run_loop)
+        monkeypatch.setattr(loop_fit, "probe_reads", reads or run.probe_reads)
+        monkeypatch.setattr(loop, "probe_share", lambda workdir, schedule: 0.25)
+        monkeypatch.setattr(loop, "cpu_minutes", iter(range(0, 100, 4)).__next__)
+        return run
+    return make
 
 
 def test_probe_reads_the_lock_and_the_code_below():
@@ -39,40 +51,41 @@ def test_fit_spans_the_start_and_the_code_below_the_lock():
     assert loop_fit.fit_positions(loop_fit.TOP_POSITION)[-1] == loop_fit.TOP_POSITION
 
 
-def test_one_probe_run_when_the_fit_is_right(monkeypatch, calls):
-    monkeypatch.setattr(loop_fit, "probe", detector(45, calls))
-    read, shares, lock = loop.find_lock(None, 45, 1, Path("/tmp"))
-    assert lock == 45 and read == [44, 45] and calls == [[44, 45]]
-    assert list(shares) == [0.1, 0.9]
+def test_one_deck_when_the_fit_is_right(deck_runs):
+    run = deck_runs(45)
+    read, shares, lock, start, schedule, values, rundir, cpu = loop.probe_and_run(None, 45, 1, Path("/tmp/x"))
+    assert lock == 45 and read == [44, 45] and list(shares) == [0.1, 0.9]
+    assert run.decks == [([44, 45], 48)] and start.position == 48 and rundir == Path("/tmp/x")
+    assert cpu == {"probe": 1.0, "run": 3.0}
 
 
-@pytest.mark.parametrize("true, runs, expected", [
-    (44, [[44, 45], [42, 43]], 44),
-    (43, [[44, 45], [42, 43]], 43),
-    (46, [[44, 45], [46, 47]], 46),
-    (47, [[44, 45], [46, 47]], 47),
-    (41, [[44, 45], [42, 43], [40, 41]], 41),
+@pytest.mark.parametrize("true, decks", [
+    (44, [([44, 45], 48), ([43, 44], 47)]),
+    (43, [([44, 45], 48), ([43, 44], 47), ([42, 43], 46)]),
+    (46, [([44, 45], 48), ([45, 46], 49)]),
+    (47, [([44, 45], 48), ([45, 46], 49), ([46, 47], 50)]),
 ])
-def test_probe_moves_only_when_both_codes_read_alike(monkeypatch, calls, true, runs, expected):
-    monkeypatch.setattr(loop_fit, "probe", detector(true, calls))
-    _, _, lock = loop.find_lock(None, 45, 1, Path("/tmp"))
-    assert lock == expected and calls == runs
+def test_deck_runs_again_only_when_the_probe_moves_the_lock(deck_runs, true, decks):
+    run = deck_runs(true)
+    _, _, lock, start, _, values, rundir, cpu = loop.probe_and_run(None, 45, 1, Path("/tmp/x"))
+    assert lock == true and run.decks == decks and start.position == true + loop.START_STEPS
+    assert values == {"deck": len(decks)} and rundir == Path("/tmp/x") / f"run{len(decks) - 1}"
+    assert cpu == {"probe": 4.0 * (len(decks) - 1) + 1.0, "run": 3.0}
 
 
-def test_probe_gives_up_past_its_moves(monkeypatch, calls):
-    monkeypatch.setattr(loop_fit, "probe", detector(30, calls))
+def test_probe_gives_up_past_its_moves(deck_runs):
+    run = deck_runs(30)
     with pytest.raises(MeasurementError):
-        loop.find_lock(None, 45, 1, Path("/tmp"))
-    assert len(calls) == 3
+        loop.probe_and_run(None, 45, 1, Path("/tmp/x"))
+    assert len(run.decks) == loop.PROBE_MOVES + 1
 
 
-def test_probe_that_turns_back_fails(monkeypatch, calls):
-    def noisy(corner, positions, trim, period_ps, workdir):
-        calls.append(list(positions))
-        return (np.array([0.9, 0.9]) if positions[0] == 44 else np.array([0.9, 0.1])), ""
-    monkeypatch.setattr(loop_fit, "probe", noisy)
+def test_probe_that_turns_back_fails(deck_runs):
+    noisy = lambda corner, positions, period_ps, workdir: (
+        np.array([0.9, 0.9]) if positions[0] == 44 else np.array([0.9, 0.1]) if positions[0] == 43 else None)
+    deck_runs(45, reads=noisy)
     with pytest.raises(MeasurementError):
-        loop.find_lock(None, 45, 1, Path("/tmp"))
+        loop.probe_and_run(None, 45, 1, Path("/tmp/x"))
 
 
 class Corner:

@@ -114,3 +114,15 @@ def test_flip_outside_the_short_sweep_takes_the_full_search(monkeypatch, tmp_pat
     flip_runs(monkeypatch, -15.0, searched)
     assert loop.flip_skew_near_zero(Corner(), tmp_path) == -20.0
     assert len(searched) == 1
+
+
+def test_probe_share_counts_points_before_tracking(tmp_path):
+    from benches.loop_deck import Schedule
+    schedule = Schedule(period_ps=1e6 / 533, update_cycles=30, bursts=(), track_start=8)
+    split = 8 * schedule.update_ps * 1e-12
+    time = np.concatenate([np.linspace(0, split, 30, endpoint=False), np.linspace(split, 2 * split, 90)])
+    np.savetxt(tmp_path / "edges.txt", np.column_stack([time, np.zeros_like(time)]))
+    assert loop.probe_share(tmp_path, schedule) == pytest.approx(0.25)
+    np.savetxt(tmp_path / "edges.txt", np.array([[0.0, 0.0]]))
+    with pytest.raises(MeasurementError):
+        loop.probe_share(tmp_path, schedule)

@@ -23,7 +23,7 @@ from measure.quarter import quarter_error
 from measure.settling import from_start, settle_cycles, settle_mismatch_pct
 from measure.wander import worst_wander_pp
 from model import loop as model_loop
-from model.table import Code, CopyTable, TableError
+from model.table import COARSE_CODES, Code, CopyTable, TableError
 
 PERIOD_PS = 1e6 / 533
 
@@ -104,23 +104,64 @@ def model_figures(table, offset, workdir, corner=None, extra=None):
 FLIP_SKEWS_PS = tuple(np.arange(-9.0, 9.1, 1.0))
 
 
+# Fine codes whose delays give a trim's fine step, as CopyTable.fine_step reads it
+STEP_FINE = (1, 17)
+
+
 def loop_blocks(corner, workdir):
     """Copy table and detector offset at this corner, for the trim, the fit centre and the model near lock.
 
     Under signoff the runs go one at a time; by hand the detector runs
-    beside the two line runs.
+    beside the line.
     """
-    jobs = parallel_runs()
-    if jobs >= 3:
+    if parallel_runs() >= 2:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            table = pool.submit(line.copy_table, corner, workdir / "line", reduced=True, jobs=2)
+            table = pool.submit(loop_table, corner, workdir / "line")
             offset = pool.submit(flip_skew_near_zero, corner, workdir / "bbpd")
             table, offset = table.result(), offset.result()
     else:
-        table = line.copy_table(corner, workdir / "line", reduced=True, jobs=1)
+        table = loop_table(corner, workdir / "line")
         offset = flip_skew_near_zero(corner, workdir / "bbpd")
-    (workdir / "copy_table.json").write_text(json.dumps(table, indent=1))
-    return CopyTable(table), offset
+    (workdir / "copy_table.json").write_text(json.dumps(table.data, indent=1))
+    return table, offset
+
+
+def _rows(delays, codes, size):
+    return [round(float(value), 2) for value in np.interp(np.arange(size), codes, delays)]
+
+
+def loop_table(corner, workdir):
+    """Copy table of the reduced line sweep at the trim that the trim search keeps.
+
+    The first reduced trim runs the reduced coarse and fine sweeps. The other
+    runs the two fine codes of its fine step alone, which with the shared
+    coarse row decide the trim, and runs its whole fine sweep only when kept.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    first, second = line.REDUCED_TRIMS
+    coarse_codes, fine_codes = line.REDUCED_COARSE, line.REDUCED_FINE
+    size = line.TOP_FINE + 1
+    sweep = [(code, 0) for code in coarse_codes] + [(line.MID_COARSE, code) for code in fine_codes]
+    rise, fall = line.run_codes(corner, workdir, first, sweep, f"line_trim{first}")
+    count = len(coarse_codes)
+    coarse = {edge: _rows(delays[:count], coarse_codes, COARSE_CODES) for edge, delays in (("rise", rise), ("fall", fall))}
+    fine = {first: {"coarse": line.MID_COARSE} | {edge: _rows(delays[count:], fine_codes, size)
+                                                  for edge, delays in (("rise", rise), ("fall", fall))}}
+
+    # The second trim's fine step alone, then its whole sweep if the trim search keeps it
+    rise, fall = line.run_codes(corner, workdir, second, [(line.MID_COARSE, code) for code in STEP_FINE],
+                                f"line_trim{second}_step")
+    fine[second] = {"coarse": line.MID_COARSE} | {edge: _rows(delays, STEP_FINE, size)
+                                                  for edge, delays in (("rise", rise), ("fall", fall))}
+    both = CopyTable({"corner": corner.name, "coarse": {trim: coarse for trim in fine}, "fine": fine})
+    kept = f"{both.nearest_trim():02b}"
+    if kept == second:
+        rise, fall = line.run_codes(corner, workdir, second, [(line.MID_COARSE, code) for code in fine_codes],
+                                    f"line_trim{second}")
+        fine[second] = {"coarse": line.MID_COARSE} | {edge: _rows(delays, fine_codes, size)
+                                                      for edge, delays in (("rise", rise), ("fall", fall))}
+    return CopyTable({"corner": corner.name, "coarse": {kept: coarse}, "fine": {kept: fine[kept]}})
 
 
 def flip_skew_near_zero(corner, workdir):

@@ -310,9 +310,10 @@ def control(schedule, workdir, max_step_ps=10):
     ])
 
 
-# Loop deck options and step ceiling, which the master-path fit shares
+# Loop deck options and step ceiling, which the master-path fit shares. A
+# 20 ps ceiling still gives 94 steps a CK cycle at 533 MHz.
 OPTIONS = "method=trap xtrtol=7 reltol=2e-3 klu"
-MAX_STEP_PS = 15
+MAX_STEP_PS = 20
 
 
 def deck(corner, code, schedule, workdir, options=OPTIONS, max_step_ps=10, override_steps=(), start=None):

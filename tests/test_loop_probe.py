@@ -126,3 +126,35 @@ def test_probe_share_counts_points_before_tracking(tmp_path):
     np.savetxt(tmp_path / "edges.txt", np.array([[0.0, 0.0]]))
     with pytest.raises(MeasurementError):
         loop.probe_share(tmp_path, schedule)
+
+
+class LineRuns:
+    """Copy delays of 30 ps a coarse step and a fine step per trim, recording each run's codes."""
+
+    def __init__(self, steps):
+        self.steps = steps
+        self.runs = []
+
+    def run_codes(self, corner, workdir, trim, codes, name):
+        self.runs.append((trim, list(codes)))
+        delay = np.array([400.0 + 30.0 * coarse + self.steps[trim] * fine for coarse, fine in codes])
+        return delay, delay + 2.0
+
+
+class TableCorner:
+    name = "tt"
+
+
+@pytest.mark.parametrize("steps, kept", [({"01": 1.5, "10": 1.95}, "10"), ({"01": 1.8, "10": 1.3}, "01")])
+def test_loop_table_runs_the_second_trim_whole_only_when_kept(monkeypatch, tmp_path, steps, kept):
+    runs = LineRuns(steps)
+    monkeypatch.setattr(loop.line, "run_codes", runs.run_codes)
+    table = loop.loop_table(TableCorner(), tmp_path)
+    assert table.trims == (kept,)
+    trims = [trim for trim, _ in runs.runs]
+    assert trims == (["01", "10", "10"] if kept == "10" else ["01", "10"])
+    assert runs.runs[1][1] == [(4, 1), (4, 17)]
+    assert table.fine_step(int(kept, 2)) == pytest.approx(steps[kept])
+    assert table.coarse_step(int(kept, 2)) == pytest.approx(30.0)
+    assert table.delay(loop.Code(coarse=6, fine=3, trim=int(kept, 2)), "fall") == pytest.approx(
+        400.0 + 180.0 + 3 * steps[kept] + 2.0)

@@ -103,7 +103,6 @@ def model_figures(table, offset, workdir, corner=None, extra=None):
 # Detector flip sweep of the loop mode, a little wider than the detector row
 FLIP_SKEWS_PS = tuple(np.arange(-9.0, 9.1, 1.0))
 
-
 # Fine codes whose delays give a trim's fine step, as CopyTable.fine_step reads it
 STEP_FINE = (1, 17)
 
@@ -145,22 +144,23 @@ def loop_table(corner, workdir):
     sweep = [(code, 0) for code in coarse_codes] + [(line.MID_COARSE, code) for code in fine_codes]
     rise, fall = line.run_codes(corner, workdir, first, sweep, f"line_trim{first}")
     count = len(coarse_codes)
-    coarse = {edge: _rows(delays[:count], coarse_codes, COARSE_CODES) for edge, delays in (("rise", rise), ("fall", fall))}
+    edges = {"rise": rise, "fall": fall}
+    coarse = {edge: _rows(delays[:count], coarse_codes, COARSE_CODES) for edge, delays in edges.items()}
     fine = {first: {"coarse": line.MID_COARSE} | {edge: _rows(delays[count:], fine_codes, size)
-                                                  for edge, delays in (("rise", rise), ("fall", fall))}}
+                                                  for edge, delays in edges.items()}}
 
     # The second trim's fine step alone, then its whole sweep if the trim search keeps it
     rise, fall = line.run_codes(corner, workdir, second, [(line.MID_COARSE, code) for code in STEP_FINE],
                                 f"line_trim{second}_step")
     fine[second] = {"coarse": line.MID_COARSE} | {edge: _rows(delays, STEP_FINE, size)
-                                                  for edge, delays in (("rise", rise), ("fall", fall))}
+                                                  for edge, delays in {"rise": rise, "fall": fall}.items()}
     both = CopyTable({"corner": corner.name, "coarse": {trim: coarse for trim in fine}, "fine": fine})
     kept = f"{both.nearest_trim():02b}"
     if kept == second:
         rise, fall = line.run_codes(corner, workdir, second, [(line.MID_COARSE, code) for code in fine_codes],
                                     f"line_trim{second}")
         fine[second] = {"coarse": line.MID_COARSE} | {edge: _rows(delays, fine_codes, size)
-                                                      for edge, delays in (("rise", rise), ("fall", fall))}
+                                                      for edge, delays in {"rise": rise, "fall": fall}.items()}
     return CopyTable({"corner": corner.name, "coarse": {kept: coarse}, "fine": {kept: fine[kept]}})
 
 
@@ -216,9 +216,9 @@ def probe_and_run(corner, fit_lock, trim, workdir):
     cpu = {"probe": 0.0, "run": 0.0}
     for attempt in range(PROBE_MOVES + 1):
         positions = loop_fit.probe_positions(guess)
+        if positions[-1] + START_STEPS > loop_fit.TOP_POSITION:
+            raise MeasurementError(f"a start {START_STEPS} positions above {positions[-1]} lies past the top code")
         start = Code.at_position(positions[-1] + START_STEPS, trim)
-        if positions[0] < 0 or start.position > loop_fit.TOP_POSITION:
-            break
         rundir = workdir if attempt == 0 else workdir / f"run{attempt}"
         mark = cpu_minutes()
         schedule, values = run_loop(corner, [Code.at_position(position, trim) for position in positions], start,
@@ -337,7 +337,7 @@ def analyse(corner, schedule, start, workdir):
 
 def loop_bench(corner, workdir):
     """Figures of the loop mode; every CPU figure is user and system time, simulator runs included."""
-    # Blocks, master-path fit and lock probe
+    # Blocks and master-path fit
     mark = cpu_minutes()
     table, offset = loop_blocks(corner, workdir)
     parts = {"blocks": cpu_minutes() - mark}

@@ -158,3 +158,10 @@ def test_loop_table_runs_the_second_trim_whole_only_when_kept(monkeypatch, tmp_p
     assert table.coarse_step(int(kept, 2)) == pytest.approx(30.0)
     assert table.delay(loop.Code(coarse=6, fine=3, trim=int(kept, 2)), "fall") == pytest.approx(
         400.0 + 180.0 + 3 * steps[kept] + 2.0)
+
+
+def test_start_past_the_top_code_fails(deck_runs):
+    run = deck_runs(loop_fit.TOP_POSITION)
+    with pytest.raises(MeasurementError):
+        loop.probe_and_run(None, loop_fit.TOP_POSITION - 1, 1, Path("/tmp/x"))
+    assert run.decks == []

@@ -18,7 +18,7 @@ from model.table import COARSE_CODES, FINE_CODES, Code
 TOP_POSITION = 16 * (COARSE_CODES - 1) + FINE_CODES - 1
 
 # Master-path fit
-FIT_BELOW   = 2       # positions below the model's lock
+FIT_BELOW   = 4       # positions below the model's lock, which at ff lies three above the fit's
 FIT_ABOVE   = 4       # positions above it, past the start three above
 CODE_CYCLES = 4       # CK cycles at each code
 SKIP_CYCLES = 1       # cycles after a code change that are left out

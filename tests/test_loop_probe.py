@@ -45,8 +45,8 @@ def test_probe_reads_the_lock_and_the_code_below():
 
 def test_fit_spans_the_start_and_the_code_below_the_lock():
     fit = loop_fit.fit_positions(45)
-    assert fit == list(range(43, 50))
-    assert 45 + loop.START_STEPS + 1 in fit and 45 - 2 in fit
+    assert fit == list(range(41, 50))
+    assert 45 + loop.START_STEPS + 1 in fit and 45 - 4 in fit
     assert loop_fit.fit_positions(1) == list(range(0, 6))
     assert loop_fit.fit_positions(loop_fit.TOP_POSITION)[-1] == loop_fit.TOP_POSITION
 

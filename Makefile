@@ -10,6 +10,10 @@ CONFIG      := signoff/strobe_dll.toml
 DRAWN       := signoff/fine_line.toml
 RTL         := $(wildcard rtl/*.sv)
 
+# Each timed step prints its wall and CPU seconds
+SHELL := /bin/bash
+TIMED  = TIMEFORMAT="$(1): %R s wall, %U s user, %S s sys"; time
+
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
@@ -57,16 +61,15 @@ sweeps: venv
 # ----------------------------------------------------------------- tests ----
 
 unit: all
-	$(PY) -m pytest -q tests
+	@$(call TIMED,unit tests) $(PY) -m pytest -q tests
 
-# The drawn fine line's run is short, so it goes beside the long one; its
-# report follows, and either verdict's exit status fails the target.
+# signoff takes every core of the affinity for each run, so the two runs go
+# one after the other to keep the load within those cores. Either verdict's
+# exit status fails the target.
 signoff: all
-	mkdir -p build
-	$(SIGNOFF) run $(DRAWN) > build/signoff_fine_line.log 2>&1 & drawn=$$!; \
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
-	wait $$drawn; drawn_status=$$?; \
-	echo; cat build/signoff_fine_line.log; \
+	@$(call TIMED,signoff $(DRAWN)) $(SIGNOFF) run $(DRAWN); drawn_status=$$?; \
+	echo; \
+	$(call TIMED,signoff $(CONFIG)) $(SIGNOFF) run $(CONFIG); status=$$?; \
 	[ $$status -eq 0 ] && [ $$drawn_status -eq 0 ]
 
 test: unit signoff

@@ -13,7 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import Deck, SimulationError, bench_corner, cpu_minutes, emit, missing_cells, read_table, run_deck
+from benchlib import (Deck, SimulationError, bench_corner, cpu_minutes, emit, missing_cells, parallel_runs, read_table,
+                      run_deck)
 from benches import line_deck
 from benches.line_deck import COARSE_CODES, TRIMS
 from measure import line_figures
@@ -32,6 +33,10 @@ LINE_CELLS = ["ck_rx", "coarse_line", "fine_line", "bus_load"]
 REDUCED_TRIMS  = ("01", "10")
 REDUCED_COARSE = (0, 1, 2, 3, 5, 7, 9, 11, 13, 15)
 REDUCED_FINE   = tuple(range(21))
+
+# KLU gives the delays of the default solver within 0.001 ps in less CPU time,
+# and far less on the three-copy deck
+OPTIONS = "method=trap klu"
 
 
 # ---------------------------------------------------------------- decks ----
@@ -72,7 +77,8 @@ def run_codes(corner, workdir, trim, codes, name):
     ])
     table = f"{name}.txt"
     control = line_deck.transient(slots[-1].end, table, ["v(copy_in)", "v(copy_out)"])
-    deck = Deck(f"line bench, one copy, trim {trim}", corner, body, control, hierarchy=hierarchy(corner))
+    deck = Deck(f"line bench, one copy, trim {trim}", corner, body, control, hierarchy=hierarchy(corner),
+                options=OPTIONS)
     run_deck(deck, name, workdir)
 
     wave = read_table(Path(workdir) / table, ["in", "out"])
@@ -116,7 +122,7 @@ def copy_table(corner, workdir, reduced=False, trims=None, jobs=None):
     sweeps = {trim: Sweep(coarse_codes if index == 0 else (0, COARSE_CODES - 1), fine_codes)
               for index, trim in enumerate(trims)}
     if jobs is None:
-        jobs = 1 if corner.netlist is not None else 2
+        jobs = min(parallel_runs(), len(trims))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = pool.map(lambda trim: run_trim(corner, workdir, trim, sweeps[trim]), trims)
@@ -188,7 +194,8 @@ def quarter_run(corner, workdir, trim, codes):
     table = f"{name}.txt"
     vectors = ["v(a_in)", "v(b_out)", "v(s_in)", "v(s_out)"]
     control = line_deck.transient(time, table, vectors)
-    deck = Deck(f"line bench, quarter error, trim {trim}", corner, body, control, hierarchy=hierarchy(corner))
+    deck = Deck(f"line bench, quarter error, trim {trim}", corner, body, control, hierarchy=hierarchy(corner),
+                options=OPTIONS)
     run_deck(deck, name, workdir)
 
     wave = read_table(Path(workdir) / table, ["a_in", "b_out", "s_in", "s_out"])
@@ -255,7 +262,8 @@ def bus_check(corner, workdir):
     ])
     table = "bus_check.txt"
     control = line_deck.transient(slots[-1].end, table, ["v(bus_sel)", "v(bus_idle)", "v(bus_dummy)"])
-    deck = Deck("line bench, bus_load against an entry bus", corner, body, control, hierarchy=hierarchy(corner))
+    deck = Deck("line bench, bus_load against an entry bus", corner, body, control, hierarchy=hierarchy(corner),
+                options=OPTIONS)
     run_deck(deck, "bus_check", workdir)
 
     wave = read_table(Path(workdir) / table, ["sel", "idle", "dummy"])

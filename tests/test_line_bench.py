@@ -4,6 +4,9 @@
 import numpy as np
 import pytest
 
+from benchlib import SimulationError
+from benchlib.corner import standalone_corner
+from benches import line
 from benches.line import figures, quarter_codes, quarter_figures
 from measure.edges import MeasurementError
 
@@ -107,3 +110,22 @@ def test_quarter_figures_worst_over_codes_in_both_orders():
 def test_quarter_figures_bad_master_fails():
     with pytest.raises(MeasurementError):
         quarter_figures([{"master_rise": 0.0, "master_fall": 0.0, "slave_rise": 1.0, "slave_fall": 1.0}])
+
+
+def test_decks_use_klu(monkeypatch, tmp_path):
+    decks = []
+
+    def stop(deck, name, workdir):
+        decks.append(deck)
+        raise SimulationError("stopped before ngspice")
+
+    monkeypatch.setattr(line, "run_deck", stop)
+    corner = standalone_corner("tt", tmp_path)
+    with pytest.raises(SimulationError):
+        line.run_codes(corner, tmp_path, "00", [(0, 0), (4, 7)], "probe")
+    with pytest.raises(SimulationError):
+        line.quarter_run(corner, tmp_path, "00", [(4, 1)])
+    assert len(decks) == 2
+    for deck in decks:
+        assert set(deck.options.split()) == {"method=trap", "klu"}
+        assert ".option method=trap klu" in deck.text()

@@ -20,13 +20,12 @@ from benches.line_deck import COARSE_CODES, TRIMS
 from measure import line_figures
 from measure.edges import MeasurementError, crossings, delays
 
-MID_COARSE   = 4
-TOP_FINE     = 20
-PERIOD_NS    = 2.5
-BURST_CYCLES = 3
-QUARTER_FINE = (1, 19)
+MID_COARSE    = 4
+TOP_FINE      = 20
+PERIOD_NS     = 2.5
+BURST_CYCLES  = 3
 PERIOD_533_PS = 1e3 / 0.533
-OPPOSITE     = {"rise": "fall", "fall": "rise"}
+OPPOSITE      = {"rise": "fall", "fall": "rise"}
 
 LINE_CELLS = ["ck_rx", "coarse_line", "fine_line", "bus_load"]
 
@@ -227,13 +226,11 @@ def quarter_run(corner, workdir, trim, codes):
 
 
 def quarter_codes(table, trim):
-    """Lock code at 400 MHz and the fine ends, from the mean of a copy's two edges."""
+    """Lock code at 400 MHz, from the mean of a copy's two edges."""
     target = PERIOD_NS * 1e3 / 4
     coarse = (np.array(table["coarse"][trim]["rise"]) + np.array(table["coarse"][trim]["fall"])) / 2
     fine = (np.array(table["fine"][trim]["rise"]) + np.array(table["fine"][trim]["fall"])) / 2
-    code, fine_code = line_figures.lock_code(coarse, fine, target)
-    codes = [(code, fine_code)] + [(code, extra) for extra in QUARTER_FINE if extra != fine_code]
-    return codes
+    return [line_figures.lock_code(coarse, fine, target)]
 
 
 # ------------------------------------------------------------- bus load ----
@@ -355,6 +352,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
     parser.add_argument("--workdir", default="build/work/line")
     parser.add_argument("--jobs", type=int, help="ngspice runs at once for the trims, by hand only")
+    parser.add_argument("--bus-check", action="store_true", help="also compare bus_load with a real entry bus")
     args = parser.parse_args(argv)
 
     corner = bench_corner(args.corner, args.workdir)
@@ -370,8 +368,9 @@ def main(argv=None):
         values.update(quarter_figures(results))
         values["quarter_lock_coarse"] = codes[0][0]
         values["quarter_lock_fine"] = codes[0][1]
-        bus = bus_check(corner, workdir)
-        values["bus_load_error_ps"] = max(bus.values(), key=abs)
+        if args.bus_check:
+            bus = bus_check(corner, workdir)
+            values["bus_load_error_ps"] = max(bus.values(), key=abs)
     except (SimulationError, MeasurementError, ValueError, KeyError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         return 1

@@ -89,7 +89,19 @@ def test_figures_missing_trim_fails():
 
 def test_quarter_codes_at_a_quarter_period():
     # Code 4 reaches 620 ps, and one 5 ps unit gives the 625 ps quarter period
-    assert quarter_codes(table(), "10") == [(4, 1), (4, 19)]
+    assert quarter_codes(table(), "10") == [(4, 1)]
+
+
+def test_quarter_codes_from_the_mean_edge():
+    # A fall 10 ps late moves the mean 5 ps, one unit less of trim 10
+    assert quarter_codes(table(fall_offset=10.0), "10") == [(4, 0)]
+    assert quarter_codes(table(fall_offset=-10.0), "10") == [(4, 2)]
+
+
+def test_quarter_codes_follow_the_trim():
+    # Code 4 reaches 608 ps, 17 ps short: four 4.2 ps units or three 5.5 ps units
+    assert quarter_codes(table(step=77.0), "00") == [(4, 4)]
+    assert quarter_codes(table(step=77.0), "11") == [(4, 3)]
 
 
 def test_quarter_figures_use_the_master_rising_edge():
@@ -129,3 +141,34 @@ def test_decks_use_klu(monkeypatch, tmp_path):
     for deck in decks:
         assert set(deck.options.split()) == {"method=trap", "klu"}
         assert ".option method=trap klu" in deck.text()
+
+
+def test_main_runs_the_lock_code_alone(monkeypatch, tmp_path, capsys):
+    runs = []
+
+    def quarter(corner, workdir, trim, codes):
+        runs.append((trim, codes))
+        return [{"coarse": 4, "fine": 1, "master_rise": 1250.0, "master_fall": 1251.0,
+                 "slave_rise": 628.0, "slave_fall": 621.0}]
+
+    def no_bus(corner, workdir):
+        raise AssertionError("bus check ran without --bus-check")
+
+    monkeypatch.setattr(line, "copy_table", lambda corner, workdir, jobs=None: table())
+    monkeypatch.setattr(line, "quarter_run", quarter)
+    monkeypatch.setattr(line, "bus_check", no_bus)
+    assert line.main(["--corner", "tt", "--workdir", str(tmp_path)]) == 0
+    assert runs == [("10", [(4, 1)])]
+    printed = capsys.readouterr().out
+    assert "quarter_error_ps = 4" in printed
+    assert "quarter_lock_fine = 1" in printed
+    assert "bus_load_error_ps" not in printed
+
+
+def test_main_fails_on_a_missing_quarter_edge(monkeypatch, tmp_path):
+    def broken(corner, workdir, trim, codes):
+        raise MeasurementError("master rise: 2 input and 3 output edges")
+
+    monkeypatch.setattr(line, "copy_table", lambda corner, workdir, jobs=None: table())
+    monkeypatch.setattr(line, "quarter_run", broken)
+    assert line.main(["--corner", "tt", "--workdir", str(tmp_path)]) == 1

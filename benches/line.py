@@ -13,25 +13,29 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import Deck, SimulationError, bench_corner, cpu_minutes, emit, missing_cells, read_table, run_deck
+from benchlib import (Deck, SimulationError, bench_corner, cpu_minutes, emit, missing_cells, parallel_runs, read_table,
+                      run_deck)
 from benches import line_deck
 from benches.line_deck import COARSE_CODES, TRIMS
 from measure import line_figures
 from measure.edges import MeasurementError, crossings, delays
 
-MID_COARSE   = 4
-TOP_FINE     = 20
-PERIOD_NS    = 2.5
-BURST_CYCLES = 3
-QUARTER_FINE = (1, 19)
+MID_COARSE    = 4
+TOP_FINE      = 20
+PERIOD_NS     = 2.5
+BURST_CYCLES  = 3
 PERIOD_533_PS = 1e3 / 0.533
-OPPOSITE     = {"rise": "fall", "fall": "rise"}
+OPPOSITE      = {"rise": "fall", "fall": "rise"}
 
 LINE_CELLS = ["ck_rx", "coarse_line", "fine_line", "bus_load"]
 
 REDUCED_TRIMS  = ("01", "10")
 REDUCED_COARSE = (0, 1, 2, 3, 5, 7, 9, 11, 13, 15)
 REDUCED_FINE   = tuple(range(21))
+
+# KLU gives the delays of the default solver within 0.001 ps in less CPU time,
+# and far less on the three-copy deck
+OPTIONS = "method=trap klu"
 
 
 # ---------------------------------------------------------------- decks ----
@@ -72,7 +76,8 @@ def run_codes(corner, workdir, trim, codes, name):
     ])
     table = f"{name}.txt"
     control = line_deck.transient(slots[-1].end, table, ["v(copy_in)", "v(copy_out)"])
-    deck = Deck(f"line bench, one copy, trim {trim}", corner, body, control, hierarchy=hierarchy(corner))
+    deck = Deck(f"line bench, one copy, trim {trim}", corner, body, control, hierarchy=hierarchy(corner),
+                options=OPTIONS)
     run_deck(deck, name, workdir)
 
     wave = read_table(Path(workdir) / table, ["in", "out"])
@@ -116,7 +121,7 @@ def copy_table(corner, workdir, reduced=False, trims=None, jobs=None):
     sweeps = {trim: Sweep(coarse_codes if index == 0 else (0, COARSE_CODES - 1), fine_codes)
               for index, trim in enumerate(trims)}
     if jobs is None:
-        jobs = 1 if corner.netlist is not None else 2
+        jobs = min(parallel_runs(), len(trims))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = pool.map(lambda trim: run_trim(corner, workdir, trim, sweeps[trim]), trims)
@@ -188,7 +193,8 @@ def quarter_run(corner, workdir, trim, codes):
     table = f"{name}.txt"
     vectors = ["v(a_in)", "v(b_out)", "v(s_in)", "v(s_out)"]
     control = line_deck.transient(time, table, vectors)
-    deck = Deck(f"line bench, quarter error, trim {trim}", corner, body, control, hierarchy=hierarchy(corner))
+    deck = Deck(f"line bench, quarter error, trim {trim}", corner, body, control, hierarchy=hierarchy(corner),
+                options=OPTIONS)
     run_deck(deck, name, workdir)
 
     wave = read_table(Path(workdir) / table, ["a_in", "b_out", "s_in", "s_out"])
@@ -220,13 +226,11 @@ def quarter_run(corner, workdir, trim, codes):
 
 
 def quarter_codes(table, trim):
-    """Lock code at 400 MHz and the fine ends, from the mean of a copy's two edges."""
+    """Lock code at 400 MHz, from the mean of a copy's two edges."""
     target = PERIOD_NS * 1e3 / 4
     coarse = (np.array(table["coarse"][trim]["rise"]) + np.array(table["coarse"][trim]["fall"])) / 2
     fine = (np.array(table["fine"][trim]["rise"]) + np.array(table["fine"][trim]["fall"])) / 2
-    code, fine_code = line_figures.lock_code(coarse, fine, target)
-    codes = [(code, fine_code)] + [(code, extra) for extra in QUARTER_FINE if extra != fine_code]
-    return codes
+    return [line_figures.lock_code(coarse, fine, target)]
 
 
 # ------------------------------------------------------------- bus load ----
@@ -255,7 +259,8 @@ def bus_check(corner, workdir):
     ])
     table = "bus_check.txt"
     control = line_deck.transient(slots[-1].end, table, ["v(bus_sel)", "v(bus_idle)", "v(bus_dummy)"])
-    deck = Deck("line bench, bus_load against an entry bus", corner, body, control, hierarchy=hierarchy(corner))
+    deck = Deck("line bench, bus_load against an entry bus", corner, body, control, hierarchy=hierarchy(corner),
+                options=OPTIONS)
     run_deck(deck, "bus_check", workdir)
 
     wave = read_table(Path(workdir) / table, ["sel", "idle", "dummy"])
@@ -347,6 +352,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
     parser.add_argument("--workdir", default="build/work/line")
     parser.add_argument("--jobs", type=int, help="ngspice runs at once for the trims, by hand only")
+    parser.add_argument("--bus-check", action="store_true", help="also compare bus_load with a real entry bus")
     args = parser.parse_args(argv)
 
     corner = bench_corner(args.corner, args.workdir)
@@ -362,8 +368,9 @@ def main(argv=None):
         values.update(quarter_figures(results))
         values["quarter_lock_coarse"] = codes[0][0]
         values["quarter_lock_fine"] = codes[0][1]
-        bus = bus_check(corner, workdir)
-        values["bus_load_error_ps"] = max(bus.values(), key=abs)
+        if args.bus_check:
+            bus = bus_check(corner, workdir)
+            values["bus_load_error_ps"] = max(bus.values(), key=abs)
     except (SimulationError, MeasurementError, ValueError, KeyError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         return 1

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import Deck, SimulationError, bench_corner, cpu_minutes, emit, read_table, run_deck
+from benchlib import Deck, SimulationError, bench_corner, cpu_minutes, emit, parallel_runs, read_table, run_deck
 from benches import fine_deck, line_deck
 from benches.line_deck import TRIMS
 from measure import line_figures
@@ -50,7 +50,8 @@ def run_trim(corner, workdir, trim):
     return fine_deck.split(rise, fall)
 
 
-def run_trims(corner, workdir, jobs=2):
+def run_trims(corner, workdir, jobs=None):
+    jobs = jobs or parallel_runs()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -106,7 +107,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="fine bench")
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
     parser.add_argument("--workdir", default="build/work/fine")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once for the trims")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once for the trims, one under signoff")
     args = parser.parse_args(argv)
 
     corner = bench_corner(args.corner, args.workdir)

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import Deck, SimulationError, bench_corner, cpu_minutes, emit, read_table, run_deck
+from benchlib import Deck, SimulationError, bench_corner, cpu_minutes, emit, parallel_runs, read_table, run_deck
 from benches import jitter_deck, match
 from benches.jitter_deck import COMPANIONS, SOURCES
 from measure import jitter
@@ -31,7 +31,6 @@ BAND_HIGH_HZ = 266e6
 # where the node power densities lie more than two decades under the band edge.
 FOLD_HIGH_HZ = 20e9
 
-JOBS = 2
 OPTIONS = "method=trap"
 
 # A stage must answer its input within this
@@ -230,7 +229,7 @@ def run(corner, workdir, code_text=None):
         for index, instant in enumerate(instants):
             levels = jitter_deck.levels_at(wave, instant["time_ps"], nodes)
             tasks.append((edge, index, instant, levels))
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=parallel_runs()) as pool:
         done = list(pool.map(lambda task: noise_run(corner, workdir, probe, code, *task), tasks))
 
     summary = {"corner": corner.name, "code": code, "master_ps": chosen["master_rise"], "edges": {}}

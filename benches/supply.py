@@ -115,6 +115,9 @@ def main(argv=None):
     parser.add_argument("--workdir", default="build/work/supply")
     parser.add_argument("--netlist", help="leaf cells to use by hand in place of spice/, "
                                           "such as a signoff netlist with the extracted fine line")
+    parser.add_argument("--clean", action="store_true",
+                        help="also run the slave path on a clean supply, for its delay and the wander "
+                             "of the measurement itself")
     parser.add_argument("--blocks", action="store_true",
                         help="also ripple rx_dqs, copy S and out_buf one at a time")
     args = parser.parse_args(argv)
@@ -124,7 +127,10 @@ def main(argv=None):
         corner.netlist = Path(args.netlist).resolve()
     workdir = Path(corner.workdir)
 
-    runs = {"clean": (), "ripple": GROUPS}
+    # The row reads the fully rippled run alone
+    runs = {"ripple": GROUPS}
+    if args.clean:
+        runs["clean"] = ()
     if args.blocks:
         runs.update({f"ripple_{group}": (group,) for group in GROUPS})
 
@@ -140,22 +146,25 @@ def main(argv=None):
                         for name, result in results.items()},
              "wander": wander}, indent=1))
 
-        clean = results["clean"]
-        copy_mean = (np.mean(clean["copy_rise"]) + np.mean(clean["copy_fall"])) / 2
+        ripple = results["ripple"]
         values = {
             "wander_pp_ps": wander["ripple"]["worst"],
             "wander_rise_pp_ps": wander["ripple"]["rise"],
             "wander_fall_pp_ps": wander["ripple"]["fall"],
-            "clean_wander_pp_ps": wander["clean"]["worst"],
-            "clean_delay_rise_ps": float(np.mean(clean["rise"])),
-            "clean_delay_fall_ps": float(np.mean(clean["fall"])),
-            "copy_wander_pp_ps": worst_wander({"rise": results["ripple"]["copy_rise"],
-                                               "fall": results["ripple"]["copy_fall"]})["worst"],
-            "copy_minus_target_ps": float(copy_mean - TARGET_PS),
+            "copy_wander_pp_ps": worst_wander({"rise": ripple["copy_rise"], "fall": ripple["copy_fall"]})["worst"],
             "lock_coarse": code[0],
             "lock_fine": code[1],
             "trim": int(code[2], 2),
         }
+        if "clean" in results:
+            clean = results["clean"]
+            copy_mean = (np.mean(clean["copy_rise"]) + np.mean(clean["copy_fall"])) / 2
+            values.update({
+                "clean_wander_pp_ps": wander["clean"]["worst"],
+                "clean_delay_rise_ps": float(np.mean(clean["rise"])),
+                "clean_delay_fall_ps": float(np.mean(clean["fall"])),
+                "copy_minus_target_ps": float(copy_mean - TARGET_PS),
+            })
         for group in GROUPS:
             if f"ripple_{group}" in wander:
                 values[f"wander_{group}_pp_ps"] = wander[f"ripple_{group}"]["worst"]

@@ -14,11 +14,13 @@ FIRST_EDGE_NS = 1.0
 RIPPLE_HZ    = 10e6
 RIPPLE_V     = 0.025
 
-# Start-up, then at least two whole ripple periods measured. The window
-# holds whole strobe periods and opens a third of a period after a rising
-# source edge, so that neither end lies near a strobe pin or rx_dqs edge.
+# Start-up, then one whole ripple period measured. The delay follows the
+# supply within a strobe period, so a second ripple period only repeats the
+# first at phases 2.25 degrees apart. The window holds whole strobe periods
+# and opens a third of a period after a rising source edge, so that neither
+# end lies near a strobe pin or rx_dqs edge.
 SETTLE_CYCLES = 10
-WINDOW_CYCLES = math.ceil(2 / RIPPLE_HZ * 1e9 / PERIOD_NS)
+WINDOW_CYCLES = math.ceil(1 / RIPPLE_HZ * 1e9 / PERIOD_NS)
 SETTLE_NS     = FIRST_EDGE_NS + (SETTLE_CYCLES + 1 / 3) * PERIOD_NS
 WINDOW_NS     = WINDOW_CYCLES * PERIOD_NS
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches.supply import TARGET_PS, path_delays, slave_delays, source_edges, worst_wander
-from benches.supply_deck import FIRST_EDGE_NS, PERIOD_NS, SETTLE_NS, WINDOW_NS
+from benches.supply_deck import FIRST_EDGE_NS, PERIOD_NS, RIPPLE_HZ, SETTLE_NS, WINDOW_NS
 from measure.edges import MeasurementError
 
 PERIOD = PERIOD_NS * 1e3
@@ -61,7 +61,7 @@ def window(rises, cycles):
 def test_source_edges_of_the_bench_window():
     counts = source_edges(SETTLE_NS * 1e3, (SETTLE_NS + WINDOW_NS) * 1e3)
     assert counts == {"rise": round(WINDOW_NS / PERIOD_NS), "fall": round(WINDOW_NS / PERIOD_NS)}
-    assert WINDOW_NS >= 200.0
+    assert 1e9 / RIPPLE_HZ <= WINDOW_NS < 1e9 / RIPPLE_HZ + PERIOD_NS
 
 
 def test_source_edges_counts_midpoints():

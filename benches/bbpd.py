@@ -23,7 +23,11 @@ CHECK_PS    = (-800.0, -5.0, 5.0, 800.0, 5.0, -5.0, -800.0, 800.0)
 MIN_GAP_PS  = 900.0
 COARSE_PS   = tuple(np.arange(-40.0, 40.1, 5.0))
 FINE_STEP   = 0.5
-FINE_HALF   = 5.0
+OPTIONS     = "method=trap klu"
+
+# The coarse flip lies within half a coarse step of the true one, and the
+# fine sweep reaches one fine step past that on either side
+FINE_HALF   = 0.5 * (COARSE_PS[1] - COARSE_PS[0]) + FINE_STEP
 LATENCY     = 1
 COLUMNS     = ["ck_p", "ck_n", "ckb", "mo", "pd_late", "supply"]
 
@@ -93,7 +97,7 @@ XPD   mo ckb early_ckb pd_late vdd_pd vss bbpd
 tran 1p {stop_ps:.0f}p 0 5p
 wrdata bbpd_{title}.txt v(ck_p) v(ck_n) v(ckb) v(mo) v(pd_late) i(VPD)
 """
-    return Deck(f"bbpd bench {title}", corner, body, control)
+    return Deck(f"bbpd bench {title}", corner, body, control, options=OPTIONS)
 
 
 def simulate(corner, rise_times_ps, cycles, title):
@@ -220,6 +224,12 @@ def sweep(corner, skews_ps, title, ckb_offset, mo_delay):
     return skews, late, current
 
 
+def fine_plan(coarse):
+    """Fine skews around the coarse flip, up then down, so a decision that leans on the last one shows."""
+    rising = coarse + np.arange(-FINE_HALF, FINE_HALF + FINE_STEP / 2, FINE_STEP)
+    return np.concatenate([rising, rising[::-1]])
+
+
 def detector_offset(corner, workdir=None, report=None):
     """Flip skew in ps, positive when MO must trail CK# by that much before pd_late rises."""
     if workdir is not None:
@@ -232,11 +242,9 @@ def detector_offset(corner, workdir=None, report=None):
     correct = count_correct(check_skews[:checks], check_late[:checks], sorted(set(CHECK_PS)))
     coarse = flip_skew(check_skews[checks:], check_late[checks:])
 
-    # Up then down through the flip, so a decision that leans on the last one shows
-    rising = coarse + np.arange(-FINE_HALF, FINE_HALF + FINE_STEP / 2, FINE_STEP)
-    fine_skews, fine_late, current = sweep(corner, np.concatenate([rising, rising[::-1]]), "fine",
-                                           ckb_offset, mo_delay)
-    half = rising.size
+    plan = fine_plan(coarse)
+    fine_skews, fine_late, current = sweep(corner, plan, "fine", ckb_offset, mo_delay)
+    half = plan.size // 2
     flip_up = flip_skew(fine_skews[:half], fine_late[:half])
     flip_down = flip_skew(fine_skews[half:], fine_late[half:])
     flip = 0.5 * (flip_up + flip_down)

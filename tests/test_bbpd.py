@@ -97,6 +97,17 @@ def test_flip_with_garbled_input_fails():
         bbpd.flip_skew([-1.0, 1.0], [0, 0, 1])
 
 
+def test_fine_plan_brackets_the_coarse_flip():
+    plan = bbpd.fine_plan(-2.5)
+    half = plan.size // 2
+    assert plan[:half] == pytest.approx(plan[half:][::-1])
+    assert np.diff(plan[:half]) == pytest.approx(np.full(half - 1, bbpd.FINE_STEP))
+    coarse_step = bbpd.COARSE_PS[1] - bbpd.COARSE_PS[0]
+    assert plan.min() <= -2.5 - coarse_step / 2 - bbpd.FINE_STEP + 1e-9
+    assert plan.max() >= -2.5 + coarse_step / 2 + bbpd.FINE_STEP - 1e-9
+    assert plan.max() - plan.min() < coarse_step + 3 * bbpd.FINE_STEP
+
+
 # ---------------------------------------------------------------- cases --
 
 CASES = [-800.0, -5.0, 5.0, 800.0]

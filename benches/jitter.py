@@ -54,11 +54,15 @@ CELL_OF_INSTANCE = {
 # ------------------------------------------------------------ lock code ----
 
 def lock_code(corner, workdir):
-    """Copy S code at which the master A+B delay is half the 533 MHz period, found as the match bench does."""
+    """Copy S code at which the master A+B delay is half the 533 MHz period, found as the match bench does.
+
+    The three-copy runs leave copy S out, since only the master delays pick the code.
+    """
     searched = match.search_run(corner, workdir)
     coarse, fine, trim = match.predict_code(searched, TARGET_PS / 2)
     for attempt in range(match.TRIPLET_RUNS):
-        results = match.triplet_run(corner, workdir, coarse, fine, trim, name=f"jitter_triplet_{attempt + 1}")
+        results = match.triplet_run(corner, workdir, coarse, fine, trim, name=f"jitter_triplet_{attempt + 1}",
+                                    slave=False)
         try:
             chosen = results[match.lock_choice([entry["master_rise"] for entry in results], TARGET_PS)]
             return chosen

@@ -182,47 +182,60 @@ def triplet_plan(codes, start=0.2):
     return changes, measured, stop
 
 
-def triplet_run(corner, workdir, coarse, fine, trim, offsets=(-1, 0, 1), name="match_triplet"):
-    """Copies A and B in series and copy S at fine-1, fine and fine+1, clocked at 400 MHz."""
+def triplet_run(corner, workdir, coarse, fine, trim, offsets=(-1, 0, 1), name="match_triplet", slave=True):
+    """Copies A and B in series and copy S at fine-1, fine and fine+1, clocked at 400 MHz.
+
+    Without the slave the deck holds the master copies alone, for a bench
+    that needs the lock code and no slave delay.
+    """
     codes = [(coarse, fine + offset, trim) for offset in offsets]
     changes, measured, stop = triplet_plan(codes)
     clock = line_deck.square_points(0.2, PERIOD_NS, len(codes) * CYCLES)
     vdd = f"{corner.vdd:g}"
-    body = "\n".join([
+    lines = [
         line_deck.supplies(),
         code_sources(changes),
         line_deck.driver("rxck", "a_in", clock),
-        line_deck.driver("rxdqs", "s_in", clock),
         line_deck.copy_instance("copy_a", "a_in", "b_in"),
         line_deck.copy_instance("copy_b", "b_in", "b_out"),
-        line_deck.copy_instance("copy_s", "s_in", "s_out"),
 
-        # Pin copies on the receiver outputs and on copy A, as in dll_analog
+        # Pin copies on the receiver output and on copy A, as in dll_analog
         line_deck.pin_load("a_in", "a_in"),
-        line_deck.pin_load("s_in", "s_in"),
         line_deck.pin_load("a", "b_in"),
 
-        # Copy B into the detector, held in precharge, and copy S into out_buf
+        # Copy B into the detector, held in precharge
         "Xload_mo b_out VDD VSS bus_load",
         "Xbbpd b_out VSS VDD pd_late VDD VSS bbpd",
-        "Xload_s s_out VDD VSS bus_load",
-        "Xout_buf s_out dqs_dly VDD VSS out_buf",
-        f"XCload dqs_dly VSS {STROBE_LOAD}",
+    ]
+    columns = ["a_in", "b_out"]
+    nodeset = f".nodeset v(a_in)=0 v(b_in)={vdd} v(b_out)=0"
+    if slave:
+        lines += [
+            # Copy S behind its own receiver, into out_buf
+            line_deck.driver("rxdqs", "s_in", clock),
+            line_deck.copy_instance("copy_s", "s_in", "s_out"),
+            line_deck.pin_load("s_in", "s_in"),
+            "Xload_s s_out VDD VSS bus_load",
+            "Xout_buf s_out dqs_dly VDD VSS out_buf",
+            f"XCload dqs_dly VSS {STROBE_LOAD}",
+        ]
+        columns += ["s_in", "s_out"]
+        nodeset += f" v(s_in)=0 v(s_out)={vdd}"
 
-        # Idle levels of the copy pins, which the ff operating point of the
-        # line bench needed
-        f".nodeset v(a_in)=0 v(b_in)={vdd} v(b_out)=0 v(s_in)=0 v(s_out)={vdd}",
-    ])
+    # Idle levels of the copy pins, which the ff operating point of the line
+    # bench needed
+    lines.append(nodeset)
+
     table = f"{name}.txt"
-    vectors = ["v(a_in)", "v(b_out)", "v(s_in)", "v(s_out)"]
-    control = line_deck.transient(stop, table, vectors)
-    deck = Deck("match bench, master and slave copies", corner, body, control,
+    control = line_deck.transient(stop, table, [f"v({column})" for column in columns])
+    deck = Deck("match bench, master and slave copies", corner, "\n".join(lines), control,
                 hierarchy=hierarchy(corner), options=OPTIONS)
     run_deck(deck, name, workdir)
 
-    wave = read_table(Path(workdir) / table, ["a_in", "b_out", "s_in", "s_out"])
+    wave = read_table(Path(workdir) / table, columns)
     windows = [(cycles[0] * 1e3, (cycles[-1] + PERIOD_NS) * 1e3) for cycles in measured]
-    results = code_delays(wave["time"] * 1e12, wave, corner.vdd / 2, windows, CYCLES - 1)
+    paths = PATHS if slave else ("master_rise",)
+    results = code_delays(wave["time"] * 1e12, wave, corner.vdd / 2, windows, CYCLES - 1, paths)
     for (coarse, fine, trim), entry in zip(codes, results):
         entry.update(coarse=coarse, fine=fine, trim=trim)
     return results
@@ -234,20 +247,28 @@ def _edges_in(times, low, high):
     return times[(times >= low) & (times < high)]
 
 
-def code_delays(time, wave, level, windows, count):
-    """Master and slave delays in each (low, high) window of CK edges (ps).
+# Start and end of each measured path. The master keeps the edge through
+# copies A and B, and copy S inverts, so the slave rising delay ends on a
+# falling s_out edge.
+PATH_EDGES = {
+    "master_rise": ("a_in", "rise", "b_out", "rise"),
+    "slave_rise": ("s_in", "rise", "s_out", "fall"),
+    "slave_fall": ("s_in", "fall", "s_out", "rise"),
+}
+PATHS = tuple(PATH_EDGES)
 
-    The master keeps the edge through copies A and B, and copy S inverts,
-    so the slave rising delay ends on a falling s_out edge. Each window
-    must hold exactly count rising and falling input edges, each answered
-    within a period.
+
+def code_delays(time, wave, level, windows, count, keys=PATHS):
+    """Delays of the given paths in each (low, high) window of CK edges (ps).
+
+    Each window must hold exactly count input edges of each path, each
+    answered within a period.
     """
     limit = PERIOD_NS * 1e3
-    paths = {
-        "master_rise": ("a_in", "rise", "b_out", "rise"),
-        "slave_rise": ("s_in", "rise", "s_out", "fall"),
-        "slave_fall": ("s_in", "fall", "s_out", "rise"),
-    }
+    unknown = set(keys) - set(PATH_EDGES)
+    if unknown or not keys:
+        raise MeasurementError(f"unknown or no paths: {sorted(unknown)}")
+    paths = {key: PATH_EDGES[key] for key in keys}
     edges = {}
     for start, start_edge, end, end_edge in paths.values():
         for node, edge in ((start, start_edge), (end, end_edge)):

@@ -68,6 +68,23 @@ def test_code_delays_slave_edges_follow_the_input_edge():
     assert entry["slave_fall"] == pytest.approx(600.0, abs=0.05)
 
 
+def test_code_delays_of_the_master_alone():
+    time, wave, rises = waves(1262.0, 1240.0, 633.0, 620.0)
+    del wave["s_in"], wave["s_out"]
+    results = code_delays(time, wave, LEVEL, windows(rises), 2, ("master_rise",))
+    assert [sorted(entry) for entry in results] == [["master_rise"], ["master_rise"]]
+    assert results[0]["master_rise"] == pytest.approx(1262.0, abs=0.05)
+    with pytest.raises(MeasurementError):
+        code_delays(time, wave, LEVEL, windows(rises), 2)
+
+
+@pytest.mark.parametrize("keys", [(), ("master_fall",)])
+def test_code_delays_unknown_or_no_path_fails(keys):
+    time, wave, rises = waves(1250.0, 1250.0, 630.0, 630.0)
+    with pytest.raises(MeasurementError):
+        code_delays(time, wave, LEVEL, windows(rises), 2, keys)
+
+
 def test_code_delays_missing_output_edge_fails():
     time, wave, rises = waves(1250.0, 1250.0, 630.0, 630.0, drop=[rises_at(3) + PERIOD / 2 + 630.0])
     with pytest.raises(MeasurementError):

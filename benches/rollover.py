@@ -173,7 +173,7 @@ def idle_run(corner, workdir):
     control = "\n".join([
         "save v(s_in) v(s_out)",
         "set numdgt=12",
-        f"tran 1n {IDLE_STOP:.3f}n 0 1n",
+        f"tran 1n {IDLE_STOP:.3f}n 0 10n",
         f"wrdata {table} v(s_in) v(s_out)",
     ])
     deck = Deck("rollover bench, copy S after a long idle", corner, body, control, hierarchy=hierarchy(corner))

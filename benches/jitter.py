@@ -124,35 +124,56 @@ def switching_instants(wave, stages, start_ps, rising, vdd):
 
 # --------------------------------------------------------------- noise ----
 
-def noise_run(corner, workdir, probe, code, edge, index, instant, levels):
-    node = instant["node"]
-    name = f"jitter_noise_{edge}_{index:02d}_{node}"
-    table = f"{name}.txt"
+def noise_runs(corner, workdir, probe, code, edge, tasks):
+    """Noise of each switching node of one strobe edge, every run in one ngspice session.
+
+    The runs differ only in the held levels and in the node left free, so
+    one deck holds every node through an inductor and alters both between
+    runs. Each node's own deck would read the cells again for every run.
+    """
+    if not tasks:
+        raise MeasurementError(f"no switching instants at the {edge} edge")
+    first_levels = tasks[0][2]
+    runs = []
+    for index, instant, levels in tasks:
+        if set(levels) != set(first_levels):
+            raise MeasurementError("the switching instants of one edge hold different nodes")
+        node = instant["node"]
+        runs.append((node, f"jitter_noise_{edge}_{index:02d}_{node}.txt", levels, {node, *COMPANIONS}))
+
+    name = f"jitter_noise_{edge}"
     body = "\n".join([
-        path_deck(corner, probe, code, {key: levels[key] for key in SOURCES}),
-        jitter_deck.hold_sources(levels, free={node, *COMPANIONS}),
+        path_deck(corner, probe, code, {key: first_levels[key] for key in SOURCES}),
+        jitter_deck.switched_holds(first_levels),
     ])
-    deck = Deck(f"jitter bench, noise of {node} at the {edge} strobe edge", corner, body,
-                jitter_deck.noise_control(node, table), hierarchy=[], options=OPTIONS)
+    deck = Deck(f"jitter bench, noise of each switching node at the {edge} strobe edge", corner, body,
+                jitter_deck.noise_batch_control(runs), hierarchy=[], options=OPTIONS)
     if "klu" in deck.text().lower():
         raise SimulationError(f"{name}: KLU breaks .noise, and the deck asks for it")
     log = run_deck(deck, name, workdir)
+    try:
+        parts = jitter_deck.split_batch_log(log, len(runs))
+    except ValueError as error:
+        raise MeasurementError(f"{name}: {error}") from error
 
-    freq, density = jitter.read_noise_spectrum(Path(workdir) / table, BAND_LOW_HZ, FOLD_HIGH_HZ)
-    total, generators = jitter.generator_totals(log)
-    slew = instant["slew_v_per_s"]
-    band = jitter.timing_variance(freq, density, slew, BAND_LOW_HZ, BAND_HIGH_HZ)
-    folded = jitter.timing_variance(freq, density, slew, BAND_HIGH_HZ, FOLD_HIGH_HZ)
+    results = []
+    for (index, instant, _), (_, table, _, _), part in zip(tasks, runs, parts):
+        freq, density = jitter.read_noise_spectrum(Path(workdir) / table, BAND_LOW_HZ, FOLD_HIGH_HZ)
+        total, generators = jitter.generator_totals(part)
+        slew = instant["slew_v_per_s"]
+        band = jitter.timing_variance(freq, density, slew, BAND_LOW_HZ, BAND_HIGH_HZ)
+        folded = jitter.timing_variance(freq, density, slew, BAND_HIGH_HZ, FOLD_HIGH_HZ)
 
-    # Share of each cell and kind, from the generators' totals over the analysis range
-    shares = {}
-    for generator, volts in generators.items():
-        instance, kind = jitter.split_generator(generator)
-        cell = CELL_OF_INSTANCE.get(instance, "code drivers" if instance.startswith("xdrv") else instance)
-        key = f"{cell}|{kind}"
-        shares[key] = shares.get(key, 0.0) + (volts / total) ** 2
-    return instant | {"band_s2": band, "folded_s2": folded, "shares": shares,
-                      "density_at_1mhz": float(np.interp(6.0, np.log10(freq), density))}
+        # Share of each cell and kind, from the generators' totals over the analysis range
+        shares = {}
+        for generator, volts in generators.items():
+            instance, kind = jitter.split_generator(generator)
+            cell = CELL_OF_INSTANCE.get(instance, "code drivers" if instance.startswith("xdrv") else instance)
+            key = f"{cell}|{kind}"
+            shares[key] = shares.get(key, 0.0) + (volts / total) ** 2
+        results.append(instant | {"band_s2": band, "folded_s2": folded, "shares": shares,
+                                  "density_at_1mhz": float(np.interp(6.0, np.log10(freq), density))})
+    return results
 
 
 def edge_figures(results):
@@ -227,18 +248,18 @@ def run(corner, workdir, code_text=None):
     run_deck(deck, "jitter_path", workdir)
     wave = read_table(workdir / table, nodes)
 
-    tasks = []
+    tasks = {}
     for edge, start_ns in jitter_deck.measured_edges_ns().items():
         instants = switching_instants(wave, stages, start_ns * 1e3, edge == "rise", corner.vdd)
-        for index, instant in enumerate(instants):
-            levels = jitter_deck.levels_at(wave, instant["time_ps"], nodes)
-            tasks.append((edge, index, instant, levels))
+        tasks[edge] = [(index, instant, jitter_deck.levels_at(wave, instant["time_ps"], nodes))
+                       for index, instant in enumerate(instants)]
     with ThreadPoolExecutor(max_workers=parallel_runs()) as pool:
-        done = list(pool.map(lambda task: noise_run(corner, workdir, probe, code, *task), tasks))
+        done = dict(zip(tasks, pool.map(lambda edge: noise_runs(corner, workdir, probe, code, edge, tasks[edge]),
+                                        tasks)))
 
     summary = {"corner": corner.name, "code": code, "master_ps": chosen["master_rise"], "edges": {}}
     for edge in ("rise", "fall"):
-        results = [entry for (task_edge, *_), entry in zip(tasks, done) if task_edge == edge]
+        results = done[edge]
         band, total = edge_figures(results)
         summary["edges"][edge] = {"band_ps": band, "rms_ps": total, "stages": results,
                                   "by_cell": breakdown(results)}

@@ -28,6 +28,10 @@ STROBE_LOAD = "cap_cmim w=11.5u l=11.5u"
 # pins the bias and is an open circuit from 10 kHz up.
 HOLD_HENRY = 1e9
 
+# Every other node is held through this one, a short up to 100 GHz (0.6 mohm),
+# so that one deck can free any node by an alter between noise runs
+SHORT_HENRY = 1e-15
+
 NOISE_START_HZ = 1e4
 NOISE_STOP_HZ = 1e11
 NOISE_POINTS_PER_DECADE = 10
@@ -137,6 +141,7 @@ def path_stages(coarse):
 COMPANIONS = ["rx_ampb"]
 
 SOURCES = ["dqs_sp", "dqs_sn"]
+SOURCE_INSTANCES = {"dqs_sp": "vdqsp", "dqs_sn": "vdqsn"}
 
 
 # -------------------------------------------------------------- stimulus ----
@@ -227,19 +232,62 @@ def hold_sources(levels, free):
     return "\n".join(lines)
 
 
-def noise_control(node, table):
-    """Noise at node referred to the strobe source, with every generator's share.
+def switched_holds(nodes):
+    """A DC source behind an inductor on every node, for noise runs that alter both."""
+    lines = []
+    for node in nodes:
+        if node in SOURCES:
+            continue
+        lines.append(f"Lhold_{node} {node} hold_{node} {SHORT_HENRY:g}")
+        lines.append(f"Vhold_{node} hold_{node} VSS DC 0")
+    return "\n".join(lines)
 
-    noise2 holds each generator's output noise integrated over the analysis
-    range, printed to the log for the breakdown.
+
+def noise_batch_control(runs):
+    """One noise run after another in one ngspice session.
+
+    Each run is (node, table, levels, free): the noise output node, its
+    wrdata table, the level of every held node and source, and the nodes
+    held through HOLD_HENRY. ngspice names the plots of run k noise(2k+1)
+    and noise(2k+2), and a marker line ahead of each run's totals lets the
+    log be split.
     """
-    return "\n".join([
-        f"noise v({node}) Vdqsp dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g} 1",
-        "setplot noise1",
-        f"wrdata {table} onoise_spectrum",
-        "setplot noise2",
-        "print all",
-    ])
+    lines = []
+    for index, (node, table, levels, free) in enumerate(runs):
+        for name, volts in levels.items():
+            if name in SOURCES:
+                lines.append(f"alter {SOURCE_INSTANCES[name]} dc = {volts:.6g}")
+            else:
+                lines.append(f"alter vhold_{name} dc = {volts:.6g}")
+                lines.append(f"alter lhold_{name} = {HOLD_HENRY if name in free else SHORT_HENRY:g}")
+        lines += [
+            f"noise v({node}) Vdqsp dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g} 1",
+            f"setplot noise{2 * index + 1}",
+            f"wrdata {table} onoise_spectrum",
+            f"setplot noise{2 * index + 2}",
+            f"echo {batch_marker(index)}",
+            "print all",
+        ]
+    return "\n".join(lines)
+
+
+def batch_marker(index):
+    return f"noise_run_{index:03d}_totals"
+
+
+def split_batch_log(log_text, count):
+    """The log text of each run of a batch, from its marker to the next."""
+    starts = []
+    for index in range(count):
+        marker = batch_marker(index)
+        found = [match.start() for match in re.finditer(rf"^{marker}\s*$", log_text, re.MULTILINE)]
+        if len(found) != 1:
+            raise ValueError(f"marker {marker} appears {len(found)} times in the log")
+        starts.append(found[0])
+    if starts != sorted(starts):
+        raise ValueError("the runs of the batch are out of order in the log")
+    ends = starts[1:] + [len(log_text)]
+    return [log_text[start:end] for start, end in zip(starts, ends)]
 
 
 def levels_at(wave, time_ps, nodes):

@@ -234,6 +234,46 @@ def test_path_at_coarse_two():
     assert len(nodes) % 2 == 0
 
 
+# ---------------------------------------------------------------- batch ----
+
+def test_switched_holds_short_every_node_but_the_sources():
+    text = jitter_deck.switched_holds(["rx_amp", "dqs_sp", "s_out", "dqs_sn"])
+    assert text.splitlines() == ["Lhold_rx_amp rx_amp hold_rx_amp 1e-15", "Vhold_rx_amp hold_rx_amp VSS DC 0",
+                                 "Lhold_s_out s_out hold_s_out 1e-15", "Vhold_s_out hold_s_out VSS DC 0"]
+
+
+def test_batch_frees_only_its_own_nodes():
+    runs = [("rx_amp", "a.txt", {"dqs_sp": 0.9, "rx_amp": 0.7, "s_out": 1.2}, {"rx_amp"}),
+            ("s_out", "b.txt", {"dqs_sp": 0.3, "rx_amp": 0.1, "s_out": 0.6}, {"s_out"})]
+    lines = jitter_deck.noise_batch_control(runs).splitlines()
+    second = lines.index("alter vdqsp dc = 0.3")
+    first, later = lines[:second], lines[second:]
+    assert "alter lhold_rx_amp = 1e+09" in first and "alter lhold_s_out = 1e-15" in first
+    assert "alter lhold_rx_amp = 1e-15" in later and "alter lhold_s_out = 1e+09" in later
+    assert "alter vhold_s_out dc = 0.6" in later
+    assert [line for line in lines if line.startswith("noise ")][1].startswith("noise v(s_out) Vdqsp dec 10")
+    assert "setplot noise3" in later and "wrdata b.txt onoise_spectrum" in later and "setplot noise4" in later
+    assert later.index("setplot noise3") < later.index("wrdata b.txt onoise_spectrum") < later.index("setplot noise4")
+
+
+def test_batch_log_splits_at_the_markers():
+    log = "\n".join(["header", jitter_deck.batch_marker(0), "onoise_total = 1", jitter_deck.batch_marker(1),
+                      "onoise_total = 2", ""])
+    first, second = jitter_deck.split_batch_log(log, 2)
+    assert "onoise_total = 1" in first and "onoise_total = 2" not in first
+    assert "onoise_total = 2" in second
+
+
+def test_batch_log_with_a_missing_or_repeated_marker_fails():
+    marker = jitter_deck.batch_marker
+    with pytest.raises(ValueError):
+        jitter_deck.split_batch_log(f"{marker(0)}\n", 2)
+    with pytest.raises(ValueError):
+        jitter_deck.split_batch_log(f"{marker(0)}\n{marker(0)}\n{marker(1)}\n", 2)
+    with pytest.raises(ValueError):
+        jitter_deck.split_batch_log(f"{marker(1)}\n{marker(0)}\n", 2)
+
+
 # ---------------------------------------------------------------- check ----
 
 RAW = """Title: * check

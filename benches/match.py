@@ -192,39 +192,38 @@ def triplet_run(corner, workdir, coarse, fine, trim, offsets=(-1, 0, 1), name="m
     changes, measured, stop = triplet_plan(codes)
     clock = line_deck.square_points(0.2, PERIOD_NS, len(codes) * CYCLES)
     vdd = f"{corner.vdd:g}"
+
+    # Copy S with its receiver and loads comes only with the slave, in the
+    # order of the original three-copy deck
+    def with_slave(*items):
+        return list(items) if slave else []
+
     lines = [
         line_deck.supplies(),
         code_sources(changes),
         line_deck.driver("rxck", "a_in", clock),
+        *with_slave(line_deck.driver("rxdqs", "s_in", clock)),
         line_deck.copy_instance("copy_a", "a_in", "b_in"),
         line_deck.copy_instance("copy_b", "b_in", "b_out"),
+        *with_slave(line_deck.copy_instance("copy_s", "s_in", "s_out")),
 
-        # Pin copies on the receiver output and on copy A, as in dll_analog
+        # Pin copies on the receiver outputs and on copy A, as in dll_analog
         line_deck.pin_load("a_in", "a_in"),
+        *with_slave(line_deck.pin_load("s_in", "s_in")),
         line_deck.pin_load("a", "b_in"),
 
-        # Copy B into the detector, held in precharge
+        # Copy B into the detector, held in precharge, and copy S into out_buf
         "Xload_mo b_out VDD VSS bus_load",
         "Xbbpd b_out VSS VDD pd_late VDD VSS bbpd",
-    ]
-    columns = ["a_in", "b_out"]
-    nodeset = f".nodeset v(a_in)=0 v(b_in)={vdd} v(b_out)=0"
-    if slave:
-        lines += [
-            # Copy S behind its own receiver, into out_buf
-            line_deck.driver("rxdqs", "s_in", clock),
-            line_deck.copy_instance("copy_s", "s_in", "s_out"),
-            line_deck.pin_load("s_in", "s_in"),
-            "Xload_s s_out VDD VSS bus_load",
-            "Xout_buf s_out dqs_dly VDD VSS out_buf",
-            f"XCload dqs_dly VSS {STROBE_LOAD}",
-        ]
-        columns += ["s_in", "s_out"]
-        nodeset += f" v(s_in)=0 v(s_out)={vdd}"
+        *with_slave("Xload_s s_out VDD VSS bus_load",
+                    "Xout_buf s_out dqs_dly VDD VSS out_buf",
+                    f"XCload dqs_dly VSS {STROBE_LOAD}"),
 
-    # Idle levels of the copy pins, which the ff operating point of the line
-    # bench needed
-    lines.append(nodeset)
+        # Idle levels of the copy pins, which the ff operating point of the
+        # line bench needed
+        f".nodeset v(a_in)=0 v(b_in)={vdd} v(b_out)=0" + (f" v(s_in)=0 v(s_out)={vdd}" if slave else ""),
+    ]
+    columns = ["a_in", "b_out"] + with_slave("s_in", "s_out")
 
     table = f"{name}.txt"
     control = line_deck.transient(stop, table, [f"v({column})" for column in columns])

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 sys.path.insert(0, str(ROOT))
 
-from benchlib import cpu_minutes  # noqa: E402
+from benchlib import cpu_minutes, parallel_runs  # noqa: E402
 
 CORNERS = ("slow", "fast")
 LIBERTY = {
@@ -166,8 +166,13 @@ def run(command, log, minutes, environment=None):
 
 
 def openroad(script, log, environment):
-    return run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "2", str(FLOW / script)],
+    return run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", str(flow_cores()), str(FLOW / script)],
                log, REPORT_MINUTES, environment)
+
+
+def flow_cores():
+    """Threads for the flow and OpenROAD, within the one core signoff gives a bench."""
+    return min(parallel_runs(), 2)
 
 
 def activity(work, results, platform):
@@ -216,7 +221,8 @@ def main():
     logs = work / "logs" / "ihp-sg13g2" / "dll_ctrl" / "base"
 
     try:
-        run([str(FLOW / "run.sh"), str(work)], work.parent / "flow_run.log", FLOW_MINUTES)
+        run([str(FLOW / "run.sh"), str(work)], work.parent / "flow_run.log", FLOW_MINUTES,
+            {"FLOW_CORES": str(flow_cores())})
 
         # Each corner alone, with the SDC's derate
         setup, hold = {}, {}

@@ -17,7 +17,7 @@ cd "$work"
 make -f "$FLOW_HOME/Makefile" --no-print-directory \
     DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" \
-    NUM_CORES=2 \
+    NUM_CORES="${FLOW_CORES:-2}" \
     finish > "$work/flow.log" 2>&1 || {
     echo "flow failed, see $work/flow.log" >&2
     tail -20 "$work/flow.log" >&2

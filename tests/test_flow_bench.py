@@ -149,3 +149,10 @@ def test_sdf_errors_found():
            "SDF ERROR: dll_ctrl_icarus.sdf:9: Chosen value not defined.\n")
     assert flow.sdf_errors(log) == ["SDF ERROR: dll_ctrl_icarus.sdf:9: Chosen value not defined."]
     assert flow.sdf_errors("activity run ended in lock\n") == []
+
+
+def test_flow_threads_within_the_bench_core(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert flow.flow_cores() == 1
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert 1 <= flow.flow_cores() <= 2

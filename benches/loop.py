@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benchlib import bench_corner, emit, read_table, run_deck
+from benchlib import bench_corner, cpu_minutes, emit, parallel_runs, read_table, run_deck
 from benchlib.spice import SimulationError, measures
 from benches import bbpd, line, loop_fit
 from benches.loop_deck import COPY_INVERTS, EDGE_NODES, MAX_STEP_PS, OPTIONS, TRACK_START, Schedule, code_nodes, deck
@@ -22,7 +22,7 @@ from measure.quarter import quarter_error
 from measure.settling import from_start, settle_cycles, settle_mismatch_pct
 from measure.wander import worst_wander_pp
 from model import loop as model_loop
-from model.table import Code, CopyTable, TableError
+from model.table import TRIMS, Code, CopyTable, MissingTrim, TableError
 
 PERIOD_PS = 1e6 / 533
 
@@ -38,57 +38,84 @@ READS_FROM = 23
 
 SAMPLE_AFTER_EDGE_PS = 1000.0
 
+# dll_ctrl searches coarse and fine at trim 01, so every run from reset reads it
+RESET_TRIM = "01"
+
 # ----------------------------------------------------------------------------
 # Blocks and model
 # ----------------------------------------------------------------------------
 
-def measure_blocks(corner, workdir, all_trims=False):
-    """Copy table, detector offset and, with all_trims, the trims the reduced table leaves out.
+def measure_blocks(corner, workdir, trims=None):
+    """Copy table of the given trims, the line bench's reduced table by default, and the detector offset.
 
-    The three block runs are independent, so they go side by side, two
-    ngspice processes for each table and one for the detector chain.
+    The two go side by side when parallel_runs() allows it.
     """
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        table = pool.submit(line.copy_table, corner, workdir / "line", reduced=True, jobs=2)
-        offset = pool.submit(bbpd.detector_offset, corner, workdir / "bbpd")
-        extra = None
-        if all_trims:
-            missing = tuple(trim for trim in line.TRIMS if trim not in line.REDUCED_TRIMS)
-            extra = pool.submit(line.copy_table, corner, workdir / "line_trims", reduced=True, trims=missing, jobs=2)
-        table, offset = table.result(), offset.result()
-        extra = extra.result() if extra else None
+    jobs = parallel_runs()
+    if jobs > 1:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            table = pool.submit(line.copy_table, corner, workdir / "line", reduced=True, trims=trims,
+                                jobs=min(jobs - 1, 2))
+            offset = pool.submit(bbpd.detector_offset, corner, workdir / "bbpd")
+            table, offset = table.result(), offset.result()
+    else:
+        table = line.copy_table(corner, workdir / "line", reduced=True, trims=trims, jobs=1)
+        offset = bbpd.detector_offset(corner, workdir / "bbpd")
     (workdir / "copy_table.json").write_text(json.dumps(table, indent=1))
-    return CopyTable(table), offset, extra
+    return CopyTable(table), offset
+
+
+def with_trims(run, table, corner, workdir, extra=None):
+    """run(table), measuring each trim it reads that the table lacks and running it again.
+
+    The model reads a trim only where dll_ctrl sets it, so a run that never
+    reads a trim gives the same result without it. Trims come from extra, a
+    table measured beforehand, or else from the line bench. Returns the
+    result and the table that gave it.
+    """
+    for _ in range(len(TRIMS) + 1):
+        try:
+            return run(table), table
+        except MissingTrim as missing:
+            trim = missing.trim
+            if trim in table.trims:
+                raise
+            if extra is None or trim not in extra["fine"]:
+                extra = line.copy_table(corner, workdir / "line_trims", reduced=True, trims=(trim,))
+            data = table.data
+            for part in ("coarse", "fine"):
+                data[part][trim] = extra[part][trim]
+            table = CopyTable(data)
+    raise model_loop.LoopError("the model kept asking for trims after every trim was measured")
 
 
 def model_figures(table, offset, workdir, corner=None, extra=None):
     """Model figures: settling, and with a corner the lock from reset and the cold start.
 
-    The trim needs all four settings. Trims missing from the table come from
-    extra, a table of them already measured, or else from the line bench here.
+    Without a corner the settling runs at the trim the table's rows put
+    nearest one coarse step. With one, the cold start and the lock from reset
+    run first, with each trim they read measured on the line bench, and the
+    settling runs at the trim that the cold start keeps.
     """
-    worst, runs = model_loop.settle_from_two_coarse_steps(table, offset, workdir=workdir / "settle")
+    figures = {}
+    trim = None
+    if corner is not None:
+        (cold, trajectory), table = with_trims(
+            lambda copies: model_loop.cold_start(copies, offset, workdir=workdir / "cold"),
+            table, corner, workdir, extra)
+        trajectory.save(workdir / "model_cold_start_533.json")
+        trim = int(trajectory.trim_m[-1])
+
+        (lock, trajectory), table = with_trims(
+            lambda copies: model_loop.lock_time_us(copies, offset, workdir=workdir / "lock"),
+            table, corner, workdir, extra)
+        trajectory.save(workdir / "model_lock_400.json")
+        (workdir / "copy_table_trims.json").write_text(json.dumps(table.data, indent=1))
+        figures.update(lock_time_us=lock, cold_start_533_trimmed=cold)
+
+    worst, runs = model_loop.settle_from_two_coarse_steps(table, offset, workdir=workdir / "settle", trim=trim)
     for name, trajectory in runs.items():
         trajectory.save(workdir / f"model_settle_{name}.json")
-    figures = {"settle_cycles": worst}
-    if corner is None:
-        return figures
-
-    missing = tuple(trim for trim in ("00", "01", "10", "11") if trim not in table.trims)
-    if missing:
-        if extra is None or any(trim not in extra["fine"] for trim in missing):
-            extra = line.copy_table(corner, workdir / "line_trims", reduced=True, trims=missing)
-        data = table.data
-        for part in ("coarse", "fine"):
-            data[part].update({trim: extra[part][trim] for trim in missing})
-        table = CopyTable(data)
-        (workdir / "copy_table_four_trims.json").write_text(json.dumps(table.data, indent=1))
-
-    figures["lock_time_us"], trajectory = model_loop.lock_time_us(table, offset, workdir=workdir / "lock")
-    trajectory.save(workdir / "model_lock_400.json")
-    figures["cold_start_533_trimmed"], trajectory = model_loop.cold_start(table, offset, workdir=workdir / "cold")
-    trajectory.save(workdir / "model_cold_start_533.json")
-    return figures
+    return {"settle_cycles": worst} | figures
 
 
 # ----------------------------------------------------------------------------
@@ -222,12 +249,15 @@ def main():
 
     try:
         model_mode = arguments.mode == "model"
-        table, offset, extra = measure_blocks(corner, workdir, all_trims=model_mode)
-        model_rows = model_figures(table, offset, workdir, corner if model_mode else None, extra)
+        table, offset = measure_blocks(corner, workdir, trims=(RESET_TRIM,) if model_mode else None)
+        blocks_cpu = cpu_minutes()
+        model_rows = model_figures(table, offset, workdir, corner if model_mode else None)
         if arguments.mode == "model":
             for name, value in model_rows.items():
                 emit(name, value)
             emit("detector_offset_ps", offset)
+            emit("cpu_minutes", cpu_minutes())
+            emit("blocks_cpu_minutes", blocks_cpu)
             return 0
 
         began = _cpu()

@@ -10,7 +10,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from model.edge import CK_PER_UPDATE, Codes, EdgeModel
-from model.table import Code, CopyTable
+from model.table import Code, CopyTable, MissingTrim
 from model.trajectory import Trajectory
 
 # ----------------------------------------------------------------------------
@@ -160,5 +160,11 @@ async def loop(dut):
     update_ps = 2 * round(CK_PER_UPDATE * config["period_ps"] / 2)
     await reset(dut, update_ps)
     steps = {int(sample): period for sample, period in config["period_steps"].items()}
-    await close_loop(dut, model, config["cycles"], trajectory, config["rd_hold"], start_code, steps)
+
+    # A trim the table lacks is named for the bench to measure, and the run still fails
+    try:
+        await close_loop(dut, model, config["cycles"], trajectory, config["rd_hold"], start_code, steps)
+    except MissingTrim as missing:
+        Path(config["missing_trim"]).write_text(missing.trim)
+        raise
     trajectory.save(config["output"])

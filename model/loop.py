@@ -10,7 +10,7 @@ from pathlib import Path
 from cocotb_tools.check_results import get_results
 from cocotb_tools.runner import get_runner
 
-from model.table import COARSE_CODES, FINE_CODES, Code, CopyTable
+from model.table import COARSE_CODES, FINE_CODES, Code, CopyTable, MissingTrim
 from model.trajectory import Trajectory
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,7 +69,9 @@ def run(table, offset_ps, period_ps, start_code, cycles, rd_hold=None, noise_ps=
     workdir = _fresh(workdir, "run")
     workdir.mkdir(parents=True, exist_ok=True)
     output = workdir / "trajectory.json"
-    output.unlink(missing_ok=True)
+    missing = workdir / "missing_trim.txt"
+    for stale in (output, missing):
+        stale.unlink(missing_ok=True)
     config = workdir / "config.json"
     config.write_text(json.dumps({
         "table": _table_data(table),
@@ -82,6 +84,7 @@ def run(table, offset_ps, period_ps, start_code, cycles, rd_hold=None, noise_ps=
         "seed": int(seed),
         "period_steps": {str(int(sample)): float(period) for sample, period in (period_steps or {}).items()},
         "output": str(output),
+        "missing_trim": str(missing),
     }))
 
     # Simulator run with its own log, so figures on stdout stay clean
@@ -90,15 +93,20 @@ def run(table, offset_ps, period_ps, start_code, cycles, rd_hold=None, noise_ps=
     # The runner hands sys.path to the simulator as its PYTHONPATH, so the
     # project root goes in front for the run and comes out again after it.
     sys.path.insert(0, str(ROOT))
+    failure = None
     try:
         results = runner.test(test_module="model.cocotb_loop", hdl_toplevel="dll_ctrl",
                               test_dir=workdir, results_xml=str(workdir / "results.xml"), seed=seed,
                               extra_env={"MODEL_LOOP_CONFIG": str(config)}, log_file=workdir / "sim.log")
         tests, failed = get_results(Path(results))
     except (SystemExit, RuntimeError) as error:
-        raise LoopError(f"the cocotb run failed, see {workdir / 'sim.log'}") from error
+        failure = error
     finally:
         sys.path.remove(str(ROOT))
+    if missing.exists():
+        raise MissingTrim(missing.read_text().strip())
+    if failure is not None:
+        raise LoopError(f"the cocotb run failed, see {workdir / 'sim.log'}") from failure
     if tests != 1 or failed:
         raise LoopError(f"the cocotb run failed ({failed} of {tests}), see {workdir / 'sim.log'}")
     if not output.exists():
@@ -134,17 +142,17 @@ LOCK_PERIOD_PS = 1e6 / 400
 COLD_START_PERIOD_PS = 1e6 / 533
 
 
-def settle_from_two_coarse_steps(table, offset_ps, cycles=200, workdir=None):
+def settle_from_two_coarse_steps(table, offset_ps, cycles=200, workdir=None, trim=None):
     """Worse settling of a start two coarse steps late and one two coarse steps early.
 
     Returns the update cycles and both trajectories. Near an end of the range
     the start is clamped to the last code, and position[0] of its trajectory
-    shows the step that was run.
+    shows the step that was run. Without a trim, step_response picks it.
     """
     workdir = _fresh(workdir, "settle")
     runs = {}
     for name, steps in (("late", 32), ("early", -32)):
-        runs[name] = step_response(table, offset_ps, SETTLE_PERIOD_PS, steps, cycles,
+        runs[name] = step_response(table, offset_ps, SETTLE_PERIOD_PS, steps, cycles, trim=trim,
                                    workdir=workdir / name)
     return max(result[1] for result in runs.values()), {name: result[0] for name, result in runs.items()}
 

@@ -19,6 +19,14 @@ class TableError(ValueError):
     pass
 
 
+class MissingTrim(TableError):
+    """A code asked for a trim that the table does not hold."""
+
+    def __init__(self, trim):
+        super().__init__(f"copy table has no trim {trim}")
+        self.trim = trim
+
+
 @dataclass(frozen=True)
 class Code:
     coarse: int
@@ -138,7 +146,7 @@ class CopyTable:
             raise TableError(f"edge must be rise or fall, not {edge!r}")
         key = (code.trim_key, edge)
         if code.trim_key not in self.trims:
-            raise TableError(f"copy table has no trim {code.trim_key}")
+            raise MissingTrim(code.trim_key)
         return float(self.coarse[key][code.coarse] + self.fine[key][code.fine] - self.fine[key][0])
 
     def copy_sum(self, code_a, code_b=None):
@@ -160,7 +168,7 @@ class CopyTable:
 
     def _rows(self, rows, trim, edge):
         if f"{trim:02b}" not in self.trims:
-            raise TableError(f"copy table has no trim {trim:02b}")
+            raise MissingTrim(f"{trim:02b}")
         return rows[f"{trim:02b}", edge]
 
     def fine_step(self, trim, edge="rise"):

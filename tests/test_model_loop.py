@@ -9,7 +9,7 @@ import pytest
 
 import model.loop
 from model.loop import LoopError, cold_start, lock_time_us, run, start_code_from_lock, step_response
-from model.table import Code, scaled_fine
+from model.table import Code, MissingTrim, scaled_fine
 from model.tracking import Tracker
 
 CASE = Path(__file__).parent / "cases" / "copy_table_tt.json"
@@ -128,6 +128,25 @@ def test_cold_start_533(tmp_path):
     assert trajectory.trim_fail[-1] == 0
     assert set(trajectory.position[-12:]) <= {37, 38}
     assert trajectory.trim_m[-1] == 1
+
+
+def test_run_names_the_trim_it_lacks(tmp_path):
+    # The trim walk reads trim 00 after trim 01 on this table
+    data = json.loads(CASE.read_text())
+    for trim in ("00", "10", "11"):
+        del data["coarse"][trim]
+        del data["fine"][trim]
+    with pytest.raises(MissingTrim) as missing:
+        cold_start(data, 0.0, workdir=tmp_path)
+    assert missing.value.trim == "00"
+
+    # A table with that trim runs through, and a stale name is not read again
+    data = json.loads(CASE.read_text())
+    for trim in ("10", "11"):
+        del data["coarse"][trim]
+        del data["fine"][trim]
+    trimmed, trajectory = cold_start(data, 0.0, workdir=tmp_path)
+    assert trimmed == 1 and set(trajectory.trim_m) == {0, 1}
 
 
 def test_cold_start_with_failed_trim(tmp_path):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.table import Code, CopyTable, TableError, scaled_fine
+from model.table import Code, CopyTable, MissingTrim, TableError, scaled_fine
 
 CASE = Path(__file__).parent / "cases" / "copy_table_tt.json"
 
@@ -97,10 +97,12 @@ def test_reduced_table_fails_only_on_a_missing_trim(data):
     assert table.trims == ("01", "10")
     assert table.delay(Code(2, 6, 1)) == pytest.approx(470.0)
     assert table.nearest_trim() == 1
-    with pytest.raises(TableError):
+    with pytest.raises(MissingTrim) as missing:
         table.delay(Code(2, 6, 3))
-    with pytest.raises(TableError):
+    assert missing.value.trim == "11"
+    with pytest.raises(MissingTrim) as missing:
         table.fine_step(0)
+    assert missing.value.trim == "00"
     with pytest.raises(TableError):
         CopyTable({"corner": "tt", "coarse": {}, "fine": {}})
     with pytest.raises(TableError):

@@ -22,7 +22,7 @@ from measure.quarter import quarter_error
 from measure.settling import from_start, settle_cycles, settle_mismatch_pct
 from measure.wander import worst_wander_pp
 from model import loop as model_loop
-from model.table import TRIMS, Code, CopyTable, MissingTrim, TableError
+from model.table import COARSE_CODES, EDGES, FINE_ROW, TRIMS, Code, CopyTable, MissingTrim, TableError
 
 PERIOD_PS = 1e6 / 533
 
@@ -64,6 +64,28 @@ def measure_blocks(corner, workdir, trims=None):
     return CopyTable(table), offset
 
 
+def with_trim(table, trim, corner, workdir):
+    """The table with one more trim, its fine rows from one line-bench run.
+
+    The run is the one copy_table() makes for each trim after its first, the
+    coarse ends and the fine codes. With every FINE line low the trim
+    capacitors sit behind off switches, so the new trim takes the coarse rows
+    already in the table, as copy_table() gives them.
+    """
+    sweep = line.Sweep((0, COARSE_CODES - 1), line.REDUCED_FINE)
+    result = line.run_trim(corner, workdir, trim, sweep)
+    data = table.data
+    data["coarse"][trim] = {edge: list(data["coarse"][table.trims[0]][edge]) for edge in EDGES}
+    data["fine"][trim] = {"coarse": line.MID_COARSE}
+    for edge in EDGES:
+        measured = np.asarray(result[f"fine_{edge}"], dtype=float)
+        if measured.shape != (len(sweep.fine),):
+            raise MeasurementError(f"trim {trim}: {measured.size} fine {edge} delays, expected {len(sweep.fine)}")
+        row = np.interp(np.arange(FINE_ROW), sweep.fine, measured)
+        data["fine"][trim][edge] = [round(float(value), 2) for value in row]
+    return CopyTable(data)
+
+
 def with_trims(run, table, corner, workdir, extra=None):
     """run(table), measuring each trim it reads that the table lacks and running it again.
 
@@ -79,12 +101,13 @@ def with_trims(run, table, corner, workdir, extra=None):
             trim = missing.trim
             if trim in table.trims:
                 raise
-            if extra is None or trim not in extra["fine"]:
-                extra = line.copy_table(corner, workdir / "line_trims", reduced=True, trims=(trim,))
-            data = table.data
-            for part in ("coarse", "fine"):
-                data[part][trim] = extra[part][trim]
-            table = CopyTable(data)
+            if extra is not None and trim in extra["fine"]:
+                data = table.data
+                for part in ("coarse", "fine"):
+                    data[part][trim] = extra[part][trim]
+                table = CopyTable(data)
+            else:
+                table = with_trim(table, trim, corner, workdir / "line_trims")
     raise model_loop.LoopError("the model kept asking for trims after every trim was measured")
 
 

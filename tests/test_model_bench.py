@@ -4,10 +4,11 @@
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from benches import loop as loop_bench
-from model.table import CopyTable, MissingTrim
+from model.table import Code, CopyTable, MissingTrim
 from model.trajectory import Trajectory
 
 CASE = Path(__file__).parent / "cases" / "copy_table_tt.json"
@@ -22,12 +23,24 @@ def reduced(*trims):
     return CopyTable(data)
 
 
-def line_bench(asked):
-    """A stand-in for the line bench that records the trims it was asked for."""
-    def copy_table(corner, workdir, reduced=False, trims=None, jobs=None):
-        asked.append((corner, reduced, trims))
-        return json.loads(CASE.read_text())
-    return copy_table
+def line_bench(asked, monkeypatch):
+    """Stand-ins for the line bench: run_trim gives the case table's fine rows and records the trim."""
+    case = json.loads(CASE.read_text())
+
+    def run_trim(corner, workdir, trim, sweep):
+        asked.append((corner, trim, sweep.coarse, sweep.fine))
+        fine = case["fine"][trim]
+        return {f"fine_{edge}": [fine[edge][code] for code in sweep.fine] for edge in ("rise", "fall")}
+
+    monkeypatch.setattr(loop_bench.line, "run_trim", run_trim)
+    monkeypatch.setattr(loop_bench.line, "copy_table", lambda *args, **kwargs: pytest.fail("copy_table run"))
+
+
+def with_coarse_of(data, source):
+    """Case table data with every trim on the coarse rows of one."""
+    for trim in data["coarse"]:
+        data["coarse"][trim] = json.loads(json.dumps(data["coarse"][source]))
+    return data
 
 
 def test_settling_alone_without_a_corner(tmp_path, monkeypatch):
@@ -39,12 +52,13 @@ def test_settling_alone_without_a_corner(tmp_path, monkeypatch):
 
 def test_trims_measured_as_the_runs_read_them(tmp_path, monkeypatch):
     asked = []
-    monkeypatch.setattr(loop_bench.line, "copy_table", line_bench(asked))
+    line_bench(asked, monkeypatch)
     figures = loop_bench.model_figures(reduced("01"), 0.0, tmp_path, corner="tt")
 
     # The trim walk reads 00 after 01 on this table, and never 10 or 11
-    assert asked == [("tt", True, ("00",))]
-    assert CopyTable.load(tmp_path / "copy_table_trims.json").trims == ("00", "01")
+    assert asked == [("tt", "00", (0, 15), tuple(range(21)))]
+    table = CopyTable.load(tmp_path / "copy_table_trims.json")
+    assert table.trims == ("00", "01")
 
     # 88 update cycles of 20 ns from reset at 400 MHz, trim 01 kept at 533 MHz
     assert figures["lock_time_us"] == pytest.approx(88 * 0.02)
@@ -54,8 +68,55 @@ def test_trims_measured_as_the_runs_read_them(tmp_path, monkeypatch):
         assert (tmp_path / name).exists()
 
 
+def test_new_trim_takes_its_fine_rows_and_the_coarse_rows_in_the_table(tmp_path, monkeypatch):
+    line_bench([], monkeypatch)
+    table = loop_bench.with_trim(reduced("10"), "00", "tt", tmp_path)
+    case = CopyTable.load(CASE)
+    assert table.trims == ("00", "10")
+    for edge in ("rise", "fall"):
+        assert table.fine["00", edge] == pytest.approx(case.fine["00", edge])
+        assert table.coarse["00", edge] == pytest.approx(case.coarse["10", edge])
+        assert table.fine["10", edge] == pytest.approx(case.fine["10", edge])
+    assert table.fine_coarse["00"] == 4
+
+
+def test_new_trim_fills_fine_codes_it_skips(tmp_path, monkeypatch):
+    # Delays at even codes only, 10 ps apart, fill in 5 ps steps
+    def run_trim(corner, workdir, trim, sweep):
+        return {f"fine_{edge}": [500.0 + 5.0 * code for code in sweep.fine] for edge in ("rise", "fall")}
+
+    monkeypatch.setattr(loop_bench.line, "run_trim", run_trim)
+    monkeypatch.setattr(loop_bench.line, "REDUCED_FINE", tuple(range(0, 21, 2)))
+    table = loop_bench.with_trim(reduced("01"), "11", "tt", tmp_path)
+    assert table.fine["11", "fall"] == pytest.approx([500.0 + 5.0 * code for code in range(21)])
+
+
+def test_new_trim_short_of_fine_codes_fails(tmp_path, monkeypatch):
+    def run_trim(corner, workdir, trim, sweep):
+        return {f"fine_{edge}": [500.0] * (len(sweep.fine) - 1) for edge in ("rise", "fall")}
+
+    monkeypatch.setattr(loop_bench.line, "run_trim", run_trim)
+    with pytest.raises(loop_bench.MeasurementError):
+        loop_bench.with_trim(reduced("01"), "00", "tt", tmp_path)
+
+
+def test_new_trim_runs_the_line_deck_of_a_later_trim(tmp_path, monkeypatch):
+    asked = []
+
+    def run_codes(corner, workdir, trim, codes, name):
+        asked.append((trim, codes, name))
+        delays = np.array([300.0 + 16.0 * coarse + 4.0 * fine for coarse, fine in codes])
+        return delays, delays + 2.0
+
+    monkeypatch.setattr(loop_bench.line, "run_codes", run_codes)
+    table = loop_bench.with_trim(reduced("01"), "00", "tt", tmp_path)
+    assert asked == [("00", [(0, 0), (15, 0)] + [(4, fine) for fine in range(21)] + [(15, 19)], "line_trim00")]
+    assert table.delay(Code(4, 7, 0), "fall") == pytest.approx(
+        table.coarse["00", "fall"][4] + 4.0 * 7)
+
+
 def test_settling_runs_at_the_trim_the_cold_start_keeps(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop_bench.line, "copy_table", line_bench([]))
+    line_bench([], monkeypatch)
     loop_bench.model_figures(reduced("01"), 0.0, tmp_path, corner="tt")
     kept = Trajectory.load(tmp_path / "model_cold_start_533.json").trim_m[-1]
     for name in ("late", "early"):
@@ -64,11 +125,10 @@ def test_settling_runs_at_the_trim_the_cold_start_keeps(tmp_path, monkeypatch):
 
 
 def test_figures_match_the_complete_table(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop_bench.line, "copy_table", line_bench([]))
+    line_bench([], monkeypatch)
     lazy = loop_bench.model_figures(reduced("01"), -2.5, tmp_path / "lazy", corner="tt")
-    monkeypatch.setattr(loop_bench.line, "copy_table", lambda *args, **kwargs: pytest.fail("line bench run"))
-    complete = loop_bench.model_figures(CopyTable.load(CASE), -2.5, tmp_path / "complete", corner="tt")
-    assert lazy == complete
+    complete = CopyTable(with_coarse_of(json.loads(CASE.read_text()), "01"))
+    assert loop_bench.model_figures(complete, -2.5, tmp_path / "complete", corner="tt") == lazy
 
 
 def test_failed_trim_reads_zero(tmp_path, monkeypatch):
@@ -76,7 +136,11 @@ def test_failed_trim_reads_zero(tmp_path, monkeypatch):
     for trim in data["fine"].values():
         for edge in ("rise", "fall"):
             trim[edge] = [trim[edge][0] + 1.5 * (value - trim[edge][0]) for value in trim[edge]]
-    monkeypatch.setattr(loop_bench.line, "copy_table", lambda *args, **kwargs: data)
+
+    def run_trim(corner, workdir, trim, sweep):
+        return {f"fine_{edge}": data["fine"][trim][edge] for edge in ("rise", "fall")}
+
+    monkeypatch.setattr(loop_bench.line, "run_trim", run_trim)
     table = CopyTable(data).data
     for trim in ("00", "10", "11"):
         del table["coarse"][trim]
@@ -99,15 +163,15 @@ def test_trims_measured_beforehand_are_used(tmp_path, monkeypatch):
 
 def test_trim_missing_from_the_table_measured_beforehand(tmp_path, monkeypatch):
     asked = []
-    monkeypatch.setattr(loop_bench.line, "copy_table", line_bench(asked))
+    line_bench(asked, monkeypatch)
     partial = json.loads(CASE.read_text())
     del partial["fine"]["00"]
     loop_bench.model_figures(reduced("01"), 0.0, tmp_path, corner="tt", extra=partial)
-    assert asked == [("tt", True, ("00",))]
+    assert [trim for _, trim, _, _ in asked] == ["00"]
 
 
 def test_trim_asked_again_after_it_was_measured_raises(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop_bench.line, "copy_table", line_bench([]))
+    line_bench([], monkeypatch)
 
     def run(table):
         raise MissingTrim("00")

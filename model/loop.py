@@ -10,7 +10,7 @@ from pathlib import Path
 from cocotb_tools.check_results import get_results
 from cocotb_tools.runner import get_runner
 
-from model.table import COARSE_CODES, FINE_CODES, Code, CopyTable, MissingTrim
+from model.table import COARSE_CODES, FINE_CODES, TRIMS, Code, CopyTable, MissingTrim
 from model.trajectory import Trajectory
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,7 +104,10 @@ def run(table, offset_ps, period_ps, start_code, cycles, rd_hold=None, noise_ps=
     finally:
         sys.path.remove(str(ROOT))
     if missing.exists():
-        raise MissingTrim(missing.read_text().strip())
+        trim = missing.read_text().strip()
+        if trim not in TRIMS:
+            raise LoopError(f"the cocotb run named trim {trim!r}, see {workdir / 'sim.log'}")
+        raise MissingTrim(trim)
     if failure is not None:
         raise LoopError(f"the cocotb run failed, see {workdir / 'sim.log'}") from failure
     if tests != 1 or failed:

@@ -101,6 +101,19 @@ def test_garbled_table_fails(tmp_path):
         run(data, 0.0, PERIOD, LOCK, 10, workdir=tmp_path)
 
 
+@pytest.mark.parametrize("name", ["21", ""])
+def test_garbled_trim_name_fails(tmp_path, monkeypatch, name):
+    class Runner:
+        def test(self, extra_env, **options):
+            config = json.loads(Path(extra_env["MODEL_LOOP_CONFIG"]).read_text())
+            Path(config["missing_trim"]).write_text(name)
+            raise SystemExit(1)
+
+    monkeypatch.setattr(model.loop, "build", lambda build_dir: Runner())
+    with pytest.raises(LoopError):
+        run(CASE, 0.0, PERIOD, LOCK, 10, workdir=tmp_path)
+
+
 def test_no_cycles_fails(tmp_path):
     with pytest.raises(LoopError):
         run(CASE, 0.0, PERIOD, LOCK, 0, workdir=tmp_path)

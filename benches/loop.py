@@ -86,13 +86,13 @@ def with_trim(table, trim, corner, workdir):
     return CopyTable(data)
 
 
-def with_trims(run, table, corner, workdir, extra=None):
+def with_trims(run, table, corner, workdir, extra=None, cpu=None):
     """run(table), measuring each trim it reads that the table lacks and running it again.
 
     The model reads a trim only where dll_ctrl sets it, so a run that never
     reads a trim gives the same result without it. Trims come from extra, a
-    table measured beforehand, or else from the line bench. Returns the
-    result and the table that gave it.
+    table measured beforehand, or else from the line bench, whose CPU minutes
+    are added to cpu["blocks"]. Returns the result and the table that gave it.
     """
     for _ in range(len(TRIMS) + 1):
         try:
@@ -107,11 +107,14 @@ def with_trims(run, table, corner, workdir, extra=None):
                     data[part][trim] = extra[part][trim]
                 table = CopyTable(data)
             else:
+                began = cpu_minutes()
                 table = with_trim(table, trim, corner, workdir / "line_trims")
+                if cpu is not None:
+                    cpu["blocks"] += cpu_minutes() - began
     raise model_loop.LoopError("the model kept asking for trims after every trim was measured")
 
 
-def model_figures(table, offset, workdir, corner=None, extra=None):
+def model_figures(table, offset, workdir, corner=None, extra=None, cpu=None):
     """Model figures: settling, and with a corner the lock from reset and the cold start.
 
     Without a corner the settling runs at the trim the table's rows put
@@ -124,13 +127,13 @@ def model_figures(table, offset, workdir, corner=None, extra=None):
     if corner is not None:
         (cold, trajectory), table = with_trims(
             lambda copies: model_loop.cold_start(copies, offset, workdir=workdir / "cold"),
-            table, corner, workdir, extra)
+            table, corner, workdir, extra, cpu)
         trajectory.save(workdir / "model_cold_start_533.json")
         trim = int(trajectory.trim_m[-1])
 
         (lock, trajectory), table = with_trims(
             lambda copies: model_loop.lock_time_us(copies, offset, workdir=workdir / "lock"),
-            table, corner, workdir, extra)
+            table, corner, workdir, extra, cpu)
         trajectory.save(workdir / "model_lock_400.json")
         (workdir / "copy_table_trims.json").write_text(json.dumps(table.data, indent=1))
         figures.update(lock_time_us=lock, cold_start_533_trimmed=cold)
@@ -273,14 +276,14 @@ def main():
     try:
         model_mode = arguments.mode == "model"
         table, offset = measure_blocks(corner, workdir, trims=(RESET_TRIM,) if model_mode else None)
-        blocks_cpu = cpu_minutes()
-        model_rows = model_figures(table, offset, workdir, corner if model_mode else None)
+        cpu = {"blocks": cpu_minutes()}
+        model_rows = model_figures(table, offset, workdir, corner if model_mode else None, cpu=cpu)
         if arguments.mode == "model":
             for name, value in model_rows.items():
                 emit(name, value)
             emit("detector_offset_ps", offset)
             emit("cpu_minutes", cpu_minutes())
-            emit("blocks_cpu_minutes", blocks_cpu)
+            emit("blocks_cpu_minutes", cpu["blocks"])
             return 0
 
         began = _cpu()

@@ -170,6 +170,15 @@ def test_trim_missing_from_the_table_measured_beforehand(tmp_path, monkeypatch):
     assert [trim for _, trim, _, _ in asked] == ["00"]
 
 
+def test_line_runs_for_a_trim_count_as_block_cpu(tmp_path, monkeypatch):
+    line_bench([], monkeypatch)
+    readings = iter([2.0, 2.5, 7.0])
+    monkeypatch.setattr(loop_bench, "cpu_minutes", lambda: next(readings))
+    cpu = {"blocks": 1.0}
+    loop_bench.with_trims(lambda table: table.delay(Code(2, 6, 0)), reduced("01"), "tt", tmp_path, cpu=cpu)
+    assert cpu["blocks"] == pytest.approx(1.5)
+
+
 def test_trim_asked_again_after_it_was_measured_raises(tmp_path, monkeypatch):
     line_bench([], monkeypatch)
 

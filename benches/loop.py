@@ -21,8 +21,9 @@ from measure.edges import MeasurementError, crossings
 from measure.quarter import quarter_error
 from measure.settling import from_start, settle_cycles, settle_mismatch_pct
 from measure.wander import worst_wander_pp
+from model.table import EDGES, FINE_ROW, TRIMS, MissingTrim
 from model import loop as model_loop
-from model.table import COARSE_CODES, EDGES, FINE_ROW, TRIMS, Code, CopyTable, MissingTrim, TableError
+from model.table import COARSE_CODES, Code, CopyTable, TableError
 
 PERIOD_PS = 1e6 / 533
 

@@ -9,7 +9,7 @@ import pytest
 
 import model.loop
 from model.loop import LoopError, cold_start, lock_time_us, run, start_code_from_lock, step_response
-from model.table import Code, scaled_fine
+from model.table import Code, MissingTrim, scaled_fine
 from model.tracking import Tracker
 
 CASE = Path(__file__).parent / "cases" / "copy_table_tt.json"
@@ -101,6 +101,19 @@ def test_garbled_table_fails(tmp_path):
         run(data, 0.0, PERIOD, LOCK, 10, workdir=tmp_path)
 
 
+@pytest.mark.parametrize("name", ["21", ""])
+def test_garbled_trim_name_fails(tmp_path, monkeypatch, name):
+    class Runner:
+        def test(self, extra_env, **options):
+            config = json.loads(Path(extra_env["MODEL_LOOP_CONFIG"]).read_text())
+            Path(config["missing_trim"]).write_text(name)
+            raise SystemExit(1)
+
+    monkeypatch.setattr(model.loop, "build", lambda build_dir: Runner())
+    with pytest.raises(LoopError):
+        run(CASE, 0.0, PERIOD, LOCK, 10, workdir=tmp_path)
+
+
 def test_no_cycles_fails(tmp_path):
     with pytest.raises(LoopError):
         run(CASE, 0.0, PERIOD, LOCK, 0, workdir=tmp_path)
@@ -128,6 +141,25 @@ def test_cold_start_533(tmp_path):
     assert trajectory.trim_fail[-1] == 0
     assert set(trajectory.position[-12:]) <= {37, 38}
     assert trajectory.trim_m[-1] == 1
+
+
+def test_run_names_the_trim_it_lacks(tmp_path):
+    # The trim walk reads trim 00 after trim 01 on this table
+    data = json.loads(CASE.read_text())
+    for trim in ("00", "10", "11"):
+        del data["coarse"][trim]
+        del data["fine"][trim]
+    with pytest.raises(MissingTrim) as missing:
+        cold_start(data, 0.0, workdir=tmp_path)
+    assert missing.value.trim == "00"
+
+    # A table with that trim runs through, and a stale name is not read again
+    data = json.loads(CASE.read_text())
+    for trim in ("10", "11"):
+        del data["coarse"][trim]
+        del data["fine"][trim]
+    trimmed, trajectory = cold_start(data, 0.0, workdir=tmp_path)
+    assert trimmed == 1 and set(trajectory.trim_m) == {0, 1}
 
 
 def test_cold_start_with_failed_trim(tmp_path):

@@ -525,7 +525,7 @@ corners, in the row's unit, and is negative where the row is missed.
 -------------------
 
 The quarter error rows take the worse strobe edge. The split by edge is listed
-below, from the same whole run on the extracted fine line.
+below, from the whole .ci/run of commit faf901e on the extracted fine line.
 
 .. list-table::
    :header-rows: 1
@@ -536,20 +536,23 @@ below, from the same whole run on the extracted fine line.
      - ss
      - ff
    * - Quarter error at the 400 MHz lock code (line bench)
-     - 1.947 / 0.335
-     - 4.344 / 1.048
-     - 2.485 / 3.729
+     - 1.902 / 0.03487
+     - 2.618 / 1.048
+     - 1.735 / 1.859
    * - Quarter error in lock at 533 MHz (loop bench)
-     - 6.621 / 4.097
-     - 9.056 / 2.351
-     - 3.583 / 4.546
+     - 3.575 / 1.176
+     - 9.554 / 2.949
+     - 5.1 / 2.977
 
 The transistor loop runs with every analog block as transistors and dll_ctrl
-in ngspice's d_cosim. It starts four master fine steps from the lock code that
-a short probe of the whole loop deck finds, and runs 27 update cycles. It took
-32.3, 32.3 and 35.1 CPU minutes at tt, ss and ff in that run, the fit and the
-probe included. The drawn fine line passes the kit's DRC and LVS in the same
-run.
+in ngspice's d_cosim. The first update cycles of its deck hold the master by
+override at the fit's lock code and the one below it and read the detector,
+and tracking then starts three codes above the lower code that reads late and
+runs 22 update cycles. At tt and ss that start is four master fine steps from
+the lower code of the pair that the loop dithers in, and at ff three (section
+8). The bench took 23.14, 22.67 and 20.79 CPU minutes at tt, ss and ff in that
+run, its block runs, the fit and the model included. The drawn fine line
+passes the kit's DRC and LVS in the same run.
 
 Each block's shortest bench also ran once at four crossed corners, outside
 the sign-off run. On the schematic (``make crossings``) every figure of the
@@ -597,24 +600,24 @@ strobe's worst case.
      - in the analog total
    * - Analog total
      - 1.51 mW
-     - 1.564 mW (loop bench, tt, extracted fine line, whole .ci/run of
-       commit cb918ec)
+     - 1.558 mW (loop bench, tt, extracted fine line, whole .ci/run of
+       commit faf901e)
    * - dll_ctrl, about 120 flops on clk_upd in the plan, 258 after synthesis
      - 0.40 mW
      - 1.391 mW (flow bench, routed netlist, activity of a gate-level run in
        lock with the master moving every third update cycle)
    * - Total
      - 1.91 mW
-     - 2.955 mW, against the specification's 3 mW
+     - 2.949 mW, against the specification's 3 mW
 
-The same loop bench run gave 1.249 mW at ss and 1.995 mW at ff for the analog
+The same loop bench run gave 1.25 mW at ss and 1.988 mW at ff for the analog
 blocks. The total is the goal power_total_mw of the sign-off configuration,
 the sum of the rows power_analog and power_logic. The logic draws over three
 times its budget, because synthesis gives about twice the plan's flop count
 and every flop takes its internal clock power on each update edge whether its
 data moves or not (sequential 0.983 mW, clock tree 0.298 mW, combinational
 0.110 mW). The flow figures come from the flow bench of the same whole run,
-and the margin to the 3 mW limit is 45 µW (design notes, section 1.11).
+and the margin to the 3 mW limit is 51 µW (design notes, section 1.11).
 
 7 Jitter
 ========
@@ -681,7 +684,7 @@ source at ss is drawn in section 9.
 
 The rows below are unmet. Each binding one stands on the pending list with
 its attempts, so no release can be cut while it does. The figures come from
-the whole .ci/run of commit cb918ec on the extracted fine line unless named.
+the whole .ci/run of commit faf901e on the extracted fine line unless named.
 
 .. list-table::
    :header-rows: 1
@@ -703,7 +706,8 @@ the whole .ci/run of commit cb918ec on the extracted fine line unless named.
        17.8 ps, an ss code-0 delay of 423.6 ps and a rollover delay of 1.17 to
        1.20 steps, so neither restore is kept.
    * - ``supply_wander`` (stretch)
-     - 58.17 ps at ff (81.75 at tt, 109.3 at ss), supply bench
+     - 58.13 ps at ff (81.69 at tt, 109.2 at ss), supply bench over one
+       ripple period
      - ≤ 30 ps
      - Unmet. The slave path's delay follows the supply at about −1.6 ps/mV
        at tt and −2.2 ps/mV at ss. An RC filter of 100 Ω and 403 pF on
@@ -722,10 +726,27 @@ Other items stand open as listed below.
 
    * - Item
      - Status
-   * - Loop CPU time
-     - The loop bench takes 32.3 to 35.1 CPU minutes a corner, the fit and the
-       lock probe included, over the 30 minutes after which the
-       specification's two-run form serves. The two-run form is not built.
+   * - Loop start at ff
+     - At ff the loop bench starts the master three fine steps above the
+       lower code of the pair that it dithers in, where the specification
+       asks for four. The lock probe holds position 80 as coarse 4, fine 16,
+       which reads late, while tracking reaches it as coarse 5, fine 0, which
+       reads early, so the probe's lock is the lower code of the pair. Model
+       and transistors agree on the settling from there (6 update cycles
+       each). At tt and ss the start is four steps from the lower code. No
+       mend has been tried.
+   * - Run time on two cores
+     - The whole .ci/run of commit faf901e took 101.5 minutes and 190.5 CPU
+       minutes under ``taskset -c 0,1``, over the 90 minutes that a two-core
+       machine must meet. The loop bench took 23.14, 22.67 and 20.79 CPU
+       minutes at tt, ss and ff, over its budget of 20 a corner and under the
+       specification's 30, so the single transistor run stands (design
+       notes, section 1.14).
+   * - Byte lanes and drawn blocks
+     - The four byte lanes on one master, the drawn coarse line and the drawn
+       receiver are not built. Their locked rows (lanes, coarse_line and
+       ck_rx limits) are unmeasured, and every bench still simulates the
+       coarse line and the receiver as schematics with estimated wire loads.
    * - Rise-fall at the crossings
      - The copy's rise-fall difference misses 8 ps at ff, 105 °C and 1.14 V
        (17.06 ps) and at ss, −40 °C (8.56 ps), line bench on the extracted
@@ -781,15 +802,16 @@ Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
 that everything that failed stands on the pending list, and no release is cut
 while a binding row does.
 
-In the whole .ci/run of commit cb918ec on 2026-12-21 (a clean clone with an
-empty HOME), signoff/fine_line.toml gave SIGNOFF PASS. signoff/strobe_dll.toml
-gave SIGNOFF OPEN, with 30 of its 31 spec items passed and
-slave_idle_first_edge open on the pending list, the goal power_total_mw met at
-2.955 mW, and each of its four planted faults failed by the row it aims at.
-The stretch row supply_wander is missed and stands on the pending list.
-A second whole .ci/run on a clean clone of commit c353e92, after two bench
-helpers were moved into shared code, gave the same verdicts and the same
-figure for every row.
+In the whole .ci/run of commit faf901e on 2026-12-21 (a clean clone with an
+empty HOME and the locked limits beside it, on two cores), signoff/fine_line.toml
+gave SIGNOFF PASS. signoff/strobe_dll.toml gave SIGNOFF OPEN, with 30 of its
+31 spec items passed and slave_idle_first_edge open on the pending list, the
+goal power_total_mw met at 2.949 mW, and each of its four planted faults failed
+by the row it aims at. The stretch row supply_wander is missed and stands on
+the pending list. The run took 101.5 minutes and 190.5 CPU minutes, over the
+90 minutes that a two-core machine must meet, which also stands on the pending
+list. Earlier whole runs of commits cb918ec and c353e92 gave the same verdicts
+on 8 cores.
 
 The release bars were run once on each configuration (``signoff run
 --release``, in a clean clone with the locked limits beside it).

@@ -13,7 +13,8 @@ schematic and on the extracted line. Section 1.7 covers the drawn fine line,
 whose figures come from its extracted layout, section 1.8 the fine bench on
 the schematic and on the extracted line, section 1.9 the copies on the
 extracted line, section 1.10 the match bench, section 1.11 the routed logic,
-section 1.12 the jitter estimate and section 1.13 the supply ripple.
+section 1.12 the jitter estimate, section 1.13 the supply ripple and section
+1.14 the time of the whole sign-off run.
 
 1.1 Device sweeps
 =================
@@ -245,7 +246,8 @@ the trim measures upward.
 **Two trims in the model bench.** The block runs of the model bench measure
 trims 01 and 10 only, while the trim walk tries 00 whenever trim 01 reads 16
 or less. The model bench now measures the missing trims on the line bench
-before the lock from reset and the cold start.
+before the lock from reset and the cold start. It now measures a trim only
+when the model run reaches it (section 1.14).
 
 **Lock from reset.** The sequencer spends two update cycles a trial, and
 the trim walk usually measures two settings of eleven trials each. The table
@@ -357,7 +359,8 @@ detector offset is moved only if the model's lock differs from it, and both
 start three codes above it, four moves from the lower code of the dither pair.
 At tt on the first-cut copies the probe read late from position 39, as the fit
 did, and the transistor loop and the model both settled in 9 update cycles
-from position 42 (loop bench by hand, schematic).
+from position 42 (loop bench by hand, schematic). The probe now holds two
+codes in the first update cycles of the loop deck itself (section 1.14).
 
 **Run length and CPU time.** Read bursts now start at update cycles 13, 17
 and 20, inside the settling and the lock count, and the strobe reads without a
@@ -371,7 +374,8 @@ the quarter error from 6.7 to 10.0 ps, so the step stays at 15 ps. The loop
 run alone is near 30 minutes, and the probe, which the two-run form would
 also need to start one code off lock, costs another 11, so neither form comes
 under 30 CPU minutes a corner with the probe counted. The single run is kept at
-every corner.
+every corner. Section 1.14 gives its present form, 22 tracking update cycles at
+a 20 ps step ceiling.
 
 **Power at an unstated activity.** ``loop.analog_power_mw`` averaged the last
 40 % of the run, which held some reads and some idle time. It is now averaged
@@ -714,7 +718,9 @@ about 15 on 8 cores), the line bench at tt and ff and the model bench at tt
 and ss stopped at their 45 and 40-minute limits. The model bench now measures
 all four trims, and the line bench runs its decks one after another under
 signoff. Their limits were raised to 90 and 80 minutes, and the sign-off run
-was started again on an otherwise idle machine.
+was started again on an otherwise idle machine. Every bench now runs its decks
+one at a time under signoff, and the limits were set from the one-core times
+(section 1.14).
 
 1.7 Drawn fine line
 ===================
@@ -1810,3 +1816,320 @@ product circuit therefore stays without a filter, and the row stays unmet at
 that area, leaves out_buf on VDD and misses the row at tt. The followers of
 trial 3 lose about 0.4 V of headroom, which stops rx_dqs and triples the delay
 of a copy.
+
+1.14 Sign-off run time
+======================
+
+The whole sign-off run must finish within 90 minutes on a machine with two
+cores, because CI has 120 minutes and a machine of this kind may have no more.
+A clean-clone run of commit 10bf3c5 took 108 minutes and 633 CPU minutes
+(user and system) on 8 cores, with a load near 19, because the model and loop
+benches ran their block simulations side by side, the line and fine benches
+ran two trims at once and ``make signoff`` ran its two configurations side by
+side. signoff gives each command bench one core and counts none of the runs
+that a bench starts itself. The loop bench alone took 49 to 53 CPU minutes a
+corner in that run (fit 3.5 to 3.8, lock probe 13.0 to 13.6, run about 33).
+
+**Starting profile.** Before any change each bench of commit 10bf3c5 was run
+once at tt with ``signoff sim`` on an 8-core machine that carried three such
+runs at a time and, later, other single-bench runs (a load of 5 to 10). The
+CPU minutes of each run, user and system of the whole ``signoff sim`` process
+tree, are listed below (runs profile_base_tt). At that commit only the loop,
+jitter and supply benches printed a CPU figure, and the loop's counted the
+fit, probe and run alone (23.39 minutes here). The ss and ff corners, the
+faults and the match bench's 30 samples were not profiled before the change.
+The match bench was timed for one nominal sample and the fine bench at tt on
+commit 312c118, whose decks equal those of 10bf3c5, and the unit tests on the
+same commit. The build was not timed before the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Bench
+     - CPU minutes, tt
+     - Where it goes
+   * - loop
+     - 29.66
+     - block runs about 6, fit 1.3, probe 5.5, run about 16.6
+   * - line
+     - 10.23
+     - four trim decks about 3.5, three-code quarter deck 6.8 (wall), bus_load
+       check 0.8
+   * - model
+     - 9.25
+     - four line trims and the detector offset; the dll_ctrl runs under
+       cocotb take 0.06
+   * - flow
+     - 8.01
+     - OpenROAD flow with two threads, slack and power
+   * - supply
+     - 5.06
+     - clean run about 2.3, rippled run about 2.4, code search 0.3
+   * - bbpd
+     - 2.62
+     - calibration, coarse sweep of 29 cycles, fine sweep of 46
+   * - jitter
+     - 2.50
+     - code search about 1.1, 32 .noise runs of 2.8 s each
+   * - rollover
+     - 2.12
+     - 3 µs idle at a 1 ns step ceiling about 1.2
+   * - fine (fine_line.toml)
+     - 1.91
+     - four trim decks of 23 slots
+   * - match, one sample
+     - 1.09
+     - search deck 0.30, three-copy deck 0.76
+   * - div8, ck_rx, out_buf
+     - 0.30, 0.26, 0.06
+     - one deck each
+   * - logic (no corner)
+     - 0.06
+     - reset test, 10 tracking and 20 bench cases
+   * - unit tests
+     - 0.59
+     - 455 tests
+
+Counted over three corners, 30 match samples and the faults' reruns of the
+model bench (three corners) and the detector bench (three corners), these
+give about 270 CPU minutes, which is 135 minutes on two cores even if both
+were kept busy.
+
+**Changes.** Every bench now prints ``cpu_minutes``, the user and system CPU
+of the bench and every simulator it ran (the three block decks through a
+shell line that reads ngspice's own figure). Under signoff every bench runs
+its decks one at a time, and the flow and OpenROAD take one thread. The
+changes below were each run at tt, ss and ff with ``signoff sim`` on the
+extracted fine line, and the figures quoted are from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Bench
+     - Change
+     - CPU minutes, tt / ss / ff
+   * - loop
+     - The lock probe holds only the fit's lock and the position below it,
+       as the first update cycles of the loop deck, and the deck runs again
+       one position on only if both read alike. Tracking then has 22 update
+       cycles, the least that shows the lock flag held for two samples
+       (bursts from cycle 8, 12 and 15, unbroken reads from 18). The block
+       runs measure the reduced line sweep at the first trim and fine 1 and
+       17 at the second, which give the trim choice exactly, and one
+       detector sweep from −9 to +9 ps at 1 ps around a single calibration.
+       The step ceiling of the loop deck and the fit is 20 ps.
+     - 17.48 / 16.91 / 18.52
+   * - model
+     - The detector offset and trim 01 are measured first. A trim that the
+       cold start or the lock from reset reaches is measured when the model
+       run names it, and the model run repeats, so the figures equal those
+       of the four-trim table. A later trim runs fine codes and the coarse
+       ends, as the line bench's later trims do.
+     - 5.58 / 4.58 / 4.56, and 4.02 / 4.07 at tt and ss with the line and
+       detector changes (ff not run so)
+   * - line
+     - KLU on every deck. The quarter deck runs the 400 MHz lock code alone,
+       which is what the row reads. The bus_load check, which no row reads,
+       runs by hand (``--bus-check``).
+     - 4.24 / 4.08 / 3.75
+   * - bbpd
+     - The fine sweep spans ±3 ps around the coarse flip in place of ±5 ps,
+       on the same 0.5 ps grid, with KLU.
+     - 2.17 / 2.25 / 2.05
+   * - supply
+     - The row reads the rippled run, which now covers one whole ripple period
+       (54 strobe periods). The clean run runs by hand (``--clean``).
+     - 1.65 / 1.52 / 1.67
+   * - jitter
+     - The code search leaves copy S out. The .noise runs of each strobe
+       edge share one ngspice session, with the levels and the node under
+       analysis set by alter.
+     - 1.72 / 1.59 / 2.34
+   * - rollover
+     - The 3 µs idle runs at a 10 ns step ceiling. The pacing source still
+       holds the step under 10 ps around both bursts.
+     - 1.74 / 1.34 / 1.88
+   * - flow
+     - One thread, the core that the bench is given.
+     - 7.20 (no corner)
+
+The match bench and the fine bench are unchanged apart from running one deck
+at a time. No part of a match sample could be cut without moving its figure:
+the search sets the sample's trim, the warm pulses and warm cycle remove up to
+9 ps and 0.55 ps of error, copy S must share the master's deck (0.29 ps
+without it), and the 10 ps step ceiling holds the master (a 50 ps ceiling put
+it 70 ps late). The longest benches now come first in
+signoff/strobe_dll.toml, and ``make signoff`` runs the two configurations one
+after the other.
+
+**Trials not kept.** A 10 ps step ceiling in the detector bench moved the
+flip to −2.22 ps at tt. Slots about 0.25 ns shorter in the line bench moved
+the rising-input delays by up to 0.86 ps for 9 % less CPU. KLU in the
+rollover bench cut it to 1.04, 1.15 and 1.14 CPU minutes but moved the ff
+idle row from 1.412 to 1.418 steps. The loop deck at its former 15 ps step
+ceiling keeps the figures of commit 10bf3c5 within 0.07 ps but takes 20.5 CPU
+minutes at ss and 22.2 at ff. A seven-code master-path fit missed the lock at
+ff, where the copy table's lock is 83 and the fit's 80, and ran twice.
+
+**Whole run on two cores.** The whole .ci/run of commit faf901e ran once, on
+a clean clone with an empty HOME and the locked limits beside it, under
+``taskset -c 0,1``. It exited 0 in 101.5 minutes and 190.5 CPU minutes (user
+and system), over the 90 minutes that a two-core machine must meet. The build
+took 0.3 minutes of wall time, the unit tests 0.8, signoff/fine_line.toml 3.8
+(SIGNOFF PASS) and signoff/strobe_dll.toml 96.6, of which the spec items 81.7
+and the faults 14.8 (SIGNOFF OPEN, as before). The CPU minutes of each bench
+in that run, the bench's own ``cpu_minutes`` figure, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Sum
+   * - loop
+     - 23.14
+     - 22.67
+     - 20.79
+     - 66.60
+   * - match, 30 samples at tt (1.07 to 2.17 a sample)
+     -
+     -
+     -
+     - 37.48
+   * - model
+     - 4.30
+     - 5.07
+     - 4.35
+     - 13.72
+   * - line
+     - 4.09
+     - 4.63
+     - 4.07
+     - 12.79
+   * - flow (no corner)
+     -
+     -
+     -
+     - 7.92
+   * - jitter
+     - 2.11
+     - 1.77
+     - 2.82
+     - 6.70
+   * - bbpd
+     - 2.16
+     - 2.18
+     - 1.92
+     - 6.27
+   * - supply
+     - 1.64
+     - 1.68
+     - 1.91
+     - 5.22
+   * - rollover
+     - 1.67
+     - 1.21
+     - 1.55
+     - 4.43
+   * - ck_rx
+     - 0.23
+     - 0.23
+     - 0.23
+     - 0.68
+   * - logic (no corner)
+     -
+     -
+     -
+     - 0.05
+   * - Fault fine_output_nmos_width, model bench
+     - 4.16
+     - 6.50
+     - 4.01
+     - 14.67
+   * - Fault bbpd_mo_sharpener_width, bbpd bench
+     - 2.13
+     - 2.19
+     - 2.10
+     - 6.42
+   * - Faults of the logic, logic bench (two runs)
+     -
+     -
+     -
+     - 0.13
+   * - fine bench of signoff/fine_line.toml (DRC took 119 s of wall time in
+       the run, LVS and extraction 1 s each)
+     - 1.81
+     - 1.93
+     - 1.79
+     - 5.53
+
+The div8 and out_buf decks were not run, because no row reads them. The spec
+items kept both cores busy (161.9 CPU minutes in 81.7 minutes), so the time is
+set by the CPU total and not by the order of the benches. Every bench read
+more CPU in the whole run than in the single-bench runs of the same code: the
+loop bench 20.8 to 23.1 minutes against 16.9 to 18.5, the line bench 4.1 to
+4.6 against 3.8 to 4.2 and a match sample 1.25 on average against 1.08. One
+trim deck of the line bench, run by hand on another core during the whole run,
+took 52.2 s against 46.7 s earlier in the day, so the cores of this machine
+ran 10 to 30 % slower then. To meet 90 minutes at that speed the run must lose
+about 25 more CPU minutes. The loop bench over three corners, the 30 match
+samples and the model bench with its fault are the largest items. The loop
+bench, over its budget of 20 CPU minutes a corner in this run, and the run
+time stand in signoff/pending.
+
+**Figures that moved.** The row figures of the whole run of faf901e were
+compared with the datasheet's row tables, which come from the whole run of
+cb918ec (a run of c353e92, whose benches and circuits equal those of 10bf3c5,
+gave the same figures). Each equals the earlier one to its printed digits
+except those below, each for the cause given. Figures that no row reads were
+compared only where listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 48
+
+   * - Figure
+     - 10bf3c5 → faf901e (tt / ss / ff)
+     - Cause
+   * - ``line.quarter_error_ps``, rise / fall
+     - 1.947 / 0.335, 4.344 / 1.048, 2.485 / 3.729 → 1.902 / 0.03487,
+       2.618 / 1.048, 1.735 / 1.859
+     - The old figure was the worst of the lock code and fine 1 and 19, and
+       came from fine 19 at every corner. At the lock code the old and new
+       decks agree within 0.0001 ps.
+   * - ``line.fine_range_ratio``
+     - 0.9796 → 0.9794 at tt
+     - KLU moved trim 00's fine-16 rising delay by less than 0.001 ps, which
+       flipped its rounding to 0.01 ps in the copy table.
+   * - ``bbpd.flip_skew_ps``
+     - −2.524 → −2.77 at tt, −4.324 → −4.317 at ss, −1.73 → −1.727 at ff
+     - The flip is the mean of the up and down flips, each read to ±0.25 ps.
+       At tt the grid point at −2.52 ps was decided late going up and early
+       going down in the old sweep (hysteresis −0.49 ps), and late both ways
+       in the shorter one (0.01 ps), so both readings hold the flip within
+       the sweep's precision. KLU alone does not move it.
+   * - ``supply.wander_pp_ps``
+     - 81.75 / 109.3 / 58.17 → 81.69 / 109.2 / 58.13
+     - One ripple period sampled at 6.75° steps in place of two periods
+       interleaved. On the old run's own delays the first period gives 81.69
+       ps.
+   * - ``loop.quarter_error_ps``, ``loop.wander_pp_ps``,
+       ``loop.analog_power_mw``
+     - quarter error 6.621 / 4.097, 9.056 / 2.351, 3.583 / 4.546 → 3.575 /
+       1.176, 9.554 / 2.949, 5.1 / 2.977; wander 7.651 / 14.57 / 4.033 →
+       6.312 / 14.48 / 3.487; power 1.564 / 1.249 / 1.995 → 1.558 / 1.25 /
+       1.988 mW
+     - The 20 ps step ceiling reads the master 3.7 to 4.0 ps longer, in the
+       fit and on transistors alike, at 109 points a CK cycle. The lock moves
+       from position 44 to 43 at tt and from 81 to 80 at ff, so the slave sits
+       one fine step lower there. The same code at 15 ps gives the old figures
+       within 0.07 ps and 0.001 mW. Model and transistors still settle alike
+       (9, 9 and 6 update cycles).
+   * - ``power_total_mw`` (goal)
+     - 2.955 → 2.949 mW
+     - The analog power at tt above.

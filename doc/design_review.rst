@@ -240,8 +240,9 @@ benches, logic, model and figures. The table below lists the findings.
        cycles in place of 33. The step stays at 15 ps, since 25 ps moved the
        master by 8 ps.
      - ``loop.cpu_minutes`` at tt, ss and ff (45.2, 44.3 and 46.8), which
-       counts the fit, the probe and the loop run; still over 30 minutes, see
-       the design notes
+       counted the fit, the probe and the loop run. It now counts the whole
+       bench: 23.14, 22.67 and 20.79 in the whole .ci/run of faf901e, under
+       the 30 minutes but over the budget of 20 (design notes, section 1.14)
    * - RV5
      - loop.analog_power_mw averages a window with some reads and some idle
        time.
@@ -342,9 +343,10 @@ findings.
      - Bursts overlap the settling and the lock count, so 27 update cycles
        serve. The fallback, where needed, runs ten update cycles started one
        code off lock.
-     - ``loop.cpu_minutes`` at tt, ss and ff, 27 update cycles with lock at
-       update 20 from the start code; the fallback is not built, because with
-       the probe counted it would not come under 30 minutes either
+     - ``loop.cpu_minutes`` at tt, ss and ff, now 22 tracking update cycles
+       with lock at update 20 from the start code and the probe inside the
+       same deck (23.14, 22.67 and 20.79 in the whole .ci/run of faf901e);
+       the fallback is not built, because the single run is under 30 minutes
    * - RC5
      - One code of disagreement between model and transistors moves the
        settling by 25 %, and a fit of copies A and B misses the receiver
@@ -411,3 +413,41 @@ ss and ff unless a corner is named.
    * - None
      - A unit node drawn onto its bus must not pass the checks.
      - fine_line, lvs with the planted fault unit_riser_on_bus_pad
+
+1.6 Review of the plan beyond the single slave
+==============================================
+
+The plan for the work beyond the single slave (a fine unit without memory of
+idle, gated logic clocks, four byte lanes and two more drawn blocks) was
+reviewed against the built project's netlists, logic, figures and notes. The
+finding below is the one that this version answers. The others (the fine unit,
+the receiver's wake, the lanes' codes and offsets, the lane power and the
+gated clocks) belong to parts that are not built yet, which stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RB6
+     - Two clean-clone runs took 68 and 92 minutes, and a third, on an
+       idle 8-core machine, 108 minutes and 633 CPU minutes, with the loop
+       bench at 49 to 53 CPU minutes a corner. On 2 cores that run would
+       take over five hours against CI's 120 minutes.
+     - serious
+     - Every bench prints its CPU minutes and runs its decks one at a time
+       under signoff, the flow takes one thread and the two configurations
+       run one after the other. The lock probe holds two codes inside the
+       loop deck, tracking runs 22 update cycles at a 20 ps step ceiling,
+       and the line, model, supply, detector, jitter and rollover benches
+       measure what their rows read (design notes, section 1.14). No row,
+       corner, limit, sample or fault is dropped.
+     - The whole .ci/run of commit faf901e under ``taskset -c 0,1``: 101.5
+       minutes and 190.5 CPU minutes, with ``cpu_minutes`` of every bench
+       at every corner (design notes, section 1.14). Still over 90 minutes,
+       so open in signoff/pending (ci_two_cores, loop_cpu)

@@ -11,35 +11,35 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-The figures below come from the whole sign-off run on a clean clone (`.ci/run` of commit cb918ec on 2026-12-21, with an empty HOME). Later commits change documents, the pending list and SPICE comments, and move two helpers that several benches had copied (the cells a deck lacks and a square-wave source) into shared code whose output was compared equal for every caller. A second whole `.ci/run` on a clean clone of commit c353e92, which holds them, exited 0 in 68 minutes with the same verdicts and every row figure equal to the first run's. The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model, from the RTL or from the routed netlist. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). In that run signoff/strobe_dll.toml ended with SIGNOFF OPEN (30 of 31 spec items passed, slave_idle_first_edge open on the pending list, goals and all four planted faults passed), and signoff/fine_line.toml ended with SIGNOFF PASS (DRC and LVS clean, area 308 µm², its planted layout fault caught). The run took 92 minutes on 8 cores.
+The figures below come from the whole sign-off run on a clean clone: `.ci/run` of commit faf901e, started on 2026-12-21 at 23:59 UTC with an empty HOME and the locked limits beside the clone, on two cores (`taskset -c 0,1`). It exited 0 in 101.5 minutes and 190.5 CPU minutes (user and system), over the 90 minutes that a two-core machine must meet (section 1.1). Later commits change only documents and the pending list. The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model, from the RTL or from the routed netlist. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). In that run signoff/strobe_dll.toml ended with SIGNOFF OPEN (30 of 31 spec items passed, slave_idle_first_edge open on the pending list, the goal power_total_mw met at 2.949 mW, all four planted faults caught), and signoff/fine_line.toml ended with SIGNOFF PASS (DRC and LVS clean, area 308 µm², the fine bench's rows met, its planted layout fault caught).
 
 | Row (specification's limit) | Bench | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | Copy delay at code 0 (≤ 429 ps) | line | extracted | 272.7 | 387.9 | 199.6 | met |
 | Copy delay at top code (≥ 665 ps) | line | extracted | 1418 | 1987 | 1042 | met |
 | Coarse step, min / max (38 to 115 ps) | line | extracted | 69.32 / 71.1 | 97.0 / 99.42 | 51.38 / 52.64 | met |
-| Trimmed fine range over a coarse step, copy (0.85 to 1.15) | line | extracted | 0.9796 | 1.02 | 0.97 | met |
+| Trimmed fine range over a coarse step, copy (0.85 to 1.15) | line | extracted | 0.9794 | 1.02 | 0.97 | met |
 | Trimmed fine range over a kit-cell stage's step, drawn line (0.85 to 1.15) | fine | extracted | 0.9708 | 1.02 | 0.9706 | met |
-| Quarter error at the 400 MHz lock code, rise / fall (≤ 20 ps) | line | extracted | 1.947 / 0.335 | 4.344 / 1.048 | 2.485 / 3.729 | met |
+| Quarter error at the 400 MHz lock code, rise / fall (≤ 20 ps) | line | extracted | 1.902 / 0.03487 | 2.618 / 1.048 | 1.735 / 1.859 | met |
 | Fine-line DNL, copy (stretch, ≤ 0.5 LSB) | line | extracted | 0.09495 | 0.148 | 0.1061 | met |
 | Fine-line DNL, drawn line (stretch, ≤ 0.5 LSB) | fine | extracted | 0.08882 | 0.133 | 0.1016 | met |
 | Slave less half the master, 30 mismatch samples, mean ± 3 sigma (±25 ps) | match | extracted | −19.42 to 19.64 | | | met |
 | Transistor loop locks and holds lock, 533 MHz | loop | extracted | 1 | 1 | 1 | met |
-| Quarter error in lock, 533 MHz, rise / fall (≤ 20 ps) | loop | extracted | 6.621 / 4.097 | 9.056 / 2.351 | 3.583 / 4.546 | met |
-| Slave wander in lock (≤ 35 ps p-p) | loop | extracted | 7.651 | 14.57 | 4.033 | met |
+| Quarter error in lock, 533 MHz, rise / fall (≤ 20 ps) | loop | extracted | 3.575 / 1.176 | 9.554 / 2.949 | 5.1 / 2.977 | met |
+| Slave wander in lock (≤ 35 ps p-p) | loop | extracted | 6.312 | 14.48 | 3.487 | met |
 | Model against transistors, settling (≤ 20 %) | loop and model | extracted and model | 0 | 0 | 0 | met |
 | Settling from two coarse steps (≤ 150 update cycles) | model | model | 96 | 96 | 96 | met |
 | Lock from reset with trim, 400 MHz (≤ 4 µs) | model | model | 1.76 | 1.68 | 1.8 | met |
 | Random jitter of the slave output, estimate, 533 MHz (≤ 4 ps rms at ss) | jitter | extracted | 1.309 | 2.45 | 0.7628 | met |
-| Supply-induced wander, 50 mV at 10 MHz (stretch, ≤ 30 ps p-p) | supply | extracted | 81.75 | 109.3 | 58.17 | missed |
+| Supply-induced wander, 50 mV at 10 MHz (stretch, ≤ 30 ps p-p) | supply | extracted | 81.69 | 109.2 | 58.13 | missed |
 | Outputs unknown after reset | logic | RTL | 0 | | | met |
 | Failed logic-bench cases, failing trim included | logic | RTL | 0 | | | met |
 | Setup slack, slow corner with 5 % derate (≥ 0 ns) | flow | routed netlist | 0.093 | | | met |
 | Hold slack, fast corner with 5 % derate (≥ 0 ns) | flow | routed netlist | 0.1235 | | | met |
 | Route violations (0) | flow | routed netlist | 0 | | | met |
-| Analog power in continuous reads, 533 MHz | loop | extracted | 1.564 | 1.249 | 1.995 mW | recorded |
+| Analog power in continuous reads, 533 MHz | loop | extracted | 1.558 | 1.25 | 1.988 mW | recorded |
 | Logic power in lock, 533 MHz | flow | routed netlist | 1.391 mW | | | recorded |
-| Analog plus logic power (≤ 3 mW) | loop and flow | extracted and routed netlist | 2.955 mW | | | met |
+| Analog plus logic power (≤ 3 mW) | loop and flow | extracted and routed netlist | 2.949 mW | | | met |
 
 | Own row (bar) | Bench | Source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -53,13 +53,35 @@ The figures below come from the whole sign-off run on a clean clone (`.ci/run` o
 | First slave edge after 3 µs of idle (≤ 1 fine step) | rollover | extracted | 1.53 | 1.638 | 1.412 |
 | CK to CK# receiver skew (±3 ps) | ck_rx | schematic | 1.276 | 1.703 | 0.98 |
 | Detector decisions right at ±5 and ±800 ps (4) | bbpd | extracted | 4 | 4 | 4 |
-| Detector flip skew (±6 ps) | bbpd | extracted | −2.524 | −4.324 | −1.73 |
+| Detector flip skew (±6 ps) | bbpd | extracted | −2.77 | −4.317 | −1.727 |
 
 The four planted faults of signoff/strobe_dll.toml were each caught in that run by the row they aim at. The slave gated by the raw rd_hold failed logic_tracking, the override release that skips acquisition failed logic_bench, the fine pair's output NMOS at 0.9 µm failed cold_start_533 at ss, and the detector's MO sharpener NMOS at 1 µm failed detector_flip with −20.78 ps at ss. The fault of signoff/fine_line.toml (a unit riser on a bus pad) failed LVS.
 
-The first slave edge after a long idle is missed at every corner, the supply wander (a stretch row) is missed at every corner, the copy's rise-fall difference misses its own row at two crossed corners, and the loop bench takes 32 to 35 CPU minutes a corner, over the 30 minutes after which the specification's two-run form is to serve; each stands in signoff/pending with its attempts. The jitter figure is an estimate by static phase-noise summation, and the logic figures come from the kit's stock OpenROAD flow (design notes, sections 1.11 and 1.12).
+The first slave edge after a long idle is missed at every corner, the supply wander (a stretch row) is missed at every corner, the copy's rise-fall difference misses its own row at two crossed corners, and at ff the loop starts three fine steps above the lower code of its dither pair rather than four. The run took 101.5 minutes on two cores against 90, and the loop bench 20.8 to 23.1 CPU minutes a corner against its budget of 20. Each stands in signoff/pending, with its attempts where there are any, and so do the four byte lanes and the drawn coarse line and receiver, which are not built. The jitter figure is an estimate by static phase-noise summation, and the logic figures come from the kit's stock OpenROAD flow (design notes, sections 1.11 and 1.12).
 
-Release runs (`signoff run --release`, each in a clean clone with ../shared beside it): signoff/fine_line.toml gave SIGNOFF PASS on commit cb918ec. signoff/strobe_dll.toml on commit fcf21db (the same circuits) gave SIGNOFF FAIL: under the release bars an open row counts as failed, and slave_idle_first_edge (1.638 fine steps at ss against 1) is open; the other 30 spec items, the goal power_total_mw (2.955 mW) and the four planted faults passed. No release is cut.
+Release runs (`signoff run --release`, each in a clean clone with ../shared beside it, not repeated on this version): signoff/fine_line.toml gave SIGNOFF PASS on commit cb918ec. signoff/strobe_dll.toml on commit fcf21db (the same circuits) gave SIGNOFF FAIL: under the release bars an open row counts as failed, and slave_idle_first_edge (1.638 fine steps at ss against 1) is open; the other 30 spec items, the goal power_total_mw (2.955 mW) and the four planted faults passed. No release is cut.
+
+### 1.1 Run time
+
+The whole run must fit 90 minutes on a machine with two cores, since CI has 120 and a machine may have no more. The run of commit faf901e above took 101.5 minutes under `taskset -c 0,1`: the build 0.3, the unit tests 0.8, signoff/fine_line.toml 3.8 and signoff/strobe_dll.toml 96.6 (spec 81.7, faults 14.8). A clean-clone run of commit 10bf3c5, before the benches were cut, took 108 minutes and 633 CPU minutes on 8 cores. The table below gives each bench's own `cpu_minutes` figure in the run of faf901e, in CPU minutes, with the single-bench runs at tt of commit 10bf3c5 for comparison (design notes, section 1.14). The time on all cores is that of the landing's own CI.
+
+| Bench | 10bf3c5, tt | tt | ss | ff | Sum |
+|---|---|---|---|---|---|
+| loop | 29.66 | 23.14 | 22.67 | 20.79 | 66.60 |
+| match, 30 samples at tt | 1.09 a sample | | | | 37.48 |
+| model | 9.25 | 4.30 | 5.07 | 4.35 | 13.72 |
+| line | 10.23 | 4.09 | 4.63 | 4.07 | 12.79 |
+| flow (no corner) | 8.01 | | | | 7.92 |
+| jitter | 2.50 | 2.11 | 1.77 | 2.82 | 6.70 |
+| bbpd | 2.62 | 2.16 | 2.18 | 1.92 | 6.27 |
+| supply | 5.06 | 1.64 | 1.68 | 1.91 | 5.22 |
+| rollover | 2.12 | 1.67 | 1.21 | 1.55 | 4.43 |
+| ck_rx | 0.26 | 0.23 | 0.23 | 0.23 | 0.68 |
+| logic (no corner) | 0.06 | | | | 0.05 |
+| fault fine_output_nmos_width (model bench) | | 4.16 | 6.50 | 4.01 | 14.67 |
+| fault bbpd_mo_sharpener_width (bbpd bench) | | 2.13 | 2.19 | 2.10 | 6.42 |
+| faults of the logic (logic bench, two runs) | | | | | 0.13 |
+| fine bench, signoff/fine_line.toml | 1.91 | 1.81 | 1.93 | 1.79 | 5.53 |
 
 ![Drawn fine line](doc/plots/fine_line_layout.png)
 

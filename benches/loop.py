@@ -447,6 +447,18 @@ def loop_bench(corner, workdir):
 # Main
 # ----------------------------------------------------------------------------
 
+def model_bench(corner, workdir):
+    """Model rows from this corner's own block runs, trim 01 first and the others as read."""
+    table, offset = measure_blocks(corner, workdir, trims=(RESET_TRIM,))
+    cpu = {"blocks": cpu_minutes()}
+    for name, value in model_figures(table, offset, workdir, corner, cpu=cpu).items():
+        emit(name, value)
+    emit("detector_offset_ps", offset)
+    emit("cpu_minutes", cpu_minutes())
+    emit("blocks_cpu_minutes", cpu["blocks"])
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="Model and closed-loop benches.")
     parser.add_argument("mode", choices=["model", "loop"])
@@ -459,18 +471,7 @@ def main():
     try:
         if arguments.mode == "loop":
             return loop_bench(corner, workdir)
-
-        model_mode = arguments.mode == "model"
-        table, offset = measure_blocks(corner, workdir, trims=(RESET_TRIM,) if model_mode else None)
-        cpu = {"blocks": cpu_minutes()}
-        model_rows = model_figures(table, offset, workdir, corner if model_mode else None, cpu=cpu)
-        if arguments.mode == "model":
-            for name, value in model_rows.items():
-                emit(name, value)
-            emit("detector_offset_ps", offset)
-            emit("cpu_minutes", cpu_minutes())
-            emit("blocks_cpu_minutes", cpu["blocks"])
-            return 0
+        return model_bench(corner, workdir)
     except (SimulationError, MeasurementError, TableError, model_loop.LoopError, RuntimeError, ValueError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1

@@ -40,6 +40,11 @@ CHANGE_LEAD_NS = 0.3
 # half fine steps past the searched code in 4 of 30 samples.
 TRIPLET_RUNS = 3
 
+# Three-copy runs of the match bench at most. The first holds the searched
+# code and one neighbour, and the lock lay past that pair in 8 of the 30
+# samples of the faf901e run.
+LOCK_RUNS = 3
+
 MATCH_CELLS = ["ck_rx", "coarse_line", "fine_line", "bus_load", "bbpd", "out_buf"]
 
 # 200 fF on DQS_DLY, as in the out_buf bench
@@ -121,13 +126,14 @@ def search_run(corner, workdir):
     return {code: float(value) for (code, measured), value in zip(codes, mean) if measured}
 
 
-def predict_code(delays_by_code, target):
-    """Lock code of one copy from the search delays: coarse, fine and trim.
+def predict_lock(delays_by_code, target):
+    """Lock code of one copy from the search delays: coarse, fine, trim and fraction.
 
     The coarse delay is taken linear between the two search codes, and the
     trim is the one whose 16 fine steps come nearest a coarse step, as the
     trim search keeps it. The fine code is held within FINE_LOW to FINE_HIGH,
     and the coarse code is the one that then comes nearest, as after a rollover.
+    The fraction is how far past that code the target lies, in fine steps.
     """
     high, low = SEARCH_COARSE
     base = delays_by_code.get((low, 0, TRIMS[0]))
@@ -154,14 +160,19 @@ def predict_code(delays_by_code, target):
     for coarse in range(line_deck.COARSE_CODES):
         start = base + step * (coarse - low)
         fine = int(np.clip(round((target - start) / unit), FINE_LOW, FINE_HIGH))
-        miss = abs(start + unit * fine - target)
-        if best is None or miss < best[0] - 1e-9:
-            best = (miss, coarse, fine)
-    miss, coarse, fine = best
-    if miss > unit:
+        past = target - start - unit * fine
+        if best is None or abs(past) < abs(best[0]) - 1e-9:
+            best = (past, coarse, fine)
+    past, coarse, fine = best
+    if abs(past) > unit:
         raise MeasurementError(f"no code comes within a fine step of {target:.1f} ps "
-                               f"(nearest {coarse}/{fine}, {miss:.1f} ps away)")
-    return coarse, fine, trim
+                               f"(nearest {coarse}/{fine}, {abs(past):.1f} ps away)")
+    return coarse, fine, trim, past / unit
+
+
+def predict_code(delays_by_code, target):
+    """Lock code of one copy from the search delays: coarse, fine and trim."""
+    return predict_lock(delays_by_code, target)[:3]
 
 
 # -------------------------------------------------------------- triplet ----
@@ -189,7 +200,16 @@ def triplet_run(corner, workdir, coarse, fine, trim, offsets=(-1, 0, 1), name="m
     that needs the lock code and no slave delay.
     """
     codes = [(coarse, fine + offset, trim) for offset in offsets]
+    return copies_run(corner, workdir, codes, name, slave)
+
+
+def copies_run(corner, workdir, codes, name, slave=True, lead=0.0):
+    """Copies A and B in series and copy S, clocked at 400 MHz, at each code in turn.
+
+    The run stops lead ns before the last code's second cycle ends.
+    """
     changes, measured, stop = triplet_plan(codes)
+    stop -= lead
     clock = line_deck.square_points(0.2, PERIOD_NS, len(codes) * CYCLES)
     vdd = f"{corner.vdd:g}"
 
@@ -341,6 +361,61 @@ def next_code(results, target):
     return coarse, fine, centre["trim"]
 
 
+def first_codes(coarse, fine, trim, fraction):
+    """The searched code and its neighbour on the side of the searched fraction, in rising order."""
+    low = fine if fraction >= 0 else fine - 1
+    return [(coarse, low, trim), (coarse, low + 1, trim)]
+
+
+def measured_span(entries):
+    """Entries on the coarse code and trim measured last, by fine code, which must run without a gap."""
+    if not entries:
+        raise MeasurementError("no code has been measured")
+    last = entries[-1]
+    span = sorted((entry for entry in entries
+                   if entry["coarse"] == last["coarse"] and entry["trim"] == last["trim"]),
+                  key=lambda entry: entry["fine"])
+    fines = [entry["fine"] for entry in span]
+    if fines != list(range(fines[0], fines[0] + len(fines))):
+        raise MeasurementError(f"measured fine codes {fines} are not consecutive")
+    return span
+
+
+def lock_step(entries, target):
+    """The lock entry, or None and the codes of the next three-copy run.
+
+    Every code measured so far on the last coarse code takes part in the
+    bracket. Past it, the next run holds the codes up to the one that the
+    master steps put nearest the target. Beyond the fine codes of a
+    triplet, it holds two codes on the next coarse code, 16 fine codes
+    back, as next_code does.
+    """
+    span = measured_span(entries)
+    masters = [entry["master_rise"] for entry in span]
+    try:
+        return span[lock_choice(masters, target)], []
+    except LockBeyond:
+        pass
+
+    step = float(np.mean(np.diff(masters)))
+    end = span[-1] if target > masters[-1] else span[0]
+    position = end["fine"] + (target - end["master_rise"]) / step
+    nearest = int(np.floor(position + 0.5))
+    coarse, trim = end["coarse"], end["trim"]
+    if FINE_LOW - 1 <= nearest <= FINE_HIGH + 1:
+        if nearest > end["fine"]:
+            fines = range(end["fine"] + 1, nearest + 1)
+        else:
+            fines = range(nearest, end["fine"])
+        return None, [(coarse, fine, trim) for fine in fines]
+
+    shift = 1 if nearest > FINE_HIGH else -1
+    coarse, fine = coarse + shift, nearest - shift * FINE_SPAN
+    if not (0 <= coarse < line_deck.COARSE_CODES and FINE_LOW <= fine <= FINE_HIGH):
+        raise MeasurementError(f"the lock code lies past the code range ({coarse}/{fine})")
+    return None, first_codes(coarse, fine, trim, position - nearest)
+
+
 def slave_minus_master(master_rise, slave_rise, slave_fall):
     """Slave delay less half the master on each strobe edge, and the larger in magnitude, sign kept.
 
@@ -369,23 +444,21 @@ def main(argv=None):
 
     try:
         searched = search_run(corner, workdir)
-        coarse, fine, trim = predict_code(searched, TARGET_PS / 2)
-        runs = []
-        for attempt in range(TRIPLET_RUNS):
-            name = "match_triplet" if attempt == 0 else f"match_triplet_{attempt + 1}"
-            results = triplet_run(corner, workdir, coarse, fine, trim, name=name)
-            runs.append(results)
+        codes = first_codes(*predict_lock(searched, TARGET_PS / 2))
+        runs, chosen = [], None
+        for attempt in range(LOCK_RUNS):
+            # The run stops where a further code would be set, after the last slave edge
             try:
-                chosen = results[lock_choice([entry["master_rise"] for entry in results], TARGET_PS)]
-                break
-            except LockBeyond:
-                if attempt == TRIPLET_RUNS - 1:
-                    raise
-                coarse, fine, trim = next_code(results, TARGET_PS)
+                runs.append(copies_run(corner, workdir, codes, f"match_lock_{attempt + 1}", lead=CHANGE_LEAD_NS))
             finally:
                 (workdir / "match.json").write_text(json.dumps(
                     {"search": {f"{c}/{f}/{t}": value for (c, f, t), value in searched.items()},
                      "runs": runs}, indent=1))
+            chosen, codes = lock_step([entry for run in runs for entry in run], TARGET_PS)
+            if chosen is not None:
+                break
+        if chosen is None:
+            raise MeasurementError(f"no lock code proved in {LOCK_RUNS} three-copy runs")
         error = slave_minus_master(chosen["master_rise"], chosen["slave_rise"], chosen["slave_fall"])
         values = {
             "slave_minus_master_ps": error["worst"],
@@ -395,7 +468,7 @@ def main(argv=None):
             "lock_coarse": chosen["coarse"],
             "lock_fine": chosen["fine"],
             "trim": int(chosen["trim"], 2),
-            "triplet_runs": len(runs),
+            "lock_runs": len(runs),
         }
     except (SimulationError, MeasurementError, ValueError, KeyError) as error:
         print(f"match bench failed: {error}", file=sys.stderr)

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from benches.match import (CHANGE_LEAD_NS, CYCLES, PERIOD_NS, SEARCH_COARSE, SEARCH_FINE, LockBeyond, code_delays,
-                           lock_choice, next_code, predict_code, slave_minus_master, triplet_plan)
+                           first_codes, lock_choice, lock_step, measured_span, next_code, predict_code, predict_lock,
+                           slave_minus_master, triplet_plan)
 from benches.line_deck import TRIMS
 from measure.edges import MeasurementError
 
@@ -229,6 +230,88 @@ def test_predict_code_missing_or_bad_search_fails():
         predict_code(searched(step=-10.0), 625.0)
     with pytest.raises(MeasurementError):
         predict_code(searched(), 100.0)
+
+
+def test_predict_lock_fraction_past_the_code():
+    coarse, fine, trim, fraction = predict_lock(searched(), 625.0)
+    assert (coarse, fine, trim) == (4, 10, "10")
+    assert fraction == pytest.approx(45.0 / 4.375 - 10)
+    assert predict_lock(searched(), 622.0)[3] == pytest.approx(-0.4)
+
+
+def test_predict_lock_fraction_of_a_clipped_fine_code():
+    # 652 ps lies 16.46 fine steps past coarse 4, and fine stops at 16
+    assert predict_lock(searched(), 652.0)[:3] == (4, 16, "10")
+    assert predict_lock(searched(), 652.0)[3] == pytest.approx(72.0 / 4.375 - 16)
+
+
+# ----------------------------------------------------------- lock_step ----
+
+def test_first_codes_take_the_neighbour_on_the_searched_side():
+    assert first_codes(4, 10, "01", 0.3) == [(4, 10, "01"), (4, 11, "01")]
+    assert first_codes(4, 10, "01", -0.3) == [(4, 9, "01"), (4, 10, "01")]
+    assert first_codes(4, 10, "01", 0.0) == [(4, 10, "01"), (4, 11, "01")]
+
+
+def entries(coarse, first, masters, trim="01"):
+    return [{"coarse": coarse, "fine": first + index, "trim": trim, "master_rise": master}
+            for index, master in enumerate(masters)]
+
+
+def test_lock_step_proved_by_the_first_pair():
+    # Samples 1 and 21 of the faf901e run
+    chosen, codes = lock_step(entries(4, 15, [1243.91, 1253.05]), 1250.0)
+    assert (chosen["fine"], codes) == (16, [])
+    chosen, codes = lock_step(entries(4, 15, [1236.24, 1245.60]), 1250.0)
+    assert (chosen["fine"], codes) == (16, [])
+
+
+def test_lock_step_adds_the_missing_code_above():
+    # Sample 14: 1250 ps lies 4.88 ps past fine 15, beyond half its 9.54 ps step
+    first = entries(4, 14, [1235.58, 1245.12])
+    chosen, codes = lock_step(first, 1250.0)
+    assert chosen is None
+    assert codes == [(4, 16, "01")]
+    chosen, codes = lock_step(first + entries(4, 16, [1254.62]), 1250.0)
+    assert (chosen["fine"], codes) == (16, [])
+
+
+def test_lock_step_adds_every_code_down_to_the_nearest():
+    # Sample 25: 1250 ps lies 1.7 steps below fine 16
+    first = entries(4, 16, [1266.18, 1275.74])
+    chosen, codes = lock_step(first, 1250.0)
+    assert chosen is None
+    assert codes == [(4, 14, "01"), (4, 15, "01")]
+    chosen, codes = lock_step(first + entries(4, 14, [1246.32, 1255.93]), 1250.0)
+    assert (chosen["fine"], codes) == (14, [])
+
+
+def test_lock_step_rolls_over_to_the_next_coarse_code():
+    # 1250 ps lies 2.4 steps past fine 18, so fine 20 is nearest and becomes
+    # fine 4 of coarse 5, with the pair on the side of the 0.44 fraction
+    chosen, codes = lock_step(entries(4, 17, [1221.8, 1230.0]), 1250.0)
+    assert chosen is None
+    assert codes == [(5, 4, "01"), (5, 5, "01")]
+    chosen, codes = lock_step(entries(4, 1, [1269.0, 1278.0]), 1250.0)
+    assert codes == [(3, 14, "01"), (3, 15, "01")]
+
+
+def test_lock_step_brackets_on_the_last_coarse_code_alone():
+    rolled = entries(4, 17, [1221.8, 1230.0]) + entries(5, 4, [1246.0, 1255.0])
+    assert [entry["coarse"] for entry in measured_span(rolled)] == [5, 5]
+    chosen, codes = lock_step(rolled, 1250.0)
+    assert (chosen["coarse"], chosen["fine"], codes) == (5, 4, [])
+
+
+def test_lock_step_bad_input_fails():
+    with pytest.raises(MeasurementError):
+        lock_step([], 1250.0)
+    with pytest.raises(MeasurementError):
+        lock_step(entries(4, 14, [1240.0]) + entries(4, 16, [1258.0]), 1250.0)
+    with pytest.raises(MeasurementError):
+        lock_step(entries(4, 15, [1253.0, 1244.0]), 1250.0)
+    with pytest.raises(MeasurementError):
+        lock_step(entries(15, 17, [1221.8, 1230.0]), 1250.0)
 
 
 # ---------------------------------------------------------- triplet_plan ----

@@ -51,8 +51,30 @@ RESET_TRIM = "01"
 # Blocks and model
 # ----------------------------------------------------------------------------
 
+# Detector flip sweep, a little wider than the detector row
+FLIP_SKEWS_PS = tuple(np.arange(-9.0, 9.1, 1.0))
+
+
+def flip_skew_near_zero(corner, workdir):
+    """Detector flip skew from one sweep up through FLIP_SKEWS_PS, else from the detector bench's search.
+
+    The loop and the model need the flip to well under a fine step, and the
+    detector row holds it within 6 ps of zero, so one calibration and one
+    short sweep do.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    local = dataclasses.replace(corner, workdir=workdir.resolve())
+    ckb_offset, mo_delay = bbpd.calibrate(local)
+    skews, late, _ = bbpd.sweep(local, FLIP_SKEWS_PS, "flip", ckb_offset, mo_delay)
+    try:
+        return float(bbpd.flip_skew(skews, late))
+    except MeasurementError:
+        return float(bbpd.detector_offset(corner, workdir / "search"))
+
+
 def measure_blocks(corner, workdir, trims=None):
-    """Copy table of the given trims, the line bench's reduced table by default, and the detector offset.
+    """Copy table of the given trims, the line bench's reduced table by default, and the detector flip.
 
     The two go side by side when parallel_runs() allows it.
     """
@@ -61,33 +83,41 @@ def measure_blocks(corner, workdir, trims=None):
         with ThreadPoolExecutor(max_workers=2) as pool:
             table = pool.submit(line.copy_table, corner, workdir / "line", reduced=True, trims=trims,
                                 jobs=min(jobs - 1, 2))
-            offset = pool.submit(bbpd.detector_offset, corner, workdir / "bbpd")
+            offset = pool.submit(flip_skew_near_zero, corner, workdir / "bbpd")
             table, offset = table.result(), offset.result()
     else:
         table = line.copy_table(corner, workdir / "line", reduced=True, trims=trims, jobs=1)
-        offset = bbpd.detector_offset(corner, workdir / "bbpd")
+        offset = flip_skew_near_zero(corner, workdir / "bbpd")
     (workdir / "copy_table.json").write_text(json.dumps(table, indent=1))
     return CopyTable(table), offset
+
+
+# Coarse ends that lead the fine codes of a trim's run
+TRIM_ENDS = ((0, 0), (COARSE_CODES - 1, 0))
 
 
 def with_trim(table, trim, corner, workdir):
     """The table with one more trim, its fine rows from one line-bench run.
 
-    The run is the one copy_table() makes for each trim after its first, the
-    coarse ends and the fine codes. With every FINE line low the trim
-    capacitors sit behind off switches, so the new trim takes the coarse rows
-    already in the table, as copy_table() gives them.
+    The run steps the codes of the run that copy_table() makes for each trim
+    after its first, the coarse ends and the fine codes, less the top code
+    that ends it. With every FINE line low the trim capacitors sit behind off
+    switches, so the new trim takes the coarse rows already in the table, as
+    copy_table() gives them.
     """
-    sweep = line.Sweep((0, COARSE_CODES - 1), line.REDUCED_FINE)
-    result = line.run_trim(corner, workdir, trim, sweep)
+    # The coarse ends stay although no row reads them, because a run that
+    # starts on the fine codes puts the first fine rise delay 0.27 ps off at tt.
+    fine = line.REDUCED_FINE
+    codes = list(TRIM_ENDS) + [(line.MID_COARSE, code) for code in fine]
+    delays = dict(zip(EDGES, line.run_codes(corner, workdir, trim, codes, f"line_trim{trim}")))
     data = table.data
     data["coarse"][trim] = {edge: list(data["coarse"][table.trims[0]][edge]) for edge in EDGES}
     data["fine"][trim] = {"coarse": line.MID_COARSE}
     for edge in EDGES:
-        measured = np.asarray(result[f"fine_{edge}"], dtype=float)
-        if measured.shape != (len(sweep.fine),):
-            raise MeasurementError(f"trim {trim}: {measured.size} fine {edge} delays, expected {len(sweep.fine)}")
-        row = np.interp(np.arange(FINE_ROW), sweep.fine, measured)
+        measured = np.asarray(delays[edge], dtype=float)[len(TRIM_ENDS):]
+        if measured.shape != (len(fine),):
+            raise MeasurementError(f"trim {trim}: {measured.size} fine {edge} delays, expected {len(fine)}")
+        row = np.interp(np.arange(FINE_ROW), fine, measured)
         data["fine"][trim][edge] = [round(float(value), 2) for value in row]
     return CopyTable(data)
 
@@ -154,9 +184,6 @@ def model_figures(table, offset, workdir, corner=None, extra=None, cpu=None):
 # Transistor loop
 # ----------------------------------------------------------------------------
 
-# Detector flip sweep of the loop mode, a little wider than the detector row
-FLIP_SKEWS_PS = tuple(np.arange(-9.0, 9.1, 1.0))
-
 # Fine codes whose delays give a trim's fine step, as CopyTable.fine_step reads it
 STEP_FINE = (1, 17)
 
@@ -216,23 +243,6 @@ def loop_table(corner, workdir):
         fine[second] = {"coarse": line.MID_COARSE} | {edge: _rows(delays, fine_codes, size)
                                                       for edge, delays in {"rise": rise, "fall": fall}.items()}
     return CopyTable({"corner": corner.name, "coarse": {kept: coarse}, "fine": {kept: fine[kept]}})
-
-
-def flip_skew_near_zero(corner, workdir):
-    """Detector flip skew from one sweep up through FLIP_SKEWS_PS, else from the detector bench's search.
-
-    The loop needs the flip to well under a fine step, and the detector row
-    holds it within 6 ps of zero, so one calibration and one short sweep do.
-    """
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    local = dataclasses.replace(corner, workdir=workdir.resolve())
-    ckb_offset, mo_delay = bbpd.calibrate(local)
-    skews, late, _ = bbpd.sweep(local, FLIP_SKEWS_PS, "flip", ckb_offset, mo_delay)
-    try:
-        return float(bbpd.flip_skew(skews, late))
-    except MeasurementError:
-        return float(bbpd.detector_offset(corner, workdir / "search"))
 
 
 def fit_master(corner, table, offset, trim, workdir):

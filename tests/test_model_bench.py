@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from benches import loop as loop_bench
-from model.table import Code, CopyTable, MissingTrim
+from model.table import EDGES, Code, CopyTable, MissingTrim
 from model.trajectory import Trajectory
 
 CASE = Path(__file__).parent / "cases" / "copy_table_tt.json"
@@ -23,16 +23,28 @@ def reduced(*trims):
     return CopyTable(data)
 
 
+def line_runs(delay):
+    """A stand-in for line.run_codes, rise and fall delays from delay(trim, edge, coarse, fine)."""
+    def run_codes(corner, workdir, trim, codes, name):
+        return tuple(np.array([delay(trim, edge, coarse, fine) for coarse, fine in codes]) for edge in EDGES)
+
+    return run_codes
+
+
 def line_bench(asked, monkeypatch):
-    """Stand-ins for the line bench: run_trim gives the case table's fine rows and records the trim."""
+    """Stand-ins for the line bench: a trim's run gives the case table's rows and records the trim and codes."""
     case = json.loads(CASE.read_text())
 
-    def run_trim(corner, workdir, trim, sweep):
-        asked.append((corner, trim, sweep.coarse, sweep.fine))
-        fine = case["fine"][trim]
-        return {f"fine_{edge}": [fine[edge][code] for code in sweep.fine] for edge in ("rise", "fall")}
+    def delay(trim, edge, coarse, fine):
+        if coarse == loop_bench.line.MID_COARSE:
+            return case["fine"][trim][edge][fine]
+        return case["coarse"][trim][edge][coarse]
 
-    monkeypatch.setattr(loop_bench.line, "run_trim", run_trim)
+    def run_codes(corner, workdir, trim, codes, name):
+        asked.append((corner, trim, codes, name))
+        return line_runs(delay)(corner, workdir, trim, codes, name)
+
+    monkeypatch.setattr(loop_bench.line, "run_codes", run_codes)
     monkeypatch.setattr(loop_bench.line, "copy_table", lambda *args, **kwargs: pytest.fail("copy_table run"))
 
 
@@ -56,7 +68,7 @@ def test_trims_measured_as_the_runs_read_them(tmp_path, monkeypatch):
     figures = loop_bench.model_figures(reduced("01"), 0.0, tmp_path, corner="tt")
 
     # The trim walk reads 00 after 01 on this table, and never 10 or 11
-    assert asked == [("tt", "00", (0, 15), tuple(range(21)))]
+    assert asked == [("tt", "00", [(0, 0), (15, 0)] + [(4, fine) for fine in range(21)], "line_trim00")]
     table = CopyTable.load(tmp_path / "copy_table_trims.json")
     assert table.trims == ("00", "01")
 
@@ -82,25 +94,23 @@ def test_new_trim_takes_its_fine_rows_and_the_coarse_rows_in_the_table(tmp_path,
 
 def test_new_trim_fills_fine_codes_it_skips(tmp_path, monkeypatch):
     # Delays at even codes only, 10 ps apart, fill in 5 ps steps
-    def run_trim(corner, workdir, trim, sweep):
-        return {f"fine_{edge}": [500.0 + 5.0 * code for code in sweep.fine] for edge in ("rise", "fall")}
-
-    monkeypatch.setattr(loop_bench.line, "run_trim", run_trim)
+    monkeypatch.setattr(loop_bench.line, "run_codes",
+                        line_runs(lambda trim, edge, coarse, fine: 500.0 + 5.0 * fine))
     monkeypatch.setattr(loop_bench.line, "REDUCED_FINE", tuple(range(0, 21, 2)))
     table = loop_bench.with_trim(reduced("01"), "11", "tt", tmp_path)
     assert table.fine["11", "fall"] == pytest.approx([500.0 + 5.0 * code for code in range(21)])
 
 
 def test_new_trim_short_of_fine_codes_fails(tmp_path, monkeypatch):
-    def run_trim(corner, workdir, trim, sweep):
-        return {f"fine_{edge}": [500.0] * (len(sweep.fine) - 1) for edge in ("rise", "fall")}
+    def run_codes(corner, workdir, trim, codes, name):
+        return np.full(len(codes) - 1, 500.0), np.full(len(codes) - 1, 500.0)
 
-    monkeypatch.setattr(loop_bench.line, "run_trim", run_trim)
+    monkeypatch.setattr(loop_bench.line, "run_codes", run_codes)
     with pytest.raises(loop_bench.MeasurementError):
         loop_bench.with_trim(reduced("01"), "00", "tt", tmp_path)
 
 
-def test_new_trim_runs_the_line_deck_of_a_later_trim(tmp_path, monkeypatch):
+def test_new_trim_runs_the_line_deck_of_a_later_trim_without_its_top_code(tmp_path, monkeypatch):
     asked = []
 
     def run_codes(corner, workdir, trim, codes, name):
@@ -110,7 +120,9 @@ def test_new_trim_runs_the_line_deck_of_a_later_trim(tmp_path, monkeypatch):
 
     monkeypatch.setattr(loop_bench.line, "run_codes", run_codes)
     table = loop_bench.with_trim(reduced("01"), "00", "tt", tmp_path)
-    assert asked == [("00", [(0, 0), (15, 0)] + [(4, fine) for fine in range(21)] + [(15, 19)], "line_trim00")]
+    assert asked == [("00", [(0, 0), (15, 0)] + [(4, fine) for fine in range(21)], "line_trim00")]
+    later = loop_bench.line.Sweep((0, 15), loop_bench.line.REDUCED_FINE).codes()
+    assert asked[0][1] == later[:-1]
     assert table.delay(Code(4, 7, 0), "fall") == pytest.approx(
         table.coarse["00", "fall"][4] + 4.0 * 7)
 
@@ -137,10 +149,8 @@ def test_failed_trim_reads_zero(tmp_path, monkeypatch):
         for edge in ("rise", "fall"):
             trim[edge] = [trim[edge][0] + 1.5 * (value - trim[edge][0]) for value in trim[edge]]
 
-    def run_trim(corner, workdir, trim, sweep):
-        return {f"fine_{edge}": data["fine"][trim][edge] for edge in ("rise", "fall")}
-
-    monkeypatch.setattr(loop_bench.line, "run_trim", run_trim)
+    monkeypatch.setattr(loop_bench.line, "run_codes", line_runs(
+        lambda trim, edge, coarse, fine: data["fine"][trim][edge][fine]))
     table = CopyTable(data).data
     for trim in ("00", "10", "11"):
         del table["coarse"][trim]
@@ -197,7 +207,7 @@ def test_block_runs_one_at_a_time_under_signoff(tmp_path, monkeypatch):
         return json.loads(CASE.read_text())
 
     monkeypatch.setattr(loop_bench.line, "copy_table", copy_table)
-    monkeypatch.setattr(loop_bench.bbpd, "detector_offset", lambda corner, workdir: -2.5)
+    monkeypatch.setattr(loop_bench, "flip_skew_near_zero", lambda corner, workdir: -2.5)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     table, offset = loop_bench.measure_blocks("tt", tmp_path, trims=("01",))
     assert asked == [("line", ("01",), 1)]
@@ -212,12 +222,30 @@ def test_block_runs_one_at_a_time_under_signoff(tmp_path, monkeypatch):
     assert asked == [("line", None, 2)] and offset == -2.5
 
 
+def test_detector_flip_from_the_short_sweep(tmp_path, monkeypatch):
+    swept = []
+
+    def sweep(corner, skews, title, ckb_offset, mo_delay):
+        swept.append(tuple(skews))
+        return np.asarray(skews), (np.asarray(skews) > -2.77).astype(int), 0.0
+
+    monkeypatch.setattr(loop_bench.line, "copy_table", lambda *args, **kwargs: json.loads(CASE.read_text()))
+    monkeypatch.setattr(loop_bench.dataclasses, "replace", lambda corner, workdir: corner)
+    monkeypatch.setattr(loop_bench.bbpd, "calibrate", lambda corner: (0.0, 0.0))
+    monkeypatch.setattr(loop_bench.bbpd, "sweep", sweep)
+    monkeypatch.setattr(loop_bench.bbpd, "detector_offset", lambda *args, **kwargs: pytest.fail("full search run"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    table, offset = loop_bench.measure_blocks("tt", tmp_path, trims=("01",))
+    assert offset == pytest.approx(-2.5)
+    assert swept == [loop_bench.FLIP_SKEWS_PS]
+
+
 def test_failed_block_run_raises(tmp_path, monkeypatch):
     def broken(*args, **kwargs):
         raise loop_bench.SimulationError("bbpd_fine: ngspice exited 1")
 
     monkeypatch.setattr(loop_bench.line, "copy_table", lambda *args, **kwargs: json.loads(CASE.read_text()))
-    monkeypatch.setattr(loop_bench.bbpd, "detector_offset", broken)
+    monkeypatch.setattr(loop_bench, "flip_skew_near_zero", broken)
     for jobs in (1, 3):
         monkeypatch.setattr(loop_bench, "parallel_runs", lambda: jobs)
         with pytest.raises(loop_bench.SimulationError):

@@ -525,7 +525,7 @@ corners, in the row's unit, and is negative where the row is missed.
 -------------------
 
 The quarter error rows take the worse strobe edge. The split by edge is listed
-below, from the whole .ci/run of commit faf901e on the extracted fine line.
+below, from the whole .ci/run of commit d27393d on the extracted fine line.
 
 .. list-table::
    :header-rows: 1
@@ -601,14 +601,14 @@ strobe's worst case.
    * - Analog total
      - 1.51 mW
      - 1.558 mW (loop bench, tt, extracted fine line, whole .ci/run of
-       commit faf901e)
+       commit d27393d)
    * - dll_ctrl, about 120 flops on clk_upd in the plan, 258 after synthesis
      - 0.40 mW
-     - 1.391 mW (flow bench, routed netlist, activity of a gate-level run in
+     - 1.39 mW (flow bench, routed netlist, activity of a gate-level run in
        lock with the master moving every third update cycle)
    * - Total
      - 1.91 mW
-     - 2.949 mW, against the specification's 3 mW
+     - 2.948 mW, against the specification's 3 mW
 
 The same loop bench run gave 1.25 mW at ss and 1.988 mW at ff for the analog
 blocks. The total is the goal power_total_mw of the sign-off configuration,
@@ -684,7 +684,7 @@ source at ss is drawn in section 9.
 
 The rows below are unmet. Each binding one stands on the pending list with
 its attempts, so no release can be cut while it does. The figures come from
-the whole .ci/run of commit faf901e on the extracted fine line unless named.
+the whole .ci/run of commit d27393d on the extracted fine line unless named.
 
 .. list-table::
    :header-rows: 1
@@ -735,13 +735,6 @@ Other items stand open as listed below.
        and transistors agree on the settling from there (6 update cycles
        each). At tt and ss the start is four steps from the lower code. No
        mend has been tried.
-   * - Run time on two cores
-     - The whole .ci/run of commit faf901e took 101.5 minutes and 190.5 CPU
-       minutes under ``taskset -c 0,1``, over the 90 minutes that a two-core
-       machine must meet. The loop bench took 23.14, 22.67 and 20.79 CPU
-       minutes at tt, ss and ff, over its budget of 20 a corner and under the
-       specification's 30, so the single transistor run stands (design
-       notes, section 1.14).
    * - Byte lanes and drawn blocks
      - The four byte lanes on one master, the drawn coarse line and the drawn
        receiver are not built. Their locked rows (lanes, coarse_line and
@@ -802,16 +795,18 @@ Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
 that everything that failed stands on the pending list, and no release is cut
 while a binding row does.
 
-In the whole .ci/run of commit faf901e on 2026-12-21 (a clean clone with an
+In the whole .ci/run of commit d27393d on 2026-12-22 (a clean clone with an
 empty HOME and the locked limits beside it, on two cores), signoff/fine_line.toml
 gave SIGNOFF PASS. signoff/strobe_dll.toml gave SIGNOFF OPEN, with 30 of its
 31 spec items passed and slave_idle_first_edge open on the pending list, the
-goal power_total_mw met at 2.949 mW, and each of its four planted faults failed
+goal power_total_mw met at 2.948 mW, and each of its four planted faults failed
 by the row it aims at. The stretch row supply_wander is missed and stands on
-the pending list. The run took 101.5 minutes and 190.5 CPU minutes, over the
-90 minutes that a two-core machine must meet, which also stands on the pending
-list. Earlier whole runs of commits cb918ec and c353e92 gave the same verdicts
-on 8 cores.
+the pending list. The run took 89.6 minutes and 169.9 CPU minutes, within the
+90 minutes that a two-core machine must meet by 0.4 minutes, and the loop
+bench 19.91, 19.40 and 19.59 CPU minutes at tt, ss and ff, within its budget
+of 20 (design notes, section 1.14). The whole run of commit faf901e, before
+the last cuts, gave the same verdicts in 101.5 minutes, and earlier whole
+runs of commits cb918ec and c353e92 gave them on 8 cores.
 
 The release bars were run once on each configuration (``signoff run
 --release``, in a clean clone with the locked limits beside it).

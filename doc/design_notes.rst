@@ -1206,11 +1206,13 @@ The bench finds the code in two decks. One copy first runs coarse codes 9 and
 1 at fine 0 and fine 16 at every trim. The trim is the one whose 16 fine steps
 come nearest one coarse step, and the code is the one whose predicted copy
 delay comes nearest 625 ps with the fine code between 2 and 17. The three
-copies then run that fine code and its two neighbours for two 400 MHz cycles
-each, and the second cycle is measured. The figure is taken at the code whose
-master delay is nearest 1250 ps. When 1250 ps lies more than half a step
-beyond the three codes, the three copies run again around the code that their
-master delays point to, and the bench fails after three such runs. With
+copies then run that fine code and its neighbour on the side of the predicted
+fraction for two 400 MHz cycles each, and the second cycle is measured. The
+figure is taken at the code whose master delay is nearest 1250 ps, and that
+code must be bracketed by measured codes on one coarse code. When 1250 ps
+lies more than half a step beyond them, the three copies run again over the
+codes up to the one that the master steps point to, and the bench fails after
+three such runs. A run ends where a further code would be set. With
 samples = 30, signoff runs every deck of a sample with the PDK's mismatch
 sections and one seed, so each sample finds its own lock code.
 
@@ -1351,11 +1353,17 @@ gain nothing on the pd_late cone and found no hold violation, so it is skipped
 (SKIP_INCREMENTAL_REPAIR = 1).
 
 Routing uses tracks on the cell grid (0.48 µm in x, 0.42 µm in y, Metal1 to
-Metal5) and a layer adjustment of 0.3. The detailed router starts near 1000
-violations and ends at none after five passes, which takes about 8 of the
+Metal5) and a layer adjustment of 0.3. The detailed router started near 1000
+violations and ended at none after five passes, which took about 8 of the
 10.5 minutes that the whole flow ran in the first bench run (14.3 minutes in
-the second, on a loaded machine). Fill uses sg13g2_fill_1 and sg13g2_fill_2
-only.
+the second, on a loaded machine). Global routing had put every vertical wire
+on Metal2 (33 % use) and almost none on Metal4 (1.5 %), so the router fitted
+them between the Via1 landings of the cell pins. Metal2 now takes an
+adjustment of 0.9, which leaves it to pin access. Detailed routing then takes
+four passes (403, 76, 54 and 0 violations) and 147 s, the flow bench 4.36 CPU
+minutes against 7.90 side by side, and setup slack at the slow corner rises
+from 0.093 to 0.100 ns (section 1.14). Fill uses sg13g2_fill_1 and
+sg13g2_fill_2 only.
 
 The table below gives the figures of the flow bench (``signoff sim
 signoff/strobe_dll.toml flow``, routed netlist with its extraction) on the
@@ -1394,6 +1402,11 @@ power the total is 2.96 mW against the specification's 3 mW. Most of the
 logic power is the internal clock power of the 258 flops, which draw it on
 every update edge whether their data moves or not. The first run, before
 pd_late was sampled, gave 1.374 mW with 257 flops.
+
+With Metal2 left to pin access in global routing, the whole .ci/run of commit
+d27393d gives a worst setup slack of 0.100 ns slow and 0.791 ns fast, a worst
+hold slack of 0.205 ns slow and 0.124 ns fast, and 1.390 mW of logic power,
+on the same placement and clock tree (routed netlist).
 
 The activity comes from a gate-level Icarus run of the routed netlist with
 the kit's cell models and the typical delays of the extraction (SDF), so
@@ -2080,7 +2093,7 @@ ran 10 to 30 % slower then. To meet 90 minutes at that speed the run must lose
 about 25 more CPU minutes. The loop bench over three corners, the 30 match
 samples and the model bench with its fault are the largest items. The loop
 bench, over its budget of 20 CPU minutes a corner in this run, and the run
-time stand in signoff/pending.
+time stand in signoff/pending. Both were met in the run of d27393d below.
 
 **Figures that moved.** The row figures of the whole run of faf901e were
 compared with the datasheet's row tables, which come from the whole run of
@@ -2133,3 +2146,198 @@ compared only where listed.
    * - ``power_total_mw`` (goal)
      - 2.955 → 2.949 mW
      - The analog power at tt above.
+
+**Further cuts.** The run of faf901e missed 90 minutes, so the match, model
+and flow benches were cut further. Each change was run alone with
+``signoff sim`` on an 8-core machine that carried other single-bench runs (a
+load of 3 to 5), and the figures quoted are from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Bench
+     - Change
+     - CPU minutes
+   * - match
+     - The first three-copy run holds the searched code and its neighbour on
+       the side of the searched fraction, in place of three codes. A further
+       run holds only the codes up to the one that the measured master steps
+       put nearest the target, and the lock code must still be bracketed by
+       measured codes on one coarse code. A run ends where a further code
+       would be set. Over the 30 samples the chosen code and trim equal those
+       of the faf901e run, and 8 samples take a second run.
+     - 0.79 of the old bench for a sample decided in one run and 0.85 over
+       the 30 samples, from old and new runs side by side on two cores
+       (run match30 of commit 2a3fb18 summed 36.20 under a load near 5)
+   * - model
+     - The detector flip comes from the loop bench's sweep from −9 to +9 ps
+       at 1 ps after one calibration, in place of the detector bench's coarse
+       and fine search. The model rows hold over −7 to 0 ps of offset at tt
+       and ff, and over −7 to −1.85 ps at ss, on the saved copy tables. A
+       trim that the model names runs without the top code, which no row
+       reads, and its table is unchanged to the last digit.
+     - 2.92 / 3.14 / 2.80, and 2.98 / 5.30 / 2.88 under the fault
+       fine_output_nmos_width (cold_start_533 still 0 at ss)
+   * - flow
+     - Global routing cuts Metal2's capacity by 0.9 in place of 0.3, which
+       leaves Metal2 to pin access and moves vertical wires to Metal4.
+       Detailed routing then takes 4 iterations and 147 s in place of 5 and
+       366 s, with no violation.
+     - 4.36 against 7.90 for the old setting side by side (runs flow_final
+       of commit f9c4653 and flow_base2)
+
+**Trials not kept in this round.** A 20 ps step ceiling in the match decks
+moved every copy delay by about +5 ps (the master by about +10 ps) for 26 %
+less CPU in the three-copy deck (decks of samples 1, 7 and 25 of the faf901e
+run, rerun by hand). The loop deck's setup cannot lose an update cycle,
+because dll_ctrl's reset synchroniser releases the register block only after
+the second update edge and the port takes one write an edge (an Icarus run of
+dll_ctrl with the deck's timing lost an override word written at edge 1). A
+flip sweep of ±6 ps in the loop bench saved 0.15 to 0.23 CPU minutes a
+corner, but the ss flip lies 1.5 ps inside it and a miss runs the full
+search, about 2 CPU minutes. KLU in the rollover bench gave 1.52, 1.49 and
+1.36 CPU minutes against 1.67, 1.21 and 1.55 in the whole run, no clear
+saving, and again moved the ff idle row from 1.412 to 1.418 steps. Every deck
+reaches its operating point by gmin stepping, because the PSP model's internal
+noise node leaves the first Newton matrix singular. Skipping the direct
+iterations saves about 0.8 s on a three-copy deck only, so the options were
+left as they are. Padding detailed placement by one site cut pin access from
+34 to 13 s but lengthened the wire from 72 to 76 mm (flow run to detailed
+routing), so it was not run through the bench.
+
+**Whole run of d27393d on two cores.** The whole .ci/run of commit d27393d,
+which holds the three cuts above, ran once on a clean clone with an empty
+HOME and the locked limits beside it, under ``taskset -c 0,1``. It exited 0
+in 89.6 minutes and 169.9 CPU minutes, within 90 minutes by 0.4 minutes. The
+build took 0.4 minutes of wall time, the unit tests 0.7, signoff/fine_line.toml
+4.4 (SIGNOFF PASS) and signoff/strobe_dll.toml 84.2, of which the spec items
+72.7 and the faults 11.5 (SIGNOFF OPEN, as before, with all four planted
+faults caught). The CPU minutes of each bench in that run, the bench's own
+``cpu_minutes`` figure, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Sum
+   * - loop
+     - 19.91
+     - 19.40
+     - 19.59
+     - 58.90
+   * - match, 30 samples at tt (0.86 to 1.68 a sample)
+     -
+     -
+     -
+     - 33.09
+   * - line
+     - 4.29
+     - 4.62
+     - 4.17
+     - 13.09
+   * - model
+     - 2.79
+     - 3.08
+     - 2.82
+     - 8.69
+   * - bbpd
+     - 2.14
+     - 2.52
+     - 2.34
+     - 7.00
+   * - jitter
+     - 1.89
+     - 1.62
+     - 2.73
+     - 6.24
+   * - rollover
+     - 2.09
+     - 1.53
+     - 1.92
+     - 5.53
+   * - supply
+     - 1.89
+     - 1.80
+     - 1.82
+     - 5.52
+   * - flow (no corner)
+     -
+     -
+     -
+     - 4.59
+   * - ck_rx
+     - 0.24
+     - 0.24
+     - 0.22
+     - 0.70
+   * - logic (no corner)
+     -
+     -
+     -
+     - 0.05
+   * - Fault fine_output_nmos_width, model bench
+     - 2.88
+     - 5.38
+     - 3.07
+     - 11.33
+   * - Fault bbpd_mo_sharpener_width, bbpd bench
+     - 2.13
+     - 2.29
+     - 2.33
+     - 6.74
+   * - Faults of the logic, logic bench (two runs)
+     -
+     -
+     -
+     - 0.14
+   * - fine bench of signoff/fine_line.toml
+     - 2.21
+     - 2.33
+     - 1.94
+     - 6.48
+
+The spec items again kept both cores busy (143.4 CPU minutes in 72.7
+minutes). The loop bench, unchanged since faf901e, read 19.4 to 19.9 CPU
+minutes a corner, within its budget of 20, against 20.8 to 23.1 in the run of
+faf901e. The other unchanged benches read between 7 % less (jitter) and 25 %
+more (rollover) than in that run, so the speed of the cores moves a bench's
+figure by about a quarter from run to run, and 0.4 minutes is a thin margin.
+The fault phase packs less well than the spec items (18.2 CPU minutes in 11.5
+minutes), because the model bench under its fault runs four trims at ss and
+finishes last. Later benches must pay for themselves within this total.
+
+**Figures that moved in the run of d27393d.** Every row figure and every
+figure that a bench prints was compared with the run of faf901e. Each equals
+the earlier one to its printed digits except those below. The 30 match
+samples keep their lock codes and trims, and their figures moved by 0.01 ps
+at most.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 48
+
+   * - Figure
+     - faf901e → d27393d
+     - Cause
+   * - ``match.slave_minus_master_ps``, 3 sigma of 30 samples
+     - −19.42 to 19.643 → −19.42 to 19.638 ps
+     - A code is now measured after another neighbour, or first after the
+       operating point, which read up to 0.025 ps higher in run match30.
+   * - ``flow.setup_slack_ns``, ``flow.hold_slack_ns``
+     - slow setup 0.093 → 0.100 ns, fast hold 0.1235 → 0.1236 ns (slow hold
+       0.1966 → 0.2048, fast setup 0.7953 → 0.7913)
+     - Metal2 left to pin access: the wire moves from Metal2 (35.1 to 18.8
+       mm) to Metal4 (3.6 to 18.8 mm), 72.1 mm in all against 71.1 mm, on the
+       same placement and clock tree. The worst setup path is the same.
+   * - ``flow.logic_power_mw``, ``power_total_mw`` (goal)
+     - 1.391 → 1.3896 mW, 2.949 → 2.948 mW
+     - Less switched wire: switching power 229.0 → 224.9 µW.
+   * - ``model.detector_offset_ps`` (no row)
+     - −2.77 / −4.317 / −1.727 → −2.506 / −4.522 / −1.496 ps
+     - The loop bench's 1 ps sweep in place of the 0.5 ps search; it now
+       equals the loop bench's own figure. The model rows hold.

@@ -445,9 +445,12 @@ signoff/pending.
        run one after the other. The lock probe holds two codes inside the
        loop deck, tracking runs 22 update cycles at a 20 ps step ceiling,
        and the line, model, supply, detector, jitter and rollover benches
-       measure what their rows read (design notes, section 1.14). No row,
-       corner, limit, sample or fault is dropped.
-     - The whole .ci/run of commit faf901e under ``taskset -c 0,1``: 101.5
-       minutes and 190.5 CPU minutes, with ``cpu_minutes`` of every bench
-       at every corner (design notes, section 1.14). Still over 90 minutes,
-       so open in signoff/pending (ci_two_cores, loop_cpu)
+       measure what their rows read. The match bench brackets the lock
+       from two codes, the model bench takes the loop bench's detector
+       sweep, and the flow leaves Metal2 to pin access (design notes,
+       section 1.14). No row, corner, limit, sample or fault is dropped.
+     - The whole .ci/run of commit d27393d under ``taskset -c 0,1``: 89.6
+       minutes and 169.9 CPU minutes, the loop bench 19.4 to 19.9 CPU
+       minutes a corner, with ``cpu_minutes`` of every bench at every corner
+       (design notes, section 1.14). The run of faf901e, before the match,
+       model and flow cuts, took 101.5 minutes

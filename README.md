@@ -11,7 +11,7 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-The figures below come from the whole sign-off run on a clean clone: `.ci/run` of commit faf901e, started on 2026-12-21 at 23:59 UTC with an empty HOME and the locked limits beside the clone, on two cores (`taskset -c 0,1`). It exited 0 in 101.5 minutes and 190.5 CPU minutes (user and system), over the 90 minutes that a two-core machine must meet (section 1.1). Later commits change only documents and the pending list. The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model, from the RTL or from the routed netlist. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). In that run signoff/strobe_dll.toml ended with SIGNOFF OPEN (30 of 31 spec items passed, slave_idle_first_edge open on the pending list, the goal power_total_mw met at 2.949 mW, all four planted faults caught), and signoff/fine_line.toml ended with SIGNOFF PASS (DRC and LVS clean, area 308 µm², the fine bench's rows met, its planted layout fault caught).
+The figures below come from the whole sign-off run on a clean clone: `.ci/run` of commit d27393d, started on 2026-12-22 at 03:55 UTC with an empty HOME and the locked limits beside the clone, on two cores (`taskset -c 0,1`). It exited 0 in 89.6 minutes and 169.9 CPU minutes (user and system), within the 90 minutes that a two-core machine must meet (section 1.1). Later commits change only documents and the pending list. The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model, from the RTL or from the routed netlist. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). In that run signoff/strobe_dll.toml ended with SIGNOFF OPEN (30 of 31 spec items passed, slave_idle_first_edge open on the pending list, the goal power_total_mw met at 2.948 mW, all four planted faults caught), and signoff/fine_line.toml ended with SIGNOFF PASS (DRC and LVS clean, area 308 µm², the fine bench's rows met, its planted layout fault caught).
 
 | Row (specification's limit) | Bench | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -34,12 +34,12 @@ The figures below come from the whole sign-off run on a clean clone: `.ci/run` o
 | Supply-induced wander, 50 mV at 10 MHz (stretch, ≤ 30 ps p-p) | supply | extracted | 81.69 | 109.2 | 58.13 | missed |
 | Outputs unknown after reset | logic | RTL | 0 | | | met |
 | Failed logic-bench cases, failing trim included | logic | RTL | 0 | | | met |
-| Setup slack, slow corner with 5 % derate (≥ 0 ns) | flow | routed netlist | 0.093 | | | met |
-| Hold slack, fast corner with 5 % derate (≥ 0 ns) | flow | routed netlist | 0.1235 | | | met |
+| Setup slack, slow corner with 5 % derate (≥ 0 ns) | flow | routed netlist | 0.1 | | | met |
+| Hold slack, fast corner with 5 % derate (≥ 0 ns) | flow | routed netlist | 0.1236 | | | met |
 | Route violations (0) | flow | routed netlist | 0 | | | met |
 | Analog power in continuous reads, 533 MHz | loop | extracted | 1.558 | 1.25 | 1.988 mW | recorded |
-| Logic power in lock, 533 MHz | flow | routed netlist | 1.391 mW | | | recorded |
-| Analog plus logic power (≤ 3 mW) | loop and flow | extracted and routed netlist | 2.949 mW | | | met |
+| Logic power in lock, 533 MHz | flow | routed netlist | 1.39 mW | | | recorded |
+| Analog plus logic power (≤ 3 mW) | loop and flow | extracted and routed netlist | 2.948 mW | | | met |
 
 | Own row (bar) | Bench | Source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -57,31 +57,31 @@ The figures below come from the whole sign-off run on a clean clone: `.ci/run` o
 
 The four planted faults of signoff/strobe_dll.toml were each caught in that run by the row they aim at. The slave gated by the raw rd_hold failed logic_tracking, the override release that skips acquisition failed logic_bench, the fine pair's output NMOS at 0.9 µm failed cold_start_533 at ss, and the detector's MO sharpener NMOS at 1 µm failed detector_flip with −20.78 ps at ss. The fault of signoff/fine_line.toml (a unit riser on a bus pad) failed LVS.
 
-The first slave edge after a long idle is missed at every corner, the supply wander (a stretch row) is missed at every corner, the copy's rise-fall difference misses its own row at two crossed corners, and at ff the loop starts three fine steps above the lower code of its dither pair rather than four. The run took 101.5 minutes on two cores against 90, and the loop bench 20.8 to 23.1 CPU minutes a corner against its budget of 20. Each stands in signoff/pending, with its attempts where there are any, and so do the four byte lanes and the drawn coarse line and receiver, which are not built. The jitter figure is an estimate by static phase-noise summation, and the logic figures come from the kit's stock OpenROAD flow (design notes, sections 1.11 and 1.12).
+The first slave edge after a long idle is missed at every corner, the supply wander (a stretch row) is missed at every corner, the copy's rise-fall difference misses its own row at two crossed corners, and at ff the loop starts three fine steps above the lower code of its dither pair rather than four. Each stands in signoff/pending, with its attempts where there are any, and so do the four byte lanes and the drawn coarse line and receiver, which are not built. The jitter figure is an estimate by static phase-noise summation, and the logic figures come from the kit's stock OpenROAD flow (design notes, sections 1.11 and 1.12).
 
 Release runs (`signoff run --release`, each in a clean clone with ../shared beside it, not repeated on this version): signoff/fine_line.toml gave SIGNOFF PASS on commit cb918ec. signoff/strobe_dll.toml on commit fcf21db (the same circuits) gave SIGNOFF FAIL: under the release bars an open row counts as failed, and slave_idle_first_edge (1.638 fine steps at ss against 1) is open; the other 30 spec items, the goal power_total_mw (2.955 mW) and the four planted faults passed. No release is cut.
 
 ### 1.1 Run time
 
-The whole run must fit 90 minutes on a machine with two cores, since CI has 120 and a machine may have no more. The run of commit faf901e above took 101.5 minutes under `taskset -c 0,1`: the build 0.3, the unit tests 0.8, signoff/fine_line.toml 3.8 and signoff/strobe_dll.toml 96.6 (spec 81.7, faults 14.8). A clean-clone run of commit 10bf3c5, before the benches were cut, took 108 minutes and 633 CPU minutes on 8 cores. The table below gives each bench's own `cpu_minutes` figure in the run of faf901e, in CPU minutes, with the single-bench runs at tt of commit 10bf3c5 for comparison (design notes, section 1.14). The time on all cores is that of the landing's own CI.
+The whole run must fit 90 minutes on a machine with two cores, since CI has 120 and a machine may have no more. The run of commit d27393d above took 89.6 minutes under `taskset -c 0,1`, within 90 by 0.4 minutes: the build 0.4, the unit tests 0.7, signoff/fine_line.toml 4.4 and signoff/strobe_dll.toml 84.2 (spec 72.7, faults 11.5). The whole run of commit faf901e, before the match, model and flow benches were last cut, took 101.5 minutes and 190.5 CPU minutes, and a clean-clone run of commit 10bf3c5, before any bench was cut, took 108 minutes and 633 CPU minutes on 8 cores. The table below gives each bench's own `cpu_minutes` figure in the run of d27393d, in CPU minutes, with the sum over corners in the run of faf901e for comparison (design notes, section 1.14). The benches that did not change read up to a quarter more or less from one run to the other, so the margin is thin. The time on all cores is that of the landing's own CI.
 
-| Bench | 10bf3c5, tt | tt | ss | ff | Sum |
+| Bench | tt | ss | ff | Sum | Sum, faf901e |
 |---|---|---|---|---|---|
-| loop | 29.66 | 23.14 | 22.67 | 20.79 | 66.60 |
-| match, 30 samples at tt | 1.09 a sample | | | | 37.48 |
-| model | 9.25 | 4.30 | 5.07 | 4.35 | 13.72 |
-| line | 10.23 | 4.09 | 4.63 | 4.07 | 12.79 |
-| flow (no corner) | 8.01 | | | | 7.92 |
-| jitter | 2.50 | 2.11 | 1.77 | 2.82 | 6.70 |
-| bbpd | 2.62 | 2.16 | 2.18 | 1.92 | 6.27 |
-| supply | 5.06 | 1.64 | 1.68 | 1.91 | 5.22 |
-| rollover | 2.12 | 1.67 | 1.21 | 1.55 | 4.43 |
-| ck_rx | 0.26 | 0.23 | 0.23 | 0.23 | 0.68 |
-| logic (no corner) | 0.06 | | | | 0.05 |
-| fault fine_output_nmos_width (model bench) | | 4.16 | 6.50 | 4.01 | 14.67 |
-| fault bbpd_mo_sharpener_width (bbpd bench) | | 2.13 | 2.19 | 2.10 | 6.42 |
-| faults of the logic (logic bench, two runs) | | | | | 0.13 |
-| fine bench, signoff/fine_line.toml | 1.91 | 1.81 | 1.93 | 1.79 | 5.53 |
+| loop | 19.91 | 19.40 | 19.59 | 58.90 | 66.60 |
+| match, 30 samples at tt | 0.86 to 1.68 a sample | | | 33.09 | 37.48 |
+| line | 4.29 | 4.62 | 4.17 | 13.09 | 12.79 |
+| model | 2.79 | 3.08 | 2.82 | 8.69 | 13.72 |
+| bbpd | 2.14 | 2.52 | 2.34 | 7.00 | 6.27 |
+| jitter | 1.89 | 1.62 | 2.73 | 6.24 | 6.70 |
+| rollover | 2.09 | 1.53 | 1.92 | 5.53 | 4.43 |
+| supply | 1.89 | 1.80 | 1.82 | 5.52 | 5.22 |
+| flow (no corner) | | | | 4.59 | 7.92 |
+| ck_rx | 0.24 | 0.24 | 0.22 | 0.70 | 0.68 |
+| logic (no corner) | | | | 0.05 | 0.05 |
+| fault fine_output_nmos_width (model bench) | 2.88 | 5.38 | 3.07 | 11.33 | 14.67 |
+| fault bbpd_mo_sharpener_width (bbpd bench) | 2.13 | 2.29 | 2.33 | 6.74 | 6.42 |
+| faults of the logic (logic bench, two runs) | | | | 0.14 | 0.13 |
+| fine bench, signoff/fine_line.toml | 2.21 | 2.33 | 1.94 | 6.48 | 5.53 |
 
 ![Drawn fine line](doc/plots/fine_line_layout.png)
 

@@ -59,17 +59,8 @@ def lock_code(corner, workdir):
     The three-copy runs leave copy S out, since only the master delays pick the code.
     """
     searched = match.search_run(corner, workdir)
-    coarse, fine, trim = match.predict_code(searched, TARGET_PS / 2)
-    for attempt in range(match.TRIPLET_RUNS):
-        results = match.triplet_run(corner, workdir, coarse, fine, trim, name=f"jitter_triplet_{attempt + 1}",
-                                    slave=False)
-        try:
-            chosen = results[match.lock_choice([entry["master_rise"] for entry in results], TARGET_PS)]
-            return chosen
-        except match.LockBeyond:
-            if attempt == match.TRIPLET_RUNS - 1:
-                raise
-            coarse, fine, trim = match.next_code(results, TARGET_PS)
+    chosen, _ = match.find_lock(corner, workdir, searched, TARGET_PS, "jitter_lock", slave=False)
+    return chosen
 
 
 # ----------------------------------------------------------- transient ----

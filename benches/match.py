@@ -35,14 +35,9 @@ FINE_LOW, FINE_HIGH = 2, FINE_UNITS - 3
 # before the CK edge that opens it
 CHANGE_LEAD_NS = 0.3
 
-# Three-copy runs at most, the first one at the searched code. Mismatch
-# between the search copy and the master put the lock more than one and a
-# half fine steps past the searched code in 4 of 30 samples.
-TRIPLET_RUNS = 3
-
-# Three-copy runs of the match bench at most. The first holds the searched
-# code and one neighbour, and the lock lay past that pair in 8 of the 30
-# samples of the faf901e run.
+# Three-copy runs at most. The first holds the searched code and one
+# neighbour, and the lock lay past that pair in 8 of the 30 samples of the
+# faf901e run.
 LOCK_RUNS = 3
 
 MATCH_CELLS = ["ck_rx", "coarse_line", "fine_line", "bus_load", "bbpd", "out_buf"]
@@ -338,29 +333,6 @@ def lock_choice(masters, target):
     return index
 
 
-def next_code(results, target):
-    """Code to centre the next three-copy run on, from the master delays of the last one.
-
-    The fine code moves by the master steps still missing. Past FINE_LOW or
-    FINE_HIGH it moves 16 codes the other way on the next coarse code, which
-    the trim makes one coarse step.
-    """
-    masters = np.array([entry["master_rise"] for entry in results], dtype=float)
-    step = float(np.mean(np.diff(masters)))
-    if not np.isfinite(step) or step <= 0:
-        raise MeasurementError("master delay does not grow with the code")
-    centre = results[len(results) // 2]
-    coarse = centre["coarse"]
-    fine = centre["fine"] + int(round((target - masters[len(results) // 2]) / step))
-    if fine > FINE_HIGH:
-        coarse, fine = coarse + 1, fine - FINE_SPAN
-    elif fine < FINE_LOW:
-        coarse, fine = coarse - 1, fine + FINE_SPAN
-    if not (0 <= coarse < line_deck.COARSE_CODES and FINE_LOW <= fine <= FINE_HIGH):
-        raise MeasurementError(f"the lock code lies past the code range ({coarse}/{fine})")
-    return coarse, fine, centre["trim"]
-
-
 def first_codes(coarse, fine, trim, fraction):
     """The searched code and its neighbour on the side of the searched fraction, in rising order."""
     low = fine if fraction >= 0 else fine - 1
@@ -388,7 +360,7 @@ def lock_step(entries, target):
     bracket. Past it, the next run holds the codes up to the one that the
     master steps put nearest the target. Beyond the fine codes of a
     triplet, it holds two codes on the next coarse code, 16 fine codes
-    back, as next_code does.
+    back, which the trim makes one coarse step.
     """
     span = measured_span(entries)
     masters = [entry["master_rise"] for entry in span]
@@ -414,6 +386,27 @@ def lock_step(entries, target):
     if not (0 <= coarse < line_deck.COARSE_CODES and FINE_LOW <= fine <= FINE_HIGH):
         raise MeasurementError(f"the lock code lies past the code range ({coarse}/{fine})")
     return None, first_codes(coarse, fine, trim, position - nearest)
+
+
+def find_lock(corner, workdir, searched, target, prefix, slave=True, record=None):
+    """Entry of the code whose master delay lies nearest target, and every run that found it.
+
+    record(runs) is called after each run, including one that fails.
+    """
+    codes = first_codes(*predict_lock(searched, target / 2))
+    runs = []
+    for attempt in range(LOCK_RUNS):
+        # The run stops where a further code would be set, after the last slave edge
+        try:
+            runs.append(copies_run(corner, workdir, codes, f"{prefix}_{attempt + 1}", slave=slave,
+                                   lead=CHANGE_LEAD_NS))
+        finally:
+            if record is not None:
+                record(runs)
+        chosen, codes = lock_step([entry for run in runs for entry in run], target)
+        if chosen is not None:
+            return chosen, runs
+    raise MeasurementError(f"no lock code proved in {LOCK_RUNS} three-copy runs")
 
 
 def slave_minus_master(master_rise, slave_rise, slave_fall):
@@ -444,21 +437,13 @@ def main(argv=None):
 
     try:
         searched = search_run(corner, workdir)
-        codes = first_codes(*predict_lock(searched, TARGET_PS / 2))
-        runs, chosen = [], None
-        for attempt in range(LOCK_RUNS):
-            # The run stops where a further code would be set, after the last slave edge
-            try:
-                runs.append(copies_run(corner, workdir, codes, f"match_lock_{attempt + 1}", lead=CHANGE_LEAD_NS))
-            finally:
-                (workdir / "match.json").write_text(json.dumps(
-                    {"search": {f"{c}/{f}/{t}": value for (c, f, t), value in searched.items()},
-                     "runs": runs}, indent=1))
-            chosen, codes = lock_step([entry for run in runs for entry in run], TARGET_PS)
-            if chosen is not None:
-                break
-        if chosen is None:
-            raise MeasurementError(f"no lock code proved in {LOCK_RUNS} three-copy runs")
+
+        def record(runs):
+            (workdir / "match.json").write_text(json.dumps(
+                {"search": {f"{c}/{f}/{t}": value for (c, f, t), value in searched.items()},
+                 "runs": runs}, indent=1))
+
+        chosen, runs = find_lock(corner, workdir, searched, TARGET_PS, "match_lock", record=record)
         error = slave_minus_master(chosen["master_rise"], chosen["slave_rise"], chosen["slave_fall"])
         values = {
             "slave_minus_master_ps": error["worst"],

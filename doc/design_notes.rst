@@ -2206,6 +2206,14 @@ left as they are. Padding detailed placement by one site cut pin access from
 34 to 13 s but lengthened the wire from 72 to 76 mm (flow run to detailed
 routing), so it was not run through the bench.
 
+**One lock search.** After the whole run below, the jitter bench's code
+search was moved onto the match bench's lock search from two codes, with copy
+S left out, so the two benches share one search and the three-code search is
+gone. In ``signoff sim`` runs of the jitter bench at tt, ss and ff (runs
+jit_tt, jit_ss and jit_ff) every figure equals that of the whole run of
+d27393d, and so does every sample's figure of the match bench (run match_fl,
+30 samples). The whole run was not repeated for this change.
+
 **Whole run of d27393d on two cores.** The whole .ci/run of commit d27393d,
 which holds the three cuts above, ran once on a clean clone with an empty
 HOME and the locked limits beside it, under ``taskset -c 0,1``. It exited 0

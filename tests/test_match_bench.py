@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches.match import (CHANGE_LEAD_NS, CYCLES, PERIOD_NS, SEARCH_COARSE, SEARCH_FINE, LockBeyond, code_delays,
-                           first_codes, lock_choice, lock_step, measured_span, next_code, predict_code, predict_lock,
+                           first_codes, lock_choice, lock_step, measured_span, predict_code, predict_lock,
                            slave_minus_master, triplet_plan)
 from benches.line_deck import TRIMS
 from measure.edges import MeasurementError
@@ -153,32 +153,6 @@ def test_lock_choice_beyond_the_codes_fails():
         lock_choice([1220.0, 1229.0, 1238.0], 1250.0)
     with pytest.raises(LockBeyond):
         lock_choice([1262.0, 1271.0, 1280.0], 1250.0)
-
-
-# ------------------------------------------------------------- next_code ----
-
-def run_at(coarse, fine, masters, trim="01"):
-    return [{"coarse": coarse, "fine": fine + offset, "trim": trim, "master_rise": master}
-            for offset, master in zip((-1, 0, 1), masters)]
-
-
-def test_next_code_moves_by_the_missing_steps():
-    assert next_code(run_at(4, 12, [1221.8, 1230.0, 1238.2]), 1250.0) == (4, 14, "01")
-    assert next_code(run_at(4, 8, [1268.0, 1277.0, 1286.0]), 1250.0) == (4, 5, "01")
-
-
-def test_next_code_rolls_over_to_the_next_coarse_code():
-    # Sample 4 of the first 30-sample run: 1250 ps lay 11.8 ps past fine 17
-    assert next_code(run_at(4, 16, [1221.8, 1230.0, 1238.2]), 1250.0) == (5, 2, "01")
-    assert next_code(run_at(4, 17, [1221.8, 1230.0, 1238.2]), 1250.0) == (5, 3, "01")
-    assert next_code(run_at(4, 3, [1268.0, 1277.0, 1286.0]), 1250.0) == (3, 16, "01")
-
-
-def test_next_code_bad_input_fails():
-    with pytest.raises(MeasurementError):
-        next_code(run_at(4, 16, [1238.2, 1230.0, 1221.8]), 1250.0)
-    with pytest.raises(MeasurementError):
-        next_code(run_at(15, 17, [1221.8, 1230.0, 1238.2]), 1250.0)
 
 
 def test_lock_choice_bad_input_fails():

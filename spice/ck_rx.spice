@@ -7,9 +7,8 @@
 * ----------------------------------------------------------------------------
 * Disable pull-ups
 * ----------------------------------------------------------------------------
-* EN low parks bias at VDD, so both tails are off and the receiver draws no
-* static current while the strobe gate is closed.
-XPB   bias   EN     VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ minimum, static hold only
+* EN low opens XNS and holds amp and ampb high, so the pair draws no static
+* current while the strobe gate is closed. The bias is not parked (see below).
 XPH   amp    EN     VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ holds x low while disabled
 XPHB  ampb   EN     VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ mirrors XPH load on ampb
 
@@ -19,10 +18,24 @@ XPHB  ampb   EN     VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 * The replica sees INP and INN on equal halves, so bias stays at the common-mode
 * trip point through an edge. A Bazes bias taken from one branch swung from
 * 0.36 V to 0.8 V each edge and added about 50 ps (ck_rx bench, tt).
-XRS   rsw    EN     VSS    VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ quarter of XNS
-XRPT  rpt    bias   VDD    VDD  sg13_lv_pmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ quarter of XPT
-XRNT  rnt    bias   rsw    VSS  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ quarter of XNT
-XRP1  bias   INP    rpt    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ eighth of XP2
+*
+* The replica runs whatever EN does, so that rx_dqs wakes with its bias at the
+* operating point. Parked at VDD, the bias was still settling at the first
+* strobe edge, 1.83 ns after EN, and that edge erred by 15 ps at ss_cold.
+* Its tails are strong for its size because at ss_cold the edges pull rpt and
+* rnt away from their idle levels, which moves the bias by a few mV once the
+* strobe toggles. The cost is the replica's current while EN is low
+* (off_current_ua of the ck_rx bench).
+XRS   rsw    VDD    VSS    VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ with XRS_2 and XRS_3, 3/8 of XNS, always on
+XRS_2 rsw    VDD    VSS    VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ matches XRS
+XRS_3 rsw    VDD    VSS    VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ matches XRS
+XRPT  rpt    bias   VDD    VDD  sg13_lv_pmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ with XRPT_2 and XRPT_3, 3/8 of XPT
+XRPT_2 rpt   bias   VDD    VDD  sg13_lv_pmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ wake 11.0, 1.7, 0.8 ps on one, two, three (ck_rx bench, ss_cold)
+XRPT_3 rpt   bias   VDD    VDD  sg13_lv_pmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ costs 22 and 32 uA over one at tt (ck_rx bench, current_ua)
+XRNT  rnt    bias   rsw    VSS  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ with XRNT_2 and XRNT_3, 3/8 of XNT
+XRNT_2 rnt   bias   rsw    VSS  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ matches XRPT_2
+XRNT_3 rnt   bias   rsw    VSS  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ matches XRPT_3
+XRP1  bias   INP    rpt    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ eighth of XP2, twice this gained only 2.4 ps (ck_rx bench, ss_cold)
 XRP2  bias   INN    rpt    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ eighth of XP1
 XRN1  bias   INP    rnt    VSS  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ eighth of XN2
 XRN2  bias   INN    rnt    VSS  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ eighth of XN1
@@ -30,9 +43,16 @@ XRN2  bias   INN    rnt    VSS  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0
 * ----------------------------------------------------------------------------
 * Complementary input pair
 * ----------------------------------------------------------------------------
-XNS   nsw    EN     VSS    VSS  sg13_lv_nmos w=24u l=0.13u ng=4 as=5.04p ad=5.04p ps=27.2u pd=27.2u     $ 2x XNT, drops under 6 mV (ck_rx bench, tt)
-XPT   ptail  bias   VDD    VDD  sg13_lv_pmos w=24u l=0.13u ng=4 as=5.04p ad=5.04p ps=27.2u pd=27.2u     $ 2x XNT, pmos id/um 0.7x nmos (gmid_pmos_tt.csv)
-XNT   ntail  bias   nsw    VSS  sg13_lv_nmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ 2x XN2, tail never limits the edge
+* The tails are doubled because at ss_cold they sit near threshold and do not
+* refill ptail and ntail within half a period, so the first edge after any
+* gap started from the rails and came 9 ps late even with an ideal bias. Three
+* tails on one replica raised the kick on bias at EN to a 21 ps wake error.
+XNS   nsw    EN     VSS    VSS  sg13_lv_nmos w=24u l=0.13u ng=4 as=5.04p ad=5.04p ps=27.2u pd=27.2u     $ with XNS_2, 2x XNT, drops under 6 mV (ck_rx bench, tt)
+XNS_2 nsw    EN     VSS    VSS  sg13_lv_nmos w=24u l=0.13u ng=4 as=5.04p ad=5.04p ps=27.2u pd=27.2u     $ matches XNS
+XPT   ptail  bias   VDD    VDD  sg13_lv_pmos w=24u l=0.13u ng=4 as=5.04p ad=5.04p ps=27.2u pd=27.2u     $ with XPT_2, 2x XNT, pmos id/um 0.7x nmos (gmid_pmos_tt.csv)
+XPT_2 ptail  bias   VDD    VDD  sg13_lv_pmos w=24u l=0.13u ng=4 as=5.04p ad=5.04p ps=27.2u pd=27.2u     $ first edge 9.3 to 0.1 ps with a fixed bias (ck_rx bench, ss_cold)
+XNT   ntail  bias   nsw    VSS  sg13_lv_nmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ with XNT_2, 4x XN2
+XNT_2 ntail  bias   nsw    VSS  sg13_lv_nmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ matches XPT_2
 XP1   ampb   INN    ptail  VDD  sg13_lv_pmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ 2x XN1 for a 0.6 V trip point
 XN1   ampb   INN    ntail  VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ 208 ps rise delay at 160 uA (ck_rx bench, tt)
 XP2   amp    INP    ptail  VDD  sg13_lv_pmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ matches XP1

@@ -54,7 +54,7 @@ XPT_2 ptail  bias   VDD    VDD  sg13_lv_pmos w=24u l=0.13u ng=4 as=5.04p ad=5.04
 XNT   ntail  bias   nsw    VSS  sg13_lv_nmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ with XNT_2, 4x XN2
 XNT_2 ntail  bias   nsw    VSS  sg13_lv_nmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ matches XPT_2
 XP1   ampb   INN    ptail  VDD  sg13_lv_pmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ 2x XN1 for a 0.6 V trip point
-XN1   ampb   INN    ntail  VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ 208 ps rise delay at 160 uA (ck_rx bench, tt)
+XN1   ampb   INN    ntail  VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ 175 ps rise delay at 195 uA (ck_rx bench, tt)
 XP2   amp    INP    ptail  VDD  sg13_lv_pmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ matches XP1
 XN2   amp    INP    ntail  VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ matches XN1
 

@@ -35,9 +35,12 @@ $(VENV)/.done: requirements.txt
 
 rtl: build/rtl/dll_ctrl.vvp
 
-build/rtl/dll_ctrl.vvp: $(RTL)
+# The clock gates are the kit's own cells, taken from its Verilog models
+CELL_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
+
+build/rtl/dll_ctrl.vvp: $(RTL) $(CELL_MODELS)
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s dll_ctrl_cosim $(RTL)
+	iverilog -g2012 -o $@ -s dll_ctrl_cosim $(RTL) $(CELL_MODELS)
 
 # ---------------------------------------------------------------- layout ----
 

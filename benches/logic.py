@@ -14,6 +14,7 @@ from cocotb_tools.runner import get_results, get_runner
 
 from benches.logic_reset import unknown_outputs
 from benchlib import cpu_minutes
+from benchlib.rtl import rtl_sources
 
 TRACKING_CASES = 10
 BENCH_CASES = 20
@@ -23,7 +24,7 @@ def cocotb_failures(workdir, module, expected, environment=None):
     """Failed cases of one cocotb module; a run short of cases raises."""
     build = workdir / module
     runner = get_runner("icarus")
-    runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel="dll_ctrl",
+    runner.build(sources=rtl_sources(), hdl_toplevel="dll_ctrl",
                  build_dir=build, timescale=("1ns", "1ps"), always=True, log_file=build / "build.log")
     results = build / "results.xml"
     results.unlink(missing_ok=True)

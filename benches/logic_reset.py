@@ -11,6 +11,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benchlib.rtl import cell_models  # noqa: E402
+
 WORKDIR = ROOT / "build" / "work" / "logic_reset"
 
 OUTPUTS = {
@@ -110,6 +114,7 @@ def unknown_outputs(sources, workdir=WORKDIR):
     for source in sources:
         if not source.is_file():
             raise RuntimeError(f"{source} does not exist")
+    sources += cell_models()
 
     workdir.mkdir(parents=True, exist_ok=True)
     bench = workdir / "reset_tb.sv"

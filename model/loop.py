@@ -10,6 +10,7 @@ from pathlib import Path
 from cocotb_tools.check_results import get_results
 from cocotb_tools.runner import get_runner
 
+from benchlib.rtl import cell_models
 from model.table import COARSE_CODES, FINE_CODES, TRIMS, Code, CopyTable, MissingTrim
 from model.trajectory import Trajectory
 
@@ -46,9 +47,13 @@ def build(build_dir=BUILD / "sim"):
         raise LoopError("iverilog is not on the path")
     if not RTL.exists():
         raise LoopError(f"{RTL} does not exist")
+    try:
+        cells = cell_models()
+    except RuntimeError as error:
+        raise LoopError(str(error)) from error
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[RTL], hdl_toplevel="dll_ctrl", build_dir=build_dir,
+        runner.build(sources=[RTL, *cells], hdl_toplevel="dll_ctrl", build_dir=build_dir,
                      timescale=("1ns", "1ps"), always=True, log_file=Path(build_dir) / "build.log")
     except SystemExit as error:
         raise LoopError(f"dll_ctrl did not compile, see {Path(build_dir) / 'build.log'}") from error

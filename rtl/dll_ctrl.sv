@@ -134,32 +134,48 @@ module dll_ctrl (
     logic [3:0] override_coarse;
     logic [4:0] override_fine;
     logic [1:0] override_trim;
+    logic       write_control, write_override, register_clock;
 
-    always_ff @(posedge clk_upd or negedge reset_n)
+    assign write_control  = reg_we && reg_addr == ADDR_CONTROL;
+    assign write_override = reg_we && reg_addr == ADDR_OVERRIDE;
+
+    // Each clock gate below must be open on every edge at which a register
+    // of its group can change, because the kit cell drops every other edge.
+    sg13g2_lgcp_1 register_gate (
+        .CLK  (clk_upd),
+        .GATE (write_control || write_override),
+        .GCLK (register_clock)
+    );
+
+    always_ff @(posedge register_clock or negedge reset_n)
         if (!reset_n) begin
             freeze_master   <= 1'b0;
             freeze_slave    <= 1'b0;
             override        <= 1'b0;
-            restart         <= 1'b0;
             skip_acq        <= 1'b0;
             override_coarse <= RESET_COARSE;
             override_fine   <= RESET_FINE;
             override_trim   <= RESET_TRIM;
         end else begin
-            restart <= 1'b0;
-            if (reg_we && reg_addr == ADDR_CONTROL) begin
+            if (write_control) begin
                 freeze_master <= reg_wdata[0];
                 freeze_slave  <= reg_wdata[1];
                 override      <= reg_wdata[2];
-                restart       <= reg_wdata[3];
                 skip_acq      <= reg_wdata[4];
             end
-            if (reg_we && reg_addr == ADDR_OVERRIDE) begin
+            if (write_override) begin
                 override_coarse <= reg_wdata[3:0];
                 override_fine   <= (reg_wdata[8:4] > FINE_TOP) ? FINE_TOP : reg_wdata[8:4];
                 override_trim   <= reg_wdata[10:9];
             end
         end
+
+    // restart clears itself on the next edge, so it stays on clk_upd
+    always_ff @(posedge clk_upd or negedge reset_n)
+        if (!reset_n)
+            restart <= 1'b0;
+        else
+            restart <= write_control && reg_wdata[3];
 
     // ------------------------------------------------------------------------
     // Sequencer state
@@ -611,8 +627,24 @@ module dll_ctrl (
 
     always_ff @(posedge clk_upd or negedge reset_n)
         if (!reset_n) begin
-            state         <= START;
-            phase         <= 1'b0;
+            state <= START;
+            phase <= 1'b0;
+        end else begin
+            state <= state_n;
+            phase <= phase_n;
+        end
+
+    // The search registers move only in START and on the second edge of a trial
+    logic search_clock;
+
+    sg13g2_lgcp_1 search_gate (
+        .CLK  (clk_upd),
+        .GATE (vote_edge || state == START),
+        .GCLK (search_clock)
+    );
+
+    always_ff @(posedge search_clock or negedge reset_n)
+        if (!reset_n) begin
             low           <= 4'd0;
             high          <= 5'd16;
             trial         <= 4'd0;
@@ -637,8 +669,6 @@ module dll_ctrl (
             near_distance <= 6'd63;
             trim_fail     <= 1'b0;
         end else begin
-            state         <= state_n;
-            phase         <= phase_n;
             low           <= low_n;
             high          <= high_n;
             trial         <= trial_n;
@@ -738,7 +768,18 @@ module dll_ctrl (
     // Master code
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk_upd or negedge reset_n)
+    // In tracking the code holds unless it moves or tracking ends
+    logic master_load, master_clock;
+
+    assign master_load = state != TRACK || override || restart || move;
+
+    sg13g2_lgcp_1 master_gate (
+        .CLK  (clk_upd),
+        .GATE (master_load),
+        .GCLK (master_clock)
+    );
+
+    always_ff @(posedge master_clock or negedge reset_n)
         if (!reset_n) begin
             coarse_a    <= RESET_COARSE;
             coarse_b    <= RESET_COARSE;
@@ -788,7 +829,19 @@ module dll_ctrl (
     // codes are no delay to use
     assign slave_follows = (state_n == TRACK) || (state_n == OVERRIDE);
 
-    always_ff @(posedge clk_upd or negedge reset_n)
+    // With the master code held, the slave can only take up a code it missed
+    // during a read
+    logic slave_behind, slave_clock;
+
+    assign slave_behind = {trim_s, fine_s_code, coarse_s} != {trim_m, fine_a_code, coarse_a};
+
+    sg13g2_lgcp_1 slave_gate (
+        .CLK  (clk_upd),
+        .GATE (slave_load && slave_follows && (master_load || slave_behind)),
+        .GCLK (slave_clock)
+    );
+
+    always_ff @(posedge slave_clock or negedge reset_n)
         if (!reset_n) begin
             coarse_s    <= RESET_COARSE;
             fine_s_code <= RESET_FINE;

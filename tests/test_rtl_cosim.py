@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from benchlib.rtl import rtl_sources
+
 ROOT = Path(__file__).resolve().parent.parent
 IMAGE = ROOT / "build" / "rtl" / "dll_ctrl.vvp"
 
@@ -18,7 +20,7 @@ def test_cosim_smoke():
 
     # Same command as the rtl target, so the deck runs the current sources
     IMAGE.parent.mkdir(parents=True, exist_ok=True)
-    sources = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))
+    sources = [str(path) for path in rtl_sources()]
     subprocess.run(["iverilog", "-g2012", "-o", str(IMAGE.relative_to(ROOT)), "-s", "dll_ctrl_cosim", *sources],
                    cwd=ROOT, check=True, timeout=300)
 

@@ -139,8 +139,8 @@ module dll_ctrl (
     assign write_control  = reg_we && reg_addr == ADDR_CONTROL;
     assign write_override = reg_we && reg_addr == ADDR_OVERRIDE;
 
-    // Each clock gate below must be open on every edge at which a register
-    // of its group can change, because the kit cell drops every other edge.
+    // Each clock gate must be open at every edge on which a register of its
+    // group can change, because the group sees no other edge.
     sg13g2_lgcp_1 register_gate (
         .CLK  (clk_upd),
         .GATE (write_control || write_override),
@@ -768,37 +768,50 @@ module dll_ctrl (
     // Master code
     // ------------------------------------------------------------------------
 
-    // In tracking the code holds unless it moves or tracking ends
-    logic master_load, master_clock;
+    // In tracking the code holds unless it moves or tracking ends. Each copy
+    // has its own gate, so that neither tree needs a third buffer level
+    // ahead of the code ports.
+    logic master_load, copy_a_clock, copy_b_clock;
 
     assign master_load = state != TRACK || override || restart || move;
 
-    sg13g2_lgcp_1 master_gate (
+    sg13g2_lgcp_1 copy_a_gate (
         .CLK  (clk_upd),
         .GATE (master_load),
-        .GCLK (master_clock)
+        .GCLK (copy_a_clock)
     );
 
-    always_ff @(posedge master_clock or negedge reset_n)
+    sg13g2_lgcp_1 copy_b_gate (
+        .CLK  (clk_upd),
+        .GATE (master_load),
+        .GCLK (copy_b_clock)
+    );
+
+    always_ff @(posedge copy_a_clock or negedge reset_n)
         if (!reset_n) begin
             coarse_a    <= RESET_COARSE;
-            coarse_b    <= RESET_COARSE;
             fine_a_code <= RESET_FINE;
-            fine_b_code <= RESET_FINE;
             trim_m      <= RESET_TRIM;
             sel_a       <= one_hot(RESET_COARSE);
-            sel_b       <= one_hot(RESET_COARSE);
             fine_a      <= thermometer(RESET_FINE);
-            fine_b      <= thermometer(RESET_FINE);
         end else begin
             coarse_a    <= coarse_a_n;
-            coarse_b    <= coarse_b_n;
             fine_a_code <= fine_a_n;
-            fine_b_code <= fine_b_n;
             trim_m      <= trim_n;
             sel_a       <= one_hot(coarse_a_n);
-            sel_b       <= one_hot(coarse_b_n);
             fine_a      <= thermometer(fine_a_n);
+        end
+
+    always_ff @(posedge copy_b_clock or negedge reset_n)
+        if (!reset_n) begin
+            coarse_b    <= RESET_COARSE;
+            fine_b_code <= RESET_FINE;
+            sel_b       <= one_hot(RESET_COARSE);
+            fine_b      <= thermometer(RESET_FINE);
+        end else begin
+            coarse_b    <= coarse_b_n;
+            fine_b_code <= fine_b_n;
+            sel_b       <= one_hot(coarse_b_n);
             fine_b      <= thermometer(fine_b_n);
         end
 
@@ -831,13 +844,14 @@ module dll_ctrl (
 
     // With the master code held, the slave can only take up a code it missed
     // during a read
-    logic slave_behind, slave_clock;
+    logic slave_behind, slave_update, slave_clock;
 
     assign slave_behind = {trim_s, fine_s_code, coarse_s} != {trim_m, fine_a_code, coarse_a};
+    assign slave_update = slave_load && slave_follows && (master_load || slave_behind);
 
     sg13g2_lgcp_1 slave_gate (
         .CLK  (clk_upd),
-        .GATE (slave_load && slave_follows && (master_load || slave_behind)),
+        .GATE (slave_update),
         .GCLK (slave_clock)
     );
 

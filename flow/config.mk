@@ -31,9 +31,11 @@ export MAKE_TRACKS             = $(DLL_FLOW_DIR)make_tracks.tcl
 # Placement
 export PLACE_DENSITY           = 0.60
 
-# Clock tree: the kit's fanout limit of 8 binds the tree too
+# Clock tree: the kit's fanout limit of 8 binds the tree too. At 100 um
+# between buffers, a gated tree whose flops spread along a die edge took a
+# third buffer level and its code ports missed the CK cycle.
 export CTS_CLUSTER_SIZE        = 8
-export CTS_BUF_DISTANCE        = 100
+export CTS_BUF_DISTANCE        = 300
 
 # Left to itself the tree builder used sg13g2_buf_16 for clusters of eight
 # flops, and the tree took 41 % of the logic power

@@ -2349,3 +2349,33 @@ at most.
      - −2.77 / −4.317 / −1.727 → −2.506 / −4.522 / −1.496 ps
      - The loop bench's 1 ps sweep in place of the 0.5 ps search; it now
        equals the loop bench's own figure. The model rows hold.
+
+1.15 Receiver wake, gated logic clocks and the transmission-gate unit
+=====================================================================
+
+The whole .ci/run of commit fa42d14 (two cores, ``taskset -c 0,1``) exited 0 in
+74.7 minutes and 141.6 CPU minutes. signoff/fine_line.toml gave SIGNOFF PASS,
+and signoff/strobe_dll.toml gave SIGNOFF OPEN with slave_idle_first_edge the
+only open row (1.534, 1.629 and 1.416 fine steps at tt, ss and ff), both goals
+met at 2.244 mW and the four planted faults caught.
+
+The receiver woke 15 ps late at ss and −40 °C because its tail nodes and its
+replica, not only the parked bias, started from the rails. The replica now runs
+with EN low, the tails are doubled and the replica tails tripled. The wake
+error is 0.339, 0.603 and 0.089 ps at tt, ss and ff in that run and 0.78 ps at
+ss and −40 °C (ck_rx bench, schematic). Each receiver draws about 33 µA more at
+tt, and rx_dqs 24.7 µA with EN low, so the analog power in the loop rose from
+1.558 to 1.677 mW.
+
+dll_ctrl clocks its register block, search and trim registers, each master
+copy's code and the slave code through five sg13g2_lgcp_1 gates. The logic
+power fell from 1.3896 to 0.5672 mW, and the slow setup slack from 0.100 to
+0.0098 ns, because a gated flop's clock passes a latency buffer, the gate and
+two tree levels (flow bench in the same run).
+
+The transmission-gate unit of the plan (branch fine, 847f68b, extracted) met
+the first edge after idle (0.075, 0.053 and 0.094 steps) but its drawn line
+carried 15.0 fF on IN and 18.0 fF on MID against 6.2 and 7.9 fF, so the ss
+code-0 delay reached 469.7 ps, the ss 533 MHz lock 0.10 steps above code 0 and
+the rise-fall difference 9.23, 13.55 and 18.28 ps. It was not kept, and the
+row stands in signoff/pending with this fourth attempt.

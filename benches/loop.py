@@ -25,12 +25,12 @@ from measure.wander import worst_wander_pp
 from model.table import EDGES, FINE_ROW, TRIMS, MissingTrim
 from model import loop as model_loop
 from model.table import COARSE_CODES, Code, CopyTable, TableError
+from model.tracking import dither_pair
 
 PERIOD_PS = 1e6 / 533
 
-# The lock code is the upper code of the pair the loop dithers in, so three
-# codes above it starts the master four fine steps above the lower one.
-START_STEPS = 3
+# Tracking moves from the start code down to the lower code of the dither pair
+START_MOVES = 4
 
 # Runs after the first that a lock probe reading off the fit's lock may take
 PROBE_MOVES = 2
@@ -264,50 +264,76 @@ def fit_master(corner, table, offset, trim, workdir):
     raise MeasurementError(f"the master-path fit found no lock inside positions {fit[0]} to {fit[-1]}")
 
 
-def probe_and_run(corner, fit_lock, trim, workdir):
+def start_code(late, guess, trim):
+    """Lower code of the pair that tracking dithers in under late(), and the start START_MOVES above it.
+
+    Codes are named as tracking reaches them from above, so the start is
+    START_MOVES moves above the lower code as tracking counts them.
+    """
+    try:
+        above = Code.from_above(min(guess + START_MOVES, loop_fit.TOP_POSITION), trim)
+        lower, _ = dither_pair(above, late)
+        if lower.position + START_MOVES > loop_fit.TOP_POSITION:
+            raise MeasurementError(f"a start {START_MOVES} moves above position {lower.position} lies past the top code")
+        start = Code.from_above(lower.position + START_MOVES, trim)
+        if dither_pair(start, late)[0] != lower:
+            raise MeasurementError(f"tracking from {start} dithers elsewhere than from above {lower}")
+    except ValueError as error:
+        raise MeasurementError(str(error)) from error
+    return lower, start
+
+
+def probe_and_run(corner, table, target_ps, fit_lock, trim, workdir):
     """Lock probe and closed-loop run in one deck, repeated from a moved start if the probe disagrees.
 
-    The deck holds the master by override at the fit's lock and the position
-    below it, which tell the two locks apart, then loads the start code three
-    positions above the lock and tracks. Only when the reads put the lock
-    elsewhere does a further deck run, probing and starting one position on.
-    The CPU of a deck is split between probe and run by its time points
-    before and after the first edge of tracking; a deck that is run again
-    counts to the probe whole.
+    The deck holds the master by override at the fit's lock and the code
+    below it, as tracking reaches them from above, and at the code a move up
+    from the lower one gives where the two straddle a coarse boundary. It
+    then loads the start, which the readings so far and the table elsewhere
+    put START_MOVES above the lower code of the dither pair, and tracks.
+    Only when the reads put the lock or that pair elsewhere does a further
+    deck run. The CPU of a deck is split between probe and run by its time
+    points before and after the first edge of tracking; a deck that is run
+    again counts to the probe whole.
     """
     readings = {}
     guess = fit_lock
     cpu = {"probe": 0.0, "run": 0.0}
+
+    def late(code):
+        if code in readings:
+            return bool(readings[code] > 0.5)
+        return table.master_delay(code, code) > target_ps
+
     for attempt in range(PROBE_MOVES + 1):
-        positions = loop_fit.probe_positions(guess)
-        if positions[-1] + START_STEPS > loop_fit.TOP_POSITION:
-            raise MeasurementError(f"a start {START_STEPS} positions above {positions[-1]} lies past the top code")
-        start = Code.at_position(positions[-1] + START_STEPS, trim)
+        codes = loop_fit.probe_codes(guess, trim)
+        lower, start = start_code(late, guess, trim)
         rundir = workdir if attempt == 0 else workdir / f"run{attempt}"
         mark = cpu_minutes()
-        schedule, values = run_loop(corner, [Code.at_position(position, trim) for position in positions], start,
-                                    rundir)
+        schedule, values = run_loop(corner, codes, start, rundir)
         minutes = cpu_minutes() - mark
-        shares = loop_fit.probe_reads(corner, positions, PERIOD_PS, rundir)
-        readings.update(zip(positions, shares))
+        readings.update(zip(codes, loop_fit.probe_reads(corner, codes, PERIOD_PS, rundir)))
 
-        read = sorted(readings)
-        late = np.array([readings[position] > 0.5 for position in read])
-        if late.all():
+        # Lowest late code from above, then the dither pair from every reading
+        above = {code.position: share for code, share in readings.items()
+                 if code == Code.from_above(code.position, trim)}
+        read = sorted(above)
+        reads_late = np.array([above[position] > 0.5 for position in read])
+        if reads_late.all():
             guess = read[0]
-        elif not late.any():
+        elif not reads_late.any():
             guess = read[-1] + 1
         else:
-            guess = lowest_late(read, late)
-        if guess != positions[-1]:
+            guess = lowest_late(read, reads_late)
+        if guess != codes[1].position or start_code(late, guess, trim) != (lower, start):
             cpu["probe"] += minutes
             continue
 
         before = probe_share(rundir, schedule)
         cpu["probe"] += before * minutes
         cpu["run"] += (1 - before) * minutes
-        return read, np.array([readings[position] for position in read]), guess, start, schedule, values, rundir, cpu
-    raise MeasurementError(f"the lock probe found no lock from position {min(readings)} to {max(readings)}")
+        return readings, guess, lower, start, schedule, values, rundir, cpu
+    raise MeasurementError(f"the lock probe found no lock from position {min(above)} to {max(above)}")
 
 
 def probe_share(workdir, schedule):
@@ -318,18 +344,30 @@ def probe_share(workdir, schedule):
     return np.count_nonzero(time_ps < schedule.track_start * schedule.update_ps) / time_ps.size
 
 
-def aligned_offset(table, offset, trim, lock):
-    """Detector offset of the model, moved only as far as needed to put its lock on the probe's.
+def aligned_offset(table, offset, readings):
+    """Detector offset of the model, moved only as far as needed to read every probed code as the probe did.
 
     The master-path fit leaves out the receivers and the skew of CK# at the
-    detector, which the probe on the whole deck includes.
+    detector, which the probe on the whole deck includes. Where the table
+    orders the probed codes unlike the probe, the model keeps the pair from
+    above, the lowest late code and the one below it.
     """
-    below = table.master_delay(*(2 * [Code.at_position(lock - 1, trim)]))
-    above = table.master_delay(*(2 * [Code.at_position(lock, trim)]))
     target = PERIOD_PS / 2 + offset
-    if below <= target < above:
+    delays = {code: table.master_delay(code, code) for code in readings}
+    early = [delays[code] for code, share in readings.items() if share <= 0.5]
+    late = [delays[code] for code, share in readings.items() if share > 0.5]
+    if not early or not late:
+        raise MeasurementError("the probe read every code on one side of the lock")
+    low, high = max(early), min(late)
+    if low <= target < high:
         return offset
-    return (below + above) / 2 - PERIOD_PS / 2
+    if low >= high:
+        trim = next(iter(readings)).trim
+        lock = min(code.position for code, share in readings.items()
+                   if share > 0.5 and code == Code.from_above(code.position, trim))
+        low = table.master_delay(*(2 * [Code.from_above(lock - 1, trim)]))
+        high = table.master_delay(*(2 * [Code.from_above(lock, trim)]))
+    return (low + high) / 2 - PERIOD_PS / 2
 
 
 def run_loop(corner, probe_codes, start, workdir):
@@ -394,6 +432,7 @@ def analyse(corner, schedule, start, workdir):
         "master": master.tolist(), "slave": slave.tolist(), "lock": lock.astype(int).tolist(),
         "locked": locked, "lock_index": lock_index,
         "settle_cycles": settled,
+        "start_moves": int(start.position - master[settled:].min()),
         "quarter_error_ps": quarter.worst, "quarter_rise_ps": quarter.rise_error, "quarter_fall_ps": quarter.fall_error,
         "wander_pp_ps": wander, "strobe_edges": int(quarter.rise_delay.size + quarter.fall_delay.size),
     }
@@ -413,9 +452,11 @@ def loop_bench(corner, workdir):
     parts["fit"] = cpu_minutes() - mark
 
     # Lock probe and transistor run, then the model from the same start code
-    probed, shares, lock, start, schedule, values, rundir, deck_cpu = probe_and_run(corner, fit_lock, trim, workdir)
+    target = PERIOD_PS / 2 + offset
+    readings, lock, lower, start, schedule, values, rundir, deck_cpu = probe_and_run(
+        corner, fitted, target, fit_lock, trim, workdir)
     parts.update(deck_cpu)
-    model_offset = aligned_offset(fitted, offset, trim, lock)
+    model_offset = aligned_offset(fitted, offset, readings)
     result = analyse(corner, schedule, start, rundir)
 
     mark = cpu_minutes()
@@ -427,7 +468,9 @@ def loop_bench(corner, workdir):
 
     result.update(start=[start.coarse, start.fine, start.trim], model_settle_cycles=model_settle,
                   fit_positions=fit, fit_delay_ps=[float(value) for value in fit_delay], fit_lock=fit_lock,
-                  probe_positions=probed, probe_late=shares.tolist(), lock_code=lock,
+                  probe_codes=[[code.coarse, code.fine] for code in readings],
+                  probe_late=[float(share) for share in readings.values()], lock_code=lock,
+                  lower_code=[lower.coarse, lower.fine],
                   detector_offset_ps=offset, model_offset_ps=model_offset,
                   cpu_minutes=cpu_minutes(), part_cpu_minutes=parts, points=values["loop_points"],
                   points_per_cycle=values["loop_points"] / (schedule.stop_ps / schedule.period_ps),
@@ -437,6 +480,7 @@ def loop_bench(corner, workdir):
 
     emit("locked", 1 if result["locked"] else 0)
     emit("settle_cycles", result["settle_cycles"])
+    emit("start_moves", result["start_moves"])
     emit("settle_mismatch_pct", settle_mismatch_pct(model_settle, result["settle_cycles"]))
     emit("quarter_error_ps", result["quarter_error_ps"])
     emit("wander_pp_ps", result["wander_pp_ps"])

@@ -11,15 +11,16 @@ from benchlib.spice import SimulationError
 from benches import line_deck
 from benches.line import hierarchy
 from benches.loop_deck import EDGE_NODES, MAX_STEP_PS, OPTIONS, code_nodes
-from measure.codes import late_fraction, logic_levels, lowest_late, positions as code_positions
+from measure.codes import coarse_codes, fine_codes, late_fraction, logic_levels, lowest_late
 from measure.edges import MeasurementError, crossings, window_delays
 from model.table import COARSE_CODES, FINE_CODES, Code
+from model.tracking import Tracker
 
 TOP_POSITION = 16 * (COARSE_CODES - 1) + FINE_CODES - 1
 
 # Master-path fit
-FIT_BELOW   = 4       # positions below the model's lock, which at ff lies three above the fit's
-FIT_ABOVE   = 4       # positions above it, past the start three above
+FIT_BELOW   = 4       # positions below the model's lock
+FIT_ABOVE   = 4       # positions above it, up to the start four above the lower code
 CODE_CYCLES = 4       # CK cycles at each code
 SKIP_CYCLES = 1       # cycles after a code change that are left out
 
@@ -33,10 +34,18 @@ def fit_positions(lock_position, below=FIT_BELOW, above=FIT_ABOVE):
     return list(range(low, high + 1))
 
 
-def probe_positions(lock_position):
-    """The lock and the position below it, the two that tell one lock from its neighbours."""
+def probe_codes(lock_position, trim):
+    """The lock and the position below it as tracking reaches them from above.
+
+    Where the two straddle a coarse boundary, a move up from the lower one
+    stays on its coarse code at fine 16, so that code is held third.
+    """
     low = min(max(lock_position - 1, 0), TOP_POSITION - 1)
-    return [low, low + 1]
+    below, lock = Code.from_above(low, trim), Code.from_above(low + 1, trim)
+    codes = [below, lock]
+    if lock.coarse != below.coarse:
+        codes.append(Tracker._up(below))
+    return codes
 
 
 # ----------------------------------------------------------------------------
@@ -87,7 +96,7 @@ def master_path_deck(corner, codes, trim_key, period_ps, workdir):
 def master_path(corner, positions, trim, period_ps, workdir):
     """Rising CK at copy A's input to rising MO at each position, both copies at one code (ps)."""
     workdir = Path(workdir)
-    codes = [(code.coarse, code.fine) for code in (Code.at_position(position, trim) for position in positions)]
+    codes = [(code.coarse, code.fine) for code in (Code.from_above(position, trim) for position in positions)]
     master_deck, windows = master_path_deck(corner, codes, f"{trim:02b}", period_ps, workdir)
     log = run_deck(master_deck, "master_path", workdir)
     wave = read_table(workdir / "master_path.txt", ["a_in", "mo"])
@@ -124,8 +133,8 @@ def with_master(table_data, trim, positions, delay):
 PROBE_FIRST = 4
 
 
-def probe_reads(corner, positions, period_ps, workdir):
-    """Late share of pd_late at each position, held by override one an update cycle from update edge PROBE_FIRST."""
+def probe_reads(corner, codes, period_ps, workdir):
+    """Late share of pd_late at each code, held by override one an update cycle from update edge PROBE_FIRST."""
     workdir = Path(workdir)
     edges = read_table(workdir / "edges.txt", EDGE_NODES)
     codes_table = read_table(workdir / "codes.txt", code_nodes())
@@ -135,20 +144,21 @@ def probe_reads(corner, positions, period_ps, workdir):
 
     # pd_late is read over the last PROBE_READS CK cycles of each code
     windows = []
-    for index, position in enumerate(positions):
+    for index, code in enumerate(codes):
         edge = PROBE_FIRST + index
         if edge >= update.size:
             raise MeasurementError(f"the probe run has no update edge {edge}")
         end = update[edge] + 8 * period_ps - period_ps / 4
         if end > time[-1]:
-            raise MeasurementError(f"the probe run ends before the reads of position {position}")
+            raise MeasurementError(f"the probe run ends before the reads of code {code.coarse}/{code.fine}")
         windows.append((end - PROBE_READS * period_ps, end))
 
     code_time = codes_table["time"] * 1e12
     instants = np.array([low for low, _ in windows])
     bits = lambda prefix, count: np.column_stack(
         [logic_levels(code_time, codes_table[f"{prefix}{bit}"], instants, corner.vdd) for bit in range(count)])
-    held = code_positions(bits("sel_a", 16), bits("fine_a", 20))
-    if list(held) != list(positions):
-        raise MeasurementError(f"the probe held master positions {list(held)}, expected {list(positions)}")
+    held = list(zip(coarse_codes(bits("sel_a", 16)).tolist(), fine_codes(bits("fine_a", 20)).tolist()))
+    expected = [(code.coarse, code.fine) for code in codes]
+    if held != expected:
+        raise MeasurementError(f"the probe held master codes {held}, expected {expected}")
     return late_fraction(time, edges["pd_late"], windows, corner.vdd)

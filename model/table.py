@@ -52,6 +52,16 @@ class Code:
         coarse = min(max((position - 2) // 16, 0), COARSE_CODES - 1)
         return cls(coarse, position - 16 * coarse, trim)
 
+    @classmethod
+    def from_above(cls, position, trim):
+        """The code at a fine-step position as tracking reaches it moving down.
+
+        A move down from fine 0 enters the coarse code below at fine 15, so
+        the fine part stays within 0 to 15, except on the top coarse code.
+        """
+        coarse = min(max(position // 16, 0), COARSE_CODES - 1)
+        return cls(coarse, position - 16 * coarse, trim)
+
 
 def _row(values, length, where):
     row = np.asarray(values, dtype=float)
@@ -68,7 +78,8 @@ class CopyTable:
     Rise and fall are keyed by the input edge of the copy. Each copy inverts,
     so a master edge crosses copy A rising and copy B falling. An optional
     "master" entry holds the master delay measured on the master path, both
-    copies at one position, and corrects the sum of the two copy delays.
+    copies at the code that tracking reaches from above at each position,
+    and corrects the sum of the two copy delays.
     """
 
     def __init__(self, data):
@@ -118,7 +129,7 @@ class CopyTable:
                 raise TableError(f"master positions of trim {trim} must rise within 0 to {TOP_POSITION}")
             delay = _row(entry["delay"], positions.size, f"master delay of trim {trim}")
             self.master[trim] = (positions, delay)
-            copies = [self.copy_sum(Code.at_position(int(position), int(trim, 2))) for position in positions]
+            copies = [self.copy_sum(Code.from_above(int(position), int(trim, 2))) for position in positions]
             self.correction[trim] = (positions, delay - np.asarray(copies))
 
     @property
@@ -182,10 +193,10 @@ class CopyTable:
         return float((row[-1] - row[0]) / (COARSE_CODES - 1))
 
     def lock_code(self, half_period_ps, offset_ps=0.0, trim=1):
-        """Lowest code whose master delay, both copies at it, reads late, where a tracking loop dithers."""
+        """Lowest code, as tracking reaches it from above, whose master delay with both copies at it reads late."""
         target = half_period_ps + offset_ps
         for position in range(TOP_POSITION + 1):
-            code = Code.at_position(position, trim)
+            code = Code.from_above(position, trim)
             if self.master_delay(code, code) > target:
                 return code
         raise TableError(f"no code reaches a master delay of {target:.1f} ps")

@@ -45,3 +45,22 @@ class Tracker:
         if code.coarse > 0:
             return Code(code.coarse - 1, ENTRY_DOWN, code.trim)
         return code
+
+
+def dither_pair(start, late, moves=4 * 16 * 20):
+    """The two codes, lower position first, that a noise-free tracking loop alternates between.
+
+    The walk starts at start and moves one fine step per decision, down where
+    late(code) holds and up elsewhere, with the rollover entries of Tracker.
+    A walk that pins at an end of the range, or finds no pair within moves,
+    raises.
+    """
+    previous, code = None, start
+    for _ in range(moves):
+        following = Tracker._down(code) if late(code) else Tracker._up(code)
+        if following == code:
+            raise ValueError(f"tracking pins at {code} from {start}")
+        if following == previous:
+            return tuple(sorted((code, following), key=lambda entry: entry.position))
+        previous, code = code, following
+    raise ValueError(f"tracking from {start} found no dither pair within {moves} moves")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_loop_probe.py    lock probe, fit span and block runs of the loop bench
+# test_loop_probe.py    lock probe, loop start, fit span and block runs of the loop bench
 # ----------------------------------------------------------------------------
 from pathlib import Path
 
@@ -8,27 +8,40 @@ import pytest
 
 from benches import bbpd, loop, loop_fit
 from measure.edges import MeasurementError
+from model.table import Code, CopyTable
+from model.tracking import Tracker
+
+
+class PositionTable:
+    """Master delay equal to the position, as a copy with exactly 16 fine steps to a coarse step."""
+
+    @staticmethod
+    def master_delay(code_a, code_b):
+        return float(code_a.position)
 
 
 class Run:
-    """Loop decks whose transistors lock at lock, recording the probe codes and start of each."""
+    """Loop decks whose transistors read late where late(code) holds, recording the probe codes and start of each."""
 
-    def __init__(self, lock):
-        self.lock = lock
+    def __init__(self, late):
+        self.late = late
         self.decks = []
 
     def run_loop(self, corner, probe_codes, start, workdir):
         self.decks.append(([code.position for code in probe_codes], start.position))
         return "schedule", {"deck": len(self.decks)}
 
-    def probe_reads(self, corner, positions, period_ps, workdir):
-        return np.array([0.9 if position >= self.lock else 0.1 for position in positions])
+    def probe_reads(self, corner, codes, period_ps, workdir):
+        return np.array([0.9 if self.late(code) else 0.1 for code in codes])
 
 
 @pytest.fixture
 def deck_runs(monkeypatch):
-    def make(lock, reads=None):
-        run = Run(lock)
+    def make(late, reads=None):
+        if isinstance(late, int):
+            lock = late
+            late = lambda code: code.position >= lock
+        run = Run(late)
         monkeypatch.setattr(loop, "run_loop", run.run_loop)
         monkeypatch.setattr(loop_fit, "probe_reads", reads or run.probe_reads)
         monkeypatch.setattr(loop, "probe_share", lambda workdir, schedule: 0.25)
@@ -37,25 +50,37 @@ def deck_runs(monkeypatch):
     return make
 
 
-def test_probe_reads_the_lock_and_the_code_below():
-    assert loop_fit.probe_positions(45) == [44, 45]
-    assert loop_fit.probe_positions(0) == [0, 1]
-    assert loop_fit.probe_positions(loop_fit.TOP_POSITION + 3) == [loop_fit.TOP_POSITION - 1, loop_fit.TOP_POSITION]
+def probe(fit_lock, table=PositionTable(), target=None, trim=1):
+    target = fit_lock - 0.5 if target is None else target
+    return loop.probe_and_run(None, table, target, fit_lock, trim, Path("/tmp/x"))
+
+
+def test_probe_reads_the_lock_and_the_code_below_from_above():
+    assert loop_fit.probe_codes(45, 1) == [Code(2, 12, 1), Code(2, 13, 1)]
+    assert loop_fit.probe_codes(0, 1) == [Code(0, 0, 1), Code(0, 1, 1)]
+    top = loop_fit.TOP_POSITION
+    assert loop_fit.probe_codes(top + 3, 1) == [Code(15, 18, 1), Code(15, 19, 1)]
+
+
+def test_probe_across_a_coarse_boundary_holds_the_code_below_it_third():
+    assert loop_fit.probe_codes(80, 2) == [Code(4, 15, 2), Code(5, 0, 2), Code(4, 16, 2)]
+    assert loop_fit.probe_codes(81, 2) == [Code(5, 0, 2), Code(5, 1, 2)]
 
 
 def test_fit_spans_the_start_and_the_code_below_the_lock():
     fit = loop_fit.fit_positions(45)
     assert fit == list(range(41, 50))
-    assert 45 + loop.START_STEPS + 1 in fit and 45 - 4 in fit
+    assert 45 + loop.START_MOVES in fit and 45 - 4 in fit
     assert loop_fit.fit_positions(1) == list(range(0, 6))
     assert loop_fit.fit_positions(loop_fit.TOP_POSITION)[-1] == loop_fit.TOP_POSITION
 
 
 def test_one_deck_when_the_fit_is_right(deck_runs):
     run = deck_runs(45)
-    read, shares, lock, start, schedule, values, rundir, cpu = loop.probe_and_run(None, 45, 1, Path("/tmp/x"))
-    assert lock == 45 and read == [44, 45] and list(shares) == [0.1, 0.9]
-    assert run.decks == [([44, 45], 48)] and start.position == 48 and rundir == Path("/tmp/x")
+    readings, lock, lower, start, schedule, values, rundir, cpu = probe(45)
+    assert lock == 45 and lower == Code(2, 12, 1)
+    assert {code.position: share for code, share in readings.items()} == {44: 0.1, 45: 0.9}
+    assert run.decks == [([44, 45], 48)] and start == Code(3, 0, 1) and rundir == Path("/tmp/x")
     assert cpu == {"probe": 1.0, "run": 3.0}
 
 
@@ -67,8 +92,8 @@ def test_one_deck_when_the_fit_is_right(deck_runs):
 ])
 def test_deck_runs_again_only_when_the_probe_moves_the_lock(deck_runs, true, decks):
     run = deck_runs(true)
-    _, _, lock, start, _, values, rundir, cpu = loop.probe_and_run(None, 45, 1, Path("/tmp/x"))
-    assert lock == true and run.decks == decks and start.position == true + loop.START_STEPS
+    _, lock, lower, start, _, values, rundir, cpu = probe(45)
+    assert lock == true and run.decks == decks and start.position == lower.position + loop.START_MOVES == true + 3
     assert values == {"deck": len(decks)} and rundir == Path("/tmp/x") / f"run{len(decks) - 1}"
     assert cpu == {"probe": 4.0 * (len(decks) - 1) + 1.0, "run": 3.0}
 
@@ -76,16 +101,94 @@ def test_deck_runs_again_only_when_the_probe_moves_the_lock(deck_runs, true, dec
 def test_probe_gives_up_past_its_moves(deck_runs):
     run = deck_runs(30)
     with pytest.raises(MeasurementError):
-        loop.probe_and_run(None, 45, 1, Path("/tmp/x"))
+        probe(45)
     assert len(run.decks) == loop.PROBE_MOVES + 1
 
 
 def test_probe_that_turns_back_fails(deck_runs):
-    noisy = lambda corner, positions, period_ps, workdir: (
-        np.array([0.9, 0.9]) if positions[0] == 44 else np.array([0.9, 0.1]) if positions[0] == 43 else None)
+    noisy = lambda corner, codes, period_ps, workdir: (
+        np.array([0.9, 0.9]) if codes[0].position == 44 else np.array([0.9, 0.1]) if codes[0].position == 43
+        else None)
     deck_runs(45, reads=noisy)
     with pytest.raises(MeasurementError):
-        loop.probe_and_run(None, 45, 1, Path("/tmp/x"))
+        probe(45)
+
+
+# ----------------------------------------------------------------------------
+# Start four moves above the lower code of the dither pair
+# ----------------------------------------------------------------------------
+
+BOUNDARY = 5
+
+
+def copy_table(ratio, coarse_step=80.0):
+    """One trim whose 16 fine steps are ratio coarse steps, equal edges."""
+    fine_step = ratio * coarse_step / 16
+    coarse = [300.0 + coarse_step * code for code in range(16)]
+    fine = [700.0 + fine_step * code for code in range(21)]
+    return CopyTable({"corner": "tt", "coarse": {"01": {"rise": coarse, "fall": coarse}},
+                      "fine": {"01": {"coarse": 4, "rise": fine, "fall": fine}}})
+
+
+def boundary_targets(table):
+    """A master delay target inside every interval between the codes around coarse code BOUNDARY."""
+    position = 16 * BOUNDARY
+    codes = {Code.from_above(near, 1) for near in range(position - 4, position + 5)}
+    codes |= {Code(BOUNDARY - 1, fine, 1) for fine in range(16, 20)}
+    delays = sorted({table.master_delay(code, code) for code in codes})
+    return [(low + high) / 2 for low, high in zip(delays, delays[1:])]
+
+
+def tracked_lower(late, start, cycles=120):
+    """Lower position of the codes the vote filter holds at the end of a run from start."""
+    tracker = Tracker(start)
+    positions = [tracker.step(late(tracker.code)).position for _ in range(cycles)]
+    return min(positions[-12:])
+
+
+@pytest.mark.parametrize("ratio", [0.97, 1.03])
+def test_start_four_moves_above_the_dither_pair_around_a_boundary(deck_runs, ratio):
+    table = copy_table(ratio)
+    targets = boundary_targets(table)
+    assert len(targets) >= 8
+    for target in targets:
+        late = lambda code: table.master_delay(code, code) > target
+        run = deck_runs(late)
+        fit_lock = table.lock_code(target, 0.0, 1).position
+        _, _, lower, start, *_ = probe(fit_lock, table, target)
+        assert len(run.decks) == 1, target
+        assert start.position - tracked_lower(late, start) == loop.START_MOVES, target
+        assert start.position - lower.position == loop.START_MOVES
+
+
+def test_start_moves_when_the_third_code_reads_unlike_the_table(deck_runs):
+    fitted, transistors = copy_table(1.03), copy_table(0.97)
+    below, boundary = Code(BOUNDARY - 1, 16, 1), Code(BOUNDARY, 0, 1)
+    target = (transistors.master_delay(below, below) + transistors.master_delay(boundary, boundary)) / 2
+    late = lambda code: transistors.master_delay(code, code) > target
+    run = deck_runs(late)
+    _, _, lower, start, *_ = probe(fitted.lock_code(target, 0.0, 1).position, fitted, target)
+    assert [codes for codes, _ in run.decks] == [[79, 80, 80], [79, 80, 80]]
+    assert lower == below and start == Code(BOUNDARY, 4, 1)
+    assert start.position - tracked_lower(late, start) == loop.START_MOVES
+
+
+@pytest.mark.parametrize("ratio", [0.97, 1.03])
+def test_model_alignment_reads_every_probed_code_as_the_probe(ratio):
+    table = copy_table(ratio)
+    for target in boundary_targets(table):
+        codes = loop_fit.probe_codes(table.lock_code(target, 0.0, 1).position, 1)
+        readings = {code: 0.9 if table.master_delay(code, code) > target else 0.1 for code in codes}
+        for error in (-13.0, 0.0, 9.0):
+            offset = loop.aligned_offset(table, target - loop.PERIOD_PS / 2 + error, readings)
+            for code, share in readings.items():
+                assert (table.master_delay(code, code) > loop.PERIOD_PS / 2 + offset) == (share > 0.5)
+        assert loop.aligned_offset(table, target - loop.PERIOD_PS / 2, readings) == target - loop.PERIOD_PS / 2
+
+
+def test_walk_that_pins_at_an_end_fails():
+    with pytest.raises(MeasurementError):
+        loop.start_code(lambda code: True, 10, 1)
 
 
 class Corner:
@@ -163,5 +266,5 @@ def test_loop_table_runs_the_second_trim_whole_only_when_kept(monkeypatch, tmp_p
 def test_start_past_the_top_code_fails(deck_runs):
     run = deck_runs(loop_fit.TOP_POSITION)
     with pytest.raises(MeasurementError):
-        loop.probe_and_run(None, loop_fit.TOP_POSITION - 1, 1, Path("/tmp/x"))
+        probe(loop_fit.TOP_POSITION - 1)
     assert run.decks == []

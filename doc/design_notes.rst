@@ -2379,3 +2379,40 @@ carried 15.0 fF on IN and 18.0 fF on MID against 6.2 and 7.9 fF, so the ss
 code-0 delay reached 469.7 ps, the ss 533 MHz lock 0.10 steps above code 0 and
 the rise-fall difference 9.23, 13.55 and 18.28 ps. It was not kept, and the
 row stands in signoff/pending with this fourth attempt.
+
+1.16 Loop start counted as tracking counts
+==========================================
+
+The loop bench started the master three positions above the probe's lock,
+which it took as the upper code of the dither pair. The probe, the fit and the
+model named a position by a code whose fine part stays within 2 to 17, while
+tracking reaches a position from above with its fine part within 0 to 15. At
+ff position 80 was held as coarse 4, fine 16, which reads late, but tracking
+reaches it as coarse 5, fine 0, which reads early, so the loop dithered on
+80 and 81 and the start at 83 lay three moves above the lower code.
+
+The probe, the master-path fit, the model's lock and its alignment now name
+every position by the code that tracking reaches from above. A move up from
+fine 15 stays on its coarse code at fine 16, so where the probe's two codes
+straddle a coarse boundary the code below the boundary at fine 16 is held as a
+third code. The dither pair follows from a walk of the tracking rules over
+the probe's readings (the fitted table stands in for codes the probe did not
+hold), and the start is the code four positions above its lower code. A
+reading that moves the pair runs the deck again from the moved start. The
+model's detector offset is moved only as far as needed for the model to read
+every probed code as the probe did. A unit test walks the vote filter on
+synthetic tables whose 16 fine steps are 0.97 and 1.03 of a coarse step, with
+the target in every interval around a coarse boundary, and finds four moves in
+each case. The loop bench reports the moves from the start to the lower code
+of the pair that the transistor loop dithers in, and an own row (loop_start)
+holds them to four.
+
+``signoff sim`` of the loop bench at tt, ss and ff on commit 40f0c89 (extracted
+fine line, run on a loaded machine) started at positions 46, 16 and 84 and
+dithered on 42/43, 12/13 and 80/81, four moves each. Transistors and model
+settled in 9 update cycles at every corner (model_agreement 0 %). The quarter
+error was 4.15, 9.16 and 4.61 ps and the wander 6.62, 14.26 and 2.95 ps. At ss
+the start is now coarse 1, fine 0, where coarse 0, fine 16 stood before. The
+CPU figures of these runs (35.3, 33.7 and 37.2 minutes) were read with six to
+nine simulators on eight cores and are not comparable with those of a whole
+run (section 1.14).

@@ -546,11 +546,10 @@ below, from the whole .ci/run of commit d27393d on the extracted fine line.
 
 The transistor loop runs with every analog block as transistors and dll_ctrl
 in ngspice's d_cosim. The first update cycles of its deck hold the master by
-override at the fit's lock code and the one below it and read the detector,
-and tracking then starts three codes above the lower code that reads late and
-runs 22 update cycles. At tt and ss that start is four master fine steps from
-the lower code of the pair that the loop dithers in, and at ff three (section
-8). The bench took 23.14, 22.67 and 20.79 CPU minutes at tt, ss and ff in that
+override at the fit's lock code and the one below it, as tracking reaches
+them from above, and read the detector. Tracking then starts four master fine
+steps above the lower code of the pair that the loop dithers in, at every
+corner, and runs 22 update cycles. The bench took 23.14, 22.67 and 20.79 CPU minutes at tt, ss and ff in that
 run, its block runs, the fit and the model included. The drawn fine line
 passes the kit's DRC and LVS in the same run.
 
@@ -726,15 +725,6 @@ Other items stand open as listed below.
 
    * - Item
      - Status
-   * - Loop start at ff
-     - At ff the loop bench starts the master three fine steps above the
-       lower code of the pair that it dithers in, where the specification
-       asks for four. The lock probe holds position 80 as coarse 4, fine 16,
-       which reads late, while tracking reaches it as coarse 5, fine 0, which
-       reads early, so the probe's lock is the lower code of the pair. Model
-       and transistors agree on the settling from there (6 update cycles
-       each). At tt and ss the start is four steps from the lower code. No
-       mend has been tried.
    * - Byte lanes and drawn blocks
      - The four byte lanes on one master, the drawn coarse line and the drawn
        receiver are not built. Their locked rows (lanes, coarse_line and

@@ -353,8 +353,9 @@ findings.
        skew.
      - moderate
      - A short run of the whole loop deck holds the master by override at
-       the fit's lock ± 2 and reads pd_late. Model and transistors both start
-       from the lowest code that reads late, four moves from the dither pair.
+       the fit's lock and the code below it, as tracking reaches them from
+       above, and reads pd_late. Model and transistors both start four moves
+       above the lower code of the dither pair (design notes, section 1.16).
      - loop bench at tt, ss and ff (``loop.lock_position`` equal to
        ``loop.fit_lock_position`` at every corner), row model_agreement
 

@@ -421,10 +421,9 @@ ss and ff unless a corner is named.
 The plan for the work beyond the single slave (a fine unit without memory of
 idle, gated logic clocks, four byte lanes and two more drawn blocks) was
 reviewed against the built project's netlists, logic, figures and notes. The
-finding below is the one that this version answers. The others (the fine unit,
-the receiver's wake, the lanes' codes and offsets, the lane power and the
-gated clocks) belong to parts that are not built yet, which stand in
-signoff/pending.
+table below lists its findings. RB2, RB4 and RB5 belong to the byte lanes,
+which are not built yet and stand in signoff/pending, so their cover is the
+lanes bench and the logic bench's lane cases, later.
 
 .. list-table::
    :header-rows: 1
@@ -435,6 +434,55 @@ signoff/pending.
      - Severity
      - Fix
      - Covered by
+   * - RB1
+     - A unit without memory of idle unbalances the edges. A single-device
+       switch loads mainly the edge that leaves the level it passes fully,
+       so a PMOS-switched IN half beside an NMOS-switched MID half loads only
+       the rising copy input: 65 to 95 ps of rise-fall difference near the ss
+       400 MHz lock against 8.
+     - serious
+     - Transmission gates on both halves were tried first and cost too much
+       code-0 delay (section 1.7). The plan now switches the IN half alone
+       through a transmission gate and keeps the MID half's NMOS switch and
+       capacitor, so the split still balances the edges (RE1, RE5).
+     - copy_rise_fall and fine_step_max on both edges and
+       slave_idle_first_edge at tt, ss and ff (line and rollover benches);
+       the state of the row is in section 1.7 and signoff/pending
+   * - RB2
+     - Sent the master's code, every lane with rd_hold low follows a
+       restart's coarse search (coarse 0 is 196 ps early at tt and 533 MHz)
+       and the trim's split codes.
+     - serious
+     - dll_ctrl sends the lanes its slave code, which loads only in tracking
+       or override with freeze slave low.
+     - Lanes, later: logic bench lane cases (restart, override release and
+       freeze slave during lane reads). Not built.
+   * - RB3
+     - With EN low rx_dqs parked its bias at VDD, and at ss and −40 °C its
+       first edge 1.83 ns after EN erred by 14.96 ps, about two fine steps.
+     - serious
+     - The bias branch and replica run while EN is low, and only the tails
+       and the output stage are gated. Tails doubled, replica tails tripled
+       (design notes, section 1.15).
+     - Own row receiver_wake (ck_rx bench, within 2 ps) at tt, ss and ff in
+       every sign-off run; ``make crossings`` gave 0.78 ps at ss and −40 °C
+   * - RB4
+     - Renormalised with 16, a lane's offset step at a coarse boundary is
+       R − 15, so trims that read 17 and 15 can keep a true R of 17.4 (2.4
+       steps) or step backwards at 14.5.
+     - serious
+     - The trim measures R at the kept setting to half a step and dll_ctrl
+       sends it to the lanes, which renormalise with it.
+     - Lanes, later: logic bench case with readings 17 and 15, and the
+       lanes bench offset sweep at the trim farthest from 16. Not built.
+   * - RB5
+     - rx_dqs and copy S draw 0.38 mW at tt in reads and the 200 fF load
+       0.154 mW at 533 MHz, so a lane takes about 0.6 mW.
+     - serious
+     - lane_power is set at 0.6 mW; a lower rx_dqs bias is the first saving,
+       held against the jitter row.
+     - Lanes, later: lane_power at tt and the jitter bench on the changed
+       receiver. Not built.
    * - RB6
      - Two clean-clone runs took 68 and 92 minutes, and a third, on an
        idle 8-core machine, 108 minutes and 633 CPU minutes, with the loop
@@ -455,3 +503,85 @@ signoff/pending.
        minutes a corner, with ``cpu_minutes`` of every bench at every corner
        (design notes, section 1.14). The run of faf901e, before the match,
        model and flow cuts, took 101.5 minutes
+   * - RB7
+     - Gating on the write strobe would hold restart high, since restart
+       clears itself one edge after a write. Left ungated, the logic stays
+       near 0.70 mW against 0.6.
+     - moderate
+     - Five sg13g2_lgcp_1 gates clock the register block, the search and
+       trim registers, each master copy's code (on a move) and the slave
+       code. restart and the read data stay ungated.
+     - Logic bench and reset test with the kit's Verilog model of the gate,
+       the gated logic against the same logic ungated (unit test), the flow
+       bench's slack and power, and the own goal power_total_target_mw
+       (2.25 mW) in every sign-off run
+
+1.7 Review of the fine unit after its first trial
+=================================================
+
+The transmission-gate unit on both halves met the idle row in its first trial
+but cost 81.8 ps of ss code-0 delay. The changed plan was reviewed against the
+netlists, the design notes and the pending list. The table below lists the
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RE1
+     - A transmission gate on IN alone with MID bare still loads one edge,
+       because the NMOS capacitor with its gate at VDD is inverted only below
+       VDD − Vth. Over the trims the drawn line's range runs 1.037 to 1.222
+       at ss, about 46 ps of rise-fall difference at fine 20.
+     - serious
+     - The MID half keeps its NMOS-switched capacitor, which loads the other
+       copy edge, and only the IN half's switch becomes a transmission gate.
+     - Line bench copy_rise_fall at fine 0 and 20 of all four trims at tt,
+       ss and ff; fine bench ranges per trim. RESULT_RE1
+   * - RE2
+     - The slow-corner budget counted femtofarads on IN and MID alike,
+       though IN falls through the entry NAND2's NMOS stack and costs about
+       1.5 to 2.5 times more. The binding row is the ss 533 MHz lock above
+       code 0, which leaves 25.6 ps.
+     - serious
+     - Measure the cost of a femtofarad on IN and on MID, per edge, at ss on
+       the schematic before drawing, and budget the IN additions in
+       picoseconds; recover any excess in the code-0 path, never by easing
+       the lock row.
+     - RESULT_RE2
+   * - RE3
+     - A transmission-gate unit node is two diffusions joined by Metal1 (N+
+       and P+ at least 0.62 µm apart), so a schematic with no node metal
+       repeats the first drawn line's range overshoot.
+     - moderate
+     - Estimate the node link at about 0.5 fF in the schematic candidates and
+       draw the shortest link the rules allow.
+     - RESULT_RE3
+   * - RE4
+     - The loop start named codes unlike tracking. Position 80 at ff was
+       held as coarse 4, fine 16 (late), while tracking reaches it as
+       coarse 5, fine 0 (early), so the start lay three moves above the
+       lower code of the dither pair.
+     - moderate
+     - The probe, the fit's lock, the model's alignment and the start name
+       codes as tracking reaches them from above; a probe pair across a
+       coarse boundary holds the code below it at fine 16 as a third code;
+       the start is four moves above the lower code of the dither pair
+       (design notes, section 1.16).
+     - Unit test on synthetic tables with fine ranges of 0.97 and 1.03 of a
+       coarse step and the target in every interval around a boundary; own
+       row loop_start (four moves) at tt, ss and ff in every sign-off run
+   * - RE5
+     - The schematic with no unit-node wiring already put the first edge
+       after idle at 1.31 to 1.57 steps, so the charge sits in the devices,
+       and removing metal alone would not meet the row.
+     - serious
+     - The IN switch passes VDD through its PMOS; MID needs nothing, since it
+       idles low.
+     - RESULT_RE5
+

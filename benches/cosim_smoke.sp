@@ -31,6 +31,8 @@ adut [
 + d_rdata10 d_rdata9 d_rdata8 d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3
 + d_rdata2 d_rdata1 d_rdata0
 + ] dll_ctrl
+* ngspice lowercases the deck, sim_args included, so the image is named
+* relative to the run folder, where no capital of the clone's path reaches it.
 .model dll_ctrl d_cosim simulation="ivlng" sim_args=["build/rtl/dll_ctrl.vvp"]
 + delay=200p queue_size=256
 

@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benchlib import Deck, SimulationError, bench_corner, cpu_minutes, emit, parallel_runs, read_table, run_deck
+from benchlib.spice import include
 from benches import jitter_deck, match
 from benches.jitter_deck import COMPANIONS, SOURCES
 from measure import jitter
@@ -67,7 +68,7 @@ def lock_code(corner, workdir):
 
 def path_deck(corner, probe, code, levels=None):
     body = "\n".join([
-        f".include {probe}",
+        include(probe),
         jitter_deck.strobe_sources(levels),
         jitter_deck.path_body(code["coarse"], code["fine"], code["trim"]),
     ])

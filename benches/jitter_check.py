@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benchlib import Deck, SimulationError, bench_corner, read_table, run_deck
+from benchlib.spice import include
 from benches import jitter_deck, line_deck
 from benches.jitter import FOLD_HIGH_HZ, BAND_LOW_HZ, OPTIONS, crossing_chain
 from measure import jitter
@@ -85,7 +86,7 @@ def body(path, probe, cycles=None, levels=None, extra="", ac_input=True):
     the differential strobe through rppd into rx_dqs, with its EARLY dummy, the
     detector pin copy and an entry bus on its output.
     """
-    lines = [f".include {probe}", "VDD VDD 0 {vdd}\nVSS VSS 0 0"]
+    lines = [include(probe), "VDD VDD 0 {vdd}\nVSS VSS 0 0"]
     for index, node in enumerate(path.sources):
         if levels is None:
             sign = "+" if index == 0 else "-"

@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benchlib import bench_corner, cpu_minutes, emit, parallel_runs, read_table, run_deck
-from benchlib.spice import SimulationError, measures
+from benchlib.spice import COSIM_FAILED, SimulationError, measures
 from benches import bbpd, line, loop_fit
 from benches.loop_deck import (COPY_INVERTS, EDGE_NODES, MAX_STEP_PS, OPTIONS, Schedule, code_nodes, deck,
                                tracking_start)
@@ -339,9 +339,9 @@ def run_loop(corner, probe_codes, start, workdir):
     schedule = Schedule(period_ps=PERIOD_PS, update_cycles=first + RUN_CYCLES,
                         bursts=tuple(first + cycle for cycle in BURSTS), reads_from=first + READS_FROM,
                         track_start=first)
-    loop_deck = deck(corner, words[0], schedule, workdir, options=OPTIONS, max_step_ps=MAX_STEP_PS,
+    loop_deck = deck(corner, words[0], schedule, options=OPTIONS, max_step_ps=MAX_STEP_PS,
                      override_steps=words[1:], start=(start.coarse, start.fine, start.trim))
-    log = run_deck(loop_deck, "loop", workdir, timeout=3 * 3600)
+    log = run_deck(loop_deck, "loop", workdir, timeout=3 * 3600, stop_on=COSIM_FAILED)
     values = measures(log, ["loop_points", "supply_current"])
     return schedule, values
 

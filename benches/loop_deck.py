@@ -2,7 +2,6 @@
 # loop_deck.py    closed-loop transistor deck with dll_ctrl in d_cosim
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -10,6 +9,10 @@ from benchlib import Deck
 from benchlib.corner import ROOT
 
 VVP = ROOT / "build" / "rtl" / "dll_ctrl.vvp"
+
+# ngspice lowercases the deck, sim_args included, so d_cosim opens the image
+# through a link of this all-lowercase name in the run folder
+IMAGE_LINK = "dll_ctrl.vvp"
 
 # d_cosim port order: inputs then outputs, each vector MSB first
 INPUTS = (["clk_upd", "rst_n", "pd_late", "rd_hold"]
@@ -261,7 +264,7 @@ def body(corner, code, schedule, override_steps=(), start=None):
         "+ ] [",
         _nodes(OUTPUTS, "d_"),
         "+ ] dll_ctrl",
-        f'.model dll_ctrl d_cosim simulation="ivlng" sim_args=["{VVP}"]',
+        f'.model dll_ctrl d_cosim simulation="ivlng" sim_args=["{IMAGE_LINK}"]',
         f"+ delay={CLOCK_TO_OUT_PS:.0f}p queue_size=256",
         "Ato_logic [",
         _nodes(INPUTS),
@@ -287,7 +290,7 @@ def code_nodes():
             + [f"sel_s{bit}" for bit in range(16)] + [f"fine_s{bit}" for bit in range(20)])
 
 
-def control(schedule, workdir, max_step_ps=10):
+def control(schedule, max_step_ps=10):
     """Transient, CPU record and the two data files.
 
     Supply current is averaged over the unbroken read at the end, the
@@ -304,9 +307,9 @@ def control(schedule, workdir, max_step_ps=10):
         "let points = length(time)",
         "echo \"loop_points = $&points\"",
         f"meas tran supply_current avg i(vvdd) from={window[0]:.0f}p to={window[1]:.0f}p",
-        f"wrdata {Path(workdir) / 'edges.txt'} {edges}",
+        f"wrdata edges.txt {edges}",
         "linearize",
-        f"wrdata {Path(workdir) / 'codes.txt'} {codes}",
+        f"wrdata codes.txt {codes}",
     ])
 
 
@@ -316,12 +319,13 @@ OPTIONS = "method=trap xtrtol=7 reltol=2e-3 klu"
 MAX_STEP_PS = 20
 
 
-def deck(corner, code, schedule, workdir, options=OPTIONS, max_step_ps=10, override_steps=(), start=None):
+def deck(corner, code, schedule, options=OPTIONS, max_step_ps=10, override_steps=(), start=None):
     return Deck(
         title=f"closed loop at {corner.name}, {1e6 / schedule.period_ps:.0f} MHz",
         corner=corner,
         body=body(corner, code, schedule, override_steps, start),
-        control=control(schedule, workdir, max_step_ps),
+        control=control(schedule, max_step_ps),
         hierarchy=["delay_copy", "dll_analog"],
         options=options,
+        links={IMAGE_LINK: VVP},
     )

@@ -43,7 +43,7 @@ def probe_positions(lock_position):
 # Master path
 # ----------------------------------------------------------------------------
 
-def master_path_deck(corner, codes, trim_key, period_ps, workdir):
+def master_path_deck(corner, codes, trim_key, period_ps):
     """Copies A and B at one code, stepped every CODE_CYCLES, loaded as in dll_analog.
 
     Codes change a quarter period before a CK rise, when no rising edge is in
@@ -71,7 +71,7 @@ def master_path_deck(corner, codes, trim_key, period_ps, workdir):
         line_deck.pin_load("ab", "ab"),
         line_deck.copy_load("mo", "mo"),
     ])
-    table = Path(workdir) / "master_path.txt"
+    table = "master_path.txt"
     control = "\n".join([
         "save v(a_in) v(mo)",
         f"tran 1p {stop:.3f}n 0 {MAX_STEP_PS}p",
@@ -88,7 +88,7 @@ def master_path(corner, positions, trim, period_ps, workdir):
     """Rising CK at copy A's input to rising MO at each position, both copies at one code (ps)."""
     workdir = Path(workdir)
     codes = [(code.coarse, code.fine) for code in (Code.at_position(position, trim) for position in positions)]
-    master_deck, windows = master_path_deck(corner, codes, f"{trim:02b}", period_ps, workdir)
+    master_deck, windows = master_path_deck(corner, codes, f"{trim:02b}", period_ps)
     log = run_deck(master_deck, "master_path", workdir)
     wave = read_table(workdir / "master_path.txt", ["a_in", "mo"])
     time = wave["time"] * 1e12

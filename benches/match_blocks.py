@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import benchlib.spice
 from benchlib import Corner
-from benchlib.corner import MODELS, ROOT
+from benchlib.corner import MODELS, ROOT, lib_line
 from benches import match
 
 # Blocks whose devices keep their mismatch in one run. The kit cells serve
@@ -46,13 +46,13 @@ def without_mismatch(text):
 def header(path, seed):
     path.write_text(
         f"* tt with mismatch, seed {seed}\n"
-        f".lib {MODELS}/cornerMOSlv.lib mos_tt_mismatch\n"
-        f".lib {MODELS}/cornerMOShv.lib mos_tt_mismatch\n"
-        f".lib {MODELS}/cornerRES.lib res_typ_mismatch\n"
-        f".lib {MODELS}/cornerCAP.lib cap_typ_mismatch\n"
-        f".lib {MODELS}/cornerHBT.lib hbt_typ_mismatch\n"
-        f".lib {MODELS}/cornerDIO.lib dio_tt\n"
-        f".include {MODELS}/sg13g2_bondpad.lib\n"
+        f"{lib_line(MODELS / 'cornerMOSlv.lib', 'mos_tt_mismatch')}\n"
+        f"{lib_line(MODELS / 'cornerMOShv.lib', 'mos_tt_mismatch')}\n"
+        f"{lib_line(MODELS / 'cornerRES.lib', 'res_typ_mismatch')}\n"
+        f"{lib_line(MODELS / 'cornerCAP.lib', 'cap_typ_mismatch')}\n"
+        f"{lib_line(MODELS / 'cornerHBT.lib', 'hbt_typ_mismatch')}\n"
+        f"{lib_line(MODELS / 'cornerDIO.lib', 'dio_tt')}\n"
+        f'.include "{MODELS / "sg13g2_bondpad.lib"}"\n'
         f".option seed={seed}\n"
         f".temp 25\n"
         f".param vdd=1.2\n"
@@ -97,7 +97,7 @@ def deck_text(deck):
     corner = deck.corner
     stdcells = getattr(corner, "stdcells", None)
     if stdcells is not None:
-        text = text.replace(f".include {benchlib.spice.STDCELLS}", f".include {stdcells}", 1)
+        text = text.replace(benchlib.spice.include(benchlib.spice.STDCELLS), benchlib.spice.include(stdcells), 1)
     if not getattr(corner, "bench_devices", True):
         text = without_mismatch(text)
     return text

@@ -2,6 +2,7 @@
 # corner.py    corner settings from signoff or from the limits file
 # ----------------------------------------------------------------------------
 import os
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -29,6 +30,17 @@ class Corner:
     @property
     def under_signoff(self):
         return self.netlist is not None and "SIGNOFF_DIR" in os.environ
+
+
+def lib_line(path, section):
+    """A .lib line of a kit model file.
+
+    ngspice reads a .lib path only up to its first space, quoted or not, so
+    a path with one fails here rather than in the run.
+    """
+    if re.search(r"\s", str(path)):
+        raise RuntimeError(f"ngspice cannot read the .lib path {path}, because it holds a space")
+    return f".lib {path} {section}"
 
 
 def _need(name):
@@ -80,13 +92,13 @@ def standalone_corner(name, workdir):
     header = workdir / "header.spice"
     header.write_text(
         f"* {name}\n"
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}\n"
-        f".lib {MODELS}/cornerMOShv.lib mos_{process}\n"
-        f".lib {MODELS}/cornerRES.lib res_{res}\n"
-        f".lib {MODELS}/cornerCAP.lib cap_{cap}\n"
-        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}\n"
-        f".lib {MODELS}/cornerDIO.lib dio_{process}\n"
-        f".include {MODELS}/sg13g2_bondpad.lib\n"
+        f"{lib_line(MODELS / 'cornerMOSlv.lib', f'mos_{process}')}\n"
+        f"{lib_line(MODELS / 'cornerMOShv.lib', f'mos_{process}')}\n"
+        f"{lib_line(MODELS / 'cornerRES.lib', f'res_{res}')}\n"
+        f"{lib_line(MODELS / 'cornerCAP.lib', f'cap_{cap}')}\n"
+        f"{lib_line(MODELS / 'cornerHBT.lib', f'hbt_{hbt}')}\n"
+        f"{lib_line(MODELS / 'cornerDIO.lib', f'dio_{process}')}\n"
+        f'.include "{MODELS / "sg13g2_bondpad.lib"}"\n'
         f".option seed=1\n"
         f".temp {entry['temp']}\n"
         f".param vdd={entry['vdd']}\n"

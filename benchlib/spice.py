@@ -4,6 +4,7 @@
 import os
 import re
 import resource
+import signal
 import subprocess
 import sys
 import threading
@@ -35,8 +36,21 @@ STEPPING = re.compile(r"(gmin|source) stepping (completed|failed)", re.IGNORECAS
 DATA_ROWS = re.compile(r"^No\. of Data Rows : [1-9]", re.MULTILINE)
 
 
+# A d_cosim instance whose simulator did not start; ngspice only warns and
+# runs on with every logic output low
+COSIM_FAILED = re.compile(
+    r"Unable to open input file|mismatched XSPICE/co-simulator|d_cosim failed|Cannot open shared library",
+)
+SIM_ARGS = re.compile(r"\bsim_args\s*=\s*\[\s*\"([^\"]*)\"", re.IGNORECASE)
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def include(path):
+    """An .include line. ngspice reads a quoted path whole, so it may hold spaces."""
+    return f'.include "{path}"'
 
 
 def defined_cells(corner):
@@ -68,18 +82,19 @@ class Deck:
     hierarchy: list = field(default_factory=list)
     options: str = "method=trap"
     project_cells: bool = True
+    links: dict = field(default_factory=dict)   # name in the run folder: file it points to
 
     def text(self):
-        lines = [f"* {self.title}", f".include {self.corner.header}", f".include {STDCELLS}"]
+        lines = [f"* {self.title}", include(self.corner.header), include(STDCELLS)]
 
         # Leaf cells from signoff, or from spice/ outside it
         if self.project_cells:
             if self.corner.netlist is not None:
-                lines.append(f".include {self.corner.netlist}")
+                lines.append(include(self.corner.netlist))
             else:
-                lines += [f".include {ROOT / 'spice' / (cell + '.spice')}" for cell in LEAF_CELLS
+                lines += [include(ROOT / "spice" / f"{cell}.spice") for cell in LEAF_CELLS
                           if (ROOT / "spice" / f"{cell}.spice").exists()]
-            lines += [f".include {ROOT / 'spice' / (name + '.spice')}" for name in self.hierarchy]
+            lines += [include(ROOT / "spice" / f"{name}.spice") for name in self.hierarchy]
         lines.append(f".option {self.options}")
         lines.append(self.body.rstrip())
         lines.append(".control")
@@ -113,28 +128,103 @@ def place_spiceinit(workdir):
     os.replace(partial, target)
 
 
-def run_deck(deck, name, workdir=None, timeout=3600):
-    """Run a deck in batch mode. Returns the log text; raises on any failure."""
+def place_link(workdir, name, target):
+    """A link named name in workdir to target, replaced whole if it points elsewhere."""
+    link = Path(workdir) / name
+    target = Path(target).resolve()
+    if link.is_symlink() and Path(os.readlink(link)) == target:
+        return
+    partial = link.with_name(f".{name}.{os.getpid()}.{threading.get_ident()}")
+    partial.unlink(missing_ok=True)
+    partial.symlink_to(target)
+    os.replace(partial, link)
+
+
+def cosim_problem(text, workdir):
+    """Why a d_cosim image of a deck would not open in workdir, else None.
+
+    ngspice lowercases the deck, sim_args included, so the path is checked
+    as ngspice will open it.
+    """
+    for written in SIM_ARGS.findall(text):
+        read = written.lower()
+        path = Path(read) if Path(read).is_absolute() else Path(workdir) / read
+        if path.is_file() and os.access(path, os.R_OK):
+            continue
+        lowered = f" (the deck gives '{written}', which ngspice lowercases)" if read != written else ""
+        state = "is not a readable file" if path.exists() else "does not exist"
+        if path.is_symlink():
+            state = f"links to {os.readlink(path)}, which {state}"
+        return f"the co-simulator cannot start: its image '{read}'{lowered} {state} in {workdir}"
+    return None
+
+
+def _watched(command, workdir, log, timeout, stop_on):
+    """Run ngspice, and kill it at the first output line that matches stop_on."""
+    lines = []
+    found = []
+    with subprocess.Popen(command, cwd=workdir, env=_environment(), stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, start_new_session=True) as process:
+        def stop(reason):
+            found.append(reason)
+            os.killpg(process.pid, signal.SIGKILL)
+
+        timer = threading.Timer(timeout, stop, [None])
+        timer.start()
+        try:
+            for line in process.stdout:
+                lines.append(line)
+                if not found and stop_on.search(line):
+                    stop(line.strip())
+        finally:
+            timer.cancel()
+            process.wait()
+    log.write_text("".join(lines))
+    return process.returncode, "".join(lines), found[0] if found else False
+
+
+def run_deck(deck, name, workdir=None, timeout=3600, stop_on=None):
+    """Run a deck in batch mode. Returns the log text; raises on any failure.
+
+    With stop_on, a regular expression, the run is stopped at the first
+    output line that matches it, and that line is the error.
+    """
     workdir = Path(workdir or deck.corner.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     place_spiceinit(workdir)
+    for link, target in deck.links.items():
+        place_link(workdir, link, target)
     path = workdir / f"{name}.sp"
-    path.write_text(deck.text())
+    text = deck.text()
+    path.write_text(text)
     log = workdir / f"{name}.log"
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", path.name], cwd=workdir, env=_environment(),
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    fatal = fatal_message(result.stdout)
+    problem = cosim_problem(text, workdir)
+    if problem:
+        raise SimulationError(f"{name}: {problem}")
+    command = ["ngspice", "-b", path.name]
+
+    if stop_on is not None:
+        returncode, output, stopped = _watched(command, workdir, log, timeout, stop_on)
+        if stopped is None:
+            raise SimulationError(f"{name}: ngspice ran past {timeout} s")
+        if stopped:
+            raise SimulationError(f"{name}: stopped at once, ngspice printed '{stopped}', see {log}")
+    else:
+        try:
+            result = subprocess.run(
+                command, cwd=workdir, env=_environment(),
+                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout,
+            )
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+        log.write_text(result.stdout)
+        returncode, output = result.returncode, result.stdout
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {returncode}, see {log}")
+    fatal = fatal_message(output)
     if fatal:
         raise SimulationError(f"{name}: ngspice reported '{fatal}', see {log}")
-    return result.stdout
+    return output
 
 
 def fatal_message(log_text):

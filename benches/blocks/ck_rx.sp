@@ -112,7 +112,7 @@ echo foot_drop_mv   = $&foot_drop_mv
 echo wake_error_ps  = $&wake_error_ps
 
 * CPU of this run
-shell sh $ROOT/benches/blocks/cpu_minutes.sh
+shell sh "$ROOT/benches/blocks/cpu_minutes.sh"
 .endc
 
 .end

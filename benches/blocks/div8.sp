@@ -91,7 +91,7 @@ echo current_ua    = $&current_ua
 echo reset_out_mv  = $&reset_out_mv
 
 * CPU of this run
-shell sh $ROOT/benches/blocks/cpu_minutes.sh
+shell sh "$ROOT/benches/blocks/cpu_minutes.sh"
 .endc
 
 .end

@@ -93,7 +93,7 @@ echo cin_mo_ff     = $&cin_mo_ff
 echo cin_diff_ff   = $&cin_diff_ff
 
 * CPU of this run
-shell sh $ROOT/benches/blocks/cpu_minutes.sh
+shell sh "$ROOT/benches/blocks/cpu_minutes.sh"
 .endc
 
 .end

@@ -16,7 +16,7 @@ from benchlib import bench_corner, cpu_minutes, emit, parallel_runs, read_table,
 from benchlib.spice import COSIM_FAILED, SimulationError, measures
 from benches import bbpd, line, loop_fit
 from benches.loop_deck import (COPY_INVERTS, EDGE_NODES, MAX_STEP_PS, OPTIONS, Schedule, code_nodes, deck,
-                               tracking_start)
+                               image_problem, tracking_start)
 from measure.codes import logic_levels, lowest_late, positions
 from measure.edges import MeasurementError, crossings
 from measure.quarter import quarter_error
@@ -480,6 +480,10 @@ def main():
 
     try:
         if arguments.mode == "loop":
+            # Before the block runs, so a co-simulator that cannot start stops the bench at once
+            problem = image_problem(workdir)
+            if problem:
+                raise SimulationError(problem)
             return loop_bench(corner, workdir)
         return model_bench(corner, workdir)
     except (SimulationError, MeasurementError, TableError, model_loop.LoopError, RuntimeError, ValueError) as error:

@@ -2,17 +2,20 @@
 # loop_deck.py    closed-loop transistor deck with dll_ctrl in d_cosim
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from benchlib import Deck
 from benchlib.corner import ROOT
+from benchlib.spice import cosim_problem, place_link
 
 VVP = ROOT / "build" / "rtl" / "dll_ctrl.vvp"
 
 # ngspice lowercases the deck, sim_args included, so d_cosim opens the image
 # through a link of this all-lowercase name in the run folder
 IMAGE_LINK = "dll_ctrl.vvp"
+COSIM_MODEL = f'.model dll_ctrl d_cosim simulation="ivlng" sim_args=["{IMAGE_LINK}"]'
 
 # d_cosim port order: inputs then outputs, each vector MSB first
 INPUTS = (["clk_upd", "rst_n", "pd_late", "rd_hold"]
@@ -264,7 +267,7 @@ def body(corner, code, schedule, override_steps=(), start=None):
         "+ ] [",
         _nodes(OUTPUTS, "d_"),
         "+ ] dll_ctrl",
-        f'.model dll_ctrl d_cosim simulation="ivlng" sim_args=["{IMAGE_LINK}"]',
+        COSIM_MODEL,
         f"+ delay={CLOCK_TO_OUT_PS:.0f}p queue_size=256",
         "Ato_logic [",
         _nodes(INPUTS),
@@ -329,3 +332,10 @@ def deck(corner, code, schedule, options=OPTIONS, max_step_ps=10, override_steps
         options=options,
         links={IMAGE_LINK: VVP},
     )
+
+
+def image_problem(workdir):
+    """Why the co-simulator of a loop deck run in workdir would not start, else None."""
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    place_link(workdir, IMAGE_LINK, VVP)
+    return cosim_problem(COSIM_MODEL, workdir)

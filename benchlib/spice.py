@@ -155,7 +155,7 @@ def cosim_problem(text, workdir):
         state = "is not a readable file" if path.exists() else "does not exist"
         if path.is_symlink():
             state = f"links to {os.readlink(path)}, which {state}"
-        return f"the co-simulator cannot start: its image '{read}'{lowered} {state} in {workdir}"
+        return f"the co-simulator cannot start: in {workdir}, its image '{read}'{lowered} {state}"
     return None
 
 

@@ -196,6 +196,22 @@ missing. Every result now starts at -1 and is range-checked.
 **Time step under XSPICE.** Any XSPICE device makes ngspice lower ``trtol`` to
 1, which adds time points. The closed-loop deck sets ``xtrtol=7``.
 
+**Clone in a folder with a capital.** ngspice lowercases the deck, and the
+d_cosim ``sim_args`` path with it. In a clone whose path had a capital, vvp
+could not open the image, ngspice only warned of mismatched co-simulator input
+counts, and the loop deck ran its whole transient with every logic output low.
+The loop deck now names the image through an all-lowercase link in its run
+folder, and the smoke deck names it relative to the repository root. The loop
+bench checks the image as ngspice will open it before its block runs, and
+stops ngspice at the first co-simulator failure in its output.
+
+**Clone in a folder with a space.** An unquoted ``.include`` path ends at its
+first space, so every deck of a clone in such a folder stopped. Include lines
+are now quoted. ngspice keeps the quotes of a quoted ``wrdata`` name as part of
+it, so every table is named relative to the run folder, and the block decks
+quote the path of their CPU script. A ``.lib`` path cannot hold a space, quoted
+or not, so the kit itself must sit in a folder without one.
+
 **Smoke deck reading the reset code late.** The d_cosim smoke deck read the
 reset code at 100 ns and took the fall of ``sel_a0`` after 100 ns, which
 relied on the sequencer waiting at the reset code. With acquisition running

@@ -95,6 +95,8 @@ The main job is the closed loop at the typical corner, with every analog block a
 
     make loop-tt
 
+The clone may sit in a folder whose path has capitals or spaces. The kit under $PDK_ROOT may not have a space in its path, because ngspice reads a `.lib` path only up to its first space, quoted or not.
+
 The tests are the unit tests followed by the whole sign-off run:
 
     make test

@@ -22,6 +22,9 @@ LIBERTY = {
     "typical": "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
 
+# Settings of the OpenROAD scripts that name files
+TOOL_PATHS = ("FLOW_RESULTS", "FLOW_LIBERTY", "FLOW_SDC", "FLOW_SDF", "FLOW_VCD")
+
 FLOW_MINUTES     = 40
 REPORT_MINUTES   = 10
 ACTIVITY_MINUTES = 20
@@ -165,8 +168,21 @@ def run(command, log, minutes, environment=None):
     return Path(log).read_text(errors="replace")
 
 
+def tool_path(path):
+    """A path as OpenROAD reads it, relative to the project root where it runs.
+
+    OpenSTA's read_sdc splits a path at its spaces. A run folder inside the
+    clone is reached from the root through names of the project alone.
+    """
+    relative = os.path.relpath(path, ROOT)
+    if re.search(r"\s", relative):
+        raise ReportError(f"OpenROAD cannot read {path}, because it holds a space")
+    return relative
+
+
 def openroad(script, log, environment):
-    return run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", str(flow_cores()), str(FLOW / script)],
+    environment = {name: tool_path(value) if name in TOOL_PATHS else value for name, value in environment.items()}
+    return run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", str(flow_cores()), tool_path(FLOW / script)],
                log, REPORT_MINUTES, environment)
 
 

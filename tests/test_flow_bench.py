@@ -156,3 +156,12 @@ def test_flow_threads_within_the_bench_core(monkeypatch, tmp_path):
     assert flow.flow_cores() == 1
     monkeypatch.delenv("SIGNOFF_DIR")
     assert 1 <= flow.flow_cores() <= 2
+
+
+# ---------------------------------------------------------------- paths ----
+
+def test_tool_paths_hold_no_space(tmp_path):
+    assert flow.tool_path(flow.ROOT / "build" / "signoff" / "results") == "build/signoff/results"
+    assert " " not in flow.tool_path(flow.FLOW / "dll_ctrl.sdc")
+    with pytest.raises(flow.ReportError, match="space"):
+        flow.tool_path(tmp_path / "Run Folder" / "6_final.odb")

@@ -13,10 +13,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benchlib import bench_corner, cpu_minutes, emit, parallel_runs, read_table, run_deck
-from benchlib.spice import SimulationError, measures
+from benchlib.spice import COSIM_FAILED, SimulationError, measures
 from benches import bbpd, line, loop_fit
 from benches.loop_deck import (COPY_INVERTS, EDGE_NODES, MAX_STEP_PS, OPTIONS, Schedule, code_nodes, deck,
-                               tracking_start)
+                               image_problem, tracking_start)
 from measure.codes import logic_levels, lowest_late, positions
 from measure.edges import MeasurementError, crossings
 from measure.quarter import quarter_error
@@ -377,9 +377,9 @@ def run_loop(corner, probe_codes, start, workdir):
     schedule = Schedule(period_ps=PERIOD_PS, update_cycles=first + RUN_CYCLES,
                         bursts=tuple(first + cycle for cycle in BURSTS), reads_from=first + READS_FROM,
                         track_start=first)
-    loop_deck = deck(corner, words[0], schedule, workdir, options=OPTIONS, max_step_ps=MAX_STEP_PS,
+    loop_deck = deck(corner, words[0], schedule, options=OPTIONS, max_step_ps=MAX_STEP_PS,
                      override_steps=words[1:], start=(start.coarse, start.fine, start.trim))
-    log = run_deck(loop_deck, "loop", workdir, timeout=3 * 3600)
+    log = run_deck(loop_deck, "loop", workdir, timeout=3 * 3600, stop_on=COSIM_FAILED)
     values = measures(log, ["loop_points", "supply_current"])
     return schedule, values
 
@@ -524,6 +524,10 @@ def main():
 
     try:
         if arguments.mode == "loop":
+            # Before the block runs, so a co-simulator that cannot start stops the bench at once
+            problem = image_problem(workdir)
+            if problem:
+                raise SimulationError(problem)
             return loop_bench(corner, workdir)
         return model_bench(corner, workdir)
     except (SimulationError, MeasurementError, TableError, model_loop.LoopError, RuntimeError, ValueError) as error:

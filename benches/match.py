@@ -78,8 +78,8 @@ def code_sources(changes, prefix=""):
 
 # --------------------------------------------------------------- search ----
 
-def search_codes():
-    """Two coarse codes at fine 0, then fine 16 at every trim, and whether each pulse is measured.
+def search_codes(trims=TRIMS):
+    """Two coarse codes at fine 0, then fine 16 at each trim, and whether each pulse is measured.
 
     The rising edge of the first pulse after a fine or trim change came out
     up to 9 ps late at tt while the unit nodes settle, so each fine code
@@ -87,15 +87,29 @@ def search_codes():
     by 0.3 ps at most.
     """
     codes = [((coarse, 0, TRIMS[0]), True) for coarse in SEARCH_COARSE]
-    for trim in TRIMS:
+    for trim in trims:
         code = (SEARCH_COARSE[1], SEARCH_FINE, trim)
         codes += [(code, False), (code, True)]
     return codes
 
 
 def search_run(corner, workdir):
-    """One copy as in the line bench, mean delay of its two edges at each search code (ps)."""
-    codes = search_codes()
+    """Search delays of the two lower trims, and of every trim when trim 01 falls short of a coarse step.
+
+    The fine range grows with the trim, so once trim 01 spans a coarse step
+    trims 10 and 11 lie farther from it and the trim search cannot keep
+    them. The short deck is the start of the whole one, and gives its
+    delays to the last digit.
+    """
+    lower = search_deck(corner, workdir, TRIMS[:2], "match_search")
+    if searched_ratios(lower)[0][TRIMS[1]] >= 1.0:
+        return lower
+    return search_deck(corner, workdir, TRIMS, "match_search_all")
+
+
+def search_deck(corner, workdir, trims, name):
+    """One copy as in the line bench, mean delay of its two edges at each search code of the trims (ps)."""
+    codes = search_codes(trims)
     slots = line_deck.schedule([(coarse, fine) for (coarse, fine, _), _ in codes], corner.process)
     changes = [(slot.start, *code) for slot, (code, _) in zip(slots, codes)]
     body = "\n".join([
@@ -106,7 +120,6 @@ def search_run(corner, workdir):
         line_deck.pin_load("in", "copy_in"),
         line_deck.copy_load("copy", "copy_out"),
     ])
-    name = "match_search"
     table = f"{name}.txt"
     control = line_deck.transient(slots[-1].end, table, ["v(copy_in)", "v(copy_out)"])
     deck = Deck("match bench, code search on one copy", corner, body, control,
@@ -121,15 +134,8 @@ def search_run(corner, workdir):
     return {code: float(value) for (code, measured), value in zip(codes, mean) if measured}
 
 
-def predict_lock(delays_by_code, target):
-    """Lock code of one copy from the search delays: coarse, fine, trim and fraction.
-
-    The coarse delay is taken linear between the two search codes, and the
-    trim is the one whose 16 fine steps come nearest a coarse step, as the
-    trim search keeps it. The fine code is held within FINE_LOW to FINE_HIGH,
-    and the coarse code is the one that then comes nearest, as after a rollover.
-    The fraction is how far past that code the target lies, in fine steps.
-    """
+def searched_ratios(delays_by_code):
+    """Fine range of 16 steps over one coarse step at each searched trim, the code-0 delay and the coarse step."""
     high, low = SEARCH_COARSE
     base = delays_by_code.get((low, 0, TRIMS[0]))
     top = delays_by_code.get((high, 0, TRIMS[0]))
@@ -139,12 +145,37 @@ def predict_lock(delays_by_code, target):
     if not np.isfinite(step) or step <= 0:
         raise MeasurementError("search delay does not grow with the coarse code")
 
-    ratios = {}
-    for trim in TRIMS:
-        value = delays_by_code.get((low, SEARCH_FINE, trim))
-        if value is None:
-            raise MeasurementError(f"search delay of trim {trim} is missing")
-        ratios[trim] = (value - base) / step
+    ratios = {trim: (delays_by_code[(low, SEARCH_FINE, trim)] - base) / step
+              for trim in TRIMS if (low, SEARCH_FINE, trim) in delays_by_code}
+    return ratios, base, step
+
+
+def trim_ratios(delays_by_code):
+    """searched_ratios() of a search that holds trims 00 and 01, or all four.
+
+    Without trims 10 and 11, trim 01 must span a coarse step or more.
+    """
+    ratios, base, step = searched_ratios(delays_by_code)
+    searched = list(ratios)
+    if searched not in (list(TRIMS[:2]), list(TRIMS)):
+        raise MeasurementError(f"search delays of trims {searched}, expected 00 and 01 or all four")
+    if len(searched) < len(TRIMS) and not ratios[TRIMS[1]] >= 1.0:
+        raise MeasurementError(f"trims 10 and 11 were not searched, and trim 01 spans "
+                               f"{ratios[TRIMS[1]]:.3f} of a coarse step")
+    return ratios, base, step
+
+
+def predict_lock(delays_by_code, target):
+    """Lock code of one copy from the search delays: coarse, fine, trim and fraction.
+
+    The coarse delay is taken linear between the two search codes, and the
+    trim is the one whose 16 fine steps come nearest a coarse step, as the
+    trim search keeps it. The fine code is held within FINE_LOW to FINE_HIGH,
+    and the coarse code is the one that then comes nearest, as after a rollover.
+    The fraction is how far past that code the target lies, in fine steps.
+    """
+    low = SEARCH_COARSE[1]
+    ratios, base, step = trim_ratios(delays_by_code)
     trim = pick_trim(ratios)
     unit = ratios[trim] * step / SEARCH_FINE
     if unit <= 0:

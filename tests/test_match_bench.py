@@ -6,7 +6,8 @@ import pytest
 
 from benches.match import (CHANGE_LEAD_NS, CYCLES, PERIOD_NS, SEARCH_COARSE, SEARCH_FINE, LockBeyond, code_delays,
                            first_codes, lock_choice, lock_step, measured_span, predict_code, predict_lock,
-                           slave_minus_master, triplet_plan)
+                           slave_minus_master, trim_ratios, triplet_plan)
+from benches import match
 from benches.line_deck import TRIMS
 from measure.edges import MeasurementError
 
@@ -204,6 +205,52 @@ def test_predict_code_missing_or_bad_search_fails():
         predict_code(searched(step=-10.0), 625.0)
     with pytest.raises(MeasurementError):
         predict_code(searched(), 100.0)
+
+
+def test_predict_code_from_the_two_lower_trims():
+    # Trim 01 spans 16 x 4.5 / 70 = 1.03 coarse steps, so trims 10 and 11 lie farther
+    lower = searched(units={"00": 4.0, "01": 4.5})
+    assert predict_code(lower, 625.0) == predict_code(searched(units={"00": 4.0, "01": 4.5, "10": 5.0, "11": 5.5}),
+                                                      625.0)
+    assert predict_code(lower, 625.0)[2] == "01"
+
+
+def test_predict_code_without_the_higher_trims_short_of_a_step_fails():
+    with pytest.raises(MeasurementError):
+        predict_code(searched(units={"00": 3.6, "01": 4.25}), 625.0)
+
+
+def test_predict_code_with_a_gap_in_the_trims_fails():
+    for units in ({"00": 3.6, "01": 4.5, "10": 5.0}, {"00": 3.6, "10": 5.0}, {"00": 4.5}):
+        with pytest.raises(MeasurementError):
+            predict_code(searched(units=units), 625.0)
+
+
+def test_trim_ratios_known_answer():
+    ratios, base, step = trim_ratios(searched(base=300.0, step=70.0))
+    assert base == pytest.approx(370.0)
+    assert step == pytest.approx(70.0)
+    assert ratios == pytest.approx({"00": 16 * 3.6 / 70, "01": 16 * 4.0 / 70, "10": 1.0, "11": 16 * 5.0 / 70})
+
+
+@pytest.mark.parametrize("unit, decks", [(4.5, ["match_search"]), (4.25, ["match_search", "match_search_all"])])
+def test_search_runs_every_trim_only_when_trim_01_falls_short(monkeypatch, unit, decks):
+    units = {"00": 4.0, "01": unit, "10": 5.0, "11": 5.5}
+    names = []
+
+    def deck(corner, workdir, trims, name):
+        names.append(name)
+        return searched(units={trim: units[trim] for trim in trims})
+
+    monkeypatch.setattr(match, "search_deck", deck)
+    result = match.search_run(None, None)
+    assert names == decks
+    trims = sorted(trim for (_, fine, trim) in result if fine == SEARCH_FINE)
+    assert trims == (list(TRIMS[:2]) if len(decks) == 1 else list(TRIMS))
+
+
+def test_search_codes_of_the_lower_trims_start_the_whole_search():
+    assert match.search_codes(TRIMS[:2]) == match.search_codes()[:6]
 
 
 def test_predict_lock_fraction_past_the_code():

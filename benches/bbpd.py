@@ -21,13 +21,11 @@ START_PS    = 500.0
 WARMUP      = 2
 CHECK_PS    = (-800.0, -5.0, 5.0, 800.0, 5.0, -5.0, -800.0, 800.0)
 MIN_GAP_PS  = 900.0
-COARSE_PS   = tuple(np.arange(-40.0, 40.1, 5.0))
 FINE_STEP   = 0.5
 OPTIONS     = "method=trap klu"
 
-# The coarse flip lies within half a coarse step of the true one, and the
-# fine sweep reaches one fine step past that on either side
-FINE_HALF   = 0.5 * (COARSE_PS[1] - COARSE_PS[0]) + FINE_STEP
+# Coarse skews at 5 ps within the detector row's reach and at 10 ps beyond it
+COARSE_PS   = (-40.0, -30.0, *np.arange(-20.0, 20.1, 5.0), 30.0, 40.0)
 LATENCY     = 1
 COLUMNS     = ["ck_p", "ck_n", "ckb", "mo", "pd_late", "supply"]
 
@@ -66,7 +64,9 @@ def mo_source(rise_times_ps, vdd):
 
 
 def deck(corner, rise_times_ps, cycles, title):
-    stop_ps = START_PS + (cycles + 1) * PERIOD_PS
+    # The run ends half a period after the last CK# edge that a decision
+    # reads, and gives the earlier edges to the last digit
+    stop_ps = START_PS + (cycles + 0.5) * PERIOD_PS
     high_ps = PERIOD_PS / 2 - EDGE_PS
     body = f"""
 VDD   vdd 0 {{vdd}}
@@ -218,15 +218,28 @@ def sweep(corner, skews_ps, title, ckb_offset, mo_delay):
     cycles = len(plan)
     ckb = START_PS + PERIOD_PS / 2 + ckb_offset + PERIOD_PS * np.arange(cycles)
     rise = ckb + np.asarray(plan) - mo_delay
-    table = simulate(corner, rise, cycles + 1, title)
+    table = simulate(corner, rise, cycles, title)
     skews, late, ckb = decisions(table, corner.vdd, cycles)
     current = mean_current(table["time"], table["supply"], ckb[WARMUP], ckb[-1])
     return skews, late, current
 
 
+def fine_half(coarse):
+    """Half span of the fine sweep: half the coarse gap that holds the coarse flip, and one fine step.
+
+    The coarse flip lies within half that gap of the true one.
+    """
+    below = [skew for skew in COARSE_PS if skew < coarse]
+    above = [skew for skew in COARSE_PS if skew > coarse]
+    if not below or not above:
+        raise MeasurementError(f"coarse flip {coarse:g} ps lies outside the coarse sweep")
+    return 0.5 * (min(above) - max(below)) + FINE_STEP
+
+
 def fine_plan(coarse):
     """Fine skews around the coarse flip, up then down, so a decision that leans on the last one shows."""
-    rising = coarse + np.arange(-FINE_HALF, FINE_HALF + FINE_STEP / 2, FINE_STEP)
+    half = fine_half(coarse)
+    rising = coarse + np.arange(-half, half + FINE_STEP / 2, FINE_STEP)
     return np.concatenate([rising, rising[::-1]])
 
 

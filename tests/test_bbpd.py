@@ -97,15 +97,30 @@ def test_flip_with_garbled_input_fails():
         bbpd.flip_skew([-1.0, 1.0], [0, 0, 1])
 
 
-def test_fine_plan_brackets_the_coarse_flip():
-    plan = bbpd.fine_plan(-2.5)
+@pytest.mark.parametrize("coarse, coarse_step", [(-2.5, 5.0), (17.5, 5.0), (-25.0, 10.0), (35.0, 10.0)])
+def test_fine_plan_brackets_the_coarse_flip(coarse, coarse_step):
+    plan = bbpd.fine_plan(coarse)
     half = plan.size // 2
     assert plan[:half] == pytest.approx(plan[half:][::-1])
     assert np.diff(plan[:half]) == pytest.approx(np.full(half - 1, bbpd.FINE_STEP))
-    coarse_step = bbpd.COARSE_PS[1] - bbpd.COARSE_PS[0]
-    assert plan.min() <= -2.5 - coarse_step / 2 - bbpd.FINE_STEP + 1e-9
-    assert plan.max() >= -2.5 + coarse_step / 2 + bbpd.FINE_STEP - 1e-9
+    assert plan.min() <= coarse - coarse_step / 2 - bbpd.FINE_STEP + 1e-9
+    assert plan.max() >= coarse + coarse_step / 2 + bbpd.FINE_STEP - 1e-9
     assert plan.max() - plan.min() < coarse_step + 3 * bbpd.FINE_STEP
+
+
+def test_coarse_sweep_is_5_ps_within_20_ps_and_10_ps_beyond():
+    skews = np.array(bbpd.COARSE_PS)
+    assert skews.min() == -40.0 and skews.max() == 40.0
+    assert np.diff(skews[np.abs(skews) <= 20.0]) == pytest.approx(np.full(8, 5.0))
+    assert np.diff(skews) == pytest.approx(np.where(np.abs(skews[1:] + skews[:-1]) > 40.0, 10.0, 5.0))
+
+
+def test_fine_half_of_a_flip_outside_the_coarse_sweep_fails():
+    assert bbpd.fine_half(-2.5) == pytest.approx(3.0)
+    assert bbpd.fine_half(-25.0) == pytest.approx(5.5)
+    for coarse in (-45.0, 41.0):
+        with pytest.raises(MeasurementError):
+            bbpd.fine_half(coarse)
 
 
 # ---------------------------------------------------------------- cases --

@@ -43,7 +43,8 @@ COLUMNS      = ["dqs_p", "dqs_n", "dqs_in", "dqs_delayed", "dqs_dly", "vdd_rx", 
 
 
 def stop_ns():
-    return SETTLE_NS + WINDOW_NS + 2 * PERIOD_NS
+    """End of the run, a strobe period after the window, within which every delay must end."""
+    return SETTLE_NS + WINDOW_NS + PERIOD_NS
 
 
 def hierarchy(corner):

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches.supply import TARGET_PS, path_delays, slave_delays, source_edges, worst_wander
-from benches.supply_deck import FIRST_EDGE_NS, PERIOD_NS, RIPPLE_HZ, SETTLE_NS, WINDOW_NS
+from benches.supply_deck import FIRST_EDGE_NS, PERIOD_NS, RIPPLE_HZ, SETTLE_NS, WINDOW_NS, stop_ns
 from measure.edges import MeasurementError
 
 PERIOD = PERIOD_NS * 1e3
@@ -62,6 +62,12 @@ def test_source_edges_of_the_bench_window():
     counts = source_edges(SETTLE_NS * 1e3, (SETTLE_NS + WINDOW_NS) * 1e3)
     assert counts == {"rise": round(WINDOW_NS / PERIOD_NS), "fall": round(WINDOW_NS / PERIOD_NS)}
     assert 1e9 / RIPPLE_HZ <= WINDOW_NS < 1e9 / RIPPLE_HZ + PERIOD_NS
+
+
+def test_run_ends_one_delay_limit_after_the_window():
+    # 1 ns start, 10 1/3 periods of settling, 54 periods measured, one period for the last delays
+    assert stop_ns() == pytest.approx(1.0 + (10 + 1 / 3 + 54 + 1) * 1.875)
+    assert stop_ns() - (SETTLE_NS + WINDOW_NS) == pytest.approx(PERIOD_NS)
 
 
 def test_source_edges_counts_midpoints():

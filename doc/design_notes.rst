@@ -2095,6 +2095,12 @@ samples and the model bench with its fault are the largest items. The loop
 bench, over its budget of 20 CPU minutes a corner in this run, and the run
 time stand in signoff/pending. Both were met in the run of d27393d below.
 
+Scaled to the whole run of 49ff24e, these cuts come to about 5 CPU
+minutes: about 2 on the match bench's 30 samples, 1.2 on the detector bench
+and its fault, 0.5 on the supply bench, 0.8 on the model bench and its fault,
+and 0.2 on the jitter bench. This is short of the 20 minutes that the later
+benches need, and the whole run was not repeated.
+
 **Figures that moved.** The row figures of the whole run of faf901e were
 compared with the datasheet's row tables, which come from the whole run of
 cb918ec (a run of c353e92, whose benches and circuits equal those of 10bf3c5,
@@ -2379,3 +2385,142 @@ carried 15.0 fF on IN and 18.0 fF on MID against 6.2 and 7.9 fF, so the ss
 code-0 delay reached 469.7 ps, the ss 533 MHz lock 0.10 steps above code 0 and
 the rise-fall difference 9.23, 13.55 and 18.28 ps. It was not kept, and the
 row stands in signoff/pending with this fourth attempt.
+
+1.16 CPU cuts with every row kept
+=================================
+
+A clean-clone run of commit 49ff24e on two cores took 95.2 minutes and 181.4
+CPU minutes (loop 61.5, match 36.8 for its 30 samples, line 17.1, the faults
+18.6), against the 180 CPU minutes of the single-slave budget. The cuts below
+keep every row, corner, mismatch sample, fault and check, and leave the loop
+bench, its fit, its deck and the model's table untouched.
+
+**Profile.** Each bench of commit 49ff24e was run once at tt with ``signoff
+sim`` on an 8-core machine that carried other workers' runs (a load of 3 to
+8, so the figures read 1.5 to 2 times those of the whole run). The decks were
+then timed again by hand with ngspice's ``rusage``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Bench (run)
+     - CPU minutes, tt
+     - Where it goes
+   * - line (base_line_tt)
+     - 8.95
+     - Trim 00 deck 10299 time points, trims 01, 10 and 11 6359 each, quarter
+       deck 1040 points of three copies. A one-copy point takes 3.4 Newton
+       iterations at the 10 ps ceiling, and the deck's set-up and operating
+       point 4.7 s of 119 s.
+   * - model (base_model_tt)
+     - 5.73
+     - Blocks 5.59: the reduced line deck of trim 01 (8536 points), trim 00
+       named by the model (6006), detector calibration (2438) and flip sweep
+       (9678). The dll_ctrl runs under cocotb take 0.14.
+   * - match, one sample (base_match2)
+     - 2.62 and 3.39
+     - Search deck 48 s by hand (2411 points, 11 s of set-up and operating
+       point), three-copy deck 66 s (1055 points, 7.4 s reading and
+       expanding the 180000 lines of the mismatch models, 8 s of gmin
+       stepping in 658 iterations). Both samples took a second lock run.
+   * - bbpd (base_bbpd_tt)
+     - 5.12
+     - Calibration 2438 points, coarse sweep 12067, fine sweep 12478, at the
+       5 ps ceiling.
+   * - jitter (base_jitter_tt)
+     - 4.57
+     - Search deck 2411 points, master lock deck 1055, path transient 1654,
+       two batches of 16 .noise runs.
+   * - supply (base_supply_tt)
+     - 4.14
+     - Search deck 2411 points, rippled run 13379.
+   * - rollover (base_rollover_tt)
+     - 3.78
+     - Reference deck 1296 points, rollover deck 3158, idle deck 5157.
+
+The code-line drivers are not the place to cut: a 3 kΩ linear driver in place
+of each kit inverter took 20 % off a line deck but moved the falling-input
+delays by up to 1.18 ps, because the unit switches couple the edges on IN
+into the FINE lines.
+
+**Changes.** Each change was run with ``signoff sim`` beside the unchanged
+commit at the same time, one ngspice run each, so that both read the same
+load. The CPU minutes are each bench's own ``cpu_minutes`` figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 58 28
+
+   * - Bench
+     - Change
+     - CPU minutes, before → after
+   * - match, supply, jitter
+     - The code search runs trims 00 and 01 first. The fine range grows with
+       the trim, so when trim 01 spans a coarse step or more, trims 10 and 11
+       lie farther from it and are not run. Otherwise the whole search of
+       four trims runs. The short deck is the start of the whole one, and its
+       delays equal those of the whole deck to the last digit (samples 1 and
+       2, runs base_match2 and new_match2). It holds 1479 time points against
+       2411.
+     - Search deck of sample 2 by hand, side by side, 47.9 → 36.5 s. Supply
+       ss 3.364 → 3.001 (runs supply_ss_base and supply_ss_new), jitter ss
+       3.531 → 3.423 (jitter_ss_base and jitter_ss_new). Trim 01 spans a
+       coarse step at ss too, so neither ran the whole search.
+   * - bbpd
+     - The coarse sweep steps 5 ps within ±20 ps and 10 ps beyond, with the
+       fine sweep spanning half the coarse gap that holds the flip and one
+       fine step (±3 ps as before within ±20 ps, ±5.5 ps beyond). Every
+       detector run ends half a period after the last CK# edge that a
+       decision reads, in place of two periods. The calibration and the
+       loop's and model's flip sweep keep their waveforms to the last digit.
+     - bbpd tt 5.128 → 4.554 and ss 5.414 → 5.003 (runs bbpd_tt_base,
+       bbpd_tt_new, bbpd_ss_base and bbpd_ss_new). Model tt 6.697 → 6.417,
+       every figure unchanged (model_tt_base and model_tt_new).
+   * - supply
+     - The rippled run ends one strobe period after the window, within which
+       every delay must end, in place of two.
+     - with the search above
+
+**Figures that moved.** Every figure of the match, supply and jitter benches
+equals the earlier one to its printed digits in the runs above. The detector
+bench's coarse sweep has fewer cycles ahead of the flip, which moved the
+measured skews of its two neighbours by about a femtosecond, and so the
+centre of the fine sweep. Its figures moved as below, far inside the ±0.25 ps
+to which the sweep reads the flip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure
+     - tt, before → after
+     - ss, before → after
+   * - ``bbpd.flip_skew_ps``
+     - −2.777 → −2.776 ps
+     - −4.294 → −4.292 ps
+   * - ``bbpd.flip_worst_ps``
+     - −2.782 → −2.781 ps
+     - −4.306 → −4.304 ps
+   * - ``bbpd.current_ua`` (no row)
+     - 73.17 → 73.13 µA
+     - 67.70 → 67.69 µA
+
+With the planted fault bbpd_mo_sharpener_width applied to a copy of this
+commit, the detector bench at ss read a flip of −21.03 ps from the 10 ps gap
+between −30 and −20 ps and a fine sweep of ±5.5 ps, so detector_flip still
+fails under it (``signoff sim`` run fault_bbpd_ss). The fault runs of the
+whole sign-off run were not repeated.
+
+**Not cut.** The loop bench and the model bench, whose blocks come from the
+line bench's reduced table and the detector's calibration and flip sweep,
+were left to the changes made to the loop bench alongside; the model bench
+gains only the shorter detector runs. The line bench's rows read every code
+at every trim (copy_rise_fall), so its sweeps stay whole. A three-copy match
+deck cannot lose a device or its warm cycle without moving the sample's
+mismatch draws or its figure (section 1.14). The places that remain, each
+of which moves figures, are the match bench's second lock run (8 of 30
+samples in the run of d27393d), the supply bench's ten settling periods, and
+the operating point of the mismatch decks, where source stepping took 350
+iterations against 658 for gmin stepping on a three-copy deck but can leave
+the detector's flip-flops in another state.

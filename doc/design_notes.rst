@@ -2464,9 +2464,11 @@ load. The CPU minutes are each bench's own ``cpu_minutes`` figure.
        2, runs base_match2 and new_match2). It holds 1479 time points against
        2411.
      - Search deck of sample 2 by hand, side by side, 47.9 → 36.5 s. Supply
-       ss 3.364 → 3.001 (runs supply_ss_base and supply_ss_new), jitter ss
-       3.531 → 3.423 (jitter_ss_base and jitter_ss_new). Trim 01 spans a
-       coarse step at ss too, so neither ran the whole search.
+       tt 4.334 → 3.924 and ss 3.364 → 3.001 (runs supply_tt_base,
+       supply_tt_new, supply_ss_base and supply_ss_new), jitter tt 3.769 →
+       3.551 and ss 3.531 → 3.423 (jitter_tt_base, jitter_tt_new,
+       jitter_ss_base and jitter_ss_new). Trim 01 spans a coarse step at ss
+       too, so neither ran the whole search.
    * - bbpd
      - The coarse sweep steps 5 ps within ±20 ps and 10 ps beyond, with the
        fine sweep spanning half the coarse gap that holds the flip and one

@@ -13,7 +13,7 @@
 * IN falls through the coarse line's last stage, an inv_4, and rises through
 * its PMOS. XN1 and XP1 set the copy's rise-fall difference against that
 * drive and the entry NAND2's NMOS stack on the rising copy input.
-XN1   MID   IN     VSS   VSS  sg13_lv_nmos w=1.85u l=0.13u ng=2    as=0.492p ad=0.492p ps=3.98u pd=3.98u                        $ MID falls early enough to centre the rise-fall difference at ss (line bench, schematic with estimated wiring)
+XN1   MID   IN     VSS   VSS  sg13_lv_nmos w=1.95u l=0.13u ng=2    as=0.518p ad=0.518p ps=4.18u pd=4.18u                        $ MID falls early enough to centre the rise-fall difference at ss (line bench, schematic with estimated wiring)
 XP1   MID   IN     VDD   VDD  sg13_lv_pmos w=4u l=0.13u ng=2       as=1.064p ad=1.064p ps=6.85u pd=6.85u                        $ below 5 um, so the rising MID edge slows as much as the inv_4 speeds the falling IN edge
 XN2   OUT   MID    VSS   VSS  sg13_lv_nmos w=3.9u l=0.13u ng=4     as=0.887p ad=0.887p ps=6.7u pd=6.7u                          $ one entry bus, matched by ck_rx XN6
 XP2   OUT   MID    VDD   VDD  sg13_lv_pmos w=12u l=0.13u ng=8      as=2.51p ad=2.51p ps=16.8u pd=16.8u                          $ about 70 fF entry bus, 3x XN2 for a trip point near 0.55 V

@@ -2556,9 +2556,8 @@ difference. XB0 keeps its place in every code's path, so the coarse step
 does not move (96.99 to 99.42 ps at ss against 97.02 to 99.42).
 
 **Figures of the kept unit.** The schematic with estimated wiring gives the
-figures below (line bench runs x195 at ss and ff and v2 at tt, rollover
-bench runs v2 at each corner, whose XN1 of 1.85 µm leaves the idle rows
-alike).
+figures below (line bench runs x195 at tt, ss and ff, rollover
+bench runs v2 at each corner with XN1 at 1.85 µm, not rerun at 1.95 µm).
 
 .. list-table::
    :header-rows: 1
@@ -2573,23 +2572,23 @@ alike).
      - 0.109
      - 0.087
    * - Copy delay at code 0, worse edge (ps)
-     - 254.9
+     - 255.2
      - 358.4
      - 186.3
    * - 533 MHz lock above code 0, least over trims (steps)
-     - 48.47
+     - 48.72
      - 18.14
      - 86.81
    * - Rise-fall difference, every code and trim (ps)
-     - 10.73
+     - 5.73
      - 4.15
      - 3.33
    * - Rise-fall at fine 0 / fine 20, trims 00, 01, 10, 11 (ps)
-     - −0.8 / −7.2, −0.8 / −8.2, −0.8 / −8.1, −0.8 / −8.8
+     - 2.1 / −2.6, 2.1 / −3.5, 2.1 / −3.2, 2.1 / −3.7
      - 0.5 / 2.1, 0.5 / 1.7, 0.5 / 2.7, 0.5 / 2.4
      - 2.1 / −0.6, 2.1 / −1.2, 2.1 / −1.1, 2.1 / −1.5
    * - Fine range, mean edge, trims 00 to 11
-     - 0.995, 1.052, 1.111, 1.163
+     - 0.986, 1.042, 1.099, 1.151
      - 0.937, 0.983, 1.031, 1.074
      - 0.989, 1.052, 1.114, 1.172
    * - Fine range at the kept trim, worse edge
@@ -2597,20 +2596,16 @@ alike).
      - 0.981 (01)
      - 0.967 (00)
    * - Largest fine step at the kept trim (ps)
-     - 4.74
+     - 4.67
      - 6.78
      - 3.48
    * - DNL at the kept trim (LSB)
-     - 0.111
+     - 0.109
      - 0.140
      - 0.119
 
-The tt column is run v2, with XN1 at 1.85 µm, whose 10.73 ps lies over the
-own row's 8 ps at the top code (−10.7 ps at coarse 15, fine 19, trim 11).
-A screen of codes 0/0 to 15/19 at trim 01 with XN1 at 1.95 µm (run
-scr_x195tt) put the difference between −5.4 and 3.7 ps at tt, and the line
-bench at tt with 1.95 µm (run x195, tt) had not finished when this was
-written.
+With XN1 at 1.85 µm (run v2) the difference reached 10.73 ps at tt, at the
+top code of trim 11, and 8.61 ps at ss, so XN1 went to 1.95 µm.
 
 The first edge after idle is 0.11, 0.11 and 0.087 steps at ss, tt and ff
 (0.058 in the review's check with nothing re-centred), the rollover delay
@@ -2618,8 +2613,8 @@ The first edge after idle is 0.11, 0.11 and 0.087 steps at ss, tt and ff
 ss is 45.7 ps shorter and the lock 7.6 steps higher, which puts the drawn
 line at about 342 ps and 20.8 steps if its wiring stays as estimated. The
 trims are 4.5 to 6 % apart against 7 to 9 % before, because XC grew while the
-trim devices kept their lengths, and at tt and ff trim 00 reads 0.995 and
-0.999, so no setting lies below 1 there. The extracted line must show
+trim devices kept their lengths, and at tt and ff trim 00 reads 0.986 and
+0.989, so no setting lies below 1 there. The extracted line must show
 whether the trims still bracket R of 16.
 
 **Not yet done.** The layout is not redrawn, so DRC, LVS, the fine bench on

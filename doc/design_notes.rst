@@ -2556,8 +2556,7 @@ difference. XB0 keeps its place in every code's path, so the coarse step
 does not move (96.99 to 99.42 ps at ss against 97.02 to 99.42).
 
 **Figures of the kept unit.** The schematic with estimated wiring gives the
-figures below (line bench runs x195 at tt, ss and ff, rollover
-bench runs v2 at each corner with XN1 at 1.85 µm, not rerun at 1.95 µm).
+figures below (line and rollover bench runs x195 at tt, ss and ff).
 
 .. list-table::
    :header-rows: 1
@@ -2568,9 +2567,9 @@ bench runs v2 at each corner with XN1 at 1.85 µm, not rerun at 1.95 µm).
      - ss
      - ff
    * - First edge after idle, worse burst (fine steps)
-     - 0.110
-     - 0.109
-     - 0.087
+     - 0.091
+     - 0.080
+     - 0.070
    * - Copy delay at code 0, worse edge (ps)
      - 255.2
      - 358.4
@@ -2607,9 +2606,9 @@ bench runs v2 at each corner with XN1 at 1.85 µm, not rerun at 1.95 µm).
 With XN1 at 1.85 µm (run v2) the difference reached 10.73 ps at tt, at the
 top code of trim 11, and 8.61 ps at ss, so XN1 went to 1.95 µm.
 
-The first edge after idle is 0.11, 0.11 and 0.087 steps at ss, tt and ff
-(0.058 in the review's check with nothing re-centred), the rollover delay
-0.02 to 0.04 steps and no runt. Against cal_nmos_w the worse code-0 delay at
+The first edge after idle is 0.091, 0.080 and 0.070 steps at tt, ss and ff
+(0.058 at ss in the review's check with nothing re-centred), the rollover
+delay 0.02 to 0.04 steps and no runt. Against cal_nmos_w the worse code-0 delay at
 ss is 45.7 ps shorter and the lock 7.6 steps higher, which puts the drawn
 line at about 342 ps and 20.8 steps if its wiring stays as estimated. The
 trims are 4.5 to 6 % apart against 7 to 9 % before, because XC grew while the

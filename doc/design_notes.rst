@@ -13,8 +13,10 @@ schematic and on the extracted line. Section 1.7 covers the drawn fine line,
 whose figures come from its extracted layout, section 1.8 the fine bench on
 the schematic and on the extracted line, section 1.9 the copies on the
 extracted line, section 1.10 the match bench, section 1.11 the routed logic,
-section 1.12 the jitter estimate, section 1.13 the supply ripple and section
-1.14 the time of the whole sign-off run.
+section 1.12 the jitter estimate, section 1.13 the supply ripple, section
+1.14 the time of the whole sign-off run, section 1.15 the receiver wake and
+the gated logic, section 1.16 the loop start, section 1.17 the CPU cuts and
+section 1.18 the schematic trial of a transmission-gate IN half.
 
 1.1 Device sweeps
 =================
@@ -2579,3 +2581,253 @@ samples in the run of d27393d), the supply bench's ten settling periods, and
 the operating point of the mismatch decks, where source stepping took 350
 iterations against 658 for gmin stepping on a three-copy deck but can leave
 the detector's flip-flops in another state.
+
+1.18 Transmission-gate IN half, schematic trial
+===============================================
+
+The IN half of every unit was switched through a transmission gate (XSI on
+FINEk, XPI on its complement from a minimum inverter inside fine_line), with
+the MID half's NMOS switch and capacitor kept, on branch fine-tg (commit
+07379b5), which is kept in the history without its changes. The coarse line's
+last stage, XB0, became an sg13g2_inv_4 in place of the NAND2 with a tied
+input there. Every figure below is a schematic figure with estimated wiring.
+The fine line was not redrawn, so the product's netlists, its drawn line and
+every figure of the extracted line in sections 1.7 to 1.9 and 1.15 stay those
+of the NMOS-switched unit, and slave_idle_first_edge stays in signoff/pending
+with this trial as its fifth attempt.
+
+All runs in this section are by hand: the line and rollover benches' own
+functions on a netlist of the spice/ cells with the fine line (and for the
+tap, the coarse line) replaced by a variant, one ngspice run at a time per
+trim. Each run is named by its folder under build/trials.
+
+**Cost of a femtofarad.** A 1 fF capacitor to VSS on IN or on MID inside
+fine_line was added to the schematic of the previous commit, and one copy was
+stepped through codes 0/0, 1/0, 1/2 and 0/19 at trim 01 in the line bench's
+one-copy transient (ss, runs cost_base, cost_in1 and cost_mid1). Code 1/2 is
+the 533 MHz lock on that schematic. The added delay of each copy edge, keyed
+by the copy's input edge, is listed below in ps, with the same runs on the
+inv_2 tap for comparison (cost_inv2_base, cost_inv2_in1, cost_inv2_mid1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Load, tap
+     - Code 0, rise / fall
+     - Code 0, mean
+     - Lock 1/2, rise / fall
+     - Lock 1/2, mean
+   * - 1 fF on IN, NAND2 tap
+     - 4.97 / 3.77
+     - 4.37
+     - 4.89 / 3.75
+     - 4.32
+   * - 1 fF on MID, NAND2 tap
+     - 1.81 / 2.94
+     - 2.37
+     - 1.96 / 2.92
+     - 2.44
+   * - 1 fF on IN, inv_2 tap
+     - 2.95 / 3.73
+     - 3.34
+     - 2.84 / 3.73
+     - 3.28
+   * - 1 fF on MID, inv_2 tap
+     - 1.68 / 2.89
+     - 2.28
+     - 1.71 / 2.89
+     - 2.30
+
+The 533 MHz lock row counts from the mean of the two code-0 delays, so with
+the NAND2 tap a femtofarad on IN costs 4.37 ps of the lock and one on MID
+2.37 ps, a ratio of 1.84. The 25.6 ps that the ss lock can give (13.16 steps
+above code 0 on the drawn line against 9, at 6.16 ps a step) then allow about
+5.9 fF on IN. The twenty PMOS switches alone, off at code 0, raised the
+worse code-0 delay by 12.4 ps and lowered the lock by 1.85 steps (11.4 ps of
+the mean), runs cal_nmos_w and tg0_w below, which leaves about 14 ps, or
+3.2 fF on IN, for the complement lines, the longer IN bus and the coupling of
+the unit-node links.
+
+**Schematic with estimated wiring.** The candidates carry the wiring of the
+drawn line as lumped capacitors to VSS in a variant netlist: 6.5 fF on IN
+(6.2 fF extracted plus 0.3 fF for the PMOS drains' wiring), 7.87 fF on MID,
+1.98 fF on OUT, 0.5 fF on each IN unit node (the node link, design review,
+section 6, RE3) and 0.39 fF on each MID unit node. The NMOS-switched unit of
+the previous commit with the extracted figures lumped this way (run
+cal_nmos_w) read 404.1 ps at code 0 and 10.55 steps of lock at ss against
+387.9 ps and 13.16 steps on the extraction, because coupling to nets that
+do not switch is counted as a load to ground. Delays on this schematic are
+therefore compared as differences from cal_nmos_w. The trials at ss (line
+bench figures) are listed below. The last is the best candidate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 22 8 8
+
+   * - Run and change
+     - Code 0 (ps)
+     - Lock (steps)
+     - Range, trims 00 to 11
+     - Rise-fall (ps)
+     - Step (ps)
+   * - cal_nmos_w, previous unit, 0.49 fF a node
+     - 404.1
+     - 10.55
+     - 0.952 to 1.184
+     - 7.25
+     - 6.83
+   * - tg0_w, PMOS beside each IN switch, nothing re-centred, 0.99 fF a node
+     - 416.5
+     - 8.70
+     - 1.816 to 2.059
+     - 64.63
+     - 13.59
+   * - a1_w, as tg0_w with XCI and the IN trims shorter
+     - 418.9
+     - 8.36
+     - 1.746 to 1.897
+     - 70.31
+     - 13.18
+   * - b1, IN capacitors at minimum, 0.5 fF a node
+     - 418.0
+     - 8.50
+     - 1.354 to 1.483
+     - 53.88
+     - 9.99
+   * - b2, as b1 with MID bare
+     - 412.0
+     - 9.69
+     - 1.045 to 1.118
+     - 25.00
+     - 7.04
+   * - b3, IN capacitors as before, MID bare
+     - 412.0
+     - 9.69
+     - 1.257 to 1.424
+     - 16.02
+     - 8.11
+   * - e1, inv_2 tap, XN1 1.85 µm, IN capacitors as before
+     - 381.7
+     - 15.87
+     - 1.212 to 1.440
+     - 64.35
+     - 8.18
+   * - e2, as e1 with IN capacitors at minimum
+     - 381.7
+     - 15.87
+     - 1.016 to 1.121
+     - 39.64
+     - 6.64
+   * - e4, as e2 without XCM
+     - 381.7
+     - 15.87
+     - 0.979 to 1.086
+     - 45.98
+     - 6.78
+   * - v2, inv_4 tap, XP1 4 µm, XN1 1.85 µm, XCI 0.3 × 0.45 µm, IN trims 0.3 µm wide, XCM 0.28 µm long
+     - 358.9
+     - 17.88
+     - 0.947 to 1.085
+     - 8.61
+     - 6.77
+   * - x195, as v2 with XN1 1.95 µm (best)
+     - 358.4
+     - 18.14
+     - 0.937 to 1.074
+     - 4.15
+     - 6.78
+
+**Full swing on the falling IN edge.** Behind a transmission gate the unit
+node follows IN to VDD, so its linear charge (wiring, junctions, the PMOS
+channel) now also moves on the falling IN edge before the first inverter
+trips, and with the NAND2 tap that edge runs through a two-NMOS stack at
+4.97 ps/fF against 3.77 on the rising edge. The rising copy input then took
+40 to 60 ps more over the fine range than the falling one (tg0_w, b1). The
+MOS capacitor XC loads the other edge, but balancing the node's linear
+charge with it needed about twice the fine range (b3 and the estimate from
+b1 to b3), and dropping the MID half, which loads the rising MID edge, still
+left 16 to 25 ps. A unit alone cannot hold both the range and the balance
+with the NAND2 tap, so delay and balance were recovered in the copy's code-0
+path as the plan allows: XB0 became an inverter, which drives the falling IN
+edge through one NMOS. The inv_2 tap (e1 to e4) cut the code-0 delay by
+22 ps and turned the tilt to the falling input. The inv_4 tap, whose input
+loads a0 about twice as much, drives both IN edges harder, halved the cost
+of every unit and let XC and XCM grow back until the two edges take equal
+shares of each step. XP1 at 4 µm and XN1 at 1.95 µm then centre the rise-fall
+difference. XB0 keeps its place in every code's path, so the coarse step
+does not move (96.99 to 99.42 ps at ss against 97.02 to 99.42).
+
+**Figures of the best candidate.** The schematic with estimated wiring gives the
+figures below (line and rollover bench runs x195 at tt, ss and ff).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - First edge after idle, worse burst (fine steps)
+     - 0.091
+     - 0.080
+     - 0.070
+   * - Copy delay at code 0, worse edge (ps)
+     - 255.2
+     - 358.4
+     - 186.3
+   * - 533 MHz lock above code 0, least over trims (steps)
+     - 48.72
+     - 18.14
+     - 86.81
+   * - Rise-fall difference, every code and trim (ps)
+     - 5.73
+     - 4.15
+     - 3.33
+   * - Rise-fall at fine 0 / fine 20, trims 00, 01, 10, 11 (ps)
+     - 2.1 / −2.6, 2.1 / −3.5, 2.1 / −3.2, 2.1 / −3.7
+     - 0.5 / 2.1, 0.5 / 1.7, 0.5 / 2.7, 0.5 / 2.4
+     - 2.1 / −0.6, 2.1 / −1.2, 2.1 / −1.1, 2.1 / −1.5
+   * - Fine range, mean edge, trims 00 to 11
+     - 0.986, 1.042, 1.099, 1.151
+     - 0.937, 0.983, 1.031, 1.074
+     - 0.989, 1.052, 1.114, 1.172
+   * - Fine range at the kept trim, worse edge
+     - 0.956 (00)
+     - 0.981 (01)
+     - 0.967 (00)
+   * - Largest fine step at the kept trim (ps)
+     - 4.67
+     - 6.78
+     - 3.48
+   * - DNL at the kept trim (LSB)
+     - 0.109
+     - 0.140
+     - 0.119
+
+With XN1 at 1.85 µm (run v2) the difference reached 10.73 ps at tt, at the
+top code of trim 11, and 8.61 ps at ss, so XN1 went to 1.95 µm.
+
+The first edge after idle is 0.091, 0.080 and 0.070 steps at tt, ss and ff
+(0.058 at ss in the review's check with nothing re-centred), the rollover
+delay 0.02 to 0.04 steps and no runt. Against cal_nmos_w the worse code-0 delay at
+ss is 45.7 ps shorter and the lock 7.6 steps higher, which puts the drawn
+line at about 342 ps and 20.8 steps if its wiring stays as estimated. The
+trims are 4.5 to 6 % apart against 7 to 9 % before, because XC grew while the
+trim devices kept their lengths, and at tt and ff trim 00 reads 0.986 and
+0.989, so no setting lies below 1 there. The extracted line must show
+whether the trims still bracket R of 16.
+
+**Not yet done.** The layout is not redrawn, so DRC, LVS, the fine bench on
+the extracted line and every bench of signoff/strobe_dll.toml on it are not
+run, and the fault fine_output_nmos_width, rebuilt on the branch to apply to the
+new netlist, is not yet checked. Its code-0 delay is now about 45 ps shorter at
+ss, so the fault may no longer move the 533 MHz lock enough for
+cold_start_533 to fail. Transmission gates on both halves and PMOS units on
+both halves were not compared, because the best candidate meets the budget on
+the schematic. At the 1.65 µm unit pitch the PMOS cannot share a well row
+without its node link or a complement line crossing IN, so the next drawing
+puts a small NWell beside each unit's switch, level with it, with a 0.62 µm
+Metal1 jog as the node link and the inverters inside the unit column, at
+about a 1.84 µm pitch (about 0.7 fF more on IN and 0.9 fF on MID).

@@ -542,7 +542,10 @@ findings.
      - The MID half keeps its NMOS-switched capacitor, which loads the other
        copy edge, and only the IN half's switch becomes a transmission gate.
      - Line bench copy_rise_fall at fine 0 and 20 of all four trims at tt,
-       ss and ff; fine bench ranges per trim. RESULT_RE1
+       ss and ff; fine bench ranges per trim. Open: the unit is built on the
+       schematic only (design notes, section 1.18, runs x195, rise-fall at
+       fine 0 and 20 of every trim within ±3.7 ps), and the product keeps
+       the NMOS-switched unit until the line is redrawn
    * - RE2
      - The slow-corner budget counted femtofarads on IN and MID alike,
        though IN falls through the entry NAND2's NMOS stack and costs about
@@ -553,7 +556,10 @@ findings.
        the schematic before drawing, and budget the IN additions in
        picoseconds; recover any excess in the code-0 path, never by easing
        the lock row.
-     - RESULT_RE2
+     - Line bench at ss on the schematic, 1 fF on IN and on MID at code 0
+       and at the 533 MHz lock (runs cost_base, cost_in1, cost_mid1): 4.37
+       against 2.37 ps of mean delay, a ratio of 1.84, and about 5.9 fF on
+       IN within the 25.6 ps (design notes, section 1.18)
    * - RE3
      - A transmission-gate unit node is two diffusions joined by Metal1 (N+
        and P+ at least 0.62 µm apart), so a schematic with no node metal
@@ -561,7 +567,9 @@ findings.
      - moderate
      - Estimate the node link at about 0.5 fF in the schematic candidates and
        draw the shortest link the rules allow.
-     - RESULT_RE3
+     - Open: the schematic trial carries 0.5 fF on each IN unit node (runs
+       x195); the drawn link and its extracted net capacitance wait for the
+       redrawn line
    * - RE4
      - The loop start named codes unlike tracking. Position 80 at ff was
        held as coarse 4, fine 16 (late), while tracking reaches it as
@@ -583,5 +591,8 @@ findings.
      - serious
      - The IN switch passes VDD through its PMOS; MID needs nothing, since it
        idles low.
-     - RESULT_RE5
+     - Rollover idle row on the schematic trial: 0.091, 0.080 and 0.070
+       steps at tt, ss and ff (runs x195). Open on the product, whose drawn
+       line keeps the NMOS switch; slave_idle_first_edge stays in
+       signoff/pending
 

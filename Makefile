@@ -98,8 +98,8 @@ SIGNOFF_BUILD ?= build/signoff
 datasheet: venv
 	@[ -n "$(RUN)" ] || { echo 'name the run: make datasheet RUN="..."' >&2; exit 1; }
 	$(PY) doc/datasheet_rows.py --run "$(RUN)" \
-		--strobe-values $(SIGNOFF_BUILD)/strobe_dll/spec/values.csv \
-		--fine-values $(SIGNOFF_BUILD)/fine_line/spec/values.csv
+		--strobe-values "$(SIGNOFF_BUILD)/strobe_dll/spec/values.csv" \
+		--fine-values "$(SIGNOFF_BUILD)/fine_line/spec/values.csv"
 
 # Stock OpenROAD flow of dll_ctrl into build/flow; the flow bench runs its own
 flow:

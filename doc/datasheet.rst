@@ -525,7 +525,7 @@ corners, in the row's unit, and is negative where the row is missed.
 -------------------
 
 The quarter error rows take the worse strobe edge. The split by edge is listed
-below, from the whole .ci/run of commit d27393d on the extracted fine line.
+below, from the whole .ci/run of commit e6e2f43 on the extracted fine line.
 
 .. list-table::
    :header-rows: 1
@@ -536,21 +536,22 @@ below, from the whole .ci/run of commit d27393d on the extracted fine line.
      - ss
      - ff
    * - Quarter error at the 400 MHz lock code (line bench)
-     - 1.902 / 0.03487
-     - 2.618 / 1.048
-     - 1.735 / 1.859
+     - 1.82 / 0.0001
+     - 2.719 / 1.085
+     - 1.651 / 2.117
    * - Quarter error in lock at 533 MHz (loop bench)
-     - 3.575 / 1.176
-     - 9.554 / 2.949
-     - 5.1 / 2.977
+     - 4.151 / 1.171
+     - 9.164 / 2.925
+     - 4.606 / 1.36
 
 The transistor loop runs with every analog block as transistors and dll_ctrl
 in ngspice's d_cosim. The first update cycles of its deck hold the master by
 override at the fit's lock code and the one below it, as tracking reaches
 them from above, and read the detector. Tracking then starts four master fine
 steps above the lower code of the pair that the loop dithers in, at every
-corner, and runs 22 update cycles. The bench took 23.14, 22.67 and 20.79 CPU minutes at tt, ss and ff in that
-run, its block runs, the fit and the model included. The drawn fine line
+corner, and runs 22 update cycles. The bench took 33.90, 32.33 and 34.63 CPU
+minutes at tt, ss and ff in the whole .ci/run of commit e6e2f43 on eight
+cores, its block runs, the fit and the model included. The drawn fine line
 passes the kit's DRC and LVS in the same run.
 
 Each block's shortest bench also ran once at four crossed corners, outside
@@ -599,15 +600,16 @@ strobe's worst case.
      - in the analog total
    * - Analog total
      - 1.51 mW
-     - 1.558 mW (loop bench, tt, extracted fine line, whole .ci/run of
-       commit d27393d)
+     - 1.677 mW (loop bench, tt, extracted fine line, whole .ci/run of
+       commit e6e2f43)
    * - dll_ctrl, about 120 flops on clk_upd in the plan, 258 after synthesis
      - 0.40 mW
-     - 1.39 mW (flow bench, routed netlist, activity of a gate-level run in
-       lock with the master moving every third update cycle)
+     - 0.5672 mW (flow bench, routed netlist with the kit's clock gates,
+       activity of a gate-level run in lock with the master moving every
+       third update cycle, same run)
    * - Total
      - 1.91 mW
-     - 2.948 mW, against the specification's 3 mW
+     - 2.244 mW, against the specification's 3 mW and the own goal of 2.25 mW
 
 The same loop bench run gave 1.25 mW at ss and 1.988 mW at ff for the analog
 blocks. The total is the goal power_total_mw of the sign-off configuration,
@@ -683,7 +685,7 @@ source at ss is drawn in section 9.
 
 The rows below are unmet. Each binding one stands on the pending list with
 its attempts, so no release can be cut while it does. The figures come from
-the whole .ci/run of commit d27393d on the extracted fine line unless named.
+the whole .ci/run of commit e6e2f43 on the extracted fine line unless named.
 
 .. list-table::
    :header-rows: 1
@@ -785,21 +787,22 @@ Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
 that everything that failed stands on the pending list, and no release is cut
 while a binding row does.
 
-In the whole .ci/run of commit d27393d on 2026-12-22 (a clean clone with an
-empty HOME and the locked limits beside it, on two cores), signoff/fine_line.toml
-gave SIGNOFF PASS. signoff/strobe_dll.toml gave SIGNOFF OPEN, with 30 of its
-31 spec items passed and slave_idle_first_edge open on the pending list, the
-goal power_total_mw met at 2.948 mW, and each of its four planted faults failed
-by the row it aims at. The stretch row supply_wander is missed and stands on
-the pending list. The run took 89.6 minutes and 169.9 CPU minutes, within the
-90 minutes that a two-core machine must meet by 0.4 minutes, and the loop
-bench 19.91, 19.40 and 19.59 CPU minutes at tt, ss and ff, within its budget
-of 20 (design notes, section 1.14). The whole run of commit faf901e, before
-the last cuts, gave the same verdicts in 101.5 minutes, and earlier whole
-runs of commits cb918ec and c353e92 gave them on 8 cores.
+In the whole .ci/run of commit e6e2f43 on 2026-12-22 (a clean clone in a
+folder whose path holds capitals and a space, with an empty HOME and the
+locked limits beside it, on eight cores), signoff/fine_line.toml gave SIGNOFF
+PASS. signoff/strobe_dll.toml gave SIGNOFF OPEN, with 32 of its 33 spec items
+passed and slave_idle_first_edge open on the pending list, both goals met at
+2.244 mW, and each of its four planted faults failed by the row it aims at.
+The stretch row supply_wander is missed and stands on the pending list. The
+run took 64.8 minutes and 309.2 CPU minutes, over the 180 CPU minutes that a
+two-core machine needs to finish in 90, and it stands on the pending list.
+The benches read 1.5 to 1.9 times the CPU of the two-core run of commit
+49ff24e (181.4 CPU minutes), with eight simulators sharing the host, and a
+two-core run of this version was not made (design notes, section 1.17).
 
 The release bars were run once on each configuration (``signoff run
---release``, in a clean clone with the locked limits beside it).
+--release``, in a clean clone with the locked limits beside it), on earlier
+commits, and not on this version.
 signoff/fine_line.toml gave SIGNOFF PASS on commit cb918ec.
 signoff/strobe_dll.toml gave SIGNOFF FAIL on commit fcf21db, which has the
 same circuits. Under the release bars an open row counts as failed, and

@@ -11,77 +11,77 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-The figures below come from the whole sign-off run on a clean clone: `.ci/run` of commit d27393d, started on 2026-12-22 at 03:55 UTC with an empty HOME and the locked limits beside the clone, on two cores (`taskset -c 0,1`). It exited 0 in 89.6 minutes and 169.9 CPU minutes (user and system), within the 90 minutes that a two-core machine must meet (section 1.1). Later commits change only documents and the pending list. The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model, from the RTL or from the routed netlist. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). In that run signoff/strobe_dll.toml ended with SIGNOFF OPEN (30 of 31 spec items passed, slave_idle_first_edge open on the pending list, the goal power_total_mw met at 2.948 mW, all four planted faults caught), and signoff/fine_line.toml ended with SIGNOFF PASS (DRC and LVS clean, area 308 µm², the fine bench's rows met, its planted layout fault caught).
+The figures below come from the whole sign-off run on a clean clone: `.ci/run` of commit e6e2f43, started on 2026-12-22 at 20:49 UTC in a folder whose path holds capitals and a space, with an empty HOME and the locked limits beside the clone, on all eight cores. It exited 0 in 64.8 minutes and 309.2 CPU minutes (user and system), over the 180 CPU minutes that a two-core machine needs to finish in 90 (section 1.1). Later commits change only documents and the pending list. The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model, from the RTL or from the routed netlist. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). In that run signoff/strobe_dll.toml ended with SIGNOFF OPEN (32 of 33 spec items passed, slave_idle_first_edge open on the pending list, both goals met at 2.244 mW, all four planted faults caught), and signoff/fine_line.toml ended with SIGNOFF PASS (DRC and LVS clean, area 308 µm², the fine bench's rows met, its planted layout fault caught).
 
 | Row (specification's limit) | Bench | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| Copy delay at code 0 (≤ 429 ps) | line | extracted | 272.7 | 387.9 | 199.6 | met |
+| Copy delay at code 0 (≤ 429 ps) | line | extracted | 272.8 | 387.8 | 199.7 | met |
 | Copy delay at top code (≥ 665 ps) | line | extracted | 1418 | 1987 | 1042 | met |
-| Coarse step, min / max (38 to 115 ps) | line | extracted | 69.32 / 71.1 | 97.0 / 99.42 | 51.38 / 52.64 | met |
-| Trimmed fine range over a coarse step, copy (0.85 to 1.15) | line | extracted | 0.9794 | 1.02 | 0.97 | met |
-| Trimmed fine range over a kit-cell stage's step, drawn line (0.85 to 1.15) | fine | extracted | 0.9708 | 1.02 | 0.9706 | met |
-| Quarter error at the 400 MHz lock code, rise / fall (≤ 20 ps) | line | extracted | 1.902 / 0.03487 | 2.618 / 1.048 | 1.735 / 1.859 | met |
-| Fine-line DNL, copy (stretch, ≤ 0.5 LSB) | line | extracted | 0.09495 | 0.148 | 0.1061 | met |
-| Fine-line DNL, drawn line (stretch, ≤ 0.5 LSB) | fine | extracted | 0.08882 | 0.133 | 0.1016 | met |
-| Slave less half the master, 30 mismatch samples, mean ± 3 sigma (±25 ps) | match | extracted | −19.42 to 19.64 | | | met |
+| Coarse step, min / max (38 to 115 ps) | line | extracted | 69.32 / 71.11 | 97.01 / 99.42 | 51.35 / 52.64 | met |
+| Trimmed fine range over a coarse step, copy (0.85 to 1.15) | line | extracted | 0.9788 | 1.021 | 0.9711 | met |
+| Trimmed fine range over a kit-cell stage's step, drawn line (0.85 to 1.15) | fine | extracted | 0.9693 | 1.021 | 0.9718 | met |
+| Quarter error at the 400 MHz lock code, rise / fall (≤ 20 ps) | line | extracted | 1.82 / 0.0001 | 2.719 / 1.085 | 1.651 / 2.117 | met |
+| Fine-line DNL, copy (stretch, ≤ 0.5 LSB) | line | extracted | 0.08987 | 0.143 | 0.09743 | met |
+| Fine-line DNL, drawn line (stretch, ≤ 0.5 LSB) | fine | extracted | 0.08493 | 0.1404 | 0.0987 | met |
+| Slave less half the master, 30 mismatch samples, mean ± 3 sigma (±25 ps) | match | extracted | −20.21 to 21.63 | | | met |
 | Transistor loop locks and holds lock, 533 MHz | loop | extracted | 1 | 1 | 1 | met |
-| Quarter error in lock, 533 MHz, rise / fall (≤ 20 ps) | loop | extracted | 3.575 / 1.176 | 9.554 / 2.949 | 5.1 / 2.977 | met |
-| Slave wander in lock (≤ 35 ps p-p) | loop | extracted | 6.312 | 14.48 | 3.487 | met |
+| Quarter error in lock, 533 MHz, rise / fall (≤ 20 ps) | loop | extracted | 4.151 / 1.171 | 9.164 / 2.925 | 4.606 / 1.36 | met |
+| Slave wander in lock (≤ 35 ps p-p) | loop | extracted | 6.621 | 14.26 | 2.946 | met |
 | Model against transistors, settling (≤ 20 %) | loop and model | extracted and model | 0 | 0 | 0 | met |
 | Settling from two coarse steps (≤ 150 update cycles) | model | model | 96 | 96 | 96 | met |
 | Lock from reset with trim, 400 MHz (≤ 4 µs) | model | model | 1.76 | 1.68 | 1.8 | met |
-| Random jitter of the slave output, estimate, 533 MHz (≤ 4 ps rms at ss) | jitter | extracted | 1.309 | 2.45 | 0.7628 | met |
-| Supply-induced wander, 50 mV at 10 MHz (stretch, ≤ 30 ps p-p) | supply | extracted | 81.69 | 109.2 | 58.13 | missed |
+| Random jitter of the slave output, estimate, 533 MHz (≤ 4 ps rms at ss) | jitter | extracted | 0.7889 | 1.801 | 0.8247 | met |
+| Supply-induced wander, 50 mV at 10 MHz (stretch, ≤ 30 ps p-p) | supply | extracted | 73.18 | 102.8 | 53.17 | missed |
 | Outputs unknown after reset | logic | RTL | 0 | | | met |
 | Failed logic-bench cases, failing trim included | logic | RTL | 0 | | | met |
-| Setup slack, slow corner with 5 % derate (≥ 0 ns) | flow | routed netlist | 0.1 | | | met |
-| Hold slack, fast corner with 5 % derate (≥ 0 ns) | flow | routed netlist | 0.1236 | | | met |
+| Setup slack, slow corner with 5 % derate (≥ 0 ns) | flow | routed netlist | 0.0098 | | | met |
+| Hold slack, fast corner with 5 % derate (≥ 0 ns) | flow | routed netlist | 0.1094 | | | met |
 | Route violations (0) | flow | routed netlist | 0 | | | met |
-| Analog power in continuous reads, 533 MHz | loop | extracted | 1.558 | 1.25 | 1.988 mW | recorded |
-| Logic power in lock, 533 MHz | flow | routed netlist | 1.39 mW | | | recorded |
-| Analog plus logic power (≤ 3 mW) | loop and flow | extracted and routed netlist | 2.948 mW | | | met |
+| Analog power in continuous reads, 533 MHz | loop | extracted | 1.677 | 1.326 | 2.133 mW | recorded |
+| Logic power in lock, 533 MHz | flow | routed netlist | 0.5672 mW | | | recorded |
+| Analog plus logic power (≤ 3 mW, own goal ≤ 2.25 mW) | loop and flow | extracted and routed netlist | 2.244 mW | | | met |
+
+The project's own rows in the same run are listed below.
 
 | Own row (bar) | Bench | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| Copy rise-fall difference, every code and trim (≤ 8 ps) | line | extracted | 5.97 | 7.71 | 7.78 |
-| Largest fine step at the kept trim (≤ 7.3 ps) | line | extracted | 4.66 | 6.78 | 3.59 |
-| 533 MHz lock above code 0, least over trims (≥ 9 fine steps) | line | extracted | 44.48 | 13.16 | 83.04 |
+| Copy rise-fall difference, every code and trim (≤ 8 ps) | line | extracted | 5.93 | 7.89 | 7.87 |
+| Largest fine step at the kept trim (≤ 7.3 ps) | line | extracted | 4.65 | 6.79 | 3.56 |
+| 533 MHz lock above code 0, least over trims (≥ 9 fine steps) | line | extracted | 44.47 | 13.16 | 83.02 |
+| Loop start above the lower code of the dither pair (4 moves) | loop | extracted | 4 | 4 | 4 |
 | Cold start at 533 MHz locks with the trim accepted (1) | model | model | 1 | 1 | 1 |
 | Failed dll_ctrl tracking cases (0) | logic | RTL | 0 | | |
 | Runt pulses after a slave rollover (0) | rollover | extracted | 0 | 0 | 0 |
-| Slave delay after a rollover (≤ 1 fine step) | rollover | extracted | 0.1832 | 0.2064 | 0.159 |
-| First slave edge after 3 µs of idle (≤ 1 fine step) | rollover | extracted | 1.53 | 1.638 | 1.412 |
-| CK to CK# receiver skew (±3 ps) | ck_rx | schematic | 1.276 | 1.703 | 0.98 |
+| Slave delay after a rollover (≤ 1 fine step) | rollover | extracted | 0.1837 | 0.2097 | 0.1632 |
+| First slave edge after 3 µs of idle (≤ 1 fine step) | rollover | extracted | 1.534 | 1.629 | 1.416 |
+| CK to CK# receiver skew (±3 ps) | ck_rx | schematic | 1.279 | 1.694 | 0.961 |
+| First rx_dqs edge after EN (±2 ps) | ck_rx | schematic | 0.339 | 0.603 | 0.089 |
 | Detector decisions right at ±5 and ±800 ps (4) | bbpd | extracted | 4 | 4 | 4 |
-| Detector flip skew (±6 ps) | bbpd | extracted | −2.77 | −4.317 | −1.727 |
+| Detector flip skew (±6 ps) | bbpd | extracted | −2.776 | −4.292 | −1.773 |
 
-The four planted faults of signoff/strobe_dll.toml were each caught in that run by the row they aim at. The slave gated by the raw rd_hold failed logic_tracking, the override release that skips acquisition failed logic_bench, the fine pair's output NMOS at 0.9 µm failed cold_start_533 at ss, and the detector's MO sharpener NMOS at 1 µm failed detector_flip with −20.78 ps at ss. The fault of signoff/fine_line.toml (a unit riser on a bus pad) failed LVS.
+The four planted faults of signoff/strobe_dll.toml were each caught in that run by the row they aim at, and so was the fault of signoff/fine_line.toml (a unit riser on a bus pad, failed LVS).
 
-The first slave edge after a long idle is missed at every corner, the supply wander (a stretch row) is missed at every corner, the copy's rise-fall difference misses its own row at two crossed corners, and at ff the loop starts three fine steps above the lower code of its dither pair rather than four. Each stands in signoff/pending, with its attempts where there are any, and so do the four byte lanes and the drawn coarse line and receiver, which are not built. The jitter figure is an estimate by static phase-noise summation, and the logic figures come from the kit's stock OpenROAD flow (design notes, sections 1.11 and 1.12).
+The loop now starts four master fine steps above the lower code of the pair that it dithers in at every corner, because the lock probe, the fit, the model and the start name codes as tracking reaches them from above (design notes, section 1.16). The first slave edge after a long idle is missed at every corner, and a transmission-gate IN half that meets it stands on the schematic only, since the fine line is not redrawn for it yet (design notes, section 1.18). The supply wander (a stretch row) is missed at every corner, the copy's rise-fall difference misses its own row at two crossed corners, and the run's CPU time is over its budget. Each stands in signoff/pending with its attempts, and so do the four byte lanes and the drawn coarse line and receiver, which are not built. The jitter figure is an estimate by static phase-noise summation, and the logic figures come from the kit's stock OpenROAD flow (design notes, sections 1.11 and 1.12).
 
-Release runs (`signoff run --release`, each in a clean clone with ../shared beside it, not repeated on this version): signoff/fine_line.toml gave SIGNOFF PASS on commit cb918ec. signoff/strobe_dll.toml on commit fcf21db (the same circuits) gave SIGNOFF FAIL: under the release bars an open row counts as failed, and slave_idle_first_edge (1.638 fine steps at ss against 1) is open; the other 30 spec items, the goal power_total_mw (2.955 mW) and the four planted faults passed. No release is cut.
+Release runs (`signoff run --release`) were last made on earlier commits (fine_line PASS on cb918ec, strobe_dll FAIL on fcf21db because slave_idle_first_edge was open) and have not been run on this version. No release is cut.
 
 ### 1.1 Run time
 
-The whole run must fit 90 minutes on a machine with two cores, since CI has 120 and a machine may have no more. The run of commit d27393d above took 89.6 minutes under `taskset -c 0,1`, within 90 by 0.4 minutes: the build 0.4, the unit tests 0.7, signoff/fine_line.toml 4.4 and signoff/strobe_dll.toml 84.2 (spec 72.7, faults 11.5). The whole run of commit faf901e, before the match, model and flow benches were last cut, took 101.5 minutes and 190.5 CPU minutes, and a clean-clone run of commit 10bf3c5, before any bench was cut, took 108 minutes and 633 CPU minutes on 8 cores. The table below gives each bench's own `cpu_minutes` figure in the run of d27393d, in CPU minutes, with the sum over corners in the run of faf901e for comparison (design notes, section 1.14). The benches that did not change read up to a quarter more or less from one run to the other, so the margin is thin. The time on all cores is that of the landing's own CI.
+The whole run must fit 90 minutes on a machine with two cores, since CI has 120 and a machine may have no more, which means 180 CPU minutes. The run of commit e6e2f43 above, on eight cores, took 64.8 minutes of wall time and 309.2 CPU minutes: the build 0.5, the unit tests 2.1, signoff/fine_line.toml 4.3 and signoff/strobe_dll.toml 57.9 minutes of wall time. The benches read 1.5 to 1.9 times the CPU that they took in the two-core run of commit 49ff24e (95.2 minutes and 181.4 CPU minutes under `taskset -c 0,1`), with eight simulators sharing the host at once. A two-core run of this version was not made, so the figure that the budget speaks of is not measured, and the item stands in signoff/pending. The table below gives each bench's own `cpu_minutes` figure in the run of e6e2f43, in CPU minutes, with the sum over corners of the two-core run of 49ff24e where it is known.
 
-| Bench | tt | ss | ff | Sum | Sum, faf901e |
+| Bench | tt | ss | ff | Sum | Sum, 49ff24e on two cores |
 |---|---|---|---|---|---|
-| loop | 19.91 | 19.40 | 19.59 | 58.90 | 66.60 |
-| match, 30 samples at tt | 0.86 to 1.68 a sample | | | 33.09 | 37.48 |
-| line | 4.29 | 4.62 | 4.17 | 13.09 | 12.79 |
-| model | 2.79 | 3.08 | 2.82 | 8.69 | 13.72 |
-| bbpd | 2.14 | 2.52 | 2.34 | 7.00 | 6.27 |
-| jitter | 1.89 | 1.62 | 2.73 | 6.24 | 6.70 |
-| rollover | 2.09 | 1.53 | 1.92 | 5.53 | 4.43 |
-| supply | 1.89 | 1.80 | 1.82 | 5.52 | 5.22 |
-| flow (no corner) | | | | 4.59 | 7.92 |
-| ck_rx | 0.24 | 0.24 | 0.22 | 0.70 | 0.68 |
-| logic (no corner) | | | | 0.05 | 0.05 |
-| fault fine_output_nmos_width (model bench) | 2.88 | 5.38 | 3.07 | 11.33 | 14.67 |
-| fault bbpd_mo_sharpener_width (bbpd bench) | 2.13 | 2.29 | 2.33 | 6.74 | 6.42 |
-| faults of the logic (logic bench, two runs) | | | | 0.14 | 0.13 |
-| fine bench, signoff/fine_line.toml | 2.21 | 2.33 | 1.94 | 6.48 | 5.53 |
+| loop | 33.90 | 32.33 | 34.63 | 100.86 | 61.5 |
+| match, 30 samples at tt | 1.45 to 2.81 a sample | | | 55.06 | 36.8 |
+| line | 9.31 | 9.88 | 8.79 | 27.98 | 17.1 |
+| model | 6.34 | 6.78 | 6.00 | 19.12 | |
+| jitter | 4.18 | 3.36 | 4.98 | 12.52 | |
+| bbpd | 3.77 | 3.86 | 3.90 | 11.52 | |
+| supply | 3.46 | 3.16 | 3.44 | 10.06 | |
+| flow (no corner) | | | | 9.83 | |
+| rollover | 2.92 | 2.34 | 2.81 | 8.08 | |
+| logic (no corner) | | | | 0.13 | |
+| faults, four | | | | 36.30 | 18.6 |
 
 ![Drawn fine line](doc/plots/fine_line_layout.png)
 

@@ -2582,6 +2582,19 @@ the operating point of the mismatch decks, where source stepping took 350
 iterations against 658 for gmin stepping on a three-copy deck but can leave
 the detector's flip-flops in another state.
 
+**Whole run on eight cores.** The whole .ci/run of commit e6e2f43 ran once,
+on a clean clone in a folder whose path holds capitals and a space, with an
+empty HOME and the locked limits beside it, on all eight cores. It exited 0 in
+64.8 minutes and 309.2 CPU minutes, with the loop bench at 33.90, 32.33 and
+34.63 CPU minutes a corner, the 30 match samples at 55.06, the line bench at
+27.98 and the four faults at 36.30. Every bench read 1.5 to 1.9 times its
+CPU in the two-core run of 49ff24e, although only the cuts above changed
+them, and the loop bench read 35.3, 33.7 and 37.2 minutes in ``signoff sim``
+runs beside other simulators on the same machine, so the CPU figure depends
+on how many simulators share the host. The cuts above are worth about 5 CPU
+minutes, and a two-core run of this version was not made, so the run's CPU
+budget stands in signoff/pending as unmet on the only measurement.
+
 1.18 Transmission-gate IN half, schematic trial
 ===============================================
 

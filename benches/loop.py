@@ -344,13 +344,13 @@ def probe_share(workdir, schedule):
     return np.count_nonzero(time_ps < schedule.track_start * schedule.update_ps) / time_ps.size
 
 
-def aligned_offset(table, offset, readings):
+def aligned_offset(table, offset, readings, lock):
     """Detector offset of the model, moved only as far as needed to read every probed code as the probe did.
 
     The master-path fit leaves out the receivers and the skew of CK# at the
     detector, which the probe on the whole deck includes. Where the table
     orders the probed codes unlike the probe, the model keeps the pair from
-    above, the lowest late code and the one below it.
+    above, the probe's lock and the code below it.
     """
     target = PERIOD_PS / 2 + offset
     delays = {code: table.master_delay(code, code) for code in readings}
@@ -363,8 +363,6 @@ def aligned_offset(table, offset, readings):
         return offset
     if low >= high:
         trim = next(iter(readings)).trim
-        lock = min(code.position for code, share in readings.items()
-                   if share > 0.5 and code == Code.from_above(code.position, trim))
         low = table.master_delay(*(2 * [Code.from_above(lock - 1, trim)]))
         high = table.master_delay(*(2 * [Code.from_above(lock, trim)]))
     return (low + high) / 2 - PERIOD_PS / 2
@@ -456,7 +454,7 @@ def loop_bench(corner, workdir):
     readings, lock, lower, start, schedule, values, rundir, deck_cpu = probe_and_run(
         corner, fitted, target, fit_lock, trim, workdir)
     parts.update(deck_cpu)
-    model_offset = aligned_offset(fitted, offset, readings)
+    model_offset = aligned_offset(fitted, offset, readings, lock)
     result = analyse(corner, schedule, start, rundir)
 
     mark = cpu_minutes()

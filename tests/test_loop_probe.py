@@ -177,13 +177,14 @@ def test_start_moves_when_the_third_code_reads_unlike_the_table(deck_runs):
 def test_model_alignment_reads_every_probed_code_as_the_probe(ratio):
     table = copy_table(ratio)
     for target in boundary_targets(table):
-        codes = loop_fit.probe_codes(table.lock_code(target, 0.0, 1).position, 1)
+        lock = table.lock_code(target, 0.0, 1).position
+        codes = loop_fit.probe_codes(lock, 1)
         readings = {code: 0.9 if table.master_delay(code, code) > target else 0.1 for code in codes}
         for error in (-13.0, 0.0, 9.0):
-            offset = loop.aligned_offset(table, target - loop.PERIOD_PS / 2 + error, readings)
+            offset = loop.aligned_offset(table, target - loop.PERIOD_PS / 2 + error, readings, lock)
             for code, share in readings.items():
                 assert (table.master_delay(code, code) > loop.PERIOD_PS / 2 + offset) == (share > 0.5)
-        assert loop.aligned_offset(table, target - loop.PERIOD_PS / 2, readings) == target - loop.PERIOD_PS / 2
+        assert loop.aligned_offset(table, target - loop.PERIOD_PS / 2, readings, lock) == target - loop.PERIOD_PS / 2
 
 
 def test_walk_that_pins_at_an_end_fails():
@@ -268,3 +269,13 @@ def test_start_past_the_top_code_fails(deck_runs):
     with pytest.raises(MeasurementError):
         probe(loop_fit.TOP_POSITION - 1)
     assert run.decks == []
+
+
+def test_model_alignment_keeps_the_pair_from_above_where_the_table_orders_codes_unlike_the_probe():
+    table = copy_table(1.03)
+    below, boundary, third = loop_fit.probe_codes(16 * BOUNDARY, 1)
+    readings = {below: 0.1, boundary: 0.9, third: 0.1}
+    assert table.master_delay(third, third) > table.master_delay(boundary, boundary)
+    offset = loop.aligned_offset(table, 0.0, readings, 16 * BOUNDARY)
+    middle = (table.master_delay(below, below) + table.master_delay(boundary, boundary)) / 2
+    assert offset == pytest.approx(middle - loop.PERIOD_PS / 2)

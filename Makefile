@@ -88,8 +88,10 @@ crossings: all
 crossings-drawn: all
 	$(PY) benches/crossings/run.py --drawn
 
+# Tuning curves from the schematic test tables, or from a named whole run:
+# make plots RUN="extracted fine line, whole .ci/run of commit abc1234" [SIGNOFF_BUILD=...]
 plots: all
-	$(PY) doc/plots/make_plots.py
+	$(PY) doc/plots/make_plots.py $(if $(RUN),--line "$(SIGNOFF_BUILD)/strobe_dll/spec/line" --run "$(RUN)")
 
 # Datasheet row tables from a whole sign-off run, which must be named:
 # make datasheet RUN="whole .ci/run of commit abc1234" [SIGNOFF_BUILD=...]

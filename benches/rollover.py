@@ -49,6 +49,8 @@ IDLE_OPEN    = GATE_CLOSE + IDLE_NS
 IDLE_BURST   = IDLE_OPEN + 2.0
 IDLE_STOP    = IDLE_BURST + CYCLES * PERIOD_NS + 2.0
 PACE_PS      = 25.0
+
+OPTIONS      = "method=trap klu"
 OPPOSITE     = {"rise": "fall", "fall": "rise"}
 
 
@@ -150,7 +152,8 @@ def rollover_run(corner, workdir):
     ])
     table = "rollover.txt"
     control = line_deck.transient(STOP, table, ["v(s_in)", "v(s_out)", "v(dqs_p)", "v(dqs_n)"])
-    deck = Deck("rollover bench, copy S behind rx_dqs", corner, body, control, hierarchy=hierarchy(corner))
+    deck = Deck("rollover bench, copy S behind rx_dqs", corner, body, control, hierarchy=hierarchy(corner),
+                options=OPTIONS)
     run_deck(deck, "rollover", workdir)
     return read_table(Path(workdir) / table, ["s_in", "s_out", "dqs_p", "dqs_n"])
 
@@ -176,7 +179,8 @@ def idle_run(corner, workdir):
         f"tran 1n {IDLE_STOP:.3f}n 0 10n",
         f"wrdata {table} v(s_in) v(s_out)",
     ])
-    deck = Deck("rollover bench, copy S after a long idle", corner, body, control, hierarchy=hierarchy(corner))
+    deck = Deck("rollover bench, copy S after a long idle", corner, body, control, hierarchy=hierarchy(corner),
+                options=OPTIONS)
     run_deck(deck, "idle", workdir)
     return read_table(Path(workdir) / table, ["s_in", "s_out"])
 

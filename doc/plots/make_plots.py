@@ -21,7 +21,7 @@ CORNER_TABLES = {"tt": "copy_table_tt_line.json", "ss": "copy_table_ss.json", "f
 COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
 
 
-def tuning_curves(tables, out, trim="01"):
+def tuning_curves(tables, out, trim="01", source="schematic (line bench)"):
     """Copy delay against coarse and fine code at each corner, both input edges."""
     figure, (coarse_axis, fine_axis) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=90)
     for corner, table in tables.items():
@@ -38,7 +38,7 @@ def tuning_curves(tables, out, trim="01"):
     fine_axis.set_xlabel(f"fine code (coarse {fine_coarse})")
     fine_axis.set_ylabel("copy delay (ps)")
     fine_axis.grid(alpha=0.3)
-    figure.suptitle(f"Copy delay against code, trim {trim}, rising and falling input, schematic (line bench)",
+    figure.suptitle(f"Copy delay against code, trim {trim}, rising and falling input, {source}",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
@@ -93,10 +93,30 @@ def lock_transient_reset(table_path, out, cycles=120):
     plt.close(figure)
 
 
+def run_tables(folder):
+    """Copy tables that the line bench of a sign-off run wrote at each corner."""
+    tables = {}
+    for corner in CORNER_TABLES:
+        path = Path(folder) / corner / "copy_table.json"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: no copy table of the line bench")
+        tables[corner] = json.loads(path.read_text())
+    return tables
+
+
 def main(argv=None):
-    argparse.ArgumentParser(description="Draw the tuning curves and the lock transient from reset.").parse_args(argv)
-    tables = {corner: json.loads((CASES / name).read_text()) for corner, name in CORNER_TABLES.items()}
-    tuning_curves(tables, OUT / "copy_delay_corners.png")
+    parser = argparse.ArgumentParser(description="Draw the tuning curves and the lock transient from reset.")
+    parser.add_argument("--line", help="line bench folder of a sign-off run (build/signoff/strobe_dll/spec/line)")
+    parser.add_argument("--run", help="name of that run, for the title, as in 'extracted fine line, run of abc1234'")
+    arguments = parser.parse_args(argv)
+    if bool(arguments.line) != bool(arguments.run):
+        parser.error("--line and --run go together")
+
+    if arguments.line:
+        tuning_curves(run_tables(arguments.line), OUT / "copy_delay_corners.png", source=arguments.run)
+    else:
+        tables = {corner: json.loads((CASES / name).read_text()) for corner, name in CORNER_TABLES.items()}
+        tuning_curves(tables, OUT / "copy_delay_corners.png")
     lock_transient_reset(CASES / CORNER_TABLES["tt"], OUT / "lock_transient_reset_tt.png")
     return 0
 

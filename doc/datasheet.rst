@@ -25,11 +25,14 @@ edge of the slave errs by half the copy's rise-fall difference, with opposite
 signs on the two edges.
 
 A copy is an entry-point coarse line of 16 NAND2-pair stages built from kit
-standard cells, followed by a fine line. The fine line is the copy's output
-inverter pair with 20 thermometer-coded load units. Each unit is split into a
-switched sg13_lv_nmos capacitor on the pair's input node and one on its middle
-node, so that rising and falling steps stay equal, and two trim bits set the
-unit size. The fine line is drawn, and its capacitance-only extraction stands
+standard cells, followed by a fine line. The last stage drives the fine line
+through an sg13g2_inv_4 in place of its second NAND2, so both edges into the
+fine line cross one device. The fine line is the copy's output inverter pair
+with 20 thermometer-coded load units. Each unit is split into an sg13_lv_nmos
+capacitor on the pair's input node, switched through a transmission gate, and
+one on its middle node, switched through an NMOS, so that rising and falling
+steps stay equal, and two trim bits set the unit size. The complements of the
+fine code are made by minimum inverters inside the fine line. The fine line is drawn, and its capacitance-only extraction stands
 in all three copies. Two matched differential-to-CMOS receivers give CK and CK#
 (rx_ckb has its inputs swapped), and a third receives the strobe while DQS_EN
 is high. A StrongARM detector with a kit retiming flop compares the master
@@ -760,9 +763,11 @@ after 88 update cycles.
 .. image:: plots/lock_transient_reset_tt.png
 
 The drawn fine line is shown below, drawn by ``make layout-plot`` from the
-layout of this version. Its 20 load units stand on a 1.65 µm pitch, with the
+layout of this version. Its 20 load units stand on a 2.26 µm pitch, with the
 IN halves above the substrate tie row, the MID halves below it and the
-inverter pair at the right end.
+inverter pair at the right end. Beside each unit a small NWell holds the IN
+half's PMOS switch, level with its NMOS switch, and the complement's PMOS,
+and the complement's NMOS stands below the tie row.
 
 .. image:: plots/fine_line_layout.png
 

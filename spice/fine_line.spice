@@ -13,7 +13,7 @@
 * IN falls through the coarse line's last stage, an inv_4, and rises through
 * its PMOS. XN1 and XP1 set the copy's rise-fall difference against that
 * drive and the entry NAND2's NMOS stack on the rising copy input.
-XN1   MID   IN     VSS   VSS  sg13_lv_nmos w=1.95u l=0.13u ng=2    as=0.518p ad=0.518p ps=4.18u pd=4.18u                        $ MID falls early enough to centre the rise-fall difference at ss (line bench, schematic with estimated wiring)
+XN1   MID   IN     VSS   VSS  sg13_lv_nmos w=1.95u l=0.13u ng=2    as=0.518p ad=0.518p ps=4.18u pd=4.18u                        $ MID falls early enough to centre the rise-fall difference at ss (line bench, extracted)
 XP1   MID   IN     VDD   VDD  sg13_lv_pmos w=4u l=0.13u ng=2       as=1.064p ad=1.064p ps=6.85u pd=6.85u                        $ below 5 um, so the rising MID edge slows as much as the inv_4 speeds the falling IN edge
 XN2   OUT   MID    VSS   VSS  sg13_lv_nmos w=3.9u l=0.13u ng=4     as=0.887p ad=0.887p ps=6.7u pd=6.7u                          $ one entry bus, matched by ck_rx XN6
 XP2   OUT   MID    VDD   VDD  sg13_lv_pmos w=12u l=0.13u ng=8      as=2.51p ad=2.51p ps=16.8u pd=16.8u                          $ about 70 fF entry bus, 3x XN2 for a trip point near 0.55 V
@@ -86,7 +86,7 @@ XFP19  fine19_n FINE19   VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p 
 * the gate on TRIM0 or TRIM1, off with it low.
 XSI0   IN       FINE0    i0    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ minimum switch, small drain on IN at fine 0
 XPI0   IN       fine0_n  i0    VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ minimum, the twenty drains on IN cost about 12 ps of ss code-0 delay
-XCI0   i0       VDD      i0    VSS  sg13_lv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ 16 codes one coarse step at trim 01 at ss with 0.5 fF of node wiring (line bench, schematic)
+XCI0   i0       VDD      i0    VSS  sg13_lv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ 16 codes one coarse step at trim 01 at ss with the drawn 0.73 to 0.75 fF of node wiring (line bench, extracted)
 XTAI0  i0       TRIM0    i0    VSS  sg13_lv_nmos w=0.3u l=0.21u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ about 4.5 % of the range per trim step, width as XCI0
 XTBI0  i0       TRIM1    i0    VSS  sg13_lv_nmos w=0.3u l=0.36u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ twice the step of XTAI0
 XSM0   MID      FINE0    m0    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ as XSI0

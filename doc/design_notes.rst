@@ -3055,3 +3055,18 @@ for the line bench at tt, ss and ff (9.31, 9.88 and 8.79 in the run of
 e6e2f43), 3.23, 2.98 and 3.79 for the rollover bench (2.92, 2.34 and 2.81),
 and 5.48, 5.85 and 5.21 for the fine bench. Each bench ran with three others
 beside it on four cores.
+
+**Other benches at ss.** The detector made its four decisions right with a
+flip skew of −4.256 ps (−4.292 ps in the run of e6e2f43), the jitter estimate
+read 1.789 ps (1.801 ps) and the supply wander 102.9 ps (102.8 ps, a stretch
+row still missed and pending), runs build/signoff/draw_bbpd_ss, draw_jitter_ss
+and draw_supply_ss, at 6.43, 6.08 and 5.47 CPU minutes.
+
+**Fault fine_output_nmos_width.** The patch was rebuilt on the new layout
+script, whose inverter table now names XN1 and XP1 at 0.975 and 2 µm a finger,
+and it plants the same bug as before: XN2 entered as 0.9 µm on two fingers in
+the schematic and the layout script alike. On a patched copy of the worktree,
+``signoff sim signoff/strobe_dll.toml model --corner ss`` read
+cold_start_533_trimmed = 0, so cold_start_533 fails and the fault is caught
+(14.21 CPU minutes), although the unpatched code-0 delay at ss is 35.7 ps
+shorter than on the NMOS-switched line.

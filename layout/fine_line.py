@@ -96,6 +96,10 @@ TAP_WIDTH  = 410                        # Act.d at 0.3 um tall
 WELL_X     = (COLUMN_X - NWELL_OVER_P, COLUMN_X + TAP_WIDTH + NWELL_OVER_NT)
 XFN_ROWS   = (-660, -860, -1230)       # source pad, gate, drain pad (bottoms)
 
+# The XSI pad stands 0.8 um below the node link, because at M1.b from it the
+# pad's Metal1 put 0.2 fF on every IN unit node.
+FINE_IN_PAD = 1700
+
 # ----------------------------------------------------------------------------
 # Straps joining the two halves' buses, right of the units
 # ----------------------------------------------------------------------------
@@ -181,7 +185,6 @@ def half_rows(gates, sign):
 IN_PADS, IN_ROWS   = half_rows(IN_HALF, 1)
 MID_PADS, MID_ROWS = half_rows(MID_HALF, -1)
 
-FINE_IN_PAD = 1700
 TIE_LEFT    = -300
 TIE_VIA_X   = 550
 

@@ -15,9 +15,9 @@ the schematic and on the extracted line, section 1.9 the copies on the
 extracted line, section 1.10 the match bench, section 1.11 the routed logic,
 section 1.12 the jitter estimate, section 1.13 the supply ripple, section
 1.14 the time of the whole sign-off run, section 1.15 the receiver wake and
-the gated logic, section 1.16 the loop start, section 1.17 the CPU cuts and
-section 1.18 the schematic trial of a transmission-gate IN half, and section
-1.19 its drawn line.
+the gated logic, section 1.16 the loop start, section 1.17 the CPU cuts,
+section 1.18 the schematic trial of a transmission-gate IN half and the
+following section its drawn line.
 
 1.1 Device sweeps
 =================
@@ -2844,8 +2844,8 @@ the schematic. At the 1.65 µm unit pitch the PMOS cannot share a well row
 without its node link or a complement line crossing IN, so the next drawing
 puts a small NWell beside each unit's switch, level with it, with a 0.62 µm
 Metal1 jog as the node link and the inverters inside the unit column, at
-about a 1.84 µm pitch (about 0.7 fF more on IN and 0.9 fF on MID). Section
-1.19 draws this candidate, at a 2.26 µm pitch.
+about a 1.84 µm pitch (about 0.7 fF more on IN and 0.9 fF on MID). This
+candidate is drawn in section 1.19, at a 2.26 µm pitch.
 
 1.19 Drawn transmission-gate IN half
 ====================================
@@ -2862,17 +2862,17 @@ schematic.
 is as in section 1.7, but the bused gates (TRIM1, TRIM0, VDD) take their
 contacts left of the strip, so that FINE, its complement and the PMOS column
 all lie right of it and no line crosses a strip or the IN bus. XSI's gate runs
-right and down beside the strip to its FINE pad, which sits about 0.8 µm
-below the node link. The PMOS column stands in a small NWell beside the IN half: XPI
+right and down beside the strip to its FINE pad, which sits about 0.8 µm below
+the node link. The PMOS column stands in a small NWell beside the IN half: XPI
 level with XSI, its source joined to the riser by a straight 1.24 µm Metal1
-link and its drain on a Via1 under the IN bus, then the well tap and XFP,
-whose source and the tap take VDD from the VDD gate bus. XFN stands in the
-same column below the tie row, with its source on a tie contact. The FINE
-Metal1 line passes the gate pads of XFP and XFN and drops to Metal2 across
-the MID half as before. The complement line (Metal1) runs from the XFN drain
-past the XFP drain to the XPI gate contact, which lies under no part of the
-IN bus. Each well encloses its P+ by 0.31 µm (NW.c) and its tap by 0.24 µm
-(NW.e), and keeps 0.42 µm from its own unit's strip (NW.d asks 0.31 µm).
+link and its drain on a Via1 under the IN bus, then the well tap and XFP, whose
+source and the tap take VDD from the VDD gate bus. XFN stands in the same
+column below the tie row, with its source on a tie contact. The FINE Metal1
+line passes the gate pads of XFP and XFN and drops to Metal2 across the MID
+half as before. The complement line (Metal1) runs from the XFN drain past the
+XFP drain to the XPI gate contact, which lies under no part of the IN bus. Each
+well encloses its P+ by 0.31 µm (NW.c) and its tap by 0.24 µm (NW.e), and keeps
+0.42 µm from its own unit's strip (NW.d asks 0.31 µm).
 
 **Pitch.** At the 1.84 µm pitch of section 1.18 the column holds XPI and its
 well but not the complement inverter, and with FINE left of the strip either

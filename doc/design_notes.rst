@@ -3069,4 +3069,7 @@ the schematic and the layout script alike. On a patched copy of the worktree,
 ``signoff sim signoff/strobe_dll.toml model --corner ss`` read
 cold_start_533_trimmed = 0, so cold_start_533 fails and the fault is caught
 (14.21 CPU minutes), although the unpatched code-0 delay at ss is 35.7 ps
-shorter than on the NMOS-switched line.
+shorter than on the NMOS-switched line. The unpatched model bench at ss
+(run build/signoff/draw_model_ss, 9.42 CPU minutes) settles in 96 cycles,
+locks from reset in 1.68 µs and starts cold at 533 MHz with the trim
+accepted, as in the run of e6e2f43.

@@ -3073,3 +3073,12 @@ shorter than on the NMOS-switched line. The unpatched model bench at ss
 (run build/signoff/draw_model_ss, 9.42 CPU minutes) settles in 96 cycles,
 locks from reset in 1.68 µs and starts cold at 533 MHz with the trim
 accepted, as in the run of e6e2f43.
+
+**Closed loop at ss.** The transistor loop (run build/signoff/draw_loop_ss,
+46.1 CPU minutes with three other runs beside it, against 32.33 in the run of
+e6e2f43) locks and starts four moves above the lower code of its dither pair.
+Its quarter error in lock is 1.907 ps on the rising strobe edge and 1.495 ps
+on the falling one (9.164 and 2.925 ps before), and the slave wander 0.149 ps
+(14.26 ps), because the first rising strobe edge of a burst no longer comes
+late. The analog power is 1.364 mW (1.326 mW), and the model agrees on the
+settling within 0 %.

@@ -3082,3 +3082,13 @@ on the falling one (9.164 and 2.925 ps before), and the slave wander 0.149 ps
 (14.26 ps), because the first rising strobe edge of a burst no longer comes
 late. The analog power is 1.364 mW (1.326 mW), and the model agrees on the
 settling within 0 %.
+
+**Match at tt.** Over 30 mismatch samples the slave less half the master
+reads −20.58 to 20.30 ps as mean ± 3 sigma (−20.21 to 21.63 ps before), run
+build/signoff/draw_match_tt, 73.6 CPU minutes over the samples with two
+samples at a time beside two other runs (55.06 in the run of e6e2f43).
+
+**Not run.** The crossed corners (issue 21, part 4), the jitter, supply and
+detector benches at tt and ff, the loop bench at ff and the whole sign-off
+run were not run on the drawn line. The fine step at ss has 0.01 ps to spare,
+so the crossed corners may show it over the own row.

@@ -3088,6 +3088,15 @@ reads −20.58 to 20.30 ps as mean ± 3 sigma (−20.21 to 21.63 ps before), run
 build/signoff/draw_match_tt, 73.6 CPU minutes over the samples with two
 samples at a time beside two other runs (55.06 in the run of e6e2f43).
 
+**Closed loop at tt, missed.** The loop bench at tt (run
+build/signoff/draw_loop_tt, 40.85 CPU minutes) did not lock: it started three
+moves above the lower code of its dither pair instead of four, settled in 16
+cycles against the model's 9 (43.75 %), and read 0 for lock_typical and
+lock_corners, with a quarter error of 1.845 ps, a wander of 0.058 ps and an
+analog power of 1.716 mW (1.677 mW before, so the total would be about
+2.283 mW against the own goal of 2.25 mW). The probe and the fit both put the
+lock at position 49. The cause is not yet found, and no change was tried.
+
 **Not run.** The crossed corners (issue 21, part 4), the jitter, supply and
 detector benches at tt and ff, the loop bench at ff and the whole sign-off
 run were not run on the drawn line. The fine step at ss has 0.01 ps to spare,

@@ -2595,6 +2595,27 @@ on how many simulators share the host. The cuts above are worth about 5 CPU
 minutes, and a two-core run of this version was not made, so the run's CPU
 budget stands in signoff/pending as unmet on the only measurement.
 
+**Load against machine.** One line deck of that run (trim 00 at tt, 10299
+time points) was run again by hand on the same machine, once alone and then
+as eight and four copies at once on the otherwise idle eight cores. Alone it
+took 156.2 CPU seconds, and as eight copies 174.3 to 187.6 seconds each (1.16
+times on average). In the whole run the same deck took 189 seconds of wall
+time beside the other benches. Eight simulators at once therefore account for
+about a sixth of the rise, and the rest is the machine itself: the profile
+above read 119 seconds for this deck under a load of 3 to 8 on the machine
+of that session, against 156 seconds alone here. The CPU figure of a whole
+run thus depends on the machine it lands on by a third or more, and the
+two-core run of 49ff24e was made on a faster one.
+
+**KLU in the rollover bench.** The rollover and idle decks now use KLU, as the
+other transient decks do. Side by side with the unchanged commit (runs
+roll_base_C and roll_klu_C, NMOS-switched line, one core each), the bench took
+2.886 against 3.576 CPU minutes at tt, 2.892 against 2.930 at ss and 2.53
+against 3.358 at ff. Every figure kept its printed digits except three:
+the first edge after 3 µs of idle moved from 1.066 to 1.069 steps at tt and
+from 1.042 to 1.047 at ff, the row's first edge after idle at ff from 1.416
+to 1.414 steps, and the rollover delay error at tt from 0.8125 to 0.8126 ps.
+
 1.18 Transmission-gate IN half, schematic trial
 ===============================================
 
@@ -2844,3 +2865,298 @@ without its node link or a complement line crossing IN, so the next drawing
 puts a small NWell beside each unit's switch, level with it, with a 0.62 µm
 Metal1 jog as the node link and the inverters inside the unit column, at
 about a 1.84 µm pitch (about 0.7 fF more on IN and 0.9 fF on MID).
+
+The candidate was drawn in section 1.19, where the closed loop at tt kept it
+out of the product.
+
+1.19 Drawn transmission-gate IN half
+====================================
+
+The best candidate of section 1.18 (run x195) was drawn by layout/fine_line.py
+on branch fine-draw (commit 6c3c446, with its crossings on branch cross,
+commit 16570a4), which is kept in the history without its changes, because
+the closed loop did not lock at tt on it (below). The product keeps the
+NMOS-switched unit, and slave_idle_first_edge stays in signoff/pending with
+this drawing as its sixth attempt. The drawing has its schematic unchanged: XPI beside every XSI, the complement of each
+FINE line from a minimum inverter (XFN, XFP) inside fine_line, XCI 0.3 × 0.45
+µm, the IN trims 0.3 µm wide, XCM 0.28 µm long, XP1 4 µm, XN1 1.95 µm and the
+coarse line's XB0 an sg13g2_inv_4. Every figure below comes from the extracted
+fine line (capacitance only) in all three copies, with every other block as
+schematic.
+
+**Floorplan.** The units stand on a 2.26 µm pitch. The NMOS strip of each half
+is as in section 1.7, but the bused gates (TRIM1, TRIM0, VDD) take their
+contacts left of the strip, so that FINE, its complement and the PMOS column
+all lie right of it and no line crosses a strip or the IN bus. XSI's gate runs
+right and down beside the strip to its FINE pad, which sits about 0.8 µm below
+the node link. The PMOS column stands in a small NWell beside the IN half: XPI
+level with XSI, its source joined to the riser by a straight 1.24 µm Metal1
+link and its drain on a Via1 under the IN bus, then the well tap and XFP, whose
+source and the tap take VDD from the VDD gate bus. XFN stands in the same
+column below the tie row, with its source on a tie contact. The FINE Metal1
+line passes the gate pads of XFP and XFN and drops to Metal2 across the MID
+half as before. The complement line (Metal1) runs from the XFN drain past the
+XFP drain to the XPI gate contact, which lies under no part of the IN bus. Each
+well encloses its P+ by 0.31 µm (NW.c) and its tap by 0.24 µm (NW.e), and keeps
+0.42 µm from its own unit's strip (NW.d asks 0.31 µm).
+
+**Pitch.** At the 1.84 µm pitch of section 1.18 the column holds XPI and its
+well but not the complement inverter, and with FINE left of the strip either
+FINE or the complement would have to cross the strip, the unit node or the IN
+bus to reach XPI's gate. With the bused contacts moved left, the pitch is set
+by the complement line, the column and the next unit's bused contacts.
+
+**Checks.** DRC is clean (kit deck, antenna and density rules not run), LVS
+matches with 250 devices, and ``taskset -c 4-7 signoff run
+signoff/fine_line.toml`` gave SIGNOFF PASS (run build/signoff/draw_fine_5,
+area 419.46 µm²). The net totals of that extraction, summed by
+``layout/net_caps.py``, are listed below beside the NMOS-switched line of
+section 1.9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Net
+     - NMOS-switched line (fF)
+     - Drawn line, draw_fine_5 (fF)
+   * - IN
+     - 6.20
+     - 8.51
+   * - MID
+     - 7.87
+     - 8.87
+   * - OUT
+     - 1.98
+     - 1.98
+   * - Each IN unit node (i0 to i19)
+     - 0.462 to 0.496
+     - 0.726 to 0.754
+   * - Each MID unit node (m0 to m19)
+     - 0.378 to 0.403
+     - 0.440 to 0.452
+   * - Each complement line (fine0_n to fine19_n)
+     -
+     - 1.12 to 1.40
+   * - All wiring of the block
+     - 94.3
+     - 133.5
+
+IN carries 2.3 fF more than the kept line and about 1 fF more than the 6.5 to
+7.5 fF that section 1.18 budgeted. Of its 8.51 fF, 3.35 fF go to VDD, mostly
+where the IN bus crosses the twenty wells, 2.86 fF to VSS, 1.46 fF to the
+unit nodes (0.073 fF each, from the XSI and XPI drain pads beside the risers
+and links) and 0.5 fF to the complement lines. The IN unit nodes carry 0.25
+fF more than the 0.5 fF of the candidate's estimate. Of the 0.753 fF on i5,
+0.17 fF go to VDD, 0.13 fF to FINE5, 0.08 fF to each trim and 0.11 fF to the
+two complement lines around it. The inverter tap still leaves the line within
+every row, as listed below.
+
+**Heavy unit nodes in the first drawing.** The first layout that passed DRC
+and LVS (run build/signoff/draw_fine_3) stood on a 2.16 µm pitch with the
+bused gate contacts 0.18 µm from the riser and the XSI FINE pad just below the
+node link. It carried 0.876 to 0.914 fF on each IN unit node and 0.555 to
+0.570 fF on each MID node, with IN at 8.32 fF and MID at 8.71 fF, because the
+contacts and the FINE pad coupled to the risers (0.20 fF from i5 to FINE5 and
+0.11 to 0.12 fF to each trim). The contacts moved 0.1 µm further out and the
+FINE pad down to 1.7 µm, which brought the nodes to the figures above for
+0.19 fF more on IN and 0.16 fF more on MID at the 2.26 µm pitch (runs
+build/signoff/draw_fine_4 and draw_fine_5).
+
+**Rule errors of the first drawings.** The first DRC runs (draw_fine_1 and
+draw_fine_2) found a well tap below the minimum Activ area (Act.d, now 0.41
+µm wide), bused-contact and drain pads below the minimum Metal1 area (M1.d,
+now taller), Via1 without Metal1 end caps on the FINE and VDD pads (V1.c1),
+the two tie contacts of a unit too close (Cnt.b) and the taller MID contact
+pads too close to each other (M1.b, now 0.22 µm wide and 0.41 µm tall). LVS
+matched at its first run.
+
+**Figures.** The rows of the line, rollover and fine benches on the drawn line
+are listed below against the whole .ci/run of commit e6e2f43 (README section
+1), which simulated the NMOS-switched line. The new figures come from
+``taskset -c 4-7 signoff sim signoff/strobe_dll.toml line --corner C --out
+build/signoff/draw_line_C`` (and the same for rollover), and the fine bench
+from run draw_fine_5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row, e6e2f43 → drawn line
+     - tt
+     - ss
+     - ff
+   * - First slave edge after idle (fine steps)
+     - 1.534 → 0.0920
+     - 1.629 → 0.0874
+     - 1.416 → 0.0598
+   * - Slave delay after a rollover (fine steps)
+     - 0.1837 → 0.0265
+     - 0.2097 → 0.0370
+     - 0.1632 → 0.0215
+   * - Copy delay at code 0 (ps)
+     - 272.8 → 249.2
+     - 387.8 → 352.1
+     - 199.7 → 181.1
+   * - Copy delay at the top code (ps)
+     - 1418 → 1394
+     - 1987 → 1952
+     - 1042 → 1028
+   * - Coarse step, min / max (ps)
+     - 69.32 / 71.11 → 69.34 / 71.15
+     - 97.01 / 99.42 → 96.98 / 99.42
+     - 51.35 / 52.64 → 51.33 / 52.73
+   * - 533 MHz lock above code 0 (fine steps)
+     - 44.47 → 49.82
+     - 13.16 → 18.93
+     - 83.02 → 88.18
+   * - Copy rise-fall difference, every code and trim (ps)
+     - 5.93 → 6.51
+     - 7.89 → 6.94
+     - 7.87 → 3.52
+   * - Largest fine step at the kept trim (ps)
+     - 4.65 → 4.89
+     - 6.79 → 7.29
+     - 3.56 → 3.57
+   * - Trimmed fine range, copy
+     - 0.9788 → 0.9794
+     - 1.021 → 0.9825
+     - 0.9711 → 0.9703
+   * - Fine-line DNL, copy (LSB)
+     - 0.0899 → 0.1606
+     - 0.143 → 0.1927
+     - 0.0974 → 0.1656
+   * - Quarter error at the 400 MHz lock, rise / fall (ps)
+     - 1.82 / 0.0001 → 1.763 / 0.533
+     - 2.719 / 1.085 → 2.096 / 0.964
+     - 1.651 / 2.117 → 1.416 / 0.354
+   * - Trimmed fine range, drawn line (fine bench)
+     - 0.9693 → 1.014
+     - 1.021 → 1.026
+     - 0.9718 → 0.9907
+   * - Fine-line DNL, drawn line (fine bench, LSB)
+     - 0.0849 → 0.1483
+     - 0.1404 → 0.1877
+     - 0.0987 → 0.1458
+
+Every row is met at every corner, and slave_idle_first_edge, open on every
+earlier drawn line, is met with at most 0.092 fine steps against 1. The rise-fall
+difference at fine 0 and at fine 20 (rising less falling copy input, at the
+line bench's fine-table coarse code) is listed below for each trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Trim
+     - tt (ps)
+     - ss (ps)
+     - ff (ps)
+   * - 00
+     - −0.1 / −2.2
+     - −2.2 / +4.5
+     - +0.5 / −0.8
+   * - 01
+     - −0.1 / −3.4
+     - −2.2 / +3.3
+     - +0.5 / −1.7
+   * - 10
+     - −0.1 / −3.4
+     - −2.2 / +3.8
+     - +0.5 / −1.7
+   * - 11
+     - −0.1 / −4.3
+     - −2.2 / +2.9
+     - +0.5 / −2.4
+
+The trims read 0.960, 0.996, 1.042 and 1.075 at ss and 0.996 to 1.137 at tt,
+so they still bracket one coarse step at every corner. The largest fine step at
+ss is 7.29 ps against the own row's 7.3 ps, because the heavier IN unit nodes
+raised every step by about 0.5 ps, and the DNL rose from 0.14 to 0.19 LSB.
+Both hold, but the fine step has only 0.01 ps to spare at ss and was not
+rerun at the crossed corners.
+
+The CPU minutes of each run, from its command.log, are 11.07, 12.08 and 10.17
+for the line bench at tt, ss and ff (9.31, 9.88 and 8.79 in the run of
+e6e2f43), 3.23, 2.98 and 3.79 for the rollover bench (2.92, 2.34 and 2.81),
+and 5.48, 5.85 and 5.21 for the fine bench. Each bench ran with three others
+beside it on four cores.
+
+**Other benches at ss.** The detector made its four decisions right with a
+flip skew of −4.256 ps (−4.292 ps in the run of e6e2f43), the jitter estimate
+read 1.789 ps (1.801 ps) and the supply wander 102.9 ps (102.8 ps, a stretch
+row still missed and pending), runs build/signoff/draw_bbpd_ss, draw_jitter_ss
+and draw_supply_ss, at 6.43, 6.08 and 5.47 CPU minutes.
+
+**Fault fine_output_nmos_width.** The patch was rebuilt on the new layout
+script, whose inverter table now names XN1 and XP1 at 0.975 and 2 µm a finger,
+and it plants the same bug as before: XN2 entered as 0.9 µm on two fingers in
+the schematic and the layout script alike. On a patched copy of the worktree,
+``signoff sim signoff/strobe_dll.toml model --corner ss`` read
+cold_start_533_trimmed = 0, so cold_start_533 fails and the fault is caught
+(14.21 CPU minutes), although the unpatched code-0 delay at ss is 35.7 ps
+shorter than on the NMOS-switched line. The unpatched model bench at ss
+(run build/signoff/draw_model_ss, 9.42 CPU minutes) settles in 96 cycles,
+locks from reset in 1.68 µs and starts cold at 533 MHz with the trim
+accepted, as in the run of e6e2f43.
+
+**Closed loop at ss.** The transistor loop (run build/signoff/draw_loop_ss,
+46.1 CPU minutes with three other runs beside it, against 32.33 in the run of
+e6e2f43) locks and starts four moves above the lower code of its dither pair.
+Its quarter error in lock is 1.907 ps on the rising strobe edge and 1.495 ps
+on the falling one (9.164 and 2.925 ps before), and the slave wander 0.149 ps
+(14.26 ps), because the first rising strobe edge of a burst no longer comes
+late. The analog power is 1.364 mW (1.326 mW), and the model agrees on the
+settling within 0 %.
+
+**Match at tt.** Over 30 mismatch samples the slave less half the master
+reads −20.58 to 20.30 ps as mean ± 3 sigma (−20.21 to 21.63 ps before), run
+build/signoff/draw_match_tt, 73.6 CPU minutes over the samples with two
+samples at a time beside two other runs (55.06 in the run of e6e2f43).
+
+**Closed loop at tt, missed.** The loop bench at tt (run
+build/signoff/draw_loop_tt, 40.85 CPU minutes) did not lock: it started three
+moves above the lower code of its dither pair instead of four, settled in 16
+cycles against the model's 9 (43.75 %), and read 0 for lock_typical and
+lock_corners, with a quarter error of 1.845 ps, a wander of 0.058 ps and an
+analog power of 1.716 mW (1.677 mW before, so the total would be about
+2.283 mW against the own goal of 2.25 mW). The probe and the fit both put the
+lock at position 49. The cause is given below.
+
+**Cause of the miss at tt.** The probe read code 49 (coarse 3, fine 1) late
+and code 48 early, and in tracking the loop went down from 52 to 48, back up
+to 49 and on to 50, so two moves in one direction restarted the lock count and
+the run ended before eight quiet update cycles. The skew of MO against CK#,
+read from the deck's own waveforms, was 1.40 to 1.55 ps at code 49 between
+read bursts and −0.25 to 0.41 ps during and after them, with the decision
+flipping between those values, against −7.0 to −8.8 ps at code 48 and 8.0 to
+9.8 ps at code 50. The lock target of this line at tt thus lies within about
+1 ps of code 49, and something moved the master by 1.6 ps while the strobe was
+active. The deck's supplies are ideal and the copies share no bias, and every
+time step of the deck sits at its 20 ps ceiling, MO and CK# edges included
+(105 points a CK cycle between bursts, 117 during them, where the strobe
+sources add their corners). The master-path deck of the fit at tt was
+therefore run again by hand with one more source, a pulse train with 100 ps
+edges every 938.1 ps into a 1 kΩ resistor and nothing else, and its 73 master
+delays moved by −1.15 to +2.23 ps (0.92 ps rms) against the same deck without
+it (runs gridtest_base and gridtest_dummy, by hand).
+The shift is therefore numerical: with steps at the ceiling, the place of the
+time grid against the edges sets the master delay to about ±2 ps, and the
+strobe sources move the grid. The NMOS-switched line had its tt lock far
+enough from a code that this did not show. The mend belongs to the loop
+bench, which must resolve the master to well under a picosecond wherever its
+lock falls (a finer step at the MO and CK# edges, or source corners on the
+grid of CK), and the drawn line is held back until the bench is mended and
+the loop locks at every corner with it.
+
+**Crossings.** ``make crossings`` and ``make crossings-drawn`` ran on the drawn
+line (commit 61bcd3d, figures recorded on branch cross, commit 16570a4). The
+copy's rise-fall difference read 16.49 ps at ss_cold (falling input the
+longer, at the top code of trim 11), 5.82 ps at ff_hot_low, 7.42 ps at
+ss_fast_passives and 3.92 ps at ff_slow_passives, so the crossing miss moves
+from the hot fast corner to the cold slow one. The first edge after idle read
+0.043 to 0.087 steps, the largest fine step at most 7.28 ps, the 533 MHz lock
+at least 19.68 steps above code 0, and every other block figure held.
+
+**Not run.** The jitter, supply and detector benches at tt and ff, the loop
+bench at ff and a whole sign-off run were not run on the drawn line.

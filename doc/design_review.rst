@@ -544,8 +544,10 @@ findings.
      - Line bench copy_rise_fall at fine 0 and 20 of all four trims at tt,
        ss and ff; fine bench ranges per trim. Open: the unit is built on the
        schematic only (design notes, section 1.18, runs x195, rise-fall at
-       fine 0 and 20 of every trim within ±3.7 ps), and the product keeps
-       the NMOS-switched unit until the line is redrawn
+       fine 0 and 20 of every trim within ±3.7 ps). The drawn trial held
+       it within −4.3 to 4.5 ps (extracted, design notes, section 1.19),
+       but is not in the product, because the loop at tt did not lock on
+       it
    * - RE2
      - The slow-corner budget counted femtofarads on IN and MID alike,
        though IN falls through the entry NAND2's NMOS stack and costs about
@@ -568,8 +570,8 @@ findings.
      - Estimate the node link at about 0.5 fF in the schematic candidates and
        draw the shortest link the rules allow.
      - Open: the schematic trial carries 0.5 fF on each IN unit node (runs
-       x195); the drawn link and its extracted net capacitance wait for the
-       redrawn line
+       x195). The drawn trial's 1.24 µm link carried 0.726 to 0.754 fF on each
+       IN unit node (design notes, section 1.19), not yet in the product
    * - RE4
      - The loop start named codes unlike tracking. Position 80 at ff was
        held as coarse 4, fine 16 (late), while tracking reaches it as
@@ -592,7 +594,8 @@ findings.
      - The IN switch passes VDD through its PMOS; MID needs nothing, since it
        idles low.
      - Rollover idle row on the schematic trial: 0.091, 0.080 and 0.070
-       steps at tt, ss and ff (runs x195). Open on the product, whose drawn
-       line keeps the NMOS switch; slave_idle_first_edge stays in
-       signoff/pending
+       steps at tt, ss and ff (runs x195), and 0.092, 0.087 and 0.060 on the
+       drawn trial (extracted, design notes, section 1.19). Open on the
+       product, whose drawn line keeps the NMOS switch;
+       slave_idle_first_edge stays in signoff/pending
 

@@ -525,7 +525,7 @@ corners, in the row's unit, and is negative where the row is missed.
 -------------------
 
 The quarter error rows take the worse strobe edge. The split by edge is listed
-below, from the whole .ci/run of commit e6e2f43 on the extracted fine line.
+below, from the whole .ci/run of commit 4610411 on the extracted fine line.
 
 .. list-table::
    :header-rows: 1
@@ -549,8 +549,8 @@ in ngspice's d_cosim. The first update cycles of its deck hold the master by
 override at the fit's lock code and the one below it, as tracking reaches
 them from above, and read the detector. Tracking then starts four master fine
 steps above the lower code of the pair that the loop dithers in, at every
-corner, and runs 22 update cycles. The bench took 33.90, 32.33 and 34.63 CPU
-minutes at tt, ss and ff in the whole .ci/run of commit e6e2f43 on eight
+corner, and runs 22 update cycles. The bench took 39.31, 38.00 and 41.43 CPU
+minutes at tt, ss and ff in the whole .ci/run of commit 4610411 on eight
 cores, its block runs, the fit and the model included. The drawn fine line
 passes the kit's DRC and LVS in the same run.
 
@@ -601,7 +601,7 @@ strobe's worst case.
    * - Analog total
      - 1.51 mW
      - 1.677 mW (loop bench, tt, extracted fine line, whole .ci/run of
-       commit e6e2f43)
+       commit 4610411)
    * - dll_ctrl, about 120 flops on clk_upd in the plan, 258 after synthesis
      - 0.40 mW
      - 0.5672 mW (flow bench, routed netlist with the kit's clock gates,
@@ -685,7 +685,7 @@ source at ss is drawn in section 9.
 
 The rows below are unmet. Each binding one stands on the pending list with
 its attempts, so no release can be cut while it does. The figures come from
-the whole .ci/run of commit e6e2f43 on the extracted fine line unless named.
+the whole .ci/run of commit 4610411 on the extracted fine line unless named.
 
 .. list-table::
    :header-rows: 1
@@ -696,7 +696,7 @@ the whole .ci/run of commit e6e2f43 on the extracted fine line unless named.
      - Limit
      - Status
    * - ``slave_idle_first_edge``
-     - 1.412 fine steps at ff (1.53 at tt, 1.638 at ss), rollover bench
+     - 1.414 fine steps at ff (1.534 at tt, 1.629 at ss), rollover bench
      - ≤ 1 fine step
      - Unmet. The IN unit nodes behind the NMOS switches creep toward VDD
        while copy S idles. Idling at fine 19 and taking the worse of two idle
@@ -705,9 +705,15 @@ the whole .ci/run of commit e6e2f43 on the extracted fine line unless named.
        difference reached 107 ps. Restore PMOS devices on the IN and MID unit
        nodes gave 0.03 to 0.09 steps, but a rise-fall difference of 11.7 to
        17.8 ps, an ss code-0 delay of 423.6 ps and a rollover delay of 1.17 to
-       1.20 steps, so neither restore is kept.
+       1.20 steps, so neither restore is kept. Transmission gates on both
+       halves met the row but carried too much wiring for the ss code-0
+       delay. A transmission gate on the IN half alone, drawn and extracted,
+       gave 0.060 to 0.092 steps with every line row met, but the transistor
+       loop at tt did not lock on it, because the loop deck reads the master
+       only to about 2 ps (design notes, section 1.19), so it is not yet in
+       the product.
    * - ``supply_wander`` (stretch)
-     - 58.13 ps at ff (81.69 at tt, 109.2 at ss), supply bench over one
+     - 53.17 ps at ff (73.18 at tt, 102.8 at ss), supply bench over one
        ripple period
      - ≤ 30 ps
      - Unmet. The slave path's delay follows the supply at about −1.6 ps/mV
@@ -787,17 +793,17 @@ Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
 that everything that failed stands on the pending list, and no release is cut
 while a binding row does.
 
-In the whole .ci/run of commit e6e2f43 on 2026-12-22 (a clean clone in a
+In the whole .ci/run of commit 4610411 on 2026-12-23 (a clean clone in a
 folder whose path holds capitals and a space, with an empty HOME and the
 locked limits beside it, on eight cores), signoff/fine_line.toml gave SIGNOFF
 PASS. signoff/strobe_dll.toml gave SIGNOFF OPEN, with 32 of its 33 spec items
 passed and slave_idle_first_edge open on the pending list, both goals met at
 2.244 mW, and each of its four planted faults failed by the row it aims at.
 The stretch row supply_wander is missed and stands on the pending list. The
-run took 64.8 minutes and 309.2 CPU minutes, over the 180 CPU minutes that a
+run took 76.9 minutes and 385.0 CPU minutes, over the 180 CPU minutes that a
 two-core machine needs to finish in 90, and it stands on the pending list.
-The benches read 1.5 to 1.9 times the CPU of the two-core run of commit
-49ff24e (181.4 CPU minutes), with eight simulators sharing the host, and a
+The same decks took 309.2 CPU minutes in the run of commit e6e2f43 on a
+machine of the same kind, so the figure moves with the machine, and a
 two-core run of this version was not made (design notes, section 1.17).
 
 The release bars were run once on each configuration (``signoff run

@@ -2616,6 +2616,14 @@ the first edge after 3 µs of idle moved from 1.066 to 1.069 steps at tt and
 from 1.042 to 1.047 at ff, the row's first edge after idle at ff from 1.416
 to 1.414 steps, and the rollover delay error at tt from 0.8125 to 0.8126 ps.
 
+**Whole run of 4610411.** The whole .ci/run of commit 4610411, whose decks
+are those of e6e2f43 but for the rollover bench's KLU, ran on a clean clone
+on all eight cores of a machine of the same kind a day later. It exited 0 in
+76.9 minutes and 385.0 CPU minutes, with every figure of e6e2f43 repeated
+except the rollover bench's first edge after idle at ff (1.414 steps), and
+every bench's CPU about a quarter higher (loop 38.00 to 41.43 minutes a
+corner, line 38.37, match 73.37 over its 30 samples).
+
 1.18 Transmission-gate IN half, schematic trial
 ===============================================
 

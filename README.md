@@ -11,7 +11,7 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-The figures below come from the whole sign-off run on a clean clone: `.ci/run` of commit e6e2f43, started on 2026-12-22 at 20:49 UTC in a folder whose path holds capitals and a space, with an empty HOME and the locked limits beside the clone, on all eight cores. It exited 0 in 64.8 minutes and 309.2 CPU minutes (user and system), over the 180 CPU minutes that a two-core machine needs to finish in 90 (section 1.1). Later commits change only documents and the pending list. The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model, from the RTL or from the routed netlist. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). In that run signoff/strobe_dll.toml ended with SIGNOFF OPEN (32 of 33 spec items passed, slave_idle_first_edge open on the pending list, both goals met at 2.244 mW, all four planted faults caught), and signoff/fine_line.toml ended with SIGNOFF PASS (DRC and LVS clean, area 308 µm², the fine bench's rows met, its planted layout fault caught).
+The figures below come from the whole sign-off run on a clean clone: `.ci/run` of commit 4610411, started on 2026-12-23 at 01:58 UTC in a folder whose path holds capitals and a space, with an empty HOME and the locked limits beside the clone, on all eight cores. It exited 0 in 76.9 minutes and 385.0 CPU minutes (user and system), over the 180 CPU minutes that a two-core machine needs to finish in 90 (section 1.1). Later commits change only documents and the pending list. The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model, from the RTL or from the routed netlist. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). In that run signoff/strobe_dll.toml ended with SIGNOFF OPEN (32 of 33 spec items passed, slave_idle_first_edge open on the pending list, both goals met at 2.244 mW, all four planted faults caught), and signoff/fine_line.toml ended with SIGNOFF PASS (DRC and LVS clean, area 308 µm², the fine bench's rows met, its planted layout fault caught).
 
 | Row (specification's limit) | Bench | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The project's own rows in the same run are listed below.
 | Failed dll_ctrl tracking cases (0) | logic | RTL | 0 | | |
 | Runt pulses after a slave rollover (0) | rollover | extracted | 0 | 0 | 0 |
 | Slave delay after a rollover (≤ 1 fine step) | rollover | extracted | 0.1837 | 0.2097 | 0.1632 |
-| First slave edge after 3 µs of idle (≤ 1 fine step) | rollover | extracted | 1.534 | 1.629 | 1.416 |
+| First slave edge after 3 µs of idle (≤ 1 fine step) | rollover | extracted | 1.534 | 1.629 | 1.414 |
 | CK to CK# receiver skew (±3 ps) | ck_rx | schematic | 1.279 | 1.694 | 0.961 |
 | First rx_dqs edge after EN (±2 ps) | ck_rx | schematic | 0.339 | 0.603 | 0.089 |
 | Detector decisions right at ±5 and ±800 ps (4) | bbpd | extracted | 4 | 4 | 4 |
@@ -61,27 +61,27 @@ The project's own rows in the same run are listed below.
 
 The four planted faults of signoff/strobe_dll.toml were each caught in that run by the row they aim at, and so was the fault of signoff/fine_line.toml (a unit riser on a bus pad, failed LVS).
 
-The loop now starts four master fine steps above the lower code of the pair that it dithers in at every corner, because the lock probe, the fit, the model and the start name codes as tracking reaches them from above (design notes, section 1.16). The first slave edge after a long idle is missed at every corner, and a transmission-gate IN half that meets it stands on the schematic only, since the fine line is not redrawn for it yet (design notes, section 1.18). The supply wander (a stretch row) is missed at every corner, the copy's rise-fall difference misses its own row at two crossed corners, and the run's CPU time is over its budget. Each stands in signoff/pending with its attempts, and so do the four byte lanes and the drawn coarse line and receiver, which are not built. The jitter figure is an estimate by static phase-noise summation, and the logic figures come from the kit's stock OpenROAD flow (design notes, sections 1.11 and 1.12).
+The loop now starts four master fine steps above the lower code of the pair that it dithers in at every corner, because the lock probe, the fit, the model and the start name codes as tracking reaches them from above (design notes, section 1.16). The first slave edge after a long idle is missed at every corner. A transmission-gate IN half meets it on a drawn and extracted line (0.060 to 0.092 steps), but it is not in the product, because the transistor loop at tt did not lock on it: the loop deck's 20 ps step ceiling sets the master delay to about 2 ps by where the time grid falls, and that line's tt lock lies within 1 ps of a code (design notes, sections 1.18 and 1.19). The supply wander (a stretch row) is missed at every corner, the copy's rise-fall difference misses its own row at two crossed corners, and the run's CPU time is over its budget. Each stands in signoff/pending with its attempts, and so do the four byte lanes and the drawn coarse line and receiver, which are not built. The jitter figure is an estimate by static phase-noise summation, and the logic figures come from the kit's stock OpenROAD flow (design notes, sections 1.11 and 1.12).
 
 Release runs (`signoff run --release`) were last made on earlier commits (fine_line PASS on cb918ec, strobe_dll FAIL on fcf21db because slave_idle_first_edge was open) and have not been run on this version. No release is cut.
 
 ### 1.1 Run time
 
-The whole run must fit 90 minutes on a machine with two cores, since CI has 120 and a machine may have no more, which means 180 CPU minutes. The run of commit e6e2f43 above, on eight cores, took 64.8 minutes of wall time and 309.2 CPU minutes: the build 0.5, the unit tests 2.1, signoff/fine_line.toml 4.3 and signoff/strobe_dll.toml 57.9 minutes of wall time. The benches read 1.5 to 1.9 times the CPU that they took in the two-core run of commit 49ff24e (95.2 minutes and 181.4 CPU minutes under `taskset -c 0,1`), with eight simulators sharing the host at once. A two-core run of this version was not made, so the figure that the budget speaks of is not measured, and the item stands in signoff/pending. The table below gives each bench's own `cpu_minutes` figure in the run of e6e2f43, in CPU minutes, with the sum over corners of the two-core run of 49ff24e where it is known.
+The whole run must fit 90 minutes on a machine with two cores, since CI has 120 and a machine may have no more, which means 180 CPU minutes. The run of commit 4610411 above, on eight cores, took 76.9 minutes of wall time and 385.0 CPU minutes: the build 0.6, the unit tests 2.8, signoff/fine_line.toml 5.5 and signoff/strobe_dll.toml 68.1 minutes of wall time. Its decks are those of commit e6e2f43 (64.8 minutes and 309.2 CPU minutes on the same kind of machine the day before) but for KLU in the rollover bench, and every bench read about a quarter more CPU, so the figure moves with the machine it runs on. One line deck run alone and as eight copies at once on an idle machine took 1.16 times longer as eight, so eight simulators sharing the machine explain only part of it (design notes, section 1.17). A two-core run of this version was not made, and the item stands in signoff/pending. The table below gives each bench's own `cpu_minutes` figure in the run of 4610411, in CPU minutes, with the sum over corners in the run of e6e2f43.
 
-| Bench | tt | ss | ff | Sum | Sum, 49ff24e on two cores |
+| Bench | tt | ss | ff | Sum | Sum, e6e2f43 |
 |---|---|---|---|---|---|
-| loop | 33.90 | 32.33 | 34.63 | 100.86 | 61.5 |
-| match, 30 samples at tt | 1.45 to 2.81 a sample | | | 55.06 | 36.8 |
-| line | 9.31 | 9.88 | 8.79 | 27.98 | 17.1 |
-| model | 6.34 | 6.78 | 6.00 | 19.12 | |
-| jitter | 4.18 | 3.36 | 4.98 | 12.52 | |
-| bbpd | 3.77 | 3.86 | 3.90 | 11.52 | |
-| supply | 3.46 | 3.16 | 3.44 | 10.06 | |
-| flow (no corner) | | | | 9.83 | |
-| rollover | 2.92 | 2.34 | 2.81 | 8.08 | |
-| logic (no corner) | | | | 0.13 | |
-| faults, four | | | | 36.30 | 18.6 |
+| loop | 39.31 | 38.00 | 41.43 | 118.74 | 100.86 |
+| match, 30 samples at tt | 2.02 to 3.81 a sample | | | 73.37 | 55.06 |
+| line | 12.65 | 13.71 | 12.01 | 38.37 | 27.98 |
+| model | 8.12 | 8.57 | 7.55 | 24.23 | 19.12 |
+| jitter | 5.01 | 4.18 | 6.30 | 15.49 | 12.52 |
+| bbpd | 5.13 | 5.15 | 5.20 | 15.48 | 11.52 |
+| supply | 4.79 | 4.51 | 4.70 | 14.00 | 10.06 |
+| flow (no corner) | | | | 12.41 | 9.83 |
+| rollover | 3.22 | 2.69 | 2.21 | 8.13 | 8.08 |
+| logic (no corner) | | | | 0.15 | 0.13 |
+| faults, four | | | | 41.42 | 36.30 |
 
 ![Drawn fine line](doc/plots/fine_line_layout.png)
 

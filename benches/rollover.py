@@ -49,7 +49,6 @@ IDLE_OPEN    = GATE_CLOSE + IDLE_NS
 IDLE_BURST   = IDLE_OPEN + 2.0
 IDLE_STOP    = IDLE_BURST + CYCLES * PERIOD_NS + 2.0
 PACE_PS      = 25.0
-
 OPTIONS      = "method=trap klu"
 OPPOSITE     = {"rise": "fall", "fall": "rise"}
 

@@ -802,8 +802,9 @@ passed and slave_idle_first_edge open on the pending list, both goals met at
 The stretch row supply_wander is missed and stands on the pending list. The
 run took 76.9 minutes and 385.0 CPU minutes, over the 180 CPU minutes that a
 two-core machine needs to finish in 90, and it stands on the pending list.
-The same decks took 309.2 CPU minutes in the run of commit e6e2f43 on a
-machine of the same kind, so the figure moves with the machine, and a
+The same decks took 309.2 CPU minutes in the run of commit e6e2f43 on the
+same machine five hours earlier, so the figure moves with the machine's
+speed, and a
 two-core run of this version was not made (design notes, section 1.17).
 
 The release bars were run once on each configuration (``signoff run

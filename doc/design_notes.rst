@@ -2597,15 +2597,17 @@ budget stands in signoff/pending as unmet on the only measurement.
 
 **Load against machine.** One line deck of that run (trim 00 at tt, 10299
 time points) was run again by hand on the same machine, once alone and then
-as eight and four copies at once on the otherwise idle eight cores. Alone it
-took 156.2 CPU seconds, and as eight copies 174.3 to 187.6 seconds each (1.16
-times on average). In the whole run the same deck took 189 seconds of wall
-time beside the other benches. Eight simulators at once therefore account for
-about a sixth of the rise, and the rest is the machine itself: the profile
-above read 119 seconds for this deck under a load of 3 to 8 on the machine
-of that session, against 156 seconds alone here. The CPU figure of a whole
-run thus depends on the machine it lands on by a third or more, and the
-two-core run of 49ff24e was made on a faster one.
+as eight, four and two copies at once on the otherwise idle eight cores. Alone
+it took 156.2 CPU seconds, as eight copies 174.3 to 187.6 seconds each, as
+four 162.9 to 170.1 and as two 180.9 and 181.7. In the whole run the same
+deck took 189 seconds of wall time beside the other benches. Two copies read
+as slow as eight, so the number of simulators at once does not set the
+figure, and the machine's own speed moved by about a sixth within the same
+half hour. The profile above read 119 seconds for this deck under a load of
+3 to 8 on the machine of that session, against 156 seconds alone here. The
+CPU figure of a whole run therefore moves with the machine and the time it
+runs by a third or more, and the two-core run of 49ff24e was made on a
+faster one.
 
 **KLU in the rollover bench.** The rollover and idle decks now use KLU, as the
 other transient decks do. Side by side with the unchanged commit (runs
@@ -2618,7 +2620,7 @@ to 1.414 steps, and the rollover delay error at tt from 0.8125 to 0.8126 ps.
 
 **Whole run of 4610411.** The whole .ci/run of commit 4610411, whose decks
 are those of e6e2f43 but for the rollover bench's KLU, ran on a clean clone
-on all eight cores of a machine of the same kind a day later. It exited 0 in
+on all eight cores of the same machine five hours later. It exited 0 in
 76.9 minutes and 385.0 CPU minutes, with every figure of e6e2f43 repeated
 except the rollover bench's first edge after idle at ff (1.414 steps), and
 every bench's CPU about a quarter higher (loop 38.00 to 41.43 minutes a
@@ -3137,8 +3139,8 @@ to 49 and on to 50, so two moves in one direction restarted the lock count and
 the run ended before eight quiet update cycles. The skew of MO against CK#,
 read from the deck's own waveforms, was 1.40 to 1.55 ps at code 49 between
 read bursts and −0.25 to 0.41 ps during and after them, with the decision
-flipping between those values, against −7.0 to −8.8 ps at code 48 and 8.0 to
-9.8 ps at code 50. The lock target of this line at tt thus lies within about
+flipping between those values, against −7.0 to −8.8 ps at code 48 and about 8
+to 10 ps at code 50. The lock target of this line at tt thus lies within about
 1 ps of code 49, and something moved the master by 1.6 ps while the strobe was
 active. The deck's supplies are ideal and the copies share no bias, and every
 time step of the deck sits at its 20 ps ceiling, MO and CK# edges included
@@ -3146,7 +3148,7 @@ time step of the deck sits at its 20 ps ceiling, MO and CK# edges included
 sources add their corners). The master-path deck of the fit at tt was
 therefore run again by hand with one more source, a pulse train with 100 ps
 edges every 938.1 ps into a 1 kΩ resistor and nothing else, and its 73 master
-delays moved by −1.15 to +2.23 ps (0.92 ps rms) against the same deck without
+delays moved by −1.15 to +2.23 ps (a standard deviation of 0.92 ps) against the same deck without
 it (runs gridtest_base and gridtest_dummy, by hand).
 The shift is therefore numerical: with steps at the ceiling, the place of the
 time grid against the edges sets the master delay to about ±2 ps, and the

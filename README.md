@@ -67,7 +67,7 @@ Release runs (`signoff run --release`) were last made on earlier commits (fine_l
 
 ### 1.1 Run time
 
-The whole run must fit 90 minutes on a machine with two cores, since CI has 120 and a machine may have no more, which means 180 CPU minutes. The run of commit 4610411 above, on eight cores, took 76.9 minutes of wall time and 385.0 CPU minutes: the build 0.6, the unit tests 2.8, signoff/fine_line.toml 5.5 and signoff/strobe_dll.toml 68.1 minutes of wall time. Its decks are those of commit e6e2f43 (64.8 minutes and 309.2 CPU minutes on the same kind of machine the day before) but for KLU in the rollover bench, and every bench read about a quarter more CPU, so the figure moves with the machine it runs on. One line deck run alone and as eight copies at once on an idle machine took 1.16 times longer as eight, so eight simulators sharing the machine explain only part of it (design notes, section 1.17). A two-core run of this version was not made, and the item stands in signoff/pending. The table below gives each bench's own `cpu_minutes` figure in the run of 4610411, in CPU minutes, with the sum over corners in the run of e6e2f43.
+The whole run must fit 90 minutes on a machine with two cores, since CI has 120 and a machine may have no more, which means 180 CPU minutes. The run of commit 4610411 above, on eight cores, took 76.9 minutes of wall time and 385.0 CPU minutes: the build 0.6, the unit tests 2.8, signoff/fine_line.toml 5.5 and signoff/strobe_dll.toml 68.1 minutes of wall time. Its decks are those of commit e6e2f43 (64.8 minutes and 309.2 CPU minutes on the same machine five hours earlier) but for KLU in the rollover bench, and every bench read about a quarter more CPU, so the figure moves with the machine's speed at the time. One line deck took 1.16 times as long as two or as eight copies at once as it did alone, so the number of simulators sharing the machine does not set it (design notes, section 1.17). A two-core run of this version was not made, and the item stands in signoff/pending. The table below gives each bench's own `cpu_minutes` figure in the run of 4610411, in CPU minutes, with the sum over corners in the run of e6e2f43.
 
 | Bench | tt | ss | ff | Sum | Sum, e6e2f43 |
 |---|---|---|---|---|---|

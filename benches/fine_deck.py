@@ -31,9 +31,10 @@ def hierarchy(corner):
 def coarse_stages(node_in, node_out):
     """Entry bus and the two lowest stages of the coarse line, from kit cells.
 
-    Codes 0 and 1 pass the same gates as in the coarse line. The idle
-    entries stay on the bus with their SEL lines low, and the top stage's
-    return pin is tied high, as the idle stages above it hold it in the line.
+    Codes 0 and 1 pass the same gates as in the coarse line, stage 0 ending
+    in its inverter. The idle entries stay on the bus with their SEL lines
+    low, and the top stage's return pin is tied high, as the idle stages
+    above it hold it in the line.
     """
     lines = ["* entry gates, pin A on the bus"]
     for entry in range(COARSE_CODES):
@@ -43,7 +44,10 @@ def coarse_stages(node_in, node_out):
         back = f"r{stage + 1}" if stage + 1 < STAGES else "VDD"
         out = node_out if stage == 0 else f"r{stage}"
         lines.append(f"XA{stage} a{stage} {back} e{stage} VDD VSS sg13g2_nand2_2")
-        lines.append(f"XB{stage} {out} a{stage} VDD VDD VSS sg13g2_nand2_2")
+        if stage == 0:
+            lines.append(f"XB0 {out} a0 VDD VSS sg13g2_inv_4")
+        else:
+            lines.append(f"XB{stage} {out} a{stage} VDD VDD VSS sg13g2_nand2_2")
     lines.append("* wire, as estimated in the coarse line")
     lines.append(f"Cbus_low {node_in} VSS {{6f*wire}}")
     lines.append(f"Cbus_high {node_in} VSS {{6f*wire}}")

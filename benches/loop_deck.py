@@ -316,10 +316,13 @@ def control(schedule, max_step_ps=10):
     ])
 
 
-# Loop deck options and step ceiling, which the master-path fit shares. A
-# 20 ps ceiling still gives 94 steps a CK cycle at 533 MHz.
+# Loop deck options and step ceiling, which the master-path fit shares. On
+# the master-path deck at tt (design notes, section 1.20) a pulse source into
+# a bare resistor moved the nine delays by 0.78 ps rms at a 20 ps ceiling,
+# 0.20 at 15 and 0.04 at 10, for 1.0, 1.2 and 1.6 times the CPU; a bang-bang
+# loop whose lock lies a picosecond from a code needs the 15.
 OPTIONS = "method=trap xtrtol=7 reltol=2e-3 klu"
-MAX_STEP_PS = 20
+MAX_STEP_PS = 15
 
 
 def deck(corner, code, schedule, options=OPTIONS, max_step_ps=10, override_steps=(), start=None):

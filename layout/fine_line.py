@@ -40,12 +40,14 @@ ACTIV_SPACE   = 210    # Act.b
 POLY_TO_ACTIV = 70     # Gat.d
 POLY_ENDCAP   = 180    # Gat.c
 VIA_SIZE      = 190    # V1.a, V2.a
+METAL1_SPACE  = 180    # M1.b
 METAL2_SPACE  = 210    # M2.b
 ENDCAP        = 50     # M1.c1, V1.c1, M2.c1
 NWELL_OVER_P  = 310    # NW.c
 NWELL_OVER_NT = 240    # NW.e
 PSD_OVER_TAP  = 30     # pSD.c1
 PSD_OVER_GATE = 300    # pSD.i
+PSD_OVER_P    = 180    # pSD.c
 
 # Activ is a square of this side at every contact, so the narrow unit
 # channels get dog-bones whose contacted part stays one Gat.d step off the
@@ -57,39 +59,53 @@ PAD = CONT_SIZE + 2 * CONT_IN_ACTIV
 # ----------------------------------------------------------------------------
 
 UNITS      = 20
-UNIT_PITCH = 1650
+UNIT_PITCH = 2260
 
 # Gates from the tie row outward as (net, length, width); the bus pad comes
 # last. These are XTB, XTA, XC and XS of a unit in spice/fine_line.spice.
-IN_HALF  = [("TRIM1", 360, 205), ("TRIM0", 210, 205), ("VDD", 280, 205),
+IN_HALF  = [("TRIM1", 360, 300), ("TRIM0", 210, 300), ("VDD", 450, 300),
             ("FINE", 130, 150)]
-MID_HALF = [("TRIM1", 200, 150), ("TRIM0", 130, 150), ("VDD", 130, 150),
+MID_HALF = [("TRIM1", 200, 150), ("TRIM0", 130, 150), ("VDD", 280, 150),
             ("FINE", 130, 150)]
 
-# The FINE line and the gate contacts stand 0.3 and 0.1 um further from the
-# unit node riser than the rules need, because every fF on a unit node adds
-# to the fine step (0.87 fF per node at the rule spacings, 0.51 fF here).
-FINE_X      = -300     # FINE line, left edge
 STRIP_X     = 300      # strip Activ, left edge
-GATE_CONT_X = 900      # contact of a bused gate, left edge
+GATE_CONT_X = -100     # contact of a bused gate, left edge
 TIE_LOW, TIE_HIGH = -PAD // 2, PAD // 2
 
-# Across the MID half the FINE line drops to Metal2 and the gate buses rise
-# to Metal3, because the Metal1 FINE line beside the riser loaded a MID unit
-# node whose own capacitor is already at the minimum. The Metal2 landing
-# pads of the MID gate vias are tall, so that they meet M2.d and still keep
-# M2.b from the next unit's FINE line.
-FINE_WIDE      = 210              # Metal1 under a FINE via
-MID_LANDING_X  = (715, 1120)      # left and right edge in the unit
+# The bused gates take their contacts left of the strip, so that FINE, its
+# complement and the PMOS column share the right side and no line crosses
+# the strip. FINE stays 0.5 um from the riser, as on the NMOS-switched unit.
+FINE_PAD_X  = 960      # FINE poly pads, left edge, clear of the bused gates' end caps
+FINE_X      = FINE_PAD_X + CONT_IN_POLY
+FINE_WIDE   = 210      # Metal1 under a FINE via
+COLUMN_X    = 1330     # PMOS column and XFN, Activ left edge
+COLUMN_CH   = COLUMN_X + PAD - 150
+COMP_X      = 1790     # complement line (Metal1), left edge
+
+# Metal2 landing pads of the MID gate vias, about the via centre
+MID_LANDING    = (-265, 140)
 MID_LANDING_H  = 360
-STRAP_LANDING  = 500              # Metal2 under the MID buses' Via2 at a strap
+STRAP_LANDING  = 500
+
+# Rows of the PMOS column (IN side) and of XFN (MID side), nm from the tie row.
+# XPI sits level with XSI, so the node link is one straight Metal1 jog.
+XFP_ROWS   = (810, 1180, 1380)         # drain pad, gate, source pad (bottoms)
+TAP_ROW    = 2040
+WELL_Y     = (490, 3880)
+TAP_WIDTH  = 410                        # Act.d at 0.3 um tall
+WELL_X     = (COLUMN_X - NWELL_OVER_P, COLUMN_X + TAP_WIDTH + NWELL_OVER_NT)
+XFN_ROWS   = (-660, -860, -1230)       # source pad, gate, drain pad (bottoms)
+
+# The XSI pad stands 0.8 um below the node link, because at M1.b from it the
+# pad's Metal1 put 0.2 fF on every IN unit node.
+FINE_IN_PAD = 1700
 
 # ----------------------------------------------------------------------------
 # Straps joining the two halves' buses, right of the units
 # ----------------------------------------------------------------------------
 
 STRAP_WIDTH = 300
-ARRAY_END   = (UNITS - 1) * UNIT_PITCH + GATE_CONT_X + CONT_SIZE + 75
+ARRAY_END   = (UNITS - 1) * UNIT_PITCH + 2095
 STRAP_X     = {net: ARRAY_END + 265 + 600 * index
                for index, net in enumerate(("VSS", "TRIM1", "TRIM0", "VDD"))}
 
@@ -98,7 +114,7 @@ STRAP_X     = {net: ARRAY_END + 265 + 600 * index
 # ----------------------------------------------------------------------------
 
 # (fingers, finger width) of XN1, XP1, XN2 and XP2
-INVERTERS    = [((2, 670), (2, 2500)), ((4, 975), (8, 1500))]
+INVERTERS    = [((2, 975), (2, 2000)), ((4, 975), (8, 1500))]
 INVERTER_X   = [STRAP_X["VDD"] + 1200, STRAP_X["VDD"] + 3000]
 GATE_LENGTH  = 130
 FINGER_PITCH = GATE_LENGTH + 2 * CONT_TO_GATE + CONT_SIZE
@@ -169,6 +185,9 @@ def half_rows(gates, sign):
 IN_PADS, IN_ROWS   = half_rows(IN_HALF, 1)
 MID_PADS, MID_ROWS = half_rows(MID_HALF, -1)
 
+TIE_LEFT    = -300
+TIE_VIA_X   = 550
+
 
 def gate_centre(rows, net):
     return next((low + high) // 2 for name, _, _, low, high in rows if name == net)
@@ -193,23 +212,20 @@ def draw_half(drawing, x, pads, rows, stacked=False):
     for net, _, width, low, high in rows:
         centre = (low + high) // 2
         if net == "FINE":
-            fine = x + FINE_X
-            drawing.rect(GATPOLY, fine - CONT_IN_POLY, centre - PAD // 2,
-                         fine + CONT_SIZE + CONT_IN_POLY, centre + PAD // 2)
-            drawing.rect(GATPOLY, fine, low, left + width + POLY_ENDCAP, high)
-            drawing.cont(fine, centre - CONT_SIZE // 2)
+            drawing.rect(GATPOLY, left - POLY_ENDCAP, low, x + FINE_PAD_X + GATE_LENGTH, high)
             continue
         pad_left = x + GATE_CONT_X - CONT_IN_POLY
         tall = max(high - low, PAD)
-        drawing.rect(GATPOLY, left - POLY_ENDCAP, low, pad_left, high)
+        drawing.rect(GATPOLY, pad_left, low, left + width + POLY_ENDCAP, high)
         drawing.rect(GATPOLY, pad_left, centre - tall // 2, pad_left + PAD, centre + tall // 2)
         drawing.cont(x + GATE_CONT_X, centre - CONT_SIZE // 2)
-        drawing.rect(METAL1, pad_left - 5, centre - 155, pad_left + PAD + 5, centre + 155)
+        via_x = x + GATE_CONT_X + CONT_SIZE // 2
+        drawing.rect(METAL1, via_x - 110, centre - 205, via_x + 110, centre + 205)
         if stacked:
-            drawing.rect(METAL2, x + MID_LANDING_X[0], centre - MID_LANDING_H // 2,
-                         x + MID_LANDING_X[1], centre + MID_LANDING_H // 2)
-            drawing.via2(x + GATE_CONT_X + CONT_SIZE // 2, centre)
-        drawing.via(x + GATE_CONT_X + CONT_SIZE // 2, centre)
+            drawing.rect(METAL2, via_x + MID_LANDING[0], centre - MID_LANDING_H // 2,
+                         via_x + MID_LANDING[1], centre + MID_LANDING_H // 2)
+            drawing.via2(via_x, centre)
+        drawing.via(via_x, centre)
 
     # unit node riser over the inner pads
     inner = sorted(pads[:-1])
@@ -221,43 +237,137 @@ def draw_half(drawing, x, pads, rows, stacked=False):
     drawing.via(cont_x + CONT_SIZE // 2, pads[-1])
 
 
-def draw_units(drawing):
-    fine_low = gate_centre(MID_ROWS, "FINE") - CONT_SIZE // 2 - ENDCAP
-    fine_high = gate_centre(IN_ROWS, "FINE") + CONT_SIZE // 2 + ENDCAP
+def column_device(drawing, x, source, drain):
+    """One W = 0.15 um device of the right column; pads by bottom edge."""
+    left = x + COLUMN_X
+    for bottom in (source, drain):
+        drawing.rect(ACTIV, left, bottom, left + PAD, bottom + PAD)
+        drawing.cont(left + CONT_IN_ACTIV, bottom + CONT_IN_ACTIV)
+    low, high = sorted((source, drain))
+    drawing.rect(ACTIV, x + COLUMN_CH, low + PAD, left + PAD, high)
 
-    # FINE vias clear of the MID and VSS Metal2 buses
+
+def fine_gate(drawing, x, low, pad_low):
+    """Column gate on FINE, contacted on a pad under the FINE line."""
+    drawing.rect(GATPOLY, x + FINE_PAD_X, low, x + COLUMN_X + PAD + POLY_ENDCAP,
+                 low + GATE_LENGTH)
+    drawing.rect(GATPOLY, x + FINE_PAD_X, pad_low, x + FINE_PAD_X + PAD, pad_low + PAD)
+    drawing.cont(x + FINE_X, pad_low + CONT_IN_POLY)
+
+
+def draw_column(drawing, x):
+    link_y = IN_PADS[-2]
+    in_y = IN_PADS[-1]
+    _, _, _, switch_low, switch_high = IN_ROWS[-1]
+    switch_centre = (switch_low + switch_high) // 2
+    contact_x = x + COLUMN_X + CONT_IN_ACTIV
+    comp_x = x + COMP_X
+
+    # XPI, level with XSI: source on the unit node, drain under the IN bus
+    column_device(drawing, x, link_y - PAD // 2, in_y - PAD // 2)
+    drawing.rect(GATPOLY, x + COLUMN_CH - POLY_ENDCAP, switch_low, comp_x + CONT_SIZE + 70,
+                 switch_high)
+    drawing.rect(GATPOLY, comp_x - 70, switch_centre - PAD // 2, comp_x + CONT_SIZE + 70,
+                 switch_centre + PAD // 2)
+    drawing.cont(comp_x, switch_centre - CONT_SIZE // 2)
+
+    # node link from the riser to the XPI source
+    drawing.rect(METAL1, x + STRIP_X + CONT_IN_ACTIV, link_y - CONT_SIZE // 2,
+                 contact_x + CONT_SIZE + ENDCAP, link_y + CONT_SIZE // 2)
+
+    # XPI drain up to the IN bus
+    drawing.rect(METAL1, contact_x - 25, in_y - 215, contact_x + CONT_SIZE + 25, in_y + 215)
+    drawing.via(contact_x + CONT_SIZE // 2, in_y)
+
+    # XFP, complement pull-up
+    drain, gate, source = XFP_ROWS
+    column_device(drawing, x, source, drain)
+    fine_gate(drawing, x, gate, gate + GATE_LENGTH // 2 - PAD // 2)
+    drawing.rect(METAL1, contact_x, drain + CONT_IN_ACTIV - ENDCAP, comp_x + CONT_SIZE,
+                 drain + PAD - CONT_IN_ACTIV + ENDCAP)
+
+    # well tap, XFP source and their via to the VDD bus
+    vdd_y = gate_centre(IN_ROWS, "VDD")
+    drawing.rect(ACTIV, x + COLUMN_X, TAP_ROW, x + COLUMN_X + TAP_WIDTH, TAP_ROW + PAD)
+    drawing.cont(contact_x, TAP_ROW + CONT_IN_ACTIV)
+    drawing.rect(METAL1, contact_x, source + CONT_IN_ACTIV - ENDCAP, contact_x + CONT_SIZE,
+                 vdd_y)
+    drawing.rect(METAL1, contact_x - 25, vdd_y - 145, contact_x + CONT_SIZE + 25, vdd_y + 145)
+    drawing.via(contact_x + CONT_SIZE // 2, vdd_y)
+
+    # well and implant
+    drawing.rect(NWELL, x + WELL_X[0], WELL_Y[0], x + WELL_X[1], WELL_Y[1])
+    for low, high in ((drain, source + PAD), (link_y - PAD // 2, in_y + PAD // 2)):
+        drawing.rect(PSD, x + COLUMN_X - PSD_OVER_GATE, low - PSD_OVER_P,
+                     x + COLUMN_X + PAD + PSD_OVER_GATE, high + PSD_OVER_P)
+
+    # XFN, complement pull-down, source on the tie row
+    source, gate, drain = XFN_ROWS
+    column_device(drawing, x, source, drain)
+    fine_gate(drawing, x, gate, gate + GATE_LENGTH // 2 - PAD // 2)
+    drawing.cont(contact_x, -CONT_SIZE // 2)
+    drawing.rect(METAL1, contact_x, source + CONT_IN_ACTIV - ENDCAP, contact_x + CONT_SIZE,
+                 CONT_SIZE // 2 + ENDCAP)
+    drawing.rect(METAL1, contact_x, drain + CONT_IN_ACTIV - ENDCAP, comp_x + CONT_SIZE,
+                 drain + PAD - CONT_IN_ACTIV + ENDCAP)
+
+    # complement line from the XFN drain to the XPI gate
+    drawing.rect(METAL1, comp_x, drain + CONT_IN_ACTIV - ENDCAP, comp_x + CONT_SIZE,
+                 switch_centre + CONT_SIZE // 2 + ENDCAP)
+
+
+def draw_fine_line(drawing, x, index):
+    """FINE from the XSI pad down past both complement gates to XSM."""
+    fine = x + FINE_X
+    centre = fine + CONT_SIZE // 2
+    wide = (centre - FINE_WIDE // 2, centre + FINE_WIDE // 2)
     reach = VIA_SIZE // 2 + ENDCAP
+
+    # XSI gate runs down beside the strip to a pad below the node link
+    in_pad = FINE_IN_PAD
+    drawing.rect(GATPOLY, x + FINE_PAD_X, in_pad, x + FINE_PAD_X + GATE_LENGTH,
+                 IN_ROWS[-1][4])
+    drawing.rect(GATPOLY, x + FINE_PAD_X, in_pad, x + FINE_PAD_X + PAD, in_pad + PAD)
+    drawing.cont(fine, in_pad + CONT_IN_POLY)
+    top = in_pad + CONT_IN_POLY + CONT_SIZE + ENDCAP
+
+    # Metal1 down to the XFN gate, Metal2 across the MID half
+    xfn_gate = XFN_ROWS[1] + GATE_LENGTH // 2
+    drawing.rect(METAL1, fine, xfn_gate - CONT_SIZE // 2 - ENDCAP, fine + CONT_SIZE, top)
+    drawing.rect(METAL1, wide[0], xfn_gate - 145, wide[1], xfn_gate + 145)
     via_low = MID_PADS[-1] + 100 + METAL2_SPACE + reach
-    via_high = -100 - METAL2_SPACE - reach
+    drawing.via(centre, xfn_gate)
+    drawing.via(centre, via_low)
+    drawing.rect(METAL2, centre - 100, via_low - reach, centre + 100, xfn_gate + reach)
+
+    # XSM gate pad, level with its row
+    mid_centre = gate_centre(MID_ROWS, "FINE")
+    drawing.rect(GATPOLY, x + FINE_PAD_X, mid_centre - PAD // 2, x + FINE_PAD_X + PAD,
+                 mid_centre + PAD // 2)
+    drawing.cont(fine, mid_centre - CONT_SIZE // 2)
+    drawing.rect(METAL1, wide[0], mid_centre - CONT_SIZE // 2 - ENDCAP - 25, wide[1],
+                 via_low + reach)
+    drawing.pin(METAL1_PIN, f"FINE{index}", fine, top - 300, fine + CONT_SIZE, top)
+
+
+def draw_units(drawing):
     for index in range(UNITS):
         x = index * UNIT_PITCH
         draw_half(drawing, x, IN_PADS, IN_ROWS)
         draw_half(drawing, x, MID_PADS, MID_ROWS, stacked=True)
-
-        # FINE joins the two switch gates. It stops short of the IN bus,
-        # because twenty crossings added 2.6 fF to IN, and runs in Metal2
-        # between its two vias.
-        fine = x + FINE_X
-        fine_centre = fine + CONT_SIZE // 2
-        wide = (fine_centre - FINE_WIDE // 2, fine_centre + FINE_WIDE // 2)
-        drawing.rect(METAL1, wide[0], fine_low, wide[1], via_low + reach)
-        drawing.rect(METAL1, wide[0], via_high - reach, wide[1], via_high + reach)
-        drawing.rect(METAL1, fine, via_high, fine + CONT_SIZE, fine_high)
-        for yc in (via_low, via_high):
-            drawing.via(fine_centre, yc)
-        drawing.rect(METAL2, fine_centre - 100, via_low - reach, fine_centre + 100, via_high + reach)
-        drawing.pin(METAL1_PIN, f"FINE{index}", fine, fine_high - 300, fine + CONT_SIZE, fine_high)
+        draw_column(drawing, x)
+        draw_fine_line(drawing, x, index)
 
         # substrate tie contacts and their via to VSS
-        drawing.cont(x + 400, -CONT_SIZE // 2)
-        drawing.cont(x + GATE_CONT_X - 20, -CONT_SIZE // 2)
-        drawing.rect(METAL1, x + 345, -145, x + GATE_CONT_X + 200, 145)
-        drawing.via(x + 620, 0)
+        drawing.cont(x + 300, -CONT_SIZE // 2)
+        drawing.cont(x + 640, -CONT_SIZE // 2)
+        drawing.rect(METAL1, x + 250, -145, x + 850, 145)
+        drawing.via(x + TIE_VIA_X, 0)
 
     # substrate tie row
-    right = (UNITS - 1) * UNIT_PITCH + GATE_CONT_X + 300
-    drawing.rect(ACTIV, FINE_X - 200, TIE_LOW, right, TIE_HIGH)
-    drawing.rect(PSD, FINE_X - 200 - PSD_OVER_TAP, TIE_LOW - PSD_OVER_TAP,
+    right = (UNITS - 1) * UNIT_PITCH + COLUMN_X + PAD + 120
+    drawing.rect(ACTIV, TIE_LEFT, TIE_LOW, right, TIE_HIGH)
+    drawing.rect(PSD, TIE_LEFT - PSD_OVER_TAP, TIE_LOW - PSD_OVER_TAP,
                  right + PSD_OVER_TAP, TIE_HIGH + PSD_OVER_TAP)
 
 
@@ -293,7 +403,7 @@ def draw_buses(drawing):
 
     # VSS: tie row vias to the strap, strap down to the inverters' rail
     strap_centre = STRAP_X["VSS"] + STRAP_WIDTH // 2
-    bus(drawing, 620, strap_centre, 0)
+    bus(drawing, TIE_VIA_X, strap_centre, 0)
     drawing.via(strap_centre, 0)
     drawing.rect(METAL1, STRAP_X["VSS"], N_TAP[0], STRAP_X["VSS"] + STRAP_WIDTH, reach + 5)
 

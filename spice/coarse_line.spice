@@ -32,9 +32,12 @@ XE15  e15   IN     SEL15  VDD VSS sg13g2_nand2_1    $ as XE0
 * Stages
 * ----------------------------------------------------------------------------
 * The return path takes pin A of both NAND2s of a stage. Pin B of XA carries
-* the entry edge once per pass, and pin B of XB is tied high.
+* the entry edge once per pass, and pin B of XB is tied high. XB0, which
+* drives the fine line, is an inverter in place of that NAND2, because the
+* fine line's IN units load both IN edges and the NAND2's NMOS stack made
+* the falling one dear.
 XA0   a0    r1     e0     VDD VSS sg13g2_nand2_2    $ FO1 on pin A, 110 ps step at ss against 132 ps for nand2_1 (cell_fit_ss.csv)
-XB0   OUT   a0     VDD    VDD VSS sg13g2_nand2_2    $ as XA0, drives fine_line IN
+XB0   OUT   a0     VDD VSS        sg13g2_inv_4      $ one NMOS on the falling edge into fine_line IN, so the transmission-gate units cost both IN edges alike
 XA1   a1    r2     e1     VDD VSS sg13g2_nand2_2    $ as XA0
 XB1   r1    a1     VDD    VDD VSS sg13g2_nand2_2    $ as XA0
 XA2   a2    r3     e2     VDD VSS sg13g2_nand2_2    $ as XA0

@@ -58,11 +58,11 @@ def test_stages_chain_to_the_tap():
     assert "XE0 e0 bus SEL0 VDD VSS sg13g2_nand2_1" in text
     assert "XE15 e15 bus SEL15 VDD VSS sg13g2_nand2_1" in text
     assert "XA0 a0 r1 e0 VDD VSS sg13g2_nand2_2" in text
-    assert "XB0 tap a0 VDD VDD VSS sg13g2_nand2_2" in text
+    assert "XB0 tap a0 VDD VSS sg13g2_inv_4" in text
     assert "XB1 r1 a1 VDD VDD VSS sg13g2_nand2_2" in text
     assert "XA2 a2 VDD e2 VDD VSS sg13g2_nand2_2" in text
     assert "XA1 a1 r2 e1 VDD VSS sg13g2_nand2_2" in text
-    assert text.count("sg13g2_nand2_2") == 6
+    assert text.count("sg13g2_nand2_2") == 5
 
 
 def test_fine_instance_port_order():

@@ -44,6 +44,12 @@ CONTROL_WINDOW = (3.0, 4.0)
 TRACK_START = 4.0
 
 EDGE_PS = 100.0          # source edges
+
+# Every source corner lies on the corners of the CK sources, whose first
+# edge starts at CK_DELAY_PS. A strobe corner elsewhere is a breakpoint that
+# cuts the step near the CK edges, which moved the master delay by up to a
+# picosecond while the strobe was reading (design notes, section 1.20).
+CK_DELAY_PS = 500.0
 LOGIC_EDGE_PS = 50.0     # dll_ctrl output edges
 CLOCK_TO_OUT_PS = 200.0  # dll_ctrl clock-to-output
 
@@ -66,9 +72,31 @@ class Schedule:
         return self.update_cycles * self.update_ps
 
     @property
+    def ck_period_written_ps(self):
+        """CK period as the CK sources write it, to 0.1 ps."""
+        return round(self.period_ps, 1)
+
+    @property
+    def ck_high_written_ps(self):
+        """Flat top of a CK source pulse as written, to 0.1 ps."""
+        return round(self.period_ps / 2 - EDGE_PS, 1)
+
+    def ck_edge_ps(self, index):
+        """Start of CK source edge index, rising at even index, falling at odd, as ngspice places it."""
+        return (CK_DELAY_PS + (index // 2) * self.ck_period_written_ps
+                + (index % 2) * (EDGE_PS + self.ck_high_written_ps))
+
+    def update_edge_index(self, cycle):
+        """CK source edge index of the rising edge that starts update cycle cycle."""
+        index = 16 * cycle
+        if abs(index - round(index)) > 1e-9:
+            raise ValueError(f"update cycle {cycle} does not start on a CK edge")
+        return int(round(index))
+
+    @property
     def reads_start_ps(self):
-        """First strobe edge of a burst that starts at update cycle cycle."""
-        return None if self.reads_from is None else self.reads_from * self.update_ps + 0.25 * self.period_ps
+        """First strobe edge of the unbroken read, on the CK edge that starts its update cycle."""
+        return None if self.reads_from is None else self.ck_edge_ps(self.update_edge_index(self.reads_from))
 
     @property
     def reads_edges(self):
@@ -171,31 +199,32 @@ def strobe_sources(vdd, schedule):
     The strobe idles at the termination level between reads, so rx_dqs sees
     no valid input unless dqs_en gates it.
     """
-    period = schedule.period_ps
+    edge_at = schedule.ck_edge_ps
     high, low, idle = 0.9, 0.3, 0.6
     positive, negative = [(0.0, idle)], [(0.0, idle)]
     gate, hold = [], []
-    bursts = [(cycle * schedule.update_ps + 0.25 * period, schedule.burst_length) for cycle in schedule.bursts]
+    bursts = [(schedule.update_edge_index(cycle), schedule.burst_length) for cycle in schedule.bursts]
     if schedule.reads_from is not None:
-        bursts.append((schedule.reads_start_ps, schedule.reads_edges))
-    for start, length in bursts:
-        # Preamble, burst, postamble
-        preamble = start - period
+        bursts.append((schedule.update_edge_index(schedule.reads_from), schedule.reads_edges))
+    for first, length in bursts:
+        # Preamble a CK period before the first edge, burst, postamble; every
+        # corner on a CK source corner
+        preamble = edge_at(first - 2)
         positive += [(preamble, idle), (preamble + EDGE_PS, low)]
         negative += [(preamble, idle), (preamble + EDGE_PS, high)]
         level = low
         for edge in range(length):
-            time = start + edge * period / 2
+            time = edge_at(first + edge)
             level_next = high if level == low else low
             positive += [(time, level), (time + EDGE_PS, level_next)]
             negative += [(time, high + low - level), (time + EDGE_PS, high + low - level_next)]
             level = level_next
-        end = start + length * period / 2 + period / 2
+        end = edge_at(first + length + 1)
         if end + EDGE_PS < schedule.stop_ps:
             positive += [(end, level), (end + EDGE_PS, idle)]
             negative += [(end, high + low - level), (end + EDGE_PS, idle)]
-        gate.append((preamble - period / 2, min(end, schedule.stop_ps - 2 * EDGE_PS)))
-        hold.append((max(start - schedule.update_ps - period, EDGE_PS), min(end + period, schedule.stop_ps - 2 * EDGE_PS)))
+        gate.append((edge_at(first - 3), min(end, schedule.stop_ps - 2 * EDGE_PS)))
+        hold.append((max(edge_at(first - 18), EDGE_PS), min(edge_at(first + length + 3), schedule.stop_ps - 2 * EDGE_PS)))
 
     stop = schedule.stop_ps
     positive.append((stop, positive[-1][1]))
@@ -222,8 +251,8 @@ def _nodes(names, prefix=""):
 def body(corner, code, schedule, override_steps=(), start=None):
     """Deck body: supplies, sources, dll_analog, dll_ctrl and the bridges."""
     vdd = corner.vdd
-    period = schedule.period_ps
-    half = period / 2 - EDGE_PS
+    period = schedule.ck_period_written_ps
+    half = schedule.ck_high_written_ps
     analog_codes = [name for name in OUTPUTS if name.startswith(("sel_", "fine_", "trim_"))]
     top_ports = ([f"sel_a{bit}" for bit in range(16)] + [f"fine_a{bit}" for bit in range(20)]
                  + [f"sel_b{bit}" for bit in range(16)] + [f"fine_b{bit}" for bit in range(20)]
@@ -240,8 +269,8 @@ def body(corner, code, schedule, override_steps=(), start=None):
         "Vvss vss 0 0",
         "",
         "* CK pair, 100 ps edges behind kit resistors",
-        f"Vck_src_p ck_src_p 0 pulse(0.3 0.9 500p {EDGE_PS}p {EDGE_PS}p {half:.1f}p {period:.1f}p)",
-        f"Vck_src_n ck_src_n 0 pulse(0.9 0.3 500p {EDGE_PS}p {EDGE_PS}p {half:.1f}p {period:.1f}p)",
+        f"Vck_src_p ck_src_p 0 pulse(0.3 0.9 {CK_DELAY_PS:.0f}p {EDGE_PS}p {EDGE_PS}p {half:.1f}p {period:.1f}p)",
+        f"Vck_src_n ck_src_n 0 pulse(0.9 0.3 {CK_DELAY_PS:.0f}p {EDGE_PS}p {EDGE_PS}p {half:.1f}p {period:.1f}p)",
         "XRck_p ck_src_p ck_p vss rppd w=2.7u l=0.5u",
         "XRck_n ck_src_n ck_n vss rppd w=2.7u l=0.5u",
         "",
@@ -316,13 +345,12 @@ def control(schedule, max_step_ps=10):
     ])
 
 
-# Loop deck options and step ceiling, which the master-path fit shares. On
-# the master-path deck at tt (design notes, section 1.20) a pulse source into
-# a bare resistor moved the nine delays by 0.78 ps rms at a 20 ps ceiling,
-# 0.20 at 15 and 0.04 at 10, for 1.0, 1.2 and 1.6 times the CPU; a bang-bang
-# loop whose lock lies a picosecond from a code needs the 15.
+# Loop deck options and step ceiling, which the master-path fit shares. A
+# 20 ps ceiling still gives 94 steps a CK cycle at 533 MHz. A source corner
+# off the CK corners moved the master-path delays by 0.78 ps rms at this
+# ceiling, one on them by nothing (design notes, section 1.20).
 OPTIONS = "method=trap xtrtol=7 reltol=2e-3 klu"
-MAX_STEP_PS = 15
+MAX_STEP_PS = 20
 
 
 def deck(corner, code, schedule, options=OPTIONS, max_step_ps=10, override_steps=(), start=None):

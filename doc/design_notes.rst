@@ -15,8 +15,9 @@ the schematic and on the extracted line, section 1.9 the copies on the
 extracted line, section 1.10 the match bench, section 1.11 the routed logic,
 section 1.12 the jitter estimate, section 1.13 the supply ripple, section
 1.14 the time of the whole sign-off run, section 1.15 the receiver wake and
-the gated logic, section 1.16 the loop start, section 1.17 the CPU cuts and
-section 1.18 the schematic trial of a transmission-gate IN half.
+the gated logic, section 1.16 the loop start, section 1.17 the CPU cuts,
+section 1.18 the schematic trial of a transmission-gate IN half, section 1.19
+its drawn line and section 1.20 the time step of the loop deck.
 
 1.1 Device sweeps
 =================
@@ -472,7 +473,7 @@ schematic, the circuits of this version): ss at −40 °C and 1.14 V with slow
 passives (ss_cold), ff at 105 °C and 1.14 V with fast passives (ff_hot_low),
 ss at 105 °C and 1.14 V with fast passives (ss_fast_passives), and ff at
 −40 °C and 1.26 V with slow passives (ff_slow_passives). The figures are in
-doc/crossings_figures.rst, which the target writes. They were read against the
+"Block bench figures at the crossed corners", which the target writes. They were read against the
 specification's rows and the own rows as listed below.
 
 .. list-table::
@@ -739,6 +740,64 @@ signoff. Their limits were raised to 90 and 80 minutes, and the sign-off run
 was started again on an otherwise idle machine. Every bench now runs its decks
 one at a time under signoff, and the limits were set from the one-core times
 (section 1.14).
+
+**Crossings of the transmission-gate unit.** ``make crossings`` and ``make
+crossings-drawn`` ran again on the drawn line of section 1.19 (commit
+61bcd3d, four runs at once, every figure in "Block bench figures at the
+crossed corners" and "Fine bench figures of the drawn fine line at the crossed
+corners", recorded by commit 16570a4). The line bench read
+the figures below, with the extracted fine line in every copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_fast_passives
+     - ff_slow_passives
+   * - Rise-fall difference, every code and trim (ps)
+     - 16.49
+     - 5.82
+     - 7.42
+     - 3.92
+   * - Code 0 (ps)
+     - 341.6
+     - 229.9
+     - 348.4
+     - 183.0
+   * - 533 MHz lock above code 0 (fine steps)
+     - 21.15
+     - 58.03
+     - 19.68
+     - 86.93
+   * - Largest fine step (ps)
+     - 6.84
+     - 4.78
+     - 7.28
+     - 3.56
+   * - Fine range, kept trim
+     - 1.042
+     - 0.974
+     - 0.983
+     - 0.964
+   * - First edge after idle (fine steps)
+     - 0.087
+     - 0.068
+     - 0.069
+     - 0.043
+
+The hot fast corner that the NMOS-switched unit missed by 9 ps now holds,
+because the inverter tap drives the falling IN edge through one NMOS where
+the NAND2 had two in series. The miss has moved to ss_cold, where the
+falling-input delay is the longer at every code (4.6 ps at fine 0, up to
+12.4 ps at fine 20 of trim 11, and 16.49 ps at the top code, coarse 15 and
+fine 20, of trim 11). The crossing case of copy_rise_fall stays in signoff/pending with
+these figures. Every other block figure holds at the four corners: the
+receiver skew, division by 8, the detector's four decisions, the rollover
+delay (0.021 to 0.037 steps) and no runt. The fine bench on the extraction
+reads a range of 0.982 to 1.042 and a DNL of at most 0.192 LSB.
 
 1.7 Drawn fine line
 ===================
@@ -1199,7 +1258,8 @@ signoff/fine_line.toml``, SIGNOFF PASS).
 
 **Crossed corners of the drawn line.** The fine bench ran once at the crossed
 corners on the extraction (``make crossings-drawn``, outside CI), with the
-figures in doc/crossings_fine_line.rst. The kept range ratio is 0.976 at ss
+figures in "Fine bench figures of the drawn fine line at the crossed
+corners". The kept range ratio is 0.976 at ss
 and −40 °C, 1.080 at ff, 105 °C and 1.14 V, 1.021 at ss with fast passives and
 0.969 at ff with slow passives, within 0.85 to 1.15 at each, and the DNL is at
 most 0.18 LSB. At ff, 105 °C and 1.14 V trim 00 reads 1.043, so the search's
@@ -2876,18 +2936,17 @@ puts a small NWell beside each unit's switch, level with it, with a 0.62 µm
 Metal1 jog as the node link and the inverters inside the unit column, at
 about a 1.84 µm pitch (about 0.7 fF more on IN and 0.9 fF on MID).
 
-The candidate was drawn in section 1.19, where the closed loop at tt kept it
-out of the product.
+This candidate is drawn in section 1.19, at a 2.26 µm pitch, and is now the
+product's fine line.
 
 1.19 Drawn transmission-gate IN half
 ====================================
 
 The best candidate of section 1.18 (run x195) was drawn by layout/fine_line.py
 on branch fine-draw (commit 6c3c446, with its crossings on branch cross,
-commit 16570a4), which is kept in the history without its changes, because
-the closed loop did not lock at tt on it (below). The product keeps the
-NMOS-switched unit, and slave_idle_first_edge stays in signoff/pending with
-this drawing as its sixth attempt. The drawing has its schematic unchanged: XPI beside every XSI, the complement of each
+commit 16570a4). The closed loop at tt did not lock on it at first (below),
+because of the loop deck's time step, and the line entered the product once
+section 1.20 had mended the deck. The drawing has its schematic unchanged: XPI beside every XSI, the complement of each
 FINE line from a minimum inverter (XFN, XFP) inside fine_line, XCI 0.3 × 0.45
 µm, the IN trims 0.3 µm wide, XCM 0.28 µm long, XP1 4 µm, XN1 1.95 µm and the
 coarse line's XB0 an sg13g2_inv_4. Every figure below comes from the extracted
@@ -3156,8 +3215,8 @@ strobe sources move the grid. The NMOS-switched line had its tt lock far
 enough from a code that this did not show. The mend belongs to the loop
 bench, which must resolve the master to well under a picosecond wherever its
 lock falls (a finer step at the MO and CK# edges, or source corners on the
-grid of CK), and the drawn line is held back until the bench is mended and
-the loop locks at every corner with it.
+grid of CK), and the drawn line was held back until the bench was mended
+(section 1.20).
 
 **Crossings.** ``make crossings`` and ``make crossings-drawn`` ran on the drawn
 line (commit 61bcd3d, figures recorded on branch cross, commit 16570a4). The

@@ -73,3 +73,25 @@ def test_probe_and_start_sources_rise_in_time():
     for line in register_sources((4, 8, 1), 1.2, schedule, [(4, 9, 1)], (4, 12, 1)):
         points = times(line)
         assert all(later > earlier for earlier, later in zip(points, points[1:])), line[:40]
+
+
+def test_strobe_corners_lie_on_ck_corners():
+    """Every strobe, gate and hold corner is a corner of the CK sources, so the strobe moves no time step."""
+    schedule = Schedule(period_ps=PERIOD, update_cycles=31, bursts=(17, 21, 24), reads_from=27)
+    ck = {round(schedule.ck_edge_ps(index) + shift, 1) for index in range(2 * 8 * 31) for shift in (0.0, 100.0)}
+    for line in strobe_sources(1.2, schedule):
+        corners = times(line)[1:]
+        inside = [corner for corner in corners if corner < schedule.stop_ps - 300.0]
+        assert inside and all(round(corner, 1) in ck for corner in inside), line[:40]
+
+
+def test_ck_edges_as_written():
+    """The CK edge times follow the source's written period and flat top, not the exact period."""
+    schedule = Schedule(period_ps=PERIOD, update_cycles=31, bursts=())
+    assert schedule.ck_period_written_ps == 1876.2
+    assert schedule.ck_high_written_ps == 838.1
+    assert schedule.ck_edge_ps(0) == 500.0
+    assert schedule.ck_edge_ps(1) == pytest.approx(500.0 + 100.0 + 838.1)
+    assert schedule.ck_edge_ps(200) == pytest.approx(500.0 + 100 * 1876.2)
+    with pytest.raises(ValueError):
+        schedule.update_edge_index(2.5 / 16 + 1)

@@ -25,11 +25,16 @@ edge of the slave errs by half the copy's rise-fall difference, with opposite
 signs on the two edges.
 
 A copy is an entry-point coarse line of 16 NAND2-pair stages built from kit
-standard cells, followed by a fine line. The fine line is the copy's output
-inverter pair with 20 thermometer-coded load units. Each unit is split into a
-switched sg13_lv_nmos capacitor on the pair's input node and one on its middle
-node, so that rising and falling steps stay equal, and two trim bits set the
-unit size. The fine line is drawn, and its capacitance-only extraction stands
+standard cells, in which the stage that drives the fine line ends in a kit
+inverter (sg13g2_inv_4) in place of its second NAND2.
+The fine line is the copy's output inverter pair with 20 thermometer-coded
+load units. Each unit is split into a switched capacitor on the pair's input
+node and one on its middle node, so that rising and falling steps stay equal,
+and two trim bits set the unit size. The input-node half switches through a
+transmission gate, whose PMOS takes its gate from a minimum inverter on the
+unit's FINE line inside the fine line, so a unit node follows the input node
+fully while the strobe idles and the first edge after an idle is not late. The
+middle-node half idles low and keeps its sg13_lv_nmos switch. The fine line is drawn, and its capacitance-only extraction stands
 in all three copies. Two matched differential-to-CMOS receivers give CK and CK#
 (rx_ckb has its inputs swapped), and a third receives the strobe while DQS_EN
 is high. A StrongARM detector with a kit retiming flop compares the master

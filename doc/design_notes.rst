@@ -3228,4 +3228,178 @@ from the hot fast corner to the cold slow one. The first edge after idle read
 at least 19.68 steps above code 0, and every other block figure held.
 
 **Not run.** The jitter, supply and detector benches at tt and ff, the loop
-bench at ff and a whole sign-off run were not run on the drawn line.
+bench at ff and a whole sign-off run were not run on the drawn line. The loop bench at ff ran
+after the mend of section 1.20.
+
+1.20 Time step of the loop deck and the strobe's corners
+=======================================================
+
+Section 1.19 traced the missed lock at tt on the drawn line to the loop
+deck's time grid. The master-path deck of that run's fit (nine codes, copies
+A and B, extracted drawn line, tt) was therefore run by hand at several step
+ceilings and tolerances, each once as written and once with the extra pulse
+source of section 1.19 (100 ps edges every 938.1 ps into a bare 1 kΩ
+resistor, its corners 188 ps away from those of the CK driver), which moves
+the time grid and nothing else. Each delay is the mean of the two CK cycles
+that the fit reads at a code. The reference is a 5 ps ceiling with trtol 1
+and reltol 1e-3, whose two runs agree within 0.01 ps. The CPU seconds come
+from seven or eight such decks at once on the eight cores (runs grid_s20t7 to
+grid_s5t1, by hand), so they compare with each other and not with a whole
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 30 22
+
+   * - Ceiling and tolerances
+     - CPU s, without / with the pulse
+     - Shift by the pulse over the nine codes, standard deviation (range), ps
+     - Mean delay less the reference, ps
+   * - 20 ps, trap, trtol 7 (the loop deck until now)
+     - 183.5 / 221.0
+     - 0.78 (−1.14 to +1.26)
+     - +10.49
+   * - 20 ps, trtol 1
+     - 211.5 / 227.6
+     - 0.27 (−0.69 to +0.30)
+     - +10.04
+   * - 20 ps, trtol 1, reltol 1e-3
+     - 300.6 / 306.2
+     - 0.33 (−0.46 to +0.60)
+     - +6.70
+   * - 20 ps, Gear
+     - 181.8 / 199.8
+     - 0.53 (−0.52 to +1.13)
+     - +27.26
+   * - 30 ps, trtol 2
+     - 190.2 / 198.0
+     - 1.19 (−3.80 to +0.41)
+     - +22.15
+   * - 40 ps, trtol 1
+     - 259.6 / 262.3
+     - 0.94 (−2.17 to +0.79)
+     - +13.65
+   * - 15 ps, trtol 7
+     - 219.9 / 234.0
+     - 0.20 (−0.63 to +0.11)
+     - +5.77
+   * - 15 ps, trtol 1
+     - 238.7 / 246.2
+     - 0.21 (−0.66 to +0.05)
+     - +5.59
+   * - 12 ps, trtol 7
+     - 261.6 / 285.3
+     - 0.11 (−0.03 to +0.29)
+     - +3.31
+   * - 10 ps, trtol 7 (the line bench's ceiling)
+     - 301.4 / 306.1
+     - 0.04 (−0.10 to +0.04)
+     - +2.15
+   * - 5 ps, trtol 1, reltol 1e-3 (reference)
+     - 548.5 / 545.2
+     - 0.01
+     - 0
+
+A coarser step costs no less: at 30 and 40 ps the step is cut back more
+often than it grows, so the deck takes as long or longer, and the master
+runs 13.7 to 22.2 ps long. A tighter truncation tolerance at 20 ps cuts the
+grid shift to a third but keeps the master 10 ps long, because every step
+still sits at the ceiling. The ceiling sets the bias, and the bias is what
+the extra source moves: its corners are breakpoints, after each of which
+ngspice cuts the step to a tenth of the gap to the next, so the few extra
+points it adds near the edges shorten the master locally.
+
+**Loop at 15 ps.** With the ceiling at 15 ps in the loop deck and the fit
+(runs l15_loop_tt, l15_loop_ss and l15_loop_ff, two cores each, three at
+once), the loop at tt locked four moves above the lower code of its dither
+pair, with a quarter error of 2.914 ps, a wander of 0.115 ps and an analog
+power of 1.717 mW, at 52.3 CPU minutes against 39.3 in the whole run of
+4610411. At ff it missed as tt had at 20 ps: the fit put code 87 only
+0.57 ps late of the target, the probe read it late, and in tracking the loop
+went down from 90 to 86, back up to 87 and on to 88 once the reads ran, so
+it started three moves above its pair and never flagged lock. At ss the probe
+disagreed with the fit and a second deck started, and that run was stopped
+unfinished when the cause below was found.
+
+**Cause: strobe corners beside the CK corners.** The read bursts began a
+quarter period after an update-cycle boundary, 469 ps, while the CK sources
+start their edges at 500 ps, so every strobe corner stood 31 ps before a CK
+corner, where the master path takes its edge. During the reads each CK edge
+therefore met a breakpoint 31 ps earlier and the steps after it, and the
+master read shorter than in the probe, which ran before any burst. A pulse
+source whose corners lie on the CK driver's corners (run grid_al0, 20 ps)
+moved the nine master delays of the fit's deck by 0.000 ps at the same CPU
+(183.9 s against 183.5), and one whose corners lie 31 ps before them (run
+grid_al31) by −0.70 ps on average (−1.86 to −0.07 ps over the nine codes, every one shorter) at 206.3 CPU s.
+
+**Mend.** The strobe pair, dqs_en and rd_hold of the loop deck now take
+every corner from the CK sources' own written period and flat top
+(``Schedule.ck_edge_ps``): each burst starts on the CK rising edge that
+starts its update cycle, with its preamble, gate and hold one, one and a half
+and nine CK periods before it, and a unit test holds every strobe, gate and
+hold corner on a CK corner. The register writes keep their windows, which end
+four CK cycles before the probe reads. The ceiling is back at 20 ps, since
+with no strobe corner of its own the grid is the same in the probe and in
+tracking.
+
+With the mend, the loop bench at 20 ps (runs al_loop_tt, al_loop_ss and
+al_loop_ff, two cores each, four runs at once) locked at tt, ss and ff four
+moves above the lower code of its dither pair and settled in 9 update cycles
+as the model did (0 %). The table below gives its figures on the drawn line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Lock position, probe and fit
+     - 49
+     - 19
+     - 86
+   * - Quarter error in lock, rise / fall (ps)
+     - 0.204 / 1.681
+     - 1.738 / 1.417
+     - 1.816 / 1.818
+   * - Slave wander in lock (ps)
+     - 0.016
+     - 0.015
+     - 2.526
+   * - Analog power in the unbroken read (mW)
+     - 1.704
+     - 1.364
+     - 2.246
+   * - CPU minutes of the bench
+     - 41.84
+     - 40.56
+     - 43.25
+
+The 15 ps ceiling is not kept, because it cost a third more CPU and did not
+mend ff. The register writes still have their corners on update-cycle
+boundaries, about 0.57 ns before the first of the four CK cycles that the
+probe reads at each code, so the master edge that the probe reads first is
+still in flight at one of them. They were not moved, since no probe reading
+changed side in these runs.
+
+**Power against the own goal.** The drawn line draws 1.704 mW in the loop at
+tt against 1.677 mW for the NMOS-switched line in the whole run of 4610411,
+so with the routed logic's 0.5672 mW the total is 2.271 mW, within the
+specification's 3 mW but over the own goal of 2.25 mW. The extra 27 µW was
+not broken down by device. Two cuts of the logic were run with
+``signoff sim signoff/strobe_dll.toml logic flow`` and neither is kept. With
+reg_rdata through a mux and no flop (run rc_logic_flow) the logic drew
+0.5050 mW, but the register read a cycle earlier, so the logic bench's
+override case failed until its read moved, and the new placement left the
+slow corner's setup slack at −0.0146 ns on the code port fine_a[15]. With the
+read flops behind a clock gate that opens only when the addressed value
+changes (run rc_gate) every logic case passed and the logic drew 0.5444 mW,
+2.248 mW in all with this line's 1.704 mW, but the setup slack at slow was
+−0.019 ns on trim_m[0]. Both misses are paths from a code flop to its port,
+whose budget is one CK period less the clock tree's 1.02 ns, and which held
+only 9.8 ps in the kept placement. The plan keeps the read data ungated, and
+the own goal stands in signoff/pending with these figures. A receiver for
+CK and CK# with a single replica finger would save about 32 µA in each of
+rx_ck and rx_ckb at tt (ck_rx, comments of the replica devices), which
+needs no wake time since both stay enabled, but it was not tried.

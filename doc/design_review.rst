@@ -271,8 +271,10 @@ benches, logic, model and figures. The table below lists the findings.
        the operating point; the first edge must lie within one fine step of
        the later edges of the burst.
      - rollover bench at tt, ss and ff, own row slave_idle_first_edge
-       (``rollover.idle_first_edge_steps``), missed at 1.44, 1.57 and 1.31
-       steps; open, the fine unit must be changed (design notes)
+       (``rollover.idle_first_edge_steps``): 1.44, 1.57 and 1.31 steps on
+       the NMOS-switched unit, 0.092, 0.087 and 0.060 steps on the drawn
+       transmission-gate IN half (extracted, runs draw_rollover_tt, _ss and
+       _ff, design notes, section 1.19)
    * - RV8
      - pd_late changes half a CK period before every clk_upd edge and fed
        about 5.4 ns of state logic, so flops of that cone could take
@@ -446,8 +448,11 @@ lanes bench and the logic bench's lane cases, later.
        through a transmission gate and keeps the MID half's NMOS switch and
        capacitor, so the split still balances the edges (RE1, RE5).
      - copy_rise_fall and fine_step_max on both edges and
-       slave_idle_first_edge at tt, ss and ff (line and rollover benches);
-       the state of the row is in section 1.7 and signoff/pending
+       slave_idle_first_edge at tt, ss and ff (line and rollover benches,
+       every sign-off run). On the drawn IN-half transmission gate the
+       rise-fall difference is 6.51, 6.94 and 3.52 ps and the first edge
+       after idle 0.092, 0.087 and 0.060 steps (extracted, design notes,
+       section 1.19)
    * - RB2
      - Sent the master's code, every lane with rd_hold low follows a
        restart's coarse search (coarse 0 is 196 ps early at tt and 533 MHz)
@@ -542,12 +547,10 @@ findings.
      - The MID half keeps its NMOS-switched capacitor, which loads the other
        copy edge, and only the IN half's switch becomes a transmission gate.
      - Line bench copy_rise_fall at fine 0 and 20 of all four trims at tt,
-       ss and ff; fine bench ranges per trim. Open: the unit is built on the
-       schematic only (design notes, section 1.18, runs x195, rise-fall at
-       fine 0 and 20 of every trim within ±3.7 ps). The drawn trial held
-       it within −4.3 to 4.5 ps (extracted, design notes, section 1.19),
-       but is not in the product, because the loop at tt did not lock on
-       it
+       ss and ff; fine bench ranges per trim. On the drawn line (extracted,
+       runs draw_line_tt, _ss and _ff) the difference at fine 0 and 20 of
+       every trim lies within −4.27 to 4.50 ps, and the crossed corners
+       are in design notes, section 1.6
    * - RE2
      - The slow-corner budget counted femtofarads on IN and MID alike,
        though IN falls through the entry NAND2's NMOS stack and costs about
@@ -569,9 +572,11 @@ findings.
      - moderate
      - Estimate the node link at about 0.5 fF in the schematic candidates and
        draw the shortest link the rules allow.
-     - Open: the schematic trial carries 0.5 fF on each IN unit node (runs
-       x195). The drawn trial's 1.24 µm link carried 0.726 to 0.754 fF on each
-       IN unit node (design notes, section 1.19), not yet in the product
+     - The schematic trial carried 0.5 fF on each IN unit node (runs x195).
+       The drawn link is a straight 1.24 µm Metal1 line, and the extraction
+       puts 0.726 to 0.754 fF on each IN unit node and 8.51 fF on IN (run
+       draw_fine_5, design notes, section 1.19), within which every line
+       row holds
    * - RE4
      - The loop start named codes unlike tracking. Position 80 at ff was
        held as coarse 4, fine 16 (late), while tracking reaches it as
@@ -593,9 +598,8 @@ findings.
      - serious
      - The IN switch passes VDD through its PMOS; MID needs nothing, since it
        idles low.
-     - Rollover idle row on the schematic trial: 0.091, 0.080 and 0.070
-       steps at tt, ss and ff (runs x195), and 0.092, 0.087 and 0.060 on the
-       drawn trial (extracted, design notes, section 1.19). Open on the
-       product, whose drawn line keeps the NMOS switch;
-       slave_idle_first_edge stays in signoff/pending
+     - Rollover idle row: 0.091, 0.080 and 0.070 steps at tt, ss and ff on
+       the schematic trial (runs x195), 0.092, 0.087 and 0.060 on the drawn
+       line (extracted, runs draw_rollover_tt, _ss and _ff), and every
+       sign-off run
 

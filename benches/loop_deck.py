@@ -44,14 +44,13 @@ CONTROL_WINDOW = (3.0, 4.0)
 TRACK_START = 4.0
 
 EDGE_PS = 100.0          # source edges
-
-# Every source corner lies on the corners of the CK sources, whose first
-# edge starts at CK_DELAY_PS. A strobe corner elsewhere is a breakpoint that
-# cuts the step near the CK edges, which moved the master delay by up to a
-# picosecond while the strobe was reading (design notes, section 1.20).
-CK_DELAY_PS = 500.0
 LOGIC_EDGE_PS = 50.0     # dll_ctrl output edges
 CLOCK_TO_OUT_PS = 200.0  # dll_ctrl clock-to-output
+
+# Every strobe corner lies on a corner of the CK sources, whose first edge
+# starts at CK_DELAY_PS. A corner 31 ps before a CK edge is a breakpoint that
+# shortened the master delay by up to 1.9 ps (design notes, section 1.20).
+CK_DELAY_PS = 500.0
 
 
 @dataclass

@@ -530,7 +530,7 @@ corners, in the row's unit, and is negative where the row is missed.
 -------------------
 
 The quarter error rows take the worse strobe edge. The split by edge is listed
-below, from the whole .ci/run of commit 4610411 on the extracted fine line.
+below, from the whole .ci/run of commit b56ac5f on the extracted fine line.
 
 .. list-table::
    :header-rows: 1
@@ -541,21 +541,23 @@ below, from the whole .ci/run of commit 4610411 on the extracted fine line.
      - ss
      - ff
    * - Quarter error at the 400 MHz lock code (line bench)
-     - 1.82 / 0.0001
-     - 2.719 / 1.085
-     - 1.651 / 2.117
+     - 1.763 / 0.5328
+     - 2.096 / 0.9642
+     - 1.416 / 0.3541
    * - Quarter error in lock at 533 MHz (loop bench)
-     - 4.151 / 1.171
-     - 9.164 / 2.925
-     - 4.606 / 1.36
+     - 0.2036 / 1.681
+     - 1.738 / 1.417
+     - 1.816 / 1.818
 
 The transistor loop runs with every analog block as transistors and dll_ctrl
 in ngspice's d_cosim. The first update cycles of its deck hold the master by
 override at the fit's lock code and the one below it, as tracking reaches
 them from above, and read the detector. Tracking then starts four master fine
 steps above the lower code of the pair that the loop dithers in, at every
-corner, and runs 22 update cycles. The bench took 39.31, 38.00 and 41.43 CPU
-minutes at tt, ss and ff in the whole .ci/run of commit 4610411 on eight
+corner, and runs 22 update cycles. Every strobe, gate and hold corner of the
+deck lies on a corner of the CK sources, so the strobe adds no breakpoint near
+a CK edge (design notes, section 1.20). The bench took 42.83, 40.99 and 43.16
+CPU minutes at tt, ss and ff in the whole .ci/run of commit b56ac5f on eight
 cores, its block runs, the fit and the model included. The drawn fine line
 passes the kit's DRC and LVS in the same run.
 
@@ -605,8 +607,8 @@ strobe's worst case.
      - in the analog total
    * - Analog total
      - 1.51 mW
-     - 1.677 mW (loop bench, tt, extracted fine line, whole .ci/run of
-       commit 4610411)
+     - 1.704 mW (loop bench, tt, extracted fine line, whole .ci/run of
+       commit b56ac5f)
    * - dll_ctrl, about 120 flops on clk_upd in the plan, 258 after synthesis
      - 0.40 mW
      - 0.5672 mW (flow bench, routed netlist with the kit's clock gates,
@@ -614,16 +616,18 @@ strobe's worst case.
        third update cycle, same run)
    * - Total
      - 1.91 mW
-     - 2.244 mW, against the specification's 3 mW and the own goal of 2.25 mW
+     - 2.271 mW, against the specification's 3 mW and the own goal of 2.25 mW
 
-The same loop bench run gave 1.25 mW at ss and 1.988 mW at ff for the analog
-blocks. The total is the goal power_total_mw of the sign-off configuration,
-the sum of the rows power_analog and power_logic. The logic draws over three
-times its budget, because synthesis gives about twice the plan's flop count
-and every flop takes its internal clock power on each update edge whether its
-data moves or not (sequential 0.983 mW, clock tree 0.298 mW, combinational
-0.110 mW). The flow figures come from the flow bench of the same whole run,
-and the margin to the 3 mW limit is 51 µW (design notes, section 1.11).
+The same loop bench run gave 1.364 mW at ss and 2.246 mW at ff for the
+analog blocks. The total is the goal power_total_mw of the sign-off
+configuration, the sum of the rows power_analog and power_logic. The logic
+draws 1.4 times its budget, because synthesis gives about twice the plan's
+flop count, and the flops that the clock gates leave on clk_upd take their
+internal clock power at every update edge (sequential 0.341 mW, clock tree
+0.148 mW, combinational 0.078 mW). The flow figures come from the flow bench
+of the same whole run. The margin to the 3 mW limit is 0.729 mW, and the own
+goal of 2.25 mW is missed by 21 µW (section 8, design notes, sections 1.11
+and 1.20).
 
 7 Jitter
 ========
@@ -690,7 +694,7 @@ source at ss is drawn in section 9.
 
 The rows below are unmet. Each binding one stands on the pending list with
 its attempts, so no release can be cut while it does. The figures come from
-the whole .ci/run of commit 4610411 on the extracted fine line unless named.
+the whole .ci/run of commit b56ac5f on the extracted fine line unless named.
 
 .. list-table::
    :header-rows: 1
@@ -700,23 +704,6 @@ the whole .ci/run of commit 4610411 on the extracted fine line unless named.
      - Best figure
      - Limit
      - Status
-   * - ``slave_idle_first_edge``
-     - 1.414 fine steps at ff (1.534 at tt, 1.629 at ss), rollover bench
-     - ≤ 1 fine step
-     - Unmet. The IN unit nodes behind the NMOS switches creep toward VDD
-       while copy S idles. Idling at fine 19 and taking the worse of two idle
-       bursts changed nothing. A restore PMOS on each IN unit node brought
-       the idle figure to 0.03 steps at ss, but the copy's rise-fall
-       difference reached 107 ps. Restore PMOS devices on the IN and MID unit
-       nodes gave 0.03 to 0.09 steps, but a rise-fall difference of 11.7 to
-       17.8 ps, an ss code-0 delay of 423.6 ps and a rollover delay of 1.17 to
-       1.20 steps, so neither restore is kept. Transmission gates on both
-       halves met the row but carried too much wiring for the ss code-0
-       delay. A transmission gate on the IN half alone, drawn and extracted,
-       gave 0.060 to 0.092 steps with every line row met, but the transistor
-       loop at tt did not lock on it, because the loop deck reads the master
-       only to about 2 ps (design notes, section 1.19), so it is not yet in
-       the product.
    * - ``supply_wander`` (stretch)
      - 53.17 ps at ff (73.18 at tt, 102.8 at ss), supply bench over one
        ripple period
@@ -744,36 +731,48 @@ Other items stand open as listed below.
        ck_rx limits) are unmeasured, and every bench still simulates the
        coarse line and the receiver as schematics with estimated wire loads.
    * - Rise-fall at the crossings
-     - The copy's rise-fall difference misses 8 ps at ff, 105 °C and 1.14 V
-       (17.06 ps) and at ss, −40 °C (8.56 ps), line bench on the extracted
-       fine line of this version (``signoff sim`` of
-       benches/crossings/crossings.toml). The coarse line's extra NMOS stack
-       on the rising input costs about 20 ps at 1.14 V at any process, while
-       the narrow XN1 that corrects it scales with the fine pair's delay.
-       Dropping the MID unit capacitor gave 11.94 ps at the hot crossing but
-       −12.93 ps at ss, and with XN1 at 1.24 µm 5.51 ps but −22.96 ps at ss,
-       so neither is kept (design notes, section 1.6).
+     - On the transmission-gate IN half the copy's rise-fall difference
+       misses 8 ps at ss, −40 °C and 1.14 V with slow passives (16.49 ps,
+       the falling input the longer, at the top code of trim 11), and holds
+       at ff, 105 °C and 1.14 V (5.82 ps), at ss with fast passives (7.42 ps)
+       and at ff with slow passives (3.92 ps), line bench on the extracted
+       fine line (``make crossings-drawn`` and ``make crossings``, design
+       notes, section 1.6). The NMOS-switched unit before it missed at the
+       hot fast crossing instead (17.06 ps).
+   * - Own power goal
+     - The total at tt is 2.271 mW, within the specification's 3 mW
+       but over the own goal of 2.25 mW, because the drawn line draws about
+       27 µW more than the NMOS-switched one. Two cuts of the read-data
+       flops met the goal in power but left the slow corner's setup slack
+       below zero, so neither is kept (design notes, section 1.20).
+   * - Run time
+     - The whole run took 399.1 CPU minutes on eight cores, over the 180
+       that a two-core machine can give in 90 minutes, and no two-core run
+       of this version was made (section 10 and design notes, sections 1.17
+       and 1.20).
 
 9 Plots
 =======
 
 The copy delay against the coarse and fine code at trim 01 is shown below for
-both input edges at tt, ss and ff. It comes from the line bench on the
-schematic (circuits of commit f97dcbc), before the fine line was drawn.
+both input edges at tt, ss and ff. It comes from the line bench of the whole
+.ci/run of commit b56ac5f, on the extracted fine line.
 
 .. image:: plots/copy_delay_corners.png
 
 The lock from reset at 400 MHz is shown below. It is a model run on the tt copy
-table of the same line bench run, and it shows the coarse search, the fine
+table of a line bench run on the schematic (circuits of commit f97dcbc, before
+the fine line was drawn), and it shows the coarse search, the fine
 search, the trim walk over two settings, the relock and tracking, with lock
 after 88 update cycles.
 
 .. image:: plots/lock_transient_reset_tt.png
 
 The drawn fine line is shown below, drawn by ``make layout-plot`` from the
-layout of this version. Its 20 load units stand on a 1.65 µm pitch, with the
-IN halves above the substrate tie row, the MID halves below it and the
-inverter pair at the right end.
+layout of this version. Its 20 load units stand on a 2.26 µm pitch, with the
+IN halves above the substrate tie row, each with its transmission-gate PMOS in
+a small well beside it, the MID halves below the tie row and the inverter pair
+at the right end.
 
 .. image:: plots/fine_line_layout.png
 
@@ -798,19 +797,20 @@ Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
 that everything that failed stands on the pending list, and no release is cut
 while a binding row does.
 
-In the whole .ci/run of commit 4610411 on 2026-12-23 (a clean clone in a
+In the whole .ci/run of commit b56ac5f on 2026-12-23 (a clean clone in a
 folder whose path holds capitals and a space, with an empty HOME and the
 locked limits beside it, on eight cores), signoff/fine_line.toml gave SIGNOFF
-PASS. signoff/strobe_dll.toml gave SIGNOFF OPEN, with 32 of its 33 spec items
-passed and slave_idle_first_edge open on the pending list, both goals met at
-2.244 mW, and each of its four planted faults failed by the row it aims at.
-The stretch row supply_wander is missed and stands on the pending list. The
-run took 76.9 minutes and 385.0 CPU minutes, over the 180 CPU minutes that a
-two-core machine needs to finish in 90, and it stands on the pending list.
-The same decks took 309.2 CPU minutes in the run of commit e6e2f43 on the
-same machine five hours earlier, so the figure moves with the machine's
-speed, and a
-two-core run of this version was not made (design notes, section 1.17).
+PASS. signoff/strobe_dll.toml gave SIGNOFF OPEN, with all 33 of its spec items
+passed, the goal power_total_mw met at 2.271 mW and the own goal
+power_total_target_mw (2.25 mW) missed and open on the pending list, and each
+of its four planted faults failed by the row it aims at. The stretch row
+supply_wander is missed and stands on the pending list. The run took 82.0
+minutes and 399.1 CPU minutes, over the 180 CPU minutes that a two-core
+machine needs to finish in 90, and it stands on the pending list. The run of
+commit 4610411 took 385.0 CPU minutes on the same machine and one of e6e2f43
+309.2 with the same decks five hours before it, so the figure moves with the
+machine's speed, and a two-core run of this version was not made (design
+notes, sections 1.17 and 1.20).
 
 The release bars were run once on each configuration (``signoff run
 --release``, in a clean clone with the locked limits beside it), on earlier

@@ -3228,8 +3228,8 @@ from the hot fast corner to the cold slow one. The first edge after idle read
 at least 19.68 steps above code 0, and every other block figure held.
 
 **Not run.** The jitter, supply and detector benches at tt and ff, the loop
-bench at ff and a whole sign-off run were not run on the drawn line. The loop bench at ff ran
-after the mend of section 1.20.
+bench at ff and a whole sign-off run were not run on the drawn line until the
+mend of section 1.20, after which the whole run of b56ac5f ran them all.
 
 1.20 Time step of the loop deck and the strobe's corners
 =======================================================
@@ -3403,3 +3403,15 @@ the own goal stands in signoff/pending with these figures. A receiver for
 CK and CK# with a single replica finger would save about 32 µA in each of
 rx_ck and rx_ckb at tt (ck_rx, comments of the replica devices), which
 needs no wake time since both stay enabled, but it was not tried.
+
+**Whole run of b56ac5f.** The whole .ci/run of commit b56ac5f, the first
+with the drawn transmission-gate line in the product and the strobe corners
+on the CK corners, ran once on a clean clone in a folder whose path holds
+capitals and a space, with an empty HOME and the locked limits beside it, on
+all eight cores. It exited 0 in 82.0 minutes and 399.1 CPU minutes.
+signoff/fine_line.toml gave SIGNOFF PASS, and signoff/strobe_dll.toml SIGNOFF
+OPEN with all 33 spec items passed, the four planted faults caught and the own
+power goal open (2.2712 mW). The loop bench repeated every figure of runs
+al_loop_tt, al_loop_ss and al_loop_ff but its CPU minutes, and the first
+slave edge after idle read 0.092, 0.087 and 0.060 steps. Its CPU minutes a
+bench are in README section 1.1.

@@ -34,8 +34,8 @@ and two trim bits set the unit size. The input-node half switches through a
 transmission gate, whose PMOS takes its gate from a minimum inverter on the
 unit's FINE line inside the fine line, so a unit node follows the input node
 fully while the strobe idles and the first edge after an idle is not late. The
-middle-node half idles low and keeps its sg13_lv_nmos switch. The fine line is drawn, and its capacitance-only extraction stands
-in all three copies. Two matched differential-to-CMOS receivers give CK and CK#
+middle-node half idles low and keeps its sg13_lv_nmos switch. The fine line is
+drawn, and its capacitance-only extraction stands in all three copies. Two matched differential-to-CMOS receivers give CK and CK#
 (rx_ckb has its inputs swapped), and a third receives the strobe while DQS_EN
 is high. A StrongARM detector with a kit retiming flop compares the master
 output MO with CK#. A divide-by-8 of kit static flops gives the update clock,
@@ -76,7 +76,7 @@ The main design parameters are listed below.
    * - Tracking filter
      - one fine step after 3 votes of one sign within 4
    * - Drawn fine line
-     - 308 µm², 164 devices in LVS (layout, whole .ci/run of commit cb918ec)
+     - 419 µm², 250 devices in LVS (layout, whole .ci/run of commit b56ac5f)
 
 2 Ports
 =======

@@ -3330,15 +3330,15 @@ master read shorter than in the probe, which ran before any burst. A pulse
 source whose corners lie on the CK driver's corners (run grid_al0, 20 ps)
 moved the nine master delays of the fit's deck by 0.000 ps at the same CPU
 (183.9 s against 183.5), and one whose corners lie 31 ps before them (run
-grid_al31) by −0.70 ps on average (−1.86 to −0.07 ps over the nine codes, every one shorter) at 206.3 CPU s.
+grid_al31) by −0.70 ps on average (−1.86 to −0.07 ps over the nine codes,
+every one shorter) at 206.3 CPU s.
 
 **Mend.** The strobe pair, dqs_en and rd_hold of the loop deck now take
 every corner from the CK sources' own written period and flat top
 (``Schedule.ck_edge_ps``): each burst starts on the CK rising edge that
 starts its update cycle, with its preamble, gate and hold one, one and a half
 and nine CK periods before it, and a unit test holds every strobe, gate and
-hold corner on a CK corner. The register writes keep their windows, which end
-four CK cycles before the probe reads. The ceiling is back at 20 ps, since
+hold corner on a CK corner. The ceiling is back at 20 ps, since
 with no strobe corner of its own the grid is the same in the probe and in
 tracking.
 
@@ -3380,8 +3380,8 @@ The 15 ps ceiling is not kept, because it cost a third more CPU and did not
 mend ff. The register writes still have their corners on update-cycle
 boundaries, about 0.57 ns before the first of the four CK cycles that the
 probe reads at each code, so the master edge that the probe reads first is
-still in flight at one of them. They were not moved, since no probe reading
-changed side in these runs.
+still in flight at one of them. They were not moved, because in these runs
+every probe read the fit's lock.
 
 **Power against the own goal.** The drawn line draws 1.704 mW in the loop at
 tt against 1.677 mW for the NMOS-switched line in the whole run of 4610411,

@@ -345,9 +345,7 @@ def control(schedule, max_step_ps=10):
 
 
 # Loop deck options and step ceiling, which the master-path fit shares. A
-# 20 ps ceiling still gives 94 steps a CK cycle at 533 MHz. A source corner
-# off the CK corners moved the master-path delays by 0.78 ps rms at this
-# ceiling, one on them by nothing (design notes, section 1.20).
+# 20 ps ceiling still gives 94 steps a CK cycle at 533 MHz.
 OPTIONS = "method=trap xtrtol=7 reltol=2e-3 klu"
 MAX_STEP_PS = 20
 

@@ -76,7 +76,7 @@ def test_probe_and_start_sources_rise_in_time():
 
 
 def test_strobe_corners_lie_on_ck_corners():
-    """Every strobe, gate and hold corner is a corner of the CK sources, so the strobe moves no time step."""
+    """Every strobe, gate and hold corner is a corner of the CK sources, so the strobe sources add no breakpoint."""
     schedule = Schedule(period_ps=PERIOD, update_cycles=31, bursts=(17, 21, 24), reads_from=27)
     ck = {round(schedule.ck_edge_ps(index) + shift, 1) for index in range(2 * 8 * 31) for shift in (0.0, 100.0)}
     for line in strobe_sources(1.2, schedule):
@@ -94,4 +94,4 @@ def test_ck_edges_as_written():
     assert schedule.ck_edge_ps(1) == pytest.approx(500.0 + 100.0 + 838.1)
     assert schedule.ck_edge_ps(200) == pytest.approx(500.0 + 100 * 1876.2)
     with pytest.raises(ValueError):
-        schedule.update_edge_index(2.5 / 16 + 1)
+        schedule.update_edge_index(1 + 1 / 32)

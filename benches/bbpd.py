@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benchlib import Deck, SimulationError, corner_from_env, cpu_minutes, emit, read_table, run_deck, standalone_corner
+from benches.line_deck import CK_RECEIVER
 from measure.edges import MeasurementError, crossings
 
 PERIOD_PS   = 1876.0
@@ -78,8 +79,8 @@ VCKP  ck_src_p 0 pulse(0.3 0.9 {START_PS}p {EDGE_PS}p {EDGE_PS}p {high_ps}p {PER
 VCKN  ck_src_n 0 pulse(0.9 0.3 {START_PS}p {EDGE_PS}p {EDGE_PS}p {high_ps}p {PERIOD_PS}p)
 XRCKP ck_src_p ck_p vss rppd w=2.7u l=0.5u
 XRCKN ck_src_n ck_n vss rppd w=2.7u l=0.5u
-XRXCK  ck_p ck_n vdd ck  early_ck  vdd vss ck_rx
-XRXCKB ck_n ck_p vdd ckb early_ckb vdd vss ck_rx
+XRXCK  ck_p ck_n vdd ck  early_ck  vdd vss ck_rx {CK_RECEIVER}
+XRXCKB ck_n ck_p vdd ckb early_ckb vdd vss ck_rx {CK_RECEIVER}
 XDUM  early_dummy early_ck vdd vss sg13g2_inv_1
 
 * MO through a fine line

@@ -175,7 +175,7 @@ def quarter_run(corner, workdir, trim, codes):
     body = "\n".join([
         line_deck.supplies(),
         line_deck.control_sources(slots, trim),
-        line_deck.driver("rxck", "a_in", clock),
+        line_deck.driver("rxck", "a_in", clock, line_deck.CK_RECEIVER),
         line_deck.driver("rxdqs", "s_in", clock),
         line_deck.copy_instance("copy_a", "a_in", "b_in"),
         line_deck.copy_instance("copy_b", "b_in", "b_out"),

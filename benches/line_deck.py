@@ -24,6 +24,9 @@ GUARD_NS  = 0.15
 # fine 20 by up to 90 ps at ss.
 WIDTH_NS  = 0.94
 
+# rx_ck and rx_ckb run with a single replica finger, rx_dqs with three
+CK_RECEIVER = "replica_fingers=1"
+
 # Code-0 delay and coarse step that size the slots, about 1.15 times the line
 # bench figures, so that every edge has left the copy before a code moves
 ESTIMATE_NS = {
@@ -127,10 +130,11 @@ def receiver_in_use():
     return (ROOT / "spice" / "ck_rx.spice").exists()
 
 
-def driver(name, out, points):
+def driver(name, out, points, params=""):
     """A receiver output stage into node out, fed through a kit rppd from a 100 ps-edge source.
 
-    Until spice/ck_rx.spice exists, two kit inverters stand in for the receiver.
+    params go on the receiver instance (CK_RECEIVER for rx_ck). Until
+    spice/ck_rx.spice exists, two kit inverters stand in for the receiver.
     """
     rppd = "rppd w=2u l=0.5u b=0"
     if receiver_in_use():
@@ -141,7 +145,7 @@ def driver(name, out, points):
             f"V{name}n {name}_sn VSS {_pwl(low)}",
             f"XR{name}p {name}_sp {name}_p VSS {rppd}",
             f"XR{name}n {name}_sn {name}_n VSS {rppd}",
-            f"X{name} {name}_p {name}_n VDD {out} {name}_early VDD VSS ck_rx",
+            f"X{name} {name}_p {name}_n VDD {out} {name}_early VDD VSS ck_rx {params}".rstrip(),
         ])
     source = [(time, "{vdd}" if level else 0) for time, level in points]
     return "\n".join([

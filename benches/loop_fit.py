@@ -72,7 +72,7 @@ def master_path_deck(corner, codes, trim_key, period_ps):
     body = "\n".join([
         line_deck.supplies(),
         line_deck.control_sources(slots, trim_key),
-        line_deck.driver("rxck", "a_in", line_deck.square_points(first_rise, period_ns, cycles)),
+        line_deck.driver("rxck", "a_in", line_deck.square_points(first_rise, period_ns, cycles), line_deck.CK_RECEIVER),
         "Xearly_load rxck_early_n rxck_early VDD VSS sg13g2_inv_1",
         line_deck.copy_instance("copy_a", "a_in", "ab"),
         line_deck.copy_instance("copy_b", "ab", "mo"),

@@ -247,7 +247,7 @@ def copies_run(corner, workdir, codes, name, slave=True, lead=0.0):
     lines = [
         line_deck.supplies(),
         code_sources(changes),
-        line_deck.driver("rxck", "a_in", clock),
+        line_deck.driver("rxck", "a_in", clock, line_deck.CK_RECEIVER),
         *with_slave(line_deck.driver("rxdqs", "s_in", clock)),
         line_deck.copy_instance("copy_a", "a_in", "b_in"),
         line_deck.copy_instance("copy_b", "b_in", "b_out"),

@@ -2,7 +2,7 @@
 * ck_rx.spice    differential clock receiver with enable
 * ----------------------------------------------------------------------------
 
-.subckt ck_rx INP INN EN OUT EARLY VDD VSS
+.subckt ck_rx INP INN EN OUT EARLY VDD VSS replica_fingers=3
 
 * ----------------------------------------------------------------------------
 * Disable pull-ups
@@ -26,15 +26,12 @@ XPHB  ampb   EN     VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 * rnt away from their idle levels, which moves the bias by a few mV once the
 * strobe toggles. The cost is the replica's current while EN is low
 * (off_current_ua of the ck_rx bench).
-XRS   rsw    VDD    VSS    VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ with XRS_2 and XRS_3, 3/8 of XNS, always on
-XRS_2 rsw    VDD    VSS    VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ matches XRS
-XRS_3 rsw    VDD    VSS    VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ matches XRS
-XRPT  rpt    bias   VDD    VDD  sg13_lv_pmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ with XRPT_2 and XRPT_3, 3/8 of XPT
-XRPT_2 rpt   bias   VDD    VDD  sg13_lv_pmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ wake 11.0, 1.7, 0.8 ps on one, two, three (ck_rx bench, ss_cold)
-XRPT_3 rpt   bias   VDD    VDD  sg13_lv_pmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ costs 22 and 32 uA over one at tt (ck_rx bench, current_ua)
-XRNT  rnt    bias   rsw    VSS  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ with XRNT_2 and XRNT_3, 3/8 of XNT
-XRNT_2 rnt   bias   rsw    VSS  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ matches XRPT_2
-XRNT_3 rnt   bias   rsw    VSS  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ matches XRPT_3
+*
+* rx_ck and rx_ckb never sleep, so they need no wake margin and take one
+* finger of each replica tail (replica_fingers=1 on their instances).
+XRS   rsw    VDD    VSS    VSS  sg13_lv_nmos w={6u*replica_fingers} l=0.13u ng={2*replica_fingers} as={1.26p*replica_fingers} ad={1.26p*replica_fingers} ps={7.36u*replica_fingers} pd={7.36u*replica_fingers}    $ 1/8 of XNS a finger, always on
+XRPT  rpt    bias   VDD    VDD  sg13_lv_pmos w={6u*replica_fingers} l=0.13u ng={2*replica_fingers} as={1.26p*replica_fingers} ad={1.26p*replica_fingers} ps={7.36u*replica_fingers} pd={7.36u*replica_fingers}    $ wake 11.0, 1.7, 0.8 ps on one, two, three fingers (ck_rx bench, ss_cold)
+XRNT  rnt    bias   rsw    VSS  sg13_lv_nmos w={3u*replica_fingers} l=0.13u ng={replica_fingers} as={1.02p*replica_fingers} ad={1.02p*replica_fingers} ps={6.68u*replica_fingers} pd={6.68u*replica_fingers}    $ 1/8 of XNT a finger
 XRP1  bias   INP    rpt    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ eighth of XP2, twice this gained only 2.4 ps (ck_rx bench, ss_cold)
 XRP2  bias   INN    rpt    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ eighth of XP1
 XRN1  bias   INP    rnt    VSS  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ eighth of XN2

@@ -10,8 +10,8 @@ TEXT = (ROOT / "spice" / "ck_rx.spice").read_text()
 
 # Only the pair's foot switch, the amp holds and the enable gate see EN
 EN_GATED = {"XNS", "XNS_2", "XPH", "XPHB", "XP5", "XN5"}
-REPLICA = {"XRS", "XRS_2", "XRS_3", "XRPT", "XRPT_2", "XRPT_3", "XRNT", "XRNT_2", "XRNT_3",
-           "XRP1", "XRP2", "XRN1", "XRN2"}
+REPLICA = {"XRS", "XRPT", "XRNT", "XRP1", "XRP2", "XRN1", "XRN2"}
+TOP = (ROOT / "spice" / "dll_analog.spice").read_text()
 
 
 def devices():
@@ -36,6 +36,24 @@ def test_replica_runs_with_enable_low():
         if name in REPLICA:
             assert gate != "EN"
         assert not (drain == "bias" and source == "VDD" and gate == "EN"), name
+
+
+def receiver_instances():
+    """Receiver instances of dll_analog by name, each with its parameter words."""
+    found = {}
+    for line in jitter_deck.subckt_block(TOP, "dll_analog"):
+        words = line.split("$")[0].split()
+        if "ck_rx" in words:
+            found[words[0]] = words[words.index("ck_rx") + 1:]
+    return found
+
+
+def test_clock_receivers_match_and_only_the_strobe_keeps_the_wake_fingers():
+    receivers = receiver_instances()
+    assert set(receivers) == {"Xrx_ck", "Xrx_ckb", "Xrx_dqs"}
+    assert receivers["Xrx_ck"] == receivers["Xrx_ckb"] == ["replica_fingers=1"]
+    assert receivers["Xrx_dqs"] == []
+    assert "replica_fingers=3" in jitter_deck.subckt_block(TEXT, "ck_rx")[0].split()
 
 
 def test_every_device_has_a_reason_and_no_multiplier():

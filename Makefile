@@ -6,6 +6,7 @@ PYTHON_BASE ?= python3
 VENV        := build/venv
 PY          := $(VENV)/bin/python
 SIGNOFF     ?= signoff
+SIGNOFF_FLAGS ?=
 CONFIG      := signoff/strobe_dll.toml
 DRAWN       := signoff/fine_line.toml
 RTL         := $(wildcard rtl/*.sv)
@@ -18,7 +19,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 
-.PHONY: all venv rtl layout layout-plot sweeps unit test signoff loop-tt crossings crossings-drawn plots datasheet flow clean
+.PHONY: all venv rtl layout layout-plot sweeps unit test signoff release loop-tt crossings crossings-drawn plots datasheet flow clean
 
 all: venv rtl layout
 
@@ -70,12 +71,17 @@ unit: all
 # one after the other to keep the load within those cores. Either verdict's
 # exit status fails the target.
 signoff: all
-	@$(call TIMED,signoff $(DRAWN)) $(SIGNOFF) run $(DRAWN); drawn_status=$$?; \
+	@$(call TIMED,signoff $(DRAWN)) $(SIGNOFF) run $(SIGNOFF_FLAGS) $(DRAWN); drawn_status=$$?; \
 	echo; \
-	$(call TIMED,signoff $(CONFIG)) $(SIGNOFF) run $(CONFIG); status=$$?; \
+	$(call TIMED,signoff $(CONFIG)) $(SIGNOFF) run $(SIGNOFF_FLAGS) $(CONFIG); status=$$?; \
 	[ $$status -eq 0 ] && [ $$drawn_status -eq 0 ]
 
 test: unit signoff
+
+# The whole run with the release bars, where an open item fails:
+# SIGNOFF_FLAGS=--release bash .ci/run on a clean clone does the same
+release:
+	$(MAKE) test SIGNOFF_FLAGS=--release
 
 loop-tt: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt

@@ -88,15 +88,16 @@ crossings: all
 crossings-drawn: all
 	$(PY) benches/crossings/run.py --drawn
 
-# Tuning curves from the schematic test tables, or from a named whole run:
-# make plots RUN="extracted fine line, whole .ci/run of commit abc1234" [SIGNOFF_BUILD=...]
+SIGNOFF_BUILD ?= build/signoff
+
+# Plots of doc/plots from a whole sign-off run, which must be named:
+# make plots RUN="whole .ci/run of commit abc1234" [SIGNOFF_BUILD=...]
 plots: all
-	$(PY) doc/plots/make_plots.py $(if $(RUN),--line "$(SIGNOFF_BUILD)/strobe_dll/spec/line" --run "$(RUN)")
+	@[ -n "$(RUN)" ] || { echo 'name the run: make plots RUN="..."' >&2; exit 1; }
+	$(PY) doc/plots/make_plots.py --build "$(SIGNOFF_BUILD)/strobe_dll" --run "$(RUN)"
 
 # Datasheet row tables from a whole sign-off run, which must be named:
 # make datasheet RUN="whole .ci/run of commit abc1234" [SIGNOFF_BUILD=...]
-SIGNOFF_BUILD ?= build/signoff
-
 datasheet: venv
 	@[ -n "$(RUN)" ] || { echo 'name the run: make datasheet RUN="..."' >&2; exit 1; }
 	$(PY) doc/datasheet_rows.py --run "$(RUN)" \

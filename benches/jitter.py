@@ -185,41 +185,6 @@ def breakdown(results):
     return out
 
 
-# ---------------------------------------------------------------- plot ----
-
-def plot(summary_path, png_path):
-    """Each cell's jitter variance at the worse strobe edge, flicker apart from the rest, on a log scale."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    summary = json.loads(Path(summary_path).read_text())
-    edge = summary["worst_edge"]
-    parts = {key: value * 1e6 for key, value in summary["edges"][edge]["by_cell"].items()}
-    kinds = ["thermal and shot", "flicker"]
-    totals = {}
-    for key, value in parts.items():
-        cell = key.split("|")[0]
-        totals[cell] = totals.get(cell, 0.0) + value
-    cells = [cell for cell in sorted(totals, key=totals.get) if totals[cell] >= 1.0]
-
-    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
-    position = np.arange(len(cells))
-    for offset, kind, colour in zip((-0.2, 0.2), kinds, ("tab:blue", "tab:orange")):
-        values = [max(parts.get(f"{cell}|{kind}", 0.0), 1e-3) for cell in cells]
-        axes.barh(position + offset, values, height=0.4, label=kind, color=colour)
-    axes.set_yticks(position, cells)
-    axes.set_xscale("log")
-    axes.set_xlim(left=1.0)
-    axes.set_xlabel("edge time variance (fs$^2$)")
-    name = {"rise": "rising", "fall": "falling"}[edge]
-    axes.set_title(f"Slave path jitter by cell, {name} strobe edge at {summary['corner']}: "
-                   f"{summary['rj_rms_ps']:.2f} ps rms (estimate)")
-    axes.legend(loc="lower right")
-    figure.tight_layout()
-    figure.savefig(png_path)
-
-
 # ----------------------------------------------------------------- main ----
 
 def run(corner, workdir, code_text=None):
@@ -267,11 +232,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
     parser.add_argument("--workdir", default="build/work/jitter")
     parser.add_argument("--code", help="coarse/fine/trim of copy S for a run by hand, in place of the search")
-    parser.add_argument("--plot", nargs=2, metavar=("JSON", "PNG"), help="draw the breakdown of a run and stop")
     args = parser.parse_args(argv)
-    if args.plot:
-        plot(*args.plot)
-        return 0
 
     corner = bench_corner(args.corner, args.workdir)
     try:

@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
-# make_plots.py    tuning curve and lock transient plots
+# make_plots.py    plots of doc/plots from one sign-off run
 # ----------------------------------------------------------------------------
 import argparse
 import json
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -14,51 +16,151 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 OUT = Path(__file__).resolve().parent
+sys.path.insert(0, str(ROOT))
+
+from model.loop import LOCK_PERIOD_PS, run as run_model
+from model.table import CopyTable, TableError
+
+CORNERS       = ("tt", "ss", "ff")
+COLOURS       = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+TRIM          = "01"
+JITTER_CORNER = "ss"
+KINDS         = ("thermal and shot", "flicker")
+STATES        = {0: "start", 1: "coarse", 2: "fine", 3: "trim", 6: "relock", 4: "tracking"}
+LOCK_CYCLES   = 120
+
+COPY_DELAY_PNG = "copy_delay_corners.png"
+LOCK_PNG       = "lock_transient_reset_tt.png"
+JITTER_PNG     = "jitter_by_source.png"
 
 
-CASES = ROOT / "tests" / "cases"
-CORNER_TABLES = {"tt": "copy_table_tt_line.json", "ss": "copy_table_ss.json", "ff": "copy_table_ff.json"}
-COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+class RunFileError(RuntimeError):
+    """A file of the run is missing or cannot be read."""
 
 
-def tuning_curves(tables, out, trim="01", source="schematic (line bench)"):
+# ------------------------------------------------------------ run files ----
+
+def read_json(path, what):
+    if not path.is_file():
+        raise RunFileError(f"{path}: no {what} in this run")
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise RunFileError(f"{path}: the {what} is not readable JSON ({error})") from error
+
+
+def fine_line_source(folder):
+    """'extracted' or 'schematic', as the bench folder's cells.spice holds the fine line.
+
+    signoff heads each extracted netlist that it puts in cells.spice with
+    "* CELL, extracted by ...", and a --schematic run puts the schematic there.
+    """
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise RunFileError(f"{path}: no cells file of the bench in this run")
+    text = path.read_text()
+    if not re.search(r"(?im)^\.subckt\s+fine_line\s", text):
+        raise RunFileError(f"{path}: holds no fine_line subcircuit")
+    return "extracted" if re.search(r"(?m)^\* fine_line, extracted by ", text) else "schematic"
+
+
+def line_table(build, corner):
+    """The line bench's copy table at one corner, checked."""
+    path = Path(build) / "spec" / "line" / corner / "copy_table.json"
+    data = read_json(path, "copy table of the line bench")
+    try:
+        table = CopyTable(data)
+    except (TableError, TypeError, ValueError) as error:
+        raise RunFileError(f"{path}: not a copy table of the line bench ({error})") from error
+    if table.corner != corner:
+        raise RunFileError(f"{path}: the table is of corner {table.corner}, not {corner}")
+    if TRIM not in table.trims:
+        raise RunFileError(f"{path}: the table holds no trim {TRIM}")
+    return table
+
+
+def jitter_summary(build, corner=JITTER_CORNER):
+    """Variance by cell and kind (fs^2) at the worse strobe edge, from the jitter bench's jitter.json."""
+    path = Path(build) / "spec" / "jitter" / corner / "jitter.json"
+    summary = read_json(path, "summary of the jitter bench")
+    try:
+        edge = summary["worst_edge"]
+        parts = {str(key): float(value) * 1e6 for key, value in summary["edges"][edge]["by_cell"].items()}
+        rms_ps = float(summary["rj_rms_ps"])
+        found = summary["corner"]
+    except KeyError as error:
+        raise RunFileError(f"{path}: not a summary of the jitter bench, no entry {error}") from error
+    except (TypeError, ValueError, AttributeError) as error:
+        raise RunFileError(f"{path}: not a summary of the jitter bench ({error})") from error
+
+    if found != corner:
+        raise RunFileError(f"{path}: the summary is of corner {found}, not {corner}")
+    if edge not in ("rise", "fall"):
+        raise RunFileError(f"{path}: worst_edge is {edge!r}")
+    if not parts:
+        raise RunFileError(f"{path}: the {edge} edge has no variance by cell")
+    for key, value in parts.items():
+        if key.count("|") != 1 or key.split("|")[1] not in KINDS:
+            raise RunFileError(f"{path}: {key!r} is not a cell and noise kind")
+        if not math.isfinite(value) or value < 0:
+            raise RunFileError(f"{path}: {key} holds {value}")
+    if not math.isfinite(rms_ps) or rms_ps <= 0:
+        raise RunFileError(f"{path}: rj_rms_ps is {rms_ps}")
+    return {"corner": corner, "edge": edge, "parts": parts, "rms_ps": rms_ps}
+
+
+def one_source(folders):
+    """The fine line source that every given bench folder shares."""
+    sources = {folder: fine_line_source(folder) for folder in folders}
+    if len(set(sources.values())) != 1:
+        listed = ", ".join(f"{folder} {source}" for folder, source in sources.items())
+        raise RunFileError(f"the bench folders mix extracted and schematic fine lines: {listed}")
+    return next(iter(sources.values()))
+
+
+# --------------------------------------------------------------- plots ----
+
+def save(figure, path, title):
+    """Save with the title also in the PNG's Title text."""
+    figure.savefig(path, metadata={"Title": title})
+    plt.close(figure)
+
+
+def tuning_curves(tables, source, run, path):
     """Copy delay against coarse and fine code at each corner, both input edges."""
-    figure, (coarse_axis, fine_axis) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=90)
+    figure, (coarse_axis, fine_axis) = plt.subplots(1, 2, figsize=(8, 3.6), dpi=90)
     for corner, table in tables.items():
         for edge, style in (("rise", "-"), ("fall", "--")):
-            coarse = table["coarse"][trim][edge]
-            fine = table["fine"][trim][edge]
+            coarse = table.coarse[TRIM, edge]
+            fine = table.fine[TRIM, edge]
             coarse_axis.plot(range(len(coarse)), coarse, style, color=COLOURS[corner], label=f"{corner}, {edge}")
             fine_axis.plot(range(len(fine)), fine, style, color=COLOURS[corner], label=f"{corner}, {edge}")
+
     coarse_axis.set_xlabel("coarse code (fine 0)")
     coarse_axis.set_ylabel("copy delay (ps)")
     coarse_axis.grid(alpha=0.3)
     coarse_axis.legend(fontsize=6)
-    fine_coarse = next(iter(tables.values()))["fine"][trim]["coarse"]
-    fine_axis.set_xlabel(f"fine code (coarse {fine_coarse})")
+    fine_coarse = sorted({table.fine_coarse[TRIM] for table in tables.values()})
+    fine_axis.set_xlabel(f"fine code (coarse {', '.join(map(str, fine_coarse))})")
     fine_axis.set_ylabel("copy delay (ps)")
     fine_axis.grid(alpha=0.3)
-    figure.suptitle(f"Copy delay against code, trim {trim}, rising and falling input, {source}",
-                    fontsize=9)
+
+    title = (f"Copy delay against code, trim {TRIM}, rising and falling input, "
+             f"line bench on the {source} fine line\n{run}")
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    save(figure, path, title)
 
 
-STATES = {0: "start", 1: "coarse", 2: "fine", 3: "trim", 6: "relock", 4: "tracking"}
-
-
-def lock_transient_reset(table_path, out, cycles=120):
-    """Lock from reset at 400 MHz, model run on a copy table."""
-    sys.path.insert(0, str(ROOT))
-    from model.loop import LOCK_PERIOD_PS, run
-
-    work = ROOT / "build" / "plots" / "lock_reset"
-    trajectory = run(table_path, 0.0, LOCK_PERIOD_PS, None, cycles, workdir=work)
+def lock_transient_reset(table, source, run, path, cycles=LOCK_CYCLES, workdir=None):
+    """Lock from reset at 400 MHz, model run on the tt copy table."""
+    if workdir is None:
+        workdir = ROOT / "build" / "plots" / "lock_reset"
+    trajectory = run_model(table, 0.0, LOCK_PERIOD_PS, None, cycles, workdir=workdir)
     cycle = np.arange(len(trajectory))
     state = trajectory.state
 
-    figure, (codes, flags) = plt.subplots(2, 1, figsize=(7, 4.2), dpi=90, sharex=True,
+    figure, (codes, flags) = plt.subplots(2, 1, figsize=(7, 4.4), dpi=90, sharex=True,
                                           gridspec_kw={"height_ratios": [3, 1]})
     codes.step(cycle, 16 * trajectory.coarse_a + trajectory.fine_a, where="post", label="copy A")
     codes.step(cycle, 16 * trajectory.coarse_b + trajectory.fine_b, where="post", linestyle="--", label="copy B")
@@ -77,6 +179,7 @@ def lock_transient_reset(table_path, out, cycles=120):
     codes.grid(alpha=0.3)
     codes.legend(fontsize=7, loc="lower right")
 
+    # Flags
     for offset, name in enumerate(("lock", "lol", "trim_fail")):
         flags.step(cycle, getattr(trajectory, name) * 0.8 + 1.2 * offset, where="post", label=name)
     flags.step(cycle, trajectory.trim_m * 0.25 + 3.6, where="post", label="trim_m")
@@ -84,40 +187,80 @@ def lock_transient_reset(table_path, out, cycles=120):
     flags.set_xlabel("update cycle from reset (20 ns)")
     flags.grid(alpha=0.3)
 
-    table = json.loads(Path(table_path).read_text())
-    source = "schematic line bench" if "schematic" in table.get("generated_by", "") else "hand-written test table"
-    figure.suptitle(f"Lock from reset at 400 MHz, {table['corner']}, model on {Path(table_path).name} ({source})",
-                    fontsize=9)
+    title = (f"Lock from reset at 400 MHz, model on the {table.corner} copy table "
+             f"of the line bench, {source} fine line\n{run}")
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    save(figure, path, title)
 
 
-def run_tables(folder):
-    """Copy tables that the line bench of a sign-off run wrote at each corner."""
-    tables = {}
-    for corner in CORNER_TABLES:
-        path = Path(folder) / corner / "copy_table.json"
-        if not path.is_file():
-            raise FileNotFoundError(f"{path}: no copy table of the line bench")
-        tables[corner] = json.loads(path.read_text())
-    return tables
+def jitter_by_source(summary, source, run, path):
+    """Each cell's jitter variance at the worse strobe edge, flicker apart from the rest, on a log scale."""
+    parts = summary["parts"]
+    totals = {}
+    for key, value in parts.items():
+        cell = key.split("|")[0]
+        totals[cell] = totals.get(cell, 0.0) + value
+    cells = [cell for cell in sorted(totals, key=totals.get) if totals[cell] >= 1.0]
+
+    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    position = np.arange(len(cells))
+    for offset, kind, colour in zip((-0.2, 0.2), KINDS, ("tab:blue", "tab:orange")):
+        values = [max(parts.get(f"{cell}|{kind}", 0.0), 1e-3) for cell in cells]
+        axes.barh(position + offset, values, height=0.4, label=kind, color=colour)
+    axes.set_yticks(position, cells)
+    axes.set_xscale("log")
+    axes.set_xlim(left=1.0)
+    axes.set_xlabel("edge time variance (fs$^2$)")
+    axes.legend(loc="lower right")
+
+    name = {"rise": "rising", "fall": "falling"}[summary["edge"]]
+    title = (f"Slave path jitter by cell, {name} strobe edge at {summary['corner']}: "
+             f"{summary['rms_ps']:.2f} ps rms (estimate), {source} fine line\n{run}")
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    save(figure, path, title)
+
+
+# ---------------------------------------------------------------- main ----
+
+def draw(build, run, out=OUT, cycles=LOCK_CYCLES, workdir=None):
+    """Every plot from the run folder build; every input is read and checked before any is drawn."""
+    build = Path(build)
+    out = Path(out)
+    if not build.is_dir():
+        raise RunFileError(f"{build}: no such run folder")
+
+    tables = {corner: line_table(build, corner) for corner in CORNERS}
+    line_source = one_source([build / "spec" / "line" / corner for corner in CORNERS])
+    summary = jitter_summary(build)
+    jitter_source = fine_line_source(build / "spec" / "jitter" / JITTER_CORNER)
+
+    out.mkdir(parents=True, exist_ok=True)
+    paths = [out / COPY_DELAY_PNG, out / LOCK_PNG, out / JITTER_PNG]
+    tuning_curves(tables, line_source, run, paths[0])
+    lock_transient_reset(tables["tt"], line_source, run, paths[1], cycles, workdir)
+    jitter_by_source(summary, jitter_source, run, paths[2])
+    return paths
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the tuning curves and the lock transient from reset.")
-    parser.add_argument("--line", help="line bench folder of a sign-off run (build/signoff/strobe_dll/spec/line)")
-    parser.add_argument("--run", help="name of that run, for the title, as in 'extracted fine line, run of abc1234'")
+    parser = argparse.ArgumentParser(description="Draw the plots of doc/plots from one sign-off run.")
+    parser.add_argument("--build", required=True,
+                        help="the run's strobe_dll folder, as build/signoff/strobe_dll or DIR of signoff sim --out DIR")
+    parser.add_argument("--run", required=True, help="name of the run for the titles, as 'whole .ci/run of abc1234'")
+    parser.add_argument("--out", default=str(OUT), help="folder of the PNGs")
     arguments = parser.parse_args(argv)
-    if bool(arguments.line) != bool(arguments.run):
-        parser.error("--line and --run go together")
+    if not arguments.run.strip():
+        parser.error("--run must name the run")
 
-    if arguments.line:
-        tuning_curves(run_tables(arguments.line), OUT / "copy_delay_corners.png", source=arguments.run)
-    else:
-        tables = {corner: json.loads((CASES / name).read_text()) for corner, name in CORNER_TABLES.items()}
-        tuning_curves(tables, OUT / "copy_delay_corners.png")
-    lock_transient_reset(CASES / CORNER_TABLES["tt"], OUT / "lock_transient_reset_tt.png")
+    try:
+        paths = draw(arguments.build, arguments.run, arguments.out)
+    except RunFileError as error:
+        print(f"make_plots: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(f"wrote {path}")
     return 0
 
 

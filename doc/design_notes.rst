@@ -17,7 +17,8 @@ section 1.12 the jitter estimate, section 1.13 the supply ripple, section
 1.14 the time of the whole sign-off run, section 1.15 the receiver wake and
 the gated logic, section 1.16 the loop start, section 1.17 the CPU cuts,
 section 1.18 the schematic trial of a transmission-gate IN half, section 1.19
-its drawn line and section 1.20 the time step of the loop deck.
+its drawn line, section 1.20 the time step of the loop deck and section 1.21
+the bias of the clock receivers and the power of each block.
 
 1.1 Device sweeps
 =================
@@ -3415,3 +3416,98 @@ power goal open (2.2712 mW). The loop bench repeated every figure of runs
 al_loop_tt, al_loop_ss and al_loop_ff but its CPU minutes, and the first
 slave edge after idle read 0.092, 0.087 and 0.060 steps. Its CPU minutes a
 bench are in README section 1.1.
+
+1.21 Clock receivers with one replica finger
+============================================
+
+The total power at tt missed the own goal of 2.25 mW by 21 µW on the drawn
+line (section 1.20). rx_ck and rx_ckb carried the three replica-tail fingers
+that section 1.15 gave rx_dqs for its wake after EN, although both have EN
+tied high and never wake. ck_rx now takes the number of replica-tail fingers
+as a parameter (replica_fingers, three by default), and rx_ck and rx_ckb are
+placed with one. Each finger count scales one device of each replica tail, so
+rx_dqs keeps the sizes and figures it had (skew 1.278 against 1.279 ps and
+wake error 0.326 against 0.339 ps at tt, ck_rx bench, schematic). The detector
+bench, the divider bench and the master-path drivers of the line, match and
+model benches take the same setting as rx_ck.
+
+The table below compares the CK receivers before and after the change (ck_rx
+bench, schematic, ``signoff sim`` at each corner on commit fbc9a54, against
+the same bench on commit 2cb9696, whose circuits equal those of b56ac5f).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - rx_ck supply current, three fingers / one (µA)
+     - 194.7 / 162.8
+     - 156.7 / 134.8
+     - 245.7 / 210.9
+   * - rx_ck delay, rising / falling input, three fingers (ps)
+     - 174.6 / 167.7
+     - 251.5 / 234.0
+     - 131.3 / 125.0
+   * - rx_ck delay, rising / falling input, one finger (ps)
+     - 177.5 / 165.5
+     - 244.1 / 237.3
+     - 134.5 / 117.8
+   * - CK to CK# skew, three fingers / one (ps)
+     - 1.279 / 1.283
+     - 1.694 / 1.699
+     - 0.961 / 0.973
+
+Each CK receiver draws 31.9 µA less at tt, 21.9 µA at ss and 34.8 µA at ff.
+The lighter replica moves the bias, so the rx_ck delay moved by −7.4 to
++3.3 ps on one input edge, but rx_ckb moved alike, so the skew held. The detector decided all four cases right at every
+corner with its flip at −2.775, −4.261 and −1.760 ps (bbpd bench, runs
+rx1_bbpd_tt, rx1_bbpd_ss and rx1_bbpd_ff, extracted fine line), against
+−2.777, −4.256 and −1.761 ps before. The jitter bench reads only the slave
+path, which the change does not touch (1.789 ps at ss on the extracted line,
+``signoff sim`` on commit fbc9a54).
+
+The loop bench (runs rx1_loop_tt, rx1_loop_ss and rx1_loop_ff, ``signoff sim``
+on commit fbc9a54, two cores each, extracted fine line) locked at every
+corner four moves above the lower code of its dither pair, at the same lock
+positions as before (49, 19 and 86), and settled in 9 update cycles as the
+model did. The table below gives its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Quarter error in lock, rise / fall (ps)
+     - 0.207 / 1.680
+     - 1.738 / 1.419
+     - 2.270 / 1.765
+   * - Slave wander in lock (ps)
+     - 0.016
+     - 0.017
+     - 3.119
+   * - Analog power in the unbroken read (mW)
+     - 1.628
+     - 1.314
+     - 2.158
+   * - Analog power before, whole .ci/run of b56ac5f (mW)
+     - 1.704
+     - 1.364
+     - 2.246
+   * - CPU minutes of the bench
+     - 17.74
+     - 17.17
+     - 18.34
+
+With the routed logic's 0.5672 mW the total at tt is 2.195 mW, within the own
+goal of 2.25 mW. The line bench at tt (run rx1_line_tt) held every row, with a
+quarter error of 1.687 ps against 1.763 ps. The loop took 17.2 to 18.3 CPU
+minutes a corner on this machine, where the tt line bench took 4.34, against
+41 to 43 and 12.5 on the machine that ran b56ac5f, so the ratio of the two,
+about 4, is what carries from one machine to another (README section 1.1).
+

@@ -468,7 +468,8 @@ lanes bench and the logic bench's lane cases, later.
      - serious
      - The bias branch and replica run while EN is low, and only the tails
        and the output stage are gated. Tails doubled, replica tails tripled
-       (design notes, section 1.15).
+       on rx_dqs (design notes, section 1.15). rx_ck and rx_ckb never sleep
+       and keep one replica finger (design notes, section 1.21).
      - Own row receiver_wake (ck_rx bench, within 2 ps) at tt, ss and ff in
        every sign-off run; ``make crossings`` gave 0.78 ps at ss and −40 °C
    * - RB4

@@ -18,7 +18,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 
-.PHONY: all venv rtl layout layout-plot sweeps unit test signoff loop-tt crossings crossings-drawn plots datasheet flow clean
+.PHONY: all venv rtl layout layout-plot sweeps unit test signoff loop-tt power-blocks crossings crossings-drawn plots datasheet flow clean
 
 all: venv rtl layout
 
@@ -79,6 +79,11 @@ test: unit signoff
 
 loop-tt: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# Supply power of each analog block in a read at tt, on the extracted fine line
+power-blocks: all
+	$(SIGNOFF) extract $(CONFIG) fine_line
+	$(PY) benches/power_blocks.py --corner tt
 
 # Block benches at the crossed corners, outside CI; figures go to doc/
 crossings: all

@@ -247,11 +247,21 @@ def _nodes(names, prefix=""):
     return "\n".join(text)
 
 
+def ck_sources(schedule):
+    """CK and CK# sources behind their kit resistors."""
+    period = schedule.ck_period_written_ps
+    half = schedule.ck_high_written_ps
+    return [
+        f"Vck_src_p ck_src_p 0 pulse(0.3 0.9 {CK_DELAY_PS:.0f}p {EDGE_PS}p {EDGE_PS}p {half:.1f}p {period:.1f}p)",
+        f"Vck_src_n ck_src_n 0 pulse(0.9 0.3 {CK_DELAY_PS:.0f}p {EDGE_PS}p {EDGE_PS}p {half:.1f}p {period:.1f}p)",
+        "XRck_p ck_src_p ck_p vss rppd w=2.7u l=0.5u",
+        "XRck_n ck_src_n ck_n vss rppd w=2.7u l=0.5u",
+    ]
+
+
 def body(corner, code, schedule, override_steps=(), start=None):
     """Deck body: supplies, sources, dll_analog, dll_ctrl and the bridges."""
     vdd = corner.vdd
-    period = schedule.ck_period_written_ps
-    half = schedule.ck_high_written_ps
     analog_codes = [name for name in OUTPUTS if name.startswith(("sel_", "fine_", "trim_"))]
     top_ports = ([f"sel_a{bit}" for bit in range(16)] + [f"fine_a{bit}" for bit in range(20)]
                  + [f"sel_b{bit}" for bit in range(16)] + [f"fine_b{bit}" for bit in range(20)]
@@ -268,10 +278,7 @@ def body(corner, code, schedule, override_steps=(), start=None):
         "Vvss vss 0 0",
         "",
         "* CK pair, 100 ps edges behind kit resistors",
-        f"Vck_src_p ck_src_p 0 pulse(0.3 0.9 {CK_DELAY_PS:.0f}p {EDGE_PS}p {EDGE_PS}p {half:.1f}p {period:.1f}p)",
-        f"Vck_src_n ck_src_n 0 pulse(0.9 0.3 {CK_DELAY_PS:.0f}p {EDGE_PS}p {EDGE_PS}p {half:.1f}p {period:.1f}p)",
-        "XRck_p ck_src_p ck_p vss rppd w=2.7u l=0.5u",
-        "XRck_n ck_src_n ck_n vss rppd w=2.7u l=0.5u",
+        *ck_sources(schedule),
         "",
         "* Strobe pair in read bursts",
         *strobe_sources(vdd, schedule),

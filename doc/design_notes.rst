@@ -3511,3 +3511,46 @@ minutes a corner on this machine, where the tt line bench took 4.34, against
 41 to 43 and 12.5 on the machine that ran b56ac5f, so the ratio of the two,
 about 4, is what carries from one machine to another (README section 1.1).
 
+**Power of each block.** The by-hand bench benches/power_blocks.py places
+the analog top with each block on its own supply, derived from the text of
+dll_analog, and holds copies A, B and S at the tt lock of the loop (position
+49, trim 01) in an unbroken read at 533 MHz, with the loop deck's CK and
+strobe sources. The table below gives the average over 16 CK periods from
+the fifth cycle of the read (run pb_tt, ``make power-blocks`` on commit
+fbc9a54, schematic blocks with the extracted fine line, 2.05 CPU minutes).
+Each figure holds the power that a block spends charging the nets it drives,
+so the bus_load dummies read almost nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25
+
+   * - Block
+     - Power (µW)
+   * - rx_ck, rx_ckb (one replica finger each)
+     - 203.2, 202.0
+   * - rx_dqs (three replica fingers)
+     - 241.8
+   * - Copies A, B and S
+     - 195.2, 194.1, 194.2
+   * - out_buf into 200 fF
+     - 234.4
+   * - bbpd
+     - 83.9
+   * - div8
+     - 73.5
+   * - Pin dummies and the inv_1 on rx_dqs EARLY
+     - 11.1
+   * - bus_load dummies
+     - 0.1
+   * - Total
+     - 1633
+
+The total agrees with the loop bench's 1.628 mW at tt (run rx1_loop_tt)
+within 0.3 %, although the loop dithers its master between two codes and
+averages 30 cycles. The three receivers take 0.647 mW, 40 % of the analog
+power, and out_buf 0.234 mW, of which about 153 µW charge the 200 fF load
+(C V² f). rx_dqs draws 39.8 µW more than rx_ck for its two wake fingers, so
+a lower rx_dqs bias, held against the wake and jitter rows, is the next
+saving.
+

@@ -3550,7 +3550,7 @@ The total agrees with the loop bench's 1.628 mW at tt (run rx1_loop_tt)
 within 0.3 %, although the loop dithers its master between two codes and
 averages 30 cycles. The three receivers take 0.647 mW, 40 % of the analog
 power, and out_buf 0.234 mW, of which about 153 µW charge the 200 fF load
-(C V² f). rx_dqs draws 39.8 µW more than rx_ck for its two wake fingers, so
+(C V² f). rx_dqs draws about 39 µW more than rx_ck for its two wake fingers, so
 a lower rx_dqs bias, held against the wake and jitter rows, is the next
 saving.
 

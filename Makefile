@@ -19,7 +19,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 
-.PHONY: all venv rtl layout layout-plot sweeps unit test signoff release loop-tt power-blocks crossings crossings-drawn plots datasheet flow clean
+.PHONY: all venv rtl layout layout-plot sweeps unit test signoff release loop-tt power-blocks crossings crossings-drawn plots datasheet run-time flow clean
 
 all: venv rtl layout
 
@@ -114,6 +114,12 @@ datasheet: venv
 	$(PY) doc/datasheet_rows.py --run "$(RUN)" \
 		--strobe-values "$(SIGNOFF_BUILD)/strobe_dll/spec/values.csv" \
 		--fine-values "$(SIGNOFF_BUILD)/fine_line/spec/values.csv"
+
+# Run-time table of a whole sign-off run, from its bench logs in build/signoff
+# and the timing lines of its .ci/run output: make run-time LOG=ci.log
+run-time: venv
+	@[ -n "$(LOG)" ] || { echo 'give the output of the run: make run-time LOG=...' >&2; exit 1; }
+	$(PY) doc/run_time.py --build "$(SIGNOFF_BUILD)" --log "$(LOG)"
 
 # Stock OpenROAD flow of dll_ctrl into build/flow; the flow bench runs its own
 flow:

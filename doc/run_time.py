@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# run_time.py    run-time table of a whole sign-off run
+# ----------------------------------------------------------------------------
+
+import argparse
+import pathlib
+import re
+import sys
+
+CORNERS = ("tt", "ss", "ff")
+UNIT_BENCH = ("line", "tt")
+STEPS = ("build", "unit tests", "signoff signoff/fine_line.toml", "signoff signoff/strobe_dll.toml")
+
+CPU_LINE = re.compile(r"^cpu_minutes\s*=\s*(\S+)\s*$", re.M)
+STEP_LINE = re.compile(r"^(?P<step>[^:\n]+): (?P<wall>[\d.]+) s wall, (?P<user>[\d.]+) s user, "
+                       r"(?P<sys>[\d.]+) s sys\s*$", re.M)
+SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
+
+
+class RunTimeError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Bench figures
+# ----------------------------------------------------------------------------
+
+def cpu_of_run(folder):
+    """The cpu_minutes that one bench run printed, from its command or deck log."""
+    folder = pathlib.Path(folder)
+    logs = [folder / name for name in ("command.log", "run.log") if (folder / name).is_file()]
+    if not logs:
+        raise RunTimeError(f"{folder}: no command.log or run.log")
+    values = CPU_LINE.findall(logs[0].read_text(errors="replace"))
+    if len(values) != 1:
+        raise RunTimeError(f"{logs[0]}: {len(values)} cpu_minutes lines, expected one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise RunTimeError(f"{logs[0]}: cpu_minutes is {values[0]!r}") from None
+    if not value >= 0:
+        raise RunTimeError(f"{logs[0]}: cpu_minutes is {value}")
+    return value
+
+
+def bench_minutes(spec_folder):
+    """{bench: {corner: minutes}}, mismatch samples summed under their corner with their count."""
+    spec_folder = pathlib.Path(spec_folder)
+    if not spec_folder.is_dir():
+        raise RunTimeError(f"{spec_folder}: no spec folder in this run")
+    benches = {}
+    for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
+        runs = sorted(path for path in bench.iterdir() if path.is_dir())
+        if not runs:
+            raise RunTimeError(f"{bench}: no corner was run")
+        corners = {}
+        for run in runs:
+            sample = SAMPLE.match(run.name)
+            corner = sample.group(1) if sample else run.name
+            if corner not in CORNERS:
+                raise RunTimeError(f"{run}: {run.name} is no corner")
+            minutes, count, least, most = corners.get(corner, (0.0, 0, None, None))
+            value = cpu_of_run(run)
+            corners[corner] = (minutes + value, count + 1,
+                               value if least is None else min(least, value),
+                               value if most is None else max(most, value))
+        benches[bench.name] = corners
+    return benches
+
+
+def fault_minutes(faults_folder):
+    """{fault: minutes} summed over every bench run that a planted fault reran."""
+    faults_folder = pathlib.Path(faults_folder)
+    if not faults_folder.is_dir():
+        raise RunTimeError(f"{faults_folder}: no faults folder in this run")
+    faults = {}
+    for fault in sorted(path for path in faults_folder.iterdir() if path.is_dir()):
+        runs = sorted({log.parent for name in ("command.log", "run.log") for log in fault.rglob(name)})
+        if not runs:
+            raise RunTimeError(f"{fault}: no bench run")
+        faults[fault.name] = sum(cpu_of_run(run) for run in runs)
+    return faults
+
+
+def step_minutes(log_path):
+    """{step: (wall minutes, CPU minutes)} from the timing lines that .ci/run prints."""
+    log_path = pathlib.Path(log_path)
+    if not log_path.is_file():
+        raise RunTimeError(f"{log_path}: no log of the run")
+    found = {}
+    for match in STEP_LINE.finditer(log_path.read_text(errors="replace")):
+        step = match.group("step").strip()
+        if step in STEPS:
+            if step in found:
+                raise RunTimeError(f"{log_path}: step {step} is timed twice")
+            found[step] = (float(match.group("wall")) / 60,
+                           (float(match.group("user")) + float(match.group("sys"))) / 60)
+    missing = [step for step in STEPS if step not in found]
+    if missing:
+        raise RunTimeError(f"{log_path}: no timing line for {', '.join(missing)}")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+def table(build, log_path):
+    build = pathlib.Path(build)
+    benches = bench_minutes(build / "strobe_dll" / "spec")
+    faults = fault_minutes(build / "strobe_dll" / "faults")
+    steps = step_minutes(log_path)
+
+    bench, corner = UNIT_BENCH
+    if corner not in benches.get(bench, {}):
+        raise RunTimeError(f"no {bench} bench at {corner}, which the ratios are taken against")
+    unit = benches[bench][corner][0]
+    if unit <= 0:
+        raise RunTimeError(f"the {bench} bench at {corner} took {unit} CPU minutes")
+
+    rows = []
+    for name, corners in benches.items():
+        cells = []
+        for corner in CORNERS:
+            if corner not in corners:
+                cells.append("")
+                continue
+            minutes, count, least, most = corners[corner]
+            cells.append(f"{minutes:.2f}" if count == 1
+                         else f"{minutes:.2f} ({count} samples, {least:.2f} to {most:.2f})")
+        total = sum(entry[0] for entry in corners.values())
+        rows.append((name, cells, total))
+    rows.sort(key=lambda row: -row[2])
+    for name, minutes in faults.items():
+        rows.append((f"fault {name}", ["", "", ""], minutes))
+    rows.append(("signoff/fine_line.toml, whole", ["", "", ""], steps["signoff signoff/fine_line.toml"][1]))
+    rows.append(("build and unit tests", ["", "", ""], steps["build"][1] + steps["unit tests"][1]))
+
+    wall = sum(entry[0] for entry in steps.values())
+    cpu = sum(entry[1] for entry in steps.values())
+    lines = ["| Bench | tt | ss | ff | CPU minutes | Ratio to the tt line bench |",
+             "|---|---|---|---|---|---|"]
+    for name, cells, total in rows:
+        lines.append(f"| {name} | {' | '.join(cells)} | {total:.2f} | {total / unit:.2f} |")
+    lines.append(f"| Whole .ci/run ({wall:.1f} minutes of wall time) | | | | {cpu:.1f} | {cpu / unit:.1f} |")
+    return "\n".join(lines) + "\n", {"unit": unit, "cpu": cpu, "wall": wall, "ratio": cpu / unit}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the run-time table of a whole sign-off run.")
+    parser.add_argument("--build", default="build/signoff", help="signoff's build folder of the run")
+    parser.add_argument("--log", required=True, help="output of the .ci/run, with its timing lines")
+    arguments = parser.parse_args(argv)
+    try:
+        text, totals = table(arguments.build, arguments.log)
+    except RunTimeError as error:
+        print(f"run_time: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    print(f"\nline bench at tt {totals['unit']:.2f} CPU minutes; whole run {totals['cpu']:.1f} CPU minutes "
+          f"in {totals['wall']:.1f} minutes, {totals['ratio']:.1f} units")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

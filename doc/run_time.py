@@ -76,10 +76,10 @@ def fault_minutes(faults_folder):
         raise RunTimeError(f"{faults_folder}: no faults folder in this run")
     faults = {}
     for fault in sorted(path for path in faults_folder.iterdir() if path.is_dir()):
-        runs = sorted({log.parent for name in ("command.log", "run.log") for log in fault.rglob(name)})
-        if not runs:
+        benches = bench_minutes(fault / "run" / "spec")
+        if not benches:
             raise RunTimeError(f"{fault}: no bench run")
-        faults[fault.name] = sum(cpu_of_run(run) for run in runs)
+        faults[fault.name] = sum(entry[0] for corners in benches.values() for entry in corners.values())
     return faults
 
 

@@ -32,8 +32,9 @@ def make_run(tmp_path, samples=(2.0, 3.0)):
     bench_run(build, "strobe_dll/spec/ck_rx/tt", 0.25, name="run.log")
     for index, minutes in enumerate(samples, start=1):
         bench_run(build, f"strobe_dll/spec/match/tt_sample_{index}", minutes)
-    bench_run(build, "strobe_dll/faults/slip/spec/model/tt", 1.5)
-    bench_run(build, "strobe_dll/faults/slip/spec/model/ss", 2.5)
+    bench_run(build, "strobe_dll/faults/slip/run/spec/model/tt", 1.5)
+    bench_run(build, "strobe_dll/faults/slip/run/spec/model/ss", 2.5)
+    (build / "strobe_dll/faults/slip/run.log").write_text("SIGNOFF FAIL strobe_dll\n")
     log = tmp_path / "ci.log"
     log.write_text(LOG)
     return build, log

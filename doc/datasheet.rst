@@ -37,7 +37,8 @@ fully while the strobe idles and the first edge after an idle is not late. The
 middle-node half idles low and keeps its sg13_lv_nmos switch. The fine line is
 drawn, and its capacitance-only extraction stands in all three copies. Two matched differential-to-CMOS receivers give CK and CK#
 (rx_ckb has its inputs swapped), and a third receives the strobe while DQS_EN
-is high. A StrongARM detector with a kit retiming flop compares the master
+is high. The strobe receiver keeps three bias-replica fingers so that it wakes
+at its operating point, and the clock receivers, which never sleep, take one. A StrongARM detector with a kit retiming flop compares the master
 output MO with CK#. A divide-by-8 of kit static flops gives the update clock,
 and a tapered three-stage inverter buffer drives the 200 fF pad-predriver load.
 The logic, dll_ctrl, runs on the update clock only.
@@ -76,7 +77,7 @@ The main design parameters are listed below.
    * - Tracking filter
      - one fine step after 3 votes of one sign within 4
    * - Drawn fine line
-     - 419 µm², 250 devices in LVS (layout, whole .ci/run of commit b56ac5f)
+     - 419 µm², 250 devices in LVS (layout, release run of commit 8c3952c)
 
 2 Ports
 =======
@@ -530,7 +531,7 @@ corners, in the row's unit, and is negative where the row is missed.
 -------------------
 
 The quarter error rows take the worse strobe edge. The split by edge is listed
-below, from the whole .ci/run of commit b56ac5f on the extracted fine line.
+below, from the release run of commit 8c3952c on the extracted fine line.
 
 .. list-table::
    :header-rows: 1
@@ -541,13 +542,13 @@ below, from the whole .ci/run of commit b56ac5f on the extracted fine line.
      - ss
      - ff
    * - Quarter error at the 400 MHz lock code (line bench)
-     - 1.763 / 0.5328
-     - 2.096 / 0.9642
-     - 1.416 / 0.3541
+     - 1.687 / 0.6325
+     - 2.023 / 0.9402
+     - 1.497 / 0.2779
    * - Quarter error in lock at 533 MHz (loop bench)
-     - 0.2036 / 1.681
-     - 1.738 / 1.417
-     - 1.816 / 1.818
+     - 0.2066 / 1.680
+     - 1.738 / 1.419
+     - 2.270 / 1.765
 
 The transistor loop runs with every analog block as transistors and dll_ctrl
 in ngspice's d_cosim. The first update cycles of its deck hold the master by
@@ -556,9 +557,10 @@ them from above, and read the detector. Tracking then starts four master fine
 steps above the lower code of the pair that the loop dithers in, at every
 corner, and runs 22 update cycles. Every strobe, gate and hold corner of the
 deck lies on a corner of the CK sources, so the strobe adds no breakpoint near
-a CK edge (design notes, section 1.20). The bench took 42.83, 40.99 and 43.16
-CPU minutes at tt, ss and ff in the whole .ci/run of commit b56ac5f on eight
-cores, its block runs, the fit and the model included. The drawn fine line
+a CK edge (design notes, section 1.20). The bench took 18.13, 17.54 and 18.56
+CPU minutes at tt, ss and ff in the release run of commit 8c3952c on eight cores, its block runs, the
+fit and the model included, which is 4.0 to 4.3 times the line bench at tt of
+the same run. The drawn fine line
 passes the kit's DRC and LVS in the same run.
 
 Each block's shortest bench also ran once at four crossed corners, outside
@@ -568,10 +570,11 @@ holds every row except the copy's rise-fall difference. That reads 16.85 ps at
 ff, 105 °C and 1.14 V and 8.01 ps at ff with slow passives, against 8 ps. On
 the extracted fine line (``make crossings-drawn``) the fine bench keeps its
 range ratio within 0.85 to 1.15 at every crossing (0.969 to 1.080) with a DNL
-of at most 0.18 LSB. The line bench on the extracted fine line of this version
-(``signoff sim`` of benches/crossings/crossings.toml) holds every row at the
-four crossings except the copy's rise-fall difference, which reads 17.06 ps at
-ff, 105 °C and 1.14 V and 8.56 ps at ss and −40 °C (section 8).
+of at most 0.18 LSB. The line bench on the drawn transmission-gate line (``signoff sim`` of
+benches/crossings/crossings.toml, commit 61bcd3d) holds every row at the four
+crossings except the copy's rise-fall difference, which reads 16.49 ps at ss,
+−40 °C and 1.14 V with slow passives (section 8). The crossings were not run
+again after the clock receivers took one replica finger.
 
 6 Power
 =======
@@ -581,7 +584,11 @@ together. The budget by block, from the plan's estimates in the thresh-strobe
 architecture, section 5 (Budgets), is listed below against the measured
 figures. The analog figure is the supply power of dll_analog in lock, averaged
 over an unbroken read with the strobe toggling every half period, which is the
-strobe's worst case.
+strobe's worst case. The figure of each block comes from the by-hand bench
+``make power-blocks``, which gives each block of dll_analog its own supply in
+the same read with the codes held at the tt lock (run pb_tt on commit fbc9a54,
+schematic blocks with the extracted fine line, 1.633 mW in all). A block's
+figure holds the power it spends charging the nets it drives.
 
 .. list-table::
    :header-rows: 1
@@ -592,23 +599,25 @@ strobe's worst case.
      - Measured
    * - Three receivers
      - 0.54 mW
-     - in the analog total
+     - 0.647 mW (rx_ck 0.203, rx_ckb 0.202, rx_dqs 0.242)
    * - Three copies with their entry buses
      - 0.50 mW
-     - in the analog total
+     - 0.584 mW
    * - Dummy entry-bus loads
      - 0.15 mW
-     - in the analog total
+     - 0.1 µW, their load counted in the copies and rx_ckb that drive them
    * - bbpd and div8
      - 0.10 mW
-     - in the analog total
+     - 0.157 mW (bbpd 0.084, div8 0.074)
    * - out_buf into 200 fF
      - 0.22 mW
-     - in the analog total
+     - 0.234 mW
+   * - Pin dummies and the inv_1 on rx_dqs EARLY
+     -
+     - 0.011 mW
    * - Analog total
      - 1.51 mW
-     - 1.704 mW (loop bench, tt, extracted fine line, whole .ci/run of
-       commit b56ac5f)
+     - 1.628 mW (loop bench, tt, extracted fine line, release run of commit 8c3952c)
    * - dll_ctrl, about 120 flops on clk_upd in the plan, 258 after synthesis
      - 0.40 mW
      - 0.5672 mW (flow bench, routed netlist with the kit's clock gates,
@@ -616,18 +625,17 @@ strobe's worst case.
        third update cycle, same run)
    * - Total
      - 1.91 mW
-     - 2.271 mW, against the specification's 3 mW and the own goal of 2.25 mW
+     - 2.195 mW, against the specification's 3 mW and the own goal of 2.25 mW
 
-The same loop bench run gave 1.364 mW at ss and 2.246 mW at ff for the
+The same loop bench run gave 1.314 mW at ss and 2.158 mW at ff for the
 analog blocks. The total is the goal power_total_mw of the sign-off
 configuration, the sum of the rows power_analog and power_logic. The logic
 draws 1.4 times its budget, because synthesis gives about twice the plan's
 flop count, and the flops that the clock gates leave on clk_upd take their
 internal clock power at every update edge (sequential 0.341 mW, clock tree
 0.148 mW, combinational 0.078 mW). The flow figures come from the flow bench
-of the same whole run. The margin to the 3 mW limit is 0.729 mW, and the own
-goal of 2.25 mW is missed by 21 µW (section 8, design notes, sections 1.11
-and 1.20).
+of the same whole run. The margin to the 3 mW limit is 0.805 mW and to the own goal
+of 2.25 mW 55 µW (design notes, sections 1.11 and 1.21).
 
 7 Jitter
 ========
@@ -645,7 +653,7 @@ instant, and the folded noise from 266 MHz to 20 GHz is added, because each
 strobe edge samples the noise once a period (On the Design Automation of RF
 Circuits for Mobile Cellular Transceivers, section 5.1). Flicker noise is
 included. The budget and the estimate are listed below. The estimate comes
-from the jitter bench at tt, ss and ff in the whole .ci/run of commit cb918ec,
+from the jitter bench at tt, ss and ff in the release run of commit 8c3952c,
 with the fine line extracted and the other blocks schematic (design notes,
 section 1.12).
 
@@ -660,29 +668,30 @@ section 1.12).
      - ff
    * - Slave output, worse strobe edge, folded noise included (ps rms)
      - 2
-     - 1.309
-     - 2.450
-     - 0.763
+     - 0.780
+     - 1.789
+     - 0.824
    * - Slave output, 10 kHz to 266 MHz only (ps rms)
      -
-     - 1.206
-     - 2.319
-     - 0.672
+     - 0.686
+     - 1.688
+     - 0.758
    * - rx_dqs share of the variance
      -
+     - 83 %
      - 93 %
-     - 96 %
-     - 91 %
+     - 92 %
    * - Flicker share of the variance
      -
-     - 41 %
-     - 41 %
-     - 41 %
+     - 51 %
+     - 55 %
+     - 50 %
 
-The estimate meets the specification's 4 ps at every corner but exceeds the
-plan's 2 ps budget at ss. The receiver's amplifier node gives 2.38 ps of the
-2.45 ps at ss, mostly from the devices of the replica bias branch and the
-tail, and the coarse line, the fine line and out_buf each stay under 0.4 ps.
+The estimate meets the specification's 4 ps and the plan's 2 ps budget at
+every corner. rx_dqs gives 1.72 ps of the 1.789 ps at ss, and the coarse
+line, the fine line and out_buf each stay under 0.4 ps. The clock receivers
+are not on the slave path, so their single replica finger does not enter the
+estimate.
 A transient with seeded white noise currents on two short paths (tt,
 schematic) agreed with the summation within 3 % on out_buf's stages, and read
 2.4 to 2.8 times lower than the summation at the receiver's amplifier node,
@@ -692,9 +701,9 @@ source at ss is drawn in section 9.
 8 Unmet rows and open items
 ===========================
 
-The rows below are unmet. Each binding one stands on the pending list with
-its attempts, so no release can be cut while it does. The figures come from
-the whole .ci/run of commit b56ac5f on the extracted fine line unless named.
+The row below is unmet. It is a stretch row, which gates nothing, and it
+stands on the pending list with its attempts. The figures come from the
+release run of commit 8c3952c on the extracted fine line unless named.
 
 .. list-table::
    :header-rows: 1
@@ -705,7 +714,7 @@ the whole .ci/run of commit b56ac5f on the extracted fine line unless named.
      - Limit
      - Status
    * - ``supply_wander`` (stretch)
-     - 53.17 ps at ff (73.18 at tt, 102.8 at ss), supply bench over one
+     - 53.63 ps at ff (72.83 at tt, 102.8 at ss), supply bench over one
        ripple period
      - ≤ 30 ps
      - Unmet. The slave path's delay follows the supply at about −1.6 ps/mV
@@ -739,30 +748,20 @@ Other items stand open as listed below.
        fine line (``make crossings-drawn`` and ``make crossings``, design
        notes, section 1.6). The NMOS-switched unit before it missed at the
        hot fast crossing instead (17.06 ps).
-   * - Own power goal
-     - The total at tt is 2.271 mW, within the specification's 3 mW
-       but over the own goal of 2.25 mW, because the drawn line draws about
-       27 µW more than the NMOS-switched one. Two cuts of the read-data
-       flops met the goal in power but left the slow corner's setup slack
-       below zero, so neither is kept (design notes, section 1.20).
-   * - Run time
-     - The whole run took 399.1 CPU minutes on eight cores, over the 180
-       that a two-core machine can give in 90 minutes, and no two-core run
-       of this version was made (section 10 and design notes, sections 1.17
-       and 1.20).
 
 9 Plots
 =======
 
 The copy delay against the coarse and fine code at trim 01 is shown below for
-both input edges at tt, ss and ff. It comes from the line bench of the whole
-.ci/run of commit b56ac5f, on the extracted fine line.
+both input edges at tt, ss and ff. It comes from the line bench of the
+release run of commit 8c3952c, on the extracted fine line. Every plot of this
+section but the layout is drawn by ``make plots RUN="..."`` from the files of
+that one run.
 
 .. image:: plots/copy_delay_corners.png
 
 The lock from reset at 400 MHz is shown below. It is a model run on the tt copy
-table of a line bench run on the schematic (circuits of commit f97dcbc, before
-the fine line was drawn), and it shows the coarse search, the fine
+table of the same run's line bench, and it shows the coarse search, the fine
 search, the trim walk over two settings, the relock and tracking, with lock
 after 88 update cycles.
 
@@ -777,7 +776,7 @@ at the right end.
 .. image:: plots/fine_line_layout.png
 
 The random jitter estimate at ss is shown below by cell and noise source,
-from the ss run of the jitter bench in section 7.
+from the ss run of the jitter bench of the same run (section 7).
 
 .. image:: plots/jitter_by_source.png
 
@@ -797,30 +796,28 @@ Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
 that everything that failed stands on the pending list, and no release is cut
 while a binding row does.
 
-In the whole .ci/run of commit b56ac5f on 2026-12-23 (a clean clone in a
-folder whose path holds capitals and a space, with an empty HOME and the
-locked limits beside it, on eight cores), signoff/fine_line.toml gave SIGNOFF
-PASS. signoff/strobe_dll.toml gave SIGNOFF OPEN, with all 33 of its spec items
-passed, the goal power_total_mw met at 2.271 mW and the own goal
-power_total_target_mw (2.25 mW) missed and open on the pending list, and each
+Commit 8c3952c is released. Its release run is the whole .ci/run with
+``SIGNOFF_FLAGS=--release``, so that both configurations ran ``signoff run
+--release``, where an open item fails (``make release`` does the same). It
+ran on 2026-12-23 on a clean clone in a folder whose path holds capitals and a
+space, with an empty HOME and the locked limits beside it, on eight cores, and
+exited 0 in 32.9 minutes and 156.9 CPU minutes (user and system).
+signoff/fine_line.toml gave SIGNOFF PASS, with DRC and LVS clean, both rows of
+the drawn line met and its planted layout fault caught. signoff/strobe_dll.toml
+gave SIGNOFF PASS, with all 33 of its spec items passed, the goal
+power_total_mw and the own goal power_total_target_mw met at 2.195 mW, and each
 of its four planted faults failed by the row it aims at. The stretch row
-supply_wander is missed and stands on the pending list. The run took 82.0
-minutes and 399.1 CPU minutes, over the 180 CPU minutes that a two-core
-machine needs to finish in 90, and it stands on the pending list. The run of
-commit 4610411 took 385.0 CPU minutes on the same machine and one of e6e2f43
-309.2 with the same decks five hours before it, so the figure moves with the
-machine's speed, and a two-core run of this version was not made (design
-notes, sections 1.17 and 1.20).
+supply_wander is missed and printed, and it stands on the pending list with the
+project's other own items (section 8).
 
-The release bars were run once on each configuration (``signoff run
---release``, in a clean clone with the locked limits beside it), on earlier
-commits, and not on this version.
-signoff/fine_line.toml gave SIGNOFF PASS on commit cb918ec.
-signoff/strobe_dll.toml gave SIGNOFF FAIL on commit fcf21db, which has the
-same circuits. Under the release bars an open row counts as failed, and
-slave_idle_first_edge (1.638 fine steps at ss against 1) is open. The other 30
-spec items, the goal power_total_mw (2.955 mW) and the four planted faults
-passed. No release is cut.
+The run took 36.1 times the CPU minutes of its own line bench at tt, within the
+43 of those units that the run may take, which is 180 CPU minutes or 90
+minutes on two cores on a machine where the line bench takes 4.2 (README,
+section 1.1, which gives each bench's ratio).
+
+The release contains the SPICE of every block, the fine line's layout script,
+the RTL of dll_ctrl, the flow script of the routed logic, the edge-by-edge
+model and this datasheet.
 
 ``make datasheet RUN="..."`` writes the tables of section 5 from the values of
 a whole sign-off run in build/signoff, and the run must be named.

@@ -1601,11 +1601,9 @@ node the replica bias branch gives most of the output noise, through the
 shared bias node and the tails, and the input pair almost none. Of the noise
 power at ``amp`` over the analysis range, XRPT gives 49 %, XRNT 20 %, the
 tail XNT 18 % and XRP2 7 % (tt run above, rising edge). The coarse line, the
-fine line and out_buf each stay under 0.4 ps. The breakdown at ss is drawn in
-``doc/plots/jitter_by_source.png``, written by ``benches/jitter.py --plot``
-from the bench's JSON of the ss run above, which is kept beside it.
-
-.. image:: plots/jitter_by_source.png
+fine line and out_buf each stay under 0.4 ps. The breakdown by cell at ss
+is now drawn by ``make plots`` from the jitter bench of a named whole run
+(datasheet, section 9), and it is no longer the run above.
 
 **Check against a transient with noise.** ``benches/jitter_check.py``, run by
 hand, holds the method against a transient with seeded noise on two short
@@ -3553,4 +3551,17 @@ power, and out_buf 0.234 mW, of which about 153 µW charge the 200 fF load
 (C V² f). rx_dqs draws about 39 µW more than rx_ck for its two wake fingers, so
 a lower rx_dqs bias, held against the wake and jitter rows, is the next
 saving.
+
+**Release run.** The whole .ci/run of commit 8c3952c with
+``SIGNOFF_FLAGS=--release`` ran once on a clean clone in a folder whose path
+holds capitals and a space, with an empty HOME and the locked limits beside
+it, on all eight cores. It exited 0 in 32.9 minutes and 156.9 CPU minutes,
+and both configurations gave SIGNOFF PASS under the release bars. It repeated
+every loop figure of runs rx1_loop_tt, rx1_loop_ss and rx1_loop_ff, at 18.13,
+17.54 and 18.56 CPU minutes, and its tt line bench took 4.35, so the whole
+run came to 36.1 of those units (README, section 1.1). The first slave edge
+after idle read 0.106, 0.077 and 0.062 steps, against 0.092, 0.087 and 0.060
+in the run of b56ac5f, because rx_dqs's replica tails are now written as one
+device of three fingers each where they were three devices (the same sizes,
+0.01 to 0.02 ps of receiver figures apart at tt).
 

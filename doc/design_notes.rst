@@ -3561,7 +3561,8 @@ every loop figure of runs rx1_loop_tt, rx1_loop_ss and rx1_loop_ff, at 18.13,
 17.54 and 18.56 CPU minutes, and its tt line bench took 4.35, so the whole
 run came to 36.1 of those units (README, section 1.1). The first slave edge
 after idle read 0.106, 0.077 and 0.062 steps, against 0.092, 0.087 and 0.060
-in the run of b56ac5f, because rx_dqs's replica tails are now written as one
-device of three fingers each where they were three devices (the same sizes,
-0.01 to 0.02 ps of receiver figures apart at tt).
+in the run of b56ac5f. The only change on that path is that rx_dqs's replica
+tails are now written as one device of three fingers each where they were
+three devices of the same sizes, which moved the receiver bench's figures by
+0.013 ps at most at tt.
 

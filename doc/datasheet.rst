@@ -565,8 +565,10 @@ passes the kit's DRC and LVS in the same run.
 
 Each block's shortest bench also ran once at four crossed corners, outside
 the sign-off run. On the schematic (``make crossings``) every figure of the
-receivers, the divider, the buffer and the detector holds, and the line bench
-holds every row except the copy's rise-fall difference. That reads 16.85 ps at
+receivers, the divider and the buffer holds. The detector decides all four
+cases right at three crossings, and three of four at ss, −40 °C and 1.14 V,
+where its flip lies at −5.77 ps (section 8). The line bench holds every row
+except the copy's rise-fall difference. That reads 16.85 ps at
 ff, 105 °C and 1.14 V and 8.01 ps at ff with slow passives, against 8 ps. On
 the extracted fine line (``make crossings-drawn``) the fine bench keeps its
 range ratio within 0.85 to 1.15 at every crossing (0.969 to 1.080) with a DNL
@@ -748,6 +750,11 @@ Other items stand open as listed below.
        fine line (``make crossings-drawn`` and ``make crossings``, design
        notes, section 1.6). The NMOS-switched unit before it missed at the
        hot fast crossing instead (17.06 ps).
+   * - Detector at the cold slow crossing
+     - At ss, −40 °C and 1.14 V with slow passives the detector decides three
+       of its four cases right, because its flip lies at −5.77 ps, beyond the
+       −5 ps case (bbpd bench, ``make crossings``, design notes, section
+       1.21). The flip itself holds the own row of ±6 ps. No mend was tried.
 
 9 Plots
 =======

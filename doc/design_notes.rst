@@ -795,9 +795,11 @@ the NAND2 had two in series. The miss has moved to ss_cold, where the
 falling-input delay is the longer at every code (4.6 ps at fine 0, up to
 12.4 ps at fine 20 of trim 11, and 16.49 ps at the top code, coarse 15 and
 fine 20, of trim 11). The crossing case of copy_rise_fall stays in signoff/pending with
-these figures. Every other block figure holds at the four corners: the
-receiver skew, division by 8, the detector's four decisions, the rollover
-delay (0.021 to 0.037 steps) and no runt. The fine bench on the extraction
+these figures. The receiver skew, division by 8, the rollover delay (0.021 to
+0.037 steps) and no runt hold at the four corners, and so do the detector's
+four decisions at three of them. At ss_cold the detector decided three of its
+four cases right, with its flip at −5.77 ps, so MO 5 ps early was read as
+late (section 1.21). The fine bench on the extraction
 reads a range of 0.982 to 1.042 and a DNL of at most 0.192 LSB.
 
 1.7 Drawn fine line
@@ -3565,4 +3567,21 @@ in the run of b56ac5f. The only change on that path is that rx_dqs's replica
 tails are now written as one device of three fingers each where they were
 three devices of the same sizes, which moved the receiver bench's figures by
 0.013 ps at most at tt.
+
+**Crossings.** ``make crossings`` ran again on commit 4771883, whose circuits
+equal those of the release (three runs at once, 24 runs, every figure in
+"Block bench figures at the crossed corners"). The CK receivers drew 114.1 to
+212.6 µA against 127.3 to 247.4 µA before, with the skew at 0.95 to 1.71 ps
+and the wake error of rx_dqs at 0.079 to 0.747 ps. Every line, divider,
+buffer and rollover figure moved by less than 0.16 ps or 0.011 steps, and the
+rise-fall difference at ss_cold still reads 16.49 ps.
+
+At ss_cold the detector decides three of its four cases right, as it has done
+in every crossing run since the receiver kept its bias running (commit 49ff24e,
+flip at −4.98 ps then, −5.77 ps now and before the receiver change). Its flip
+sits beyond the −5 ps case, so MO 5 ps early is read as late, although the
+flip still holds the own row detector_flip (±6 ps) there. Earlier notes said
+that the four decisions held at every crossing, which the recorded figures do
+not bear out. The cause was not analysed and no mend was tried, and the case
+stands in signoff/pending.
 

@@ -61,7 +61,7 @@ The project's own rows in the same run are listed below.
 
 The four planted faults of signoff/strobe_dll.toml were each caught in that run by the row they aim at, and so was the fault of signoff/fine_line.toml (a unit riser on a bus pad, failed LVS).
 
-rx_ck and rx_ckb never sleep, so they now run with one bias-replica finger where rx_dqs keeps three for its wake after EN. Each draws 31.9 µA less at tt, and the total power fell from 2.271 to 2.195 mW, within the own goal of 2.25 mW, with the skew, detector, jitter and loop rows held at every corner (design notes, section 1.21, which also gives the power of each block). The fine line's IN half switches through transmission gates, so the first slave edge after a long idle lies within 0.11 fine steps of the later edges (design notes, sections 1.18 and 1.19), and the loop starts four master fine steps above the lower code of the pair that it dithers in at every corner (design notes, section 1.16). The supply wander, a stretch row, is missed at every corner, and the copy's rise-fall difference misses its own row at one crossed corner (ss and −40 °C). Both stand in signoff/pending with their attempts, and so do the four byte lanes and the drawn coarse line and receiver, which are not built. The jitter figure is an estimate by static phase-noise summation, and the logic figures come from the kit's stock OpenROAD flow (design notes, sections 1.11 and 1.12).
+rx_ck and rx_ckb never sleep, so they now run with one bias-replica finger where rx_dqs keeps three for its wake after EN. Each draws 31.9 µA less at tt, and the total power fell from 2.271 to 2.195 mW, within the own goal of 2.25 mW, with the skew, detector, jitter and loop rows held at every corner (design notes, section 1.21, which also gives the power of each block). The fine line's IN half switches through transmission gates, so the first slave edge after a long idle lies within 0.11 fine steps of the later edges (design notes, sections 1.18 and 1.19), and the loop starts four master fine steps above the lower code of the pair that it dithers in at every corner (design notes, section 1.16). The supply wander, a stretch row, is missed at every corner, and at one crossed corner (ss and −40 °C) the copy's rise-fall difference misses its own row and the detector decides three of its four cases right. Each stands in signoff/pending with its attempts or with none, and so do the four byte lanes and the drawn coarse line and receiver, which are not built. The jitter figure is an estimate by static phase-noise summation, and the logic figures come from the kit's stock OpenROAD flow (design notes, sections 1.11 and 1.12).
 
 ### 1.1 Run time
 
@@ -92,7 +92,7 @@ The whole run is 36.1 units, within 43. Earlier runs give the same picture: the 
 
 ### 1.2 Release
 
-Commit 8c3952c is released. Its release run above gave SIGNOFF PASS for signoff/strobe_dll.toml and SIGNOFF PASS for signoff/fine_line.toml under `signoff run --release`, where an open item fails. The open items left are the project's own (the stretch row supply_wander, the rise-fall difference at one crossed corner, and the byte lanes and drawn coarse line and receiver, which are later work), and none of them is a row of either configuration. The release contains the SPICE of every block (spice/), the fine line's layout script (layout/fine_line.py), the RTL of dll_ctrl (rtl/), the flow script of the routed logic (flow/), the edge-by-edge model (model/) and the datasheet (doc/datasheet.rst).
+Commit 8c3952c is released. Its release run above gave SIGNOFF PASS for signoff/strobe_dll.toml and SIGNOFF PASS for signoff/fine_line.toml under `signoff run --release`, where an open item fails. The open items left are the project's own (the stretch row supply_wander, the rise-fall difference and the detector's decisions at one crossed corner, and the byte lanes and drawn coarse line and receiver, which are later work), and none of them is a row of either configuration. The release contains the SPICE of every block (spice/), the fine line's layout script (layout/fine_line.py), the RTL of dll_ctrl (rtl/), the flow script of the routed logic (flow/), the edge-by-edge model (model/) and the datasheet (doc/datasheet.rst).
 
 ![Drawn fine line](doc/plots/fine_line_layout.png)
 

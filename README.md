@@ -11,7 +11,7 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-The figures below come from the release run of commit 8c3952c: `.ci/run` with `SIGNOFF_FLAGS=--release`, so that both configurations ran `signoff run --release`, started on 2026-12-23 at 14:22 UTC on a clean clone in a folder whose path holds capitals and a space, with an empty HOME and the locked limits beside it, on all eight cores. It exited 0 in 32.9 minutes and 156.9 CPU minutes (user and system). signoff/strobe_dll.toml ended with SIGNOFF PASS (all 33 spec items, both goals and all four planted faults passed) and signoff/fine_line.toml with SIGNOFF PASS (DRC and LVS clean, area 419 µm², the fine bench's rows met, its planted layout fault caught). Later commits change only the run-time table's script and its test, documents and plots. The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model, from the RTL or from the routed netlist. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C).
+The figures below come from the release run of commit 8c3952c: `.ci/run` with `SIGNOFF_FLAGS=--release`, so that both configurations ran `signoff run --release`, started on 2026-12-23 at 14:22 UTC on a clean clone in a folder whose path holds capitals and a space, with an empty HOME and the locked limits beside it, on all eight cores. It exited 0 in 32.9 minutes and 156.9 CPU minutes (user and system). signoff/strobe_dll.toml ended with SIGNOFF PASS (all 33 spec items, both goals and all four planted faults passed) and signoff/fine_line.toml with SIGNOFF PASS (DRC and LVS clean, area 419 µm², the fine bench's rows met, its planted layout fault caught). Later commits add the run-time table's script with its test and make target, and change only documents, plots, the crossing figures and the pending list. The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model, from the RTL or from the routed netlist. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C).
 
 | Row (specification's limit) | Bench | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|

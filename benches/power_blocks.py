@@ -344,7 +344,8 @@ def block_power(corner, top, workdir):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="supply power of each analog block in a read")
-    parser.add_argument("--corner", default="tt", help="corner outside signoff")
+    parser.add_argument("--corner", default="tt", choices=["tt"],
+                        help="corner outside signoff; the codes are the tt lock, so tt alone")
     parser.add_argument("--out", help="run folder, build/work/power_blocks/CORNER by default")
     parser.add_argument("--schematic", action="store_true", help="the schematic fine line in place of the extraction")
     args = parser.parse_args(argv)

@@ -132,3 +132,9 @@ def test_window_is_whole_periods_inside_the_read():
     cycles = (start - loop_deck.CK_DELAY_PS) / period
     assert cycles == pytest.approx(round(cycles))
     assert start >= plan.reads_start_ps + power_blocks.SETTLE_CYCLES * period - 1e-6
+
+
+def test_only_the_corner_of_the_held_lock_is_taken():
+    with pytest.raises(SystemExit):
+        power_blocks.main(["--corner", "ss"])
+

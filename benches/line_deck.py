@@ -25,7 +25,8 @@ GUARD_NS  = 0.15
 WIDTH_NS  = 0.94
 
 # rx_ck and rx_ckb run with a single replica finger, rx_dqs with three
-CK_RECEIVER = "replica_fingers=1"
+CK_RECEIVER  = "replica_fingers=1"
+DQS_RECEIVER = ""
 
 # Code-0 delay and coarse step that size the slots, about 1.15 times the line
 # bench figures, so that every edge has left the copy before a code moves

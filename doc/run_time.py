@@ -10,7 +10,15 @@ import sys
 
 CORNERS = ("tt", "ss", "ff")
 UNIT_BENCH = ("line", "tt")
-STEPS = ("build", "unit tests", "signoff signoff/fine_line.toml", "signoff signoff/strobe_dll.toml")
+UNIT_CONFIG = "strobe_dll"
+
+# Configurations whose benches are listed one by one, after the unit's own
+BENCH_CONFIGS = ("strobe_dll", "strobe_lanes")
+
+# Configurations timed as a whole
+WHOLE_CONFIGS = ("fine_line",)
+
+STEPS = ("build", "unit tests") + tuple(f"signoff signoff/{name}.toml" for name in WHOLE_CONFIGS + BENCH_CONFIGS)
 
 CPU_LINE = re.compile(r"^cpu_minutes\s*=\s*(\S+)\s*$", re.M)
 STEP_LINE = re.compile(r"^(?P<step>[^:\n]+): (?P<wall>[\d.]+) s wall, (?P<user>[\d.]+) s user, "
@@ -45,7 +53,7 @@ def cpu_of_run(folder):
 
 
 def bench_minutes(spec_folder):
-    """{bench: {corner: minutes}}, mismatch samples summed under their corner with their count."""
+    """{bench: {corner: (minutes, runs, least, most)}}, mismatch samples summed under "CORNER samples"."""
     spec_folder = pathlib.Path(spec_folder)
     if not spec_folder.is_dir():
         raise RunTimeError(f"{spec_folder}: no spec folder in this run")
@@ -60,6 +68,8 @@ def bench_minutes(spec_folder):
             corner = sample.group(1) if sample else run.name
             if corner not in CORNERS:
                 raise RunTimeError(f"{run}: {run.name} is no corner")
+            if sample:
+                corner += " samples"
             minutes, count, least, most = corners.get(corner, (0.0, 0, None, None))
             value = cpu_of_run(run)
             corners[corner] = (minutes + value, count + 1,
@@ -108,9 +118,14 @@ def step_minutes(log_path):
 
 def table(build, log_path):
     build = pathlib.Path(build)
-    benches = bench_minutes(build / "strobe_dll" / "spec")
-    faults = fault_minutes(build / "strobe_dll" / "faults")
     steps = step_minutes(log_path)
+    benches, faults = {}, {}
+    for config in BENCH_CONFIGS:
+        label = "" if config == UNIT_CONFIG else f" ({config})"
+        benches.update({name + label: corners for name, corners in bench_minutes(build / config / "spec").items()})
+        folder = build / config / "faults"
+        if config == UNIT_CONFIG or folder.exists():
+            faults.update({name + label: minutes for name, minutes in fault_minutes(folder).items()})
 
     bench, corner = UNIT_BENCH
     if corner not in benches.get(bench, {}):
@@ -121,20 +136,24 @@ def table(build, log_path):
 
     rows = []
     for name, corners in benches.items():
-        cells = []
-        for corner in CORNERS:
-            if corner not in corners:
-                cells.append("")
+        for kind, suffix in (("", ""), (" samples", ", mismatch samples")):
+            if not any(corner + kind in corners for corner in CORNERS):
                 continue
-            minutes, count, least, most = corners[corner]
-            cells.append(f"{minutes:.2f}" if count == 1
-                         else f"{minutes:.2f} ({count} samples, {least:.2f} to {most:.2f})")
-        total = sum(entry[0] for entry in corners.values())
-        rows.append((name, cells, total))
+            cells, total = [], 0.0
+            for corner in CORNERS:
+                if corner + kind not in corners:
+                    cells.append("")
+                    continue
+                minutes, count, least, most = corners[corner + kind]
+                cells.append(f"{minutes:.2f}" if not kind
+                             else f"{minutes:.2f} ({count} samples, {least:.2f} to {most:.2f})")
+                total += minutes
+            rows.append((name + suffix, cells, total))
     rows.sort(key=lambda row: -row[2])
     for name, minutes in faults.items():
         rows.append((f"fault {name}", ["", "", ""], minutes))
-    rows.append(("signoff/fine_line.toml, whole", ["", "", ""], steps["signoff signoff/fine_line.toml"][1]))
+    for config in WHOLE_CONFIGS:
+        rows.append((f"signoff/{config}.toml, whole", ["", "", ""], steps[f"signoff signoff/{config}.toml"][1]))
     rows.append(("build and unit tests", ["", "", ""], steps["build"][1] + steps["unit tests"][1]))
 
     wall = sum(entry[0] for entry in steps.values())

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# logic.py    dll_ctrl reset test, tracking cases and logic bench
+# logic.py    strobe_ctrl reset test, tracking cases and logic bench
 # ----------------------------------------------------------------------------
 import os
 import subprocess
@@ -17,21 +17,24 @@ from benchlib import cpu_minutes
 from benchlib.rtl import rtl_sources
 
 TRACKING_CASES = 10
-BENCH_CASES = 20
+BENCH_CASES = 28
+
+# dll_ctrl with its four byte lanes
+TOP = "strobe_ctrl"
 
 
 def cocotb_failures(workdir, module, expected, environment=None):
     """Failed cases of one cocotb module; a run short of cases raises."""
     build = workdir / module
     runner = get_runner("icarus")
-    runner.build(sources=rtl_sources(), hdl_toplevel="dll_ctrl",
+    runner.build(sources=rtl_sources(), hdl_toplevel=TOP,
                  build_dir=build, timescale=("1ns", "1ps"), always=True, log_file=build / "build.log")
     results = build / "results.xml"
     results.unlink(missing_ok=True)
 
     # The runner exits when a case fails, so the count is read from its results file
     try:
-        runner.test(test_module=module, hdl_toplevel="dll_ctrl", test_dir=ROOT / "tests" / "cocotb",
+        runner.test(test_module=module, hdl_toplevel=TOP, test_dir=ROOT / "tests" / "cocotb",
                     build_dir=build, results_xml=str(results), seed=1, log_file=build / "test.log",
                     extra_env=environment or {})
     except SystemExit:

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# logic_reset.py    unknown dll_ctrl outputs after reset in Icarus
+# logic_reset.py    unknown strobe_ctrl outputs after reset in Icarus, four lanes
 # ----------------------------------------------------------------------------
 import argparse
 import os
@@ -17,10 +17,12 @@ from benchlib.rtl import cell_models  # noqa: E402
 
 WORKDIR = ROOT / "build" / "work" / "logic_reset"
 
+# strobe_ctrl at its default of four lanes
+LANES = 4
 OUTPUTS = {
-    "sel_a": 16, "sel_b": 16, "sel_s": 16,
-    "fine_a": 20, "fine_b": 20, "fine_s": 20,
-    "trim_m": 2, "trim_s": 2,
+    "sel_a": 16, "sel_b": 16, "sel_s": 16 * LANES,
+    "fine_a": 20, "fine_b": 20, "fine_s": 20 * LANES,
+    "trim_m": 2, "trim_s": 2 * LANES, "clamp": LANES,
     "lock": 1, "lol": 1, "trim_fail": 1,
     "reg_rdata": 16,
 }
@@ -32,12 +34,14 @@ CYCLES = 64
 
 # rst_n falls from x at 0.5 ns rather than starting at 0, because a declared
 # initial value makes no negedge event. The clock is stopped until the first
-# sample, which checks the asynchronous assertion on its own.
+# sample, which checks the asynchronous assertion on its own. Each lane has
+# its own rd_hold, and the lane offsets take random writes.
 TESTBENCH = """`timescale 1ns / 1ps
 module reset_tb;
     logic        rst_n;
-    logic        clk_upd = 1'b0, pd_late = 1'b0, rd_hold = 1'b0;
-    logic [2:0]  reg_addr = 3'd0;
+    logic        clk_upd = 1'b0, pd_late = 1'b0;
+    logic [{lanes_last}:0]  rd_hold = '0;
+    logic [3:0]  reg_addr = 4'd0;
     logic [15:0] reg_wdata = 16'd0;
     logic        reg_we = 1'b0;
 {declarations}
@@ -45,7 +49,7 @@ module reset_tb;
     logic [15:0] lfsr = 16'hace1;
     int          samples = 0;
 
-    dll_ctrl dut (.*);
+    strobe_ctrl #(.LANES({lanes})) dut (.*);
 
     assign observed = {{{concatenation}}};
 
@@ -74,8 +78,11 @@ module reset_tb;
             sample();
             lfsr = {{lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]}};
             pd_late = lfsr[0];
-            rd_hold = lfsr[5] & lfsr[6];
-            reg_addr = reg_addr + 3'd1;
+            for (int k = 0; k < {lanes}; k++)
+                rd_hold[k] = lfsr[5 + k] & lfsr[6 + k];
+            reg_addr = reg_addr + 4'd1;
+            reg_we = lfsr[11] && reg_addr[3:2] == 2'b10;
+            reg_wdata = lfsr;
         end
         $display("samples %0d", samples);
         $display("unknown %0d", $countones(unknown));
@@ -96,6 +103,8 @@ def testbench_text():
         last=width - 1,
         concatenation=", ".join(OUTPUTS),
         cycles=CYCLES,
+        lanes=LANES,
+        lanes_last=LANES - 1,
     )
 
 
@@ -147,7 +156,7 @@ def unknown_outputs(sources, workdir=WORKDIR):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Count dll_ctrl output bits left unknown after reset.")
+    parser = argparse.ArgumentParser(description="Count strobe_ctrl output bits left unknown after reset.")
     parser.add_argument("sources", nargs="*", help="RTL files (default: rtl/*.sv)")
     arguments = parser.parse_args()
     sources = arguments.sources or sorted((ROOT / "rtl").glob("*.sv"))

@@ -424,8 +424,9 @@ The plan for the work beyond the single slave (a fine unit without memory of
 idle, gated logic clocks, four byte lanes and two more drawn blocks) was
 reviewed against the built project's netlists, logic, figures and notes. The
 table below lists its findings. RB2, RB4 and RB5 belong to the byte lanes,
-which are not built yet and stand in signoff/pending, so their cover is the
-lanes bench and the logic bench's lane cases, later.
+whose logic (lane_ctrl, strobe_ctrl) is built and covered by the logic
+bench's lane cases; their analog rows wait for the lanes bench, which stands
+in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -460,8 +461,10 @@ lanes bench and the logic bench's lane cases, later.
      - serious
      - dll_ctrl sends the lanes its slave code, which loads only in tracking
        or override with freeze slave low.
-     - Lanes, later: logic bench lane cases (restart, override release and
-       freeze slave during lane reads). Not built.
+     - Logic bench cases lane_reads_across_restart,
+       lane_reads_across_override_release and lane_reads_with_freeze_slave
+       (every lane code is its offset applied to a code sent in tracking or
+       override), run by the logic bench's row logic_bench
    * - RB3
      - With EN low rx_dqs parked its bias at VDD, and at ss and −40 °C its
        first edge 1.83 ns after EN erred by 14.96 ps, about two fine steps.
@@ -478,9 +481,13 @@ lanes bench and the logic bench's lane cases, later.
        steps) or step backwards at 14.5.
      - serious
      - The trim measures R at the kept setting to half a step and dll_ctrl
-       sends it to the lanes, which renormalise with it.
-     - Lanes, later: logic bench case with readings 17 and 15, and the
-       lanes bench offset sweep at the trim farthest from 16. Not built.
+       sends it to the lanes, which renormalise with it. The second split
+       can give a reading only where the master sum h lies within about
+       R + 1 to 37 − R; elsewhere R is sent as twice the one reading.
+     - Logic bench case lane_adjacent_trim_readings (readings 17 and 15,
+       R sent as 35 half steps against a true 17.6, lane steps 0.60 to
+       1.60 fine steps) and lane_codes_match_model; the lanes bench offset
+       sweep at the trim farthest from 16 is not built
    * - RB5
      - rx_dqs and copy S draw 0.38 mW at tt in reads and the 200 fF load
        0.154 mW at 533 MHz, so a lane takes about 0.6 mW.
@@ -514,9 +521,10 @@ lanes bench and the logic bench's lane cases, later.
        clears itself one edge after a write. Left ungated, the logic stays
        near 0.70 mW against 0.6.
      - moderate
-     - Five sg13g2_lgcp_1 gates clock the register block, the search and
-       trim registers, each master copy's code (on a move) and the slave
-       code. restart and the read data stay ungated.
+     - Five sg13g2_lgcp_1 gates in dll_ctrl clock the register block, the
+       search and trim registers, each master copy's code (on a move) and
+       the held slave code; each lane gates its offset (on a write) and its
+       code (when it would change). restart and the read data stay ungated.
      - Logic bench and reset test with the kit's Verilog model of the gate,
        the gated logic against the same logic ungated (unit test), the flow
        bench's slack and power, and the own goal power_total_target_mw

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# cocotb_loop.py    dll_ctrl RTL closed around the edge model
+# cocotb_loop.py    strobe_ctrl RTL closed around the edge model
 # ----------------------------------------------------------------------------
 import json
 import os
@@ -14,7 +14,7 @@ from model.table import Code, CopyTable, MissingTrim
 from model.trajectory import Trajectory
 
 # ----------------------------------------------------------------------------
-# Register map of dll_ctrl
+# Register map of strobe_ctrl (dll_ctrl's registers)
 # ----------------------------------------------------------------------------
 
 ADDRESS_CONTROL = 3
@@ -32,35 +32,47 @@ class DecodeError(RuntimeError):
     pass
 
 
-def _unsigned(signal):
+def _unsigned(signal, width=None, lane=0):
+    """A port's value, or lane's slice of width bits of a lane bus."""
     value = signal.value
     if not value.is_resolvable:
         raise DecodeError(f"{signal._name} is {value}")
-    return int(value)
+    if width is None:
+        return int(value)
+    return int(value) >> (width * lane) & ((1 << width) - 1)
 
 
-def coarse_code(signal):
-    value = _unsigned(signal)
+def coarse_code(signal, lane=0):
+    value = _unsigned(signal, 16, lane)
     if value == 0 or value & (value - 1):
-        raise DecodeError(f"{signal._name} = {value:#06x} is not one-hot")
+        raise DecodeError(f"{signal._name} lane {lane} = {value:#06x} is not one-hot")
     return value.bit_length() - 1
 
 
-def fine_code(signal):
-    value = _unsigned(signal)
+def fine_code(signal, lane=0):
+    value = _unsigned(signal, 20, lane)
     if value & (value + 1):
-        raise DecodeError(f"{signal._name} = {value:#07x} is not a thermometer code")
+        raise DecodeError(f"{signal._name} lane {lane} = {value:#07x} is not a thermometer code")
     return value.bit_length()
 
 
-def read_codes(dut):
+def lane_code(dut, lane):
+    """Code of one lane at the ports, lane 0 being the single-slave product."""
+    return Code(coarse_code(dut.sel_s, lane), fine_code(dut.fine_s, lane), _unsigned(dut.trim_s, 2, lane))
+
+
+def read_codes(dut, lane=0):
     trim_m = _unsigned(dut.trim_m)
-    trim_s = _unsigned(dut.trim_s)
     return Codes(
         a=Code(coarse_code(dut.sel_a), fine_code(dut.fine_a), trim_m),
         b=Code(coarse_code(dut.sel_b), fine_code(dut.fine_b), trim_m),
-        s=Code(coarse_code(dut.sel_s), fine_code(dut.fine_s), trim_s),
+        s=lane_code(dut, lane),
     )
+
+
+def sequencer_state(dut):
+    """dll_ctrl's sequencer state inside the top."""
+    return int(dut.master.state.value)
 
 
 def override_word(code):
@@ -130,7 +142,7 @@ async def close_loop(dut, model, cycles, trajectory, rd_hold=None, start_code=No
                 late=_unsigned(dut.pd_late), lock=_unsigned(dut.lock), lol=_unsigned(dut.lol),
                 trim_fail=_unsigned(dut.trim_fail), master_ps=model.master_ps(now),
                 slave_rise_ps=model.slave_ps(now, "rise"), slave_fall_ps=model.slave_ps(now, "fall"),
-                ck_period_ps=model.period_ps, state=int(dut.state.value),
+                ck_period_ps=model.period_ps, state=sequencer_state(dut),
             )
 
         # Eight CK cycles to the next update edge

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# loop.py    closed-loop runs of the dll_ctrl RTL
+# loop.py    closed-loop runs of the strobe_ctrl RTL, lane 0 as the slave
 # ----------------------------------------------------------------------------
 import json
 import shutil
@@ -10,12 +10,16 @@ from pathlib import Path
 from cocotb_tools.check_results import get_results
 from cocotb_tools.runner import get_runner
 
-from benchlib.rtl import cell_models
+from benchlib.rtl import rtl_sources
 from model.table import COARSE_CODES, FINE_CODES, TRIMS, Code, CopyTable, MissingTrim
 from model.trajectory import Trajectory
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "dll_ctrl.sv"
+RTL = ROOT / "rtl" / "strobe_ctrl.sv"
+TOP = "strobe_ctrl"
+
+# The single-slave product: one lane, lane 0 at offset 0
+PARAMETERS = {"LANES": 1}
 BUILD = ROOT / "build" / "model"
 TOP_POSITION = 16 * (COARSE_CODES - 1) + FINE_CODES - 1
 
@@ -42,27 +46,27 @@ def _fresh(workdir, name):
 
 
 def build(build_dir=BUILD / "sim"):
-    """Compile dll_ctrl for Icarus; a missing or broken RTL raises."""
+    """Compile strobe_ctrl with one lane for Icarus; a missing or broken RTL raises."""
     if shutil.which("iverilog") is None:
         raise LoopError("iverilog is not on the path")
     if not RTL.exists():
         raise LoopError(f"{RTL} does not exist")
     try:
-        cells = cell_models()
+        sources = rtl_sources()
     except RuntimeError as error:
         raise LoopError(str(error)) from error
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[RTL, *cells], hdl_toplevel="dll_ctrl", build_dir=build_dir,
+        runner.build(sources=sources, hdl_toplevel=TOP, parameters=PARAMETERS, build_dir=build_dir,
                      timescale=("1ns", "1ps"), always=True, log_file=Path(build_dir) / "build.log")
     except SystemExit as error:
-        raise LoopError(f"dll_ctrl did not compile, see {Path(build_dir) / 'build.log'}") from error
+        raise LoopError(f"{TOP} did not compile, see {Path(build_dir) / 'build.log'}") from error
     return runner
 
 
 def run(table, offset_ps, period_ps, start_code, cycles, rd_hold=None, noise_ps=0.0, seed=1,
         period_steps=None, workdir=None):
-    """Close dll_ctrl around the edge model for cycles update edges.
+    """Close strobe_ctrl (one lane) around the edge model for cycles update edges.
 
     table is a CopyTable, a copy_table() mapping or a JSON file of one.
     start_code is a Code loaded with skip acquisition, or None for a start
@@ -100,7 +104,7 @@ def run(table, offset_ps, period_ps, start_code, cycles, rd_hold=None, noise_ps=
     sys.path.insert(0, str(ROOT))
     failure = None
     try:
-        results = runner.test(test_module="model.cocotb_loop", hdl_toplevel="dll_ctrl",
+        results = runner.test(test_module="model.cocotb_loop", hdl_toplevel=TOP,
                               test_dir=workdir, results_xml=str(workdir / "results.xml"), seed=seed,
                               extra_env={"MODEL_LOOP_CONFIG": str(config)}, log_file=workdir / "sim.log")
         tests, failed = get_results(Path(results))

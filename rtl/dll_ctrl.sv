@@ -3,25 +3,31 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
+// The master. It sends the byte lanes (lane_ctrl) its slave code in binary
+// with the coarse step R that the trim measured, and the lanes apply their
+// own rd_hold and offset to it. Lane registers (addresses 8 to 15) are
+// decoded in the top, which hands their read data in on lane_rdata.
 module dll_ctrl (
     input  logic        clk_upd,
     input  logic        rst_n,
     input  logic        pd_late,
-    input  logic        rd_hold,
     output logic [15:0] sel_a,
     output logic [15:0] sel_b,
-    output logic [15:0] sel_s,
     output logic [19:0] fine_a,
     output logic [19:0] fine_b,
-    output logic [19:0] fine_s,
     output logic [1:0]  trim_m,
-    output logic [1:0]  trim_s,
+    output logic [3:0]  slave_coarse,
+    output logic [4:0]  slave_fine,
+    output logic [1:0]  slave_trim,
+    output logic [5:0]  step_half,
+    output logic        lane_reset_n,
     output logic        lock,
     output logic        lol,
     output logic        trim_fail,
-    input  logic [2:0]  reg_addr,
+    input  logic [3:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     input  logic        reg_we,
+    input  logic [15:0] lane_rdata,
     output logic [15:0] reg_rdata
 );
 
@@ -39,11 +45,12 @@ module dll_ctrl (
         RELOCK   = 3'd6
     } state_t;
 
-    localparam logic [2:0] ADDR_STATUS   = 3'd0;
-    localparam logic [2:0] ADDR_MASTER   = 3'd1;
-    localparam logic [2:0] ADDR_SLAVE    = 3'd2;
-    localparam logic [2:0] ADDR_CONTROL  = 3'd3;
-    localparam logic [2:0] ADDR_OVERRIDE = 3'd4;
+    localparam logic [3:0] ADDR_STATUS   = 4'd0;
+    localparam logic [3:0] ADDR_MASTER   = 4'd1;
+    localparam logic [3:0] ADDR_SLAVE    = 4'd2;
+    localparam logic [3:0] ADDR_CONTROL  = 4'd3;
+    localparam logic [3:0] ADDR_OVERRIDE = 4'd4;
+    localparam logic [3:0] ADDR_STEP     = 4'd5;
 
     localparam logic [3:0] COARSE_TOP      = 4'd15;
     localparam logic [4:0] FINE_TOP        = 5'd19;
@@ -61,6 +68,12 @@ module dll_ctrl (
     // Coarse step in fine steps that the trim aims at, and the accepted band
     localparam logic signed [7:0] R_TARGET = 8'sd16;
     localparam logic [5:0]        R_BAND   = 6'd1;
+
+    // Coarse step in half fine steps sent to the lanes: before any trim
+    // reading, and the range a lane renormalises with (model/lane.py)
+    localparam logic [5:0] STEP_RESET = 6'd32;
+    localparam logic [6:0] STEP_MIN   = 7'd20;
+    localparam logic [6:0] STEP_MAX   = 7'd44;
 
     // Fine code of copy A one coarse step away, chosen so that copy B's
     // search lands near fine 9 when R is 16
@@ -94,6 +107,17 @@ module dll_ctrl (
         distance = (away > 8'sd63) ? 6'd63 : away[5:0];
     endfunction
 
+    // A reading of R in fine steps, kept within 0 to 63
+    function automatic logic [5:0] reading_code(input logic signed [7:0] value);
+        reading_code = (value < 0) ? 6'd0 : (value > 8'sd63) ? 6'd63 : value[5:0];
+    endfunction
+
+    // R in half fine steps within the range a lane takes
+    function automatic logic [5:0] step_code(input logic [6:0] half_steps);
+        step_code = (half_steps < STEP_MIN) ? STEP_MIN[5:0]
+                  : (half_steps > STEP_MAX) ? STEP_MAX[5:0] : half_steps[5:0];
+    endfunction
+
     // ------------------------------------------------------------------------
     // Reset synchroniser
     // ------------------------------------------------------------------------
@@ -107,7 +131,8 @@ module dll_ctrl (
         else
             reset_pipe <= {reset_pipe[0], 1'b1};
 
-    assign reset_n = reset_pipe[1];
+    assign reset_n      = reset_pipe[1];
+    assign lane_reset_n = reset_n;
 
     // ------------------------------------------------------------------------
     // Detector sample
@@ -209,6 +234,15 @@ module dll_ctrl (
     logic [1:0] best_setting, best_setting_n, near_setting, near_setting_n;
     logic [5:0] best_distance, best_distance_n, near_distance, near_distance_n;
     logic       trim_fail_n;
+
+    // Reading of the setting that the trim keeps if it ends now. At the end
+    // of the walk one trial holds the codes (choosing) while the second split
+    // at the kept setting, in the other direction (opposite), is chosen from
+    // these registers alone, away from the pd_late sample.
+    logic       kept_reading, kept_reading_n, kept_up, kept_up_n;
+    logic [5:0] kept_sum, kept_sum_n, kept_r, kept_r_n;
+    logic       choosing, choosing_n, opposite, opposite_n;
+    logic [5:0] step_measured, step_measured_n;
 
     // Master code
     logic [3:0] coarse_a, coarse_b, coarse_a_n, coarse_b_n;
@@ -346,6 +380,9 @@ module dll_ctrl (
     logic [1:0] step_setting, lowest_open;
     logic       step_open, walk_on, open_left, trim_done;
     logic [3:0] visited_now;
+    logic       kept_update, opposite_open;
+    logic [4:0] opposite_fine;
+    logic signed [7:0] opposite_x;
 
     always_comb begin
         best_better  = accepted && (!best_found || reading_distance < best_distance
@@ -354,6 +391,22 @@ module dll_ctrl (
                        || (reading_distance == near_distance && setting < near_setting);
         any_accepted = best_found || accepted;
         visited_now  = visited | (4'b1 << setting);
+
+        // The kept record follows the setting that the end of the trim picks
+        kept_update = best_better || (!best_found && !accepted && near_better);
+
+        // The other split of copy A at the kept setting, taken only where copy
+        // B's search is expected to end off both ends of its range. The mean
+        // of the two readings then cancels the error of the sum h.
+        if (!kept_up) begin
+            opposite_fine = (kept_sum > A_UP_OFFSET) ? 5'(kept_sum - A_UP_OFFSET) : 5'd0;
+            opposite_x    = $signed({2'b0, kept_sum}) - $signed({2'b0, kept_r}) - $signed({3'b0, opposite_fine});
+        end else begin
+            opposite_fine = (kept_sum + A_DOWN_OFFSET > 6'd19) ? FINE_TOP : 5'(kept_sum + A_DOWN_OFFSET);
+            opposite_x    = $signed({2'b0, kept_sum}) + $signed({2'b0, kept_r}) - $signed({3'b0, opposite_fine});
+        end
+        opposite_open = kept_reading && (kept_up ? found != 4'd0 : found != COARSE_TOP)
+                        && opposite_x >= 8'sd0 && opposite_x <= 8'sd19;
 
         // Walk toward R = 16 while the readings stay on one side
         step_setting = walk_up ? setting + 2'd1 : setting - 2'd1;
@@ -399,6 +452,13 @@ module dll_ctrl (
         near_setting_n  = near_setting;
         near_distance_n = near_distance;
         trim_fail_n     = trim_fail;
+        kept_reading_n  = kept_reading;
+        kept_up_n       = kept_up;
+        kept_sum_n      = kept_sum;
+        kept_r_n        = kept_r;
+        choosing_n      = choosing;
+        opposite_n      = opposite;
+        step_measured_n = step_measured;
 
         if (vote_edge || state == START)
             phase_n = 1'b0;
@@ -454,6 +514,10 @@ module dll_ctrl (
                     best_setting_n  = 2'd0;
                     best_distance_n = 6'd63;
                     sweep_n         = 1'b0;
+                    choosing_n      = 1'b0;
+                    opposite_n      = 1'b0;
+                    kept_reading_n  = 1'b0;
+                    kept_r_n        = 6'd16;
 
                     // A search ending at 19 puts R above 19 at trim 01
                     if (sar_result[4:0] == FINE_TOP) begin
@@ -464,6 +528,7 @@ module dll_ctrl (
                         near_found_n    = 1'b1;
                         near_setting_n  = 2'd1;
                         near_distance_n = 6'd4;
+                        kept_r_n        = 6'd20;
                     end else begin
                         setting_n       = 2'd1;
                         visited_n       = 4'b0000;
@@ -480,8 +545,25 @@ module dll_ctrl (
                 sar_n     = sar_result;
                 sar_bit_n = sar_bit - 3'd1;
 
+                // Walk ended: the second split at the kept setting where it
+                // can give a reading, else R is twice the one reading
+                if (choosing) begin
+                    choosing_n = 1'b0;
+                    sar_n      = 6'd0;
+                    sar_bit_n  = 3'd4;
+                    if (opposite_open) begin
+                        opposite_n   = 1'b1;
+                        measure_b_n  = 1'b1;
+                        split_up_n   = !kept_up;
+                        split_fine_n = opposite_fine;
+                        sum_n        = kept_sum;
+                    end else begin
+                        state_n         = RELOCK;
+                        step_measured_n = step_code({kept_r, 1'b0});
+                    end
+
                 // Master sum found: split copy A one coarse step away
-                if (sar_done && !measure_b && sar_result != SUM_TOP) begin
+                end else if (sar_done && !measure_b && sar_result != SUM_TOP) begin
                     measure_b_n = 1'b1;
                     sum_n       = sar_result;
                     split_up_n  = found != COARSE_TOP && (found == 4'd0 || sar_result > 6'd19);
@@ -493,9 +575,25 @@ module dll_ctrl (
                     sar_n     = 6'd0;
                     sar_bit_n = 3'd4;
 
+                // Second split at the kept setting: the two readings give R
+                // to half a step
+                end else if (sar_done && opposite) begin
+                    state_n         = RELOCK;
+                    opposite_n      = 1'b0;
+                    step_measured_n = is_reading ? step_code({1'b0, kept_r} + {1'b0, reading_code(estimate)})
+                                                 : step_code({kept_r, 1'b0});
+                    sar_n           = 6'd0;
+                    sar_bit_n       = 3'd4;
+
                 // One setting measured
                 end else if (sar_done) begin
                     visited_n = visited_now;
+                    if (kept_update) begin
+                        kept_reading_n = is_reading;
+                        kept_up_n      = split_up;
+                        kept_sum_n     = sum;
+                        kept_r_n       = reading_code(estimate);
+                    end
                     if (best_better) begin
                         best_found_n    = 1'b1;
                         best_setting_n  = setting;
@@ -511,11 +609,11 @@ module dll_ctrl (
                     walk_first_n = 1'b0;
 
                     if (trim_done) begin
-                        state_n     = RELOCK;
                         trim_fail_n = !any_accepted;
                         setting_n   = best_better ? setting
                                     : best_found ? best_setting
                                     : near_better ? setting : near_setting;
+                        choosing_n  = 1'b1;
                         sar_n       = 6'd0;
                         sar_bit_n   = 3'd4;
                     end else begin
@@ -578,7 +676,9 @@ module dll_ctrl (
                 fine_b_n   = trial_fine;
                 trim_n     = RESET_TRIM;
             end
-            TRIM: begin
+            TRIM: if (choosing_n) begin
+                // One trial with the codes held while the last split is chosen
+            end else begin
                 coarse_b_n = found_n;
                 trim_n     = setting_n;
                 if (!measure_b_n) begin
@@ -668,6 +768,13 @@ module dll_ctrl (
             near_setting  <= 2'd0;
             near_distance <= 6'd63;
             trim_fail     <= 1'b0;
+            kept_reading  <= 1'b0;
+            kept_up       <= 1'b0;
+            kept_sum      <= 6'd0;
+            kept_r        <= 6'd16;
+            choosing      <= 1'b0;
+            opposite      <= 1'b0;
+            step_measured <= STEP_RESET;
         end else begin
             low           <= low_n;
             high          <= high_n;
@@ -692,6 +799,13 @@ module dll_ctrl (
             near_setting  <= near_setting_n;
             near_distance <= near_distance_n;
             trim_fail     <= trim_fail_n;
+            kept_reading  <= kept_reading_n;
+            kept_up       <= kept_up_n;
+            kept_sum      <= kept_sum_n;
+            kept_r        <= kept_r_n;
+            choosing      <= choosing_n;
+            opposite      <= opposite_n;
+            step_measured <= step_measured_n;
         end
 
     // Vote counts run in tracking only
@@ -816,59 +930,49 @@ module dll_ctrl (
         end
 
     // ------------------------------------------------------------------------
-    // Slave code
+    // Slave code sent to the lanes
     // ------------------------------------------------------------------------
 
-    // rd_hold has no timing to clk_upd. It is sampled once, on the falling
-    // edge, and every slave bit is enabled from that sample and its copy one
-    // cycle older, so a late rd_hold either blocks all bits or none and the
-    // code still lands half a cycle before the read.
-    logic       hold_now, hold_last, slave_load, slave_follows;
-    logic [3:0] coarse_s;
-    logic [4:0] fine_s_code;
+    // The lanes take the master code only while it is a delay to use, in
+    // tracking or override with freeze slave low, and never a trial code of
+    // acquisition or trim. The condition comes from the registered state one
+    // update cycle after the master code loads, so nothing here hangs on the
+    // pd_late sample. While the lanes may not follow, they are sent the code
+    // and the coarse step they last took, from the held register. Each lane
+    // registers what it is sent at its own update edges.
+    logic       slave_follows, slave_behind, slave_clock;
+    logic [3:0] coarse_held;
+    logic [4:0] fine_held;
+    logic [1:0] trim_held;
+    logic [5:0] step_held;
 
-    always_ff @(negedge clk_upd or negedge reset_n)
-        if (!reset_n) begin
-            hold_now  <= 1'b1;
-            hold_last <= 1'b1;
-        end else begin
-            hold_now  <= rd_hold;
-            hold_last <= hold_now;
-        end
-
-    assign slave_load = !hold_now && !hold_last && !freeze_slave;
-
-    // The slave keeps its code through acquisition and trim, whose trial
-    // codes are no delay to use
-    assign slave_follows = (state_n == TRACK) || (state_n == OVERRIDE);
-
-    // With the master code held, the slave can only take up a code it missed
-    // during a read
-    logic slave_behind, slave_update, slave_clock;
-
-    assign slave_behind = {trim_s, fine_s_code, coarse_s} != {trim_m, fine_a_code, coarse_a};
-    assign slave_update = slave_load && slave_follows && (master_load || slave_behind);
+    assign slave_follows = (state == TRACK || state == OVERRIDE) && !freeze_slave;
+    assign slave_behind  = {step_held, trim_held, fine_held, coarse_held}
+                        != {step_measured, trim_m, fine_a_code, coarse_a};
 
     sg13g2_lgcp_1 slave_gate (
         .CLK  (clk_upd),
-        .GATE (slave_update),
+        .GATE (slave_follows && slave_behind),
         .GCLK (slave_clock)
     );
 
     always_ff @(posedge slave_clock or negedge reset_n)
         if (!reset_n) begin
-            coarse_s    <= RESET_COARSE;
-            fine_s_code <= RESET_FINE;
-            trim_s      <= RESET_TRIM;
-            sel_s       <= one_hot(RESET_COARSE);
-            fine_s      <= thermometer(RESET_FINE);
-        end else if (slave_load && slave_follows) begin
-            coarse_s    <= coarse_a_n;
-            fine_s_code <= fine_a_n;
-            trim_s      <= trim_n;
-            sel_s       <= one_hot(coarse_a_n);
-            fine_s      <= thermometer(fine_a_n);
+            coarse_held <= RESET_COARSE;
+            fine_held   <= RESET_FINE;
+            trim_held   <= RESET_TRIM;
+            step_held   <= STEP_RESET;
+        end else if (slave_follows) begin
+            coarse_held <= coarse_a;
+            fine_held   <= fine_a_code;
+            trim_held   <= trim_m;
+            step_held   <= step_measured;
         end
+
+    assign slave_coarse = slave_follows ? coarse_a      : coarse_held;
+    assign slave_fine   = slave_follows ? fine_a_code   : fine_held;
+    assign slave_trim   = slave_follows ? trim_m        : trim_held;
+    assign step_half    = slave_follows ? step_measured : step_held;
 
     // ------------------------------------------------------------------------
     // Read port
@@ -881,10 +985,11 @@ module dll_ctrl (
             case (reg_addr)
                 ADDR_STATUS:   reg_rdata <= {10'd0, state, trim_fail, lol, lock};
                 ADDR_MASTER:   reg_rdata <= {5'd0, trim_m, fine_a_code, coarse_a};
-                ADDR_SLAVE:    reg_rdata <= {5'd0, trim_s, fine_s_code, coarse_s};
+                ADDR_SLAVE:    reg_rdata <= {5'd0, slave_trim, slave_fine, slave_coarse};
                 ADDR_CONTROL:  reg_rdata <= {11'd0, skip_acq, 1'b0, override, freeze_slave, freeze_master};
                 ADDR_OVERRIDE: reg_rdata <= {5'd0, override_trim, override_fine, override_coarse};
-                default:       reg_rdata <= 16'd0;
+                ADDR_STEP:     reg_rdata <= {10'd0, step_half};
+                default:       reg_rdata <= reg_addr[3] ? lane_rdata : 16'd0;
             endcase
 
 endmodule

@@ -1,8 +1,11 @@
 // ----------------------------------------------------------------------------
-// dll_ctrl_cosim.sv    dll_ctrl top for ngspice d_cosim
+// dll_ctrl_cosim.sv    single-slave top for ngspice d_cosim
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
+// strobe_ctrl with one lane, lane 0 at offset 0, behind the port list that
+// the closed-loop deck and spice/dll_analog.spice bridge. The register port
+// keeps its three address bits, so the lane registers are out of its reach.
 module dll_ctrl_cosim (
     input  logic        clk_upd,
     input  logic        rst_n,
@@ -25,6 +28,15 @@ module dll_ctrl_cosim (
     output logic [15:0] reg_rdata
 );
 
-    dll_ctrl core (.*);
+    logic clamp;
+
+    strobe_ctrl #(.LANES(1)) top (
+        .clk_upd, .rst_n, .pd_late, .rd_hold,
+        .sel_a, .sel_b, .fine_a, .fine_b, .trim_m,
+        .sel_s, .fine_s, .trim_s, .clamp,
+        .lock, .lol, .trim_fail,
+        .reg_addr  ({1'b0, reg_addr}),
+        .reg_wdata, .reg_we, .reg_rdata
+    );
 
 endmodule

@@ -72,8 +72,9 @@ def test_trims_measured_as_the_runs_read_them(tmp_path, monkeypatch):
     table = CopyTable.load(tmp_path / "copy_table_trims.json")
     assert table.trims == ("00", "01")
 
-    # 88 update cycles of 20 ns from reset at 400 MHz, trim 01 kept at 533 MHz
-    assert figures["lock_time_us"] == pytest.approx(88 * 0.02)
+    # 90 update cycles of 20 ns from reset at 400 MHz (two of them the trial that
+    # chooses the second split of the trim), trim 01 kept at 533 MHz
+    assert figures["lock_time_us"] == pytest.approx(90 * 0.02)
     assert figures["cold_start_533_trimmed"] == 1
     assert figures["settle_cycles"] == 96
     for name in ("model_lock_400.json", "model_cold_start_533.json"):
@@ -167,7 +168,7 @@ def test_trims_measured_beforehand_are_used(tmp_path, monkeypatch):
     monkeypatch.setattr(loop_bench.line, "copy_table", lambda *args, **kwargs: pytest.fail("line bench run"))
     extra = json.loads(CASE.read_text())
     figures = loop_bench.model_figures(reduced("01"), 0.0, tmp_path, corner="tt", extra=extra)
-    assert figures["lock_time_us"] == pytest.approx(88 * 0.02)
+    assert figures["lock_time_us"] == pytest.approx(90 * 0.02)
     assert figures["cold_start_533_trimmed"] == 1
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_model_loop.py    dll_ctrl RTL closed around the edge model
+# test_model_loop.py    strobe_ctrl RTL (one lane) closed around the edge model
 # ----------------------------------------------------------------------------
 import json
 from pathlib import Path
@@ -81,7 +81,8 @@ def test_slave_held_during_reads(tmp_path):
     slave = 16 * trajectory.coarse_s + trajectory.fine_s
     assert len(set(slave[12:41])) == 1
     assert len(set(trajectory.position[12:41])) > 5
-    assert np.all(slave[-10:] == trajectory.position[-10:])
+    # Lane 0 takes the master code one update edge after it loads
+    assert np.all(slave[-10:] == trajectory.position[-11:-1])
     assert trajectory.slave_rise_ps[-1] == pytest.approx(
         280.0 + 80.0 * trajectory.coarse_s[-1] + 5.0 * trajectory.fine_s[-1])
 

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
-# dll_ctrl_tb.py    self-checking cocotb cases of dll_ctrl
+# dll_ctrl_tb.py    self-checking cocotb cases of dll_ctrl in strobe_ctrl
 # ----------------------------------------------------------------------------
+# The slave is lane 0 at offset 0, which takes dll_ctrl's slave code one
+# update edge after the master code loads.
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
@@ -28,14 +30,14 @@ STATE_START, STATE_COARSE, STATE_TRACK, STATE_OVERRIDE = 0, 1, 4, 5
 # Port decoding
 # ----------------------------------------------------------------------------
 
-def coarse_of(handle):
-    value = int(handle.value)
+def coarse_of(handle, lane=0):
+    value = int(handle.value) >> (16 * lane) & 0xFFFF
     assert value != 0 and value & (value - 1) == 0, f"{handle._name} not one-hot: {value:#06x}"
     return value.bit_length() - 1
 
 
-def fine_of(handle):
-    value = int(handle.value)
+def fine_of(handle, lane=0):
+    value = int(handle.value) >> (20 * lane) & 0xFFFFF
     code = value.bit_length()
     assert value == (1 << code) - 1 and code <= 19, f"{handle._name} not a thermometer: {value:#07x}"
     return code
@@ -48,7 +50,13 @@ def master(dut):
 
 
 def slave(dut):
-    return (coarse_of(dut.sel_s), fine_of(dut.fine_s), int(dut.trim_s.value))
+    """Code of lane 0, the single-slave product."""
+    return (coarse_of(dut.sel_s), fine_of(dut.fine_s), int(dut.trim_s.value) & 3)
+
+
+def all_lanes(dut):
+    """rd_hold level that holds every lane."""
+    return (1 << len(dut.rd_hold)) - 1
 
 
 def index(code):
@@ -333,10 +341,11 @@ async def freeze_slave_across_restart(dut):
     await votes(dut, "EEEEEE")
     assert slave(dut) == (4, 9, 1)
 
-    # Release takes code and trim together
+    # Release takes code and trim together, at the lane's next update edge
     await write(dut, CONTROL, SKIP_ACQ)
+    sent = master(dut)
     await step(dut)
-    assert slave(dut) == master(dut)
+    assert slave(dut) == sent
     assert slave(dut)[2] == 3
 
 
@@ -347,18 +356,26 @@ async def rd_hold_at_every_ck_phase(dut):
     await write(dut, CONTROL, OVERRIDE_ON)
 
     rising_edges = []
+    masters = []
     changes = []
 
+    # The master code after each update edge
     async def edge_log():
         while True:
             await RisingEdge(dut.clk_upd)
             rising_edges.append(get_sim_time("ps"))
+            await Timer(1, unit="ps")
+            masters.append(master(dut))
 
     async def slave_log():
         while True:
             await First(dut.sel_s.value_change, dut.fine_s.value_change, dut.trim_s.value_change)
             await Timer(1, unit="ps")
-            changes.append((get_sim_time("ps") - 1, slave(dut), master(dut)))
+            changes.append((get_sim_time("ps") - 1, slave(dut)))
+
+    def sent_before(time):
+        """Master code after the update edge before the one at time, which lane 0 takes there."""
+        return masters[rising_edges.index(time) - 1]
 
     # The master moves at every update edge through the override register
     async def master_walk():
@@ -376,7 +393,7 @@ async def rd_hold_at_every_ck_phase(dut):
         if phase:
             await Timer(phase * CK_PS, unit="ps")
         hold_rise = get_sim_time("ps")
-        dut.rd_hold.value = 1
+        dut.rd_hold.value = all_lanes(dut)
         await Timer(4 * UPDATE_PS, unit="ps")
         hold_fall = get_sim_time("ps")
         dut.rd_hold.value = 0
@@ -387,14 +404,16 @@ async def rd_hold_at_every_ck_phase(dut):
         dut._log.info("phase %d: %d slave changes inside the hold window", phase, len(window))
 
         # Nothing moves from the read until a full cycle after rd_hold falls
-        assert all(time < read_start - UPDATE_PS // 2 + CK_PS for time, _, _ in window), \
+        assert all(time < read_start - UPDATE_PS // 2 + CK_PS for time, _ in window), \
             f"phase {phase}: slave changed during the read"
 
-        # The slave catches up once rd_hold has been low long enough
-        assert slave(dut) == master(dut), f"phase {phase}: slave did not follow"
+        # The slave catches up once rd_hold has been low long enough, one
+        # update edge behind the master
+        await Timer(2, unit="ps")
+        assert slave(dut) == masters[-2], f"phase {phase}: slave did not follow"
 
     # Every change lands on an update edge, with the whole code at once
     assert len(changes) > 16
-    for time, slave_code, master_code in changes:
+    for time, slave_code in changes:
         assert time in rising_edges, f"slave changed off an update edge at {time} ps"
-        assert slave_code == master_code, f"split slave code at {time} ps"
+        assert slave_code == sent_before(time), f"split slave code at {time} ps"

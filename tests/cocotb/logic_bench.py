@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
-# logic_bench.py    dll_ctrl closed around the edge model
+# logic_bench.py    strobe_ctrl closed around the edge model, lanes included
 # ----------------------------------------------------------------------------
+# Lane 0 at offset 0 is the single-slave product; it takes dll_ctrl's slave
+# code one update edge after the master code loads.
 import json
 import math
 import os
@@ -11,8 +13,9 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 
-from model.cocotb_loop import read_codes, override_word, write_register
+from model.cocotb_loop import lane_code, read_codes, override_word, sequencer_state, write_register
 from model.edge import CK_PER_UPDATE, EdgeModel
+from model.lane import lane_code as model_lane_code
 from model.table import COARSE_CODES, EDGES, TOP_POSITION, Code, CopyTable, scaled_fine
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -72,6 +75,11 @@ def steps_per_coarse(table, trim, coarse):
     return step / fine
 
 
+def all_lanes(dut):
+    """rd_hold level that holds every lane."""
+    return (1 << len(dut.rd_hold)) - 1
+
+
 def code_near(table, target_ps, trim=1):
     """Both-copy code whose master delay is nearest the target."""
     codes = [Code.at_position(position, trim) for position in range(TOP_POSITION + 1)]
@@ -126,7 +134,7 @@ class Loop:
                 "time_ps": get_sim_time("ps"),
                 "a": [now.a.coarse, now.a.fine], "b": [now.b.coarse, now.b.fine], "trim_m": now.a.trim,
                 "s": [now.s.coarse, now.s.fine], "trim_s": now.s.trim,
-                "state": int(dut.state.value),
+                "state": sequencer_state(dut),
                 "late": int(dut.pd_late.value), "lock": int(dut.lock.value), "lol": int(dut.lol.value),
                 "trim_fail": int(dut.trim_fail.value),
                 "master_ps": self.model.master_ps(now), "error_ps": self.model.error_ps(now),
@@ -172,9 +180,10 @@ class Loop:
             assert sample["a"] == sample["b"], f"{self.name}: copies A and B differ in tracking"
 
     def assert_slave_follows(self):
-        last = self.samples[-1]
-        assert (last["s"], last["trim_s"]) == (last["a"], last["trim_m"]), \
-            f"{self.name}: slave {last['s']}/{last['trim_s']} is not the master {last['a']}/{last['trim_m']}"
+        """Lane 0 holds the master code of the edge before, which it was sent."""
+        last, sent = self.samples[-1], self.samples[-2]
+        assert (last["s"], last["trim_s"]) == (sent["a"], sent["trim_m"]), \
+            f"{self.name}: slave {last['s']}/{last['trim_s']} is not the master {sent['a']}/{sent['trim_m']}"
 
     def lock_time_us(self):
         first = self.first_lock()
@@ -474,7 +483,7 @@ async def rd_hold_in_lock(dut):
         await RisingEdge(dut.clk_upd)
         await Timer(phase * ck_ps + 1, unit="ps")
         hold_rise = get_sim_time("ps")
-        dut.rd_hold.value = 1
+        dut.rd_hold.value = all_lanes(dut)
         await Timer(6 * loop.update_ps, unit="ps")
         hold_fall = get_sim_time("ps")
         dut.rd_hold.value = 0
@@ -490,3 +499,445 @@ async def rd_hold_in_lock(dut):
     loop.save()
     assert len(changes) > 8, "the slave never moved, so the case checks nothing"
     loop.assert_locked_at_half_period()
+
+
+# ----------------------------------------------------------------------------
+# Byte lanes
+# ----------------------------------------------------------------------------
+
+STEP = 5
+LANE_OFFSET = 8                 # offset and clamp of lane k at 8 + k
+LANE_CODE = 12                  # code of lane k at 12 + k
+CLAMP_BIT = 1 << 11
+STATE_TRACK, STATE_OVERRIDE = 4, 5
+USABLE_STATES = (STATE_TRACK, STATE_OVERRIDE)
+
+
+def lane_count(dut):
+    return len(dut.rd_hold)
+
+
+def lane_state(dut):
+    """(coarse, fine, trim, clamp) of every lane at the ports."""
+    clamps = int(dut.clamp.value)
+    return [(*(lambda code: (code.coarse, code.fine, code.trim))(lane_code(dut, lane)), clamps >> lane & 1)
+            for lane in range(lane_count(dut))]
+
+
+def sent_code(dut):
+    """Slave code and R (half steps) that dll_ctrl sends the lanes."""
+    return (int(dut.slave_coarse.value), int(dut.slave_fine.value), int(dut.slave_trim.value),
+            int(dut.step_half.value))
+
+
+def expected_lane(sent, offset):
+    """The lane's (coarse, fine, trim, clamp) by model.lane for a sent code and an offset.
+
+    Where R is above 20 fine steps lane_code can return fine 20 or 21, out of
+    the code range; the lane then holds lane_code's coarse code at fine 19.
+    """
+    coarse, fine, trim, step = sent
+    code = model_lane_code(coarse, fine, offset, step)
+    return (code.coarse, min(code.fine, 19), trim, int(code.clamp))
+
+
+def signed6(value):
+    value &= 0x3F
+    return value - 64 if value & 0x20 else value
+
+
+async def read_register(dut, address):
+    await FallingEdge(dut.clk_upd)
+    dut.reg_addr.value = address
+    await RisingEdge(dut.clk_upd)
+    await ReadOnly()
+    return int(dut.reg_rdata.value)
+
+
+async def write_offset(dut, lane, offset):
+    await write_register(dut, LANE_OFFSET + lane, offset & 0x3F)
+
+
+class LaneLog:
+    """Lane codes, sent code, state and master code after every update edge."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.samples = []
+        cocotb.start_soon(self._log())
+
+    async def _log(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk_upd)
+            await ReadOnly()
+            self.samples.append({"time_ps": get_sim_time("ps"), "lanes": lane_state(dut), "sent": sent_code(dut),
+                                 "state": sequencer_state(dut), "a": read_codes(dut).a,
+                                 "hold": int(dut.rd_hold.value)})
+
+
+async def read_bursts(dut, update_ps, stop):
+    """Each lane reads in bursts of its own length, rd_hold moving at a CK phase of its own."""
+    ck_ps = update_ps // CK_PER_UPDATE
+
+    async def lane(k):
+        await Timer(k * 3 * ck_ps + 1, unit="ps")
+        while not stop["done"]:
+            dut.rd_hold.value = int(dut.rd_hold.value) | 1 << k
+            await Timer((3 + k) * update_ps + k * ck_ps, unit="ps")
+            dut.rd_hold.value = int(dut.rd_hold.value) & ~(1 << k)
+            await Timer((2 + (k % 2)) * update_ps + (7 - k) * ck_ps, unit="ps")
+        dut.rd_hold.value = int(dut.rd_hold.value) & ~(1 << k)
+
+    for k in range(lane_count(dut)):
+        cocotb.start_soon(lane(k))
+
+
+def assert_lanes_take_usable_codes(log, offsets, name, start=0):
+    """Every lane code is its offset applied to a code sent in tracking or override.
+
+    The sent codes are collected from the edges whose registered state is
+    tracking or override, so an acquisition or trim code at the master never
+    counts. The case must also show that the master took codes no lane may.
+    """
+    usable = {sample["sent"] for sample in log.samples if sample["state"] in USABLE_STATES}
+    allowed = [{expected_lane(sent, offset) for sent in usable} for offset in offsets]
+    for index, sample in enumerate(log.samples[start:], start):
+        for lane, code in enumerate(sample["lanes"]):
+            assert code in allowed[lane], \
+                f"{name}: lane {lane} took {code} at edge {index}, no tracking or override code gives it"
+        if sample["state"] not in USABLE_STATES:
+            assert sample["sent"] in usable or index == 0, \
+                f"{name}: sent code {sample['sent']} at edge {index} in state {sample['state']}"
+    trials = {(sample["a"].coarse, sample["a"].fine, sample["a"].trim) for sample in log.samples[start:]
+              if sample["state"] not in USABLE_STATES}
+    sent = {sent[:3] for sent in usable}
+    assert trials - sent, f"{name}: the master took no code that the lanes may not, so the case checks nothing"
+
+
+async def set_offsets(dut, offsets):
+    for lane, offset in enumerate(offsets):
+        await write_offset(dut, lane, offset)
+
+
+@cocotb.test()
+async def lane_offset_ends_and_clamp(dut):
+    """Offsets at both ends on a locked master, then the clamps at both ends of the range."""
+    table = corner_table("tt")
+    loop = await locked_loop(dut, table, 2500.0, "lane_offset_ends_and_clamp")
+    await write_register(dut, CONTROL, FREEZE_MASTER)
+    offsets = [0, -32, 31, -1][:lane_count(dut)]
+    await set_offsets(dut, offsets)
+    await loop.cycles(3)
+    sent = sent_code(dut)
+    step = await read_register(dut, STEP)
+    assert step == sent[3], f"STEP reads {step}, the lanes are sent {sent[3]}"
+    lanes = lane_state(dut)
+    for lane, offset in enumerate(offsets):
+        assert lanes[lane] == expected_lane(sent, offset), \
+            f"lane {lane} at offset {offset}: {lanes[lane]}, model {expected_lane(sent, offset)}"
+        assert signed6(await read_register(dut, LANE_OFFSET + lane)) == offset, f"lane {lane} offset reads back wrong"
+        coarse, fine, trim, clamp = lanes[lane]
+        assert await read_register(dut, LANE_CODE + lane) == coarse | fine << 4 | trim << 9 | clamp << 11, \
+            f"lane {lane} code register differs from its ports"
+    assert lanes[0][:3] == (loop.samples[-1]["a"][0], loop.samples[-1]["a"][1], loop.samples[-1]["trim_m"]), \
+        "lane 0 at offset 0 is not the master code"
+
+    # Both ends of the range through override: (0, 5) less 32 and (15, 15) plus 31 clamp,
+    # (0, 5) less 5 lands on (0, 0) without clamping
+    for code, lane_offsets, clamps in (((0, 5, 1), [0, -32, -5, 31], [0, 1, 0, 0]),
+                                       ((15, 15, 2), [0, 31, 4, -32], [0, 1, 0, 0])):
+        await write_register(dut, OVERRIDE, override_word(Code(*code)))
+        await write_register(dut, CONTROL, OVERRIDE_ON)
+        await set_offsets(dut, lane_offsets[:lane_count(dut)])
+        await loop.cycles(3)
+        sent = sent_code(dut)
+        assert sent[:3] == code, f"override code {code} not sent, {sent}"
+        lanes = lane_state(dut)
+        for lane, offset in enumerate(lane_offsets[:lane_count(dut)]):
+            assert lanes[lane] == expected_lane(sent, offset), \
+                f"lane {lane} at {code} offset {offset}: {lanes[lane]}, model {expected_lane(sent, offset)}"
+            assert lanes[lane][3] == clamps[lane], f"lane {lane} clamp {lanes[lane][3]} at {code} offset {offset}"
+            word = await read_register(dut, LANE_OFFSET + lane)
+            assert bool(word & CLAMP_BIT) == bool(clamps[lane]) and signed6(word) == offset, \
+                f"lane {lane} offset register reads {word:#06x}"
+        end = (0, 0) if code[0] == 0 else (15, 19)
+        assert lanes[1][:2] == end, f"lane 1 did not clamp at {end}: {lanes[1]}"
+    loop.save()
+
+
+@cocotb.test()
+async def lane_rd_hold_independent(dut):
+    """Each lane's rd_hold holds that lane alone, with the master moving at every edge."""
+    table = corner_table("tt")
+    loop = Loop(dut, table, 1e6 / 533, "lane_rd_hold_independent")
+    await loop.start()
+    await loop.cycles(4)
+    lanes = lane_count(dut)
+    offsets = [0, 9, -13, 24][:lanes]
+    await set_offsets(dut, offsets)
+    await write_register(dut, CONTROL, OVERRIDE_ON)
+    ck_ps = loop.update_ps // CK_PER_UPDATE
+    log = LaneLog(dut)
+    stop = {"done": False}
+
+    # The master moves at every update edge through the override register
+    async def master_walk():
+        position = 40
+        while not stop["done"]:
+            position = (position + 7) % 300
+            await write_register(dut, OVERRIDE, override_word(Code(position // 20, position % 20, position % 4)))
+
+    cocotb.start_soon(master_walk())
+    await loop.cycles(4)
+    windows = []
+    for lane in range(lanes):
+        for phase in (1, 6):
+            await RisingEdge(dut.clk_upd)
+            await Timer(phase * ck_ps + 1, unit="ps")
+            rise = get_sim_time("ps")
+            dut.rd_hold.value = 1 << lane
+            await Timer(5 * loop.update_ps, unit="ps")
+            fall = get_sim_time("ps")
+            dut.rd_hold.value = 0
+            windows.append((lane, rise, fall))
+            await Timer(4 * loop.update_ps, unit="ps")
+    stop["done"] = True
+    await loop.cycles(4)
+    loop.save()
+
+    # A lane whose last two falling-edge samples of rd_hold were low takes the
+    # code it is sent; any other lane keeps its code
+    moved = [0] * lanes
+    half = loop.update_ps // 2
+    for before, after in zip(log.samples, log.samples[1:]):
+        edge = after["time_ps"]
+        for lane in range(lanes):
+            held = any(held_lane == lane and rise <= edge - half and fall > edge - half - loop.update_ps
+                       for held_lane, rise, fall in windows)
+            if held:
+                assert after["lanes"][lane] == before["lanes"][lane], \
+                    f"lane {lane} changed at {edge} ps inside its own read"
+            else:
+                assert after["lanes"][lane] == expected_lane(before["sent"], offsets[lane]), \
+                    f"lane {lane} at {edge} ps is {after['lanes'][lane]}, not its code"
+                moved[lane] += after["lanes"][lane] != before["lanes"][lane]
+    assert all(count > 20 for count in moved), f"lanes moved {moved} times, too few to check"
+
+
+@cocotb.test()
+async def lane_offset_write_during_read(dut):
+    """An offset written in a read takes effect once that lane's rd_hold has been low a whole cycle."""
+    table = corner_table("tt")
+    loop = await locked_loop(dut, table, 2500.0, "lane_offset_write_during_read")
+    await write_register(dut, CONTROL, FREEZE_MASTER)
+    await loop.cycles(3)
+    lane = lane_count(dut) - 1
+    ck_ps = loop.update_ps // CK_PER_UPDATE
+    before = lane_state(dut)
+    changes = []
+
+    async def lane_log():
+        while True:
+            await First(dut.sel_s.value_change, dut.fine_s.value_change, dut.trim_s.value_change,
+                        dut.clamp.value_change)
+            await ReadOnly()
+            changes.append((get_sim_time("ps"), lane_state(dut)))
+
+    cocotb.start_soon(lane_log())
+    await RisingEdge(dut.clk_upd)
+    await Timer(3 * ck_ps, unit="ps")
+    dut.rd_hold.value = 1 << lane
+    await loop.cycles(2)
+    await write_offset(dut, lane, 7)
+    await loop.cycles(4)
+    assert lane_state(dut) == before, "a lane moved while its read ran"
+    assert signed6(await read_register(dut, LANE_OFFSET + lane)) == 7, "offset did not take the write"
+
+    # rd_hold falls two CK cycles after an edge: two falling-edge samples low
+    # later, the next rising edge loads the new code
+    await RisingEdge(dut.clk_upd)
+    await Timer(2 * ck_ps, unit="ps")
+    fall = get_sim_time("ps")
+    dut.rd_hold.value = 0
+    await loop.cycles(4)
+    loop.save()
+    moved = [(time, state) for time, state in changes if state[lane] != before[lane]]
+    assert moved, "the written offset never took effect"
+    first = moved[0][0]
+    assert fall + loop.update_ps <= first <= fall + 2 * loop.update_ps, \
+        f"offset took effect {first - fall} ps after rd_hold fell, not after a whole low cycle"
+    assert moved[0][1][lane] == expected_lane(sent_code(dut), 7), "lane code is not the model's at offset 7"
+    assert all(state[:lane] == before[:lane] for _, state in changes), "another lane moved"
+
+
+@cocotb.test()
+async def lane_reads_across_restart(dut):
+    """A restart under lane reads: acquisition and trim codes never reach a lane."""
+    table = corner_table("tt")
+    loop = await locked_loop(dut, table, 2500.0, "lane_reads_across_restart")
+    offsets = [0, -9, 13, 27][:lane_count(dut)]
+    await set_offsets(dut, offsets)
+    await loop.cycles(3)
+    log = LaneLog(dut)
+    stop = {"done": False}
+    await read_bursts(dut, loop.update_ps, stop)
+    await loop.cycles(10)
+    loop.period_ps = 2500.0 + 4 * loop.master_step_ps(loop.samples[-1])
+    await write_register(dut, CONTROL, RESTART)
+    await loop.cycles(220)
+    stop["done"] = True
+    await loop.cycles(4)
+    loop.save()
+    assert {STATE_COARSE, STATE_TRIM} <= set(sample["state"] for sample in log.samples), "no acquisition ran"
+    loop.assert_locked_at_half_period()
+    assert_lanes_take_usable_codes(log, offsets, loop.name)
+
+
+@cocotb.test()
+async def lane_reads_across_override_release(dut):
+    """Override released under lane reads: the lanes hold the override code through acquisition."""
+    table = corner_table("tt")
+    period = 1e6 / 533
+    loop = Loop(dut, table, period, "lane_reads_across_override_release")
+    await loop.start()
+    await loop.cycles(4)
+    offsets = [0, 5, -20, 31][:lane_count(dut)]
+    await set_offsets(dut, offsets)
+    await write_register(dut, OVERRIDE, override_word(code_near(table, 0.4 * period)))
+    await write_register(dut, CONTROL, OVERRIDE_ON)
+    await loop.cycles(6)
+    log = LaneLog(dut)
+    stop = {"done": False}
+    await read_bursts(dut, loop.update_ps, stop)
+    await loop.cycles(10)
+    await write_register(dut, CONTROL, 0)
+    await loop.cycles(240)
+    stop["done"] = True
+    await loop.cycles(4)
+    loop.save()
+    assert STATE_COARSE in set(sample["state"] for sample in log.samples), "override release ran no acquisition"
+    loop.assert_locked_at_half_period()
+    assert_lanes_take_usable_codes(log, offsets, loop.name)
+
+
+@cocotb.test()
+async def lane_reads_with_freeze_slave(dut):
+    """Freeze slave under lane reads and a restart: no lane moves until it is released."""
+    table = corner_table("tt")
+    loop = await locked_loop(dut, table, 2500.0, "lane_reads_with_freeze_slave")
+    offsets = [0, -3, 17, -30][:lane_count(dut)]
+    await set_offsets(dut, offsets)
+    await loop.cycles(3)
+    log = LaneLog(dut)
+    stop = {"done": False}
+    await read_bursts(dut, loop.update_ps, stop)
+    await loop.cycles(6)
+    await write_register(dut, CONTROL, FREEZE_SLAVE)
+    frozen = len(log.samples)
+    held = log.samples[-1]["lanes"]
+    loop.period_ps = 2500.0 + 4 * loop.master_step_ps(loop.samples[-1])
+    await write_register(dut, CONTROL, FREEZE_SLAVE | RESTART)
+    await loop.cycles(220)
+    thawed = len(log.samples)
+    assert all(sample["lanes"] == held for sample in log.samples[frozen + 1:thawed]), "a lane moved under freeze slave"
+    assert STATE_TRIM in set(sample["state"] for sample in log.samples[frozen:]), "the restart ran no trim"
+    loop.assert_locked_at_half_period()
+
+    await write_register(dut, CONTROL, 0)
+    await loop.cycles(12)
+    stop["done"] = True
+    await loop.cycles(12)
+    loop.save()
+
+    # With the reads over, every lane holds the code it was sent at the edge before
+    last, sent = log.samples[-1], log.samples[-2]["sent"]
+    assert last["hold"] == 0, "a read still runs"
+    assert last["lanes"] == [expected_lane(sent, offset) for offset in offsets], "lanes did not follow after the freeze"
+    assert last["lanes"] != held, "lane codes did not change at the new lock"
+    assert_lanes_take_usable_codes(log, offsets, loop.name)
+
+
+@cocotb.test()
+async def lane_adjacent_trim_readings(dut):
+    """Trims reading 17 and 15: the kept R to half a step, and every lane step within one fine step.
+
+    Trim 01 has a true R of 17.6 fine steps and trim 10 one of 15.6, with the
+    lock 19.2 fine steps above both copies at coarse 4 on trim 01. The split
+    down reads 17 on trim 01 and 15 on trim 10, the tie keeps trim 01, and
+    the split up at trim 01 reads 18, so R is sent as 35 half steps. Twice
+    the one reading (34) would be 0.6 steps off, and a lane renormalising
+    with 16 would step 2.6 fine steps at each coarse boundary.
+    """
+    coarse_step, true_r, next_r, lock_steps = 80.0, 17.6, 15.6, 19.2
+    steps = [coarse_step / true_r / 1.13, coarse_step / true_r, coarse_step / next_r, coarse_step / next_r * 1.13]
+    table = uniform_table(steps, coarse_step=coarse_step)
+    half = 2 * (280.0 + 4 * coarse_step) + steps[1] * lock_steps
+    loop = await locked_loop(dut, table, 2 * half, "lane_adjacent_trim_readings", cycles=320)
+    loop.assert_locked_at_half_period()
+    assert loop.samples[-1]["trim_m"] == 1, f"kept trim {loop.samples[-1]['trim_m']}, not 01"
+    assert not loop.samples[-1]["trim_fail"], "trim_fail raised"
+    assert {1, 2} <= set(loop.series("trim_m")), "the trim did not measure both settings"
+
+    await write_register(dut, CONTROL, FREEZE_MASTER)
+    await loop.cycles(3)
+    step = await read_register(dut, STEP)
+    assert abs(step / 2 - true_r) <= 0.5, f"R sent as {step} half steps against a true {true_r}"
+
+    # Every offset on the lanes, four at a time, at the frozen slave code
+    lanes = lane_count(dut)
+    codes = {}
+    for first in range(-32, 32, lanes):
+        group = list(range(first, min(first + lanes, 32)))
+        await set_offsets(dut, group)
+        await loop.cycles(3)
+        state = lane_state(dut)
+        for lane, offset in enumerate(group):
+            codes[offset] = state[lane]
+    loop.save()
+    sent = sent_code(dut)
+    fine_step = steps[1]
+    delays = [table.delay(Code(coarse, fine, trim)) / fine_step for coarse, fine, trim, _ in
+              (codes[offset] for offset in range(-32, 32))]
+    lane_steps = [later - earlier for earlier, later in zip(delays, delays[1:])]
+    boundaries = [index - 32 for index in range(63) if codes[index - 32][0] != codes[index - 31][0]]
+    assert boundaries, f"the sweep at {sent} crosses no coarse boundary"
+    worst = max(abs(value - 1) for value in lane_steps)
+    assert worst <= 1.0, f"lane steps {min(lane_steps):.2f} to {max(lane_steps):.2f} fine steps, boundaries at {boundaries}"
+    dut._log.info("R sent %d half steps; lane steps %.2f to %.2f at boundaries %s", step, min(lane_steps),
+                  max(lane_steps), boundaries)
+
+
+@cocotb.test()
+async def lane_codes_match_model(dut):
+    """Every lane against model.lane.lane_code: all 64 offsets, several slave codes and values of R."""
+    table = corner_table("tt")
+    loop = Loop(dut, table, 2500.0, "lane_codes_match_model")
+    await loop.start()
+    await loop.cycles(4)
+    await write_register(dut, CONTROL, OVERRIDE_ON)
+    lanes = lane_count(dut)
+    slave_codes = [(0, 0, 1), (0, 7, 0), (1, 19, 2), (7, 10, 1), (14, 3, 3), (15, 19, 1)]
+    steps = [20, 27, 31, 32, 33, 35, 40, 41, 44]
+    checked = mismatches = 0
+    for first in range(-32, 32, lanes):
+        group = list(range(first, min(first + lanes, 32)))
+        await set_offsets(dut, group)
+        for step in steps:
+            # R reaches the lanes from the trim alone, so it is set in dll_ctrl's register here
+            await FallingEdge(dut.clk_upd)
+            dut.master.step_measured.value = step
+            for code in slave_codes:
+                await write_register(dut, OVERRIDE, override_word(Code(*code)))
+                await loop.cycles(3)
+                sent = sent_code(dut)
+                assert sent == (*code, step), f"sent {sent}, not {code} with R {step}"
+                state = lane_state(dut)
+                for lane, offset in enumerate(group):
+                    checked += 1
+                    if state[lane] != expected_lane(sent, offset):
+                        mismatches += 1
+                        dut._log.error("lane %d, slave %s, R %d, offset %d: %s, model %s", lane, code, step,
+                                       offset, state[lane], expected_lane(sent, offset))
+    assert checked == 64 * len(steps) * len(slave_codes)
+    assert mismatches == 0, f"{mismatches} of {checked} lane codes differ from model.lane"

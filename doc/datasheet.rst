@@ -173,10 +173,13 @@ are driven by dll_ctrl from update-clock registers.
 2.2 Logic
 ---------
 
-dll_ctrl is a SystemVerilog module clocked by clk_upd. Its outputs connect bit
-for bit to the code inputs of dll_analog (sel_a[k] to SEL_Ak, trim_m[1] to
-TRIM_M1), CLK_UPD drives clk_upd and PD_LATE drives pd_late. rst_n is shared
-with RST_N. Its ports are listed below.
+The logic, strobe_ctrl, is a SystemVerilog module clocked by clk_upd. It
+holds dll_ctrl, which runs the master loop, and one lane_ctrl for each byte
+lane (parameter LANES, 4 in the routed logic). The single-slave product is
+lane 0 at offset 0. Its outputs connect bit for bit to the code inputs of the
+analog top (sel_a[k] to SEL_Ak, trim_m[1] to TRIM_M1, and lane k's codes to
+its copy S), CLK_UPD drives clk_upd and PD_LATE drives pd_late. rst_n is
+shared with RST_N. Its ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -201,28 +204,50 @@ with RST_N. Its ports are listed below.
      - in
      - 1
      - clk_upd
-     - detector decision, sampled at the rising edge of clk_upd
+     - detector decision, sampled at the falling edge of clk_upd
    * - rd_hold
      - in
-     - 1
+     - LANES
      - asynchronous
-     - from the controller, high from one update cycle before a read until
-       its end; sampled on the falling edge of clk_upd
-   * - sel_a, sel_b, sel_s
+     - one per lane, from the controller, high from one update cycle before
+       that lane's read until its end; sampled on the falling edge of clk_upd
+   * - sel_a, sel_b
      - out
      - 16 each
      - clk_upd
-     - one-hot coarse entry of copies A, B and S
-   * - fine_a, fine_b, fine_s
+     - one-hot coarse entry of copies A and B
+   * - fine_a, fine_b
      - out
      - 20 each
      - clk_upd
      - thermometer fine codes (code n sets bits 0 to n−1)
-   * - trim_m, trim_s
+   * - trim_m
      - out
-     - 2 each
+     - 2
      - clk_upd
-     - trim of the master copies and of the slave
+     - trim of the master copies
+   * - sel_s
+     - out
+     - 16 × LANES
+     - clk_upd
+     - one-hot coarse entry of each lane's copy S, lane k in bits 16k + 15
+       to 16k
+   * - fine_s
+     - out
+     - 20 × LANES
+     - clk_upd
+     - thermometer fine code of each lane's copy S, lane k in bits 20k + 19
+       to 20k
+   * - trim_s
+     - out
+     - 2 × LANES
+     - clk_upd
+     - trim of each lane's copy S, lane k in bits 2k + 1 to 2k
+   * - clamp
+     - out
+     - LANES
+     - clk_upd
+     - lane code held at an end of the range by its offset
    * - lock
      - out
      - 1
@@ -240,7 +265,7 @@ with RST_N. Its ports are listed below.
      - no trim setting gave an accepted reading
    * - reg_addr
      - in
-     - 3
+     - 4
      - clk_upd
      - register address
    * - reg_wdata
@@ -264,9 +289,10 @@ with RST_N. Its ports are listed below.
 
 The register block is written at a rising edge of clk_upd with reg_we high,
 and reg_rdata returns the addressed register one update cycle later. A write
-replaces every field of the register. Addresses 5 to 7 read 0 and ignore
-writes. The registers are listed below, with their reset values in
-hexadecimal.
+replaces every field of the register. The master's registers sit at addresses
+0 to 5 and the lanes' at 8 to 15. Addresses 6 and 7, and those of lanes that
+are not built, read 0 and ignore writes. The registers are listed below, with
+their reset values in hexadecimal.
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +317,7 @@ hexadecimal.
      - SLAVE
      - R
      - 0x0200
-     - code of copy S (coarse, fine, trim)
+     - slave code sent to the lanes (coarse, fine, trim)
    * - 3
      - CONTROL
      - R/W
@@ -302,6 +328,23 @@ hexadecimal.
      - R/W
      - 0x0200
      - master code used in override and as the start of test mode
+   * - 5
+     - STEP
+     - R
+     - 0x0020
+     - coarse step R sent to the lanes, in half fine steps (bits 5:0)
+   * - 8 + k
+     - OFFSET k
+     - R/W
+     - 0x0000
+     - offset of lane k in fine steps, two's complement −32 to +31
+       (bits 5:0); clamp flag of lane k (bit 11, read only)
+   * - 12 + k
+     - LANE k
+     - R
+     - 0x0200
+     - code of lane k's copy S (coarse, fine, trim) and its clamp flag
+       (bit 11)
 
 The fields of STATUS are listed below.
 
@@ -329,8 +372,8 @@ The fields of STATUS are listed below.
      -
      - read as 0
 
-MASTER, SLAVE and OVERRIDE share one code layout, listed below. MASTER reads
-copy A, which differs from copy B during the trim.
+MASTER, SLAVE, OVERRIDE and LANE k share one code layout, listed below.
+MASTER reads copy A, which differs from copy B during the trim.
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +391,10 @@ copy A, which differs from copy B during the trim.
    * - 10:9
      - trim
      - trim setting, 00 for the smallest unit to 11 for the largest
-   * - 15:11
+   * - 11
+     - clamp
+     - LANE k only, lane code held at an end of the range; 0 elsewhere
+   * - 15:12
      -
      - read as 0
 
@@ -424,8 +470,15 @@ acquisition ended at 19, the coarse step exceeds 19 fine steps at trim 01 and
 the walk starts at trim 10. If the walk ends without an accepted reading, the
 settings not yet visited are measured in turn. The accepted reading nearest 16
 is kept, and of two equally near the smaller unit. If no setting is accepted,
-trim_fail is raised and the loop tracks with the setting nearest 16. A relock
-search at one fine code on the kept setting then starts tracking.
+trim_fail is raised and the loop tracks with the setting nearest 16.
+
+The lanes renormalise their offsets with R of the kept setting (section 4.9),
+so the trim then splits copy A the other way at that setting where copy B's
+search can end within 0 to 19, and sends the mean of the two readings, which
+cancels the error of h, in half fine steps. Both splits fit only while h lies
+within about R + 1 to 37 − R, 17 to 21 at R = 16, so at most lock positions R
+is sent as twice the one reading. A relock search at one fine code on the kept
+setting then starts tracking.
 
 4.4 Tracking
 ------------
@@ -444,18 +497,21 @@ after eight successive moves in one direction or when the code reaches coarse 0
 and fine 0 or coarse 15 and fine 19. lol is cleared when lock rises again or
 when acquisition restarts.
 
-The slave takes the master's new code at an update edge in tracking or
-override, when rd_hold was low at the two preceding falling edges of clk_upd
-and freeze_slave is low. rd_hold is captured in one flop, so a late rd_hold
-blocks every slave bit or none. DQS_EN holds copy S's input low outside reads,
-so a slave change, a rollover included, is glitch-free.
+dll_ctrl sends the lanes the master code as the slave code, with R, while
+it tracks or is in override and freeze_slave is low, and otherwise the code
+they last took. No code of acquisition or trim ever reaches a lane. Each lane
+takes the code it is sent at an update edge when its own rd_hold was low at
+the two preceding falling edges of clk_upd, so a lane follows a master move
+one update cycle later. rd_hold is captured in one flop a lane, so a late
+rd_hold blocks every bit of that lane or none. DQS_EN holds copy S's input low
+outside reads, so a lane change, a rollover included, is glitch-free.
 
 4.5 Freeze
 ----------
 
 freeze_master holds the master code. In tracking it stops the votes, and in
 acquisition or trim it halts the sequencer at its current trial. freeze_slave
-holds the slave code in every state. Either is left by writing 0 to its bit,
+holds the slave code that the lanes are sent, in every state. Either is left by writing 0 to its bit,
 and the loop then carries on from where it stopped.
 
 4.6 Override
@@ -482,6 +538,22 @@ OVERRIDE code, without acquisition, trim or the harmonic guard. It takes
 effect at the next restart or release of override. The benches use it to start
 the loop near lock. Because it bypasses the harmonic guard, it is meant for test
 only.
+
+4.9 Byte lanes
+--------------
+
+Each lane moves the slave code by its own signed offset, written to its OFFSET
+register in fine steps of the trimmed copy. The lane keeps the slave's coarse
+code while the fine code plus the offset stays within 0 to 19. Beyond that it
+moves whole coarse steps, taking R fine steps off or on for each, until the
+fine code lies within 0 to 19 again, and a half step left over is dropped.
+Past coarse 0 and fine 0, or coarse 15 and fine 19, the lane holds that end
+and raises its clamp flag. The offset sweep therefore stays monotonic across a
+coarse boundary, where one offset step is 1 + R − R' fine steps for a true
+step R and a sent step R', less half a step when R' has a half. A written
+offset takes effect at the lane's next update, so a write during a read lands
+after it. Lanes with an offset of 0 carry the slave code, and lane 0 at offset
+0 is the single-slave product.
 
 5 Performance
 =============

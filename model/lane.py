@@ -30,6 +30,10 @@ def lane_code(coarse, fine, offset, step_half):
     Otherwise whole coarse steps of R are moved until the fine code is back
     within 0 to 19, and the fine code is the remainder rounded down to a
     whole step. Past either end of the coarse range the lane clamps.
+
+    With R above 20 fine steps (step_half of 41 or more) no whole number of
+    moves may land within 0 to 19. The coarse code of the last move is then
+    kept at fine 19, as lane_ctrl does.
     """
     if not 0 <= coarse <= COARSE_TOP or not 0 <= fine <= FINE_TOP:
         raise ValueError(f"slave code {coarse}/{fine} is out of range")
@@ -53,7 +57,7 @@ def lane_code(coarse, fine, offset, step_half):
         return LaneCode(0, 0, True)
     if target > COARSE_TOP:
         return LaneCode(COARSE_TOP, FINE_TOP, True)
-    return LaneCode(target, position // 2, False)
+    return LaneCode(target, min(position // 2, FINE_TOP), False)
 
 
 def sweep(coarse, fine, step_half, offsets=range(OFFSET_MIN, OFFSET_MAX + 1)):

@@ -46,3 +46,21 @@ def test_sweep_is_monotonic_in_delay():
 def test_out_of_range_inputs_raise(arguments):
     with pytest.raises(ValueError):
         lane_code(*arguments)
+
+
+@pytest.mark.parametrize("arguments, expected", [
+    ((7, 0, -1, 44), LaneCode(6, 19, False)),       # -2 + 44 half steps is fine 21
+    ((7, 0, -1, 41), LaneCode(6, 19, False)),       # -2 + 41 half steps is fine 19.5
+    ((7, 19, 1, 44), LaneCode(7, 19, False)),       # a move up to -4 half steps is undone
+    ((7, 0, -1, 40), LaneCode(6, 19, False)),       # -2 + 40 half steps, within range
+    ((7, 0, -2, 44), LaneCode(6, 19, False)),       # -4 + 44 half steps is fine 20
+])
+def test_fine_capped_at_19_where_r_exceeds_20(arguments, expected):
+    assert lane_code(*arguments) == expected
+
+
+def test_every_code_within_range_at_every_r():
+    for step_half in range(20, 45):
+        for fine in (0, 9, 19):
+            for code in sweep(7, fine, step_half).values():
+                assert 0 <= code.fine <= 19 and 0 <= code.coarse <= 15

@@ -17,7 +17,7 @@ from benchlib import cpu_minutes
 from benchlib.rtl import rtl_sources
 
 TRACKING_CASES = 10
-BENCH_CASES = 28
+BENCH_CASES = 29
 
 # dll_ctrl with its four byte lanes
 TOP = "strobe_ctrl"

@@ -17,6 +17,7 @@ from model.cocotb_loop import lane_code, read_codes, override_word, sequencer_st
 from model.edge import CK_PER_UPDATE, EdgeModel
 from model.lane import lane_code as model_lane_code
 from model.table import COARSE_CODES, EDGES, TOP_POSITION, Code, CopyTable, scaled_fine
+from model.trim_reading import trim_reading as model_trim_reading
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -282,6 +283,87 @@ async def trim_reading(dut, case):
         assert loop.samples[-1]["trim_fail"], f"{loop.name}: R of {ratio} kept as accepted"
     loop.assert_locked_at_half_period()
     loop.assert_slave_follows()
+
+
+# ----------------------------------------------------------------------------
+# step_half against model.trim_reading
+# ----------------------------------------------------------------------------
+
+STEP_RATIOS = (15.0, 15.6, 16.3, 17.0, 17.5)
+STEP_POSITIONS = 8
+
+
+def step_cases():
+    """(R of trim 01, coarse code, lock in fine steps above both copies at fine 0)."""
+    cases = [(ratio, 4, 2 * ratio * (k + 0.37) / STEP_POSITIONS)
+             for ratio in STEP_RATIOS for k in range(STEP_POSITIONS)]
+
+    # Coarse 0 below R + 2 and above it, and the top code, where one direction is missing
+    cases += [(16.3, 0, 6.4), (15.6, 0, 12.3), (16.3, 0, 24.6), (17.0, 15, 9.3), (15.0, 15, 27.7)]
+    return cases
+
+
+def step_table(ratio):
+    # Trim 01 carries the case's R; the others sit 40 % away and are never accepted
+    step = 80.0 / ratio
+    return uniform_table([step / 1.4, step, step * 1.4, step * 1.96])
+
+
+def found_coarse(table, half):
+    """Coarse code that the search at trim 01 and fine 0 stops at."""
+    early = [code for code in range(COARSE_CODES)
+             if table.master_delay(Code(code, 0, 1), Code(code, 0, 1)) <= half]
+    return max(early)
+
+
+@cocotb.test()
+async def step_half_matches_trim_reading(dut):
+    """step_half after the trim against model.trim_reading at the kept setting, case by case."""
+    cases = step_cases()
+    first_ratio, first_coarse, first_position = cases[0]
+    table = step_table(first_ratio)
+    loop = Loop(dut, table, 2 * (2 * (280.0 + 80.0 * first_coarse) + 80.0 / first_ratio * first_position),
+                "step_half_matches_trim_reading")
+    await loop.start()
+
+    paths = {"one split": 0, "two splits": 0, "first pinned": 0, "second pinned": 0}
+    misses = []
+    for ratio, coarse, position in cases:
+        table = step_table(ratio)
+        half = 2 * (280.0 + 80.0 * coarse) + 80.0 / ratio * position
+        loop.table = table
+        loop.model = EdgeModel(table, 0.0, 2 * half)
+
+        # Reset, then wait for tracking
+        await FallingEdge(dut.clk_upd)
+        dut.rst_n.value = 0
+        for _ in range(2):
+            await FallingEdge(dut.clk_upd)
+        dut.rst_n.value = 1
+        for _ in range(400):
+            await loop.cycles(1)
+            if sequencer_state(dut) == STATE_TRACK:
+                break
+        else:
+            misses.append(f"R {ratio}, coarse {coarse}, lock {position:.2f}: no tracking after 400 edges")
+            continue
+
+        trim, found, step_half = int(dut.trim_m.value), int(dut.master.found.value), int(dut.step_half.value)
+        master = lambda code_a, code_b: table.master_delay(Code(*code_a, trim), Code(*code_b, trim))
+        expected = model_trim_reading(master, half, found_coarse(table, half))
+        path = ("first pinned" if not expected.first.reading else "one split" if expected.second is None
+                else "two splits" if expected.second.reading else "second pinned")
+        paths[path] += 1
+        dut._log.info("R %.1f, coarse %d, lock %.2f: trim %d, %s, step_half %d, model %d", ratio, coarse, position,
+                      trim, path, step_half, expected.step_half)
+        if found != found_coarse(table, half) or step_half != expected.step_half:
+            misses.append(f"R {ratio}, coarse {coarse}, lock {position:.2f}: found {found}, step_half {step_half}, "
+                          f"model {expected.step_half} at coarse {found_coarse(table, half)} ({path})")
+
+    loop.save()
+    assert paths["one split"] and paths["two splits"] and paths["first pinned"] + paths["second pinned"], \
+        f"a path of the trim reading never ran: {paths}"
+    assert not misses, f"{len(misses)} of {len(cases)} cases differ: " + "; ".join(misses)
 
 
 # ----------------------------------------------------------------------------

@@ -9,6 +9,7 @@ SIGNOFF     ?= signoff
 SIGNOFF_FLAGS ?=
 CONFIG      := signoff/strobe_dll.toml
 DRAWN       := signoff/fine_line.toml
+LANES       := signoff/strobe_lanes.toml
 RTL         := $(wildcard rtl/*.sv)
 
 # Each timed step prints its wall and CPU seconds
@@ -67,14 +68,16 @@ sweeps: venv
 unit: all
 	@$(call TIMED,unit tests) $(PY) -m pytest -q tests
 
-# signoff takes every core of the affinity for each run, so the two runs go
-# one after the other to keep the load within those cores. Either verdict's
-# exit status fails the target.
+# signoff takes every core of the affinity for each run, so the runs go one
+# after the other to keep the load within those cores. Any verdict's exit
+# status fails the target.
 signoff: all
 	@$(call TIMED,signoff $(DRAWN)) $(SIGNOFF) run $(SIGNOFF_FLAGS) $(DRAWN); drawn_status=$$?; \
 	echo; \
 	$(call TIMED,signoff $(CONFIG)) $(SIGNOFF) run $(SIGNOFF_FLAGS) $(CONFIG); status=$$?; \
-	[ $$status -eq 0 ] && [ $$drawn_status -eq 0 ]
+	echo; \
+	$(call TIMED,signoff $(LANES)) $(SIGNOFF) run $(SIGNOFF_FLAGS) $(LANES); lanes_status=$$?; \
+	[ $$status -eq 0 ] && [ $$drawn_status -eq 0 ] && [ $$lanes_status -eq 0 ]
 
 test: unit signoff
 

@@ -43,7 +43,7 @@ LANE_FILE    = ROOT / "spice" / "lane.spice"
 POWER_SETTLE = 2
 POWER_WINDOW = 3
 
-# Crosstalk run at 533 MHz. Lane 0 reads throughout; lanes 1 to 3 open
+# Crosstalk run at 533 MHz. Lane 0 reads throughout. Lanes 1 to 3 open
 # their gates ENABLE_LEAD_NS before their first strobe edge, as a read
 # preamble does, and then read CROSS_BURST periods.
 CROSS_WARM     = 1

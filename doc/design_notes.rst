@@ -3585,3 +3585,70 @@ that the four decisions held at every crossing, which the recorded figures do
 not bear out. The cause was not analysed and no mend was tried, and the case
 stands in signoff/pending.
 
+
+1.22 Byte lanes
+---------------
+
+The slave path became a lane, and four lanes run on one master. The logic is
+strobe_ctrl, which holds dll_ctrl and one lane_ctrl a lane, and the analog lane
+is rx_dqs, copy S and out_buf in spice/lane.spice, placed four times in the
+lanes bench. The single-slave product is lane 0 at offset 0.
+
+**Slave code to the lanes.** dll_ctrl sends the lanes the master code with R
+while it tracks or is in override and freeze slave is low. Loading a separate
+register from the registered state would have put the lanes two update cycles
+behind the master, so a select taken from the registered state and the freeze
+bit passes either the master code registers or a held copy. Nothing on that
+path hangs on the pd_late sample, which the routed logic's setup slack at the
+slow corner has no room for, and a lane follows a master move one update
+cycle later than the single slave did. The logic bench's cases that read the
+slave code were moved by that cycle.
+
+**Lane rule.** The plan had a lane move whole coarse steps until its fine code
+lay within 0 to 15. With R above 16 a second move from fine 16 to 19 lands
+below 0, so the lane moves only until the fine code lies within 0 to 19, which
+keeps the sweep monotonic and takes the slave's own hysteresis codes. A half
+step of R left over is dropped. Where R is above 20 fine steps, which only a
+failed trim sends, no whole number of steps lands within 0 to 19, and the lane
+keeps fine 19 (model/lane.py and lane_ctrl agree on every slave code, offset
+and R from 20 to 44 half steps, 512,000 cases, Icarus).
+
+**R to half a step.** The plan had the trim read R at the kept setting to half
+a step from an upward and a downward split. Both splits fit only where the
+master sum h lies within about R + 1 to 37 − R (17 to 21 at R = 16), because
+copy A's fine code must stay within 0 to 19, and no choice of the split
+offsets widens that band. Elsewhere the trim sends twice its one reading. A
+reference of the trim's reading (model/trim_reading.py, equal to the RTL's
+step_half in all 45 cases of the logic bench) on the line-bench fits at tt,
+ss and ff put the one-split reading 1.1 to 1.4 fine steps off the true R at
+its worst, and the two-split reading within half a step, over lock positions
+across one coarse step. The one-split path serves 66 to 84 % of them.
+
+**Offset steps.** The lanes bench sweeps one lane's offset from −32 to +31 at
+the accepted trim farthest from 16, with R taken to the nearest half step of
+its own measurement. The whole run of strobe_lanes.toml on commit e35708e read
+3.02, 2.48 and 3.02 LSB at tt, ss and ff against 1.0 (extracted fine line,
+other blocks schematic). Steps within one coarse code are regular. At each
+coarse boundary the falling edge steps back by 4.5 to 10 ps, because at the
+outer trims the falling fine steps are larger than the rising ones (R of 12.7
+on the falling edge against 14.6 on the rising one at tt, trim 10) and the
+steps grow along the code, 4.0 to 5.6 ps at tt. A lane moves both edges with
+one code, so no R serves both. The mend lies in the drawn fine line, whose
+rising and falling steps must be equal and straighter at every trim, not only
+at the one the trim keeps. It was not tried, and the row stands in
+signoff/pending.
+
+**Crosstalk supply.** The lanes bench states its supply network. The core
+domain holds rx_dqs, copy S and the dummy loads of all four lanes, and the
+output domain the four out_bufs and the return of their 200 fF loads. out_buf
+draws the largest edge current of a lane, about 5 mA into 200 fF, while a copy
+moves by about 0.9 ps a millivolt of supply and out_buf's own 60 to 80 ps far
+less, so out_buf takes its own supply. Each domain has one supply and one
+ground pin of 1.5 nH and 0.15 Ω. The core domain has 256 pF of sg13_lv_nmos
+gate across it and 256 pF more behind about 2.4 Ω of rsil, and the output
+domain 102 pF and 102 pF behind about 3.8 Ω, near √(L/C) of each domain. An
+undamped network of 205 and 102 pF rang near 200 MHz with a Q near 10 and read
+1.03 fine steps (tt, schematic fine line, by hand). Damped, the reading lane
+moved by 0.44, 0.49 and 0.58 fine steps at tt, ss and ff when the other three
+started bursts (same whole run). The master is not in that deck, because its
+current is periodic while its code holds.

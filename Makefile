@@ -108,7 +108,8 @@ SIGNOFF_BUILD ?= build/signoff
 # make plots RUN="whole .ci/run of commit abc1234" [SIGNOFF_BUILD=...]
 plots: all
 	@[ -n "$(RUN)" ] || { echo 'name the run: make plots RUN="..."' >&2; exit 1; }
-	$(PY) doc/plots/make_plots.py --build "$(SIGNOFF_BUILD)/strobe_dll" --run "$(RUN)"
+	$(PY) doc/plots/make_plots.py --build "$(SIGNOFF_BUILD)/strobe_dll" --lanes "$(SIGNOFF_BUILD)/strobe_lanes" \
+		--run "$(RUN)"
 
 # Datasheet row tables from a whole sign-off run, which must be named:
 # make datasheet RUN="whole .ci/run of commit abc1234" [SIGNOFF_BUILD=...]

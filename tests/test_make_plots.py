@@ -74,7 +74,8 @@ def test_missing_jitter_summary_is_named(tmp_path, capsys):
         draw(build, RUN, out, workdir=tmp_path / "model")
     assert not out.exists()
 
-    status = make_plots.main(["--build", str(build), "--run", RUN, "--out", str(out)])
+    status = make_plots.main(["--build", str(build), "--lanes", str(tmp_path / "strobe_lanes"), "--run", RUN,
+                              "--out", str(out)])
     assert status == 1
     assert str(missing) in capsys.readouterr().err
 
@@ -155,3 +156,53 @@ def test_mixed_fine_line_sources_fail(tmp_path):
     (build / "spec" / "line" / "ss" / "cells.spice").write_text(SCHEMATIC_CELLS.format(bench="line"))
     with pytest.raises(RunFileError, match="mix extracted and schematic"):
         draw(build, RUN, tmp_path / "plots")
+
+
+# ----------------------------------------------------------- lane sweep --
+
+def lane_folder(tmp_path, corners=("tt", "ss", "ff"), offsets=range(-32, 32), cells=EXTRACTED_CELLS):
+    build = tmp_path / "strobe_lanes"
+    for index, corner in enumerate(corners):
+        folder = build / "spec" / "lanes" / corner
+        folder.mkdir(parents=True)
+        step = 4.4 + index
+        sweep = [{"offset": offset, "coarse": 5, "fine": 5, "clamp": False,
+                  "rise_ps": 900 + step * offset, "fall_ps": 890 + step * offset} for offset in offsets]
+        (folder / "lanes_sweep.json").write_text(json.dumps(
+            {"corner": corner, "trim": "10", "slave_code": [5, 5], "step_half": 29, "sweep": sweep}))
+        (folder / "cells.spice").write_text(cells.format(bench="lanes"))
+    return build
+
+
+def test_lane_plot_is_drawn_and_named_by_the_run(tmp_path):
+    path = make_plots.draw_lanes(lane_folder(tmp_path), RUN, tmp_path / "plots")
+    assert path.name == "lane_offset_corners.png"
+    assert path.stat().st_size > 10_000
+    assert RUN in title(path)
+    assert "extracted fine line" in title(path)
+
+
+def test_lane_sweep_reads_its_delays(tmp_path):
+    sweep = make_plots.lane_sweep(lane_folder(tmp_path), "ss")
+    assert sweep["points"][0] == (-32, 900 - 5.4 * 32, 890 - 5.4 * 32, False)
+    assert sweep["step_half"] == 29
+
+
+def test_missing_lane_corner_is_named(tmp_path):
+    with pytest.raises(RunFileError, match="ff.*no offset sweep"):
+        make_plots.draw_lanes(lane_folder(tmp_path, corners=("tt", "ss")), RUN, tmp_path / "plots")
+
+
+def test_short_lane_sweep_is_named(tmp_path):
+    with pytest.raises(RunFileError, match="every offset"):
+        make_plots.draw_lanes(lane_folder(tmp_path, offsets=range(-31, 32)), RUN, tmp_path / "plots")
+
+
+def test_lane_sweep_of_another_corner_is_named(tmp_path):
+    build = lane_folder(tmp_path)
+    path = build / "spec" / "lanes" / "ss" / "lanes_sweep.json"
+    data = json.loads(path.read_text())
+    data["corner"] = "tt"
+    path.write_text(json.dumps(data))
+    with pytest.raises(RunFileError, match="of corner tt, not ss"):
+        make_plots.draw_lanes(build, RUN, tmp_path / "plots")

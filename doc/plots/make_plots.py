@@ -32,6 +32,7 @@ LOCK_CYCLES   = 120
 COPY_DELAY_PNG = "copy_delay_corners.png"
 LOCK_PNG       = "lock_transient_reset_tt.png"
 JITTER_PNG     = "jitter_by_source.png"
+LANE_PNG       = "lane_offset_corners.png"
 
 
 class RunFileError(RuntimeError):
@@ -107,6 +108,29 @@ def jitter_summary(build, corner=JITTER_CORNER):
     if not math.isfinite(rms_ps) or rms_ps <= 0:
         raise RunFileError(f"{path}: rj_rms_ps is {rms_ps}")
     return {"corner": corner, "edge": edge, "parts": parts, "rms_ps": rms_ps}
+
+
+def lane_sweep(build, corner):
+    """The lanes bench's offset sweep at one corner, checked."""
+    path = Path(build) / "spec" / "lanes" / corner / "lanes_sweep.json"
+    data = read_json(path, "offset sweep of the lanes bench")
+    try:
+        found = data["corner"]
+        points = [(int(entry["offset"]), float(entry["rise_ps"]), float(entry["fall_ps"]), bool(entry["clamp"]))
+                  for entry in data["sweep"]]
+        trim, step_half = str(data["trim"]), int(data["step_half"])
+    except KeyError as error:
+        raise RunFileError(f"{path}: not an offset sweep of the lanes bench, no entry {error}") from error
+    except (TypeError, ValueError) as error:
+        raise RunFileError(f"{path}: not an offset sweep of the lanes bench ({error})") from error
+    if found != corner:
+        raise RunFileError(f"{path}: the sweep is of corner {found}, not {corner}")
+    offsets = [point[0] for point in points]
+    if offsets != list(range(-32, 32)):
+        raise RunFileError(f"{path}: the sweep does not hold every offset from -32 to +31 in order")
+    if not all(math.isfinite(value) and value > 0 for point in points for value in point[1:3]):
+        raise RunFileError(f"{path}: a delay of the sweep is not a positive number")
+    return {"corner": corner, "trim": trim, "step_half": step_half, "points": points}
 
 
 def one_source(folders):
@@ -222,6 +246,40 @@ def jitter_by_source(summary, source, run, path):
     save(figure, path, title)
 
 
+def lane_offsets(sweeps, source, run, path):
+    """One lane's delay change against its offset at each corner, both strobe edges."""
+    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    for corner, sweep in sweeps.items():
+        offsets = np.array([point[0] for point in sweep["points"]])
+        middle = list(offsets).index(0)
+        for column, style, edge in ((1, "-", "rising"), (2, "--", "falling")):
+            delays = np.array([point[column] for point in sweep["points"]])
+            axes.plot(offsets, delays - delays[middle], style, color=COLOURS[corner],
+                      label=f"{corner}, trim {sweep['trim']}, R {sweep['step_half'] / 2:g}, {edge}")
+    axes.set_xlabel("lane offset (fine steps)")
+    axes.set_ylabel("delay less the delay at offset 0 (ps)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, loc="upper left")
+    title = (f"Lane delay against offset at the accepted trim farthest from 16, "
+             f"{source} fine line\n{run}")
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    save(figure, path, title)
+
+
+def draw_lanes(build, run, out=OUT):
+    """The lane offset plot from the run's strobe_lanes folder."""
+    build = Path(build)
+    if not build.is_dir():
+        raise RunFileError(f"{build}: no such run folder")
+    sweeps = {corner: lane_sweep(build, corner) for corner in CORNERS}
+    source = one_source([build / "spec" / "lanes" / corner for corner in CORNERS])
+    Path(out).mkdir(parents=True, exist_ok=True)
+    path = Path(out) / LANE_PNG
+    lane_offsets(sweeps, source, run, path)
+    return path
+
+
 # ---------------------------------------------------------------- main ----
 
 def draw(build, run, out=OUT, cycles=LOCK_CYCLES, workdir=None):
@@ -248,6 +306,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the plots of doc/plots from one sign-off run.")
     parser.add_argument("--build", required=True,
                         help="the run's strobe_dll folder, as build/signoff/strobe_dll or DIR of signoff sim --out DIR")
+    parser.add_argument("--lanes", required=True,
+                        help="the same run's strobe_lanes folder, as build/signoff/strobe_lanes")
     parser.add_argument("--run", required=True, help="name of the run for the titles, as 'whole .ci/run of abc1234'")
     parser.add_argument("--out", default=str(OUT), help="folder of the PNGs")
     arguments = parser.parse_args(argv)
@@ -256,6 +316,7 @@ def main(argv=None):
 
     try:
         paths = draw(arguments.build, arguments.run, arguments.out)
+        paths.append(draw_lanes(arguments.lanes, arguments.run, arguments.out))
     except RunFileError as error:
         print(f"make_plots: {error}", file=sys.stderr)
         return 1

@@ -24,8 +24,9 @@ GUARD_NS  = 0.15
 # fine 20 by up to 90 ps at ss.
 WIDTH_NS  = 0.94
 
-# rx_ck and rx_ckb run with a single replica finger, rx_dqs with three
-CK_RECEIVER  = "replica_fingers=1"
+# rx_ck and rx_ckb keep the full pair and short replica inputs, and rx_dqs
+# takes the receiver's defaults
+CK_RECEIVER  = "replica_fingers=1 replica_width=1 replica_length=0.13u pair_width=1"
 DQS_RECEIVER = ""
 
 # Code-0 delay and coarse step that size the slots, about 1.15 times the line

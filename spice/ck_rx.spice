@@ -2,7 +2,12 @@
 * ck_rx.spice    differential clock receiver with enable
 * ----------------------------------------------------------------------------
 
-.subckt ck_rx INP INN EN OUT EARLY VDD VSS replica_fingers=3
+.subckt ck_rx INP INN EN OUT EARLY VDD VSS replica_fingers=1 replica_width=1.5 replica_length=0.39u pair_width=0.75
+
+* The defaults are rx_dqs. rx_ck and rx_ckb never sleep and keep the sizes
+* that the CK to CK# skew and the master path were closed with, so their
+* instances pass replica_fingers=1 replica_width=1 replica_length=0.13u
+* pair_width=1.
 
 * ----------------------------------------------------------------------------
 * Disable pull-ups
@@ -22,38 +27,45 @@ XPHB  ampb   EN     VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 * The replica runs whatever EN does, so that rx_dqs wakes with its bias at the
 * operating point. Parked at VDD, the bias was still settling at the first
 * strobe edge, 1.83 ns after EN, and that edge erred by 15 ps at ss_cold.
-* Its tails are strong for its size because at ss_cold the edges pull rpt and
-* rnt away from their idle levels, which moves the bias by a few mV once the
-* strobe toggles. The cost is the replica's current while EN is low
-* (off_current_ua of the ck_rx bench).
+* The cost is the replica's current while EN is low (off_current_ua of the
+* ck_rx bench).
 *
-* rx_ck and rx_ckb never sleep, so they need no wake margin and take one
-* finger of each replica tail (replica_fingers=1 on their instances).
-XRS   rsw    VDD    VSS    VSS  sg13_lv_nmos w={6u*replica_fingers} l=0.13u ng={2*replica_fingers} as={1.26p*replica_fingers} ad={1.26p*replica_fingers} ps={7.36u*replica_fingers} pd={7.36u*replica_fingers}    $ 1/8 of XNS a finger, always on
-XRPT  rpt    bias   VDD    VDD  sg13_lv_pmos w={6u*replica_fingers} l=0.13u ng={2*replica_fingers} as={1.26p*replica_fingers} ad={1.26p*replica_fingers} ps={7.36u*replica_fingers} pd={7.36u*replica_fingers}    $ wake 11.0, 1.7, 0.8 ps on one, two, three fingers (ck_rx bench, ss_cold)
-XRNT  rnt    bias   rsw    VSS  sg13_lv_nmos w={3u*replica_fingers} l=0.13u ng={replica_fingers} as={1.02p*replica_fingers} ad={1.02p*replica_fingers} ps={6.68u*replica_fingers} pd={6.68u*replica_fingers}    $ 1/8 of XNT a finger
-XRP1  bias   INP    rpt    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ eighth of XP2, twice this gained only 2.4 ps (ck_rx bench, ss_cold)
-XRP2  bias   INN    rpt    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ eighth of XP1
-XRN1  bias   INP    rnt    VSS  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ eighth of XN2
-XRN2  bias   INN    rnt    VSS  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ eighth of XN1
+* In a read one half of the replica conducts from rpt to rnt, so with three
+* tail fingers the replica drew 76 of rx_dqs's 194 uA at tt, and it gave
+* about 90 % of the noise at the rising strobe edge through bias (jitter
+* bench, ss). rx_dqs therefore takes one tail finger and long replica
+* inputs, and a narrower pair whose smaller kick on bias at EN lets one
+* finger settle before the first strobe edge. Its replica draws 41 uA in a
+* read (ck_rx bench, tt).
+XRS   rsw    VDD    VSS    VSS  sg13_lv_nmos w={6u*replica_fingers} l=0.13u ng={2*replica_fingers} as={1.26p*replica_fingers} ad={1.26p*replica_fingers} ps={7.36u*replica_fingers} pd={7.36u*replica_fingers}    $ 1/8 of the full XNS a finger, always on
+XRPT  rpt    bias   VDD    VDD  sg13_lv_pmos w={6u*replica_fingers} l=0.13u ng={2*replica_fingers} as={1.26p*replica_fingers} ad={1.26p*replica_fingers} ps={7.36u*replica_fingers} pd={7.36u*replica_fingers}    $ full pair: wake 11.0, 1.7, 0.8 ps on 1, 2, 3 fingers; 0.75 pair: 0.59 ps on 1 (ck_rx bench, ss_cold)
+XRNT  rnt    bias   rsw    VSS  sg13_lv_nmos w={3u*replica_fingers} l=0.13u ng={replica_fingers} as={1.02p*replica_fingers} ad={1.02p*replica_fingers} ps={6.68u*replica_fingers} pd={6.68u*replica_fingers}    $ 1/8 of the full XNT a finger
+XRP1  bias   INP    rpt    VDD  sg13_lv_pmos w={1.5u*replica_width} l={replica_length} ng=1 as={0.51p*replica_width} ad={0.51p*replica_width} ps={3.68u*replica_width} pd={3.68u*replica_width}    $ eighth of the full XP2; 2.25 by 0.39 um on rx_dqs, wake 5.17 to 0.59 ps (ck_rx bench, ss_cold)
+XRP2  bias   INN    rpt    VDD  sg13_lv_pmos w={1.5u*replica_width} l={replica_length} ng=1 as={0.51p*replica_width} ad={0.51p*replica_width} ps={3.68u*replica_width} pd={3.68u*replica_width}    $ matches XRP1
+XRN1  bias   INP    rnt    VSS  sg13_lv_nmos w={0.75u*replica_width} l={replica_length} ng=1 as={0.255p*replica_width} ad={0.255p*replica_width} ps={2.18u*replica_width} pd={2.18u*replica_width} $ half of XRP1, as in the pair
+XRN2  bias   INN    rnt    VSS  sg13_lv_nmos w={0.75u*replica_width} l={replica_length} ng=1 as={0.255p*replica_width} ad={0.255p*replica_width} ps={2.18u*replica_width} pd={2.18u*replica_width} $ matches XRN1
 
 * ----------------------------------------------------------------------------
 * Complementary input pair
 * ----------------------------------------------------------------------------
+* rx_dqs takes 0.75 of every width here (pair_width). At 0.70 and 0.80 the
+* wake error was -0.78 and 1.86 ps at ss_cold, and at 0.60 the jitter rose
+* from 1.79 to 2.24 ps at ss.
+*
 * The tails are doubled because at ss_cold they sit near threshold and do not
 * refill ptail and ntail within half a period, so the first edge after any
 * gap started from the rails and came 9 ps late even with an ideal bias. Three
 * tails on one replica raised the kick on bias at EN to a 21 ps wake error.
-XNS   nsw    EN     VSS    VSS  sg13_lv_nmos w=24u l=0.13u ng=4 as=5.04p ad=5.04p ps=27.2u pd=27.2u     $ with XNS_2, 2x XNT, drops under 6 mV (ck_rx bench, tt)
-XNS_2 nsw    EN     VSS    VSS  sg13_lv_nmos w=24u l=0.13u ng=4 as=5.04p ad=5.04p ps=27.2u pd=27.2u     $ matches XNS
-XPT   ptail  bias   VDD    VDD  sg13_lv_pmos w=24u l=0.13u ng=4 as=5.04p ad=5.04p ps=27.2u pd=27.2u     $ with XPT_2, 2x XNT, pmos id/um 0.7x nmos (gmid_pmos_tt.csv)
-XPT_2 ptail  bias   VDD    VDD  sg13_lv_pmos w=24u l=0.13u ng=4 as=5.04p ad=5.04p ps=27.2u pd=27.2u     $ first edge 9.3 to 0.1 ps with a fixed bias (ck_rx bench, ss_cold)
-XNT   ntail  bias   nsw    VSS  sg13_lv_nmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ with XNT_2, 4x XN2
-XNT_2 ntail  bias   nsw    VSS  sg13_lv_nmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ matches XPT_2
-XP1   ampb   INN    ptail  VDD  sg13_lv_pmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ 2x XN1 for a 0.6 V trip point
-XN1   ampb   INN    ntail  VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ 175 ps rise delay at 195 uA (ck_rx bench, tt)
-XP2   amp    INP    ptail  VDD  sg13_lv_pmos w=12u l=0.13u ng=4 as=2.52p ad=2.52p ps=14u pd=14u         $ matches XP1
-XN2   amp    INP    ntail  VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.26p ad=1.26p ps=7.36u pd=7.36u      $ matches XN1
+XNS   nsw    EN     VSS    VSS  sg13_lv_nmos w={24u*pair_width} l=0.13u ng=4 as={5.04p*pair_width} ad={5.04p*pair_width} ps={27.2u*pair_width} pd={27.2u*pair_width}     $ with XNS_2, 2x XNT, drops under 6 mV (ck_rx bench, tt)
+XNS_2 nsw    EN     VSS    VSS  sg13_lv_nmos w={24u*pair_width} l=0.13u ng=4 as={5.04p*pair_width} ad={5.04p*pair_width} ps={27.2u*pair_width} pd={27.2u*pair_width}     $ matches XNS
+XPT   ptail  bias   VDD    VDD  sg13_lv_pmos w={24u*pair_width} l=0.13u ng=4 as={5.04p*pair_width} ad={5.04p*pair_width} ps={27.2u*pair_width} pd={27.2u*pair_width}     $ with XPT_2, 2x XNT, pmos id/um 0.7x nmos (gmid_pmos_tt.csv)
+XPT_2 ptail  bias   VDD    VDD  sg13_lv_pmos w={24u*pair_width} l=0.13u ng=4 as={5.04p*pair_width} ad={5.04p*pair_width} ps={27.2u*pair_width} pd={27.2u*pair_width}     $ first edge 9.3 to 0.1 ps with a fixed bias (ck_rx bench, ss_cold)
+XNT   ntail  bias   nsw    VSS  sg13_lv_nmos w={12u*pair_width} l=0.13u ng=4 as={2.52p*pair_width} ad={2.52p*pair_width} ps={14u*pair_width} pd={14u*pair_width}         $ with XNT_2, 4x XN2
+XNT_2 ntail  bias   nsw    VSS  sg13_lv_nmos w={12u*pair_width} l=0.13u ng=4 as={2.52p*pair_width} ad={2.52p*pair_width} ps={14u*pair_width} pd={14u*pair_width}         $ matches XPT_2
+XP1   ampb   INN    ptail  VDD  sg13_lv_pmos w={12u*pair_width} l=0.13u ng=4 as={2.52p*pair_width} ad={2.52p*pair_width} ps={14u*pair_width} pd={14u*pair_width}         $ 2x XN1 for a 0.6 V trip point
+XN1   ampb   INN    ntail  VSS  sg13_lv_nmos w={6u*pair_width} l=0.13u ng=2 as={1.26p*pair_width} ad={1.26p*pair_width} ps={7.36u*pair_width} pd={7.36u*pair_width}      $ rx_dqs rise delay 175 ps at full width, 200 ps at 0.75 (ck_rx bench, tt)
+XP2   amp    INP    ptail  VDD  sg13_lv_pmos w={12u*pair_width} l=0.13u ng=4 as={2.52p*pair_width} ad={2.52p*pair_width} ps={14u*pair_width} pd={14u*pair_width}         $ matches XP1
+XN2   amp    INP    ntail  VSS  sg13_lv_nmos w={6u*pair_width} l=0.13u ng=2 as={1.26p*pair_width} ad={1.26p*pair_width} ps={7.36u*pair_width} pd={7.36u*pair_width}      $ matches XN1
 
 * ----------------------------------------------------------------------------
 * Restoring inverters

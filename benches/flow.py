@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# flow.py    routed dll_ctrl: slack, route violations and power
+# flow.py    routed strobe_ctrl: slack, route violations and power
 # ----------------------------------------------------------------------------
 import math
 import os
@@ -24,6 +24,17 @@ LIBERTY = {
 
 # Settings of the OpenROAD scripts that name files
 TOOL_PATHS = ("FLOW_RESULTS", "FLOW_LIBERTY", "FLOW_SDC", "FLOW_SDF", "FLOW_VCD")
+
+DESIGN = "strobe_ctrl"
+SDC    = FLOW / "strobe_ctrl.sdc"
+LANES  = 4
+
+# rd_hold of the lanes in each activity run: the single-slave product has
+# lanes 1 to 3 held, and the second run has every lane following
+HELD_LANES = {
+    "single": "4'b1110",
+    "lanes":  "4'b0000",
+}
 
 FLOW_MINUTES     = 40
 REPORT_MINUTES   = 10
@@ -92,6 +103,24 @@ def route_violations(text):
 def antenna_violations(text):
     """Nets that break the antenna rule, from check_antennas."""
     return int(_one_number(text, r"^\[INFO ANT-0002\] Found (\d+) net violations\.\s*$", "antenna net count"))
+
+
+def flop_count(text):
+    """Edge-triggered registers of the routed netlist, from the timing script."""
+    count = _one_number(text, r"^flops (\d+)\s*$", "flop count")
+    if count < 1:
+        raise ReportError("the routed netlist holds no flop")
+    return int(count)
+
+
+def lane_power_mw(single_mw, lanes_mw, lanes=LANES):
+    """Power of one added lane, from the single-slave run and the run with every lane following."""
+    if lanes < 2:
+        raise ValueError("an added lane needs at least two lanes")
+    added = (lanes_mw - single_mw) / (lanes - 1)
+    if not math.isfinite(added) or added <= 0:
+        raise ReportError(f"following lanes add {lanes_mw - single_mw:.4g} mW, not a positive power")
+    return added
 
 
 def total_power_w(text):
@@ -191,35 +220,53 @@ def flow_cores():
     return min(parallel_runs(), 2)
 
 
-def activity(work, results, platform):
-    """VCD of the routed netlist in lock, with the typical delays from its SDF."""
-    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
-    vcd = work / "activity.vcd"
-    sdf = work / "dll_ctrl_typical.sdf"
-    icarus = work / "dll_ctrl_icarus.sdf"
-    vvp = work / "activity.vvp"
-    vcd.unlink(missing_ok=True)
-
+def icarus_delays(work, results, platform):
+    """Typical delays of the routed netlist, cut to what Icarus reads."""
+    sdf = work / f"{DESIGN}_typical.sdf"
+    icarus = work / f"{DESIGN}_icarus.sdf"
     openroad("power.tcl", work / "sdf.log", {
         "FLOW_RESULTS": str(results),
         "FLOW_LIBERTY": str(platform / "lib" / LIBERTY["typical"]),
-        "FLOW_SDC": str(FLOW / "dll_ctrl.sdc"),
+        "FLOW_SDC": str(SDC),
         "FLOW_SDF": str(sdf),
     })
     icarus.write_text(icarus_sdf(read_report(sdf)))
+    return icarus
+
+
+def activity(work, results, sdf, name):
+    """VCD of the routed netlist in lock, with the typical delays, for one set of held lanes."""
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    vcd = work / f"activity_{name}.vcd"
+    vvp = work / f"activity_{name}.vvp"
+    vcd.unlink(missing_ok=True)
 
     run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-o", str(vvp), "-s", "activity_tb",
-         f"-DVCD_FILE=\"{vcd}\"", f"-DSDF_FILE=\"{icarus}\"",
+         f"-DVCD_FILE=\"{vcd}\"", f"-DSDF_FILE=\"{sdf}\"", f"-DHELD_LANES={HELD_LANES[name]}",
          str(FLOW / "activity_tb.sv"), str(results / "6_final.v"),
          str(cells / "sg13g2_stdcell.v"), str(cells / "sg13g2_udp.v")],
-        work / "iverilog.log", ACTIVITY_MINUTES)
-    log = run(["vvp", "-n", str(vvp)], work / "activity.log", ACTIVITY_MINUTES)
+        work / f"iverilog_{name}.log", ACTIVITY_MINUTES)
+    log = run(["vvp", "-n", str(vvp)], work / f"activity_{name}.log", ACTIVITY_MINUTES)
     errors = sdf_errors(log)
     if errors:
         raise ReportError(f"{len(errors)} SDF errors in the activity run, the first: {errors[0]}")
     if "activity run ended in lock" not in log or not vcd.is_file():
-        raise ReportError(f"the activity run did not end in lock, see {work / 'activity.log'}")
+        raise ReportError(f"the activity run did not end in lock, see {work / f'activity_{name}.log'}")
     return vcd
+
+
+def logic_power_mw(work, results, platform, vcd, name):
+    """Power at typical of the routed netlist with the activity of one VCD."""
+    text = openroad("power.tcl", work / f"power_{name}.log", {
+        "FLOW_RESULTS": str(results),
+        "FLOW_LIBERTY": str(platform / "lib" / LIBERTY["typical"]),
+        "FLOW_SDC": str(SDC),
+        "FLOW_VCD": str(vcd),
+        "FLOW_VCD_SCOPE": "activity_tb/dut",
+    })
+    if annotated_fraction(text) < 0.95:
+        raise ReportError(f"under 95 % of the pins take their activity from the VCD, see {work / f'power_{name}.log'}")
+    return 1e3 * total_power_w(text)
 
 
 # ----------------------------------------------------------------------------
@@ -233,8 +280,8 @@ def main():
         print("flow bench: FLOW_HOME is not set", file=sys.stderr)
         return 1
     platform = Path(flow_home) / "platforms" / "ihp-sg13g2"
-    results = work / "results" / "ihp-sg13g2" / "dll_ctrl" / "base"
-    logs = work / "logs" / "ihp-sg13g2" / "dll_ctrl" / "base"
+    results = work / "results" / "ihp-sg13g2" / DESIGN / "base"
+    logs = work / "logs" / "ihp-sg13g2" / DESIGN / "base"
 
     try:
         run([str(FLOW / "run.sh"), str(work)], work.parent / "flow_run.log", FLOW_MINUTES,
@@ -247,7 +294,7 @@ def main():
             environment = {
                 "FLOW_RESULTS": str(results),
                 "FLOW_LIBERTY": str(platform / "lib" / LIBERTY[corner]),
-                "FLOW_SDC": str(FLOW / "dll_ctrl.sdc"),
+                "FLOW_SDC": str(SDC),
             }
             if corner == "slow":
                 environment["FLOW_ANTENNAS"] = "1"
@@ -256,21 +303,17 @@ def main():
             hold[corner] = worst_slack(text, "min")
             if corner == "slow":
                 antennas = antenna_violations(text)
+                flops = flop_count(text)
 
         violations = route_violations(read_report(logs / "5_2_route.log")) + antennas
 
-        # Power at typical with the lock activity
-        vcd = activity(work, results, platform)
-        text = openroad("power.tcl", work / "power.log", {
-            "FLOW_RESULTS": str(results),
-            "FLOW_LIBERTY": str(platform / "lib" / LIBERTY["typical"]),
-            "FLOW_SDC": str(FLOW / "dll_ctrl.sdc"),
-            "FLOW_VCD": str(vcd),
-            "FLOW_VCD_SCOPE": "activity_tb/dut",
-        })
-        if annotated_fraction(text) < 0.95:
-            raise ReportError(f"under 95 % of the pins take their activity from the VCD, see {work / 'power.log'}")
-        power_mw = 1e3 * total_power_w(text)
+        # Power at typical in lock. The single-slave figure is lane 0 of
+        # this netlist with lanes 1 to 3 held by rd_hold, so the idle lanes'
+        # clock gates, rd_hold flops and leakage are counted in it.
+        sdf = icarus_delays(work, results, platform)
+        power = {name: logic_power_mw(work, results, platform, activity(work, results, sdf, name), name)
+                 for name in HELD_LANES}
+        lane_mw = lane_power_mw(power["single"], power["lanes"])
     except (ReportError, OSError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
@@ -281,7 +324,10 @@ def main():
     print(f"setup_slack_ns = {worst_of(setup):.4f}", flush=True)
     print(f"hold_slack_ns = {worst_of(hold):.4f}", flush=True)
     print(f"route_violations = {violations}", flush=True)
-    print(f"logic_power_mw = {power_mw:.4f}", flush=True)
+    print(f"logic_power_mw = {power['single']:.4f}", flush=True)
+    print(f"lanes_logic_power_mw = {power['lanes']:.4f}", flush=True)
+    print(f"lane_logic_power_mw = {lane_mw:.4f}", flush=True)
+    print(f"flops = {flops}", flush=True)
     print(f"cpu_minutes = {cpu_minutes():.4g}", flush=True)
     return 0
 

@@ -1,17 +1,20 @@
 # ----------------------------------------------------------------------------
-# config.mk    stock-flow settings for dll_ctrl on ihp-sg13g2
+# config.mk    stock-flow settings for strobe_ctrl on ihp-sg13g2
 # ----------------------------------------------------------------------------
 
-export DESIGN_NAME             = dll_ctrl
-export DESIGN_NICKNAME         = dll_ctrl
+export DESIGN_NAME             = strobe_ctrl
+export DESIGN_NICKNAME         = strobe_ctrl
 export PLATFORM                = ihp-sg13g2
 
 export DLL_FLOW_DIR           := $(dir $(lastword $(MAKEFILE_LIST)))
-export VERILOG_FILES           = $(DLL_FLOW_DIR)../rtl/dll_ctrl.sv
-export SDC_FILE                = $(DLL_FLOW_DIR)dll_ctrl.sdc
+export VERILOG_FILES           = $(DLL_FLOW_DIR)../rtl/dll_ctrl.sv \
+                                 $(DLL_FLOW_DIR)../rtl/lane_ctrl.sv \
+                                 $(DLL_FLOW_DIR)../rtl/strobe_ctrl.sv
+export SDC_FILE                = $(DLL_FLOW_DIR)strobe_ctrl.sdc
 
 # Synthesis
 export SYNTH_HDL_FRONTEND      = slang
+export POST_SYNTH_TCL          = $(DLL_FLOW_DIR)flat_names.tcl
 export ABC_CLOCK_PERIOD_IN_PS  = 15000
 
 # Corners
@@ -24,8 +27,8 @@ export TNS_END_PERCENT         = 5
 export SKIP_LAST_GASP          = 1
 
 # Floorplan: the power ring needs a core of at least 100 um inside a 20 um margin
-export DIE_AREA                = 0 0 300 300
-export CORE_AREA               = 20 20 280 280
+export DIE_AREA                = 0 0 420 420
+export CORE_AREA               = 20 20 400 400
 export MAKE_TRACKS             = $(DLL_FLOW_DIR)make_tracks.tcl
 
 # Placement

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# power.tcl    routed dll_ctrl at typical: delays out, power in
+# power.tcl    routed strobe_ctrl at typical: delays out, power in
 # ----------------------------------------------------------------------------
 
 set results $::env(FLOW_RESULTS)

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# run.sh    stock OpenROAD flow of dll_ctrl, RTL to routed layout
+# run.sh    stock OpenROAD flow of strobe_ctrl, RTL to routed layout
 # ----------------------------------------------------------------------------
 set -euo pipefail
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# slack.tcl    routed dll_ctrl timed at one corner
+# slack.tcl    routed strobe_ctrl timed at one corner
 # ----------------------------------------------------------------------------
 
 set results $::env(FLOW_RESULTS)
@@ -23,6 +23,7 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators
 # Figures
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+puts "flops [llength [all_registers -edge_triggered]]"
 
 # Antenna rule on the routed layout
 if { [info exists ::env(FLOW_ANTENNAS)] } {

@@ -95,6 +95,26 @@ def test_missing_antenna_count_raises():
 
 
 # ----------------------------------------------------------------------------
+# Flops
+# ----------------------------------------------------------------------------
+
+def test_flop_count():
+    assert flow.flop_count("worst slack min 0.1875\nflops 438\n") == 438
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "flops\n",
+    "flops 0\n",
+    "flops 12x\n",
+    "flops 438\nflops 438\n",
+])
+def test_garbled_flop_count_raises(text):
+    with pytest.raises(flow.ReportError):
+        flow.flop_count(text)
+
+
+# ----------------------------------------------------------------------------
 # Power
 # ----------------------------------------------------------------------------
 
@@ -114,6 +134,24 @@ def test_annotated_share():
 def test_garbled_power_raises(text):
     with pytest.raises(flow.ReportError):
         flow.total_power_w(text)
+
+
+def test_added_lane_power():
+    assert flow.lane_power_mw(0.60, 0.75) == pytest.approx(0.05)
+    assert flow.lane_power_mw(0.60, 0.70, lanes=2) == pytest.approx(0.10)
+
+
+@pytest.mark.parametrize("single, lanes", [(0.60, 0.60), (0.70, 0.60), (0.60, float("nan"))])
+def test_lanes_that_add_no_power_raise(single, lanes):
+    with pytest.raises(flow.ReportError):
+        flow.lane_power_mw(single, lanes)
+
+
+def test_single_slave_run_holds_every_lane_but_lane_0():
+    held = {name: int(value.split("'b")[1], 2) for name, value in flow.HELD_LANES.items()}
+    assert held["single"] == (1 << flow.LANES) - 2
+    assert held["lanes"] == 0
+    assert all(value.startswith(f"{flow.LANES}'b") for value in flow.HELD_LANES.values())
 
 
 def test_power_without_annotation_raises():
@@ -162,6 +200,6 @@ def test_flow_threads_within_the_bench_core(monkeypatch, tmp_path):
 
 def test_tool_paths_hold_no_space(tmp_path):
     assert flow.tool_path(flow.ROOT / "build" / "signoff" / "results") == "build/signoff/results"
-    assert " " not in flow.tool_path(flow.FLOW / "dll_ctrl.sdc")
+    assert " " not in flow.tool_path(flow.SDC)
     with pytest.raises(flow.ReportError, match="space"):
         flow.tool_path(tmp_path / "Run Folder" / "6_final.odb")

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
-# dll_ctrl.sdc    clk_upd constraints of dll_ctrl
+# strobe_ctrl.sdc    clk_upd constraints of strobe_ctrl
 # ----------------------------------------------------------------------------
 
-current_design dll_ctrl
+current_design strobe_ctrl
 
 # ----------------------------------------------------------------------------
 # Clock
@@ -25,12 +25,14 @@ set_timing_derate -late  1.05
 # ----------------------------------------------------------------------------
 
 set code_ports   [get_ports {sel_a* sel_b* sel_s* fine_a* fine_b* fine_s* trim_m* trim_s*}]
-set status_ports [get_ports {lock lol trim_fail reg_rdata*}]
+set status_ports [get_ports {lock lol trim_fail clamp* reg_rdata*}]
+set hold_ports   [get_ports rd_hold*]
 set reg_inputs   [get_ports {reg_addr* reg_wdata* reg_we}]
 
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports clk_upd]
 set_driving_cell -lib_cell sg13g2_dfrbp_1 -from_pin CLK -pin Q [get_ports pd_late]
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {rst_n rd_hold}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports rst_n]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X $hold_ports
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $reg_inputs
 set_load 0.010 [all_outputs]
 
@@ -50,10 +52,11 @@ set_input_delay -clock clk_upd -clock_fall -min [expr {$ck_period / 2 - 0.1}] [g
 set_input_delay -clock clk_upd -max 6.0 $reg_inputs
 set_input_delay -clock clk_upd -min 0.0 $reg_inputs
 
-# rd_hold has no phase to clk_upd and is taken by one flop on the falling
-# edge, so it keeps a short bound to that flop and no hold check.
-set_max_delay 1.5 -ignore_clock_latency -from [get_ports rd_hold]
-set_false_path -hold -from [get_ports rd_hold]
+# Each lane's rd_hold has no phase to clk_upd and is taken by one flop of its
+# lane on the falling edge, so it keeps a short bound to that flop and no
+# hold check.
+set_max_delay 1.5 -ignore_clock_latency -from $hold_ports
+set_false_path -hold -from $hold_ports
 
 # rst_n is asynchronous, and the two-flop synchroniser retimes its release
 set_false_path -from [get_ports rst_n]
@@ -66,6 +69,6 @@ set_false_path -from [get_ports rst_n]
 set_output_delay -clock clk_upd -max [expr {$upd_period - $ck_period}] $code_ports
 set_output_delay -clock clk_upd -min 0.0 $code_ports
 
-# Status and read data go to controller flops on clk_upd
+# Status, clamp flags and read data go to controller flops on clk_upd
 set_output_delay -clock clk_upd -max 6.0 $status_ports
 set_output_delay -clock clk_upd -min 0.0 $status_ports

@@ -37,11 +37,15 @@ fully while the strobe idles and the first edge after an idle is not late. The
 middle-node half idles low and keeps its sg13_lv_nmos switch. The fine line is
 drawn, and its capacitance-only extraction stands in all three copies. Two matched differential-to-CMOS receivers give CK and CK#
 (rx_ckb has its inputs swapped), and a third receives the strobe while DQS_EN
-is high. The strobe receiver keeps three bias-replica fingers so that it wakes
-at its operating point, and the clock receivers, which never sleep, take one. A StrongARM detector with a kit retiming flop compares the master
-output MO with CK#. A divide-by-8 of kit static flops gives the update clock,
-and a tapered three-stage inverter buffer drives the 200 fF pad-predriver load.
-The logic, dll_ctrl, runs on the update clock only.
+is high. The strobe receiver keeps its bias replica running while DQS_EN is
+low so that it wakes at its operating point, and it runs its replica and input
+pair at a lower current than the clock receivers to hold a lane's power. A
+StrongARM detector with a kit retiming flop compares the master output MO
+with CK#. A divide-by-8 of kit static flops gives the update clock, and a
+tapered three-stage inverter buffer drives the 200 fF pad-predriver load. The
+logic, strobe_ctrl, runs on the update clock only. Four byte lanes, each an
+rx_dqs, a copy S and an out_buf with its own offset, can share one master,
+and the single-slave product is lane 0 at offset 0.
 
 The signal flow is shown below.
 

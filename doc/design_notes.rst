@@ -3652,3 +3652,66 @@ undamped network of 205 and 102 pF rang near 200 MHz with a Q near 10 and read
 moved by 0.44, 0.49 and 0.58 fine steps at tt, ss and ff when the other three
 started bursts (same whole run). The master is not in that deck, because its
 current is periodic while its code holds.
+
+1.23 Lane power
+---------------
+
+A lane drew 670.4 µW at tt in a read at 533 MHz (power bench pb_tt, extracted
+fine line): rx_dqs 241.8, copy S 194.2 and out_buf with its 200 fF load
+234.4 µW, against the lane row's 0.6 mW. In a read one half of rx_dqs's bias
+replica conducts from rpt to rnt, so with three tail fingers the replica drew
+76 of the receiver's 194 µA and gave about 90 % of the noise at the rising
+strobe edge through the bias node (jitter bench, ss). rx_dqs now runs one
+replica tail finger with replica inputs 1.5 times as wide and 0.39 µm long,
+and its foot switches, tails and input pair at 0.75 of their widths. The
+smaller pair kicks the bias less at EN, so one finger settles before the first
+strobe edge. The clock receivers keep their sizes through explicit instance
+parameters. out_buf's second stage went from four fingers to three and its
+last stage from 16 to 10 PMOS and 8 NMOS fingers, which balances its two
+edges into 200 fF.
+
+The changes were held against the rows that rx_dqs and out_buf bear, each
+bench at the corners named (schematic except jitter and rollover, which
+simulate the extracted fine line). The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Figure
+     - Before
+     - After
+   * - Lane power at tt (µW: rx_dqs, copy S, out_buf, lane)
+     - 241.8, 194.2, 234.4, 670.4
+     - 192.3, 194.3, 206.4, 593.0
+   * - rx_dqs wake after EN, tt / ss / ff (ps)
+     - 0.326 / 0.556 / 0.082
+     - 0.064 / 0.088 / 0.071
+   * - rx_dqs wake at the crossings, worst (ps)
+     - 0.747 at ss −40 °C
+     - 0.590 at ss −40 °C
+   * - CK to CK# skew, tt / ss / ff (ps)
+     - 1.283 / 1.699 / 0.973
+     - 1.283 / 1.700 / 0.973
+   * - Jitter at ss (ps rms, estimate)
+     - 1.789
+     - 1.790
+   * - First slave edge after idle at ss (fine steps)
+     - 0.0767
+     - 0.0863
+   * - Copy rise-fall difference at ss, line bench (ps)
+     - 6.94
+     - 7.13
+   * - out_buf output edges at tt, 20 to 80 % (ps)
+     - 61 / 53
+     - 88 / 86
+
+Trials that were not kept (ck_rx bench deck, schematic, wake at ss −40 °C):
+two replica fingers saved 10 µA with a 1.70 ps wake; one finger with the full
+pair failed the wake at 11.0 ps; a pair at 0.5 of its width put the delay at
+591 ps and the jitter at 2.40 ps; longer PMOS replica inputs pulled the bias
+from 624 to 512 mV; replica tails twice as long failed the wake at 25 ps; and
+pairs at 0.6, 0.7 and 0.8 woke at −4.3, −0.78 and 1.86 ps, so 0.75 sits in
+the middle of that window. About 428 µW of the lane (copy S, the 200 fF load
+and rx_dqs's output stage) was left as it is, because it sets the copy's drive
+and the strobe's edges, so the lane sits close to its row.

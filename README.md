@@ -1,12 +1,13 @@
 # thresh-strobe
 
-thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-class controller PHY in IHP SG13G2 (sg13_lv devices, 1.2 V ± 5 %, −40 to 105 °C). It takes the differential controller clock CK at 400 to 533 MHz and delays the incoming strobe by a quarter period (625 to 469 ps). Two identical delay copies in series are locked by a bang-bang loop to half a period against CK#, and a third copy at the same code gives the quarter period, so the intrinsic delay of a copy cancels. Each copy inverts, so a master edge crosses one copy on its rising input and the other on its falling input, and the loop sets the mean of the two to a quarter period. Each copy is an entry-point line of 16 NAND2-pair coarse stages from kit standard cells, followed by a fine line of 20 thermometer-coded units, each split into a MOS-capacitor load on the fine pair's input and one on its middle node, with two trim bits. The fine line is drawn (layout/fine_line.py), passes the kit's DRC and LVS, and its capacitance-only extraction stands in all three copies in every bench. The logic (dll_ctrl) runs on CK/8. From reset it searches the coarse code, then the fine code, trims the fine range to one coarse step and tracks with a 4-vote majority filter.
+thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-class controller PHY in IHP SG13G2 (sg13_lv devices, 1.2 V ± 5 %, −40 to 105 °C). It takes the differential controller clock CK at 400 to 533 MHz and delays the incoming strobe by a quarter period (625 to 469 ps). Two identical delay copies in series are locked by a bang-bang loop to half a period against CK#, and a third copy at the same code gives the quarter period, so the intrinsic delay of a copy cancels. Each copy inverts, so a master edge crosses one copy on its rising input and the other on its falling input, and the loop sets the mean of the two to a quarter period. Each copy is an entry-point line of 16 NAND2-pair coarse stages from kit standard cells, followed by a fine line of 20 thermometer-coded units, each split into a MOS-capacitor load on the fine pair's input and one on its middle node, with two trim bits. The fine line is drawn (layout/fine_line.py), passes the kit's DRC and LVS, and its capacitance-only extraction stands in all three copies in every bench. The logic (strobe_ctrl, which holds dll_ctrl and one lane_ctrl a byte lane) runs on CK/8. From reset it searches the coarse code, then the fine code, trims the fine range to one coarse step and tracks with a 4-vote majority filter. Up to four byte lanes share one master: each lane is an rx_dqs, a copy S and an out_buf, and its lane_ctrl moves the slave code by the lane's own offset (−32 to +31 fine steps) under the lane's own rd_hold. The single-slave product is lane 0 at offset 0.
 
 ```
  CK_P,CK_N ──► rx_ck ──CK──┬──► copy A ──► copy B ──MO──► bbpd ◄──CKB,CKS── rx_ckb ◄── CK_N,CK_P (swapped)
                            └──► div8 ──clk_upd──► dll_ctrl ◄──pd_late── bbpd
  DQS_P,DQS_N ──► rx_dqs (enabled by dqs_en) ──► copy S ──► out_buf ──► DQS_DLY (200 fF)
  dll_ctrl ──► codes of A, B (master) and S (slave, only while rd_hold is low)
+ lane_ctrl[k] ──► code of lane k's copy S: slave code plus offset[k], under rd_hold[k], k = 0 to 3
 ```
 
 ## 1 Results
@@ -116,7 +117,7 @@ The tests are the unit tests followed by the whole sign-off run:
 
 `make release` runs the same with the release bars (`signoff run --release`), where an open item fails, and `SIGNOFF_FLAGS=--release bash .ci/run` does so on a clean clone.
 
-`make flow` runs the kit's stock OpenROAD flow on dll_ctrl into build/flow (the flow bench of the sign-off run runs its own copy). `make datasheet RUN="..."` writes the row tables of doc/datasheet.rst from the values of a whole sign-off run, which must be named. `benches/jitter_check.py out_buf --corner tt` and `benches/jitter_check.py receiver --corner tt` hold the jitter estimate against a transient with seeded noise, by hand. Two checks that no row reads run only by hand: `benches/line.py --corner tt --bus-check` holds bus_load against a real entry bus, and `benches/supply.py --corner tt --clean` adds the slave path on a clean supply. `make sweeps` renews the device tables in sweeps/tables, and `make plots RUN="..."` redraws the tuning curves, the lock transient and the jitter breakdown in doc/plots from the copy tables and jitter contributions of one named sign-off run, with a model run on its tt table. `make power-blocks` gives the supply power of each analog block in a read at tt. `make layout` writes the fine line's GDS to build/gds, and `make layout-plot` draws its picture in doc/plots. `make crossings` runs each block's shortest bench at the crossed corners (outside CI) and writes the figures to doc/crossings_figures.rst, and `make crossings-drawn` does the same for the fine bench on the extracted fine line (doc/crossings_fine_line.rst).
+`make flow` runs the kit's stock OpenROAD flow on strobe_ctrl into build/flow (the flow bench of the sign-off run runs its own copy). `make datasheet RUN="..."` writes the row tables of doc/datasheet.rst from the values of a whole sign-off run, which must be named. `benches/jitter_check.py out_buf --corner tt` and `benches/jitter_check.py receiver --corner tt` hold the jitter estimate against a transient with seeded noise, by hand. Two checks that no row reads run only by hand: `benches/line.py --corner tt --bus-check` holds bus_load against a real entry bus, and `benches/supply.py --corner tt --clean` adds the slave path on a clean supply. `make sweeps` renews the device tables in sweeps/tables, and `make plots RUN="..."` redraws the tuning curves, the lock transient, the jitter breakdown and a lane's delay against its offset in doc/plots from the copy tables, jitter contributions and offset sweeps of one named sign-off run, with a model run on its tt table. `make power-blocks` gives the supply power of each analog block in a read at tt. `make layout` writes the fine line's GDS to build/gds, and `make layout-plot` draws its picture in doc/plots. `make crossings` runs each block's shortest bench at the crossed corners (outside CI) and writes the figures to doc/crossings_figures.rst, and `make crossings-drawn` does the same for the fine bench on the extracted fine line (doc/crossings_fine_line.rst).
 
 ## 3 Tools
 
@@ -125,29 +126,29 @@ The project needs the tools below. `.ci/run` installs the Python packages into b
 | Tool | Use |
 |------|-----|
 | ngspice 45 with d_cosim | every bench, and the closed loop with dll_ctrl |
-| Icarus Verilog 13 | dll_ctrl under d_cosim, cocotb and the reset test |
+| Icarus Verilog 13 | the logic under d_cosim, cocotb and the reset test |
 | cocotb 2, numpy, scipy, matplotlib | the loop model, measurements and plots |
 | gdstk | the fine line's layout script |
-| OpenROAD and Yosys (with read_slang), OpenROAD-flow-scripts in $FLOW_HOME | dll_ctrl through the kit's stock flow, its slack and its power |
+| OpenROAD and Yosys (with read_slang), OpenROAD-flow-scripts in $FLOW_HOME | strobe_ctrl through the kit's stock flow, its slack and its power |
 | IHP SG13G2 PDK under $PDK_ROOT | device models, standard cells and the KLayout DRC deck |
 | Magic, Netgen and KLayout | extraction, LVS and DRC of the drawn fine line, run by signoff |
 | signoff | the project's sign-off command |
 
-`signoff run signoff/strobe_dll.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. `signoff run signoff/fine_line.toml` checks the drawn fine line (DRC, LVS, extraction) and holds its fine bench to the specification's rows for the drawn line. `make test` runs both. Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+`signoff run signoff/strobe_dll.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. `signoff run signoff/fine_line.toml` checks the drawn fine line (DRC, LVS, extraction) and holds its fine bench to the specification's rows for the drawn line. `signoff run signoff/strobe_lanes.toml` runs the lanes bench, four lanes on one master, at the three corners and over 30 mismatch samples. `make test` runs all three. Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 ## 4 Layout of the repository
 
 | Folder | Content |
 |--------|---------|
-| spice/ | one subcircuit per block, and the hierarchy files delay_copy and dll_analog |
+| spice/ | one subcircuit per block, and the hierarchy files delay_copy, dll_analog and lane |
 | layout/ | the fine line's layout script and its plot |
-| rtl/ | dll_ctrl and its d_cosim top |
-| flow/ | the stock-flow script of dll_ctrl, its constraints and its timing, power and activity scripts |
+| rtl/ | strobe_ctrl (dll_ctrl and the lane_ctrl of each byte lane) and the d_cosim top of the single-slave product |
+| flow/ | the stock-flow script of strobe_ctrl with four lanes, its constraints and its timing, power and activity scripts |
 | benches/ | bench scripts and decks |
 | benchlib/ | deck assembly and ngspice runs |
 | model/ | the edge-by-edge loop model, which runs dll_ctrl under cocotb |
 | measure/ | edge, settling, wander and quarter-error measurements |
 | sweeps/ | device sweeps and their tables |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
+| signoff/ | the sign-off configurations, the specification's limits and the pending list |
 | tests/ | unit tests, test cases and cocotb tests |
 | doc/ | datasheet, design review, design notes and plots |

@@ -812,11 +812,22 @@ Other items stand open as listed below.
 
    * - Item
      - Status
-   * - Byte lanes and drawn blocks
-     - The four byte lanes on one master, the drawn coarse line and the drawn
-       receiver are not built. Their locked rows (lanes, coarse_line and
-       ck_rx limits) are unmeasured, and every bench still simulates the
-       coarse line and the receiver as schematics with estimated wire loads.
+   * - Lane offset step
+     - A lane's offset sweep from −32 to +31 at the accepted trim farthest
+       from 16 errs by up to 3 LSB against 1.0 at every corner (section 5.9).
+       At each coarse boundary the falling edge steps back, because at that
+       trim the falling fine steps are larger than the rising ones and the
+       steps grow along the code, while a lane moves both edges with one R.
+       The mend lies in the drawn fine line and was not tried (design notes,
+       section 1.22).
+   * - Lane power
+     - A lane adds 0.601 mW at tt against 0.6 mW after two attempts, a lower
+       rx_dqs bias and a lighter out_buf (design notes, section 1.23).
+   * - Drawn blocks
+     - The drawn coarse line and the drawn receiver are not built. Their
+       locked rows (coarse_line and ck_rx limits) are unmeasured, and every
+       bench still simulates the coarse line and the receiver as schematics
+       with estimated wire loads.
    * - Rise-fall at the crossings
      - On the transmission-gate IN half the copy's rise-fall difference
        misses 8 ps at ss, −40 °C and 1.14 V with slow passives (16.49 ps,

@@ -117,7 +117,8 @@ datasheet: venv
 	@[ -n "$(RUN)" ] || { echo 'name the run: make datasheet RUN="..."' >&2; exit 1; }
 	$(PY) doc/datasheet_rows.py --run "$(RUN)" \
 		--strobe-values "$(SIGNOFF_BUILD)/strobe_dll/spec/values.csv" \
-		--fine-values "$(SIGNOFF_BUILD)/fine_line/spec/values.csv"
+		--fine-values "$(SIGNOFF_BUILD)/fine_line/spec/values.csv" \
+		--lanes-values "$(SIGNOFF_BUILD)/strobe_lanes/spec/values.csv"
 
 # Run-time table of a whole sign-off run, from its bench logs in build/signoff
 # and the timing lines of its .ci/run output: make run-time LOG=ci.log

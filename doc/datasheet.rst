@@ -603,7 +603,7 @@ corners, in the row's unit, and is negative where the row is missed.
 
 .. include:: datasheet_rows.rst
 
-5.8 Further figures
+5.9 Further figures
 -------------------
 
 The quarter error rows take the worse strobe edge. The split by edge is listed
@@ -653,6 +653,34 @@ benches/crossings/crossings.toml, commit 61bcd3d) holds every row at the four
 crossings except the copy's rise-fall difference, which reads 16.49 ps at ss,
 −40 °C and 1.14 V with slow passives (section 8). The crossings were not run
 again after the clock receivers took one replica finger.
+
+5.10 Byte lanes
+---------------
+
+The lanes bench places four lanes (rx_dqs, copy S and out_buf into 200 fF
+each) on one master and holds the master copies at the 400 MHz lock code that
+it finds itself. Lane codes follow the lane rule of section 4.9, and the rows
+are listed in section 5.6. The offset sweep runs at the accepted trim
+farthest from 16 with R to the nearest half step of the bench's own
+measurement, which the trim sends only where both of its splits fit (section
+4.3). The crosstalk row uses a stated supply network with out_buf on its own
+supply (design notes, section 1.22). The offset range before the clamp is
+listed below by corner and clock, from the lanes bench of the @RUN@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Offset range (fine steps)
+     - tt
+     - ss
+     - ff
+@RANGE@
+
+At ss and 533 MHz the lock sits about 19 fine steps above code 0, so negative
+offsets clamp near −19 steps there. The plan's figure of −13 steps predates
+the transmission-gate fine unit. A lane's delay against its offset is plotted
+in section 9.
 
 6 Power
 =======
@@ -814,7 +842,7 @@ Other items stand open as listed below.
      - Status
    * - Lane offset step
      - A lane's offset sweep from −32 to +31 at the accepted trim farthest
-       from 16 errs by up to 3 LSB against 1.0 at every corner (section 5.9).
+       from 16 errs by up to 3 LSB against 1.0 at every corner (section 5.10).
        At each coarse boundary the falling edge steps back, because at that
        trim the falling fine steps are larger than the rising ones and the
        steps grow along the code, while a lane moves both edges with one R.

@@ -15,8 +15,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 STROBE_CONFIG = ROOT / "signoff/strobe_dll.toml"
 FINE_CONFIG = ROOT / "signoff/fine_line.toml"
+LANES_CONFIG = ROOT / "signoff/strobe_lanes.toml"
 STROBE_VALUES = ROOT / "build/signoff/strobe_dll/spec/values.csv"
 FINE_VALUES = ROOT / "build/signoff/fine_line/spec/values.csv"
+LANES_VALUES = ROOT / "build/signoff/strobe_lanes/spec/values.csv"
 OUTPUT = ROOT / "doc/datasheet_rows.rst"
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -28,6 +30,7 @@ GROUPS = {
     "Slave":      "rows of the slave path",
     "Logic":      "rows of dll_ctrl",
     "Power":      "power rows",
+    "Byte lanes": "rows of the four byte lanes on one master",
     "Fine line":  "rows of the drawn fine line alone",
     "Own rows":   "rows that the project adds to the specification's",
 }
@@ -40,6 +43,7 @@ GROUP_OF_BENCH = {
     "supply": "Slave",
     "logic": "Logic",
     "flow":  "Logic",
+    "lanes": "Byte lanes",
 }
 # Figures from the RTL, the routed netlist or the model, not from a deck
 NOT_SPICE = {"model": "edge-by-edge model", "logic": "RTL", "flow": "routed netlist"}
@@ -257,9 +261,9 @@ def group_of(config, name, fine):
         return "Fine line"
     if row["own"]:
         return "Own rows"
-    if row.get("unit") == "mW":
-        return "Power"
     bench = row["figure"].split(".", 1)[0]
+    if row.get("unit") == "mW" and bench != "lanes":
+        return "Power"
     if bench not in GROUP_OF_BENCH:
         raise RowsError(f"{config.path}: no datasheet group for row {name} ({row['figure']})")
     return GROUP_OF_BENCH[bench]
@@ -349,6 +353,8 @@ def main(argv=None):
     parser.add_argument("--fine-values", default=FINE_VALUES)
     parser.add_argument("--strobe-config", default=STROBE_CONFIG)
     parser.add_argument("--fine-config", default=FINE_CONFIG)
+    parser.add_argument("--lanes-values", default=LANES_VALUES)
+    parser.add_argument("--lanes-config", default=LANES_CONFIG)
     parser.add_argument("--root", default=str(ROOT), help="folder that include paths are relative to")
     parser.add_argument("--section", default="5", help="datasheet section that holds the tables")
     parser.add_argument("-o", "--output", default=OUTPUT)
@@ -358,7 +364,9 @@ def main(argv=None):
     try:
         strobe = Config(args.strobe_config, root)
         fine = Config(args.fine_config, root)
+        lanes = Config(args.lanes_config, root)
         text = render([(strobe, read_values(args.strobe_values, strobe), False),
+                       (lanes, read_values(args.lanes_values, lanes), False),
                        (fine, read_values(args.fine_values, fine), True)], args.run, args.section)
     except RowsError as error:
         print(f"datasheet_rows: {error}", file=sys.stderr)

@@ -36,7 +36,7 @@ HELD_LANES = {
     "lanes":  "4'b0000",
 }
 
-FLOW_MINUTES     = 40
+FLOW_MINUTES     = 120
 REPORT_MINUTES   = 10
 ACTIVITY_MINUTES = 20
 

@@ -17,32 +17,44 @@ export SYNTH_HDL_FRONTEND      = slang
 export POST_SYNTH_TCL          = $(DLL_FLOW_DIR)flat_names.tcl
 export ABC_CLOCK_PERIOD_IN_PS  = 15000
 
+# Area mapping: the speed script gave 85,300 um2 with 986 buffers, and its
+# routed pd_late cone was no faster than the area netlist's
+export ABC_AREA                = 1
+
 # Corners
 export CORNERS                 = slow fast
 export HOLD_SLACK_MARGIN       = 0.1
 
-# The pd_late cone, about 226 endpoints, cannot meet its half-CK budget, and
-# repairing every endpoint took about 4 minutes in the floorplan stage alone
-export TNS_END_PERCENT         = 5
+# Every violating endpoint is repaired, since most code ports miss by a few
+# tens of picoseconds before the repair
+export TNS_END_PERCENT         = 100
 export SKIP_LAST_GASP          = 1
 
-# Floorplan: the power ring needs a core of at least 100 um inside a 20 um margin
-export DIE_AREA                = 0 0 420 420
-export CORE_AREA               = 20 20 400 400
+# Floorplan: about 72,000 um2 of cells after repair fill 56 % of the core.
+# The power ring needs a 20 um margin.
+export DIE_AREA                = 0 0 400 400
+export CORE_AREA               = 20 20 380 380
 export MAKE_TRACKS             = $(DLL_FLOW_DIR)make_tracks.tcl
 
 # Placement
-export PLACE_DENSITY           = 0.60
+export PLACE_DENSITY           = 0.65
 
-# Clock tree: the kit's fanout limit of 8 binds the tree too. At 100 um
-# between buffers, a gated tree whose flops spread along a die edge took a
-# third buffer level and its code ports missed the CK cycle.
-export CTS_CLUSTER_SIZE        = 8
-export CTS_BUF_DISTANCE        = 300
-
-# Left to itself the tree builder used sg13g2_buf_16 for clusters of eight
-# flops, and the tree took 41 % of the logic power
-export CTS_BUF_LIST            = sg13g2_buf_2 sg13g2_buf_4
+# Clock tree, given whole because CTS_ARGS replaces the flow's own options.
+# The kit's fanout limit of 8 binds the tree too (-sink_clustering_size). At
+# 100 um between buffers, a gated tree whose flops spread along a die edge
+# took a third buffer level and its code ports missed the CK cycle. Left to
+# itself the tree builder used sg13g2_buf_16 for clusters of eight flops, and
+# the tree took 41 % of the logic power (-buf_list).
+#
+# -no_insertion_delay: with the clock gates' trees counted, the builder
+# delayed the ungated flops and the gates by up to four buffers to match the
+# gated flops. That latency lands on every code port, which has one CK period
+# from the clock port, so the gated flops are left later than the rest and
+# hold repair covers the skew.
+export CTS_ARGS                = -sink_clustering_enable -repair_clock_nets \
+                                 -sink_clustering_size 8 -distance_between_buffers 300 \
+                                 -buf_list {sg13g2_buf_2 sg13g2_buf_4} -no_insertion_delay
+export POST_CTS_TCL            = $(DLL_FLOW_DIR)clock_drive.tcl
 
 # Routing. Repair after global routing gains nothing on the pd_late cone, and
 # its incremental reroute stopped on congestion (GRT-0116) at 36 % usage

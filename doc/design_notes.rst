@@ -17,8 +17,10 @@ section 1.12 the jitter estimate, section 1.13 the supply ripple, section
 1.14 the time of the whole sign-off run, section 1.15 the receiver wake and
 the gated logic, section 1.16 the loop start, section 1.17 the CPU cuts,
 section 1.18 the schematic trial of a transmission-gate IN half, section 1.19
-its drawn line, section 1.20 the time step of the loop deck and section 1.21
-the bias of the clock receivers and the power of each block.
+its drawn line, section 1.20 the time step of the loop deck, section 1.21
+the bias of the clock receivers and the power of each block, section 1.22 the
+byte lanes, section 1.23 a lane's power and section 1.24 the routed logic
+with four lanes.
 
 1.1 Device sweeps
 =================
@@ -3715,3 +3717,26 @@ pairs at 0.6, 0.7 and 0.8 woke at −4.3, −0.78 and 1.86 ps, so 0.75 sits in
 the middle of that window. About 428 µW of the lane (copy S, the 200 fF load
 and rx_dqs's output stage) was left as it is, because it sets the copy's drive
 and the strobe's edges, so the lane sits close to its row.
+
+1.24 Routed logic with four lanes
+---------------------------------
+
+strobe_ctrl with four lanes has 438 flops and 13 clock gates after synthesis
+with the kit's typical library, against 258 flops and 5 gates of dll_ctrl
+alone, and each lane adds 47 flops. The flow settings of dll_ctrl alone, on a
+core grown to 380 µm, missed setup at the slow corner by 0.30 ns, and with a
+wider core by 0.16 ns. Most code ports missed their CK period by a few tens of
+picoseconds, because the clock tree builder delayed the ungated flops and
+the clock gates by up to four buffers to match the gated flops, and that
+latency lands on every code port, which has one CK period from the clock
+port. The tree is therefore built without insertion-delay balancing, and hold
+repair covers the skew. The tree's root then drove sixteen leaf buffers with
+sg13g2_buf_4, and the code flops' clock still came 1.34 ns after the clock
+port at slow, so a script after the tree upsizes that root and its leaves
+alone, since stronger buffers in every gated tree cost 0.08 mW. Synthesis
+maps for area, because the speed mapping gave 85,300 µm² with 986 buffers and
+a routed pd_late cone that was no faster. Every violating endpoint is
+repaired, and the die is 400 µm on a side. The flow run with these settings,
+by hand, met setup at slow with 0.0616 ns and hold at fast with 0.1236 ns, with
+no route or antenna violation. The figures of the sign-off run are in the
+README, section 1.

@@ -486,16 +486,20 @@ in signoff/pending.
        R + 1 to 37 − R; elsewhere R is sent as twice the one reading.
      - Logic bench case lane_adjacent_trim_readings (readings 17 and 15,
        R sent as 35 half steps against a true 17.6, lane steps 0.60 to
-       1.60 fine steps) and lane_codes_match_model; the lanes bench offset
-       sweep at the trim farthest from 16 is not built
+       1.60 fine steps), lane_codes_match_model and
+       step_half_matches_trim_reading; the lanes bench's offset sweep at the
+       trim farthest from 16, which misses at every corner (up to 3 LSB)
+       because the fine line's rising and falling steps differ at that trim
+       (design notes, section 1.22), and stands in signoff/pending
    * - RB5
      - rx_dqs and copy S draw 0.38 mW at tt in reads and the 200 fF load
        0.154 mW at 533 MHz, so a lane takes about 0.6 mW.
      - serious
      - lane_power is set at 0.6 mW; a lower rx_dqs bias is the first saving,
        held against the jitter row.
-     - Lanes, later: lane_power at tt and the jitter bench on the changed
-       receiver. Not built.
+     - lane_power at tt (0.601 mW after a lower rx_dqs bias and a lighter
+       out_buf, in signoff/pending) and the jitter bench on the changed
+       receiver (1.790 ps at ss, design notes, section 1.23).
    * - RB6
      - Two clean-clone runs took 68 and 92 minutes, and a third, on an
        idle 8-core machine, 108 minutes and 633 CPU minutes, with the loop

@@ -12,88 +12,27 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-The figures below come from the release run of commit 8c3952c: `.ci/run` with `SIGNOFF_FLAGS=--release`, so that both configurations ran `signoff run --release`, started on 2026-12-23 at 14:22 UTC on a clean clone in a folder whose path holds capitals and a space, with an empty HOME and the locked limits beside it, on all eight cores. It exited 0 in 32.9 minutes and 156.9 CPU minutes (user and system). signoff/strobe_dll.toml ended with SIGNOFF PASS (all 33 spec items, both goals and all four planted faults passed) and signoff/fine_line.toml with SIGNOFF PASS (DRC and LVS clean, area 419 µm², the fine bench's rows met, its planted layout fault caught). Later commits add the run-time table's script with its test and make target, and change only documents, plots, the crossing figures and the pending list. The Source column says whether a figure comes from the extracted fine line (in all three copies, with every other block as schematic), from the schematic alone, from the model, from the RTL or from the routed netlist. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C).
+The figures below come from the whole `.ci/run` of commit e5b0759, started on 2026-12-23 at 20:42 UTC on a clean clone in a folder whose path holds capitals and a space, with an empty HOME and the locked limits beside it, on all eight cores. It exited @EXIT@ in @WALL@ minutes and @CPU@ CPU minutes (user and system). @VERDICTS@ Every row of the three configurations, with its value at each corner, its margin and its source, is in the datasheet, section 5, whose tables `make datasheet` wrote from that run's values. In every bench that contains a copy the fine line is the extraction of its drawn layout, in every copy, and the other blocks are schematics. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C).
 
-| Row (specification's limit) | Bench | Source | tt | ss | ff | Status |
-|---|---|---|---|---|---|---|
-| Copy delay at code 0 (≤ 429 ps) | line | extracted | 249.2 | 352.1 | 181.1 | met |
-| Copy delay at top code (≥ 665 ps) | line | extracted | 1394 | 1952 | 1028 | met |
-| Coarse step, min / max (38 to 115 ps) | line | extracted | 69.34 / 71.15 | 96.98 / 99.42 | 51.33 / 52.73 | met |
-| Trimmed fine range over a coarse step, copy (0.85 to 1.15) | line | extracted | 0.9794 | 0.9825 | 0.9703 | met |
-| Trimmed fine range over a kit-cell stage's step, drawn line (0.85 to 1.15) | fine | extracted | 1.014 | 1.026 | 0.9907 | met |
-| Quarter error at the 400 MHz lock code, rise / fall (≤ 20 ps) | line | extracted | 1.687 / 0.6325 | 2.023 / 0.9402 | 1.497 / 0.2779 | met |
-| Fine-line DNL, copy (stretch, ≤ 0.5 LSB) | line | extracted | 0.1606 | 0.1927 | 0.1656 | met |
-| Fine-line DNL, drawn line (stretch, ≤ 0.5 LSB) | fine | extracted | 0.1483 | 0.1877 | 0.1457 | met |
-| Slave less half the master, 30 mismatch samples, mean ± 3 sigma (±25 ps) | match | extracted | −21.28 to 19.75 | | | met |
-| Transistor loop locks and holds lock, 533 MHz | loop | extracted | 1 | 1 | 1 | met |
-| Quarter error in lock, 533 MHz, rise / fall (≤ 20 ps) | loop | extracted | 0.2066 / 1.680 | 1.738 / 1.419 | 2.270 / 1.765 | met |
-| Slave wander in lock (≤ 35 ps p-p) | loop | extracted | 0.01631 | 0.0169 | 3.119 | met |
-| Model against transistors, settling (≤ 20 %) | loop and model | extracted and model | 0 | 0 | 0 | met |
-| Settling from two coarse steps (≤ 150 update cycles) | model | model | 96 | 96 | 96 | met |
-| Lock from reset with trim, 400 MHz (≤ 4 µs) | model | model | 1.76 | 1.68 | 1.8 | met |
-| Random jitter of the slave output, estimate, 533 MHz (≤ 4 ps rms at ss) | jitter | extracted | 0.7801 | 1.789 | 0.8241 | met |
-| Supply-induced wander, 50 mV at 10 MHz (stretch, ≤ 30 ps p-p) | supply | extracted | 72.83 | 102.8 | 53.63 | missed |
-| Outputs unknown after reset | logic | RTL | 0 | | | met |
-| Failed logic-bench cases, failing trim included | logic | RTL | 0 | | | met |
-| Setup slack, slow corner with 5 % derate (≥ 0 ns) | flow | routed netlist | 0.0098 | | | met |
-| Hold slack, fast corner with 5 % derate (≥ 0 ns) | flow | routed netlist | 0.1094 | | | met |
-| Route violations (0) | flow | routed netlist | 0 | | | met |
-| Analog power in continuous reads, 533 MHz | loop | extracted | 1.628 | 1.314 | 2.158 mW | recorded |
-| Logic power in lock, 533 MHz | flow | routed netlist | 0.5672 mW | | | recorded |
-| Analog plus logic power (≤ 3 mW, own goal ≤ 2.25 mW) | loop and flow | extracted and routed netlist | 2.195 mW | | | met |
+The rows of the four byte lanes in the same run are listed below (lanes bench, extracted fine line, other blocks schematic).
 
-The project's own rows in the same run are listed below.
+| Row (limit) | tt | ss | ff | Status |
+|---|---|---|---|---|
+@LANES@
 
-| Own row (bar) | Bench | Source | tt | ss | ff |
-|---|---|---|---|---|---|
-| Copy rise-fall difference, every code and trim (≤ 8 ps) | line | extracted | 6.51 | 6.94 | 3.52 |
-| Largest fine step at the kept trim (≤ 7.3 ps) | line | extracted | 4.89 | 7.29 | 3.57 |
-| 533 MHz lock above code 0, least over trims (≥ 9 fine steps) | line | extracted | 49.82 | 18.93 | 88.18 |
-| Loop start above the lower code of the dither pair (4 moves) | loop | extracted | 4 | 4 | 4 |
-| Cold start at 533 MHz locks with the trim accepted (1) | model | model | 1 | 1 | 1 |
-| Failed dll_ctrl tracking cases (0) | logic | RTL | 0 | | |
-| Runt pulses after a slave rollover (0) | rollover | extracted | 0 | 0 | 0 |
-| Slave delay after a rollover (≤ 1 fine step) | rollover | extracted | 0.02644 | 0.03703 | 0.02149 |
-| First slave edge after 3 µs of idle (≤ 1 fine step) | rollover | extracted | 0.1064 | 0.07665 | 0.06209 |
-| CK to CK# receiver skew (±3 ps) | ck_rx | schematic | 1.283 | 1.699 | 0.973 |
-| First rx_dqs edge after EN (±2 ps) | ck_rx | schematic | 0.326 | 0.556 | 0.082 |
-| Detector decisions right at ±5 and ±800 ps (4) | bbpd | extracted | 4 | 4 | 4 |
-| Detector flip skew (±6 ps) | bbpd | extracted | −2.775 | −4.261 | −1.760 |
-
-The four planted faults of signoff/strobe_dll.toml were each caught in that run by the row they aim at, and so was the fault of signoff/fine_line.toml (a unit riser on a bus pad, failed LVS).
-
-rx_ck and rx_ckb never sleep, so they now run with one bias-replica finger where rx_dqs keeps three for its wake after EN. Each draws 31.9 µA less at tt, and the total power fell from 2.271 to 2.195 mW, within the own goal of 2.25 mW, with the skew, detector, jitter and loop rows held at every corner (design notes, section 1.21, which also gives the power of each block). The fine line's IN half switches through transmission gates, so the first slave edge after a long idle lies within 0.11 fine steps of the later edges (design notes, sections 1.18 and 1.19), and the loop starts four master fine steps above the lower code of the pair that it dithers in at every corner (design notes, section 1.16). The supply wander, a stretch row, is missed at every corner, and at one crossed corner (ss and −40 °C) the copy's rise-fall difference misses its own row and the detector decides three of its four cases right. Each stands in signoff/pending with its attempts or with none, and so do the four byte lanes and the drawn coarse line and receiver, which are not built. The jitter figure is an estimate by static phase-noise summation, and the logic figures come from the kit's stock OpenROAD flow (design notes, sections 1.11 and 1.12).
+The logic now carries four lanes. strobe_ctrl routes through the kit's stock flow with @SLACK@, and its logic power with lanes 1 to 3 idle, which stands for the single-slave product, is @LOGIC@ mW, so the analog and logic power at tt is @TOTAL@ mW against 3 mW and the own goal of 2.25 mW. One added lane costs @LANELOGIC@ mW of logic power. rx_dqs runs its bias replica and input pair at a lower current, and out_buf's last two stages are lighter, which brought a lane from 0.670 to 0.593 mW on the power bench and 0.601 mW on the lanes bench, still 1 µW over its row (design notes, section 1.23). The offset sweep at the accepted trim farthest from 16 misses its row by up to 2 LSB at every corner, because the drawn fine line's rising and falling steps differ at that trim (design notes, section 1.22). Both stand in signoff/pending, with the stretch row supply_wander, the rise-fall difference and the detector's decisions at one crossed corner, and the drawn coarse line and receiver, which are not built. The jitter figure is an estimate by static phase-noise summation, and the logic figures come from the kit's stock OpenROAD flow (design notes, sections 1.11, 1.12 and 1.24).
 
 ### 1.1 Run time
 
-The same decks take up to three times as many CPU minutes on one machine of this kind as on another, so each bench's time is given as a ratio to the line bench at tt of the same run, whose CPU minutes serve as the unit. The whole run must stay within 43 of those units, 52 once the byte lanes and the drawn coarse line and receiver are in, which is 180 and 220 CPU minutes on a machine where the unit is 4.2 (90 and 110 minutes on two cores). The table below gives each bench's own `cpu_minutes` figure in the release run of commit 8c3952c, in CPU minutes, written by `make run-time LOG=...` from that run's bench logs and the timing lines of its output. The flow and logic benches run at no corner and stand in the tt column. A fault's figure is the sum over the corners at which it reran its row.
+The same decks take up to three times as many CPU minutes on one machine of this kind as on another, so each bench's time is given as a ratio to the line bench at tt of the same run, whose CPU minutes serve as the unit. The whole run must stay within 52 of those units once the byte lanes and the drawn coarse line and receiver are in (43 for the single slave), which is 220 CPU minutes on a machine where the unit is 4.2 (110 minutes on two cores). The table below gives each bench's own `cpu_minutes` figure in the whole run of commit e5b0759, in CPU minutes, written by `make run-time LOG=...` from that run's bench logs and the timing lines of its output. The flow and logic benches run at no corner and stand in the tt column. A fault's figure is the sum over the corners at which it reran its row, and mismatch samples stand in a row of their own.
 
-| Bench | tt | ss | ff | CPU minutes | Ratio to the tt line bench |
-|---|---|---|---|---|---|
-| loop | 18.13 | 17.54 | 18.56 | 54.23 | 12.46 |
-| match | 28.38 (30 samples, 0.77 to 1.43) | | | 28.38 | 6.52 |
-| line | 4.35 | 4.63 | 4.04 | 13.02 | 2.99 |
-| model | 2.95 | 3.21 | 2.82 | 8.98 | 2.06 |
-| jitter | 2.03 | 2.02 | 2.32 | 6.36 | 1.46 |
-| bbpd | 1.93 | 1.97 | 1.91 | 5.82 | 1.34 |
-| supply | 1.77 | 1.99 | 1.77 | 5.54 | 1.27 |
-| flow | 4.60 | | | 4.60 | 1.06 |
-| rollover | 1.10 | 1.16 | 1.07 | 3.34 | 0.77 |
-| ck_rx | 0.21 | 0.22 | 0.20 | 0.63 | 0.14 |
-| logic | 0.05 | | | 0.05 | 0.01 |
-| fault bbpd_mo_sharpener_width | | | | 6.56 | 1.51 |
-| fault fine_output_nmos_width | | | | 10.27 | 2.36 |
-| fault override_release_skips_acquisition | | | | 0.06 | 0.01 |
-| fault slave_gate_raw_rd_hold | | | | 0.06 | 0.01 |
-| signoff/fine_line.toml, whole | | | | 6.47 | 1.49 |
-| build and unit tests | | | | 2.24 | 0.52 |
-| Whole .ci/run (32.9 minutes of wall time) | | | | 156.9 | 36.1 |
+@TABLE@
 
-The whole run is 36.1 units, within 43. Earlier runs give the same picture: the two-core run of commit 2cb9696 under `taskset -c 0,1` took 153.8 CPU minutes in 80.7 minutes with the tt line bench at 4.21, which is 36.5 units, and the eight-core run of b56ac5f 399.1 CPU minutes with the line bench at 12.52, 31.9 units. The loop bench is the longest, at 4.0 to 4.3 units a corner here and 3.3 to 4.1 in those runs. Every bench's time-out (`minutes` in its configuration) is at least twice its slowest corner in the run of b56ac5f, the slowest machine measured, which sets the loop bench's at 90 minutes against 43.16 CPU minutes at ff there. The two-core run of 2cb9696 recorded only its line and loop figures a corner, both well inside their time-outs.
+@SUMMARY@ Every bench's time-out (`minutes` in its configuration) is at least twice its slowest corner on a machine three times slower than this one: the flow bench's is 130 minutes and the lanes bench's 73. The flow helper ran on two other cores of the same machine during part of this run, so its CPU figures may read somewhat high (tool notes, cores and CI time). No two-core run was made of this commit.
 
 ### 1.2 Release
 
-Commit 8c3952c is released. Its release run above gave SIGNOFF PASS for signoff/strobe_dll.toml and SIGNOFF PASS for signoff/fine_line.toml under `signoff run --release`, where an open item fails. The open items left are the project's own (the stretch row supply_wander, the rise-fall difference and the detector's decisions at one crossed corner, and the byte lanes and drawn coarse line and receiver, which are later work), and none of them is a row of either configuration. The release contains the SPICE of every block (spice/), the fine line's layout script (layout/fine_line.py), the RTL of dll_ctrl (rtl/), the flow script of the routed logic (flow/), the edge-by-edge model (model/) and the datasheet (doc/datasheet.rst).
+Commit 8c3952c is the last release. Its release run gave SIGNOFF PASS for signoff/strobe_dll.toml and signoff/fine_line.toml under `signoff run --release`, where an open item fails. No release is cut at commit e5b0759, because signoff/strobe_lanes.toml has two open rows (lane_offset_step and lane_power), and the run above was made without the release bars. The release contains the SPICE of every block (spice/), the fine line's layout script (layout/fine_line.py), the RTL of the logic (rtl/), the flow script of the routed logic (flow/), the edge-by-edge model (model/) and the datasheet (doc/datasheet.rst).
 
 ![Drawn fine line](doc/plots/fine_line_layout.png)
 
@@ -102,6 +41,8 @@ Commit 8c3952c is released. Its release run above gave SIGNOFF PASS for signoff/
 ![Lock from reset](doc/plots/lock_transient_reset_tt.png)
 
 ![Jitter by source at ss](doc/plots/jitter_by_source.png)
+
+![Lane delay against offset](doc/plots/lane_offset_corners.png)
 
 ## 2 Commands
 

@@ -28,7 +28,7 @@ The same decks take up to three times as many CPU minutes on one machine of this
 
 @TABLE@
 
-@SUMMARY@ Every bench's time-out (`minutes` in its configuration) is at least twice its slowest corner on a machine three times slower than this one: the flow bench's is 130 minutes and the lanes bench's 73. The flow helper ran on two other cores of the same machine during part of this run, so its CPU figures may read somewhat high (tool notes, cores and CI time). No two-core run was made of this commit.
+@SUMMARY@ Every bench's time-out (`minutes` in its configuration) is at least twice its slowest corner on a machine three times slower than this one: the flow bench's is 130 minutes and the lanes bench's 73. A by-hand flow run shared two of the machine's cores during part of this run, so its CPU figures may read somewhat high. No two-core run was made of this commit.
 
 ### 1.2 Release
 

@@ -692,8 +692,8 @@ figures. The analog figure is the supply power of dll_analog in lock, averaged
 over an unbroken read with the strobe toggling every half period, which is the
 strobe's worst case. The figure of each block comes from the by-hand bench
 ``make power-blocks``, which gives each block of dll_analog its own supply in
-the same read with the codes held at the tt lock (run pb_tt on commit fbc9a54,
-schematic blocks with the extracted fine line, 1.633 mW in all). A block's
+the same read with the codes held at the tt lock (run lp2_power_tt on commit
+9528781, schematic blocks with the extracted fine line, 1.556 mW in all). A block's
 figure holds the power it spends charging the nets it drives.
 
 .. list-table::
@@ -705,7 +705,7 @@ figure holds the power it spends charging the nets it drives.
      - Measured
    * - Three receivers
      - 0.54 mW
-     - 0.647 mW (rx_ck 0.203, rx_ckb 0.202, rx_dqs 0.242)
+     - 0.597 mW (rx_ck 0.203, rx_ckb 0.202, rx_dqs 0.192)
    * - Three copies with their entry buses
      - 0.50 mW
      - 0.584 mW
@@ -717,31 +717,35 @@ figure holds the power it spends charging the nets it drives.
      - 0.157 mW (bbpd 0.084, div8 0.074)
    * - out_buf into 200 fF
      - 0.22 mW
-     - 0.234 mW
+     - 0.206 mW
    * - Pin dummies and the inv_1 on rx_dqs EARLY
      -
      - 0.011 mW
    * - Analog total
      - 1.51 mW
-     - 1.628 mW (loop bench, tt, extracted fine line, release run of commit 8c3952c)
-   * - dll_ctrl, about 120 flops on clk_upd in the plan, 258 after synthesis
+     - @A_TT@ mW (loop bench, tt, extracted fine line, whole .ci/run of commit
+       e5b0759)
+   * - Logic of the single-slave product (dll_ctrl and lane 0), about 120
+       flops on clk_upd in the plan, 297 after synthesis
      - 0.40 mW
-     - 0.5672 mW (flow bench, routed netlist with the kit's clock gates,
-       activity of a gate-level run in lock with the master moving every
-       third update cycle, same run)
+     - @LOGIC@ mW (flow bench, routed strobe_ctrl with four lanes and the
+       kit's clock gates, activity of a gate-level run in lock with the
+       master moving every third update cycle and lanes 1 to 3 held by their
+       rd_hold, whose clock gates and leakage are counted in it, same run)
    * - Total
      - 1.91 mW
-     - 2.195 mW, against the specification's 3 mW and the own goal of 2.25 mW
+     - @TOTAL@ mW, against the specification's 3 mW and the own goal of 2.25 mW
 
-The same loop bench run gave 1.314 mW at ss and 2.158 mW at ff for the
+The same loop bench run gave @A_SS@ mW at ss and @A_FF@ mW at ff for the
 analog blocks. The total is the goal power_total_mw of the sign-off
 configuration, the sum of the rows power_analog and power_logic. The logic
-draws 1.4 times its budget, because synthesis gives about twice the plan's
-flop count, and the flops that the clock gates leave on clk_upd take their
-internal clock power at every update edge (sequential 0.341 mW, clock tree
-0.148 mW, combinational 0.078 mW). The flow figures come from the flow bench
-of the same whole run. The margin to the 3 mW limit is 0.805 mW and to the own goal
-of 2.25 mW 55 µW (design notes, sections 1.11 and 1.21).
+draws more than its budget, because synthesis gives more than twice the
+plan's flop count, and the flops that the clock gates leave on clk_upd take
+their internal clock power at every update edge. Each further lane adds
+@LANELOGIC@ mW of logic power (the same netlist with all four lanes
+following, less the run above, over three) and a lane's analog power, 0.601
+mW at tt (section 5.10). The margin to the 3 mW limit is @M3@ mW and to the
+own goal of 2.25 mW @MG@ mW (design notes, sections 1.11, 1.21 and 1.24).
 
 7 Jitter
 ========

@@ -909,13 +909,15 @@ from the ss run of the jitter bench of the same run (section 7).
 10 Sign-off
 ===========
 
-The project is signed off by two runs of the ``signoff`` command. ``signoff run
-signoff/strobe_dll.toml`` runs every bench at tt, ss and ff, with the 30-sample
-mismatch run of the match bench at tt, and holds each figure to the
+The project is signed off by three runs of the ``signoff`` command. ``signoff
+run signoff/strobe_dll.toml`` runs every bench at tt, ss and ff, with the
+30-sample mismatch run of the match bench at tt, and holds each figure to the
 specification's rows and the project's own rows. ``signoff run
 signoff/fine_line.toml`` checks the drawn fine line (DRC, LVS and extraction)
-and holds its fine bench to the rows of the drawn line. ``make test`` runs the
-unit tests and then both. Each configuration also reruns rows with its planted
+and holds its fine bench to the rows of the drawn line. ``signoff run
+signoff/strobe_lanes.toml`` runs the lanes bench at tt, ss and ff and over 30
+mismatch samples at tt, and holds the rows of the four byte lanes. ``make
+test`` runs the unit tests and then all three. Each configuration also reruns rows with its planted
 faults, which must fail.
 
 Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
@@ -936,7 +938,10 @@ of its four planted faults failed by the row it aims at. The stretch row
 supply_wander is missed and printed, and it stands on the pending list with the
 project's other own items (section 8).
 
-The run took 36.1 times the CPU minutes of its own line bench at tt, within the
+The whole run of commit e5b0759, which adds the byte lanes, is described
+in the README, section 1: @SIGNOFF10@
+
+The release run took 36.1 times the CPU minutes of its own line bench at tt, within the
 43 of those units that the run may take, which is 180 CPU minutes or 90
 minutes on two cores on a machine where the line bench takes 4.2 (README,
 section 1.1, which gives each bench's ratio).

@@ -665,7 +665,7 @@ farthest from 16 with R to the nearest half step of the bench's own
 measurement, which the trim sends only where both of its splits fit (section
 4.3). The crosstalk row uses a stated supply network with out_buf on its own
 supply (design notes, section 1.22). The offset range before the clamp is
-listed below by corner and clock, from the lanes bench of the @RUN@.
+listed below by corner and clock, from the lanes bench of the whole run of signoff/strobe_lanes.toml on commit e35708e (before the lane-power change).
 
 .. list-table::
    :header-rows: 1
@@ -675,7 +675,14 @@ listed below by corner and clock, from the lanes bench of the @RUN@.
      - tt
      - ss
      - ff
-@RANGE@
+   * - 400 MHz
+     - −32 to +31
+     - −32 to +31
+     - −32 to +31
+   * - 533 MHz
+     - −32 to +31
+     - −19 to +31
+     - −32 to +31
 
 At ss and 533 MHz the lock sits about 19 fine steps above code 0, so negative
 offsets clamp near −19 steps there. The plan's figure of −13 steps predates
@@ -723,29 +730,31 @@ figure holds the power it spends charging the nets it drives.
      - 0.011 mW
    * - Analog total
      - 1.51 mW
-     - @A_TT@ mW (loop bench, tt, extracted fine line, whole .ci/run of commit
-       e5b0759)
+     - 1.628 mW (loop bench, tt, extracted fine line, release run of commit
+       8c3952c, before the lane-power change, which took 77 µW off the power
+       bench's sum)
    * - Logic of the single-slave product (dll_ctrl and lane 0), about 120
        flops on clk_upd in the plan, 297 after synthesis
      - 0.40 mW
-     - @LOGIC@ mW (flow bench, routed strobe_ctrl with four lanes and the
+     - not yet measured in a whole run (flow bench, routed strobe_ctrl with four lanes and the
        kit's clock gates, activity of a gate-level run in lock with the
        master moving every third update cycle and lanes 1 to 3 held by their
        rd_hold, whose clock gates and leakage are counted in it, same run)
    * - Total
      - 1.91 mW
-     - @TOTAL@ mW, against the specification's 3 mW and the own goal of 2.25 mW
+     - not yet measured in a whole run with the four-lane route
 
-The same loop bench run gave @A_SS@ mW at ss and @A_FF@ mW at ff for the
-analog blocks. The total is the goal power_total_mw of the sign-off
+The release run gave 1.314 mW at ss and 2.158 mW at ff for the analog
+blocks. The total is the goal power_total_mw of the sign-off
 configuration, the sum of the rows power_analog and power_logic. The logic
 draws more than its budget, because synthesis gives more than twice the
 plan's flop count, and the flops that the clock gates leave on clk_upd take
-their internal clock power at every update edge. Each further lane adds
-@LANELOGIC@ mW of logic power (the same netlist with all four lanes
-following, less the run above, over three) and a lane's analog power, 0.601
-mW at tt (section 5.10). The margin to the 3 mW limit is @M3@ mW and to the
-own goal of 2.25 mW @MG@ mW (design notes, sections 1.11, 1.21 and 1.24).
+their internal clock power at every update edge. The flow bench also gives
+the logic power of each further lane (the same netlist with all four lanes
+following, less the run above, over three), and each lane adds a lane's analog power, 0.601
+mW at tt (section 5.10). The margins to the 3 mW limit and the own goal of 2.25
+mW are given by the next whole run (design notes, sections 1.11, 1.21 and
+1.24).
 
 7 Jitter
 ========
@@ -938,8 +947,8 @@ of its four planted faults failed by the row it aims at. The stretch row
 supply_wander is missed and printed, and it stands on the pending list with the
 project's other own items (section 8).
 
-The whole run of commit e5b0759, which adds the byte lanes, is described
-in the README, section 1: @SIGNOFF10@
+The whole run of commit e5b0759, which adds the byte lanes, had not ended
+when this section was written (README, section 1).
 
 The release run took 36.1 times the CPU minutes of its own line bench at tt, within the
 43 of those units that the run may take, which is 180 CPU minutes or 90

@@ -12,23 +12,23 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-The figures below come from the whole `.ci/run` of commit e5b0759, started on 2026-12-23 at 20:42 UTC on a clean clone in a folder whose path holds capitals and a space, with an empty HOME and the locked limits beside it, on all eight cores. It exited @EXIT@ in @WALL@ minutes and @CPU@ CPU minutes (user and system). @VERDICTS@ Every row of the three configurations, with its value at each corner, its margin and its source, is in the datasheet, section 5, whose tables `make datasheet` wrote from that run's values. In every bench that contains a copy the fine line is the extraction of its drawn layout, in every copy, and the other blocks are schematics. The corners are tt (1.20 V, 25 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C).
+The last whole run with figures is the release run of commit 8c3952c (section 1.2), of the single-slave product before the byte lanes. The whole `.ci/run` of commit e5b0759, which adds the lanes, was started on 2026-12-23 at 20:42 UTC on a clean clone in a folder whose path holds capitals and a space, with an empty HOME, on all eight cores. When this section was written it had built everything, passed the unit tests (167 s wall) and given SIGNOFF PASS for signoff/fine_line.toml (287 s wall), and signoff/strobe_dll.toml and signoff/strobe_lanes.toml were still running, so this commit holds no figure of theirs from that run. Every row of the single-slave product with its release figure is in the datasheet, section 5.
 
-The rows of the four byte lanes in the same run are listed below (lanes bench, extracted fine line, other blocks schematic).
+The rows of the four byte lanes are listed below from the whole run of signoff/strobe_lanes.toml alone on commit e35708e (lanes bench, extracted fine line, other blocks schematic), before the lane-power change, and the lane power after it from `signoff sim` of the lanes bench at tt on commit 099ab98.
 
 | Row (limit) | tt | ss | ff | Status |
 |---|---|---|---|---|
-@LANES@
+| Worst lane's quarter error at offset 0, both edges (≤ 20 ps) | 2.382 | 3.253 | 1.588 | met |
+| Offset step error, −32 to +31, accepted trim farthest from 16 (≤ 1.0 LSB) | 3.022 | 2.482 | 3.019 | missed |
+| Analog power of one lane, continuous reads at 533 MHz (≤ 0.6 mW, tt) | 0.601 | | | missed |
+| Lane 1 less lane 0, 30 mismatch samples, mean ± 3 sigma (stretch, ±25 ps) | −22.82 to 22.75 | | | met |
+| Reading lane moved by three lanes starting bursts (stretch, ≤ 1 fine step) | 0.4383 | 0.4853 | 0.576 | met |
 
-The logic now carries four lanes. strobe_ctrl routes through the kit's stock flow with @SLACK@, and its logic power with lanes 1 to 3 idle, which stands for the single-slave product, is @LOGIC@ mW, so the analog and logic power at tt is @TOTAL@ mW against 3 mW and the own goal of 2.25 mW. One added lane costs @LANELOGIC@ mW of logic power. rx_dqs runs its bias replica and input pair at a lower current, and out_buf's last two stages are lighter, which brought a lane from 0.670 to 0.593 mW on the power bench and 0.601 mW on the lanes bench, still 1 µW over its row (design notes, section 1.23). The offset sweep at the accepted trim farthest from 16 misses its row by up to 2 LSB at every corner, because the drawn fine line's rising and falling steps differ at that trim (design notes, section 1.22). Both stand in signoff/pending, with the stretch row supply_wander, the rise-fall difference and the detector's decisions at one crossed corner, and the drawn coarse line and receiver, which are not built. The jitter figure is an estimate by static phase-noise summation, and the logic figures come from the kit's stock OpenROAD flow (design notes, sections 1.11, 1.12 and 1.24).
+The logic now carries four lanes. strobe_ctrl routes through the kit's stock flow, and a by-hand flow run with the committed settings met setup at slow with 0.0616 ns and hold at fast with 0.1236 ns, each with the 5 % derate, with no route or antenna violation (design notes, section 1.24). rx_dqs runs its bias replica and input pair at a lower current, and out_buf's last two stages are lighter, which brought a lane from 0.670 to 0.593 mW on the power bench and 0.601 mW on the lanes bench, still 1 µW over its row (design notes, section 1.23). The offset sweep at the accepted trim farthest from 16 misses its row by up to 2 LSB at every corner, because the drawn fine line's rising and falling steps differ at that trim (design notes, section 1.22). Both stand in signoff/pending, with the stretch row supply_wander, the rise-fall difference and the detector's decisions at one crossed corner, and the drawn coarse line and receiver, which are not built.
 
 ### 1.1 Run time
 
-The same decks take up to three times as many CPU minutes on one machine of this kind as on another, so each bench's time is given as a ratio to the line bench at tt of the same run, whose CPU minutes serve as the unit. The whole run must stay within 52 of those units once the byte lanes and the drawn coarse line and receiver are in (43 for the single slave), which is 220 CPU minutes on a machine where the unit is 4.2 (110 minutes on two cores). The table below gives each bench's own `cpu_minutes` figure in the whole run of commit e5b0759, in CPU minutes, written by `make run-time LOG=...` from that run's bench logs and the timing lines of its output. The flow and logic benches run at no corner and stand in the tt column. A fault's figure is the sum over the corners at which it reran its row, and mismatch samples stand in a row of their own.
-
-@TABLE@
-
-@SUMMARY@ Every bench's time-out (`minutes` in its configuration) is at least twice its slowest corner on a machine three times slower than this one: the flow bench's is 130 minutes and the lanes bench's 73. A by-hand flow run shared two of the machine's cores during part of this run, so its CPU figures may read somewhat high. No two-core run was made of this commit.
+The same decks take up to three times as many CPU minutes on one machine of this kind as on another, so each bench's time is given as a ratio to the line bench at tt of the same run. The whole run must stay within 52 of those units once the byte lanes and the drawn coarse line and receiver are in (43 for the single slave), which is 220 CPU minutes on a machine where the unit is 4.2 (110 minutes on two cores). The release run of commit 8c3952c took 36.1 units. In the by-hand runs of this change the lanes bench took 11.2 to 12.1 CPU minutes a corner and its 30 mismatch samples 7.3 in all, under a load that put the tt line bench at 10.83, about 1.0 to 1.1 units a corner, and the four-lane flow took about 18 to 21 minutes of wall time on two cores, against 4.6 CPU minutes for dll_ctrl alone. The table of the whole run of e5b0759 is written by `make run-time LOG=...` once that run has ended. The flow bench's time-out is 130 minutes and the lanes bench's 73.
 
 ### 1.2 Release
 

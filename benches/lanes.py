@@ -182,10 +182,11 @@ def farthest_trim(readings):
 
 
 def step_half(value):
-    """R to the nearest half fine step, in half steps, as the trim's half-step reading gives it.
+    """R to the nearest half fine step, in half steps.
 
-    The trim reads R as the mean of an upward and a downward split, which
-    resolves half a step, and dll_ctrl sends that to the lanes.
+    This is what the trim sends where both of its splits fit. Elsewhere it
+    sends twice one whole-step reading, which can lie further off, so the
+    sweep taken with this R is the better case.
     """
     half = math.floor(2 * value + 0.5)
     if not STEP_MIN <= half <= STEP_MAX:

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 from benchlib import missing_cells
 from benches import line_deck
-from benches.line_deck import CODE_LINES, EDGE_NS, ESTIMATE_NS, GUARD_NS, RX_NS, WIDTH_NS, code_levels
+from benches.line_deck import (CODE_LINES, EDGE_NS, ESTIMATE_NS, GUARD_NS, RPPD, RX_NS, WIDTH_NS, code_levels,
+                               pair_levels, pwl)
 from benches.power_blocks import wrap
 
 LANES = 4
@@ -17,7 +18,6 @@ LANE_CELLS = ["ck_rx", "coarse_line", "fine_line", "bus_load", "bbpd", "out_buf"
 
 # 200 fF predriver load on DQS_DLY, as in the out_buf bench
 STROBE_LOAD = "cap_cmim w=11.5u l=11.5u"
-RPPD        = "rppd w=2u l=0.5u b=0"
 
 # A slot whose fine code or trim jumped waits this long before its pulse. Unit nodes behind a switch that has
 # just closed settle within about a nanosecond, and the first pulse after
@@ -37,11 +37,6 @@ def static_nodes(coarse, fine, trim, high="VDD", low="VSS"):
     """Code lines of a copy held still, tied to the rails as a register at rest holds them."""
     levels = code_levels(coarse, fine, trim)
     return {line: high if levels[line] else low for line in CODE_LINES}
-
-
-def pwl(points):
-    text = " ".join(f"{time:.4f}n {value}" for time, value in points)
-    return f"PWL({text})"
 
 
 def stepped_nodes(changes, prefix):
@@ -142,8 +137,7 @@ def strobe_pair(name, points, ground="VSS"):
 
     points are (time ns, logic level). The pins are {name}_p and {name}_n.
     """
-    high = [(time, f"{{0.6+0.3*{2 * level - 1}}}") for time, level in points]
-    low = [(time, f"{{0.6-0.3*{2 * level - 1}}}") for time, level in points]
+    high, low = pair_levels(points)
     return "\n".join([
         f"V{name}_sp {name}_sp 0 {pwl(high)}",
         f"V{name}_sn {name}_sn 0 {pwl(low)}",

@@ -26,8 +26,10 @@ WIDTH_NS  = 0.94
 
 # rx_ck and rx_ckb keep the full pair and short replica inputs, and rx_dqs
 # takes the receiver's defaults
-CK_RECEIVER  = "replica_fingers=1 replica_width=1 replica_length=0.13u pair_width=1"
-DQS_RECEIVER = ""
+CK_RECEIVER = "replica_fingers=1 replica_width=1 replica_length=0.13u pair_width=1"
+
+# Source resistor of every clock and strobe input
+RPPD = "rppd w=2u l=0.5u b=0"
 
 # Code-0 delay and coarse step that size the slots, about 1.15 times the line
 # bench figures, so that every edge has left the copy before a code moves
@@ -82,9 +84,16 @@ def schedule(codes, process, start=0.2, width=WIDTH_NS):
 
 # --------------------------------------------------------------- sources ----
 
-def _pwl(points):
+def pwl(points):
     text = " ".join(f"{time:.4f}n {value}" for time, value in points)
     return f"PWL({text})"
+
+
+def pair_levels(points):
+    """PWL levels of both sides of a differential source, 0.6 V common mode and 0.3 V a side."""
+    high = [(time, f"{{0.6+0.3*{2 * level - 1}}}") for time, level in points]
+    low = [(time, f"{{0.6-0.3*{2 * level - 1}}}") for time, level in points]
+    return high, low
 
 
 def _steps(times_levels, high):
@@ -106,7 +115,7 @@ def control_sources(slots, trim, prefix=""):
     for line in CODE_LINES:
         levels = [(slot.start, 1 - code_levels(slot.coarse, slot.fine, trim)[line]) for slot in slots]
         node = f"{prefix}{line}"
-        lines.append(f"V{node} {node}_n VSS {_pwl(_steps(levels, '{vdd}'))}")
+        lines.append(f"V{node} {node}_n VSS {pwl(_steps(levels, '{vdd}'))}")
         lines.append(f"Xdrv{node} {node} {node}_n VDD VSS sg13g2_inv_1")
     return "\n".join(lines)
 
@@ -138,20 +147,19 @@ def driver(name, out, points, params=""):
     params go on the receiver instance (CK_RECEIVER for rx_ck). Until
     spice/ck_rx.spice exists, two kit inverters stand in for the receiver.
     """
-    rppd = "rppd w=2u l=0.5u b=0"
+    rppd = RPPD
     if receiver_in_use():
-        high = [(time, f"{{0.6+0.3*{2 * level - 1}}}") for time, level in points]
-        low = [(time, f"{{0.6-0.3*{2 * level - 1}}}") for time, level in points]
+        high, low = pair_levels(points)
         return "\n".join([
-            f"V{name}p {name}_sp VSS {_pwl(high)}",
-            f"V{name}n {name}_sn VSS {_pwl(low)}",
+            f"V{name}p {name}_sp VSS {pwl(high)}",
+            f"V{name}n {name}_sn VSS {pwl(low)}",
             f"XR{name}p {name}_sp {name}_p VSS {rppd}",
             f"XR{name}n {name}_sn {name}_n VSS {rppd}",
             f"X{name} {name}_p {name}_n VDD {out} {name}_early VDD VSS ck_rx {params}".rstrip(),
         ])
     source = [(time, "{vdd}" if level else 0) for time, level in points]
     return "\n".join([
-        f"V{name} {name}_s VSS {_pwl(source)}",
+        f"V{name} {name}_s VSS {pwl(source)}",
         f"XR{name} {name}_s {name}_r VSS {rppd}",
         f"X{name}a {name}_m {name}_r VDD VSS sg13g2_inv_1",
         f"X{name}b {out} {name}_m VDD VSS sg13g2_inv_4",

@@ -7,7 +7,7 @@ import re
 import pytest
 
 from benches import jitter_deck
-from benches.line_deck import CK_RECEIVER, DQS_RECEIVER
+from benches.line_deck import CK_RECEIVER
 
 ROOT = pathlib.Path(__file__).parent.parent
 TEXT = (ROOT / "spice" / "ck_rx.spice").read_text()
@@ -117,7 +117,6 @@ def test_no_conditional_lines():
 
 def test_clock_setting_names_every_parameter():
     assert set(words_of(CK_RECEIVER)) == set(header_params())
-    assert DQS_RECEIVER == ""
 
 
 @pytest.mark.parametrize("name", sorted(CLOCK_SIZES))

@@ -3628,17 +3628,144 @@ across one coarse step. The one-split path serves 66 to 84 % of them.
 
 **Offset steps.** The lanes bench sweeps one lane's offset from −32 to +31 at
 the accepted trim farthest from 16, with R taken to the nearest half step of
-its own measurement. The whole run of strobe_lanes.toml on commit e35708e read
-3.02, 2.48 and 3.02 LSB at tt, ss and ff against 1.0 (extracted fine line,
-other blocks schematic). Steps within one coarse code are regular. At each
-coarse boundary the falling edge steps back by 4.5 to 10 ps, because at the
-outer trims the falling fine steps are larger than the rising ones (R of 12.7
-on the falling edge against 14.6 on the rising one at tt, trim 10) and the
-steps grow along the code, 4.0 to 5.6 ps at tt. A lane moves both edges with
-one code, so no R serves both. The mend lies in the drawn fine line, whose
-rising and falling steps must be equal and straighter at every trim, not only
-at the one the trim keeps. It was not tried, and the row stands in
-signoff/pending.
+its own measurement (the mean of the two copy edges over fine codes 0 to 16,
+read at copy_out). The whole run of strobe_lanes.toml on commit e35708e read
+3.02, 2.48 and 3.02 LSB at tt, ss and ff against 1.0, and ``signoff sim`` of
+the lanes bench at tt on commit 385373c read 2.964 LSB (falling edge, rising
+1.372) at trim 10 with R = 14.62 sent as 29 half steps (run
+build/runs/base_lanes_tt, extracted fine line, other blocks schematic). Steps
+within one coarse code are regular. At a coarse boundary the lane trades R
+fine steps for one coarse step, so the boundary step errs by the difference
+between the R it is sent and the lane's own ratio of coarse step to fine step
+over the codes that the move spans, plus half a step wherever R is an odd
+number of half steps, because the remainder is floored. That half step is a
+property of the lane rule and leaves 0.5 LSB for everything else.
+
+The lane's own ratios were read from sweeps of one lane (pad pair to DQS_DLY,
+with copy S's output dqs_delayed probed) at coarse 4 to 6 and fine 0 to 19,
+and from the same sweep of one copy in the lanes bench's copy deck (tt, by
+hand, extracted fine line, runs build/trials/base_tt_00_01, base_tt_10_11,
+lbase_tt_00 and l2base_tt_10). A prediction of the sweep from the lane's
+own delays with the bench's lane codes and figure gives 1.34 and 2.96 LSB at
+trim 10, against the bench's 1.372 and 2.964. The table below lists the
+figures of each edge, named by the copy input edge. The coarse step is
+70.7 ps on the rising edge and 71.1 ps on the falling one at every trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 24 24 21 21
+
+   * - Trim
+     - Copy fine step, fine 0 → 18, rise / fall (ps)
+     - Copy R over fine 0 to 16, rise / fall
+     - Lane R over fine 0 to 16, rise / fall
+     - Lane R over fine 5 to 19, rise / fall
+   * - 00
+     - 3.77 → 4.85 / 4.22 → 4.73
+     - 16.34 / 15.81
+     - 16.06 / 14.52
+     - 15.17 / 14.13
+   * - 01
+     - 3.88 → 5.08 / 4.43 → 5.00
+     - 15.72 / 15.02
+     - not run
+     - not run
+   * - 10
+     - 3.99 → 5.44 / 4.70 → 5.47
+     - 14.96 / 13.93
+     - 14.66 / 12.79
+     - 13.69 / 12.32
+   * - 11
+     - 4.09 → 5.67 / 4.88 → 5.72
+     - 14.48 / 13.36
+     - not run
+     - not run
+
+At trim 10 the lane's falling edge spans 2.18 steps less than the 14.5 it is
+sent. Of these, 0.52 come from the copy's own edge mismatch (the falling
+edge's steps are larger, 0.53 steps of R apart at trim 00 and 1.03 at trim 10,
+because the IN-half trim capacitors load the rising IN edge and the MID-half
+ones are minimum), 1.13 from out_buf, 0.47 from the growth of the steps along
+the code, and 0.06 from rounding R. The rising edge spans 0.81 steps less: its
+steps are 0.53 smaller than the mean, out_buf adds 0.31 and the growth 0.97.
+At the kept trim 00 the same sweep, sent 32 half steps, gives 0.71 and
+1.93 LSB, so the row is missed at tt with the trim the product keeps.
+
+**Edge rates along the code.** Each fine unit hangs its node behind a
+0.15 µm switch, so a fast edge sees only part of the unit and a slow one sees
+all of it, and every unit switched in slows the edge that the next unit sees.
+At trim 10 the 20 to 80 % time of the rising IN edge grows from 37 to 103 ps
+from fine 0 to 18, that of the falling MID edge from 42 to 123 ps, and that of
+copy S's rising output from 34 to 60 ps, while its falling output stays at 47
+to 54 ps (run build/trials/slew_base_10). out_buf turns that output edge rate
+into delay: its own delay on the lane's falling edge grows by 8.1 ps over the
+fine range (0.45 ps a step, about 9 % of the copy's step) and on the rising
+edge by 1.6 ps. A first stage with XP1 at 3.7 µm left the growth at 8.2 ps,
+and with XN1 at 3.7 µm at 6.6 ps (runs l2ob37_tt_10 and lobn_tt_10). The
+copy's R is read at copy_out and holds none of it, so the lane's fine step is
+larger than the one its R comes from on both edges.
+
+**R that a lane is sent.** The bench sends R to the nearest half step of the
+mean copy edge. The trim's own reading (model/trim_reading.py) on the copy
+delays at trim 10, over 60 lock positions across coarse 5 at tt, sends 26
+half steps at 9 of them, 28 at 28, 29 at 5, 30 at 17 and 32 at 1, and only 11
+positions take both splits. The prediction above gives 1.76, 1.84, 2.96,
+3.03 and 4.42 LSB for those readings, so at 18 of the 60 positions the product
+would read worse than the bench. The override that the bench stands for also
+sends less than it assumes: dll_ctrl writes step_measured only in its trim
+states, so a lane under an override of trim 10 is sent the R of the kept trim
+(30 to 34 half steps at tt, 3.03 to 5.53 LSB by the same prediction). In both
+respects the bench is optimistic.
+
+**Attempts.** Three changes of the fine line were tried as edits of the
+extracted netlist (device sizes changed in place, wiring kept), each read by
+lane sweeps at every trim at tt and the prediction above with the bench's
+choice of trim and R. None reaches 1.0 LSB, and none was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Attempt and runs (build/trials)
+     - Trims, mean copy R
+     - Far trim, R sent
+     - Predicted, rise / fall (LSB)
+   * - 1, MID trim capacitors as wide as the IN ones (XTAM 0.3 × 0.13 µm, XTBM 0.3 × 0.2 µm); l3v1_tt, l7v1_01_11
+     - 15.41, 14.61, 13.74, 13.15
+     - 01, 29
+     - 1.77 / 2.04
+   * - 2, every unit switch (XSI, XPI, XSM) 0.3 µm wide; l4s2_tt, l7s2_01_11
+     - 14.58, 13.90, 13.23, 12.70
+     - 00, 29
+     - 1.00 / 2.08
+   * - 3, XSI and XSM 0.3 µm, MID trims as in 1, XCI 0.38 µm and XCM 0.24 µm long; l6a3_00_01, l6a3_10_11
+     - 15.02, 14.24, 13.23, 12.66
+     - 00, 30
+     - 1.29 / 1.13
+
+Attempt 1 makes both trim bits move both copy edges alike (trim 00 to 10:
+−1.74 and −1.59 steps of R on the rising and falling edge, against −1.38 and
+−1.88), but the MID trim capacitors' off-state charge moved every setting by
+about 1.2 steps. Attempt 2 cut the growth of the copy's steps from 36 and
+17 % to 24 and 7 % at trim 10 (rising and falling edge). Attempt 3 keeps the
+switches that the drawing can widen in place (the PMOS column is drawn at
+its minimum width) and balances the lane's two edges within 0.35 steps of R
+at every trim, but both edges still span about 1.1 steps less than the mean
+copy R that they are sent, out_buf's share and the growth together, and the
+trims lie 1 to 1.5 steps below the band that the search accepts, so only one
+setting is accepted at tt. The lanes bench's own corner run on attempt 3's
+netlist (by hand) is listed below.
+
+The row stays in signoff/pending. A mend must make a lane's step ratio over
+the codes that a move spans equal the R it is sent within about a quarter of
+a step on both edges. That takes fine steps straight to a few percent over
+fifteen codes, a copy S output whose edge rate does not change with the fine
+code (or an out_buf that does not turn it into delay), and an R read the way
+the lane uses it. The fine line alone cannot remove out_buf's part without
+unbalancing the master copies, whose rise-fall difference has 0.87 ps left at
+ss (line bench, 7.13 ps against 8). The loop, match and jitter benches, the
+fine line's sign-off and the line bench were not run, because no change was
+drawn.
 
 **Crosstalk supply.** The lanes bench states its supply network. The core
 domain holds rx_dqs, copy S and the dummy loads of all four lanes, and the

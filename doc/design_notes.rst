@@ -3682,14 +3682,15 @@ figures of each edge, named by the copy input edge. The coarse step is
      - not run
 
 At trim 10 the lane's falling edge spans 2.18 steps less than the 14.5 it is
-sent. Of these, 0.52 come from the copy's own edge mismatch (the falling
-edge's steps are larger, 0.53 steps of R apart at trim 00 and 1.03 at trim 10,
-because the IN-half trim capacitors load the rising IN edge and the MID-half
-ones are minimum), 1.13 from out_buf, 0.47 from the growth of the steps along
-the code, and 0.06 from rounding R. The rising edge spans 0.81 steps less: its
-steps are 0.53 smaller than the mean, out_buf adds 0.31 and the growth 0.97.
+sent. Of these, 0.52 come from the copy's own edge mismatch, 1.13 from
+out_buf, 0.47 from the growth of the steps along the code and 0.06 from
+rounding R. The rising edge spans 0.81 steps less, because its R lies 0.53
+above the mean while out_buf takes 0.31 and the growth 0.97. The copy's two
+edges lie 0.53 steps of R apart at trim 00, and the trim bits widen that to
+1.03 at trim 10, because the IN-half trim capacitors load the rising IN edge,
+which carries the falling copy input, while the MID-half ones are minimum.
 At the kept trim 00 the same sweep, sent 32 half steps, gives 0.71 and
-1.93 LSB, so the row is missed at tt with the trim the product keeps.
+1.93 LSB, so the row is missed at tt with the trim that the product keeps.
 
 **Edge rates along the code.** Each fine unit hangs its node behind a
 0.15 µm switch, so a fast edge sees only part of the unit and a slow one sees
@@ -3711,8 +3712,8 @@ delays at trim 10, over 60 lock positions across coarse 5 at tt, sends 26
 half steps at 9 of them, 28 at 28, 29 at 5, 30 at 17 and 32 at 1, and only 11
 positions take both splits. The prediction above gives 1.76, 1.84, 2.96,
 3.03 and 4.42 LSB for those readings, so at 18 of the 60 positions the product
-would read worse than the bench. The override that the bench stands for also
-sends less than it assumes: dll_ctrl writes step_measured only in its trim
+would read worse than the bench. The override that the bench stands for sends
+another R than it assumes, because dll_ctrl writes step_measured only in its trim
 states, so a lane under an override of trim 10 is sent the R of the kept trim
 (30 to 34 half steps at tt, 3.03 to 5.53 LSB by the same prediction). In both
 respects the bench is optimistic.
@@ -3745,16 +3746,22 @@ choice of trim and R. None reaches 1.0 LSB, and none was drawn.
 
 Attempt 1 makes both trim bits move both copy edges alike (trim 00 to 10:
 −1.74 and −1.59 steps of R on the rising and falling edge, against −1.38 and
-−1.88), but the MID trim capacitors' off-state charge moved every setting by
-about 1.2 steps. Attempt 2 cut the growth of the copy's steps from 36 and
-17 % to 24 and 7 % at trim 10 (rising and falling edge). Attempt 3 keeps the
-switches that the drawing can widen in place (the PMOS column is drawn at
-its minimum width) and balances the lane's two edges within 0.35 steps of R
+−1.88), but the MID trim capacitors' off-state charge moved the rising edge
+by about 1.2 steps of R at every setting. Attempt 2 cut the growth of the
+copy's steps from 36 and 17 % to 24 and 7 % at trim 10 (rising and falling
+edge). Attempt 3 widens only the NMOS switches, which the drawing can take in
+place (the PMOS column is drawn at its minimum width), and balances the lane's two edges within 0.35 steps of R
 at every trim, but both edges still span about 1.1 steps less than the mean
-copy R that they are sent, out_buf's share and the growth together, and the
-trims lie 1 to 1.5 steps below the band that the search accepts, so only one
-setting is accepted at tt. The lanes bench's own corner run on attempt 3's
-netlist (by hand) is listed below.
+copy R that they are sent, out_buf's share and the growth together. Its
+settings lie 1.0 to 1.3 steps of R below those of the drawn line, so only
+trim 00 is accepted at tt. The lanes bench's corner run on attempt 3's
+netlist (the bench's own corner function by hand, runs
+build/trials/a3_lanes_tt, a3_lanes_ss and a3_lanes_ff) read 1.303, 1.834
+and 1.792 LSB at tt, ss and ff on the rising edge and 1.167, 0.754 and
+1.662 on the falling one, at trims 00, 00 and 01 with R of 15.04, 15.10 and
+14.62. At ss and ff, too, only one or two settings were accepted, so the
+search would have little room at the crossed corners, and the change was
+not kept.
 
 The row stays in signoff/pending. A mend must make a lane's step ratio over
 the codes that a move spans equal the R it is sent within about a quarter of
@@ -3763,9 +3770,9 @@ fifteen codes, a copy S output whose edge rate does not change with the fine
 code (or an out_buf that does not turn it into delay), and an R read the way
 the lane uses it. The fine line alone cannot remove out_buf's part without
 unbalancing the master copies, whose rise-fall difference has 0.87 ps left at
-ss (line bench, 7.13 ps against 8). The loop, match and jitter benches, the
-fine line's sign-off and the line bench were not run, because no change was
-drawn.
+ss (line bench, 7.13 ps against 8 in the last whole run). The loop, match
+and jitter benches, the fine line's sign-off and the line bench were not
+run, because no change was drawn.
 
 **Crosstalk supply.** The lanes bench states its supply network. The core
 domain holds rx_dqs, copy S and the dummy loads of all four lanes, and the

@@ -3633,7 +3633,10 @@ read at copy_out). The whole run of strobe_lanes.toml on commit e35708e read
 3.02, 2.48 and 3.02 LSB at tt, ss and ff against 1.0, and ``signoff sim`` of
 the lanes bench at tt on commit 385373c read 2.964 LSB (falling edge, rising
 1.372) at trim 10 with R = 14.62 sent as 29 half steps (run
-build/runs/base_lanes_tt, extracted fine line, other blocks schematic). Steps
+build/runs/base_lanes_tt, extracted fine line, other blocks schematic). At ss
+and ff the same commit read 2.422 LSB at trim 11 (R = 14.91, 30 half steps)
+and 2.974 LSB at trim 10 (R = 14.61, 29 half steps), on the falling edge
+both times (run build/runs/base_lanes_ssff). Steps
 within one coarse code are regular. At a coarse boundary the lane trades R
 fine steps for one coarse step, so the boundary step errs by the difference
 between the R it is sent and the lane's own ratio of coarse step to fine step
@@ -3761,7 +3764,11 @@ and 1.792 LSB at tt, ss and ff on the rising edge and 1.167, 0.754 and
 1.662 on the falling one, at trims 00, 00 and 01 with R of 15.04, 15.10 and
 14.62. At ss and ff, too, only one or two settings were accepted, so the
 search would have little room at the crossed corners, and the change was
-not kept.
+not kept. With attempt 3's sizes and R taken from the lane's own mean step
+instead (28 half steps at trim 00, against the 30 that the bench sends), the
+prediction gives 0.53 and 0.18 LSB at tt. At trim 01 the lane's own step
+gives 27 half steps and 1.10 and 0.93 LSB, because an odd R keeps its half
+step.
 
 The row stays in signoff/pending. A mend must make a lane's step ratio over
 the codes that a move spans equal the R it is sent within about a quarter of

@@ -1,39 +1,62 @@
 # ----------------------------------------------------------------------------
-# clock_drive.tcl    stronger buffers at the top of the clock tree
+# clock_drive.tcl    stronger buffers where the code ports' clock passes
 # ----------------------------------------------------------------------------
 
-# The tree's root drives sixteen leaf buffers across the die, and the leaves
-# drive the clock gates. With sg13g2_buf_4 there, the code flops' clock came
-# 1.34 ns after the clock port at slow and the code ports missed their CK
-# period by up to 0.16 ns. The root and its leaves are upsized here alone,
-# since stronger buffers in every gated tree cost 0.08 mW.
-set root_net [get_nets clk_upd]
-set top_buffers {}
-foreach pin [get_pins -of_objects $root_net -filter "direction == input"] {
-    set inst [get_cells -of_objects $pin]
-    if { [get_property $inst ref_name] == "sg13g2_buf_4" } {
-        lappend top_buffers $inst
-    }
-}
-if { [llength $top_buffers] != 1 } {
-    error "the clock port drives [llength $top_buffers] root buffers, one expected"
-}
-set root [lindex $top_buffers 0]
-set root_out [get_nets -of_objects [get_pins -of_objects $root -filter "direction == output"]]
+# With sg13g2_buf_4 throughout, the code flops' clock came 1.34 ns after the
+# clock port at slow, and the code ports missed their CK period by up to
+# 0.16 ns. The root (fanout 16 across the die), the leaves that drive a clock
+# gate and the first buffer after each gate are upsized here alone, because
+# sg13g2_buf_8 in every tree cost 0.08 mW.
 
+# ----------------------------------------------------------------------------
+# Buffers
+# ----------------------------------------------------------------------------
+
+proc driven_cells { inst } {
+    set net [get_nets -of_objects [get_pins -of_objects $inst -filter "direction == output"]]
+    return [get_cells -of_objects [get_pins -of_objects $net -filter "direction == input"]]
+}
+
+proc small_buffers { cells } {
+    set found {}
+    foreach cell $cells {
+        if { [get_property $cell ref_name] == "sg13g2_buf_4" } {
+            lappend found $cell
+        }
+    }
+    return $found
+}
+
+set root [small_buffers [get_cells -of_objects [get_pins -of_objects [get_nets clk_upd] -filter "direction == input"]]]
+if { [llength $root] != 1 } {
+    error "the clock port drives [llength $root] root buffers, one expected"
+}
+
+# Leaves that drive a clock gate
 set leaves {}
-foreach pin [get_pins -of_objects $root_out -filter "direction == input"] {
-    set inst [get_cells -of_objects $pin]
-    if { [get_property $inst ref_name] == "sg13g2_buf_4" } {
-        lappend leaves $inst
+foreach leaf [small_buffers [driven_cells $root]] {
+    foreach cell [driven_cells $leaf] {
+        if { [get_property $cell ref_name] == "sg13g2_lgcp_1" } {
+            lappend leaves $leaf
+            break
+        }
     }
 }
+
+set gated_roots {}
+foreach gate [get_cells -filter "ref_name == sg13g2_lgcp_1"] {
+    lappend gated_roots {*}[small_buffers [driven_cells $gate]]
+}
+
+# ----------------------------------------------------------------------------
+# Upsizing
+# ----------------------------------------------------------------------------
 
 replace_cell $root sg13g2_buf_16
-foreach leaf $leaves {
-    replace_cell $leaf sg13g2_buf_8
+foreach buffer [concat $leaves $gated_roots] {
+    replace_cell $buffer sg13g2_buf_8
 }
-puts "clock_drive: [get_full_name $root] to sg13g2_buf_16, [llength $leaves] leaves to sg13g2_buf_8"
+puts "clock_drive: root to sg13g2_buf_16, [llength $leaves] leaves and [llength $gated_roots] gated roots to sg13g2_buf_8"
 
 estimate_parasitics -placement
 detailed_placement

@@ -195,12 +195,10 @@ module dll_ctrl (
             end
         end
 
-    // restart clears itself on the next edge, so it stays on clk_upd
-    always_ff @(posedge clk_upd or negedge reset_n)
-        if (!reset_n)
-            restart <= 1'b0;
-        else
-            restart <= write_control && reg_wdata[3];
+    // restart clears itself on the next edge
+    logic restart_n;
+
+    assign restart_n = write_control && reg_wdata[3];
 
     // ------------------------------------------------------------------------
     // Sequencer state
@@ -725,15 +723,6 @@ module dll_ctrl (
         endcase
     end
 
-    always_ff @(posedge clk_upd or negedge reset_n)
-        if (!reset_n) begin
-            state <= START;
-            phase <= 1'b0;
-        end else begin
-            state <= state_n;
-            phase <= phase_n;
-        end
-
     // The search registers move only in START and on the second edge of a trial
     logic search_clock;
 
@@ -831,10 +820,10 @@ module dll_ctrl (
     // The lock count restarts at the second successive move in one direction,
     // not the third, because a steady slew moves only every third cycle and
     // would otherwise raise lock part way through.
-    logic [3:0] lock_count, lock_count_next;
-    logic [3:0] run, run_next;
+    logic [3:0] lock_count, lock_count_next, lock_count_n;
+    logic [3:0] run, run_next, run_n;
     logic       last_up;
-    logic       lol_event, lock_next;
+    logic       lol_event, lock_next, lock_n, lol_n;
 
     always_comb begin
         run_next = run;
@@ -851,32 +840,62 @@ module dll_ctrl (
             lock_count_next = lock_count + 4'd1;
 
         lock_next = !lol_event && (lock || lock_count_next >= LOCK_CYCLES);
+
+        lock_count_n = 4'd0;
+        run_n        = 4'd0;
+        lock_n       = 1'b0;
+        lol_n        = lol;
+        if (state_n != TRACK) begin
+            if (state_n == START)
+                lol_n = 1'b0;
+        end else begin
+            lock_count_n = lock_count_next;
+            run_n        = run_next;
+            lock_n       = lock_next;
+            if (lol_event)
+                lol_n = 1'b1;
+            else if (lock_next && !lock)
+                lol_n = 1'b0;
+        end
     end
 
-    always_ff @(posedge clk_upd or negedge reset_n)
+    // The sequence flops load only when one of them changes, because in lock
+    // they hold still while the vote counts run
+    logic sequence_changes, sequence_clock;
+
+    assign sequence_changes = {state_n, phase_n, restart_n, lock_count_n, run_n, lock_n, lol_n}
+                           != {state, phase, restart, lock_count, run, lock, lol};
+
+    sg13g2_lgcp_1 sequence_gate (
+        .CLK  (clk_upd),
+        .GATE (sequence_changes),
+        .GCLK (sequence_clock)
+    );
+
+    always_ff @(posedge sequence_clock or negedge reset_n)
         if (!reset_n) begin
+            state      <= START;
+            phase      <= 1'b0;
+            restart    <= 1'b0;
             lock_count <= 4'd0;
             run        <= 4'd0;
-            last_up    <= 1'b0;
             lock       <= 1'b0;
             lol        <= 1'b0;
-        end else if (state_n != TRACK) begin
-            lock_count <= 4'd0;
-            run        <= 4'd0;
-            lock       <= 1'b0;
-            if (state_n == START)
-                lol <= 1'b0;
         end else begin
-            lock_count <= lock_count_next;
-            run        <= run_next;
-            if (move)
-                last_up <= move_up;
-            lock <= lock_next;
-            if (lol_event)
-                lol <= 1'b1;
-            else if (lock_next && !lock)
-                lol <= 1'b0;
+            state      <= state_n;
+            phase      <= phase_n;
+            restart    <= restart_n;
+            lock_count <= lock_count_n;
+            run        <= run_n;
+            lock       <= lock_n;
+            lol        <= lol_n;
         end
+
+    always_ff @(posedge clk_upd or negedge reset_n)
+        if (!reset_n)
+            last_up <= 1'b0;
+        else if (state_n == TRACK && move)
+            last_up <= move_up;
 
     // ------------------------------------------------------------------------
     // Master code
@@ -940,19 +959,24 @@ module dll_ctrl (
     // pd_late sample. While the lanes may not follow, they are sent the code
     // and the coarse step they last took, from the held register. Each lane
     // registers what it is sent at its own update edges.
-    logic       slave_follows, slave_behind, slave_clock;
+    //
+    // The held code is seen only while the lanes do not follow, so it loads
+    // on the last edge that they follow and not on every move in lock.
+    logic       slave_follows, follows_next, slave_behind, slave_clock;
     logic [3:0] coarse_held;
     logic [4:0] fine_held;
     logic [1:0] trim_held;
     logic [5:0] step_held;
 
     assign slave_follows = (state == TRACK || state == OVERRIDE) && !freeze_slave;
+    assign follows_next  = (state_n == TRACK || state_n == OVERRIDE)
+                        && !(write_control ? reg_wdata[1] : freeze_slave);
     assign slave_behind  = {step_held, trim_held, fine_held, coarse_held}
                         != {step_measured, trim_m, fine_a_code, coarse_a};
 
     sg13g2_lgcp_1 slave_gate (
         .CLK  (clk_upd),
-        .GATE (slave_follows && slave_behind),
+        .GATE (slave_follows && !follows_next && slave_behind),
         .GCLK (slave_clock)
     );
 
@@ -978,18 +1002,32 @@ module dll_ctrl (
     // Read port
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk_upd or negedge reset_n)
+    logic [15:0] read_next;
+    logic        read_clock;
+
+    always_comb
+        case (reg_addr)
+            ADDR_STATUS:   read_next = {10'd0, state, trim_fail, lol, lock};
+            ADDR_MASTER:   read_next = {5'd0, trim_m, fine_a_code, coarse_a};
+            ADDR_SLAVE:    read_next = {5'd0, slave_trim, slave_fine, slave_coarse};
+            ADDR_CONTROL:  read_next = {11'd0, skip_acq, 1'b0, override, freeze_slave, freeze_master};
+            ADDR_OVERRIDE: read_next = {5'd0, override_trim, override_fine, override_coarse};
+            ADDR_STEP:     read_next = {10'd0, step_half};
+            default:       read_next = reg_addr[3] ? lane_rdata : 16'd0;
+        endcase
+
+    // The read flops load only when the word at the address changes, because
+    // one address is usually read for many cycles while its word holds
+    sg13g2_lgcp_1 read_gate (
+        .CLK  (clk_upd),
+        .GATE (read_next != reg_rdata),
+        .GCLK (read_clock)
+    );
+
+    always_ff @(posedge read_clock or negedge reset_n)
         if (!reset_n)
             reg_rdata <= 16'd0;
         else
-            case (reg_addr)
-                ADDR_STATUS:   reg_rdata <= {10'd0, state, trim_fail, lol, lock};
-                ADDR_MASTER:   reg_rdata <= {5'd0, trim_m, fine_a_code, coarse_a};
-                ADDR_SLAVE:    reg_rdata <= {5'd0, slave_trim, slave_fine, slave_coarse};
-                ADDR_CONTROL:  reg_rdata <= {11'd0, skip_acq, 1'b0, override, freeze_slave, freeze_master};
-                ADDR_OVERRIDE: reg_rdata <= {5'd0, override_trim, override_fine, override_coarse};
-                ADDR_STEP:     reg_rdata <= {10'd0, step_half};
-                default:       reg_rdata <= reg_addr[3] ? lane_rdata : 16'd0;
-            endcase
+            reg_rdata <= read_next;
 
 endmodule

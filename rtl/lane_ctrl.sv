@@ -68,6 +68,37 @@ module lane_ctrl (
             offset <= offset_wdata;
 
     // ------------------------------------------------------------------------
+    // rd_hold
+    // ------------------------------------------------------------------------
+
+    // rd_hold has no timing to clk_upd. It is sampled once, on the falling
+    // edge, and every code bit is enabled from that sample and its copy one
+    // cycle older, so a late rd_hold either blocks all bits or none and the
+    // code still lands half a cycle before the read.
+    logic hold_now, hold_last, lane_load;
+
+    always_ff @(negedge clk_upd or negedge reset_n)
+        if (!reset_n) begin
+            hold_now  <= 1'b1;
+            hold_last <= 1'b1;
+        end else begin
+            hold_now  <= rd_hold;
+            hold_last <= hold_now;
+        end
+
+    assign lane_load = !hold_now && !hold_last;
+
+    // A held lane's adders see a zero slave code, so they stay still while
+    // the master code moves. Nothing of them is kept while the lane holds.
+    logic [3:0] coarse_in;
+    logic [4:0] fine_in;
+    logic [5:0] step_in;
+
+    assign coarse_in = lane_load ? slave_coarse : 4'd0;
+    assign fine_in   = lane_load ? slave_fine   : 5'd0;
+    assign step_in   = lane_load ? step_half    : 6'd0;
+
+    // ------------------------------------------------------------------------
     // Lane code from the slave code, the offset and R
     // ------------------------------------------------------------------------
 
@@ -84,8 +115,8 @@ module lane_ctrl (
     logic              clamp_next;
 
     always_comb begin
-        position = 10'(2 * ($signed({5'b0, slave_fine}) + $signed({{4{offset[5]}}, offset})));
-        step     = $signed({4'b0, step_half});
+        position = 10'(2 * ($signed({5'b0, fine_in}) + $signed({{4{offset[5]}}, offset})));
+        step     = $signed({4'b0, step_in});
         step_3   = step + (step <<< 1);
         up_1     = position - step;
         up_2     = position - (step <<< 1);
@@ -135,7 +166,7 @@ module lane_ctrl (
             end
         end
 
-        target = $signed({2'b0, slave_coarse}) + moves;
+        target = $signed({2'b0, coarse_in}) + moves;
         if (target < 0) begin
             coarse_next = 4'd0;
             fine_next   = 5'd0;
@@ -152,27 +183,13 @@ module lane_ctrl (
     end
 
     // ------------------------------------------------------------------------
-    // rd_hold and the code flops
+    // Code flops
     // ------------------------------------------------------------------------
 
-    // rd_hold has no timing to clk_upd. It is sampled once, on the falling
-    // edge, and every code bit is enabled from that sample and its copy one
-    // cycle older, so a late rd_hold either blocks all bits or none and the
-    // code still lands half a cycle before the read.
-    logic hold_now, hold_last, lane_load, lane_changes, code_clock;
+    logic        lane_changes, code_clock;
     logic [15:0] sel_next;
     logic [19:0] fine_code_next;
 
-    always_ff @(negedge clk_upd or negedge reset_n)
-        if (!reset_n) begin
-            hold_now  <= 1'b1;
-            hold_last <= 1'b1;
-        end else begin
-            hold_now  <= rd_hold;
-            hold_last <= hold_now;
-        end
-
-    assign lane_load      = !hold_now && !hold_last;
     assign sel_next       = one_hot(coarse_next);
     assign fine_code_next = thermometer(fine_next);
 

@@ -176,10 +176,11 @@ def counts(tmp_path, seed, sources=None):
 
 
 def test_gates_found():
-    # dll_ctrl gates its register block, search, both master copies and the
-    # held slave code; each lane its offset and its code
+    # dll_ctrl gates its register block, search, sequence flops, both master
+    # copies, the held slave code and the read flops; each lane its offset
+    # and its code
     assert {name: gate_count(path.read_text()) for name, path in SOURCES.items()} == \
-        {"dll_ctrl": 5, "lane_ctrl": 2, "strobe_ctrl": 0}
+        {"dll_ctrl": 7, "lane_ctrl": 2, "strobe_ctrl": 0}
     for path in SOURCES.values():
         assert "sg13g2_lgcp_1" not in ungated(path.read_text())
 
@@ -210,9 +211,9 @@ def test_lane_gate_on_hold_alone_is_seen(tmp_path):
     # A lane gate that opens on its hold but not on its own enable is still
     # equal; one that drops the hold sample lets a lane move in its read
     text = SOURCES["lane_ctrl"].read_text()
-    old = "assign lane_load      = !hold_now && !hold_last;"
+    old = "assign lane_load = !hold_now && !hold_last;"
     assert old in text
     broken = tmp_path / "lane_ctrl_broken.sv"
-    broken.write_text(text.replace(old, "assign lane_load      = !hold_last;")
+    broken.write_text(text.replace(old, "assign lane_load = !hold_last;")
                       .replace(".GATE (lane_load && lane_changes),", ".GATE (!hold_now && !hold_last && lane_changes),"))
     assert counts(tmp_path, SEEDS[0], {"lane_ctrl": broken})["mismatches"] > 0

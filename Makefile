@@ -126,7 +126,7 @@ run-time: venv
 	@[ -n "$(LOG)" ] || { echo 'give the output of the run: make run-time LOG=...' >&2; exit 1; }
 	$(PY) doc/run_time.py --build "$(SIGNOFF_BUILD)" --log "$(LOG)"
 
-# Stock OpenROAD flow of dll_ctrl into build/flow; the flow bench runs its own
+# Stock OpenROAD flow of strobe_ctrl into build/flow; the flow bench runs its own
 flow:
 	flow/run.sh build/flow
 

@@ -2,7 +2,7 @@
 # flat_names.tcl    dots out of the flattened instance and net names
 # ----------------------------------------------------------------------------
 
-# Flattening joins the names of dll_ctrl and the lanes with dots. Icarus
+# Flattening joins the names of the master and the lanes with dots. Icarus
 # splits an SDF path at every dot, escaped or not, so the gate-level activity
 # run would lose the delays of those cells. The dots become underscores.
 set block [ord::get_db_block]

@@ -183,9 +183,9 @@ def test_sdf_without_delays_raises():
 
 
 def test_sdf_errors_found():
-    log = ("SDF WARNING: dll_ctrl_icarus.sdf:33637: TIMINGCHECK not supported.\n"
-           "SDF ERROR: dll_ctrl_icarus.sdf:9: Chosen value not defined.\n")
-    assert flow.sdf_errors(log) == ["SDF ERROR: dll_ctrl_icarus.sdf:9: Chosen value not defined."]
+    log = ("SDF WARNING: strobe_ctrl_icarus.sdf:33637: TIMINGCHECK not supported.\n"
+           "SDF ERROR: strobe_ctrl_icarus.sdf:9: Chosen value not defined.\n")
+    assert flow.sdf_errors(log) == ["SDF ERROR: strobe_ctrl_icarus.sdf:9: Chosen value not defined."]
     assert flow.sdf_errors("activity run ended in lock\n") == []
 
 

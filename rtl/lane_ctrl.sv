@@ -75,28 +75,37 @@ module lane_ctrl (
     // edge, and every code bit is enabled from that sample and its copy one
     // cycle older, so a late rd_hold either blocks all bits or none and the
     // code still lands half a cycle before the read.
+    //
+    // The older copy is taken on the rising edge, half a cycle after the
+    // sample. At every rising edge it holds the same value that a copy on the
+    // falling edge would, and it settles a whole cycle ahead of the next one.
     logic hold_now, hold_last, lane_load;
 
     always_ff @(negedge clk_upd or negedge reset_n)
-        if (!reset_n) begin
-            hold_now  <= 1'b1;
+        if (!reset_n)
+            hold_now <= 1'b1;
+        else
+            hold_now <= rd_hold;
+
+    always_ff @(posedge clk_upd or negedge reset_n)
+        if (!reset_n)
             hold_last <= 1'b1;
-        end else begin
-            hold_now  <= rd_hold;
+        else
             hold_last <= hold_now;
-        end
 
     assign lane_load = !hold_now && !hold_last;
 
     // A held lane's adders see a zero slave code, so they stay still while
-    // the master code moves. Nothing of them is kept while the lane holds.
+    // the master code moves. The older copy alone selects the code, because
+    // it is low through the whole cycle before any edge that loads the lane,
+    // and the adders then have that cycle to settle.
     logic [3:0] coarse_in;
     logic [4:0] fine_in;
     logic [5:0] step_in;
 
-    assign coarse_in = lane_load ? slave_coarse : 4'd0;
-    assign fine_in   = lane_load ? slave_fine   : 5'd0;
-    assign step_in   = lane_load ? step_half    : 6'd0;
+    assign coarse_in = hold_last ? 4'd0 : slave_coarse;
+    assign fine_in   = hold_last ? 5'd0 : slave_fine;
+    assign step_in   = hold_last ? 6'd0 : step_half;
 
     // ------------------------------------------------------------------------
     // Lane code from the slave code, the offset and R

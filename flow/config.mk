@@ -51,9 +51,14 @@ export PLACE_DENSITY           = 0.65
 # gated flops. That latency lands on every code port, which has one CK period
 # from the clock port, so the gated flops are left later than the rest and
 # hold repair covers the skew.
+#
+# -dont_use_dummy_load: the builder loaded its lighter leaves with 34 idle
+# buffers and inverters to even out the skew, which hold repair covers
+# anyway, and they cost 0.018 mW at every clk_upd edge.
 export CTS_ARGS                = -sink_clustering_enable -repair_clock_nets \
                                  -sink_clustering_size 8 -distance_between_buffers 300 \
-                                 -buf_list {sg13g2_buf_2 sg13g2_buf_4} -no_insertion_delay
+                                 -buf_list {sg13g2_buf_2 sg13g2_buf_4} -no_insertion_delay \
+                                 -dont_use_dummy_load
 export POST_CTS_TCL            = $(DLL_FLOW_DIR)clock_drive.tcl
 
 # Routing. Repair after global routing gains nothing on the pd_late cone, and

@@ -902,49 +902,78 @@ module dll_ctrl (
     // ------------------------------------------------------------------------
 
     // In tracking the code holds unless it moves or tracking ends. Each copy
-    // has its own gate, so that neither tree needs a third buffer level
-    // ahead of the code ports.
-    logic master_load, copy_a_clock, copy_b_clock;
+    // has one gate for its coarse code and one for its fine code and trim,
+    // so a move within a coarse step clocks the fine flops alone, and no tree
+    // needs a third buffer level ahead of the code ports.
+    logic master_load;
+    logic coarse_a_changes, fine_a_changes, coarse_b_changes, fine_b_changes;
+    logic coarse_a_clock, fine_a_clock, coarse_b_clock, fine_b_clock;
 
-    assign master_load = state != TRACK || override || restart || move;
+    assign master_load      = state != TRACK || override || restart || move;
+    assign coarse_a_changes = master_load && coarse_a_n != coarse_a;
+    assign fine_a_changes   = master_load && {trim_n, fine_a_n} != {trim_m, fine_a_code};
+    assign coarse_b_changes = master_load && coarse_b_n != coarse_b;
+    assign fine_b_changes   = master_load && fine_b_n != fine_b_code;
 
-    sg13g2_lgcp_1 copy_a_gate (
+    sg13g2_lgcp_1 coarse_a_gate (
         .CLK  (clk_upd),
-        .GATE (master_load),
-        .GCLK (copy_a_clock)
+        .GATE (coarse_a_changes),
+        .GCLK (coarse_a_clock)
     );
 
-    sg13g2_lgcp_1 copy_b_gate (
+    sg13g2_lgcp_1 fine_a_gate (
         .CLK  (clk_upd),
-        .GATE (master_load),
-        .GCLK (copy_b_clock)
+        .GATE (fine_a_changes),
+        .GCLK (fine_a_clock)
     );
 
-    always_ff @(posedge copy_a_clock or negedge reset_n)
+    sg13g2_lgcp_1 coarse_b_gate (
+        .CLK  (clk_upd),
+        .GATE (coarse_b_changes),
+        .GCLK (coarse_b_clock)
+    );
+
+    sg13g2_lgcp_1 fine_b_gate (
+        .CLK  (clk_upd),
+        .GATE (fine_b_changes),
+        .GCLK (fine_b_clock)
+    );
+
+    always_ff @(posedge coarse_a_clock or negedge reset_n)
         if (!reset_n) begin
-            coarse_a    <= RESET_COARSE;
+            coarse_a <= RESET_COARSE;
+            sel_a    <= one_hot(RESET_COARSE);
+        end else begin
+            coarse_a <= coarse_a_n;
+            sel_a    <= one_hot(coarse_a_n);
+        end
+
+    always_ff @(posedge fine_a_clock or negedge reset_n)
+        if (!reset_n) begin
             fine_a_code <= RESET_FINE;
             trim_m      <= RESET_TRIM;
-            sel_a       <= one_hot(RESET_COARSE);
             fine_a      <= thermometer(RESET_FINE);
         end else begin
-            coarse_a    <= coarse_a_n;
             fine_a_code <= fine_a_n;
             trim_m      <= trim_n;
-            sel_a       <= one_hot(coarse_a_n);
             fine_a      <= thermometer(fine_a_n);
         end
 
-    always_ff @(posedge copy_b_clock or negedge reset_n)
+    always_ff @(posedge coarse_b_clock or negedge reset_n)
         if (!reset_n) begin
-            coarse_b    <= RESET_COARSE;
+            coarse_b <= RESET_COARSE;
+            sel_b    <= one_hot(RESET_COARSE);
+        end else begin
+            coarse_b <= coarse_b_n;
+            sel_b    <= one_hot(coarse_b_n);
+        end
+
+    always_ff @(posedge fine_b_clock or negedge reset_n)
+        if (!reset_n) begin
             fine_b_code <= RESET_FINE;
-            sel_b       <= one_hot(RESET_COARSE);
             fine_b      <= thermometer(RESET_FINE);
         end else begin
-            coarse_b    <= coarse_b_n;
             fine_b_code <= fine_b_n;
-            sel_b       <= one_hot(coarse_b_n);
             fine_b      <= thermometer(fine_b_n);
         end
 

@@ -176,11 +176,11 @@ def counts(tmp_path, seed, sources=None):
 
 
 def test_gates_found():
-    # dll_ctrl gates its register block, search, sequence flops, both master
-    # copies, the held slave code and the read flops; each lane its offset
-    # and its code
+    # dll_ctrl gates its register block, search, sequence flops, the coarse
+    # and fine parts of both master copies, the held slave code and the read
+    # flops; each lane its offset and its code
     assert {name: gate_count(path.read_text()) for name, path in SOURCES.items()} == \
-        {"dll_ctrl": 7, "lane_ctrl": 2, "strobe_ctrl": 0}
+        {"dll_ctrl": 9, "lane_ctrl": 2, "strobe_ctrl": 0}
     for path in SOURCES.values():
         assert "sg13g2_lgcp_1" not in ungated(path.read_text())
 
@@ -200,10 +200,10 @@ def test_gated_outputs_match(tmp_path, seed):
 def test_dropped_edge_is_seen(tmp_path):
     # A master gate open only on moves loses the acquisition codes
     text = RTL.read_text()
-    old = "assign master_load = state != TRACK || override || restart || move;"
+    old = "assign master_load      = state != TRACK || override || restart || move;"
     assert old in text
     broken = tmp_path / "dll_ctrl_broken.sv"
-    broken.write_text(text.replace(old, "assign master_load = move;"))
+    broken.write_text(text.replace(old, "assign master_load      = move;"))
     assert counts(tmp_path, SEEDS[0], {"dll_ctrl": broken})["mismatches"] > 0
 
 

@@ -3740,3 +3740,169 @@ repaired, and the die is 400 µm on a side. The flow run with these settings,
 by hand, met setup at slow with 0.0616 ns and hold at fast with 0.1236 ns, with
 no route or antenna violation. The figures of the sign-off run are in the
 README, section 1.
+
+**Where the logic power went.** With this route the logic of the
+single-slave product read 0.7739 mW (flow run of the sources of e78ce39,
+routed layout, typical library, activity of the locked dithering run), and
+the own goal on total power, analog and logic together at most 2.25 mW,
+was missed at 2.3406 mW. dll_ctrl alone had routed to 0.5672 mW. The routed
+netlist was split by instance with the same VCD and report_power. The groups
+are listed below for that route and for the routes of attempts 2 and 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Group (single-slave run, mW)
+     - e78ce39
+     - 75c0d1a
+     - c2b0bcd (kept)
+   * - Flops on clk_upd (46, then 19)
+     - 0.1820
+     - 0.0816
+     - 0.0821
+   * - Clock buffers (trees of clk_upd and of the gates)
+     - 0.1943
+     - 0.1373
+     - 0.1207
+   * - Dummy loads of the clock tree
+     - 0.0182
+     - 0.0045
+     - none
+   * - Clock gates
+     - 0.0222
+     - 0.0238
+     - 0.0260
+   * - Master copies A and B
+     - 0.1206
+     - 0.1234
+     - 0.0753
+   * - Code flops of lane 0
+     - 0.0504
+     - 0.0502
+     - 0.0503
+   * - Held slave code
+     - 0.0228
+     - 0.0005
+     - 0.0005
+   * - Other gated flops
+     - 0.0001
+     - 0.0022
+     - 0.0017
+   * - Logic and data buffers
+     - 0.1633
+     - 0.1134
+     - 0.1261
+   * - Total
+     - 0.7739
+     - 0.5369
+     - 0.4828
+
+Most of the flops on clk_upd held still in lock but took every edge. The
+read data flops drew 0.0438 mW, and the state, phase, restart, lock count,
+run, lock and lol flops 0.0564 mW. The vote counts (0.0336 mW), the rd_hold
+flops of the four lanes (0.0298 mW) and the reset synchroniser, the pd_late
+sample and last_up (0.0182 mW) make up the rest. The tree of clk_upd took
+0.133 mW of the clock buffers, with its sixteen leaves spread over the die
+to reach those flops and the gates, and the tree builder hung 34 dummy loads
+on its lighter leaves to even out the skew. The three held lanes kept their
+code flops closed, but their adders followed every move of the master code,
+and the logic that drives only their code flops and gates drew 0.0664 mW.
+The held slave code loaded at every move, although it is seen only while the
+lanes do not follow. Each master copy clocked all its 46 flops at every
+move, although a move within a coarse step changes only the fine code.
+Repair buffers on data nets drew under 0.02 mW.
+
+**Changes.** The read data flops and the sequence flops (state, phase,
+restart, lock count, run, lock and lol) each got a clock gate that opens
+only when the next value differs from the held one, so each group gives the
+same outputs as before. The held slave code loads only on the last edge on
+which the lanes follow, which leaves it with the same value whenever it is
+seen. A held lane's adders take a zero slave code and step. The code flops
+load only when the lane does not hold, so none of this changes a lane's
+code. Each master copy has one gate for its coarse code (sel and the binary
+coarse code, 20 flops) and one for its fine code and trim, each opened only
+when its part changes, so a dither move clocks about half of each copy. The
+gated and ungated RTL gave equal outputs in the gating test, and the logic
+bench and the reset test passed.
+
+The first route with these changes missed setup at slow by 0.0817 ns on
+lane 1's code gate. The adders' select came from the rd_hold flops on the
+falling edge, so the whole adder chain of a lane had half an update cycle.
+The older rd_hold copy is now taken on the rising edge and selects the
+adders' inputs alone. At every rising edge it holds the value that the
+falling-edge copy held, and it is low through the whole cycle before any
+edge that loads the lane, so the adders have a whole cycle.
+
+Two flow settings changed with the split copies. The tree is built with
+-dont_use_dummy_load, and hold repair covers the larger skew. The script
+after the tree upsizes only the leaves that drive a code gate (both copies'
+coarse and fine gates and each lane's code gate) and the first buffer after
+each code gate, because the other gates' flops drive no code port and a
+stronger leaf ahead of them costs power at every clk_upd edge.
+
+**Attempts.** Each attempt is a whole run of ``signoff sim
+signoff/strobe_dll.toml flow`` on one core, kept under build/runs with the
+name given. Setup is at slow and hold at fast, both with the 5 % derate, and
+every run had no route or antenna violation. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 12 10
+
+   * - Run
+     - Setup (ns)
+     - Hold (ns)
+     - Logic (mW)
+     - Four lanes (mW)
+     - Added lane (mW)
+     - CPU (min)
+   * - e78ce39 (before)
+     - 0.0755
+     - 0.1242
+     - 0.7739
+     - 0.9986
+     - 0.0749
+     - 25.22
+   * - attempt1-7aa55c0
+     - −0.0817
+     - 0.1179
+     - 0.5315
+     - 0.8056
+     - 0.0914
+     - 23.67
+   * - attempt2-75c0d1a
+     - 0.1430
+     - 0.1232
+     - 0.5369
+     - 0.8189
+     - 0.0940
+     - 26.87
+   * - attempt3-c2b0bcd
+     - 0.1298
+     - 0.1149
+     - 0.4828
+     - 0.7605
+     - 0.0926
+     - 25.37
+
+Attempt 1 (commit 7aa55c0) gated the read and sequence flops, loaded the
+held slave code on the last following edge and held the idle lanes' adders
+from the falling-edge rd_hold flops. It missed setup and was not kept.
+Attempt 2 (commit 75c0d1a) took the adders' select from the rising-edge
+copy and met timing. Its CPU time was read with the unit tests running on
+another core. Attempt 3 (commit c2b0bcd) added the split master copies and
+the two flow settings, and is kept. The added lane reads more than before
+because the held lanes of the single-slave run no longer toggle their
+adders, while a following lane still does.
+
+**Kept.** strobe_ctrl now has 438 flops and 17 clock gates. The single-slave
+logic reads 0.4828 mW, so with the analog 1.55 mW of the last whole run the
+own goal would read about 2.03 mW, although the goal row itself was not run
+here. Hold at fast is 0.1149 ns. The worst setup path at slow (0.1298 ns)
+now runs from the pd_late sample on the falling edge to the fine gates of
+the master copies, because the gate's enable compares the next fine code
+with the held one within half an update cycle. The code ports follow at
+0.15 ns. On c2b0bcd the logic bench gave 0 failures and 0 unknown outputs
+after reset, and all 738 unit tests passed. Detailed routing took 15 to 17 of the flow's 24 to 27 CPU
+minutes in these runs, and no setting of it was changed.

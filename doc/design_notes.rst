@@ -3809,8 +3809,9 @@ on its lighter leaves to even out the skew. The three held lanes kept their
 code flops closed, but their adders followed every move of the master code,
 and the logic that drives only their code flops and gates drew 0.0664 mW.
 The held slave code loaded at every move, although it is seen only while the
-lanes do not follow. Each master copy clocked all its 46 flops at every
-move, although a move within a coarse step changes only the fine code.
+lanes do not follow. Each master copy clocked all its flops (46 in copy A,
+44 in copy B) at every move, although a move within a coarse step changes
+only the fine code.
 Repair buffers on data nets drew under 0.02 mW.
 
 **Changes.** The read data flops and the sequence flops (state, phase,
@@ -3904,5 +3905,6 @@ now runs from the pd_late sample on the falling edge to the fine gates of
 the master copies, because the gate's enable compares the next fine code
 with the held one within half an update cycle. The code ports follow at
 0.15 ns. On c2b0bcd the logic bench gave 0 failures and 0 unknown outputs
-after reset, and all 738 unit tests passed. Detailed routing took 15 to 17 of the flow's 24 to 27 CPU
-minutes in these runs, and no setting of it was changed.
+after reset, and all 738 unit tests passed. Detailed routing took 15 to 17
+of the flow's 24 to 27 CPU minutes in these runs, and no setting of it was
+changed.

@@ -68,6 +68,46 @@ module lane_ctrl (
             offset <= offset_wdata;
 
     // ------------------------------------------------------------------------
+    // rd_hold
+    // ------------------------------------------------------------------------
+
+    // rd_hold has no timing to clk_upd. It is sampled once, on the falling
+    // edge, and every code bit is enabled from that sample and its copy one
+    // cycle older, so a late rd_hold either blocks all bits or none and the
+    // code still lands half a cycle before the read.
+    //
+    // The older copy is taken on the rising edge, half a cycle after the
+    // sample. At every rising edge it holds the same value that a copy on the
+    // falling edge would, and it settles a whole cycle ahead of the next one.
+    logic hold_now, hold_last, lane_load;
+
+    always_ff @(negedge clk_upd or negedge reset_n)
+        if (!reset_n)
+            hold_now <= 1'b1;
+        else
+            hold_now <= rd_hold;
+
+    always_ff @(posedge clk_upd or negedge reset_n)
+        if (!reset_n)
+            hold_last <= 1'b1;
+        else
+            hold_last <= hold_now;
+
+    assign lane_load = !hold_now && !hold_last;
+
+    // A held lane's adders see a zero slave code, so they stay still while
+    // the master code moves. The older copy alone selects the code, because
+    // it is low through the whole cycle before any edge that loads the lane,
+    // and the adders then have that cycle to settle.
+    logic [3:0] coarse_in;
+    logic [4:0] fine_in;
+    logic [5:0] step_in;
+
+    assign coarse_in = hold_last ? 4'd0 : slave_coarse;
+    assign fine_in   = hold_last ? 5'd0 : slave_fine;
+    assign step_in   = hold_last ? 6'd0 : step_half;
+
+    // ------------------------------------------------------------------------
     // Lane code from the slave code, the offset and R
     // ------------------------------------------------------------------------
 
@@ -84,8 +124,8 @@ module lane_ctrl (
     logic              clamp_next;
 
     always_comb begin
-        position = 10'(2 * ($signed({5'b0, slave_fine}) + $signed({{4{offset[5]}}, offset})));
-        step     = $signed({4'b0, step_half});
+        position = 10'(2 * ($signed({5'b0, fine_in}) + $signed({{4{offset[5]}}, offset})));
+        step     = $signed({4'b0, step_in});
         step_3   = step + (step <<< 1);
         up_1     = position - step;
         up_2     = position - (step <<< 1);
@@ -135,7 +175,7 @@ module lane_ctrl (
             end
         end
 
-        target = $signed({2'b0, slave_coarse}) + moves;
+        target = $signed({2'b0, coarse_in}) + moves;
         if (target < 0) begin
             coarse_next = 4'd0;
             fine_next   = 5'd0;
@@ -152,27 +192,13 @@ module lane_ctrl (
     end
 
     // ------------------------------------------------------------------------
-    // rd_hold and the code flops
+    // Code flops
     // ------------------------------------------------------------------------
 
-    // rd_hold has no timing to clk_upd. It is sampled once, on the falling
-    // edge, and every code bit is enabled from that sample and its copy one
-    // cycle older, so a late rd_hold either blocks all bits or none and the
-    // code still lands half a cycle before the read.
-    logic hold_now, hold_last, lane_load, lane_changes, code_clock;
+    logic        lane_changes, code_clock;
     logic [15:0] sel_next;
     logic [19:0] fine_code_next;
 
-    always_ff @(negedge clk_upd or negedge reset_n)
-        if (!reset_n) begin
-            hold_now  <= 1'b1;
-            hold_last <= 1'b1;
-        end else begin
-            hold_now  <= rd_hold;
-            hold_last <= hold_now;
-        end
-
-    assign lane_load      = !hold_now && !hold_last;
     assign sel_next       = one_hot(coarse_next);
     assign fine_code_next = thermometer(fine_next);
 

@@ -26,7 +26,7 @@ WIDTH_NS  = 0.94
 
 # rx_ck and rx_ckb keep the full pair and short replica inputs, and rx_dqs
 # takes the receiver's defaults
-CK_RECEIVER = "replica_fingers=1 replica_width=1 replica_length=0.13u pair_width=1"
+CK_RECEIVER = "replica_fingers=1 replica_width=1 replica_length=0.13u pair_width=1 restore_width=1"
 
 # Source resistor of every clock and strobe input
 RPPD = "rppd w=2u l=0.5u b=0"

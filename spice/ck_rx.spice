@@ -2,12 +2,12 @@
 * ck_rx.spice    differential clock receiver with enable
 * ----------------------------------------------------------------------------
 
-.subckt ck_rx INP INN EN OUT EARLY VDD VSS replica_fingers=1 replica_width=1.5 replica_length=0.39u pair_width=0.75
+.subckt ck_rx INP INN EN OUT EARLY VDD VSS replica_fingers=1 replica_width=1.5 replica_length=0.39u pair_width=0.75 restore_width=0.5
 
 * The defaults are rx_dqs. rx_ck and rx_ckb never sleep and keep the sizes
 * that the CK to CK# skew and the master path were closed with, so their
 * instances pass replica_fingers=1 replica_width=1 replica_length=0.13u
-* pair_width=1.
+* pair_width=1 restore_width=1.
 
 * ----------------------------------------------------------------------------
 * Disable pull-ups
@@ -70,10 +70,13 @@ XN2   amp    INP    ntail  VSS  sg13_lv_nmos w={6u*pair_width} l=0.13u ng=2 as={
 * ----------------------------------------------------------------------------
 * Restoring inverters
 * ----------------------------------------------------------------------------
-XP3   x      amp    VDD    VDD  sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ 1.5x nmos, trip near 0.6 V
-XN3   x      amp    VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ fanout 3 into the gate
-XPXB  xb     ampb   VDD    VDD  sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ dummy, equal load on ampb
-XNXB  xb     ampb   VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ dummy, equal load on ampb
+* rx_dqs takes half of these widths (restore_width). The lighter amp and
+* ampb take less tail current, so a lane draws 12 uW less, amp's edges are
+* faster and the output edge moves by under 1 ps (lanes power deck, tt).
+XP3   x      amp    VDD    VDD  sg13_lv_pmos w={3u*restore_width} l=0.13u ng=1 as={1.02p*restore_width} ad={1.02p*restore_width} ps={6u*restore_width+0.68u} pd={6u*restore_width+0.68u}    $ 1.5x nmos, trip near 0.6 V
+XN3   x      amp    VSS    VSS  sg13_lv_nmos w={2u*restore_width} l=0.13u ng=1 as={0.68p*restore_width} ad={0.68p*restore_width} ps={4u*restore_width+0.68u} pd={4u*restore_width+0.68u}    $ fanout 3 into the gate, 5.3 on rx_dqs
+XPXB  xb     ampb   VDD    VDD  sg13_lv_pmos w={3u*restore_width} l=0.13u ng=1 as={1.02p*restore_width} ad={1.02p*restore_width} ps={6u*restore_width+0.68u} pd={6u*restore_width+0.68u}    $ dummy, equal load on ampb
+XNXB  xb     ampb   VSS    VSS  sg13_lv_nmos w={2u*restore_width} l=0.13u ng=1 as={0.68p*restore_width} ad={0.68p*restore_width} ps={4u*restore_width+0.68u} pd={4u*restore_width+0.68u}    $ dummy, equal load on ampb
 
 * ----------------------------------------------------------------------------
 * Enable gate

@@ -23,8 +23,8 @@
 * full pair, while rx_dqs takes the receiver's low-power defaults. Every
 * EARLY node carries one inv_1 input (div8's clock, bbpd's matched branch, a
 * dummy on rx_dqs), so the three output stages see the same input edge.
-Xrx_ck   CK_P  CK_N  VDD    ck     ck_early   VDD VSS ck_rx replica_fingers=1 replica_width=1 replica_length=0.13u pair_width=1
-Xrx_ckb  CK_N  CK_P  VDD    ckb    ckb_early  VDD VSS ck_rx replica_fingers=1 replica_width=1 replica_length=0.13u pair_width=1
+Xrx_ck   CK_P  CK_N  VDD    ck     ck_early   VDD VSS ck_rx replica_fingers=1 replica_width=1 replica_length=0.13u pair_width=1 restore_width=1
+Xrx_ckb  CK_N  CK_P  VDD    ckb    ckb_early  VDD VSS ck_rx replica_fingers=1 replica_width=1 replica_length=0.13u pair_width=1 restore_width=1
 Xrx_dqs  DQS_P DQS_N DQS_EN dqs_in dqs_early  VDD VSS ck_rx
 Xdqs_early_load dqs_early_n dqs_early VDD VSS sg13g2_inv_1
 

@@ -23,10 +23,12 @@ SCALED = {
     "replica_width":   {"XRP1", "XRP2", "XRN1", "XRN2"},
     "replica_length":  {"XRP1", "XRP2", "XRN1", "XRN2"},
     "pair_width":      {"XNS", "XNS_2", "XPT", "XPT_2", "XNT", "XNT_2", "XP1", "XN1", "XP2", "XN2"},
+    "restore_width":   {"XP3", "XN3", "XPXB", "XNXB"},
 }
 
 # rx_dqs defaults
-DEFAULTS = {"replica_fingers": "1", "replica_width": "1.5", "replica_length": "0.39u", "pair_width": "0.75"}
+DEFAULTS = {"replica_fingers": "1", "replica_width": "1.5", "replica_length": "0.39u", "pair_width": "0.75",
+            "restore_width": "0.5"}
 
 # rx_ck and rx_ckb as they were closed: width and length of every scaled device
 CLOCK_SIZES = {
@@ -38,6 +40,8 @@ CLOCK_SIZES = {
     "XNT":   (12e-6, 0.13e-6), "XNT_2": (12e-6, 0.13e-6),
     "XP1":   (12e-6, 0.13e-6), "XP2":   (12e-6, 0.13e-6),
     "XN1":   (6e-6, 0.13e-6),  "XN2":   (6e-6, 0.13e-6),
+    "XP3":   (3e-6, 0.13e-6),  "XN3":   (2e-6, 0.13e-6),
+    "XPXB":  (3e-6, 0.13e-6),  "XNXB":  (2e-6, 0.13e-6),
 }
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -137,9 +141,16 @@ def test_strobe_defaults_shrink_the_pair_and_lengthen_the_replica_inputs():
     assert evaluate(sizes["XRPT"]["w"], params) == pytest.approx(6e-6)
 
 
+def test_strobe_defaults_halve_the_restoring_inverter_and_its_dummy():
+    params = header_params()
+    sizes = {name: device_params(line) for name, *_, line in devices()}
+    for name, width in {"XP3": 1.5e-6, "XN3": 1e-6, "XPXB": 1.5e-6, "XNXB": 1e-6}.items():
+        assert evaluate(sizes[name]["w"], params) == pytest.approx(width)
+
+
 def test_output_stage_has_fixed_sizes():
     for name, *_, line in devices():
-        if name in {"XP3", "XN3", "XPXB", "XNXB", "XP4", "XP5", "XN4", "XN5", "XP6", "XN6", "XPH", "XPHB"}:
+        if name in {"XP4", "XP5", "XN4", "XN5", "XP6", "XN6", "XPH", "XPHB"}:
             assert "{" not in line.split("$")[0], name
 
 

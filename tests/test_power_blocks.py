@@ -79,7 +79,7 @@ def garble(old, new):
     (garble(".ends dll_analog", ""), "has no .ends"),
     (garble("Xdiv8    ck_early RST_N CLK_UPD VDD VSS div8", "Xdiv8"), "Xdiv8 has no nodes or no cell"),
     (garble("Xdiv8    ck_early RST_N CLK_UPD VDD VSS div8", "Xdiv8 div8"), "Xdiv8 has no nodes or no cell"),
-    (garble("pair_width=1\nXrx_ckb", "pair_width=1 VDD\nXrx_ckb"),
+    (garble("restore_width=1\nXrx_ckb", "restore_width=1 VDD\nXrx_ckb"),
      "Xrx_ck has a node or cell after its parameters"),
     (garble("Xload_s   dqs_delayed VDD VSS bus_load", "Xload_mo dqs_delayed VDD VSS bus_load"),
      "instances named more than once in dll_analog: xload_mo"),

@@ -41,8 +41,8 @@ XGATE dqs_en gate_src vdd_load vss sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * As in the analog top: div8 on EARLY of rx_ck, bbpd on rx_ckb, and an inv_1
 * dummy on EARLY of rx_dqs. MO is held low, so bbpd decides late every cycle.
-XCK   ck_p  ck_n  vdd_ck  ck  early_ck  vdd_ck  vss ck_rx replica_fingers=1 replica_width=1 replica_length=0.13u pair_width=1
-XCKB  ck_n  ck_p  vdd_ckb ckb early_ckb vdd_ckb vss ck_rx replica_fingers=1 replica_width=1 replica_length=0.13u pair_width=1
+XCK   ck_p  ck_n  vdd_ck  ck  early_ck  vdd_ck  vss ck_rx replica_fingers=1 replica_width=1 replica_length=0.13u pair_width=1 restore_width=1
+XCKB  ck_n  ck_p  vdd_ckb ckb early_ckb vdd_ckb vss ck_rx replica_fingers=1 replica_width=1 replica_length=0.13u pair_width=1 restore_width=1
 XDQS  dqs_p dqs_n dqs_en  dqs early_dqs vdd_dqs vss ck_rx
 
 XDIV  early_ck  vdd_load clk_upd vdd_load vss div8

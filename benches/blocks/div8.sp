@@ -19,7 +19,7 @@ VCKP  ck_src_p 0 pulse(0.3 0.9 0.5n 100p 100p 838p 1876p)
 VCKN  ck_src_n 0 pulse(0.9 0.3 0.5n 100p 100p 838p 1876p)
 XRCKP ck_src_p ck_p vss rppd w=2.7u l=0.5u
 XRCKN ck_src_n ck_n vss rppd w=2.7u l=0.5u
-XRX   ck_p ck_n vdd_rx ck early_ck vdd_rx vss ck_rx replica_fingers=1 replica_width=1 replica_length=0.13u pair_width=1
+XRX   ck_p ck_n vdd_rx ck early_ck vdd_rx vss ck_rx replica_fingers=1 replica_width=1 replica_length=0.13u pair_width=1 restore_width=1
 
 VRST  rst_src  0 pwl(0 0 3.0n 0 3.1n {vdd})
 XRST  rst_n    rst_src vdd_rx vss sg13g2_buf_1

@@ -3718,6 +3718,167 @@ the middle of that window. About 428 µW of the lane (copy S, the 200 fF load
 and rx_dqs's output stage) was left as it is, because it sets the copy's drive
 and the strobe's edges, so the lane sits close to its row.
 
+**Third attempt.** The lanes bench read 601.0 µW at tt on this design (run
+lp3_base_lanes_tt: rx_dqs 196.9, copy S 197.7 and out_buf 206.4 µW). A copy of
+its power deck with a meter on every supply terminal of rx_dqs and out_buf
+gave each stage's current (run lp3_trials, tt, same netlists). The
+short-circuit current, taken as the overlap of a stage's PMOS and NMOS
+currents, was under 1 µA in every inverter stage, so no crowbar current was
+left to remove. The supply current of each group of devices is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Devices
+     - µA at tt
+     - What the current does
+   * - rx_dqs output stage (XP6, XN6)
+     - 47.8
+     - Charges copy S's entry bus, matched to copy A's driver
+   * - rx_dqs bias replica (XRPT)
+     - 40.9
+     - Flows from rpt to rnt through one half of the replica
+   * - rx_dqs pair tails (XPT, XPT_2)
+     - 29.2
+     - 23 µA passes through the pair at the input crossings
+   * - rx_dqs enable gate (XP4)
+     - 25.5
+     - Charges EARLY and the gates of XP6 and XN6
+   * - rx_dqs restoring inverter (XP3, XN3)
+     - 13.4
+     - Charges x and the enable gate's inputs
+   * - rx_dqs dummy on ampb (XPXB, XNXB)
+     - 3.3
+     - Charges its own output
+   * - out_buf last stage (XP3, XN3)
+     - 139.9
+     - 128 µA of it charges the 200 fF load
+   * - out_buf second and first stages
+     - 22.9, 9.2
+     - Charge the last stage's gates and the second stage's gates
+
+The replica is the largest current that sets no edge. Longer and narrower
+replica inputs lowered it, and they moved the wake at ss, 105 °C and at ss,
+−40 °C in opposite directions (table below, ck_rx bench decks by hand, lane
+power from the lanes power deck at tt). Inputs 0.55 µm long at 1.3 times the
+width held the wake within 0.5 ps at both and saved 10.7 µW, but the jitter
+at ss rose from 1.79 to 2.38 ps (run lp3_w6_jitter_ss), because the replica's
+noise reaches the rising strobe edge through the tails. A bias capacitor of
+two 10 by 5 µm MOS gates, one to each rail, was tried to filter that noise.
+It put the wake at 45.8 to 69.8 ps at ss, −40 °C with each of three replica
+settings, and its cause was not analysed. Neither change was kept, and the
+wake at ss, 105 °C was not run for the settings left blank below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - rx_dqs replica inputs (length, width factor)
+     - Lane power (µW)
+     - Wake at ss, −40 °C (ps)
+     - Wake at ss, 105 °C (ps)
+   * - 0.39 µm, 1.5 (design)
+     - 601.0
+     - 0.590
+     - 0.088
+   * - 0.5 µm, 1.5
+     - 596.0
+     - −0.597
+     -
+   * - 0.6 µm, 1.5
+     - 592.0
+     - −1.662
+     -
+   * - 0.39 µm, 1.2
+     - 595.7
+     - 1.462
+     -
+   * - 0.39 µm, 1.0
+     - 591.2
+     - 2.487
+     -
+   * - 0.6 µm, 1.2
+     - 586.4
+     - 0.372
+     - 1.144
+   * - 0.55 µm, 1.3
+     - 590.3
+     - −0.124
+     - 0.484
+   * - 0.6 µm, 1.3
+     -
+     - −0.463
+     - 0.721
+   * - 0.6 µm, 1.25
+     -
+     - −0.074
+     - 0.911
+   * - 0.7 µm, 1.1
+     - 581.0
+     - 2.031
+     -
+
+rx_dqs now takes its restoring inverter and the dummy on ampb at half their
+widths (restore_width = 0.5, XP3 1.5 µm and XN3 1 µm), and the clock receivers
+pass restore_width = 1. Those gates were a large part of the load on amp and
+ampb, so the tails charge less, and amp's edges at tt are faster (46 to 38 ps
+rising and 65 to 48 ps falling, 20 to 80 %). x drives the enable gate at a
+fanout of 6 instead of 3, and its rising edge slows from 40 to 52 ps, while
+the edges of dqs_in, the copy's input, move by under 1 ps. The faster amp
+lowers the jitter at the rising strobe edge, which amp's noise over its slew
+sets. At 0.67 of the widths the lane saved 7.9 µW, which left 2 µW to the
+0.595 mW aimed at, so 0.5 was taken (run lp3_trials). The lanes bench then
+read 589.0 µW at tt, 11 µW under the row (run lp3_lanes_tt).
+
+The change was held against the rows that rx_dqs and out_buf bear, each
+bench at the corners named. The lanes, jitter, rollover and line benches
+simulate the extracted fine line, and every other block is a schematic.
+out_buf did not change. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Figure
+     - Before
+     - After
+   * - Lane power at tt, lanes bench (µW: rx_dqs, copy S, out_buf, lane)
+     - 196.9, 197.7, 206.4, 601.0
+     - 184.9, 197.7, 206.4, 589.0
+   * - Lane quarter error at tt, lanes bench (ps)
+     - 2.164
+     - 2.088
+   * - rx_dqs wake after EN, tt / ss / ff (ps)
+     - 0.064 / 0.088 / 0.071
+     - 0.079 / 0.102 / 0.075
+   * - rx_dqs wake at the crossings, worst (ps)
+     - 0.590 at ss −40 °C
+     - 0.418 at ss −40 °C
+   * - CK to CK# skew, tt / ss / ff (ps)
+     - 1.283 / 1.700 / 0.973
+     - 1.283 / 1.700 / 0.973
+   * - Jitter at ss (ps rms, estimate)
+     - 1.790
+     - 1.340
+   * - First slave edge after idle at ss (fine steps)
+     - 0.0863
+     - 0.0604
+   * - Copy rise-fall difference at ss, line bench (ps)
+     - 7.13
+     - 7.02
+   * - Largest fine step at ss, line bench (ps)
+     - 7.28
+     - 7.28
+   * - out_buf output edges at tt, 20 to 80 % (ps)
+     - 88 / 86
+     - 88 / 86
+
+The before figures are those of the second attempt, except the lanes bench's,
+which come from run lp3_base_lanes_tt. The after figures come from runs
+lp3_lanes_tt, lp3_ckrx, lp3_ckrx_crossings, lp3_jitter_ss, lp3_rollover_ss,
+lp3_line_ss and lp3_outbuf (``signoff sim`` on the design of commit 4a677d1).
+
 1.24 Routed logic with four lanes
 ---------------------------------
 

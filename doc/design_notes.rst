@@ -3879,6 +3879,13 @@ which come from run lp3_base_lanes_tt. The after figures come from runs
 lp3_lanes_tt, lp3_ckrx, lp3_ckrx_crossings, lp3_jitter_ss, lp3_rollover_ss,
 lp3_line_ss and lp3_outbuf (``signoff sim`` on the design of commit 4a677d1).
 
+The lane skew under mismatch read −21.62 to +24.49 ps (3 sigma of 30 samples,
+run lp3_lanes_tt_mc) against ±25 ps, where the whole run of e35708e, before
+the first attempt, read −22.82 to +22.75 ps. The eleven samples that run
+lp3_base_lanes_tt finished before it was stopped give a sigma of 5.70 ps
+rising and 7.77 ps falling, against 5.52 and 7.48 ps with the same seeds after
+the change. The supply and power benches were not run with it.
+
 1.24 Routed logic with four lanes
 ---------------------------------
 

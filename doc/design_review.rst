@@ -424,9 +424,8 @@ The plan for the work beyond the single slave (a fine unit without memory of
 idle, gated logic clocks, four byte lanes and two more drawn blocks) was
 reviewed against the built project's netlists, logic, figures and notes. The
 table below lists its findings. RB2, RB4 and RB5 belong to the byte lanes,
-whose logic (lane_ctrl, strobe_ctrl) is built and covered by the logic
-bench's lane cases; their analog rows wait for the lanes bench, which stands
-in signoff/pending.
+whose logic (lane_ctrl, strobe_ctrl) is covered by the logic bench's lane
+cases and whose analog rows are read by the lanes bench.
 
 .. list-table::
    :header-rows: 1
@@ -489,17 +488,22 @@ in signoff/pending.
        1.60 fine steps), lane_codes_match_model and
        step_half_matches_trim_reading; the lanes bench's offset sweep at the
        trim farthest from 16, which misses at every corner (up to 3 LSB)
-       because the fine line's rising and falling steps differ at that trim
-       (design notes, section 1.22), and stands in signoff/pending
+       and stands in signoff/pending after three fine-line trials. At a
+       coarse boundary a lane's falling edge spans about 2 steps less than
+       the R it is sent, mostly because out_buf turns copy S's slowing
+       output edge into delay and the copy's two edges differ at the outer
+       trims (design notes, section 1.22). The lanes take the kept trim's R
+       under a trim override, which is listed as an open fault
    * - RB5
      - rx_dqs and copy S draw 0.38 mW at tt in reads and the 200 fF load
        0.154 mW at 533 MHz, so a lane takes about 0.6 mW.
      - serious
      - lane_power is set at 0.6 mW; a lower rx_dqs bias is the first saving,
        held against the jitter row.
-     - lane_power at tt (0.601 mW after a lower rx_dqs bias and a lighter
-       out_buf, in signoff/pending) and the jitter bench on the changed
-       receiver (1.790 ps at ss, design notes, section 1.23).
+     - lane_power at tt (0.589 mW after a lower rx_dqs bias, a lighter
+       out_buf and a half-width restoring inverter in rx_dqs) and the jitter
+       bench on the changed receiver (1.340 ps at ss, by hand, design notes,
+       section 1.23).
    * - RB6
      - Two clean-clone runs took 68 and 92 minutes, and a third, on an
        idle 8-core machine, 108 minutes and 633 CPU minutes, with the loop
@@ -528,7 +532,10 @@ in signoff/pending.
      - Five sg13g2_lgcp_1 gates in dll_ctrl clock the register block, the
        search and trim registers, each master copy's code (on a move) and
        the held slave code; each lane gates its offset (on a write) and its
-       code (when it would change). restart and the read data stay ungated.
+       code (when it would change). With four lanes, the read data and the
+       sequence flops gate on a change of their next value, each master
+       copy gates its coarse and fine parts apart, and a held lane's adders
+       see a zero code (design notes, section 1.24). restart stays ungated.
      - Logic bench and reset test with the kit's Verilog model of the gate,
        the gated logic against the same logic ungated (unit test), the flow
        bench's slack and power, and the own goal power_total_target_mw

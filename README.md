@@ -12,27 +12,45 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-The last whole run with figures is the release run of commit 8c3952c (section 1.2), of the single-slave product before the byte lanes. The whole `.ci/run` of commit e5b0759, which adds the lanes, was started on 2026-12-23 at 20:42 UTC on a clean clone in a folder whose path holds capitals and a space, with an empty HOME, on all eight cores. When this section was written it had built everything, passed the unit tests (167 s wall) and given SIGNOFF PASS for signoff/fine_line.toml (287 s wall), and signoff/strobe_dll.toml and signoff/strobe_lanes.toml were still running, so this commit holds no figure of theirs from that run. Every row of the single-slave product with its release figure is in the datasheet, section 5.
+The last whole `.ci/run` is that of commit 416b855, started on 2026-12-24 at 01:33 UTC on a clean clone in a folder whose path holds capitals and a space, with an empty HOME, on all eight cores. It built everything, passed the unit tests and gave SIGNOFF PASS for signoff/fine_line.toml. signoff/strobe_dll.toml met every row (33 of 33) and both goals, with a total power of 2.021 mW against the own 2.25, but ended in SIGNOFF FAIL, because the patches of two planted lane faults (slave_gate_raw_rd_hold and lane_renormalise_with_16) no longer applied after the gating change of lane_ctrl. The patches were remade in commit 1818245. The faults check of that commit, run by hand, showed slave_gate_raw_rd_hold caught by logic_tracking, and the logic bench on a patched copy showed lane_renormalise_with_16 caught with 2 failures. That check was stopped before its other faults ran, and no whole run has been made since, so the run below is not green. signoff/strobe_lanes.toml ended SIGNOFF OPEN, with lane_offset_step missed and standing in signoff/pending. The rows of the single-slave product are in the datasheet, section 5, from the same run.
 
-The rows of the four byte lanes are listed below from the whole run of signoff/strobe_lanes.toml alone on commit e35708e (lanes bench, extracted fine line, other blocks schematic), before the lane-power change, and the lane power after it from `signoff sim` of the lanes bench at tt on commit 099ab98.
+The rows of the four byte lanes from that run are listed below (lanes bench, extracted fine line, other blocks schematic).
 
 | Row (limit) | tt | ss | ff | Status |
 |---|---|---|---|---|
-| Worst lane's quarter error at offset 0, both edges (≤ 20 ps) | 2.382 | 3.253 | 1.588 | met |
-| Offset step error, −32 to +31, accepted trim farthest from 16 (≤ 1.0 LSB) | 3.022 | 2.482 | 3.019 | missed |
-| Analog power of one lane, continuous reads at 533 MHz (≤ 0.6 mW, tt) | 0.601 | | | missed |
-| Lane 1 less lane 0, 30 mismatch samples, mean ± 3 sigma (stretch, ±25 ps) | −22.82 to 22.75 | | | met |
-| Reading lane moved by three lanes starting bursts (stretch, ≤ 1 fine step) | 0.4383 | 0.4853 | 0.576 | met |
+| Worst lane's quarter error at offset 0, both edges (≤ 20 ps) | 2.088 | 3.005 | 1.481 | met |
+| Offset step error, −32 to +31, accepted trim farthest from 16 (≤ 1.0 LSB) | 2.966 | 2.423 | 2.948 | missed |
+| Analog power of one lane, continuous reads at 533 MHz (≤ 0.6 mW, tt) | 0.589 | | | met |
+| Lane 1 less lane 0, 30 mismatch samples, mean ± 3 sigma (stretch, ±25 ps) | −21.62 to 24.49 | | | met |
+| Reading lane moved by three lanes starting bursts (stretch, ≤ 1 fine step) | 0.579 | 0.52 | 0.9958 | met |
 
-The logic now carries four lanes. strobe_ctrl routes through the kit's stock flow, and a by-hand flow run with the committed settings met setup at slow with 0.0616 ns and hold at fast with 0.1236 ns, each with the 5 % derate, with no route or antenna violation (design notes, section 1.24). rx_dqs runs its bias replica and input pair at a lower current, and out_buf's last two stages are lighter, which brought a lane from 0.670 to 0.593 mW on the power bench and 0.601 mW on the lanes bench, still 1 µW over its row (design notes, section 1.23). The offset sweep at the accepted trim farthest from 16 misses its row by up to 2 LSB at every corner, because the drawn fine line's rising and falling steps differ at that trim (design notes, section 1.22). Both stand in signoff/pending, with the stretch row supply_wander, the rise-fall difference and the detector's decisions at one crossed corner, and the drawn coarse line and receiver, which are not built.
+The logic power of the single-slave product fell from 0.7739 to 0.4828 mW, because the read data and the sequence flops now load only on a change, each master copy gates its coarse and fine parts apart and a held lane's adders see a zero code (design notes, section 1.24). The routed logic met timing with no violation in the same run. rx_dqs's restoring inverter at half width brought a lane to 0.589 mW (design notes, section 1.23). The offset sweep misses its row at every corner after three fine-line trials, because at a coarse boundary a lane's falling edge spans about two fine steps less than the R it is sent, mostly from out_buf and the copy's edge mismatch at the outer trims (design notes, section 1.22). The crosstalk stretch row rose from 0.44, 0.49 and 0.58 fine steps at tt, ss and ff (whole run of strobe_lanes.toml on commit e35708e) to 0.579, 0.52 and 0.9958, with the lighter rx_dqs among the changes between the two runs. The cause was not analysed. The wall time of the run, the offset row, the stretch row supply_wander, the rise-fall difference and the detector's decisions at one crossed corner, the lanes' R under a trim override, and the drawn coarse line and receiver, which are not built, stand in signoff/pending.
 
 ### 1.1 Run time
 
-The same decks take up to three times as many CPU minutes on one machine of this kind as on another, so each bench's time is given as a ratio to the line bench at tt of the same run. The whole run must stay within 52 of those units once the byte lanes and the drawn coarse line and receiver are in (43 for the single slave), which is 220 CPU minutes on a machine where the unit is 4.2 (110 minutes on two cores). The release run of commit 8c3952c took 36.1 units. In the by-hand runs of this change the lanes bench took 11.2 to 12.1 CPU minutes a corner and its 30 mismatch samples 7.3 in all, under a load that put the tt line bench at 10.83, about 1.0 to 1.1 units a corner, and the four-lane flow took about 18 to 21 minutes of wall time on two cores, against 4.6 CPU minutes for dll_ctrl alone. The table of the whole run of e5b0759 is written by `make run-time LOG=...` once that run has ended. The flow bench's time-out is 130 minutes and the lanes bench's 73.
+The same decks take up to three times as many CPU minutes on one machine of this kind as on another, so each bench's time is given as a ratio to the line bench at tt of the same run. The whole run must stay within 52 of those units once the byte lanes and the drawn coarse line and receiver are in (43 for the single slave), which is 220 CPU minutes on a machine where the unit is 4.2 (110 minutes on two cores). The run of commit 416b855 took 103.3 minutes of wall time on eight cores, against the project's own 100, and 445.9 CPU minutes (26,587 s user and 170 s sys). The line bench at tt took 13.25 CPU minutes, so the run took 33.7 units. Its steps and benches are listed below. The table was written from the run's logs by hand, because `make run-time` stops at the two faults that did not run.
+
+| Step or bench | CPU minutes | Units |
+|---|---|---|
+| Build | 0.59 | 0.04 |
+| Unit tests | 3.15 | 0.24 |
+| signoff/fine_line.toml, whole | 17.35 | 1.31 |
+| Line bench, tt / ss / ff | 13.25 / 14.12 / 13.43 | 1.00 / 1.07 / 1.01 |
+| Loop bench, tt / ss / ff | 39.94 / 36.42 / 41.21 | 3.01 / 2.75 / 3.11 |
+| Match bench, 30 samples | 76.14 | 5.75 |
+| Model bench, three corners | 24.14 | 1.82 |
+| Flow bench | 25.68 | 1.94 |
+| Jitter, supply, detector, rollover, receiver and logic benches | 51.31 | 3.87 |
+| strobe_dll faults (three that ran) | 49.29 | 3.72 |
+| Lanes bench, tt / ss / ff | 10.03 / 9.45 / 10.18 | 0.76 / 0.71 / 0.77 |
+| Lanes bench, 30 samples | 8.94 | 0.67 |
+| Whole run | 445.9 | 33.7 |
+
+The bench rows sum the `cpu_minutes` that each bench printed. The rest of the whole run's CPU time, about 1.3 minutes, is signoff's own work between the benches. The run's last 15 minutes overlapped a by-hand faults check on two other cores. The flow bench's time-out is 160 minutes and the lanes bench's 73.
 
 ### 1.2 Release
 
-Commit 8c3952c is the last release. Its release run gave SIGNOFF PASS for signoff/strobe_dll.toml and signoff/fine_line.toml under `signoff run --release`, where an open item fails. No release is cut at commit e5b0759, because signoff/strobe_lanes.toml has two open rows (lane_offset_step and lane_power), and the run above was made without the release bars. The release contains the SPICE of every block (spice/), the fine line's layout script (layout/fine_line.py), the RTL of the logic (rtl/), the flow script of the routed logic (flow/), the edge-by-edge model (model/) and the datasheet (doc/datasheet.rst).
+Commit 8c3952c is the last release. Its release run gave SIGNOFF PASS for signoff/strobe_dll.toml and signoff/fine_line.toml under `signoff run --release`, where an open item fails. No release is cut at commit 416b855, because signoff/strobe_lanes.toml has an open row (lane_offset_step), the run above was not green, and it was made without the release bars. The release contains the SPICE of every block (spice/), the fine line's layout script (layout/fine_line.py), the RTL of the logic (rtl/), the flow script of the routed logic (flow/), the edge-by-edge model (model/) and the datasheet (doc/datasheet.rst).
 
 ![Drawn fine line](doc/plots/fine_line_layout.png)
 

@@ -665,7 +665,7 @@ farthest from 16 with R to the nearest half step of the bench's own
 measurement, which the trim sends only where both of its splits fit (section
 4.3). The crosstalk row uses a stated supply network with out_buf on its own
 supply (design notes, section 1.22). The offset range before the clamp is
-listed below by corner and clock, from the lanes bench of the whole run of signoff/strobe_lanes.toml on commit e35708e (before the lane-power change).
+listed below by corner and clock, from the lanes bench of the whole .ci/run of commit 416b855.
 
 .. list-table::
    :header-rows: 1
@@ -712,7 +712,8 @@ figure holds the power it spends charging the nets it drives.
      - Measured
    * - Three receivers
      - 0.54 mW
-     - 0.597 mW (rx_ck 0.203, rx_ckb 0.202, rx_dqs 0.192)
+     - 0.590 mW (rx_ck 0.203, rx_ckb 0.202, rx_dqs 0.185 on the lanes
+       bench of the whole .ci/run of commit 416b855)
    * - Three copies with their entry buses
      - 0.50 mW
      - 0.584 mW
@@ -730,31 +731,30 @@ figure holds the power it spends charging the nets it drives.
      - 0.011 mW
    * - Analog total
      - 1.51 mW
-     - 1.628 mW (loop bench, tt, extracted fine line, release run of commit
-       8c3952c, before the lane-power change, which took 77 µW off the power
-       bench's sum)
+     - 1.538 mW (loop bench, tt, extracted fine line, whole .ci/run of
+       commit 416b855)
    * - Logic of the single-slave product (dll_ctrl and lane 0), about 120
        flops on clk_upd in the plan, 297 after synthesis
      - 0.40 mW
-     - not yet measured in a whole run (flow bench, routed strobe_ctrl with four lanes and the
+     - 0.4828 mW (flow bench, routed strobe_ctrl with four lanes and the
        kit's clock gates, activity of a gate-level run in lock with the
        master moving every third update cycle and lanes 1 to 3 held by their
        rd_hold, whose clock gates and leakage are counted in it, same run)
    * - Total
      - 1.91 mW
-     - not yet measured in a whole run with the four-lane route
+     - 2.021 mW (same run)
 
-The release run gave 1.314 mW at ss and 2.158 mW at ff for the analog
+The same run gave 1.247 mW at ss and 2.054 mW at ff for the analog
 blocks. The total is the goal power_total_mw of the sign-off
 configuration, the sum of the rows power_analog and power_logic. The logic
 draws more than its budget, because synthesis gives more than twice the
-plan's flop count, and the flops that the clock gates leave on clk_upd take
-their internal clock power at every update edge. The flow bench also gives
+plan's flop count (438 with four lanes), and the clock tree's root and
+leaves toggle at every update edge. The flow bench also gives
 the logic power of each further lane (the same netlist with all four lanes
-following, less the run above, over three), and each lane adds a lane's analog power, 0.601
-mW at tt (section 5.10). The margins to the 3 mW limit and the own goal of 2.25
-mW are given by the next whole run (design notes, sections 1.11, 1.21 and
-1.24).
+following, less the run above, over three), 0.0926 mW, and each lane adds
+a lane's analog power, 0.589 mW at tt (section 5.10). The total keeps
+0.979 mW to the 3 mW limit and 0.229 mW to the own goal of 2.25 mW (design
+notes, sections 1.11, 1.21 and 1.24).
 
 7 Jitter
 ========
@@ -855,15 +855,21 @@ Other items stand open as listed below.
      - Status
    * - Lane offset step
      - A lane's offset sweep from −32 to +31 at the accepted trim farthest
-       from 16 errs by up to 3 LSB against 1.0 at every corner (section 5.10).
-       At each coarse boundary the falling edge steps back, because at that
-       trim the falling fine steps are larger than the rising ones and the
-       steps grow along the code, while a lane moves both edges with one R.
-       The mend lies in the drawn fine line and was not tried (design notes,
+       from 16 errs by 2.966, 2.423 and 2.948 LSB at tt, ss and ff against
+       1.0 (whole .ci/run of commit 416b855, section 5.10). At a coarse
+       boundary a lane's falling edge spans about two fine steps less than
+       the R it is sent, mostly because out_buf turns copy S's slowing
+       output edge into delay and the copy's two edges differ at the outer
+       trims. Three fine-line trials were made on the extraction and none
+       was kept. The best read 1.303, 1.834 and 1.792 LSB (design notes,
        section 1.22).
-   * - Lane power
-     - A lane adds 0.601 mW at tt against 0.6 mW after two attempts, a lower
-       rx_dqs bias and a lighter out_buf (design notes, section 1.23).
+   * - Lane R under a trim override
+     - dll_ctrl writes the R that the lanes take only in its trim states, so
+       under a trim override the lanes keep the R of the trim that the
+       search kept (design notes, section 1.22). Not mended.
+   * - Run time
+     - The whole .ci/run of commit 416b855 took 103.3 minutes of wall time
+       on eight cores against the project's own 100 (README, section 1.1).
    * - Drawn blocks
      - The drawn coarse line and the drawn receiver are not built. Their
        locked rows (coarse_line and ck_rx limits) are unmeasured, and every
@@ -889,7 +895,7 @@ Other items stand open as listed below.
 
 The copy delay against the coarse and fine code at trim 01 is shown below for
 both input edges at tt, ss and ff. It comes from the line bench of the
-release run of commit 8c3952c, on the extracted fine line. Every plot of this
+whole .ci/run of commit 416b855, on the extracted fine line. Every plot of this
 section but the layout is drawn by ``make plots RUN="..."`` from the files of
 that one run.
 
@@ -947,8 +953,15 @@ of its four planted faults failed by the row it aims at. The stretch row
 supply_wander is missed and printed, and it stands on the pending list with the
 project's other own items (section 8).
 
-The whole run of commit e5b0759, which adds the byte lanes, had not ended
-when this section was written (README, section 1).
+The whole .ci/run of commit 416b855, which adds the byte lanes, ran on
+2026-12-24 in the same way, without the release bars, in 103.3 minutes and
+445.9 CPU minutes, 33.7 units. signoff/fine_line.toml gave SIGNOFF PASS.
+signoff/strobe_dll.toml met all 33 spec items and both goals (2.021 mW),
+and failed its faults check, because the patches of two planted lane faults
+no longer applied after the gating change of lane_ctrl. They were remade
+after the run and each was seen caught by hand (README, section 1).
+signoff/strobe_lanes.toml gave SIGNOFF OPEN, with lane_offset_step on the
+pending list.
 
 The release run took 36.1 times the CPU minutes of its own line bench at tt, within the
 43 of those units that the run may take, which is 180 CPU minutes or 90

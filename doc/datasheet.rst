@@ -772,8 +772,8 @@ instant, and the folded noise from 266 MHz to 20 GHz is added, because each
 strobe edge samples the noise once a period (On the Design Automation of RF
 Circuits for Mobile Cellular Transceivers, section 5.1). Flicker noise is
 included. The budget and the estimate are listed below. The estimate comes
-from the jitter bench at tt, ss and ff in the release run of commit 8c3952c,
-with the fine line extracted and the other blocks schematic (design notes,
+from the jitter bench at tt, ss and ff in the whole .ci/run of commit
+416b855, with the fine line extracted and the other blocks schematic (design notes,
 section 1.12).
 
 .. list-table::
@@ -787,28 +787,29 @@ section 1.12).
      - ff
    * - Slave output, worse strobe edge, folded noise included (ps rms)
      - 2
-     - 0.780
-     - 1.789
-     - 0.824
+     - 0.809
+     - 1.340
+     - 0.395
    * - Slave output, 10 kHz to 266 MHz only (ps rms)
      -
-     - 0.686
-     - 1.688
-     - 0.758
-   * - rx_dqs share of the variance
+     - 0.679
+     - 1.192
+     - 0.276
+   * - Largest cell's share of the variance
      -
-     - 83 %
-     - 93 %
-     - 92 %
+     - 84 %
+     - 87 %
+     - 68 %
    * - Flicker share of the variance
      -
-     - 51 %
-     - 55 %
-     - 50 %
+     - 27 %
+     - 28 %
+     - 25 %
 
 The estimate meets the specification's 4 ps and the plan's 2 ps budget at
-every corner. rx_dqs gives 1.72 ps of the 1.789 ps at ss, and the coarse
-line, the fine line and out_buf each stay under 0.4 ps. The clock receivers
+every corner. In the release run of commit 8c3952c, before the lane-power
+changes to rx_dqs, the estimate read 0.780, 1.789 and 0.824 ps, with rx_dqs
+giving 1.72 ps of it at ss. The clock receivers
 are not on the slave path, so their single replica finger does not enter the
 estimate.
 A transient with seeded white noise currents on two short paths (tt,

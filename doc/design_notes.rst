@@ -4217,3 +4217,15 @@ with the held one within half an update cycle. The code ports follow at
 after reset, and all 738 unit tests passed. Detailed routing took 15 to 17
 of the flow's 24 to 27 CPU minutes in these runs, and no setting of it was
 changed.
+
+The whole .ci/run of commit 416b855 read the same figures (0.4828 mW,
+setup 0.1298 ns at slow, hold 0.1149 ns at fast) and a total of 2.021 mW
+with the analog 1.538 mW. Its faults check failed, because the patches of the
+two planted lane faults still held the lines of lane_ctrl from before the
+gating change, and neither applied. The gating change had passed the logic
+bench and the unit tests, which do not apply the patches. The patches were
+remade against the new lines. By hand, slave_gate_raw_rd_hold then failed
+logic_tracking under ``signoff run --only faults``, and the logic bench on a
+copy with lane_renormalise_with_16 applied gave 2 failures, so both are
+caught. A change to a file that a fault patch touches must be followed by
+that fault's own run.

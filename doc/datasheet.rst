@@ -960,7 +960,8 @@ The whole .ci/run of commit 416b855, which adds the byte lanes, ran on
 signoff/strobe_dll.toml met all 33 spec items and both goals (2.021 mW),
 and failed its faults check, because the patches of two planted lane faults
 no longer applied after the gating change of lane_ctrl. They were remade
-after the run and each was seen caught by hand (README, section 1).
+after the run, and the faults check of commit ca0ff59, run by hand and
+stopped before its analog faults ended, saw both caught (README, section 1).
 signoff/strobe_lanes.toml gave SIGNOFF OPEN, with lane_offset_step on the
 pending list.
 

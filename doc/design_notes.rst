@@ -4224,8 +4224,9 @@ with the analog 1.538 mW. Its faults check failed, because the patches of the
 two planted lane faults still held the lines of lane_ctrl from before the
 gating change, and neither applied. The gating change had passed the logic
 bench and the unit tests, which do not apply the patches. The patches were
-remade against the new lines. By hand, slave_gate_raw_rd_hold then failed
-logic_tracking under ``signoff run --only faults``, and the logic bench on a
-copy with lane_renormalise_with_16 applied gave 2 failures, so both are
-caught. A change to a file that a fault patch touches must be followed by
+remade against the new lines. Under ``signoff run --only faults`` on
+commit ca0ff59, by hand, slave_gate_raw_rd_hold then failed logic_tracking
+and lane_renormalise_with_16 failed the logic bench with 2 failures, so both
+are caught. That check was stopped before its clean spec run and the two
+analog faults ended. A change to a file that a fault patch touches must be followed by
 that fault's own run.

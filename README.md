@@ -12,7 +12,7 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-The last whole `.ci/run` is that of commit 416b855, started on 2026-12-24 at 01:33 UTC on a clean clone in a folder whose path holds capitals and a space, with an empty HOME, on all eight cores. It built everything, passed the unit tests and gave SIGNOFF PASS for signoff/fine_line.toml. signoff/strobe_dll.toml met every row (33 of 33) and both goals, with a total power of 2.021 mW against the own 2.25, but ended in SIGNOFF FAIL, because the patches of two planted lane faults (slave_gate_raw_rd_hold and lane_renormalise_with_16) no longer applied after the gating change of lane_ctrl. The patches were remade in commit 1818245. The faults check of that commit, run by hand, showed slave_gate_raw_rd_hold caught by logic_tracking, and the logic bench on a patched copy showed lane_renormalise_with_16 caught with 2 failures. That check was stopped before its other faults ran, and no whole run has been made since, so the run below is not green. signoff/strobe_lanes.toml ended SIGNOFF OPEN, with lane_offset_step missed and standing in signoff/pending. The rows of the single-slave product are in the datasheet, section 5, from the same run.
+The last whole `.ci/run` is that of commit 416b855, started on 2026-12-24 at 01:33 UTC on a clean clone in a folder whose path holds capitals and a space, with an empty HOME, on all eight cores. It built everything, passed the unit tests and gave SIGNOFF PASS for signoff/fine_line.toml. signoff/strobe_dll.toml met every row (33 of 33) and both goals, with a total power of 2.021 mW against the own 2.25, but ended in SIGNOFF FAIL, because the patches of two planted lane faults (slave_gate_raw_rd_hold and lane_renormalise_with_16) no longer applied after the gating change of lane_ctrl. The patches were remade in commit 1818245. The faults check of commit ca0ff59 (`signoff run signoff/strobe_dll.toml --only faults`, by hand) then showed slave_gate_raw_rd_hold caught by logic_tracking, and lane_renormalise_with_16 and override_release_skips_acquisition each caught with 2 logic-bench failures. That check was stopped before its clean spec run and its two analog faults ended, and no whole run has been made since, so the run below is not green. signoff/strobe_lanes.toml ended SIGNOFF OPEN, with lane_offset_step missed and standing in signoff/pending. The rows of the single-slave product are in the datasheet, section 5, from the same run.
 
 The rows of the four byte lanes from that run are listed below (lanes bench, extracted fine line, other blocks schematic).
 

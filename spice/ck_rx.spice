@@ -71,9 +71,8 @@ XN2   amp    INP    ntail  VSS  sg13_lv_nmos w={6u*pair_width} l=0.13u ng=2 as={
 * Restoring inverters
 * ----------------------------------------------------------------------------
 * rx_dqs takes half of these widths (restore_width). The lighter amp and
-* ampb take less tail current, so a lane draws 12 uW less (lanes bench, tt),
-* and amp's faster edges lower the jitter from 1.79 to 1.34 ps (jitter
-* bench, ss). The output edge moves by under 1 ps.
+* ampb take less tail current and switch faster, which saves lane power and
+* lowers the strobe's jitter (design notes, section 1.23).
 XP3   x      amp    VDD    VDD  sg13_lv_pmos w={3u*restore_width} l=0.13u ng=1 as={1.02p*restore_width} ad={1.02p*restore_width} ps={6u*restore_width+0.68u} pd={6u*restore_width+0.68u}    $ 1.5x nmos, trip near 0.6 V
 XN3   x      amp    VSS    VSS  sg13_lv_nmos w={2u*restore_width} l=0.13u ng=1 as={0.68p*restore_width} ad={0.68p*restore_width} ps={4u*restore_width+0.68u} pd={4u*restore_width+0.68u}    $ fanout 3 into the gate, 6 on rx_dqs
 XPXB  xb     ampb   VDD    VDD  sg13_lv_pmos w={3u*restore_width} l=0.13u ng=1 as={1.02p*restore_width} ad={1.02p*restore_width} ps={6u*restore_width+0.68u} pd={6u*restore_width+0.68u}    $ dummy, equal load on ampb

@@ -24,7 +24,7 @@ The rows of the four byte lanes from that run are listed below (lanes bench, ext
 | Lane 1 less lane 0, 30 mismatch samples, mean ± 3 sigma (stretch, ±25 ps) | −21.62 to 24.49 | | | met |
 | Reading lane moved by three lanes starting bursts (stretch, ≤ 1 fine step) | 0.579 | 0.52 | 0.9958 | met |
 
-The logic power of the single-slave product fell from 0.7739 to 0.4828 mW, because the read data and the sequence flops now load only on a change, each master copy gates its coarse and fine parts apart and a held lane's adders see a zero code (design notes, section 1.24). The routed logic met timing with no violation in the same run. rx_dqs's restoring inverter at half width brought a lane to 0.589 mW (design notes, section 1.23). The offset sweep misses its row at every corner after three fine-line trials, because at a coarse boundary a lane's falling edge spans about two fine steps less than the R it is sent, mostly from out_buf and the copy's edge mismatch at the outer trims (design notes, section 1.22). The crosstalk stretch row rose from 0.44, 0.49 and 0.58 fine steps at tt, ss and ff (whole run of strobe_lanes.toml on commit e35708e) to 0.579, 0.52 and 0.9958, with the lighter rx_dqs among the changes between the two runs. The cause was not analysed. The wall time of the run, the offset row, the stretch row supply_wander, the rise-fall difference and the detector's decisions at one crossed corner, the lanes' R under a trim override, and the drawn coarse line and receiver, which are not built, stand in signoff/pending.
+The logic power of the single-slave product fell from 0.7739 mW (flow bench by hand on the earlier four-lane settings) to 0.4828 mW (flow bench of the same whole run, routed netlist), because the read data and the sequence flops now load only on a change, each master copy gates its coarse and fine parts apart and a held lane's adders see a zero code (design notes, section 1.24). The routed logic met timing with no violation in the same run. rx_dqs's restoring inverter at half width brought a lane to 0.589 mW (design notes, section 1.23). The offset sweep misses its row at every corner after three fine-line trials, because at a coarse boundary a lane's falling edge spans about two fine steps less than the R it is sent, mostly from out_buf and the copy's edge mismatch at the outer trims (design notes, section 1.22). The crosstalk stretch row rose from 0.44, 0.49 and 0.58 fine steps at tt, ss and ff (whole run of strobe_lanes.toml on commit e35708e) to 0.579, 0.52 and 0.9958, with the lighter rx_dqs among the changes between the two runs. The cause was not analysed. The wall time of the run, the offset row, the stretch row supply_wander, the rise-fall difference and the detector's decisions at one crossed corner, the lanes' R under a trim override, and the drawn coarse line and receiver, which are not built, stand in signoff/pending.
 
 ### 1.1 Run time
 

@@ -20,7 +20,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 
-.PHONY: all venv rtl layout layout-plot sweeps unit test signoff release loop-tt power-blocks crossings crossings-drawn plots datasheet run-time flow clean
+.PHONY: all venv rtl layout layout-plot sweeps unit test signoff release loop-tt power-blocks crossings crossings-drawn wake-window plots datasheet run-time flow clean
 
 all: venv rtl layout
 
@@ -101,6 +101,10 @@ crossings: all
 # Fine bench of the drawn fine line at the same corners, on its extraction
 crossings-drawn: all
 	$(PY) benches/crossings/run.py --drawn
+
+# First strobe edge against the read gate's lead, outside CI; doc/wake_window.rst
+wake-window: all
+	$(PY) benches/wake_window.py
 
 SIGNOFF_BUILD ?= build/signoff
 

@@ -37,9 +37,11 @@ fully while the strobe idles and the first edge after an idle is not late. The
 middle-node half idles low and keeps its sg13_lv_nmos switch. The fine line is
 drawn, and its capacitance-only extraction stands in all three copies. Two matched differential-to-CMOS receivers give CK and CK#
 (rx_ckb has its inputs swapped), and a third receives the strobe while DQS_EN
-is high. The strobe receiver keeps its bias replica running while DQS_EN is
-low so that it wakes at its operating point, and it runs its replica and input
-pair at a lower current than the clock receivers to hold a lane's power. A
+is high. The strobe receiver keeps its bias replica, input pair and tails
+running while DQS_EN is low, and DQS_EN gates only its output, so the first
+strobe edge after the gate opens inside the read preamble sees the receiver
+at its operating point. It runs its replica and input pair at a lower current
+than the clock receivers to hold a lane's power. A
 StrongARM detector with a kit retiming flop compares the master output MO
 with CK#. A divide-by-8 of kit static flops gives the update clock, and a
 tapered three-stage inverter buffer drives the 200 fF pad-predriver load. The

@@ -19,8 +19,9 @@ the gated logic, section 1.16 the loop start, section 1.17 the CPU cuts,
 section 1.18 the schematic trial of a transmission-gate IN half, section 1.19
 its drawn line, section 1.20 the time step of the loop deck, section 1.21
 the bias of the clock receivers and the power of each block, section 1.22 the
-byte lanes, section 1.23 a lane's power and section 1.24 the routed logic
-with four lanes.
+byte lanes, section 1.23 a lane's power, section 1.24 the routed logic
+with four lanes and section 1.25 the strobe receiver's wake inside a read
+preamble.
 
 1.1 Device sweeps
 =================
@@ -4230,3 +4231,60 @@ and lane_renormalise_with_16 failed the logic bench with 2 failures, so both
 are caught. That check was stopped before its clean spec run and the two
 analog faults ended. A change to a file that a fault patch touches must be followed by
 that fault's own run.
+
+1.25 Strobe receiver wake inside a one-period preamble
+======================================================
+
+A DDR3 read preamble lasts one clock period, and the read gate is placed
+inside it, nominally at its middle, so that it tolerates the strobe's arrival
+drift. The receiver bench opened DQS_EN 1.83 ns ahead of the first strobe
+edge and the loop deck 1.5 periods ahead, before the preamble, so no bench
+opened the gate inside a one-period preamble. The wake bench does so: one
+lane (rx_dqs with its dummies, copy S at coarse 2, fine 10 and trim 01, its
+entry bus, out_buf into 200 fF) is driven from the terminated idle level
+through a one-period preamble at 533 MHz, with DQS_EN reaching the receiver
+half a period ahead of the first rising pad edge. It holds the first rising
+and falling edges against the third to one fine step (own row
+preamble_first_edge), and each corner run also crosses supply and
+temperature at the corner's process and passives.
+
+On the receiver as it stood the first rising edge came 64.4 ps (10.65 fine
+steps) late at ss, −40 °C and 1.14 V, and 0.23 steps or less at the other
+cases (``signoff sim`` of the wake bench at tt, ss and ff on commit
+d6668eb, run wake_before, extracted fine line, other blocks schematic).
+EN switched the pair's foot (XNS and XNS_2), so with the gate closed ptail
+sat at VDD and ntail floated. At ss and −40 °C the tails and the bias took
+1.4 to 1.7 ns to settle after EN rose, which the 1.83 ns of the receiver
+bench had covered.
+
+The foot was first left on, with both amp holds still switched by EN. That
+brought the case to 2.35 ps, but a sweep of the gate's lead (wake bench by
+hand at ss, −40 °C and 1.14 V, schematic fine line) still read 96.8, 72.2 and
+27.8 ps at 0.1, 0.2 and 0.3 periods. Through the preamble the hold on ampb
+(XPHB) fought XN1, which the low strobe turns on, so tail current flowed
+until EN and then stopped, and that step kicked the bias. XPHB is now held
+off and only loads ampb as XPH loads amp. XPH stays on EN and holds amp high
+and x low while the gate is closed, and the low strobe of the preamble
+leaves amp high anyway, so its release moves nothing. EN thus gates only
+amp's hold and the enable gate, and the bias replica, the pair and its
+tails run whatever EN does.
+
+In a read, EN is high, so the foot was on and XPHB off before the change as
+well, and every read sees the same circuit. The ck_rx bench read the same
+CK to CK# skew (1.283, 1.699 and 0.974 ps against 1.283, 1.700 and 0.973)
+and wake error (0.076, 0.013 and 0.072 ps against 0.079, 0.102 and 0.075) at
+tt, ss and ff (``signoff sim``, runs rxB and rx_before, schematic). The cost
+is the receiver's current with the gate closed and the strobe at the
+termination level, where XPH holds amp against XN2 and the pair conducts:
+115.5, 62.4 and 209.6 µA at tt, ss and ff against 20.7, 10.8 and 42.8 µA
+(off_current_ua of the same runs). No row is held in that state, since the
+power rows are read in continuous reads.
+
+The wake bench then read at most 0.0747, 0.1135 and 0.0674 fine steps at
+tt, ss and ff over each corner and its crossings, the worst at ss, −40 °C
+and 1.14 V with the first rising edge 0.69 ps early (``signoff sim`` of the
+wake bench on the mended receiver, run wake_after, extracted fine line). It
+took 4.0, 3.3 and 3.2 CPU minutes at tt, ss and ff there, one deck a case
+with the gate's buffer delay taken as 25 ps. The gate's lead was then swept
+from 0 to 0.95 periods (``make wake-window``, in "Read gate lead against the
+first strobe edge").

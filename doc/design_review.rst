@@ -468,12 +468,13 @@ cases and whose analog rows are read by the lanes bench.
      - With EN low rx_dqs parked its bias at VDD, and at ss and −40 °C its
        first edge 1.83 ns after EN erred by 14.96 ps, about two fine steps.
      - serious
-     - The bias branch and replica run while EN is low, and only the tails
-       and the output stage are gated. Tails doubled, replica tails tripled
-       on rx_dqs (design notes, section 1.15). rx_ck and rx_ckb never sleep
-       and keep one replica finger (design notes, section 1.21).
-     - Own row receiver_wake (ck_rx bench, within 2 ps) at tt, ss and ff in
-       every sign-off run; ``make crossings`` gave 0.78 ps at ss and −40 °C
+     - The replica, the pair and its tails run while EN is low, and EN gates
+       only amp's hold and the output stage. Switched tails left the first
+       edge 64 ps late inside a one-period preamble (design notes, section
+       1.25).
+     - Own rows receiver_wake (ck_rx bench, within 2 ps) and
+       preamble_first_edge (wake bench, one fine step, supply and
+       temperature crossed) at tt, ss and ff in every sign-off run
    * - RB4
      - Renormalised with 16, a lane's offset step at a coarse boundary is
        R − 15, so trims that read 17 and 15 can keep a true R of 17.4 (2.4

@@ -10,12 +10,14 @@
 * pair_width=1 restore_width=1.
 
 * ----------------------------------------------------------------------------
-* Disable pull-ups
+* Amp hold
 * ----------------------------------------------------------------------------
-* EN low opens XNS and holds amp and ampb high, so the pair draws no static
-* current while the strobe gate is closed. The bias is not parked (see below).
+* EN low holds amp high and x low, so the enable gate opens on a clean low in
+* the preamble, where the pair leaves amp high anyway. XPHB is held off and
+* only loads ampb as XPH loads amp. Switched by EN, it fought XN1 through the
+* preamble, and its release kicked the bias (design notes, section 1.25).
 XPH   amp    EN     VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ holds x low while disabled
-XPHB  ampb   EN     VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ mirrors XPH load on ampb
+XPHB  ampb   VDD    VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ off, equal load on ampb
 
 * ----------------------------------------------------------------------------
 * Bias replica
@@ -24,23 +26,15 @@ XPHB  ampb   EN     VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 * trip point through an edge. A Bazes bias taken from one branch swung from
 * 0.36 V to 0.8 V each edge and added about 50 ps (ck_rx bench, tt).
 *
-* The replica runs whatever EN does, so that rx_dqs wakes with its bias at the
-* operating point. Parked at VDD, the bias was still settling at the first
-* strobe edge, 1.83 ns after EN, and that edge erred by 15 ps at ss_cold.
-* The cost is the replica's current while EN is low (off_current_ua of the
-* ck_rx bench).
-*
 * In a read one half of the replica conducts from rpt to rnt, so with three
 * tail fingers the replica drew 76 of rx_dqs's 194 uA at tt, and it gave
 * about 90 % of the noise at the rising strobe edge through bias (jitter
 * bench, ss). rx_dqs therefore takes one tail finger and long replica
-* inputs, and a narrower pair whose smaller kick on bias at EN lets one
-* finger settle before the first strobe edge. Its replica draws 41 uA in a
-* read (ck_rx bench, tt).
+* inputs. Its replica draws 41 uA in a read (ck_rx bench, tt).
 XRS   rsw    VDD    VSS    VSS  sg13_lv_nmos w={6u*replica_fingers} l=0.13u ng={2*replica_fingers} as={1.26p*replica_fingers} ad={1.26p*replica_fingers} ps={7.36u*replica_fingers} pd={7.36u*replica_fingers}    $ 1/8 of the full XNS a finger, always on
-XRPT  rpt    bias   VDD    VDD  sg13_lv_pmos w={6u*replica_fingers} l=0.13u ng={2*replica_fingers} as={1.26p*replica_fingers} ad={1.26p*replica_fingers} ps={7.36u*replica_fingers} pd={7.36u*replica_fingers}    $ full pair: wake 11.0, 1.7, 0.8 ps on 1, 2, 3 fingers; 0.75 pair: 0.59 ps on 1 (ck_rx bench, ss_cold)
+XRPT  rpt    bias   VDD    VDD  sg13_lv_pmos w={6u*replica_fingers} l=0.13u ng={2*replica_fingers} as={1.26p*replica_fingers} ad={1.26p*replica_fingers} ps={7.36u*replica_fingers} pd={7.36u*replica_fingers}    $ one finger on every receiver
 XRNT  rnt    bias   rsw    VSS  sg13_lv_nmos w={3u*replica_fingers} l=0.13u ng={replica_fingers} as={1.02p*replica_fingers} ad={1.02p*replica_fingers} ps={6.68u*replica_fingers} pd={6.68u*replica_fingers}    $ 1/8 of the full XNT a finger
-XRP1  bias   INP    rpt    VDD  sg13_lv_pmos w={1.5u*replica_width} l={replica_length} ng=1 as={0.51p*replica_width} ad={0.51p*replica_width} ps={3.68u*replica_width} pd={3.68u*replica_width}    $ eighth of the full XP2; 2.25 by 0.39 um on rx_dqs, wake 5.17 to 0.59 ps (ck_rx bench, ss_cold)
+XRP1  bias   INP    rpt    VDD  sg13_lv_pmos w={1.5u*replica_width} l={replica_length} ng=1 as={0.51p*replica_width} ad={0.51p*replica_width} ps={3.68u*replica_width} pd={3.68u*replica_width}    $ eighth of the full XP2; 2.25 by 0.39 um on rx_dqs (design notes, section 1.23)
 XRP2  bias   INN    rpt    VDD  sg13_lv_pmos w={1.5u*replica_width} l={replica_length} ng=1 as={0.51p*replica_width} ad={0.51p*replica_width} ps={3.68u*replica_width} pd={3.68u*replica_width}    $ matches XRP1
 XRN1  bias   INP    rnt    VSS  sg13_lv_nmos w={0.75u*replica_width} l={replica_length} ng=1 as={0.255p*replica_width} ad={0.255p*replica_width} ps={2.18u*replica_width} pd={2.18u*replica_width} $ half of XRP1, as in the pair
 XRN2  bias   INN    rnt    VSS  sg13_lv_nmos w={0.75u*replica_width} l={replica_length} ng=1 as={0.255p*replica_width} ad={0.255p*replica_width} ps={2.18u*replica_width} pd={2.18u*replica_width} $ matches XRN1
@@ -48,16 +42,20 @@ XRN2  bias   INN    rnt    VSS  sg13_lv_nmos w={0.75u*replica_width} l={replica_
 * ----------------------------------------------------------------------------
 * Complementary input pair
 * ----------------------------------------------------------------------------
-* rx_dqs takes 0.75 of every width here (pair_width). At 0.70 and 0.80 the
-* wake error was -0.78 and 1.86 ps at ss_cold, and at 0.60 the jitter rose
-* from 1.79 to 2.24 ps at ss.
+* rx_dqs takes 0.75 of every width here (pair_width) to hold a lane's power.
+* At 0.60 the jitter rose from 1.79 to 2.24 ps at ss.
 *
 * The tails are doubled because at ss_cold they sit near threshold and do not
 * refill ptail and ntail within half a period, so the first edge after any
-* gap started from the rails and came 9 ps late even with an ideal bias. Three
-* tails on one replica raised the kick on bias at EN to a 21 ps wake error.
-XNS   nsw    EN     VSS    VSS  sg13_lv_nmos w={24u*pair_width} l=0.13u ng=4 as={5.04p*pair_width} ad={5.04p*pair_width} ps={27.2u*pair_width} pd={27.2u*pair_width}     $ with XNS_2, 2x XNT, drops under 6 mV (ck_rx bench, tt)
-XNS_2 nsw    EN     VSS    VSS  sg13_lv_nmos w={24u*pair_width} l=0.13u ng=4 as={5.04p*pair_width} ad={5.04p*pair_width} ps={27.2u*pair_width} pd={27.2u*pair_width}     $ matches XNS
+* gap started from the rails and came 9 ps late even with an ideal bias.
+*
+* The pair and the replica run whatever EN does, and XNS and XNS_2 stay on.
+* Switched by EN, the tails and the bias took 1.4 to 1.7 ns to settle at
+* ss_cold, so a gate opened inside a one-period preamble let the first strobe
+* edge out late (design notes, section 1.25). The foot keeps the drop the
+* tails were sized with.
+XNS   nsw    VDD    VSS    VSS  sg13_lv_nmos w={24u*pair_width} l=0.13u ng=4 as={5.04p*pair_width} ad={5.04p*pair_width} ps={27.2u*pair_width} pd={27.2u*pair_width}     $ with XNS_2, 2x XNT, drops under 6 mV (ck_rx bench, tt)
+XNS_2 nsw    VDD    VSS    VSS  sg13_lv_nmos w={24u*pair_width} l=0.13u ng=4 as={5.04p*pair_width} ad={5.04p*pair_width} ps={27.2u*pair_width} pd={27.2u*pair_width}     $ matches XNS
 XPT   ptail  bias   VDD    VDD  sg13_lv_pmos w={24u*pair_width} l=0.13u ng=4 as={5.04p*pair_width} ad={5.04p*pair_width} ps={27.2u*pair_width} pd={27.2u*pair_width}     $ with XPT_2, 2x XNT, pmos id/um 0.7x nmos (gmid_pmos_tt.csv)
 XPT_2 ptail  bias   VDD    VDD  sg13_lv_pmos w={24u*pair_width} l=0.13u ng=4 as={5.04p*pair_width} ad={5.04p*pair_width} ps={27.2u*pair_width} pd={27.2u*pair_width}     $ first edge 9.3 to 0.1 ps with a fixed bias (ck_rx bench, ss_cold)
 XNT   ntail  bias   nsw    VSS  sg13_lv_nmos w={12u*pair_width} l=0.13u ng=4 as={2.52p*pair_width} ad={2.52p*pair_width} ps={14u*pair_width} pd={14u*pair_width}         $ with XNT_2, 4x XN2

@@ -12,8 +12,10 @@ from benches.line_deck import CK_RECEIVER
 ROOT = pathlib.Path(__file__).parent.parent
 TEXT = (ROOT / "spice" / "ck_rx.spice").read_text()
 
-# Only the pair's foot switch, the amp holds and the enable gate see EN
-EN_GATED = {"XNS", "XNS_2", "XPH", "XPHB", "XP5", "XN5"}
+# Only the amp hold and the enable gate see EN; the pair's foot and the ampb
+# dummy of the hold stay tied
+EN_GATED = {"XPH", "XP5", "XN5"}
+TIED = {"XNS", "XNS_2", "XPHB"}
 REPLICA = {"XRS", "XRPT", "XRNT", "XRP1", "XRP2", "XRN1", "XRN2"}
 TOP = (ROOT / "spice" / "dll_analog.spice").read_text()
 
@@ -89,8 +91,12 @@ def words_of(setting):
 
 # ----------------------------------------------------------------- gating ----
 
-def test_enable_reaches_only_the_foot_holds_and_gate():
+def test_enable_reaches_only_the_hold_and_gate():
     assert {name for name, _, gate, _, _ in devices() if gate == "EN"} == EN_GATED
+
+
+def test_pair_foot_stays_on_and_ampb_dummy_stays_off():
+    assert {name for name, _, gate, _, _ in devices() if name in TIED and gate == "VDD"} == TIED
 
 
 def test_replica_runs_with_enable_low():

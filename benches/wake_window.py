@@ -85,6 +85,10 @@ def main(argv=None):
     WORKDIR.mkdir(parents=True, exist_ok=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, stdout=subprocess.PIPE,
                             text=True).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "spice", "benches"],
+                             cwd=ROOT, stdout=subprocess.PIPE, text=True).stdout.strip()
+    if changed:
+        commit += " with uncommitted changes to spice/ or benches/"
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         jobs = {(case, lead): pool.submit(one, *case, lead) for case in CASES for lead in LEADS}

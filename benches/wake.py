@@ -167,14 +167,14 @@ def run(corner, workdir, tag, vdd, temp, lead=GATE_LEAD_NS):
     header = header_at(corner, vdd, temp, folder / "header.spice")
     local = type(corner)(**{**corner.__dict__, "header": header, "vdd": vdd, "temp": temp, "workdir": folder})
     table = "wake.txt"
-    vectors = ["v(dqs_p)", "v(dqs_n)", "v(dqs_en)", "v(dqs_dly)"]
+    vectors = ["v(dqs_p)", "v(dqs_n)", "v(dqs_en)", "v(dqs_dly)", "v(xlane.dqs_in)", "v(xlane.dqs_delayed)"]
     control = line_deck.transient(plan[-1].end + 1.5, table, vectors)
     early = BUFFER_NS
     for _ in range(LEAD_RUNS):
         deck = Deck(f"wake bench, one lane, {tag}", local, body(plan, early), control, hierarchy=hierarchy(local),
                     options=OPTIONS)
         run_deck(deck, "wake", folder)
-        wave = read_table(folder / table, ["p", "n", "en", "out"])
+        wave = read_table(folder / table, ["p", "n", "en", "out", "rx", "copy"])
         found = gate_lead(wave["time"] * 1e12, wave["p"] - wave["n"] + vdd / 2, wave["en"], vdd / 2, plan[0]) / 1e3
         if abs(found - lead) <= LEAD_TOLERANCE_NS:
             return wave, vdd, lead
@@ -213,6 +213,30 @@ def gate_lead(time, pad, enable, level, read):
     return float(first[0] - opened[0])
 
 
+def stage_delays(time, pad, rx, copy, out, level, read):
+    """Receiver and buffer delay of the read's third rising and falling pad edges (ps).
+
+    rx_dqs keeps the edge's direction, and copy S and out_buf each invert.
+    """
+    low = read.first_rise * 1e3 - 200.0
+    result = {}
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        begin = crossings(time, pad, level, edge)
+        begin = begin[begin >= low]
+        if begin.size < 3:
+            raise MeasurementError(f"fewer than three {edge} strobe edges in the read")
+        chain = [begin[2]]
+        for wave, direction in ((rx, edge), (copy, other), (out, edge)):
+            after = crossings(time, wave, level, direction)
+            after = after[after > chain[-1]]
+            if after.size == 0:
+                raise MeasurementError(f"a {edge} strobe edge does not reach DQS_DLY")
+            chain.append(after[0])
+        result[f"receiver_{edge}_ps"] = chain[1] - chain[0]
+        result[f"buffer_{edge}_ps"] = chain[3] - chain[2]
+    return result
+
+
 def figures(wave, vdd, lead=GATE_LEAD_NS):
     """First edge less the third of each read, the fine step and the gate's lead."""
     first, second = reads(lead)
@@ -235,6 +259,7 @@ def figures(wave, vdd, lead=GATE_LEAD_NS):
         "insertion_rise_ps": measured["rise"][2],
         "insertion_fall_ps": measured["fall"][2],
     }
+    result.update(stage_delays(time, pad, wave["rx"], wave["copy"], wave["out"], level, first))
     result["first_edge_steps"] = max(abs(result[f"first_{edge}_ps"]) / step[edge] for edge in step)
     result["gap_edge_steps"] = max(abs(result[f"gap_{edge}_ps"]) / step[edge] for edge in step)
     return result

@@ -11,6 +11,8 @@ from measure.edges import MeasurementError
 
 VDD = 1.2
 STEP_PS = 0.5
+RECEIVER = {"rise": 150.0, "fall": 140.0}
+BUFFER = {"rise": 80.0, "fall": 70.0}
 
 
 def square(time_ps, edges):
@@ -36,22 +38,28 @@ def synthetic(first_extra, second_extra, base=(600.0, 550.0), step=(5.0, 6.0), l
     """Waves of a read pair: the nth edge of each read delayed by base plus extra[edge][n] (ps)."""
     first, second = wake.reads()
     time = np.arange(0.0, (second.end + 1.5) * 1e3, STEP_PS)
-    pad_on, out_on = [], []
+    pad_on, out_on, rx_on, copy_on = [], [], [], []
     for index, read in enumerate((first, second)):
         extra = first_extra if index == 0 else second_extra
         for cycle in range(wake.CYCLES):
             rise = (read.first_rise + cycle * wake.PERIOD_NS) * 1e3
             fall = rise + wake.PERIOD_NS * 500
             pad_on += [(rise, 1), (fall, 0)]
-            out_on += [(rise + base[0] + index * step[0] + extra["rise"][cycle], 1),
-                       (fall + base[1] + index * step[1] + extra["fall"][cycle], 0)]
+            out_rise = rise + base[0] + index * step[0] + extra["rise"][cycle]
+            out_fall = fall + base[1] + index * step[1] + extra["fall"][cycle]
+            out_on += [(out_rise, 1), (out_fall, 0)]
+            rx_on += [(rise + RECEIVER["rise"], 1), (fall + RECEIVER["fall"], 0)]
+            copy_on += [(out_rise - BUFFER["rise"], 0), (out_fall - BUFFER["fall"], 1)]
     pad = square(time, sorted(pad_on))
     out = square(time, sorted(out_on))
+    rx = square(time, sorted(rx_on))
+    copy = VDD - square(time, sorted((at, 1 - level) for at, level in copy_on))
     lead = wake.GATE_LEAD_NS * 1e3 if lead_ps is None else lead_ps
     gates = [(read.first_rise * 1e3 - lead, 1) for read in (first, second)]
     gates += [((read.postamble + wake.PERIOD_NS / 4) * 1e3, 0) for read in (first, second)]
     enable = square(time, sorted(gates))
-    return {"time": time * 1e-12, "p": pad, "n": VDD - pad, "en": enable, "out": out}
+    return {"time": time * 1e-12, "p": pad, "n": VDD - pad, "en": enable, "out": out, "rx": rx,
+            "copy": copy}
 
 
 def flat():
@@ -71,6 +79,20 @@ def test_late_first_rising_edge_known_answer():
     assert values["first_edge_steps"] == pytest.approx(3.0, abs=0.05)
     assert values["insertion_rise_ps"] == pytest.approx(600.0, abs=0.2)
     assert values["insertion_fall_ps"] == pytest.approx(550.0, abs=0.2)
+
+
+def test_receiver_and_buffer_delays_known_answer():
+    values = wake.figures(synthetic(flat(), flat()), VDD)
+    for edge in ("rise", "fall"):
+        assert values[f"receiver_{edge}_ps"] == pytest.approx(RECEIVER[edge], abs=0.2)
+        assert values[f"buffer_{edge}_ps"] == pytest.approx(BUFFER[edge], abs=0.2)
+
+
+def test_missing_copy_edge_fails():
+    wave = synthetic(flat(), flat())
+    wave["copy"] = np.full_like(wave["copy"], VDD)
+    with pytest.raises(MeasurementError):
+        wake.figures(wave, VDD)
 
 
 def test_early_first_edge_keeps_its_sign():

@@ -45,6 +45,15 @@ GROUP_OF_BENCH = {
     "flow":  "Logic",
     "lanes": "Byte lanes",
 }
+# What a row's figure is, where the specification's text reads wider
+NOTES = {
+    "tracking_wander":    "Read as the spread of the measured strobe edges, which all lie at one slave "
+                          "code; between reads the slave moves by one fine step as the master dithers "
+                          "(section 4.4).",
+    "quarter_error_loop": "Read at the one slave code of the measured strobe edges; at the other code of "
+                          "the dither an edge can err by up to one fine step more (section 5.9).",
+}
+
 # Figures from the RTL, the routed netlist or the model, not from a deck
 NOT_SPICE = {"model": "edge-by-edge model", "logic": "RTL", "flow": "routed netlist"}
 
@@ -275,6 +284,8 @@ def table_row(config, name, values):
     label = f"``{name}`` {row.get('about', '')}".rstrip()
     if row.get("stretch"):
         label += " (stretch)"
+    if name in NOTES:
+        label += f". {NOTES[name]}"
 
     cells, measured, missing = [], [], []
     for corner in config.corners:

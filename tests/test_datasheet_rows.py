@@ -230,3 +230,13 @@ def test_missing_values_fail(tmp_path):
 def test_missing_configuration_fails(tmp_path):
     with pytest.raises(datasheet_rows.RowsError, match="no configuration"):
         datasheet_rows.Config(tmp_path / "none.toml", ROOT)
+
+
+def test_row_note_follows_its_text(monkeypatch):
+    config = datasheet_rows.Config(CASES / "datasheet_small.toml", ROOT)
+    monkeypatch.setattr(datasheet_rows, "NOTES", {"settle": "Read at one code."})
+    noted = datasheet_rows.table_row(config, "settle", {})
+    plain = datasheet_rows.table_row(config, "power", {})
+    assert noted[0].endswith(". Read at one code.")
+    assert noted[0].startswith("``settle``")
+    assert "Read at one code." not in plain[0]

@@ -68,16 +68,11 @@ sweeps: venv
 unit: all
 	@$(call TIMED,unit tests) $(PY) -m pytest -q tests
 
-# signoff takes every core of the affinity for each run, so the runs go one
-# after the other to keep the load within those cores. Any verdict's exit
-# status fails the target.
+# signoff takes its cores from the affinity, so signoff/run.sh splits them
+# between the configurations, or runs them one after the other on a small
+# machine. Any verdict's exit status fails the target.
 signoff: all
-	@$(call TIMED,signoff $(DRAWN)) $(SIGNOFF) run $(SIGNOFF_FLAGS) $(DRAWN); drawn_status=$$?; \
-	echo; \
-	$(call TIMED,signoff $(CONFIG)) $(SIGNOFF) run $(SIGNOFF_FLAGS) $(CONFIG); status=$$?; \
-	echo; \
-	$(call TIMED,signoff $(LANES)) $(SIGNOFF) run $(SIGNOFF_FLAGS) $(LANES); lanes_status=$$?; \
-	[ $$status -eq 0 ] && [ $$drawn_status -eq 0 ] && [ $$lanes_status -eq 0 ]
+	SIGNOFF="$(SIGNOFF)" SIGNOFF_FLAGS="$(SIGNOFF_FLAGS)" signoff/run.sh
 
 test: unit signoff
 

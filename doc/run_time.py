@@ -18,7 +18,12 @@ BENCH_CONFIGS = ("strobe_dll", "strobe_lanes")
 # Configurations timed as a whole
 WHOLE_CONFIGS = ("fine_line",)
 
-STEPS = ("build", "unit tests") + tuple(f"signoff signoff/{name}.toml" for name in WHOLE_CONFIGS + BENCH_CONFIGS)
+CONFIG_STEPS = tuple(f"signoff signoff/{name}.toml" for name in WHOLE_CONFIGS + BENCH_CONFIGS)
+
+# The configurations may run side by side, so the wall time is that of the
+# build, the unit tests and the sign-off runs as one step
+WALL_STEPS = ("build", "unit tests", "signoff runs")
+STEPS = WALL_STEPS + CONFIG_STEPS
 
 CPU_LINE = re.compile(r"^cpu_minutes\s*=\s*(\S+)\s*$", re.M)
 STEP_LINE = re.compile(r"^(?P<step>[^:\n]+): (?P<wall>[\d.]+) s wall, (?P<user>[\d.]+) s user, "
@@ -156,8 +161,8 @@ def table(build, log_path):
         rows.append((f"signoff/{config}.toml, whole", ["", "", ""], steps[f"signoff signoff/{config}.toml"][1]))
     rows.append(("build and unit tests", ["", "", ""], steps["build"][1] + steps["unit tests"][1]))
 
-    wall = sum(entry[0] for entry in steps.values())
-    cpu = sum(entry[1] for entry in steps.values())
+    wall = sum(steps[step][0] for step in WALL_STEPS)
+    cpu = sum(steps[step][1] for step in ("build", "unit tests") + CONFIG_STEPS)
     lines = ["| Bench | tt | ss | ff | CPU minutes | Ratio to the tt line bench |",
              "|---|---|---|---|---|---|"]
     for name, cells, total in rows:

@@ -16,6 +16,7 @@ unit tests: 60.0 s wall, 100.0 s user, 20.0 s sys
 signoff signoff/fine_line.toml: 120.0 s wall, 300.0 s user, 0.0 s sys
 signoff signoff/strobe_dll.toml: 1800.0 s wall, 6000.0 s user, 0.0 s sys
 signoff signoff/strobe_lanes.toml: 300.0 s wall, 600.0 s user, 0.0 s sys
+signoff runs: 1900.0 s wall, 6900.0 s user, 0.0 s sys
 """
 
 
@@ -49,7 +50,7 @@ def test_known_run_gives_its_sums_and_ratios(tmp_path):
     assert totals["unit"] == 4.0
     assert totals["cpu"] == pytest.approx((18 + 120 + 300 + 6000 + 600) / 60)
     assert totals["ratio"] == pytest.approx(totals["cpu"] / 4.0)
-    assert totals["wall"] == pytest.approx(2310 / 60)
+    assert totals["wall"] == pytest.approx((30 + 60 + 1900) / 60)
     rows = {line.split(" | ")[0].lstrip("| "): line for line in text.splitlines()[2:]}
     assert rows["loop"].endswith("| 48.00 | 12.00 |")
     assert rows["line"].endswith("| 12.00 | 3.00 |")
@@ -104,4 +105,11 @@ def test_missing_line_bench_fails(tmp_path):
         (build / f"strobe_dll/spec/line/{corner}").rmdir()
     (build / "strobe_dll/spec/line").rmdir()
     with pytest.raises(run_time.RunTimeError, match="no line bench at tt"):
+        run_time.table(build, log)
+
+
+def test_missing_sign_off_runs_line_fails(tmp_path):
+    build, log = make_run(tmp_path)
+    log.write_text("\n".join(line for line in LOG.splitlines() if not line.startswith("signoff runs")))
+    with pytest.raises(run_time.RunTimeError, match="no timing line for signoff runs"):
         run_time.table(build, log)

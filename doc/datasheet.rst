@@ -12,7 +12,10 @@ thresh-strobe datasheet
 thresh-strobe is a master-slave digital DLL for the DQS strobe path of a
 DDR3-class controller PHY in IHP SG13G2, built from sg13_lv devices. It takes
 the differential controller clock CK and delays the incoming strobe by a
-quarter period, which it holds over process, supply and temperature.
+quarter period, which it holds over process, supply and temperature. The
+strobe at DQS_DLY also carries the insertion delay of the strobe receiver and
+the output buffer, 241 to 662 ps over the corners and crossings, which the
+loop does not hold and the DQ capture path must match (section 5.11).
 
 Three identical delay copies carry the delay. Copies A and B in series form the
 master, which a bang-bang loop locks so that its delay equals half a period,
@@ -119,7 +122,9 @@ are driven by dll_ctrl from update-clock registers.
      - in
      - 1
      - controller
-     - read gate, enables rx_dqs; low holds copy S's input low
+     - read gate, gates rx_dqs's output; low holds copy S's input low. It
+       may rise 0 to 0.95 CK periods before the first rising strobe edge,
+       while the preamble drives the strobe low (section 5.11)
    * - RST_N
      - in
      - 1
@@ -169,7 +174,9 @@ are driven by dll_ctrl from update-clock registers.
      - out
      - 1
      - strobe
-     - delayed strobe, same polarity as DQS, into 200 fF
+     - delayed strobe, same polarity as DQS, into 200 fF; a quarter period
+       after DQS_P,DQS_N plus the insertion delay of rx_dqs and out_buf
+       (section 5.11)
    * - VDD, VSS
      - supply
      - 1 each
@@ -508,8 +515,13 @@ it tracks or is in override and freeze_slave is low, and otherwise the code
 they last took. No code of acquisition or trim ever reaches a lane. Each lane
 takes the code it is sent at an update edge when its own rd_hold was low at
 the two preceding falling edges of clk_upd, so a lane follows a master move
-one update cycle later. rd_hold is captured in one flop a lane, so a late
-rd_hold blocks every bit of that lane or none. DQS_EN holds copy S's input low
+one update cycle later. In lock the master dithers between two adjacent
+codes, so between reads the slave delay moves by one fine step of the copy,
+about a sixteenth of the coarse step (4.4, 6.1 and 3.3 ps at tt, ss and ff,
+and at most 4.89, 7.28 and 3.58 ps, line bench of the whole .ci/run of commit
+416b855). rd_hold holds the slave code through a read, so that step falls
+between reads. rd_hold is captured in one flop a lane, so a late rd_hold
+blocks every bit of that lane or none. DQS_EN holds copy S's input low
 outside reads, so a lane change, a rollover included, is glitch-free.
 
 4.5 Freeze
@@ -608,8 +620,12 @@ corners, in the row's unit, and is negative where the row is missed.
 5.9 Further figures
 -------------------
 
-The quarter error rows take the worse strobe edge. The split by edge is listed
-below, from the release run of commit 8c3952c on the extracted fine line.
+The quarter error rows take the worse strobe edge. The loop bench measures
+the strobe edges of the reads that follow its settling, and in its runs they
+all lie at one slave code, so its quarter error and tracking wander are those
+of that code. At the other code of the master's dither an edge can err by up
+to one fine step more (section 4.4). The split by edge is listed below, from
+the release run of commit 8c3952c on the extracted fine line.
 
 .. list-table::
    :header-rows: 1
@@ -690,6 +706,60 @@ At ss and 533 MHz the lock sits about 19 fine steps above code 0, so negative
 offsets clamp near −19 steps there. The plan's figure of −13 steps predates
 the transmission-gate fine unit. A lane's delay against its offset is plotted
 in section 9.
+
+5.11 Read gate and insertion delay
+----------------------------------
+
+DQS_EN gates the output of rx_dqs, whose bias replica, input pair and tails
+run while the gate is closed, so the first strobe edge of a read sees the
+receiver at its operating point. The wake bench opens the gate half a period
+before the first rising strobe edge of a one-period preamble at 533 MHz and
+holds the first rising and falling edges against the third to one fine step
+at each corner and at its crossings of supply and temperature (own row
+preamble_first_edge, section 5.8). The first edge against the third, in fine
+steps, is listed below against the gate's lead at the pins (``make
+wake-window`` on commit 418e869, schematic blocks and fine line). The gate may
+therefore rise anywhere from 0 to 0.95 periods before the first rising strobe
+edge, as long as the preamble already drives the strobe low. Opened on the
+idle strobe at the termination level, rx_dqs passes noise.
+
+.. include:: wake_window.rst
+   :start-line: 10
+
+With the gate closed, rx_dqs draws 115.5, 62.4 and 209.6 µA at tt, ss and ff
+with the strobe at the termination level (ck_rx bench, ``signoff sim`` run
+rxB, schematic).
+
+DQS_DLY follows the strobe by a quarter period plus the delay of rx_dqs (pins
+to copy S's input) and of out_buf (copy S's output to DQS_DLY into 200 fF).
+That insertion delay is not held by the loop, and it is listed below for the
+rising and falling strobe edges (wake bench, ``signoff sim`` run wake_ins on
+commit 418e869, extracted fine line, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner
+     - rx_dqs, rise / fall (ps)
+     - out_buf, rise / fall (ps)
+     - Insertion, rise / fall (ps)
+   * - tt
+     - 208.8 / 180.5
+     - 156.4 / 161.9
+     - 365.2 / 342.4
+   * - ss
+     - 286.3 / 258.5
+     - 228.5 / 237.2
+     - 514.8 / 495.7
+   * - ff
+     - 156.2 / 127.8
+     - 107.9 / 113.0
+     - 264.1 / 240.8
+   * - ss, −40 °C, 1.14 V (largest)
+     - 442.7 / 345.4
+     - 219.3 / 227.3
+     - 662.0 / 572.7
 
 6 Power
 =======

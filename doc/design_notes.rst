@@ -4285,6 +4285,9 @@ tt, ss and ff over each corner and its crossings, the worst at ss, −40 °C
 and 1.14 V with the first rising edge 0.69 ps early (``signoff sim`` of the
 wake bench on the mended receiver, run wake_after, extracted fine line). It
 took 4.0, 3.3 and 3.2 CPU minutes at tt, ss and ff there, one deck a case
-with the gate's buffer delay taken as 25 ps. The gate's lead was then swept
-from 0 to 0.95 periods (``make wake-window``, in "Read gate lead against the
-first strobe edge").
+with the gate's buffer delay taken as 25 ps. A sweep of the gate's lead from
+0 to 0.95 periods at tt, ss and ff and at two crossings kept the first edge
+within 0.473 fine steps of the third, the worst at a lead of 0 at ss
+(``make wake-window`` on commit 418e869, schematic blocks and fine line, in
+"Read gate lead against the first strobe edge"). The datasheet gives that
+window for DQS_EN.

@@ -76,7 +76,7 @@ The tests are the unit tests followed by the whole sign-off run:
 
 `make release` runs the same with the release bars (`signoff run --release`), where an open item fails, and `SIGNOFF_FLAGS=--release bash .ci/run` does so on a clean clone.
 
-`make flow` runs the kit's stock OpenROAD flow on strobe_ctrl into build/flow (the flow bench of the sign-off run runs its own copy). `make datasheet RUN="..."` writes the row tables of doc/datasheet.rst from the values of a whole sign-off run, which must be named. `benches/jitter_check.py out_buf --corner tt` and `benches/jitter_check.py receiver --corner tt` hold the jitter estimate against a transient with seeded noise, by hand. Two checks that no row reads run only by hand: `benches/line.py --corner tt --bus-check` holds bus_load against a real entry bus, and `benches/supply.py --corner tt --clean` adds the slave path on a clean supply. `make sweeps` renews the device tables in sweeps/tables, and `make plots RUN="..."` redraws the tuning curves, the lock transient, the jitter breakdown and a lane's delay against its offset in doc/plots from the copy tables, jitter contributions and offset sweeps of one named sign-off run, with a model run on its tt table. `make power-blocks` gives the supply power of each analog block in a read at tt. `make layout` writes the fine line's GDS to build/gds, and `make layout-plot` draws its picture in doc/plots. `make crossings` runs each block's shortest bench at the crossed corners (outside CI) and writes the figures to doc/crossings_figures.rst, and `make crossings-drawn` does the same for the fine bench on the extracted fine line (doc/crossings_fine_line.rst).
+`make flow` runs the kit's stock OpenROAD flow on strobe_ctrl into build/flow (the flow bench of the sign-off run runs its own copy). `make datasheet RUN="..."` writes the row tables of doc/datasheet.rst from the values of a whole sign-off run, which must be named. `benches/jitter_check.py out_buf --corner tt` and `benches/jitter_check.py receiver --corner tt` hold the jitter estimate against a transient with seeded noise, by hand. Two checks that no row reads run only by hand: `benches/line.py --corner tt --bus-check` holds bus_load against a real entry bus, and `benches/supply.py --corner tt --clean` adds the slave path on a clean supply. `make sweeps` renews the device tables in sweeps/tables, and `make plots RUN="..."` redraws the tuning curves, the lock transient, the jitter breakdown and a lane's delay against its offset in doc/plots from the copy tables, jitter contributions and offset sweeps of one named sign-off run, with a model run on its tt table. `make power-blocks` gives the supply power of each analog block in a read at tt. `make layout` writes the fine line's GDS to build/gds, and `make layout-plot` draws its picture in doc/plots. `make crossings` runs each block's shortest bench at the crossed corners (outside CI) and writes the figures to doc/crossings_figures.rst, and `make crossings-drawn` does the same for the fine bench on the extracted fine line (doc/crossings_fine_line.rst). `make wake-window` sweeps the read gate's lead on the first strobe edge of a read (doc/wake_window.rst).
 
 ## 3 Tools
 
@@ -93,7 +93,7 @@ The project needs the tools below. `.ci/run` installs the Python packages into b
 | Magic, Netgen and KLayout | extraction, LVS and DRC of the drawn fine line, run by signoff |
 | signoff | the project's sign-off command |
 
-`signoff run signoff/strobe_dll.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. `signoff run signoff/fine_line.toml` checks the drawn fine line (DRC, LVS, extraction) and holds its fine bench to the specification's rows for the drawn line. `signoff run signoff/strobe_lanes.toml` runs the lanes bench, four lanes on one master, at the three corners and over 30 mismatch samples. `make test` runs all three. Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+`signoff run signoff/strobe_dll.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. `signoff run signoff/fine_line.toml` checks the drawn fine line (DRC, LVS, extraction) and holds its fine bench to the specification's rows for the drawn line. `signoff run signoff/strobe_lanes.toml` runs the lanes bench, four lanes on one master, at the three corners and over 30 mismatch samples. `make test` runs all three through signoff/run.sh, which on six cores or more runs strobe_dll on all but two and the other two configurations one after the other on those two. Only a last line that reads SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 ## 4 Layout of the repository
 
@@ -108,6 +108,6 @@ The project needs the tools below. `.ci/run` installs the Python packages into b
 | model/ | the edge-by-edge loop model, which runs dll_ctrl under cocotb |
 | measure/ | edge, settling, wander and quarter-error measurements |
 | sweeps/ | device sweeps and their tables |
-| signoff/ | the sign-off configurations, the specification's limits and the pending list |
+| signoff/ | the sign-off configurations, the specification's limits, the pending list and the script that runs them |
 | tests/ | unit tests, test cases and cocotb tests |
 | doc/ | datasheet, design review, design notes and plots |

@@ -893,8 +893,8 @@ source at ss is drawn in section 9.
 8 Unmet rows and open items
 ===========================
 
-The row below is unmet. It is a stretch row, which gates nothing, and it
-stands on the pending list with its attempts. The figures come from the
+The rows below are unmet. They are stretch rows, which gate nothing, and they
+stand on the pending list. The figures come from the
 release run of commit 8c3952c on the extracted fine line unless named.
 
 .. list-table::
@@ -917,6 +917,15 @@ release run of commit 8c3952c on the extracted fine line unless named.
        for the master side, so they are not kept. NMOS source-follower
        supplies left 0.72 to 0.81 V for the blocks and gave no figure
        (``signoff sim`` runs of the supply bench, design notes, section 1.13).
+   * - ``lane_crosstalk`` (stretch)
+     - 1.041 fine steps at ff (0.6162 at tt, 0.5522 at ss), whole .ci/run
+       of commit 02922aa
+     - ≤ 1 fine step
+     - Unmet at ff. It read 0.9958 there before the strobe receiver kept
+       its pair running with DQS_EN low, and the crosstalk deck of the run
+       above gave 0.996 with the receiver from before and 1.041 with the new
+       one (design notes, section 1.25). The cause was not analysed and no
+       mend was tried.
 
 Other items stand open as listed below.
 
@@ -940,9 +949,6 @@ Other items stand open as listed below.
      - dll_ctrl writes the R that the lanes take only in its trim states, so
        under a trim override the lanes keep the R of the trim that the
        search kept (design notes, section 1.22). Not mended.
-   * - Run time
-     - The whole .ci/run of commit 416b855 took 103.3 minutes of wall time
-       on eight cores against the project's own 100 (README, section 1.1).
    * - Drawn blocks
      - The drawn coarse line and the drawn receiver are not built. Their
        locked rows (coarse_line and ck_rx limits) are unmeasured, and every
@@ -1026,16 +1032,14 @@ of its four planted faults failed by the row it aims at. The stretch row
 supply_wander is missed and printed, and it stands on the pending list with the
 project's other own items (section 8).
 
-The whole .ci/run of commit 416b855, which adds the byte lanes, ran on
-2026-12-24 in the same way, without the release bars, in 103.3 minutes and
-445.9 CPU minutes, 33.7 units. signoff/fine_line.toml gave SIGNOFF PASS.
-signoff/strobe_dll.toml met all 33 spec items and both goals (2.021 mW),
-and failed its faults check, because the patches of two planted lane faults
-no longer applied after the gating change of lane_ctrl. They were remade
-after the run, and the faults check of commit ca0ff59, run by hand and
-stopped before its analog faults ended, saw both caught (README, section 1).
-signoff/strobe_lanes.toml gave SIGNOFF OPEN, with lane_offset_step on the
-pending list.
+The whole .ci/run of commit 02922aa, which adds the wake bench and the
+mended strobe receiver, ran on 2026-12-24 in the same way on eight cores,
+without the release bars, and exited 0 in 88.8 minutes and 441.4 CPU
+minutes, 40.0 units. signoff/run.sh ran strobe_dll on six cores and the other
+two configurations on the remaining two. signoff/fine_line.toml and
+signoff/strobe_dll.toml gave SIGNOFF PASS, the latter with all 34 spec items,
+both goals (2.021 mW) and its five planted faults. signoff/strobe_lanes.toml
+gave SIGNOFF OPEN, with lane_offset_step on the pending list.
 
 The release run took 36.1 times the CPU minutes of its own line bench at tt, within the
 43 of those units that the run may take, which is 180 CPU minutes or 90

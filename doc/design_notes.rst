@@ -4291,3 +4291,25 @@ within 0.473 fine steps of the third, the worst at a lead of 0 at ss
 (``make wake-window`` on commit 418e869, schematic blocks and fine line, in
 "Read gate lead against the first strobe edge"). The datasheet gives that
 window for DQS_EN.
+
+The whole .ci/run of commit 02922aa read the same wake figures (0.07465,
+0.1135 and 0.06736 steps), the same receiver skew and wake error within
+0.001 ps, the same jitter estimate and lane power, and a loop quarter error of
+1.224, 1.532 and 1.792 ps against 1.223, 1.571 and 1.792 before. The lanes'
+crosstalk stretch row rose at ff from 0.9958 to 1.041 fine steps, over its
+one step. Its deck from that run, run by hand at ff with only the receiver
+changed back (runs xt_old and xt_new), gave 0.996 and 1.041 steps, so the
+receiver change moved it. The worst change is the victim's falling edge just
+after the aggressors' first strobe edges, 3.35 against 3.21 ps, taken against
+a baseline of one victim edge. The aggressors' strobes are driven low from
+the start and their gates open 1.83 ns ahead, so neither receiver draws pair
+current at the termination level in that deck. Which node changes the
+aggressors' first edges was not analysed, no mend was tried, and the row
+stands in signoff/pending.
+
+The same run split the cores (signoff/run.sh): strobe_dll took 84.7 minutes
+on six cores, while fine_line (11.4 minutes) and then strobe_lanes (22.8
+minutes) ran on the other two. The whole run took 88.8 minutes against
+103.3 for commit 416b855 with the three configurations one after the other,
+so the own wall-time row left the pending list. strobe_dll's faults check
+still kept one or two cores busy for its 25.5 minutes.

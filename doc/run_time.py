@@ -20,8 +20,10 @@ WHOLE_CONFIGS = ("fine_line",)
 
 CONFIG_STEPS = tuple(f"signoff signoff/{name}.toml" for name in WHOLE_CONFIGS + BENCH_CONFIGS)
 
-# The configurations may run side by side, so the wall time is that of the
-# build, the unit tests and the sign-off runs as one step
+# The configurations may run side by side, so the wall and CPU time are those
+# of the build, the unit tests and the sign-off runs as one step. Run beside
+# strobe_dll, the other two configurations' CPU is also counted in its line,
+# because the shell reaps them while it times strobe_dll.
 WALL_STEPS = ("build", "unit tests", "signoff runs")
 STEPS = WALL_STEPS + CONFIG_STEPS
 
@@ -162,7 +164,7 @@ def table(build, log_path):
     rows.append(("build and unit tests", ["", "", ""], steps["build"][1] + steps["unit tests"][1]))
 
     wall = sum(steps[step][0] for step in WALL_STEPS)
-    cpu = sum(steps[step][1] for step in ("build", "unit tests") + CONFIG_STEPS)
+    cpu = sum(steps[step][1] for step in WALL_STEPS)
     lines = ["| Bench | tt | ss | ff | CPU minutes | Ratio to the tt line bench |",
              "|---|---|---|---|---|---|"]
     for name, cells, total in rows:

@@ -12,7 +12,9 @@ thresh-strobe is a master-slave digital DLL for the DQS strobe path of a DDR3-cl
 
 ## 1 Results
 
-The last whole `.ci/run` is that of commit 416b855, started on 2026-12-24 at 01:33 UTC on a clean clone in a folder whose path holds capitals and a space, with an empty HOME, on all eight cores. It built everything, passed the unit tests and gave SIGNOFF PASS for signoff/fine_line.toml. signoff/strobe_dll.toml met every row (33 of 33) and both goals, with a total power of 2.021 mW against the own 2.25, but ended in SIGNOFF FAIL, because the patches of two planted lane faults (slave_gate_raw_rd_hold and lane_renormalise_with_16) no longer applied after the gating change of lane_ctrl. The patches were remade in commit 1818245. The faults check of commit ca0ff59 (`signoff run signoff/strobe_dll.toml --only faults`, by hand) then showed slave_gate_raw_rd_hold caught by logic_tracking, and lane_renormalise_with_16 and override_release_skips_acquisition each caught with 2 logic-bench failures. That check was stopped before its clean spec run and its two analog faults ended, and no whole run has been made since, so the run below is not green. signoff/strobe_lanes.toml ended SIGNOFF OPEN, with lane_offset_step missed and standing in signoff/pending. The rows of the single-slave product are in the datasheet, section 5, from the same run.
+The last whole `.ci/run` is that of commit 02922aa, started on 2026-12-24 at 18:01 UTC on a clean clone in a folder whose path holds capitals and a space, with an empty HOME, on all eight cores. It exited 0. It built everything, passed the unit tests and gave SIGNOFF PASS for signoff/fine_line.toml and signoff/strobe_dll.toml, which met every row (34 of 34), both goals (a total power of 2.021 mW against the own 2.25) and caught all five planted faults. signoff/strobe_lanes.toml ended SIGNOFF OPEN, with lane_offset_step missed and standing in signoff/pending. The rows of the single-slave product are in the datasheet, section 5, from the same run.
+
+The strobe receiver now runs its bias replica, input pair and tails while DQS_EN is low, and DQS_EN gates only its output (design notes, section 1.25). With the gate opened half a period before the first rising strobe edge inside a one-period preamble at 533 MHz, the first edge had come 64.4 ps (10.65 fine steps) late at ss, −40 °C and 1.14 V. The own row preamble_first_edge of the wake bench now reads at most 0.07465, 0.1135 and 0.06736 fine steps at tt, ss and ff over each corner and its supply and temperature crossings in the run above. In a read the receiver is the same circuit as before: its CK to CK# skew moved by 0.001 ps at most, and the jitter estimate and the lane power did not move.
 
 The rows of the four byte lanes from that run are listed below (lanes bench, extracted fine line, other blocks schematic).
 
@@ -22,35 +24,44 @@ The rows of the four byte lanes from that run are listed below (lanes bench, ext
 | Offset step error, −32 to +31, accepted trim farthest from 16 (≤ 1.0 LSB) | 2.966 | 2.423 | 2.948 | missed |
 | Analog power of one lane, continuous reads at 533 MHz (≤ 0.6 mW, tt) | 0.589 | | | met |
 | Lane 1 less lane 0, 30 mismatch samples, mean ± 3 sigma (stretch, ±25 ps) | −21.62 to 24.49 | | | met |
-| Reading lane moved by three lanes starting bursts (stretch, ≤ 1 fine step) | 0.579 | 0.52 | 0.9958 | met |
+| Reading lane moved by three lanes starting bursts (stretch, ≤ 1 fine step) | 0.6162 | 0.5522 | 1.041 | missed at ff |
 
-The logic power of the single-slave product fell from 0.7739 mW (flow bench by hand on the earlier four-lane settings) to 0.4828 mW (flow bench of the same whole run, routed netlist), because the read data and the sequence flops now load only on a change, each master copy gates its coarse and fine parts apart and a held lane's adders see a zero code (design notes, section 1.24). The routed logic met timing with no violation in the same run. rx_dqs's restoring inverter at half width brought a lane to 0.589 mW (design notes, section 1.23). The offset sweep misses its row at every corner after three fine-line trials, because at a coarse boundary a lane's falling edge spans about two fine steps less than the R it is sent, mostly from out_buf and the copy's edge mismatch at the outer trims (design notes, section 1.22). The crosstalk stretch row rose from 0.44, 0.49 and 0.58 fine steps at tt, ss and ff (whole run of strobe_lanes.toml on commit e35708e) to 0.579, 0.52 and 0.9958, with the lighter rx_dqs among the changes between the two runs. The cause was not analysed. The wall time of the run, the offset row, the stretch row supply_wander, the rise-fall difference and the detector's decisions at one crossed corner, the lanes' R under a trim override, and the drawn coarse line and receiver, which are not built, stand in signoff/pending.
+The offset sweep misses its row at every corner after three fine-line trials, because at a coarse boundary a lane's falling edge spans about two fine steps less than the R it is sent, mostly from out_buf and the copy's edge mismatch at the outer trims (design notes, section 1.22). The crosstalk stretch row, 0.579, 0.52 and 0.9958 fine steps in the whole run of commit 416b855, rose with the receiver change to 1.041 at ff, where the crosstalk deck of this run gave 0.996 with the receiver from before and 1.041 with the new one. Its cause was not analysed and no mend was tried. The offset row, the crosstalk row at ff, the stretch row supply_wander, the rise-fall difference and the detector's decisions at one crossed corner, the lanes' R under a trim override, and the drawn coarse line and receiver, which are not built, stand in signoff/pending.
 
 ### 1.1 Run time
 
-The same decks take up to three times as many CPU minutes on one machine of this kind as on another, so each bench's time is given as a ratio to the line bench at tt of the same run. The whole run must stay within 52 of those units once the byte lanes and the drawn coarse line and receiver are in (43 for the single slave), which is 220 CPU minutes on a machine where the unit is 4.2 (110 minutes on two cores). The run of commit 416b855 took 103.3 minutes of wall time on eight cores, against the project's own 100, and 445.9 CPU minutes (26,587 s user and 170 s sys). The line bench at tt took 13.25 CPU minutes, so the run took 33.7 units. Its steps and benches are listed below. The table was written from the run's logs by hand, because `make run-time` stops at the two faults that did not run.
+The same decks take up to three times as many CPU minutes on one machine of this kind as on another, so each bench's time is given as a ratio to the line bench at tt of the same run. The whole run must stay within 52 of those units once the byte lanes and the drawn coarse line and receiver are in (43 for the single slave), which is 220 CPU minutes on a machine where the unit is 4.2 (110 minutes on two cores). signoff/run.sh ran strobe_dll on six cores and fine_line, then strobe_lanes, on the other two. The run of commit 02922aa took 88.8 minutes of wall time on eight cores, against the project's own 100, and 441.4 CPU minutes. The line bench at tt took 11.04 CPU minutes, so the run took 40.0 units. Its benches are listed below (`make run-time`), with their CPU minutes as each bench printed them. The whole-run line sums the build, the unit tests and the sign-off runs, whose CPU includes signoff's own work between the benches.
 
-| Step or bench | CPU minutes | Units |
-|---|---|---|
-| Build | 0.59 | 0.04 |
-| Unit tests | 3.15 | 0.24 |
-| signoff/fine_line.toml, whole | 17.35 | 1.31 |
-| Line bench, tt / ss / ff | 13.25 / 14.12 / 13.43 | 1.00 / 1.07 / 1.01 |
-| Loop bench, tt / ss / ff | 39.94 / 36.42 / 41.21 | 3.01 / 2.75 / 3.11 |
-| Match bench, 30 samples | 76.14 | 5.75 |
-| Model bench, three corners | 24.14 | 1.82 |
-| Flow bench | 25.68 | 1.94 |
-| Jitter, supply, detector, rollover, receiver and logic benches | 51.31 | 3.87 |
-| strobe_dll faults (three that ran) | 49.29 | 3.72 |
-| Lanes bench, tt / ss / ff | 10.03 / 9.45 / 10.18 | 0.76 / 0.71 / 0.77 |
-| Lanes bench, 30 samples | 8.94 | 0.67 |
-| Whole run | 445.9 | 33.7 |
+| Bench | tt | ss | ff | CPU minutes | Ratio to the tt line bench |
+|---|---|---|---|---|---|
+| loop | 40.22 | 39.41 | 41.61 | 121.24 | 10.98 |
+| match, mismatch samples | 64.26 (30 samples, 1.62 to 3.09) |  |  | 64.26 | 5.82 |
+| lanes (strobe_lanes) | 11.66 | 10.70 | 12.01 | 34.37 | 3.11 |
+| line | 11.04 | 11.78 | 10.90 | 33.72 | 3.05 |
+| flow | 25.79 |  |  | 25.79 | 2.34 |
+| model | 7.02 | 9.82 | 6.69 | 23.53 | 2.13 |
+| jitter | 5.10 | 5.35 | 6.32 | 16.78 | 1.52 |
+| supply | 4.18 | 5.64 | 5.17 | 15.00 | 1.36 |
+| bbpd | 4.89 | 5.10 | 4.66 | 14.64 | 1.33 |
+| wake | 3.23 | 2.57 | 2.74 | 8.55 | 0.77 |
+| rollover | 2.76 | 2.84 | 2.72 | 8.33 | 0.75 |
+| lanes (strobe_lanes), mismatch samples | 7.43 (30 samples, 0.19 to 0.34) |  |  | 7.43 | 0.67 |
+| ck_rx | 0.60 | 0.48 | 0.67 | 1.75 | 0.16 |
+| logic | 0.38 |  |  | 0.38 | 0.03 |
+| fault bbpd_mo_sharpener_width |  |  |  | 15.93 | 1.44 |
+| fault fine_output_nmos_width |  |  |  | 25.35 | 2.30 |
+| fault lane_renormalise_with_16 |  |  |  | 0.30 | 0.03 |
+| fault override_release_skips_acquisition |  |  |  | 0.34 | 0.03 |
+| fault slave_gate_raw_rd_hold |  |  |  | 0.35 | 0.03 |
+| signoff/fine_line.toml, whole |  |  |  | 17.32 | 1.57 |
+| build and unit tests |  |  |  | 5.03 | 0.46 |
+| Whole .ci/run (88.8 minutes of wall time) | | | | 441.4 | 40.0 |
 
-The bench rows sum the `cpu_minutes` that each bench printed. The rest of the whole run's CPU time, about 1.3 minutes, is signoff's own work between the benches. The run's last 15 minutes overlapped a by-hand faults check on two other cores. The flow bench's time-out is 160 minutes and the lanes bench's 73.
+The run of commit 416b855, with the three configurations one after the other, took 103.3 minutes and 33.7 units against a line bench of 13.25 CPU minutes. The unit moves with the machine's load, so the two ratios are not a like-for-like comparison.
 
 ### 1.2 Release
 
-Commit 8c3952c is the last release. Its release run gave SIGNOFF PASS for signoff/strobe_dll.toml and signoff/fine_line.toml under `signoff run --release`, where an open item fails. No release is cut at commit 416b855, because signoff/strobe_lanes.toml has an open row (lane_offset_step), the run above was not green, and it was made without the release bars. The release contains the SPICE of every block (spice/), the fine line's layout script (layout/fine_line.py), the RTL of the logic (rtl/), the flow script of the routed logic (flow/), the edge-by-edge model (model/) and the datasheet (doc/datasheet.rst).
+Commit 8c3952c is the last release. Its release run gave SIGNOFF PASS for signoff/strobe_dll.toml and signoff/fine_line.toml under `signoff run --release`, where an open item fails. No release is cut at commit 02922aa, because signoff/strobe_lanes.toml has an open row (lane_offset_step) and the run above was made without the release bars. The release contains the SPICE of every block (spice/), the fine line's layout script (layout/fine_line.py), the RTL of the logic (rtl/), the flow script of the routed logic (flow/), the edge-by-edge model (model/) and the datasheet (doc/datasheet.rst).
 
 ![Drawn fine line](doc/plots/fine_line_layout.png)
 

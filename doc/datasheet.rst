@@ -519,7 +519,7 @@ one update cycle later. In lock the master dithers between two adjacent
 codes, so between reads the slave delay moves by one fine step of the copy,
 about a sixteenth of the coarse step (4.4, 6.1 and 3.3 ps at tt, ss and ff,
 and at most 4.89, 7.28 and 3.58 ps, line bench of the whole .ci/run of commit
-416b855). rd_hold holds the slave code through a read, so that step falls
+02922aa). rd_hold holds the slave code through a read, so that step falls
 between reads. rd_hold is captured in one flop a lane, so a late rd_hold
 blocks every bit of that lane or none. DQS_EN holds copy S's input low
 outside reads, so a lane change, a rollover included, is glitch-free.

@@ -3,6 +3,7 @@
 # wake.py    first strobe edges after the read gate opens
 # ----------------------------------------------------------------------------
 import argparse
+import dataclasses
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from benchlib import Deck, SimulationError, bench_corner, cpu_minutes, emit, parallel_runs, read_table, run_deck
 from benches import line_deck
+from benches.lanes import pad_wave
 from benches.lanes_deck import STROBE_LOAD, hierarchy, static_nodes
 from benches.power_blocks import wrap
 from measure.edges import MeasurementError, crossings, delays
@@ -128,8 +130,9 @@ def header_at(corner, vdd, temp, path):
 
 def body(plan, early):
     first, second = plan
-    high = [(time, f"{{0.6+0.3*({level})}}") for time, level in strobe_levels(plan)]
-    low = [(time, f"{{0.6-0.3*({level})}}") for time, level in strobe_levels(plan)]
+    levels = strobe_levels(plan)
+    high = [(time, f"{{0.6+0.3*({level})}}") for time, level in levels]
+    low = [(time, f"{{0.6-0.3*({level})}}") for time, level in levels]
     gate = [(time, "{vdd}" if level else 0) for time, level in gate_levels(plan, early)]
     # The code moves one fine step in the gap, with the gate closed
     change = first.end + GAP_NS / 2
@@ -165,7 +168,7 @@ def run(corner, workdir, tag, vdd, temp, lead=GATE_LEAD_NS):
     folder = Path(workdir) / tag
     folder.mkdir(parents=True, exist_ok=True)
     header = header_at(corner, vdd, temp, folder / "header.spice")
-    local = type(corner)(**{**corner.__dict__, "header": header, "vdd": vdd, "temp": temp, "workdir": folder})
+    local = dataclasses.replace(corner, header=header, vdd=vdd, temp=temp, workdir=folder)
     table = "wake.txt"
     vectors = ["v(dqs_p)", "v(dqs_n)", "v(dqs_en)", "v(dqs_dly)", "v(xlane.dqs_in)", "v(xlane.dqs_delayed)"]
     control = line_deck.transient(plan[-1].end + 1.5, table, vectors)
@@ -175,7 +178,8 @@ def run(corner, workdir, tag, vdd, temp, lead=GATE_LEAD_NS):
                     options=OPTIONS)
         run_deck(deck, "wake", folder)
         wave = read_table(folder / table, ["p", "n", "en", "out", "rx", "copy"])
-        found = gate_lead(wave["time"] * 1e12, wave["p"] - wave["n"] + vdd / 2, wave["en"], vdd / 2, plan[0]) / 1e3
+        found = gate_lead(wave["time"] * 1e12, pad_wave(wave["p"], wave["n"], vdd / 2), wave["en"], vdd / 2,
+                          plan[0]) / 1e3
         if abs(found - lead) <= LEAD_TOLERANCE_NS:
             return wave, vdd, lead
         early += lead - found
@@ -242,7 +246,7 @@ def figures(wave, vdd, lead=GATE_LEAD_NS):
     first, second = reads(lead)
     time = wave["time"] * 1e12
     level = vdd / 2
-    pad = wave["p"] - wave["n"] + level
+    pad = pad_wave(wave["p"], wave["n"], level)
     measured = read_delays(time, pad, wave["out"], level, first)
     stepped = read_delays(time, pad, wave["out"], level, second)
     step = {edge: stepped[edge][2] - measured[edge][2] for edge in measured}

@@ -21,9 +21,7 @@ WHOLE_CONFIGS = ("fine_line",)
 CONFIG_STEPS = tuple(f"signoff signoff/{name}.toml" for name in WHOLE_CONFIGS + BENCH_CONFIGS)
 
 # The configurations may run side by side, so the wall and CPU time are those
-# of the build, the unit tests and the sign-off runs as one step. Run beside
-# strobe_dll, the other two configurations' CPU is also counted in its line,
-# because the shell reaps them while it times strobe_dll.
+# of the build, the unit tests and the sign-off runs as one step
 WALL_STEPS = ("build", "unit tests", "signoff runs")
 STEPS = WALL_STEPS + CONFIG_STEPS
 

@@ -54,7 +54,9 @@ split() {
     ) > "$SIDE_LOG" 2>&1 &
     side=$!
 
-    timed "$CONFIG" taskset -c "$main_cores" "$SIGNOFF" run $FLAGS "$CONFIG"; main=$?
+    # In a subshell, so that its timing line counts none of the side runs,
+    # which this shell reaps when they end
+    (timed "$CONFIG" taskset -c "$main_cores" "$SIGNOFF" run $FLAGS "$CONFIG"); main=$?
     wait $side; side_status=$?
 
     echo
@@ -63,10 +65,9 @@ split() {
     [ $main -eq 0 ] && [ $side_status -eq 0 ]
 }
 
+TIMEFORMAT="signoff runs: %R s wall, %U s user, %S s sys"
 if [ ${#cores[@]} -ge 6 ]; then
-    TIMEFORMAT="signoff runs: %R s wall, %U s user, %S s sys"
     time split
 else
-    TIMEFORMAT="signoff runs: %R s wall, %U s user, %S s sys"
     time one_by_one
 fi

@@ -53,10 +53,12 @@ ENABLE_LEAD_NS = 1.83
 FIRST_EDGE_NS  = 0.5
 
 # Package pin of the lane domains (wire bond and lead) and on-die decoupling.
-# The damping resistors are about 2.4 and 3.8 ohm, the square root of the
-# 3 nH pin loop over each domain's 512 and 205 pF.
+# The damping resistors are about 2.1 and 3.8 ohm, the square root of the
+# 3 nH pin loop over each domain's 666 and 205 pF. The copies on the core
+# domain move about 0.9 ps a millivolt, so its capacitance sets the
+# crosstalk row (design notes, section 1.22).
 NETWORK = SupplyNetwork(pin_nh=1.5, pin_ohm=0.15,
-                        core=Domain(gates=1000, damping_gates=1000, damping_l_um=5.6),
+                        core=Domain(gates=1300, damping_gates=1300, damping_l_um=4.8),
                         out=Domain(gates=400, damping_gates=400, damping_l_um=9.6))
 
 # Lane skew under mismatch, at the 400 MHz lock code and kept trim that the
@@ -581,6 +583,9 @@ def crosstalk_plan():
         "victim": [(FIRST_EDGE_NS, victim_cycles)],
         "aggressor": [(first_aggressor, CROSS_BURST)],
         "enable": first_aggressor - ENABLE_LEAD_NS,
+        # The gate's source steps with the strobe's edge, centred on enable
+        "gate": [(0.0, 0), (first_aggressor - ENABLE_LEAD_NS - line_deck.EDGE_NS / 2, 0),
+                 (first_aggressor - ENABLE_LEAD_NS + line_deck.EDGE_NS / 2, 1)],
         # A victim edge ends within a period, so the baseline takes the
         # edges that start a period or more before the gates open, and every
         # later edge counts as disturbed
@@ -603,7 +608,7 @@ def crosstalk_run(corner, workdir, code, half, network=NETWORK):
     aggressor = lanes_deck.burst_points(plan["aggressor"], period)
     lines += [lanes_deck.strobe_pair("lane0", victim, ground="vss_core"),
               lanes_deck.lane_line(0, nodes, enable="vdd_core", supplies=rails, ground="vss_out")]
-    lines.append(lanes_deck.enable_gate("dqs_en", [(0.0, 0), (plan["enable"], 1)], vdd="vdd_core", vss="vss_core"))
+    lines.append(lanes_deck.enable_gate("dqs_en", plan["gate"], vdd="vdd_core", vss="vss_core"))
     for index in range(1, LANES):
         lines += [lanes_deck.strobe_pair(f"lane{index}", aggressor, ground="vss_core"),
                   lanes_deck.lane_line(index, nodes, enable="dqs_en", supplies=rails, ground="vss_out")]

@@ -682,7 +682,11 @@ are listed in section 5.6. The offset sweep runs at the accepted trim
 farthest from 16 with R to the nearest half step of the bench's own
 measurement, which the trim sends only where both of its splits fit (section
 4.3). The crosstalk row uses a stated supply network with out_buf on its own
-supply (design notes, section 1.22). The offset range before the clamp is
+supply (design notes, section 1.22). Each of the two lane domains has one
+supply and one ground pin of 1.5 nH and 0.15 Ω. The core domain, which holds
+rx_dqs and copy S of the four lanes, needs 333 pF of MOS decoupling across
+it and 333 pF more behind about 2.1 Ω, and the output domain of the four
+out_bufs 102 pF and 102 pF behind about 3.8 Ω. The offset range before the clamp is
 listed below by corner and clock, from the lanes bench of the whole .ci/run of commit 416b855.
 
 .. list-table::
@@ -917,15 +921,6 @@ release run of commit 8c3952c on the extracted fine line unless named.
        for the master side, so they are not kept. NMOS source-follower
        supplies left 0.72 to 0.81 V for the blocks and gave no figure
        (``signoff sim`` runs of the supply bench, design notes, section 1.13).
-   * - ``lane_crosstalk`` (stretch)
-     - 1.041 fine steps at ff (0.6162 at tt, 0.5522 at ss), whole .ci/run
-       of commit 02922aa
-     - ≤ 1 fine step
-     - Unmet at ff. It read 0.9958 there before the strobe receiver kept
-       its pair running with DQS_EN low, and the crosstalk deck of the run
-       above gave 0.996 with the receiver from before and 1.041 with the new
-       one (design notes, section 1.25). The cause was not analysed and no
-       mend was tried.
 
 Other items stand open as listed below.
 

@@ -3788,14 +3788,28 @@ output domain the four out_bufs and the return of their 200 fF loads. out_buf
 draws the largest edge current of a lane, about 5 mA into 200 fF, while a copy
 moves by about 0.9 ps a millivolt of supply and out_buf's own 60 to 80 ps far
 less, so out_buf takes its own supply. Each domain has one supply and one
-ground pin of 1.5 nH and 0.15 Ω. The core domain has 256 pF of sg13_lv_nmos
-gate across it and 256 pF more behind about 2.4 Ω of rsil, and the output
-domain 102 pF and 102 pF behind about 3.8 Ω, near √(L/C) of each domain. An
-undamped network of 205 and 102 pF rang near 200 MHz with a Q near 10 and read
-1.03 fine steps (tt, schematic fine line, by hand). Damped, the reading lane
-moved by 0.44, 0.49 and 0.58 fine steps at tt, ss and ff when the other three
-started bursts (same whole run). The master is not in that deck, because its
-current is periodic while its code holds.
+ground pin of 1.5 nH and 0.15 Ω. The core domain has 333 pF of sg13_lv_nmos
+gate across it (1300 gates of 10 µm by 2 µm, 26,000 µm²) and 333 pF more
+behind 2.13 Ω of rsil (20 µm by 4.8 µm), and the output domain 102 pF and
+102 pF behind 3.81 Ω, near √(L/C) of each domain (resistances from an
+operating point of the kit rsil at tt, run by hand). An undamped network of
+205 and 102 pF rang near 200 MHz with a Q near 10 and read 1.03 fine steps
+(tt, schematic fine line, by hand). The master is not in that deck, because
+its current is periodic while its code holds.
+
+The reading lane moves most on its falling edge, the one that leaves with
+the other lanes' first falling edges, through the core domain: with the
+crosstalk decks of the whole .ci/run of commit 02922aa run by hand at ff,
+the output domain at 600 and 800 gates a side read 1.054 and 1.031 fine
+steps against 1.041, and the 1000 core gates split 1200 to 800, 1400 to
+600 and 1600 to 400 read 1.022, 1.002 and 0.987, and a damping resistor of
+1.5 or 3.6 Ω 1.015 or 1.082 (runs out600, out800, s1200-800.ff,
+s1400-600.ff, s1600-400.ff, r3.ff and s1000-1000.ff). Only more core
+capacitance helps: 1200 gates a side read 0.879 and 1300 read 0.814 at ff,
+with the gate step of section 1.25 (runs gc1200.ff and gc1300.ff). The
+core domain carries 1300 a side, 0.477, 0.452 and 0.814 fine steps at tt,
+ss and ff (runs gc1300.tt, gc1300.ss and gc1300.ff, extracted fine line,
+other blocks schematic).
 
 1.23 Lane power
 ---------------
@@ -4298,14 +4312,27 @@ The whole .ci/run of commit 02922aa read the same wake figures (0.07465,
 1.224, 1.532 and 1.792 ps against 1.223, 1.571 and 1.792 before. The lanes'
 crosstalk stretch row rose at ff from 0.9958 to 1.041 fine steps, over its
 one step. Its deck from that run, run by hand at ff with only the receiver
-changed back (runs xt_old and xt_new), gave 0.996 and 1.041 steps, so the
-receiver change moved it. The worst change is the victim's falling edge just
-after the aggressors' first strobe edges, 3.35 against 3.21 ps, taken against
-a baseline of one victim edge. The aggressors' strobes are driven low from
-the start and their gates open 1.83 ns ahead, so neither receiver draws pair
-current at the termination level in that deck. Which node changes the
-aggressors' first edges was not analysed, no mend was tried, and the row
-stands in signoff/pending.
+changed back, gave 0.996 and 1.041 steps (runs xt_old and xt_new), and 0.968
+and 1.011 with a 2 ps step ceiling (runs old2p and new2p). The worst change
+is the victim's falling edge that leaves with the aggressors' first falling
+edges, 3.35 against 3.21 ps. The core supplies of the two runs part at about
+3.4 ns by up to 0.5 mV and ring near the network's 125 MHz, because the
+deck's gate source ramped from 0 at the start to VDD at 6.17 ns, so the
+kit buffer opened the aggressors' gates near 3.3 ns, inside the baseline
+window, and not 1.83 ns before their first edge as the bench states. There
+the receiver from before turned its tails on, and the new one only releases
+amp's hold.
+The gate source now steps with a 0.1 ns edge centred on the bench's enable
+time. With the step the new receiver read 0.619, 0.553 and 1.053 steps at
+tt, ss and ff (runs g.tt, g.ss and g.ff), and the receiver from before
+stopped at the operating point's first time step in that deck (timestep
+too small at 40 fs, run gold.ff), so the two are compared only in the deck
+as it stood. The row had no margin at ff with either receiver. More core
+decoupling is the lever that moves it (section 1.22), and the core domain
+now carries 1300 gates a side: 0.477, 0.452 and 0.814 steps (runs
+gc1300.tt, gc1300.ss and gc1300.ff, extracted fine line, other blocks
+schematic), and 0.8134 at ff in the lanes bench itself (``signoff sim`` of
+the lanes bench at ff, run xt_ff).
 
 The same run split the cores (signoff/run.sh): strobe_dll took 84.7 minutes
 on six cores, while fine_line (11.4 minutes) and then strobe_lanes (22.8

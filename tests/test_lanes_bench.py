@@ -333,6 +333,16 @@ def test_crosstalk_plan_baseline_ends_before_the_gate_opens():
     assert victim_end == pytest.approx(aggressor_end)
 
 
+def test_crosstalk_gate_stays_closed_until_the_enable_edge():
+    plan = crosstalk_plan()
+    times = [time for time, _ in plan["gate"]]
+    levels = [level for _, level in plan["gate"]]
+    assert levels == [0, 0, 1]
+    assert times[1] > plan["base"][1] + lanes.PERIOD_533_NS / 2
+    assert (times[1] + times[2]) / 2 == pytest.approx(plan["enable"])
+    assert times[2] - times[1] == pytest.approx(lanes.line_deck.EDGE_NS)
+
+
 # ------------------------------------------------------------ skew, power ----
 
 def test_lane_skew_sign_and_worst_edge():

@@ -911,7 +911,8 @@ release run of commit 8c3952c on the extracted fine line unless named.
      - Status
    * - ``supply_wander`` (stretch)
      - 53.63 ps at ff (72.83 at tt, 102.8 at ss), supply bench over one
-       ripple period
+       ripple period; 58.73 (74.9, 100.0) in the whole .ci/run of commit
+       b342c4a
      - ≤ 30 ps
      - Unmet. The slave path's delay follows the supply at about −1.6 ps/mV
        at tt and −2.2 ps/mV at ss. An RC filter of 100 Ω and 403 pF on
@@ -1035,6 +1036,14 @@ two configurations on the remaining two. signoff/fine_line.toml and
 signoff/strobe_dll.toml gave SIGNOFF PASS, the latter with all 34 spec items,
 both goals (2.021 mW) and its five planted faults. signoff/strobe_lanes.toml
 gave SIGNOFF OPEN, with lane_offset_step on the pending list.
+
+The whole .ci/run of commit b342c4a, which adds the core-domain decoupling
+of the lanes' supply network (section 5.10), ran on 2026-12-24 in the same
+way and took 122.6 minutes and 559.3 CPU minutes, 42.7 units. Its verdicts
+were those of the run above, with the crosstalk stretch row met at every
+corner. Its wall time is over the project's own 100 minutes on a machine
+that ran each strobe_dll bench 1.14 to 1.50 times slower, and stands on the
+pending list.
 
 The release run took 36.1 times the CPU minutes of its own line bench at tt, within the
 43 of those units that the run may take, which is 180 CPU minutes or 90

@@ -3803,13 +3803,13 @@ crosstalk decks of the whole .ci/run of commit 02922aa run by hand at ff,
 the output domain at 600 and 800 gates a side read 1.054 and 1.031 fine
 steps against 1.041, and the 1000 core gates split 1200 to 800, 1400 to
 600 and 1600 to 400 read 1.022, 1.002 and 0.987, and a damping resistor of
-1.5 or 3.6 Ω 1.015 or 1.082 (runs out600, out800, s1200-800.ff,
+about 1.5 or 3.6 Ω 1.015 or 1.082 (runs out600, out800, s1200-800.ff,
 s1400-600.ff, s1600-400.ff, r3.ff and s1000-1000.ff). Only more core
 capacitance helps: 1200 gates a side read 0.879 and 1300 read 0.814 at ff,
 with the gate step of section 1.25 (runs gc1200.ff and gc1300.ff). The
-core domain carries 1300 a side, 0.477, 0.452 and 0.814 fine steps at tt,
-ss and ff (runs gc1300.tt, gc1300.ss and gc1300.ff, extracted fine line,
-other blocks schematic).
+core domain carries 1300 a side: 0.477, 0.4521 and 0.8134 fine steps at
+tt, ss and ff in the whole .ci/run of commit b342c4a (lanes bench, extracted
+fine line, other blocks schematic).
 
 1.23 Lane power
 ---------------
@@ -4321,18 +4321,18 @@ deck's gate source ramped from 0 at the start to VDD at 6.17 ns, so the
 kit buffer opened the aggressors' gates near 3.3 ns, inside the baseline
 window, and not 1.83 ns before their first edge as the bench states. There
 the receiver from before turned its tails on, and the new one only releases
-amp's hold.
-The gate source now steps with a 0.1 ns edge centred on the bench's enable
+amp's hold. The gate source now steps with a 0.1 ns edge centred on the bench's enable
 time. With the step the new receiver read 0.619, 0.553 and 1.053 steps at
 tt, ss and ff (runs g.tt, g.ss and g.ff), and the receiver from before
-stopped at the operating point's first time step in that deck (timestep
-too small at 40 fs, run gold.ff), so the two are compared only in the deck
+stopped in the transient's first time steps in that deck (timestep too
+small at 40 fs, run gold.ff), so the two are compared only in the deck
 as it stood. The row had no margin at ff with either receiver. More core
 decoupling is the lever that moves it (section 1.22), and the core domain
 now carries 1300 gates a side: 0.477, 0.452 and 0.814 steps (runs
 gc1300.tt, gc1300.ss and gc1300.ff, extracted fine line, other blocks
 schematic), and 0.8134 at ff in the lanes bench itself (``signoff sim`` of
-the lanes bench at ff, run xt_ff).
+the lanes bench at ff, run xt_ff). The whole .ci/run of commit b342c4a read
+0.477, 0.4521 and 0.8134 steps at tt, ss and ff.
 
 The same run split the cores (signoff/run.sh): strobe_dll took 84.7 minutes
 on six cores, while fine_line (11.4 minutes) and then strobe_lanes (22.8

@@ -583,9 +583,6 @@ def crosstalk_plan():
         "victim": [(FIRST_EDGE_NS, victim_cycles)],
         "aggressor": [(first_aggressor, CROSS_BURST)],
         "enable": first_aggressor - ENABLE_LEAD_NS,
-        # The gate's source steps with the strobe's edge, centred on enable
-        "gate": [(0.0, 0), (first_aggressor - ENABLE_LEAD_NS - line_deck.EDGE_NS / 2, 0),
-                 (first_aggressor - ENABLE_LEAD_NS + line_deck.EDGE_NS / 2, 1)],
         # A victim edge ends within a period, so the baseline takes the
         # edges that start a period or more before the gates open, and every
         # later edge counts as disturbed
@@ -608,7 +605,9 @@ def crosstalk_run(corner, workdir, code, half, network=NETWORK):
     aggressor = lanes_deck.burst_points(plan["aggressor"], period)
     lines += [lanes_deck.strobe_pair("lane0", victim, ground="vss_core"),
               lanes_deck.lane_line(0, nodes, enable="vdd_core", supplies=rails, ground="vss_out")]
-    lines.append(lanes_deck.enable_gate("dqs_en", plan["gate"], vdd="vdd_core", vss="vss_core"))
+    # The gate's edge is centred on the plan's enable time
+    gate = [(0.0, 0), (plan["enable"] - line_deck.EDGE_NS / 2, 1)]
+    lines.append(lanes_deck.enable_gate("dqs_en", gate, vdd="vdd_core", vss="vss_core"))
     for index in range(1, LANES):
         lines += [lanes_deck.strobe_pair(f"lane{index}", aggressor, ground="vss_core"),
                   lanes_deck.lane_line(index, nodes, enable="dqs_en", supplies=rails, ground="vss_out")]

@@ -146,11 +146,10 @@ def strobe_pair(name, points, ground="VSS"):
     ])
 
 
-def enable_gate(name, points, vdd="VDD", vss="VSS"):
-    """A read gate from a PWL source through a kit buffer."""
-    source = [(time, "{vdd}" if level else 0) for time, level in points]
+def enable_gate(name, levels, vdd="VDD", vss="VSS"):
+    """A read gate through a kit buffer; levels are (time ns, logic level) changes with EDGE_NS edges."""
     return "\n".join([
-        f"V{name}_src {name}_src 0 {pwl(source)}",
+        f"V{name}_src {name}_src 0 {pwl(line_deck.level_steps(levels, '{vdd}'))}",
         f"X{name} {name} {name}_src {vdd} {vss} sg13g2_buf_1",
     ])
 

@@ -96,7 +96,7 @@ def pair_levels(points):
     return high, low
 
 
-def _steps(times_levels, high):
+def level_steps(times_levels, high):
     """PWL points of a logic waveform that changes level at the given times with EDGE_NS edges."""
     points = [(0.0, high if times_levels[0][1] else 0)]
     level = times_levels[0][1]
@@ -115,7 +115,7 @@ def control_sources(slots, trim, prefix=""):
     for line in CODE_LINES:
         levels = [(slot.start, 1 - code_levels(slot.coarse, slot.fine, trim)[line]) for slot in slots]
         node = f"{prefix}{line}"
-        lines.append(f"V{node} {node}_n VSS {pwl(_steps(levels, '{vdd}'))}")
+        lines.append(f"V{node} {node}_n VSS {pwl(level_steps(levels, '{vdd}'))}")
         lines.append(f"Xdrv{node} {node} {node}_n VDD VSS sg13g2_inv_1")
     return "\n".join(lines)
 

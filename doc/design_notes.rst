@@ -4327,12 +4327,8 @@ tt, ss and ff (runs g.tt, g.ss and g.ff), and the receiver from before
 stopped in the transient's first time steps in that deck (timestep too
 small at 40 fs, run gold.ff), so the two are compared only in the deck
 as it stood. The row had no margin at ff with either receiver. More core
-decoupling is the lever that moves it (section 1.22), and the core domain
-now carries 1300 gates a side: 0.477, 0.452 and 0.814 steps (runs
-gc1300.tt, gc1300.ss and gc1300.ff, extracted fine line, other blocks
-schematic), and 0.8134 at ff in the lanes bench itself (``signoff sim`` of
-the lanes bench at ff, run xt_ff). The whole .ci/run of commit b342c4a read
-0.477, 0.4521 and 0.8134 steps at tt, ss and ff.
+decoupling is the lever that moves it, and the core domain now carries 1300
+gates a side, which holds the row at every corner (section 1.22).
 
 The same run split the cores (signoff/run.sh): strobe_dll took 84.7 minutes
 on six cores, while fine_line (11.4 minutes) and then strobe_lanes (22.8

@@ -10,6 +10,7 @@ from benches.lanes import (BLOCKS, block_shares, bracket, burst_delays, coarse_s
                            offset_range, offset_step_error, pad_wave, pulse_delays, quarter_figures, reading,
                            step_half, sweep_top, trim_readings)
 from benches.line_deck import CODE_LINES
+from benchlib.corner import standalone_corner
 from benches.power_blocks import read_cell, split_top
 from measure.edges import MeasurementError
 from model.lane import lane_code
@@ -333,14 +334,29 @@ def test_crosstalk_plan_baseline_ends_before_the_gate_opens():
     assert victim_end == pytest.approx(aggressor_end)
 
 
-def test_crosstalk_gate_stays_closed_until_the_enable_edge():
-    plan = crosstalk_plan()
-    times = [time for time, _ in plan["gate"]]
-    levels = [level for _, level in plan["gate"]]
-    assert levels == [0, 0, 1]
-    assert times[1] > plan["base"][1] + lanes.PERIOD_533_NS / 2
-    assert (times[1] + times[2]) / 2 == pytest.approx(plan["enable"])
-    assert times[2] - times[1] == pytest.approx(lanes.line_deck.EDGE_NS)
+def test_enable_gate_steps_at_its_level_changes():
+    text = lanes_deck.enable_gate("dqs_en", [(0.0, 0), (6.0, 1)])
+    source = text.splitlines()[0]
+    assert source == "Vdqs_en_src dqs_en_src 0 PWL(0.0000n 0 6.0000n 0 6.1000n {vdd})"
+    assert text.splitlines()[1] == "Xdqs_en dqs_en dqs_en_src VDD VSS sg13g2_buf_1"
+
+
+def test_crosstalk_gates_open_at_the_plan_enable_time(tmp_path, monkeypatch):
+    class Written(Exception):
+        pass
+
+    def write_only(deck, name, workdir):
+        raise Written(deck.text())
+
+    monkeypatch.setattr(lanes, "run_deck", write_only)
+    corner = standalone_corner("tt", tmp_path)
+    with pytest.raises(Written) as written:
+        lanes.crosstalk_run(corner, tmp_path, (5, 9, "00"), 33)
+    source = [line for line in str(written.value).splitlines() if line.startswith("Vdqs_en_src")]
+    assert len(source) == 1
+    enable = crosstalk_plan()["enable"]
+    edge = lanes.line_deck.EDGE_NS
+    assert source[0].endswith(f"PWL(0.0000n 0 {enable - edge / 2:.4f}n 0 {enable + edge / 2:.4f}n {{vdd}})")
 
 
 # ------------------------------------------------------------ skew, power ----
